@@ -1,0 +1,63 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .design import load_design
+from .errors import ArupixError
+from .netlist import write_pixel
+from .spec import load_spec
+
+
+def design_path(spec_path):
+    stem = Path(spec_path).stem
+    return Path("designs") / f"{stem}.sized.yaml"
+
+
+def build(arguments):
+    spec = load_spec(arguments.spec)
+    design = load_design(arguments.design or design_path(arguments.spec))
+    if design.kit.name != spec.kit.name:
+        raise ArupixError(f"{design.path}: field 'kit': {design.kit.name} differs from the spec's {spec.kit.name}")
+    if design.cells != spec.cells:
+        raise ArupixError(f"{design.path}: field 'cells': {design.cells} differs from the spec's {spec.cells}")
+    netlist = write_pixel(design, arguments.build)
+    print(f"schematic {netlist}")
+    if not arguments.no_layout:
+        from .layout import build_layout
+        gds, report = build_layout(design, arguments.build)
+        print(f"layout {gds}")
+        print(f"layout report {report}")
+    return 0
+
+
+def check(arguments):
+    spec = load_spec(arguments.spec)
+    print(f"{arguments.spec}: {spec.kit.name}, {spec.cells} cells, pitch {spec.pitch_um} um")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arupix")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build_parser = commands.add_parser("build", help="render the schematic and draw the layout")
+    build_parser.add_argument("spec")
+    build_parser.add_argument("--design", help="sized design file (default: designs/SPEC.sized.yaml)")
+    build_parser.add_argument("--build", default="build", help="build folder")
+    build_parser.add_argument("--no-layout", action="store_true", help="render the schematic only")
+    build_parser.set_defaults(run=build)
+
+    check_parser = commands.add_parser("check", help="read and check a pixel spec")
+    check_parser.add_argument("spec")
+    check_parser.set_defaults(run=check)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except ArupixError as error:
+        print(f"arupix: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
