@@ -1,0 +1,56 @@
+import pytest
+import yaml
+
+from arupix.design import load_design, review_problems
+from arupix.errors import FieldError
+from arupix.netlist import render_pixel
+from arupix.spec import load_spec, parse_spec
+
+SPEC = "specs/faps_sky130.yaml"
+
+
+def spec_data():
+    with open(SPEC) as handle:
+        return yaml.safe_load(handle)
+
+
+def test_default_spec_reads():
+    assert load_spec(SPEC).cells == 10
+
+
+def test_missing_field_is_named():
+    data = spec_data()
+    del data["pitch_um"]
+    with pytest.raises(FieldError, match="pitch_um"):
+        parse_spec(data)
+
+
+def test_value_just_past_bound_is_named():
+    data = spec_data()
+    data["cells"] = 11
+    with pytest.raises(FieldError, match="cells"):
+        parse_spec(data)
+
+
+def test_unknown_kit_is_named():
+    data = spec_data()
+    data["kit"] = "nokit"
+    with pytest.raises(FieldError, match="nokit"):
+        parse_spec(data)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.yaml"
+    path.write_text("kit: [sky130A\n")
+    with pytest.raises(FieldError, match="YAML"):
+        load_spec(path)
+
+
+def test_schematic_is_nmos_only_without_multiplier():
+    design = load_design("designs/faps_sky130.sized.yaml")
+    assert review_problems(design) == []
+    netlist = render_pixel(design)
+    devices = [line for line in netlist.splitlines() if line.startswith("X")]
+    assert len(devices) == 24 + 11 + 1
+    assert "pfet" not in netlist and "nwell" not in netlist
+    assert not any(" m=" in line for line in devices)
