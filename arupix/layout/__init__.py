@@ -1,0 +1,39 @@
+from pathlib import Path
+
+from .export import Exporter
+from .pixel import PixelBuilder
+
+
+def write_report(path, design, builder, gds):
+    lines = [
+        f"# {design.cell} layout",
+        "",
+        f"The layout of {design.cell} on {design.kit.name} was drawn from {Path(design.path).as_posix()} "
+        f"and written to {gds.name} with top cell {design.cell}.",
+        "Every device, plate, via and wire was drawn as a laygo2 template instance or a laygo2 wire "
+        "on the routing grid, and klayout.db only wrote the GDS.",
+        "",
+        "## Drawn by the klayout.db fallback",
+        "",
+    ]
+    if builder.report.fallback:
+        lines += ["| shape | reason |", "|---|---|"]
+        lines += [f"| {shape} | {reason} |" for shape, reason in builder.report.fallback]
+    else:
+        lines.append("none")
+    lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def build_layout(design, build_dir):
+    folder = Path(build_dir) / design.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    builder = PixelBuilder(design)
+    layout = builder.build()
+    exporter = Exporter(design.cell)
+    exporter.add_design(layout)
+    gds = folder / f"{design.cell}.gds"
+    exporter.write(gds)
+    report = folder / f"{design.cell}.layout.md"
+    write_report(report, design, builder, gds)
+    return gds, report

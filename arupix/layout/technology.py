@@ -1,0 +1,90 @@
+import math
+
+# Coordinates are integers in nanometres, the kit's GDS database unit.
+NM_PER_UM = 1000
+
+LAYERS = {
+    "diff": {"drawing": (65, 20)},
+    "tap": {"drawing": (65, 44)},
+    "poly": {"drawing": (66, 20)},
+    "licon": {"drawing": (66, 44)},
+    "npc": {"drawing": (95, 20)},
+    "nsdm": {"drawing": (93, 44)},
+    "psdm": {"drawing": (94, 20)},
+    "hvi": {"drawing": (75, 20)},
+    "diode": {"drawing": (81, 23)},
+    "li": {"drawing": (67, 20), "label": (67, 5), "pin": (67, 16)},
+    "mcon": {"drawing": (67, 44)},
+    "met1": {"drawing": (68, 20), "label": (68, 5), "pin": (68, 16)},
+    "via": {"drawing": (68, 44)},
+    "met2": {"drawing": (69, 20), "label": (69, 5), "pin": (69, 16)},
+    "via2": {"drawing": (69, 44)},
+    "met3": {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
+    "via3": {"drawing": (70, 44)},
+    "met4": {"drawing": (71, 20), "label": (71, 5), "pin": (71, 16)},
+    "capm": {"drawing": (89, 44)},
+    "boundary": {"drawing": (235, 4)},
+}
+
+NWELL = (64, 20)
+
+# CONTACTS AND VIAS
+LICON = 170
+LICON_SPACE = 170
+DIFF_LICON_ENCLOSURE = 60
+NPC_LICON_ENCLOSURE = 100
+LI_LICON_ENCLOSURE = 80
+MCON = 170
+MCON_SPACE = 190
+MET1_MCON_ENCLOSURE = (30, 60)
+VIA1 = 150
+VIA1_MET1_ENCLOSURE = (60, 85)
+VIA1_MET2_ENCLOSURE = (85, 60)
+VIA2 = 200
+VIA2_MET2_ENCLOSURE = (85, 45)
+VIA2_MET3_ENCLOSURE = 65
+VIA3 = 200
+VIA3_SPACE = 200
+VIA3_MET3_ENCLOSURE = (90, 60)
+VIA3_MET4_ENCLOSURE = 65
+
+# THICK-OXIDE NMOS
+GATE_LICON_SPACE = 90
+POLY_ENDCAP = 130
+POLY_LICON_TO_DIFF = 230
+POLY_LICON_END = 50
+SDM_DIFF_ENCLOSURE = 125
+HVI_DIFF_ENCLOSURE = 180
+
+# MIM CAPACITOR
+CAPM_MET3_ENCLOSURE = 140
+CAPM_VIA3_ENCLOSURE = 140
+# Met3 that is not a bottom plate stays this far from any capm (Magic capm.11).
+CAPM_FOREIGN_MET3_SPACE = 1340
+
+# ROUTING
+# Wires are as wide as a via pad, so that a wire between two pads leaves no notch.
+MET1_WIDTH = 270
+MET2_WIDTH = 270
+MET3_WIDTH = 300
+TRACK_PITCH = 460
+
+
+def nm(value_um):
+    return int(round(value_um * NM_PER_UM))
+
+
+def snap(value, grid=5):
+    return int(grid * math.floor(value / grid + 0.5))
+
+
+def contact_count(span, size, space, enclosure):
+    return max(1, (span - 2 * enclosure + space) // (size + space))
+
+
+def contact_row(start, stop, size, space, enclosure):
+    """Lower edges of evenly centred cuts across the span from start to stop."""
+    count = contact_count(stop - start, size, space, enclosure)
+    used = count * size + (count - 1) * space
+    first = snap(start + (stop - start - used) / 2)
+    return [first + index * (size + space) for index in range(count)]

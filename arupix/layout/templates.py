@@ -1,0 +1,323 @@
+import math
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import technology as tech
+
+
+def _rect(layer, x0, y0, x1, y1, purpose="drawing", netname=None):
+    return Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, purpose], netname=netname)
+
+
+def _square(layer, x, y, size):
+    half = size // 2
+    return _rect(layer, x - half, y - half, x + half, y + half)
+
+
+def _pad(layer, x, y, enclosure, size):
+    ex, ey = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+    half = size // 2
+    return _rect(layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+
+
+def _pin(rect, name):
+    return Pin(xy=rect.xy.copy(), layer=list(rect.layer), netname=name, params={"direction": "inout"})
+
+
+class Geometry:
+    """Shapes, pins and bounding box of one template drawing."""
+
+    def __init__(self):
+        self.shapes = {}
+        self.pins = {}
+        self.bbox = None
+
+    def add(self, name, shape):
+        self.shapes[name] = shape
+        return shape
+
+    def add_pin(self, name, shape):
+        self.pins[name] = _pin(shape, name)
+        self.shapes[f"pin_{name}"] = shape
+        return shape
+
+    def fit_bbox(self, layers=None):
+        boxes = [shape.xy for shape in self.shapes.values()
+                 if layers is None or shape.layer[0] in layers]
+        corners = np.concatenate(boxes)
+        self.bbox = np.array([corners.min(axis=0), corners.max(axis=0)])
+
+
+class DrawnTemplate(UserDefinedTemplate):
+    """A laygo2 template whose bbox, pins and instance all come from one drawing function."""
+
+    def __init__(self, name, draw, cellname=None):
+        self.draw = draw
+        self.cellname = cellname or name
+        UserDefinedTemplate.__init__(self, bbox_func=self._bbox_of, pins_func=self._pins_of,
+                                     generate_func=self._generate_of, name=name)
+
+    def _bbox_of(self, params):
+        return self.draw(params).bbox
+
+    def _pins_of(self, params):
+        return self.draw(params).pins
+
+    def _generate_of(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        geometry = self.draw(params)
+        size = geometry.bbox[1] - geometry.bbox[0]
+        return VirtualInstance(name=name, libname="arupix", cellname=self.cellname,
+                               xy=np.array([0, 0]), native_elements=geometry.shapes,
+                               shape=shape, pitch=pitch if pitch is not None else size,
+                               unit_size=size, pins=geometry.pins, transform=transform,
+                               params=params)
+
+
+# VIAS
+def draw_via1(params=None):
+    geometry = Geometry()
+    geometry.add("cut", _square("via", 0, 0, tech.VIA1))
+    geometry.add("bottom", _pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add("top", _pad("met2", 0, 0, tech.VIA1_MET2_ENCLOSURE, tech.VIA1))
+    geometry.fit_bbox()
+    return geometry
+
+
+def draw_via2(params=None):
+    geometry = Geometry()
+    geometry.add("cut", _square("via2", 0, 0, tech.VIA2))
+    geometry.add("bottom", _pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
+    geometry.add("top", _pad("met3", 0, 0, tech.VIA2_MET3_ENCLOSURE, tech.VIA2))
+    geometry.fit_bbox()
+    return geometry
+
+
+NODE_DROP_HALF_WIDTH = 250
+NODE_DROP_VIA3_OFFSET = 550
+
+
+def draw_node_drop(params=None):
+    """Met2 up to met4 through a met3 island, for a plate that must reach the lower metals."""
+    geometry = Geometry()
+    geometry.add("via2", _square("via2", 0, 0, tech.VIA2))
+    geometry.add("met2", _pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
+    half = NODE_DROP_HALF_WIDTH
+    top = NODE_DROP_VIA3_OFFSET + tech.VIA3 // 2 + tech.VIA3_MET3_ENCLOSURE[0] + 60
+    geometry.add_pin("island", _rect("met3", -half, -half, half, top))
+    geometry.add("via3", _square("via3", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3))
+    geometry.add_pin("top", _pad("met4", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3_MET4_ENCLOSURE, tech.VIA3))
+    geometry.fit_bbox()
+    return geometry
+
+
+# THICK-OXIDE NMOS
+def nmos_tracks(params):
+    """Source-to-drain and source-to-gate distances of a unit, in routing tracks."""
+    length = params["l"]
+    drain = math.ceil((length + 2 * (tech.LICON // 2 + tech.GATE_LICON_SPACE)) / tech.TRACK_PITCH)
+    return drain, drain // 2
+
+
+def nmos_pin_rows(params):
+    """Track rows (relative to the gate row) where the source and drain strips take a via."""
+    top = -(tech.POLY_LICON_TO_DIFF + tech.LICON // 2)
+    bottom = top - params["w"]
+    rows = [row for row in range(-1, -40, -1) if bottom <= row * tech.TRACK_PITCH <= top]
+    return rows or [round((top + bottom) / 2 / tech.TRACK_PITCH)]
+
+
+def draw_nmos(params):
+    """One nfet_g5v0d10v5 finger. Origin: source track, gate row; the gate pad sits above the diffusion."""
+    width, length = params["w"], params["l"]
+    pitch = tech.TRACK_PITCH
+    drain_track, gate_track = nmos_tracks(params)
+    x_drain = drain_track * pitch
+    x_gate_pad = gate_track * pitch
+    x_centre = x_drain // 2
+    half_licon = tech.LICON // 2
+    geometry = Geometry()
+
+    # diffusion and gate
+    diff_top = -(tech.POLY_LICON_TO_DIFF + half_licon)
+    diff_bottom = diff_top - width
+    diff_left = -half_licon - tech.DIFF_LICON_ENCLOSURE
+    diff_right = x_drain + half_licon + tech.DIFF_LICON_ENCLOSURE
+    geometry.add("diff", _rect("diff", diff_left, diff_bottom, diff_right, diff_top))
+    poly_top = half_licon + tech.POLY_LICON_END
+    geometry.add("poly", _rect("poly", x_centre - length // 2, diff_bottom - tech.POLY_ENDCAP,
+                               x_centre + length // 2, poly_top))
+
+    # implants
+    sdm = tech.SDM_DIFF_ENCLOSURE
+    geometry.add("nsdm", _rect("nsdm", diff_left - sdm, diff_bottom - sdm, diff_right + sdm, diff_top + sdm))
+    hvi = tech.HVI_DIFF_ENCLOSURE
+    geometry.add("hvi", _rect("hvi", diff_left - hvi, diff_bottom - hvi, diff_right + hvi, poly_top + hvi))
+
+    # gate contact
+    geometry.add("gate_licon", _square("licon", x_gate_pad, 0, tech.LICON))
+    npc = tech.NPC_LICON_ENCLOSURE
+    geometry.add("gate_npc", _pad("npc", x_gate_pad, 0, npc, tech.LICON))
+    geometry.add("gate_li", _pad("li", x_gate_pad, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("gate_mcon", _square("mcon", x_gate_pad, 0, tech.MCON))
+    geometry.add_pin("G", _pad("met1", x_gate_pad, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+
+    # source and drain columns
+    rows = tech.contact_row(diff_bottom, diff_top, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
+    pin_rows = nmos_pin_rows(params)
+    for terminal, x in (("S", 0), ("D", x_drain)):
+        for index, y in enumerate(rows):
+            geometry.add(f"{terminal}_licon{index}", _rect("licon", x - half_licon, y, x + half_licon, y + tech.LICON))
+        li_bottom = rows[0] - tech.LI_LICON_ENCLOSURE
+        li_top = rows[-1] + tech.LICON + tech.LI_LICON_ENCLOSURE
+        geometry.add(f"{terminal}_li", _rect("li", x - half_licon - 10, li_bottom, x + half_licon + 10, li_top))
+        mcons = rows[::2]
+        for index, y in enumerate(mcons):
+            geometry.add(f"{terminal}_mcon{index}", _rect("mcon", x - half_licon, y, x + half_licon, y + tech.MCON))
+        strip_bottom = min(mcons[0] - tech.MET1_MCON_ENCLOSURE[1], pin_rows[-1] * pitch - 160)
+        strip_top = max(mcons[-1] + tech.MCON + tech.MET1_MCON_ENCLOSURE[1], pin_rows[0] * pitch + 160)
+        half_strip = tech.VIA1 // 2 + tech.VIA1_MET1_ENCLOSURE[0]
+        geometry.add_pin(terminal, _rect("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
+
+    geometry.fit_bbox(layers={"nsdm", "poly", "npc", "met1", "li"})
+    return geometry
+
+
+# SUBSTRATE TAP
+def draw_substrate_tap(params=None):
+    """A p+ tap contacted up to a met1 pad. Origin: the contact."""
+    geometry = Geometry()
+    half = 205
+    geometry.add("tap", _rect("tap", -half, -half, half, half))
+    sdm = tech.SDM_DIFF_ENCLOSURE
+    geometry.add("psdm", _rect("psdm", -half - sdm, -half - sdm, half + sdm, half + sdm))
+    geometry.add("licon", _square("licon", 0, 0, tech.LICON))
+    geometry.add("li", _pad("li", 0, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("mcon", _square("mcon", 0, 0, tech.MCON))
+    geometry.add_pin("B", _pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.fit_bbox(layers={"psdm"})
+    return geometry
+
+
+# SENSING DIODE WITH GUARD RING
+def diode_sides(area, perimeter):
+    half = perimeter / 2
+    root = math.sqrt(max(half * half - 4 * area, 0.0))
+    return (half + root) / 2, (half - root) / 2
+
+
+def ring_offset(params):
+    """Distance from the diode centre to the centre line of the ring, a whole number of tracks."""
+    side_x, side_y = (tech.nm(value) for value in diode_sides(params["area_um2"], params["perimeter_um"]))
+    reach = max(side_x, side_y) / 2 + 500 + 205
+    return math.ceil(reach / tech.TRACK_PITCH) * tech.TRACK_PITCH
+
+
+def draw_diode_ring(params):
+    """The n+ diffusion diode inside a closed p+ tap ring. Origin: the diode centre."""
+    side_x, side_y = (tech.nm(value) for value in diode_sides(params["area_um2"], params["perimeter_um"]))
+    x0, y0 = -tech.snap(side_x / 2), -tech.snap(side_y / 2)
+    x1, y1 = x0 + side_x, y0 + side_y
+    geometry = Geometry()
+
+    # diode
+    geometry.add("diff", _rect("diff", x0, y0, x1, y1))
+    geometry.add("marker", _rect("diode", x0, y0, x1, y1))
+    sdm = tech.SDM_DIFF_ENCLOSURE
+    geometry.add("nsdm", _rect("nsdm", x0 - sdm, y0 - sdm, x1 + sdm, y1 + sdm))
+    columns = tech.contact_row(x0, x1, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
+    rows = tech.contact_row(y0, y1, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
+    for i, x in enumerate(columns):
+        for j, y in enumerate(rows):
+            geometry.add(f"licon_{i}_{j}", _rect("licon", x, y, x + tech.LICON, y + tech.LICON))
+    enclosure = tech.LI_LICON_ENCLOSURE
+    geometry.add("li", _rect("li", columns[0] - enclosure, rows[0] - enclosure,
+                             columns[-1] + tech.LICON + enclosure, rows[-1] + tech.LICON + enclosure))
+    for i, x in enumerate(columns[::2]):
+        for j, y in enumerate(rows[::2]):
+            geometry.add(f"mcon_{i}_{j}", _rect("mcon", x, y, x + tech.MCON, y + tech.MCON))
+    mcon_x, mcon_y = columns[::2], rows[::2]
+    geometry.add_pin("cathode", _rect("met1", min(mcon_x[0] - 60, -160), min(mcon_y[0] - 60, -160),
+                                      max(mcon_x[-1] + tech.MCON + 60, 160),
+                                      max(mcon_y[-1] + tech.MCON + 60, 160)))
+
+    # guard ring
+    centre = ring_offset(params)
+    half_tap = 205
+    outer, inner = centre + half_tap, centre - half_tap
+    sides = {
+        "bottom": (-outer, -outer, outer, -inner),
+        "top": (-outer, inner, outer, outer),
+        "left": (-outer, -inner, -inner, inner),
+        "right": (inner, -inner, outer, inner),
+    }
+    for side, box in sides.items():
+        geometry.add(f"ring_tap_{side}", _rect("tap", *box))
+    psdm_outer, psdm_inner = outer + sdm, inner - sdm
+    psdm_sides = {
+        "bottom": (-psdm_outer, -psdm_outer, psdm_outer, -psdm_inner),
+        "top": (-psdm_outer, psdm_inner, psdm_outer, psdm_outer),
+        "left": (-psdm_outer, -psdm_inner, -psdm_inner, psdm_inner),
+        "right": (psdm_inner, -psdm_inner, psdm_outer, psdm_inner),
+    }
+    for side, box in psdm_sides.items():
+        geometry.add(f"ring_psdm_{side}", _rect("psdm", *box))
+    half_li = tech.LICON // 2 + tech.LI_LICON_ENCLOSURE
+    half_met1 = tech.MCON // 2 + 60
+    for layer, half in (("li", half_li), ("met1", half_met1)):
+        lo, hi = centre - half, centre + half
+        ring = {
+            "bottom": (-hi, -hi, hi, -lo),
+            "top": (-hi, lo, hi, hi),
+            "left": (-hi, -lo, -lo, lo),
+            "right": (lo, -lo, hi, lo),
+        }
+        for side, box in ring.items():
+            shape = _rect(layer, *box)
+            if layer == "met1" and side == "left":
+                geometry.add_pin("anode", shape)
+            else:
+                geometry.add(f"ring_{layer}_{side}", shape)
+    cuts = tech.contact_row(-inner, inner, tech.LICON, tech.LICON_SPACE, 0)
+    mcons = tech.contact_row(-inner, inner, tech.MCON, tech.MCON_SPACE + 100, 0)
+    for index, position in enumerate(cuts):
+        for side, (x, y) in {"bottom": (position, -centre - 85), "top": (position, centre - 85),
+                             "left": (-centre - 85, position), "right": (centre - 85, position)}.items():
+            geometry.add(f"ring_licon_{side}{index}", _rect("licon", x, y, x + tech.LICON, y + tech.LICON))
+    for index, position in enumerate(mcons):
+        for side, (x, y) in {"bottom": (position, -centre - 85), "top": (position, centre - 85),
+                             "left": (-centre - 85, position), "right": (centre - 85, position)}.items():
+            geometry.add(f"ring_mcon_{side}{index}", _rect("mcon", x, y, x + tech.MCON, y + tech.MCON))
+    geometry.fit_bbox(layers={"psdm"})
+    return geometry
+
+
+# MIM CAPACITOR
+def draw_mim(params):
+    """One cap_mim_m3_1 plate. Origin: lower left corner of capm."""
+    width, length = params["w"], params["l"]
+    geometry = Geometry()
+    geometry.add("capm", _rect("capm", 0, 0, width, length))
+    enclosure = tech.CAPM_MET3_ENCLOSURE
+    geometry.add_pin("bottom", _rect("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
+    geometry.add_pin("top", _rect("met4", 0, 0, width, length))
+    columns = tech.contact_row(0, width, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
+    rows = tech.contact_row(0, length, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
+    for i, x in enumerate(columns):
+        for j, y in enumerate(rows):
+            geometry.add(f"via3_{i}_{j}", _rect("via3", x, y, x + tech.VIA3, y + tech.VIA3))
+    geometry.fit_bbox()
+    return geometry
+
+
+def template_library():
+    return {
+        "via1": DrawnTemplate("via1", draw_via1, "arupix_via1"),
+        "via2": DrawnTemplate("via2", draw_via2, "arupix_via2"),
+        "node_drop": DrawnTemplate("node_drop", draw_node_drop, "arupix_node_drop"),
+        "nmos": DrawnTemplate("nmos", draw_nmos, "arupix_nfet_g5v0d10v5"),
+        "substrate_tap": DrawnTemplate("substrate_tap", draw_substrate_tap, "arupix_substrate_tap"),
+        "diode_ring": DrawnTemplate("diode_ring", draw_diode_ring, "arupix_diode_ring"),
+        "mim": DrawnTemplate("mim", draw_mim, "arupix_cap_mim_m3_1"),
+    }
