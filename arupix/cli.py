@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .benches import write_transient_stimulus
 from .design import load_design
 from .errors import ArupixError
 from .netlist import write_pixel
@@ -22,6 +23,8 @@ def build(arguments):
         raise ArupixError(f"{design.path}: field 'cells': {design.cells} differs from the spec's {spec.cells}")
     netlist = write_pixel(design, arguments.build)
     print(f"schematic {netlist}")
+    stimulus = write_transient_stimulus(design, spec, arguments.build)
+    print(f"transient stimulus {stimulus}")
     if not arguments.no_layout:
         from .layout import build_layout
         gds, report = build_layout(design, arguments.build)

@@ -1,0 +1,147 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+from .errors import ArupixError
+from .netlist import environment
+
+ELEMENTARY_CHARGE_C = 1.602176634e-19
+INJECTED_ELECTRONS = 1000
+EDGE_NS = 1.0
+
+# SAMPLEk rise in a read slot, which has no burst field
+READ_SAMPLE_RISE_NS = 400.0
+
+# The kit's MIM model widens each side of the drawn plate by sw_cap_mim_dw before applying the area density.
+MIM_SIDE_GROWTH_UM = {"sky130A": 0.15}
+
+
+@dataclass(frozen=True)
+class Line:
+    net: str
+    edges: list
+    analog: bool = False
+
+    def points(self):
+        level = self.edges[0][1]
+        points = [(0.0, level)]
+        for time_ns, new_level in self.edges[1:]:
+            points.append((time_ns, level))
+            points.append((time_ns + EDGE_NS, new_level))
+            level = new_level
+        return points
+
+
+@dataclass(frozen=True)
+class TransientStimulus:
+    source: str
+    spec_source: str
+    vrst_v: float
+    column_sink_ua: float
+    trim_lines: tuple
+    injection_capacitance_ff: float
+    injection_step_v: float
+    injections: int
+    least_step_v: float
+    preset_share: float
+    lines: dict
+    burst_start_ns: float
+    read_start_ns: float
+    stop_ns: float
+    burst: dict
+    cells: int
+
+
+def injection_capacitance_ff(design):
+    kit = design.kit
+    if kit.name not in MIM_SIDE_GROWTH_UM:
+        raise ArupixError(f"{design.path}: field 'kit': no injection capacitor model for {kit.name}")
+    growth = MIM_SIDE_GROWTH_UM[kit.name]
+    plate = design.group("CINJ")[0]
+    return kit.mim_ff_per_um2 * (plate.w_um + growth) * (plate.l_um + growth)
+
+
+def _project_path(path):
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(ROOT):
+        path = path.relative_to(ROOT)
+    return path.as_posix()
+
+
+def transient_stimulus(design, spec):
+    burst = spec.burst
+    cells = design.cells
+    slot = burst["slot_ns"]
+    reset = burst["reset_ns"]
+    read_slot = burst["read_slot_ns"]
+    preset = burst["read_preset_ns"]
+    preset_input_lead = burst["write_load_fall_ns"] - burst["write_input_fall_ns"]
+
+    capacitance_ff = injection_capacitance_ff(design)
+    step_v = INJECTED_ELECTRONS * ELEMENTARY_CHARGE_C / (capacitance_ff * 1e-15)
+    injections = (cells - 1) // 2
+
+    burst_start = reset
+    read_start = burst_start + cells * slot + burst["hold_us"] * 1000.0
+    stop = read_start + cells * read_slot
+
+    # Write slots
+    write_load = [(0.0, 0)]
+    write_input = [(0.0, 0)]
+    samples = {index: [(0.0, 0)] for index in range(cells)}
+    for index in range(cells):
+        start = burst_start + index * slot
+        write_load += [(start, 1), (start + burst["write_load_fall_ns"], 0)]
+        write_input += [(start, 1), (start + burst["write_input_fall_ns"], 0)]
+        samples[index] += [(start + burst["sample_rise_ns"], 1), (start + burst["sample_fall_ns"], 0)]
+
+    # INJ falls one edge after WRITE_LOAD in every odd slot. Each step then lands while the amplifier is
+    # off, and cells 2j and 2j+1 see the same charge.
+    injection = [(0.0, injections * step_v)]
+    for count in range(1, injections + 1):
+        slot_start = burst_start + (2 * count - 1) * slot
+        injection.append((slot_start + burst["write_load_fall_ns"] + EDGE_NS, (injections - count) * step_v))
+
+    # Readout
+    reset_line = [(0.0, 1), (reset, 0), (read_start, 1)]
+    read = [(0.0, 0)]
+    for index in range(cells):
+        start = read_start + index * read_slot
+        write_load += [(start, 1), (start + preset, 0)]
+        write_input += [(start, 1), (start + preset - preset_input_lead, 0)]
+        read += [(start + preset, 1), (start + read_slot - EDGE_NS, 0)]
+        samples[index] += [(start + READ_SAMPLE_RISE_NS, 1), (start + read_slot - EDGE_NS, 0)]
+
+    lines = {"RST": Line("rst", reset_line), "INJ": Line("inj", injection, analog=True),
+             "WRITE_LOAD": Line("write_load", write_load), "WRITE_INPUT": Line("write_input", write_input),
+             "READ": Line("read", read)}
+    for index in range(cells):
+        lines[f"SAMPLE{index}"] = Line(f"sample{index}", samples[index])
+
+    # Readout figures
+    predicted = design.raw.get("predicted")
+    if not isinstance(predicted, dict) or "charge_sharing" not in predicted:
+        raise ArupixError(f"{design.path}: field 'predicted.charge_sharing': missing")
+    preset_share = 1.0 - float(predicted["charge_sharing"])
+    least_step_v = 0.5 * spec.column_gain_target_uv_per_e * 1e-6 * INJECTED_ELECTRONS
+    code = design.bias["trim_code"]
+    return TransientStimulus(source=_project_path(design.path), spec_source=_project_path(spec.path),
+                             vrst_v=float(design.bias["vrst_v"]),
+                             column_sink_ua=float(design.bias["column_sink_ua"]),
+                             trim_lines=(code & 1, code >> 1), injection_capacitance_ff=capacitance_ff,
+                             injection_step_v=step_v, injections=injections, least_step_v=least_step_v,
+                             preset_share=preset_share, lines=lines, burst_start_ns=burst_start,
+                             read_start_ns=read_start, stop_ns=stop, burst=dict(burst), cells=cells)
+
+
+def render_transient_stimulus(design, spec):
+    template = environment().get_template("transient_stimulus.spice.j2")
+    return template.render(stimulus=transient_stimulus(design, spec))
+
+
+def write_transient_stimulus(design, spec, build_dir):
+    folder = Path(build_dir) / design.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "transient_stimulus.spice"
+    path.write_text(render_transient_stimulus(design, spec))
+    return path

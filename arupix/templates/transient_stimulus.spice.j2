@@ -1,0 +1,30 @@
+{%- macro level(line, value) -%}
+{%- if line.analog -%}{{ '%.6g' % value }}{%- elif value -%}{vdd}{%- else -%}0{%- endif -%}
+{%- endmacro -%}
+* transient stimulus of faps_pixel, rendered by arupix from {{ stimulus.source }} and {{ stimulus.spec_source }}; do not edit
+* INJ falls by 1000 q / C_INJ = {{ '%.2f' % (stimulus.injection_step_v * 1000) }} mV a step, with C_INJ = {{ '%.3f' % stimulus.injection_capacitance_ff }} fF from the kit model of the sized plate
+
+* BIAS
+vvrst vrst 0 {{ stimulus.vrst_v }}
+vtrim0 trim0 0 {{ '{vdd}' if stimulus.trim_lines[0] else 0 }}
+vtrim1 trim1 0 {{ '{vdd}' if stimulus.trim_lines[1] else 0 }}
+.param column_sink_current={{ '%g' % (stimulus.column_sink_ua * 1e-6) }}
+
+* ROW LINES
+{%- for name, line in stimulus.lines.items() %}
+v{{ line.net }} {{ line.net }} 0 pwl(
+{%- for time_ns, value in line.points() %}
++ {{ '%.10g' % time_ns }}n {{ level(line, value) }}
+{%- endfor %}
++ )
+{%- endfor %}
+
+* MEASURES
+.csparam cells={{ stimulus.cells }}
+.csparam read_start={{ '%.10g' % (stimulus.read_start_ns * 1e-9) }}
+.csparam read_slot={{ '%.10g' % (stimulus.burst.read_slot_ns * 1e-9) }}
+.csparam read_first={{ '%.10g' % (stimulus.burst.read_sample_first_ns * 1e-9) }}
+.csparam read_second={{ '%.10g' % (stimulus.burst.read_sample_second_ns * 1e-9) }}
+.csparam stop={{ '%.10g' % (stimulus.stop_ns * 1e-9) }}
+.csparam preset_share={{ '%g' % stimulus.preset_share }}
+.csparam least_step={{ '%g' % stimulus.least_step_v }}
