@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .benches import write_transient_stimulus
+from .couplings import measure_couplings, render_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
 from .netlist import write_pixel
@@ -39,6 +40,25 @@ def check(arguments):
     return 0
 
 
+def couplings(arguments):
+    victims = measure_couplings(arguments.netlist, arguments.cells, arguments.vdd, arguments.top)
+    table = render_couplings(victims, arguments.netlist, arguments.vdd)
+    if arguments.output is None:
+        # Send the summary to stderr so that stdout carries the Markdown alone.
+        print(table, end="")
+        summary = sys.stderr
+    else:
+        try:
+            Path(arguments.output).write_text(table)
+        except OSError as error:
+            raise ArupixError(f"{arguments.output}: cannot write the table: {error.strerror or error}") from error
+        print(f"couplings {arguments.output}")
+        summary = sys.stdout
+    for line in worst_lines(victims):
+        print(line, file=summary)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arupix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +73,14 @@ def main(argv=None):
     check_parser = commands.add_parser("check", help="read and check a pixel spec")
     check_parser.add_argument("spec")
     check_parser.set_defaults(run=check)
+
+    couplings_parser = commands.add_parser("couplings", help="list the largest couplings into the sensitive nodes")
+    couplings_parser.add_argument("netlist", help="flat extracted SPICE netlist")
+    couplings_parser.add_argument("--vdd", type=float, default=3.3, help="full-rail edge in V")
+    couplings_parser.add_argument("--top", type=int, default=3, help="aggressors listed per node")
+    couplings_parser.add_argument("--cells", type=int, default=10, help="memory cells, storage nodes s0 upward")
+    couplings_parser.add_argument("--output", help="Markdown file (default: stdout)")
+    couplings_parser.set_defaults(run=couplings)
 
     arguments = parser.parse_args(argv)
     try:
