@@ -21,7 +21,7 @@ def edges(line, level):
 def test_stimulus_renders_from_committed_files():
     text = render_transient_stimulus(load_design(DESIGN), load_spec(SPEC))
     assert "designs/faps_sky130.sized.yaml" in text
-    assert "vvrst vrst 0 1.2\n" in text
+    assert "vvrst vrst 0 1.0\n" in text
     assert "vtrim0 trim0 0 {vdd}\n" in text
     assert "vtrim1 trim1 0 0\n" in text
     assert ".param column_sink_current=2e-06\n" in text

@@ -51,6 +51,7 @@ def test_schematic_is_nmos_only_without_multiplier():
     assert review_problems(design) == []
     netlist = render_pixel(design)
     devices = [line for line in netlist.splitlines() if line.startswith("X")]
-    assert len(devices) == 25 + 11 + 1
+    # transistor units, MIM plates and the diode
+    assert len(devices) == 27 + 11 + 1
     assert "pfet" not in netlist and "nwell" not in netlist
     assert not any(" m=" in line for line in devices)

@@ -13,31 +13,73 @@ CELL_SIZE = 25000
 
 # FLOORPLAN
 # Met2 rows of the lines that cross the whole cell. The sample rows are the memory switch gate rows.
-SAMPLE_ROWS = [4, 9, 15, 20, 26, 31, 37, 42, 47, 52]
-ROW_LINES = {"INJ": 1, "RST": 3, "TRIM0": 10, "TRIM1": 11, "WRITE_INPUT": 12, "WRITE_LOAD": 22, "READ": 23}
+# Rows 40 to 48 carry no line at all, so that the diode node sees none. The rows next to a storage
+# node drop carry only the static trim lines or nothing.
+SAMPLE_ROWS = [3, 7, 13, 17, 24, 28, 35, 39, 49, 53]
+ROW_LINES = {"TRIM0": 12, "TRIM1": 16, "RST": 20, "WRITE_INPUT": 29, "WRITE_LOAD": 30, "READ": 31, "INJ": 52}
 # Met1 tracks of the lines that cross the whole cell.
-COLUMN_LINES = {"VRST": 1, "GND": 9, "VDD": 34, "COL": 53}
+COLUMN_LINES = {"VRST": 1, "GND": 10, "VDD": 34, "COL": 53}
 
 # Memory capacitors: two columns of five on one GND plate, storage-node islands in the channel.
 CAP_COLUMNS_X = (3800, 15880)
 CAP_ROW_PITCH = 5000
 CAP_FIRST_ROW_Y = 420
 NODE_TRACK = 31
-# Rows between capacitor rows where the plates take a via2, clear of every capm.
-PLATE_VIA_ROW = 32
-PLATE_VIA_TRACKS = (10, 35)
+# The top plates stop short of the capm edges that face a shield, to keep the 0.4 um spacing that
+# met4 wider than 3 um needs.
+TOP_PLATE_INSET = 150
+SHIELD_HALF_HEIGHT = 170
+SHIELD_VIAS = 3
+PLATE_VIA_ROW = 0
+PLATE_VIA_TRACKS = (12, 36)
+# Magic grows a via2 to its contact size, so the plate vias sit 20 nm below row 0 to keep 0.1 um from capm.
+PLATE_VIA_Y = 180
 
-# Injection capacitor in the strip between neighbouring cap columns.
-CINJ_ORIGIN = (1300, 900)
-STRIP_TRACK = 3
-PD_ROW = 8
+# Memory switches: source on the island track, drain on the OW trunk.
+SWITCH_SOURCE_TRACK = NODE_TRACK
+OW_TRACK = 33
 
-# Memory switches: source, gate, drain tracks; the drains form the OW trunk.
-SWITCH_SOURCE_TRACK = 30
-OW_TRACK = 32
+# Front end, in the band without lines
+PD_ROW = 44
+DIODE_CENTRE = (14, PD_ROW)
+RESET_SOURCE_TRACK = 6
+RESET_GATE_ROW = 42
+INPUT_FIRST_TRACK = 20
+INPUT_SWITCH_TRACK = 26
+# Injection capacitor: its met3 plate is the PD side and drops to met2 by a tab below the capm.
+CINJ_X = 1300
+CINJ_VIA_TRACK = 4
+CINJ_CAPM_GAP = 200
+INJ_ISLAND_TRACK = 3
 
-DIODE_CENTRE = (13, PD_ROW)
-SUBSTRATE_TAPS = [(9, 15), (9, 40)]
+# Amplifier and readout, right of the OW trunk in the same band
+LOAD_SWITCH_TRACK = 35
+LOAD_SWITCH_GATE_ROW = 47
+FOLLOWER_TRACK = 41
+FOLLOWER_GATE_ROW = 46
+SELECT_TRACK = 47
+SELECT_GATE_ROW = 47
+
+# Load chains below the OW band: gate row and the groups placed on it, left to right.
+LOAD_CHAINS = [
+    (16, ["MBT1", "MBT1", "MBI"]),
+    (12, ["MBT0", "MBI", "MBI"]),
+    (6, ["MBI"]),
+]
+LOAD_FIRST_TRACK = 35
+
+# Grounded met2 rows between the front end and the sample lines that bound its band
+FRONT_END_SHIELD_ROWS = (40, 48)
+FRONT_END_SHIELD_TRACKS = (2, 30)
+# The same rows on VDD right of the trunk, between those sample lines and the OW devices
+AMPLIFIER_SHIELD_LAST_TRACK = 52
+# Static met2 between a switching line and the storage-node island two rows above it
+ISLAND_SHIELD_ROWS = (21, 32)
+ISLAND_SHIELD_FIRST_TRACK = 29
+
+SUBSTRATE_TAPS = [(10, 10), (10, 30), (52, 38)]
+# A GND row that feeds the tap beside the readout devices
+TAP_GND_ROW = 38
 
 
 @dataclass
@@ -100,15 +142,21 @@ class PixelBuilder:
         if n0 != n1:
             self.layout.route(grid=self.grids["m1m2"], mn=np.array([[m, n0], [m, n1]]))
 
-    def nmos(self, unit, source_track, gate_row, gate_offset=None):
+    def met1_across(self, n, m0, m1):
+        """A short horizontal met1 bridge on row n, for a gate tied to the strip beside it."""
+        half = tech.MET1_WIDTH // 2
+        x0, x1 = sorted((track_x(m0), track_x(m1)))
+        self.rect("met1", x0 - half, track_y(n) - half, x1 + half, track_y(n) + half)
+
+    def nmos(self, unit, source_track, gate_row):
         params = {"w": tech.nm(unit.w_um), "l": tech.nm(unit.l_um)}
-        drain_offset, default_gate = nmos_tracks(params)
+        drain_offset, gate_offset = nmos_tracks(params)
         instance = self.templates["nmos"].generate(name=unit.name, params=params)
         self.layout.place(inst=instance, grid=self.placement,
                           mn=[track_x(source_track) // PLACEMENT_RESOLUTION,
                               track_y(gate_row) // PLACEMENT_RESOLUTION])
-        gate = source_track + (gate_offset if gate_offset is not None else default_gate)
-        placed = Placed(unit.name, instance, source_track, gate, source_track + drain_offset, gate_row)
+        placed = Placed(unit.name, instance, source_track, source_track + gate_offset,
+                        source_track + drain_offset, gate_row)
         self.units[unit.name] = placed
         return placed
 
@@ -125,16 +173,20 @@ class PixelBuilder:
     def group(self, name):
         return [unit for unit in self.design.transistors if unit.group == name]
 
+    def strips(self, devices):
+        """Contact columns of a chain from left to right."""
+        return [devices[0].source_track] + [device.drain_track for device in devices]
+
     # PLAN
     def build(self):
         self.check_plan()
         self.draw_lines()
         self.draw_capacitors()
-        self.draw_injection()
         self.draw_switches()
         self.draw_front_end()
+        self.draw_injection()
+        self.draw_amplifier()
         self.draw_load()
-        self.draw_readout()
         self.draw_implants()
         return self.layout
 
@@ -146,6 +198,18 @@ class PixelBuilder:
             if capacitor.group == "CM" and (tech.nm(capacitor.w_um) > 8880 or tech.nm(capacitor.l_um) > 4160):
                 raise ArupixError(f"{self.design.path}: field 'capacitors.CM': {capacitor.w_um} x "
                                   f"{capacitor.l_um} um does not fit the 8.88 x 4.16 um cap slot")
+        placed = {}
+        for _, groups in LOAD_CHAINS:
+            for name in groups:
+                placed[name] = placed.get(name, 0) + 1
+        for name, count in placed.items():
+            if len(self.group(name)) != count:
+                raise ArupixError(f"{self.design.path}: field 'transistors.{name}.units': the floorplan "
+                                  f"places {count} units, not {len(self.group(name))}")
+        for name, count in (("MW1", 2), ("MIR", 2), ("MRD", 2), ("MIN", 2), ("MW2", 1), ("MRST", 1)):
+            if len(self.group(name)) != count:
+                raise ArupixError(f"{self.design.path}: field 'transistors.{name}.units': the floorplan "
+                                  f"places {count} units, not {len(self.group(name))}")
 
     # LINES
     def draw_lines(self):
@@ -177,20 +241,47 @@ class PixelBuilder:
         for index, capacitor in enumerate(memory):
             x, y = self.cap_origin(index)
             width, length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
-            self.place("mim", capacitor.name, x, y, params={"w": width, "l": length})
+            self.place("mim", capacitor.name, x, y, params={"w": width, "l": length, "top_inset": TOP_PLATE_INSET})
             self.storage_node(index, x, y, width, length)
+        self.draw_shields(memory)
         for track in PLATE_VIA_TRACKS:
-            self.via2(track, PLATE_VIA_ROW)
+            self.plate_via(track_x(track), PLATE_VIA_Y)
         gnd = COLUMN_LINES["GND"]
         self.met2(PLATE_VIA_ROW, gnd, PLATE_VIA_TRACKS[-1], vias=[gnd])
 
+    def plate_via(self, x, y):
+        half = tech.VIA2 // 2
+        self.rect("via2", x - half, y - half, x + half, y + half)
+        met2_x, met2_y = tech.VIA2_MET2_ENCLOSURE
+        self.rect("met2", x - half - met2_x, y - half - met2_y, x + half + met2_x, y + half + met2_y)
+        pad = half + tech.VIA2_MET3_ENCLOSURE
+        self.rect("met3", x - pad, y - pad, x + pad, y + pad)
+
+    def draw_shields(self, memory):
+        """Grounded met4 between the top plates of cells that sit one above the other."""
+        rows = (len(memory) + 1) // 2
+        width = max(tech.nm(capacitor.w_um) for capacitor in memory)
+        length = max(tech.nm(capacitor.l_um) for capacitor in memory)
+        for column_x in CAP_COLUMNS_X:
+            for row in range(rows - 1):
+                top = CAP_FIRST_ROW_Y + row * CAP_ROW_PITCH + length
+                centre = (top + CAP_FIRST_ROW_Y + (row + 1) * CAP_ROW_PITCH) // 2
+                x0 = column_x - tech.CAPM_MET3_ENCLOSURE
+                x1 = column_x + width + tech.CAPM_MET3_ENCLOSURE
+                self.rect("met4", x0, centre - SHIELD_HALF_HEIGHT, x1, centre + SHIELD_HALF_HEIGHT)
+                step = (width - 2000) // (SHIELD_VIAS - 1)
+                for index in range(SHIELD_VIAS):
+                    x = column_x + 1000 + index * step
+                    half = tech.VIA3 // 2
+                    self.rect("via3", x - half, centre - half, x + half, centre + half)
+
     def storage_node(self, index, cap_x, cap_y, width, length):
-        """Met4 from the top plate across to the island where the node drops to met2."""
+        """Met4 from the top plate across to the island where the node drops to the switch source."""
         row = SAMPLE_ROWS[index] - 2
         self.place("node_drop", f"node{index}", track_x(NODE_TRACK), track_y(row))
         tab_y = track_y(row) + NODE_DROP_VIA3_OFFSET
         half = 165
-        if not cap_y + half <= tab_y <= cap_y + length - half:
+        if not cap_y + half + TOP_PLATE_INSET <= tab_y <= cap_y + length - half - TOP_PLATE_INSET:
             raise ArupixError(f"storage node {index} cannot reach its capacitor plate")
         node_x = track_x(NODE_TRACK)
         if index % 2 == 0:
@@ -198,39 +289,19 @@ class PixelBuilder:
         else:
             self.rect("met4", node_x - half, tab_y - half, cap_x + 10, tab_y + half)
 
-    # INJECTION CAPACITOR
-    def draw_injection(self):
-        capacitor = next(c for c in self.design.capacitors if c.group == "CINJ")
-        width, length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
-        x, y = CINJ_ORIGIN
-        self.place("mim", capacitor.name, x, y, params={"w": width, "l": length})
-        node_x = track_x(STRIP_TRACK)
-
-        # bottom plate down to the INJ line
-        inj_y = track_y(self.rows["INJ"])
-        self.rect("met3", x - tech.CAPM_MET3_ENCLOSURE, inj_y - 165, node_x + 250, y)
-        self.via2(STRIP_TRACK, self.rows["INJ"])
-
-        # top plate up to the PD island, which must clear the plate rules
-        self.place("node_drop", "node_pd", node_x, track_y(PD_ROW))
-        island_bottom = track_y(PD_ROW) - 250
-        if island_bottom - (y + length) < tech.CAPM_FOREIGN_MET3_SPACE:
-            raise ArupixError("the PD island is too close to the injection capacitor")
-        self.rect("met4", node_x - 165, y, node_x + 165, track_y(PD_ROW) + NODE_DROP_VIA3_OFFSET + 165)
-
     # MEMORY SWITCHES
     def draw_switches(self):
         switches = self.group("MS")
         for index, unit in enumerate(switches):
             gate_row = SAMPLE_ROWS[index]
             device = self.nmos(unit, SWITCH_SOURCE_TRACK, gate_row)
-            if device.drain_track != OW_TRACK or device.gate_track != NODE_TRACK:
-                raise ArupixError(f"{unit.name}: the switch must span tracks "
-                                  f"{SWITCH_SOURCE_TRACK} to {OW_TRACK}")
+            if device.drain_track != OW_TRACK:
+                raise ArupixError(f"{unit.name}: the switch must span tracks {SWITCH_SOURCE_TRACK} to {OW_TRACK}")
             self.via1(device.gate_track, gate_row)
-            source_row = gate_row - 2
-            self.met2(source_row, SWITCH_SOURCE_TRACK, NODE_TRACK, vias=[SWITCH_SOURCE_TRACK])
-        first, last = SAMPLE_ROWS[0] - 2, SAMPLE_ROWS[len(switches) - 1] - 1
+            # The island's via2 sits on this via1, so the storage node has no met2 run of its own.
+            self.via1(SWITCH_SOURCE_TRACK, gate_row - 2)
+        # The trunk runs past the top gate row so that every sample line crosses it once in full.
+        first, last = SAMPLE_ROWS[0] - 2, SAMPLE_ROWS[len(switches) - 1]
         self.met1(OW_TRACK, first, last)
 
     # DIODE, RESET, INPUT PAIR, INPUT SWITCH
@@ -243,123 +314,143 @@ class PixelBuilder:
             raise ArupixError(f"{self.design.path}: field 'diode.D1': the guard ring no longer meets the GND line")
         self.place("diode_ring", "D1", track_x(centre_m), track_y(centre_n), params=params)
         self.diode_params = params
+        ring_right = centre_m + ring_tracks
 
-        # PD: island, reset source, diode, input gates
-        units = self.group("MIN")
-        gates = [20 + 2 * index for index in range(len(units))]
-        self.met2(PD_ROW, STRIP_TRACK, max(gates), vias=[4, centre_m] + gates)
-
-        # MRST
-        reset = self.group("MRST")[0]
-        rst_row = self.rows["RST"]
-        device = self.nmos(reset, 4, rst_row)
-        self.via1(device.gate_track, rst_row)
-        self.met1(device.source_track, rst_row - 1, PD_ROW)
-        self.met2(rst_row - 1, COLUMN_LINES["VRST"], device.drain_track,
-                  vias=[COLUMN_LINES["VRST"], device.drain_track])
+        # MRST below the PD row, its gate reached from the RST line below
+        reset = self.nmos(self.group("MRST")[0], RESET_SOURCE_TRACK, RESET_GATE_ROW)
+        pin_row = RESET_GATE_ROW - 1
+        self.met1(reset.gate_track, self.rows["RST"], RESET_GATE_ROW)
+        self.via1(reset.gate_track, self.rows["RST"])
+        vrst = COLUMN_LINES["VRST"]
+        self.met2(pin_row, vrst, reset.source_track, vias=[vrst, reset.source_track])
+        self.met1(reset.drain_track, pin_row, PD_ROW)
 
         # MIN: drains on NI, sources on GND
-        columns = {}
-        for index, unit in enumerate(units):
-            left = 19 + 2 * index
-            device = self.nmos(unit, left, PD_ROW)
-            drain, source = (device.source_track, device.drain_track) if index % 2 == 0 else \
-                (device.drain_track, device.source_track)
-            columns.setdefault("NI", set()).add(drain)
-            columns.setdefault("GND", set()).add(source)
-        switch_source = 23
-        ni = sorted(columns["NI"] | {switch_source})
-        self.met2(PD_ROW - 1, ni[0], ni[-1], vias=ni)
-        gnd = sorted(columns["GND"])
-        self.met2(PD_ROW - 2, COLUMN_LINES["GND"], gnd[-1], vias=[COLUMN_LINES["GND"]] + gnd)
+        units = self.group("MIN")
+        devices = self.chain(units, INPUT_FIRST_TRACK, PD_ROW)
+        strips = self.strips(devices)
+        ni = strips[0::2]
+        gnd = strips[1::2]
+        gates = [device.gate_track for device in devices]
 
-        # MW2 above the input pair
-        unit = self.group("MW2")[0]
-        row = self.rows["WRITE_INPUT"]
-        device = self.nmos(unit, switch_source, row)
-        self.via1(device.gate_track, row)
-        self.met1(switch_source, PD_ROW - 1, row - 2)
-        ow_row = row + 2
-        self.met1(device.drain_track, row - 1, ow_row)
-        self.met2(ow_row, device.drain_track, OW_TRACK, vias=[device.drain_track, OW_TRACK])
+        # PD: injection tab, reset, diode, input gates
+        self.met2(PD_ROW, CINJ_VIA_TRACK, max(gates), vias=[reset.drain_track, centre_m] + gates)
+
+        # MW2 beside the input pair, gate reached from the WRITE_INPUT line below
+        switch = self.nmos(self.group("MW2")[0], INPUT_SWITCH_TRACK, PD_ROW)
+        self.met1(switch.gate_track, self.rows["WRITE_INPUT"], PD_ROW)
+        self.via1(switch.gate_track, self.rows["WRITE_INPUT"])
+        self.met2(PD_ROW - 2, min(ni), switch.source_track, vias=ni + [switch.source_track])
+        self.met2(PD_ROW - 1, ring_right, max(gnd), vias=[ring_right] + gnd)
+        self.met2(PD_ROW - 1, switch.drain_track, OW_TRACK, vias=[switch.drain_track, OW_TRACK])
 
         for index, (m, n) in enumerate(SUBSTRATE_TAPS):
             self.place("substrate_tap", f"tap{index}", track_x(m), track_y(n))
+        gnd = COLUMN_LINES["GND"]
+        far = max(m for m, n in SUBSTRATE_TAPS if n == TAP_GND_ROW)
+        self.met2(TAP_GND_ROW, gnd, far, vias=[gnd, far])
+
+        # Shields of the front-end band and of the islands next to RST and READ
+        first, last = FRONT_END_SHIELD_TRACKS
+        for row in FRONT_END_SHIELD_ROWS:
+            self.met2(row, first, last, vias=[gnd, centre_m - ring_tracks, ring_right])
+        vdd = COLUMN_LINES["VDD"]
+        for row in FRONT_END_SHIELD_ROWS:
+            self.met2(row, vdd, AMPLIFIER_SHIELD_LAST_TRACK, vias=[vdd])
+        for row in ISLAND_SHIELD_ROWS:
+            self.met2(row, ISLAND_SHIELD_FIRST_TRACK, vdd, vias=[vdd])
+
+    # INJECTION CAPACITOR
+    def draw_injection(self):
+        capacitor = next(c for c in self.design.capacitors if c.group == "CINJ")
+        width, length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
+        via_y = track_y(PD_ROW)
+        capm_y = via_y + tech.VIA2 // 2 + CINJ_CAPM_GAP
+        self.place("mim", capacitor.name, CINJ_X, capm_y, params={"w": width, "l": length})
+
+        # PD plate down to the PD row
+        self.via2(CINJ_VIA_TRACK, PD_ROW)
+        pad = tech.VIA2 // 2 + tech.VIA2_MET3_ENCLOSURE
+        via_x = track_x(CINJ_VIA_TRACK)
+        self.rect("met3", via_x - pad, via_y - pad, via_x + pad, capm_y)
+
+        # top plate up to the INJ island, which must clear the plate rules
+        inj_row = self.rows["INJ"]
+        self.place("node_drop", "node_inj", track_x(INJ_ISLAND_TRACK), track_y(inj_row))
+        island_bottom = track_y(inj_row) - 250
+        if island_bottom - (capm_y + length) < tech.CAPM_FOREIGN_MET3_SPACE:
+            raise ArupixError("the INJ island is too close to the injection capacitor")
+        strap_x = track_x(INJ_ISLAND_TRACK)
+        self.rect("met4", strap_x - 165, capm_y + length // 2, strap_x + 165,
+                  track_y(inj_row) + NODE_DROP_VIA3_OFFSET + 165)
+
+    # AMPLIFIER AND READOUT
+    def draw_amplifier(self):
+        vdd = COLUMN_LINES["VDD"]
+        col = COLUMN_LINES["COL"]
+
+        # MW1: drains on NL, source on OW, gates from the WRITE_LOAD line below
+        switches = self.chain(self.group("MW1"), LOAD_SWITCH_TRACK, LOAD_SWITCH_GATE_ROW)
+        nl_strips = self.strips(switches)[0::2]
+        ow_strip = self.strips(switches)[1]
+        for device in switches:
+            self.met1(device.gate_track, self.rows["WRITE_LOAD"], LOAD_SWITCH_GATE_ROW)
+            self.via1(device.gate_track, self.rows["WRITE_LOAD"])
+
+        # MIR: drain on VDD, sources on SF, gates on OW
+        follower = self.chain(self.group("MIR"), FOLLOWER_TRACK, FOLLOWER_GATE_ROW)
+        follower_strips = self.strips(follower)
+        follower_gates = [device.gate_track for device in follower]
+
+        # MRD: drain on COL, sources on SF, gates from the READ line below
+        select = self.chain(self.group("MRD"), SELECT_TRACK, SELECT_GATE_ROW)
+        select_strips = self.strips(select)
+        for device in select:
+            self.met1(device.gate_track, self.rows["READ"], SELECT_GATE_ROW)
+            self.via1(device.gate_track, self.rows["READ"])
+
+        # OW from the trunk to MW1 and the follower gates
+        self.met2(FOLLOWER_GATE_ROW, OW_TRACK, max(follower_gates), vias=[OW_TRACK, ow_strip] + follower_gates)
+        sf = follower_strips[0::2] + select_strips[0::2]
+        self.met2(FOLLOWER_GATE_ROW - 1, min(sf), max(sf), vias=sf)
+        self.met2(FOLLOWER_GATE_ROW - 2, min(nl_strips), max(nl_strips), vias=nl_strips)
+        self.met2(FOLLOWER_GATE_ROW - 2, select_strips[1], col, vias=[select_strips[1], col])
+        self.met2(FOLLOWER_GATE_ROW - 3, vdd, follower_strips[1], vias=[vdd, follower_strips[1]])
+        self.nl_track = nl_strips[0]
 
     # LOAD
     def draw_load(self):
         vdd = COLUMN_LINES["VDD"]
-        first = 36
+        remaining = {name: list(self.group(name)) for name in ("MBI", "MBT0", "MBT1")}
+        lowest = None
+        for gate_row, names in LOAD_CHAINS:
+            units = [remaining[name].pop(0) for name in names]
+            devices = self.chain(units, LOAD_FIRST_TRACK, gate_row)
+            strips = self.strips(devices)
+            nl, supply = strips[0::2], strips[1::2]
+            pin_row = gate_row - 1
+            if len(nl) > 1:
+                self.met2(pin_row, min(nl), max(nl), vias=nl)
+            for track in supply:
+                self.met1(track, gate_row - 2, pin_row)
+            self.met2(gate_row - 2, vdd, max(supply), vias=[vdd] + supply)
 
-        # MBI: gates and drains on VDD, sources on NL
-        base_row = 7
-        base = self.chain(self.group("MBI"), first, base_row)
-        columns = self.chain_columns(base, first)
-        self.met2(base_row - 1, first, max(columns["NL"]), vias=columns["NL"])
-        gates = [device.gate_track for device in base]
-        self.met2(base_row, vdd, max(gates + columns["VDD"]), vias=[vdd] + gates + columns["VDD"])
-        for track in columns["VDD"]:
-            self.met1(track, base_row - 1, base_row)
+            # Trim gates take the line on their own row, base gates tie to the VDD strip beside them.
+            for device, name in zip(devices, names):
+                if name == "MBI":
+                    tie = device.drain_track if device.drain_track in supply else device.source_track
+                    self.met1(tie, pin_row, gate_row)
+                    self.met1_across(gate_row, device.gate_track, tie)
+                else:
+                    if self.rows[name.replace("MBT", "TRIM")] != gate_row:
+                        raise ArupixError(f"{name}: the trim unit must sit on its TRIM line")
+                    self.via1(device.gate_track, gate_row)
+            lowest = pin_row if lowest is None else min(lowest, pin_row)
 
-        # MBT0 and MBT1: gates on TRIM0 and TRIM1
-        trim_row = self.rows["TRIM0"]
-        trim_units = self.group("MBT0") + self.group("MBT1")
-        trims = self.chain(trim_units, first, trim_row)
-        trim_columns = self.chain_columns(trims, first)
-        nl_row = base_row + 1
-        self.met2(nl_row, first, max(trim_columns["NL"]), vias=trim_columns["NL"])
-        for track in trim_columns["NL"]:
-            self.met1(track, trim_row - 1, nl_row)
-        for track in trim_columns["VDD"]:
-            self.met1(track, trim_row - 1, base_row)
-            if track not in columns["VDD"]:
-                self.via1(track, base_row)
-        for device, unit in zip(trims, trim_units):
-            if unit.group == "MBT0":
-                self.via1(device.gate_track, trim_row)
-            else:
-                self.met1(device.gate_track, trim_row, self.rows["TRIM1"])
-                self.via1(device.gate_track, self.rows["TRIM1"])
-
-        # MW1: drains on NL, sources on OW
-        row = self.rows["WRITE_LOAD"]
-        switches = self.chain(self.group("MW1"), first, row)
-        switch_columns = self.chain_columns(switches, first, left_net="NL", right_net="OW")
-        for device in switches:
-            self.via1(device.gate_track, row)
-        ow_row, nl_row = 16, 17
-        ow = switch_columns["OW"]
-        self.met2(ow_row, OW_TRACK, max(ow), vias=[OW_TRACK] + ow)
-        nl = switch_columns["NL"]
-        if len(nl) > 1:
-            self.met2(nl_row, min(nl), max(nl), vias=nl)
-
-        # NL trunk on the first column, from the base units up to MW1
-        self.met1(first, base_row - 1, row - 1)
-
-    def chain_columns(self, devices, first, left_net="NL", right_net="VDD"):
-        columns = {left_net: [], right_net: []}
-        for index, device in enumerate(devices):
-            for position, track in enumerate((device.source_track, device.drain_track)):
-                net = (left_net, right_net)[(index + position) % 2]
-                if track not in columns[net]:
-                    columns[net].append(track)
-        return columns
-
-    # READOUT
-    def draw_readout(self):
-        row = self.rows["READ"]
-        follower = self.nmos(self.group("MIR")[0], 44, row)
-        select = self.nmos(self.group("MRD")[0], follower.drain_track, row)
-        self.via1(select.gate_track, row)
-        ow_row = row + 2
-        self.met1(follower.gate_track, row, ow_row)
-        self.met2(ow_row, OW_TRACK, follower.gate_track, vias=[OW_TRACK, follower.gate_track])
-        pin_row = 21
-        vdd = COLUMN_LINES["VDD"]
-        self.met2(pin_row, vdd, follower.source_track, vias=[vdd, follower.source_track])
-        col = COLUMN_LINES["COL"]
-        self.met2(pin_row, select.drain_track, col, vias=[select.drain_track, col])
+        # NL trunk from the lowest chain up to MW1
+        if LOAD_FIRST_TRACK != self.nl_track:
+            raise ArupixError("the NL trunk must meet MW1's first drain column")
+        self.met1(LOAD_FIRST_TRACK, lowest, LOAD_SWITCH_GATE_ROW - 1)
 
     # IMPLANTS
     def draw_implants(self):

@@ -301,9 +301,11 @@ def draw_mim(params):
     geometry.add("capm", _rect("capm", 0, 0, width, length))
     enclosure = tech.CAPM_MET3_ENCLOSURE
     geometry.add_pin("bottom", _rect("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
-    geometry.add_pin("top", _rect("met4", 0, 0, width, length))
+    inset = params.get("top_inset", 0)
+    geometry.add_pin("top", _rect("met4", 0, inset, width, length - inset))
     columns = tech.contact_row(0, width, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
-    rows = tech.contact_row(0, length, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
+    row_enclosure = max(tech.CAPM_VIA3_ENCLOSURE, inset + tech.VIA3_MET4_ENCLOSURE)
+    rows = tech.contact_row(0, length, tech.VIA3, tech.VIA3_SPACE, row_enclosure)
     for i, x in enumerate(columns):
         for j, y in enumerate(rows):
             geometry.add(f"via3_{i}_{j}", _rect("via3", x, y, x + tech.VIA3, y + tech.VIA3))
