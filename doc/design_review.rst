@@ -1,0 +1,196 @@
+Design review findings
+======================
+
+**Draft.**
+
+The FAPS pixel on sky130A resets its sensing diode and writes a burst of ten samples into in-pixel MIM
+cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
+the column line. The design is given in "Arupix architecture", and the findings R1 to R11 in "Design
+review of the architecture". This note keeps our own table of those findings, with the fix we took
+and the test or run that holds each one. It then adds three cases from a second review of the plan.
+
+State of the project
+--------------------
+
+We have built these parts:
+
+- the spec reader, ``arupix/spec.py``, with its tests in ``tests/test_spec.py``
+- the hand-sized design file ``designs/faps_sky130.sized.yaml``
+- the schematic template
+- the laygo2 layout, with its tests in ``tests/test_layout.py``
+- the transient proof bench ``benches/transient.sp``, which prints ``ow_preset_v`` and
+  ``follower_margin_v`` for R1
+- the signoff configuration
+
+These parts are not built yet:
+
+- the equations, the runner, the device tables, the sizing solver and the trim solver
+- the gain, noise, settling, droop, pattern, predict, calibration and shifter benches
+- the guard-ring check
+- the row driver
+- the SG13G2 pixel
+
+Where the part that would test a finding is not built, the table names the row of signoff/pending
+that stands for it. We treat such a finding as open until its row leaves the pending list.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With one WRITE line, MW1 opens near 2.6 V on the falling edge while MW2 stays on down to
+       about 1.2 V, so MIN discharges OW in between. After a read preset at ss_cold every reading
+       lands low and the bottom of the range cuts the follower off.
+     - high
+     - Separate lines WRITE_LOAD and WRITE_INPUT, with WRITE_INPUT falling 5 ns first. This is built
+       in the design file and in the transient stimulus.
+     - ``tests/test_benches.py`` checks the order of the edges. ``benches/transient.sp`` prints
+       ``ow_preset_v`` and ``follower_margin_v`` at every corner, and no limits row holds them yet.
+       The transient with the row driver's real edges waits for ``arupix:row_driver``.
+   * - R2
+     - At ss_cold the OW span that stays within 2% of a straight line is at most about 0.41 V. That
+       holds about 16,400 e against the 20,000 e row, and the RST release costs up to 3,400 e more.
+     - high
+     - We budget from the simulated 2% span at ss_cold, with a wide follower at low current, which
+       the design file has as MIR 4/0.5 and a 2 uA column sink. At the upper gain edge 20,000 e may
+       use at most 85% of the span after the reset step. VRST comes from a transient, and the linear
+       range is fitted only over the points up to each charge.
+     - Not built. The gain bench stands on ``faps_sky130:spec:linear_range``, and the span check of
+       the solver on ``arupix:sizing``.
+   * - R3
+     - MW1 is in series with the load at small overdrive and cancels most of the body term. The
+       planned gain formula then reads 14% low, while the formula without gmb reads right, so the
+       true equation fails the 10% row and the gmb fault passes.
+     - high
+     - MW1's W/L is at least four times the whole load's at code 3, and the equations carry MW1's
+       series conductance.
+     - ``review_problems`` in ``arupix/design.py`` holds the W/L rule, and ``tests/test_spec.py``
+       calls it. The equations stand on ``arupix:equations``, the predict bench on
+       ``faps_sky130:spec:prediction_gain`` and the fault on ``arupix:fault:gmb_dropped``.
+   * - R4
+     - The amplifier and the memory switch share the sampled white noise, each with its own weight.
+       Adding the amplifier terms to kT/CM counts kT/C twice, and the prediction row fails at every
+       corner.
+     - high
+     - The equations carry the closed form of the two-pole network, and the switch's noise density
+       comes from the device tables. kT/CM stays only as a bound in the ENC budget, and a NaN from
+       .noise fails the comparison.
+     - Not built. It stands on ``arupix:equations`` and ``faps_sky130:spec:prediction``.
+   * - R5
+     - The sizing solver undoes a fault planted in the pixel spec by re-sizing the load. A MIN at the
+       kit's minimum width has no model at half width and stops ngspice, and a trim solver that
+       raises when no code fits is a crash, not a catch.
+     - high
+     - MIN is drawn as at least two equal units. Rendering reads the committed design file without
+       re-solving, so the fault is a patch that removes one MIN unit. The trim solver always prints
+       its code and trim_error_pct.
+     - ``review_problems`` holds the unit count, and ``tests/test_spec.py`` calls it. The fault
+       stands on ``arupix:fault:min_half_width``, the trim solver on ``arupix:trim`` and the row
+       it must fail on ``faps_sky130:spec:trim_window``.
+   * - R6
+     - With two base load units the trim steps are 12 to 18%, wider than the 12% window. A corner
+       whose gain falls mid-step then misses the window on both neighbouring codes.
+     - medium
+     - At least four base units, with trim segments of one and two units. The steps are then at
+       most 11% and the span reaches 0.76.
+     - ``review_problems`` holds the unit counts, and ``tests/test_spec.py`` calls it. The solver
+       test with gains placed mid-step stands on ``arupix:trim``, and the trim error at every corner
+       on ``faps_sky130:spec:trim_window``.
+   * - R7
+     - On SG13G2 the n+ diode has no nSD layer, so a check that looks for diodes the sky130 way finds
+       none and passes with the ring deleted. A check of geometry alone also passes a closed ring
+       that floats.
+     - medium
+     - The check requires exactly one diode per pixel, derives its layers per kit, and requires the
+       diode in a hole of a closed p+ tap ring that is traced to the GND label on the first metal.
+       The fault runs the check as command and says.
+     - Not built. It stands on ``arupix:guard_ring``.
+   * - R8
+     - At ff_hot kT is 19% up and the MIM capacitors are at their low corner. The plan's write noise
+       alone then reaches 27.4 e after CDS on sky130 and 31.6 e on SG13G2, and the missing preset
+       term adds about 11 e per CDS pair.
+     - high
+     - We budget at ff_hot with low capacitors, add the preset term to the equations, take CM near
+       the area limit and keep COW large and A low. The preset share is subtracted using the first
+       column sample, as the transient bench already does. At least 12 e must be left for readout,
+       and the total must stay 15% under 30 e.
+     - Not built. The noise bench stands on ``faps_sky130:spec:enc_cds`` and ``faps_sg13g2:*``, and
+       the preset term on ``arupix:equations``.
+   * - R9
+     - The benches cost far more time than planned. A calibration sample takes 25 to 45 s, a
+       one-minute noise bench gives only about 15 independent pairs, and the full set comes to
+       about 80 core-minutes a kit.
+     - high
+     - Every corner and sample runs in its own process, the calibration folds its injections into
+       one burst, and the noise bench uses at least 200 pairs with 15% margin on ENC. CI is timed on
+       2 cores.
+     - Not run. The runner stands on ``arupix:runner`` and the noise bench on
+       ``faps_sky130:spec:enc_cds``. No row stands for the timed CI run, which waits for the full
+       bench set.
+   * - R10
+     - At the top of the range at ss_cold a 0.42/0.5 memory switch has 38 to 89 kOhm. Its Ron CM
+       adds 2.8 to 6.7 ns to the amplifier's 12 ns and leaves about 1.4% error after 80 ns.
+     - medium
+     - The amplifier time constant plus Ron CM is held at 15 ns or less there, with memory switches
+       1 to 2 um wide whose junctions count in Cstray.
+     - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The
+       settling bench stands on ``faps_sky130:spec:settling_error``, and the time constant check on
+       ``arupix:sizing``.
+   * - R11
+     - The plan stated the leakage budget as 5 fA, where 7.5 mV on 75 fF over 100 us is 5.6 pA. The
+       default gmin then looked far larger than the budget, when it is about a quarter of it.
+     - low
+     - The plan states 5.6 pA, and the droop bench still sets gmin to 1e-15.
+     - Not built. It stands on ``faps_sky130:spec:hold_droop``.
+
+Second review of the plan
+-------------------------
+
+A second look at the plan found three more cases in which a bench can pass a design that fails.
+
+Row driver edges against the write order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 5 ns stagger of R1 holds for the sharp edges of the rendered stimulus, which is what the pixel
+benches use. At the far end of a row line the fall can have a time constant of 10 ns. WRITE_INPUT
+then needs about 10 ns to fall from 3.3 V to the 1.2 V where MW2 opens, while WRITE_LOAD reaches the
+2.6 V where MW1 opens about 2.4 ns after its own edge. MW1 therefore opens about 3 ns before MW2,
+and MIN empties OW as in R1.
+
+The rule is that the pixel benches must be driven with far-end waveforms recorded from the extracted
+row driver at the same corner, each line with its own load of 40 pixels. If the order fails, the
+stagger is widened.
+
+Status: not built. It stands on ``arupix:row_driver``.
+
+Trim code of the other benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the gain bench is held to the chosen trim code. The input-referred amplifier noise goes as
+sqrt(A + 1) / A, and code 3 lowers A by about a quarter, so the noise at code 3 is about 21% above
+that at code 0. A noise bench left at code 0 reads about 21% low for a corner that needs code 3.
+
+The rule is that at each corner the gain sweep chooses the code first. Every other pixel bench then
+runs at that code and prints it.
+
+Status: not built. It stands on ``arupix:trim`` and ``faps_sky130:spec:enc_cds``.
+
+Start of the settling write
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench reads the inverse pattern out destructively before it writes the measured burst.
+The read leaves each cell at (CM VM + Cstray VP) / (CM + Cstray), not at the opposite level. The
+measured write therefore starts closer to its target, and its error reads about a quarter low.
+
+The rule is that the measured burst is written directly over the inverse pattern, without reading it
+out. A second burst starts with every cell at 0 V, and the bench reports the worse of the two.
+
+Status: not built. It stands on ``faps_sky130:spec:settling_error``.

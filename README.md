@@ -1,0 +1,50 @@
+# Arupix
+
+Arupix sizes, netlists, lays out and signs off the FAPS pixel, an NMOS-only burst-capture pixel on sky130A at 3.3 V. The sensing diode drives an inverting write amplifier with a 2-bit trimmed load, which writes a burst of samples 100 ns apart into ten in-pixel MIM memory cells. A source follower reads the cells out destructively onto the column line at 1 MHz. The pixel is 25 um square, uses no PMOS and no n-well, and abuts in both directions. The ports, timing and budgets are given in "Arupix architecture", and the findings against it in "Design review of the architecture". We keep our own table of those findings in doc/design_review.rst.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands build and check the design:
+
+```
+make build
+make test
+```
+
+`make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the default spec on sky130A. The schematic, the transient stimulus and the layout are written to build/sky130/.
+
+`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. The last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints just before the sign-off. The make target fails when pytest or signoff fails, and CI runs `make test` through .ci/run.
+
+`make signoff` runs only the sign-off after a build, and `make clean` removes build/.
+
+## Tools
+
+The project needs these from the machine. None of them is installed by the project.
+
+| tool | use |
+|---|---|
+| Python 3.11 | the arupix package and its tests |
+| ngspice | the benches |
+| Magic | extraction and DRC under signoff |
+| Netgen | LVS under signoff |
+| KLayout | DRC under signoff |
+| signoff | the sign-off, on the PATH |
+| $PDK_ROOT | must hold sky130A |
+
+The Python packages, laygo2 and the klayout module among them, come from the registry into build/venv.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering |
+| arupix/layout/ | the pixel layout on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
+| arupix/templates/ | jinja2 templates of the pixel schematic and the transient stimulus |
+| benches/ | ngspice decks that signoff simulates on the extracted pixel |
+| designs/ | sized design files, committed, from which every netlist and layout is rendered |
+| specs/ | pixel specs in YAML |
+| signoff/ | the signoff configuration, the locked limits files and the pending list |
+| tests/ | pytest tests |
+| doc/ | engineering notes |
+
+build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.
