@@ -1,8 +1,6 @@
 Design review findings
 ======================
 
-**Draft.**
-
 The FAPS pixel on sky130A resets its sensing diode and writes a burst of ten samples into in-pixel MIM
 cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
 the column line. The design is given in "Arupix architecture", and the findings R1 to R11 in "Design
@@ -15,11 +13,12 @@ State of the project
 We have built these parts:
 
 - the spec reader, ``arupix/spec.py``, with its tests in ``tests/test_spec.py``
-- the hand-sized design file ``designs/faps_sky130.sized.yaml``
+- the design file ``designs/faps_sky130.sized.yaml``, sized by hand against the extracted loads
 - the schematic template
 - the laygo2 layout, with its tests in ``tests/test_layout.py``
 - the transient proof bench ``benches/transient.sp``, which prints ``ow_preset_v`` and
   ``follower_margin_v`` for R1
+- the coupling measurement ``arupix couplings``, with its tests in ``tests/test_couplings.py``
 - the signoff configuration
 
 These parts are not built yet:
@@ -53,14 +52,16 @@ Findings
      - Separate lines WRITE_LOAD and WRITE_INPUT, with WRITE_INPUT falling 5 ns first. This is built
        in the design file and in the transient stimulus.
      - ``tests/test_benches.py`` checks the order of the edges. ``benches/transient.sp`` prints
-       ``ow_preset_v`` and ``follower_margin_v`` at every corner, and no limits row holds them yet.
-       The transient with the row driver's real edges waits for ``arupix:row_driver``.
+       ``ow_preset_v`` and ``follower_margin_v`` at every corner, and no limits row holds them. In
+       the signoff run of the redrawn layout OW sat at 1.40 V after the preset at ss_cold, and the
+       follower kept 0.29 V of margin. The transient with the row driver's real edges waits for
+       ``arupix:row_driver``, and the second review below shows that it can still fail.
    * - R2
      - At ss_cold the OW span that stays within 2% of a straight line is at most about 0.41 V. That
        holds about 16,400 e against the 20,000 e row, and the RST release costs up to 3,400 e more.
      - high
      - We budget from the simulated 2% span at ss_cold, with a wide follower at low current, which
-       the design file has as MIR 4/0.5 and a 2 uA column sink. At the upper gain edge 20,000 e may
+       the design file has as MIR of two 2/0.5 units and a 2 uA column sink. At the upper gain edge 20,000 e may
        use at most 85% of the span after the reset step. VRST comes from a transient, and the linear
        range is fitted only over the points up to each charge.
      - Not built. The gain bench stands on ``faps_sky130:spec:linear_range``, and the span check of
@@ -141,7 +142,8 @@ Findings
      - medium
      - The amplifier time constant plus Ron CM is held at 15 ns or less there, with memory switches
        1 to 2 um wide whose junctions count in Cstray.
-     - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The
+     - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The switches
+       are now 1 um wide, the narrowest the fix allows, so that they stack four rows apart. The
        settling bench stands on ``faps_sky130:spec:settling_error``, and the time constant check on
        ``arupix:sizing``.
    * - R11
@@ -155,21 +157,63 @@ Second review of the plan
 -------------------------
 
 A second look at the plan found three more cases in which a bench can pass a design that fails.
+We ran one simulation, for the first case. The other two rest on the parts that are not built yet,
+and we checked them by calculation only.
 
 Row driver edges against the write order
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The 5 ns stagger of R1 holds for the sharp edges of the rendered stimulus, which is what the pixel
-benches use. At the far end of a row line the fall can have a time constant of 10 ns. WRITE_INPUT
-then needs about 10 ns to fall from 3.3 V to the 1.2 V where MW2 opens, while WRITE_LOAD reaches the
-2.6 V where MW1 opens about 2.4 ns after its own edge. MW1 therefore opens about 3 ns before MW2,
-and MIN empties OW as in R1.
+benches use. At the far end of a row line both edges are slow. MW1, with its source on OW, opens
+when WRITE_LOAD falls to about 2.6 V, while MW2 opens only when WRITE_INPUT reaches about 1.2 V.
+With a slow fall MW1 opens first, and MIN empties OW as in R1.
 
-The rule is that the pixel benches must be driven with far-end waveforms recorded from the extracted
-row driver at the same corner, each line with its own load of 40 pixels. If the order fails, the
-stagger is widened.
+We ran the transient proof bench on signoff's extracted netlist of commit 70f04c7, at tt and at
+ss_cold, once as committed and once with both write lines fed through 10 kOhm and 1 pF. The results
+were as follows.
 
-Status: not built. It stands on ``arupix:row_driver``.
+.. list-table::
+   :header-rows: 1
+
+   * - Write edges
+     - Corner
+     - OW after the preset
+     - Follower margin
+   * - 1 ns, 5 ns stagger
+     - tt
+     - 1.67 V
+     - 0.43 V
+   * - 10 ns, 5 ns stagger
+     - tt
+     - 0.42 V
+     - -0.16 V
+   * - 10 ns, 15 ns stagger
+     - tt
+     - 1.63 V
+     - 0.42 V
+   * - 1 ns, 5 ns stagger
+     - ss_cold
+     - 1.49 V
+     - 0.26 V
+   * - 10 ns, 5 ns stagger
+     - ss_cold
+     - 0.48 V
+     - -0.14 V
+   * - 10 ns, 15 ns stagger
+     - ss_cold
+     - 1.48 V
+     - 0.26 V
+
+With the slow edges OW fell to about 0.45 V after every write slot and every preset, and the first
+column sample was taken with the follower cut off. The samples on CM were not harmed, because each is
+taken before the write lines fall. A 15 ns stagger cured it at both corners. To fit, that run also
+moved the SAMPLE fall of each write slot 10 ns earlier, so it does not separate the two changes.
+
+The case holds. The rule is that the pixel benches must be driven with far-end waveforms recorded
+from the extracted row driver at the same corner, each line with its own load of 40 pixels, and the
+stagger is widened until MW2 opens first.
+
+Status: still open. It stands on ``arupix:row_driver``, whose pending row carries the rule.
 
 Trim code of the other benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -177,20 +221,24 @@ Trim code of the other benches
 Only the gain bench is held to the chosen trim code. The input-referred amplifier noise goes as
 sqrt(A + 1) / A, and code 3 lowers A by about a quarter, so the noise at code 3 is about 21% above
 that at code 0. A noise bench left at code 0 reads about 21% low for a corner that needs code 3.
+Settling moves the other way and is slowest at code 0, so no single code serves every bench.
 
 The rule is that at each corner the gain sweep chooses the code first. Every other pixel bench then
 runs at that code and prints it.
 
-Status: not built. It stands on ``arupix:trim`` and ``faps_sky130:spec:enc_cds``.
+Status: not built yet. It stands on ``arupix:trim`` and ``faps_sky130:spec:enc_cds``, whose pending
+rows carry the rule.
 
 Start of the settling write
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The settling bench reads the inverse pattern out destructively before it writes the measured burst.
-The read leaves each cell at (CM VM + Cstray VP) / (CM + Cstray), not at the opposite level. The
-measured write therefore starts closer to its target, and its error reads about a quarter low.
+The planned settling bench reads the inverse pattern out destructively before it writes the measured
+burst. The read leaves each cell at (CM VM + Cstray VP) / (CM + Cstray), not at the opposite level.
+With a 15% stray share the measured write starts about a quarter closer to its target, and its error
+reads about a quarter low.
 
 The rule is that the measured burst is written directly over the inverse pattern, without reading it
 out. A second burst starts with every cell at 0 V, and the bench reports the worse of the two.
 
-Status: not built. It stands on ``faps_sky130:spec:settling_error``.
+Status: not built yet. It stands on ``faps_sky130:spec:settling_error``, whose pending row carries
+the rule.

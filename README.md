@@ -17,6 +17,8 @@ make test
 
 `make signoff` runs only the sign-off after a build, and `make clean` removes build/.
 
+After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
+
 ## Tools
 
 The project needs these from the machine. None of them is installed by the project.
@@ -45,6 +47,6 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 | specs/ | pixel specs in YAML |
 | signoff/ | the signoff configuration, the locked limits files and the pending list |
 | tests/ | pytest tests |
-| doc/ | engineering notes |
+| doc/ | engineering notes: the design review table and the coupling note |
 
 build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.

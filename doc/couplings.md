@@ -1,0 +1,118 @@
+# Couplings into the sensitive nodes
+
+The pixel has three kinds of node that hold a signal while row lines switch beside them. PD holds the collected charge during the burst, OW floats during each readout after its preset, and each storage node holds its sample from its write until its read. This note gives the largest wiring capacitances into them, read from signoff's extracted netlist, before and after the redraw of the pixel layout.
+
+## Why they matter
+
+- A sample line that couples into PD moves the diode only while that cell is sampled, so the shift lands in that one cell. At tt, 0.01 fF from a 3.3 V edge moves PD by about 2 mV, which the amplifier writes as about 4 mV. A coupling into PD must therefore be near zero or the same for every sample line.
+- A sample line that couples into OW adds a pedestal to the reading of its own cell, about 3.3 V times the coupling over CM plus Cstray. Equal couplings cancel in CDS, and a spread of 0.1 fF gives about 3 mV at the column.
+- A line that ends a storage interval at another level than it began shifts the stored sample. RST and READ are high during readout and low when a cell is written, so their couplings into a storage node must stay well under 0.05 fF. The sample lines and the write lines return to their level and leave no net shift.
+
+## The redraw
+
+- The memory switches are 1 um wide and sit four rows apart, which frees rows 40 to 48 of the cell. The diode, MRST, the input pair and the injection capacitor sit in that band, and no row line crosses it. RST and WRITE_INPUT reach their gates through short met1 drops from below.
+- The grounded met3 plate of the left capacitor column covers PD. Grounded met2 rows lie between the band and the sample lines above and below it, with VDD rows on the amplifier side.
+- The injection capacitor now has its met3 plate on PD and its top plate on INJ, so PD needs no island.
+- Every sample line crosses OW only at the trunk of switch drains, which runs past the top gate row. The OW wiring to MW1, MW2 and the follower stays in the band.
+- The storage node drops from its island to the switch source through stacked vias and has no met2 of its own. Grounded met4 strips with vias to the plate lie between the top plates of cells that sit one above the other, and the met4 of each top plate stops 0.15 um inside the capm edge that faces a strip.
+- Static met2 lies between RST and READ and the islands two rows above them.
+
+## Sample lines into PD and OW
+
+| netlist | into PD, greatest | into OW, least | into OW, greatest |
+|---|---|---|---|
+| before the redraw | SAMPLE1, 1.143 fF | SAMPLE9, 0.066 fF | SAMPLE2, 0.868 fF |
+| after the redraw | SAMPLE8, 0.010 fF | SAMPLE9, 0.096 fF | SAMPLE8, 0.163 fF |
+
+## Before the redraw
+
+The table below was written by `arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` on the netlist that `signoff run signoff/faps_sky130.toml` extracted from the layout of commit 70f04c7.
+
+| node | wiring to GND (fF) | aggressor | coupling (fF) | electrons at full rail |
+|---|---:|---|---:|---:|
+| pd | 2.857 | SAMPLE1 | 1.143 | 23,546 |
+|  |  | ni | 0.320 | 6,582 |
+|  |  | INJ | 0.200 | 4,121 |
+| ow | 2.736 | SAMPLE2 | 0.868 | 17,877 |
+|  |  | SAMPLE4 | 0.784 | 16,146 |
+|  |  | nl | 0.765 | 15,761 |
+| s0 | 4.574 | s2 | 0.618 | 12,738 |
+|  |  | RST | 0.189 | 3,893 |
+|  |  | s1 | 0.188 | 3,879 |
+| s1 | 4.606 | s3 | 0.618 | 12,719 |
+|  |  | s0 | 0.188 | 3,879 |
+|  |  | SAMPLE1 | 0.170 | 3,504 |
+| s2 | 4.393 | s4 | 0.619 | 12,740 |
+|  |  | s0 | 0.618 | 12,738 |
+|  |  | ow | 0.353 | 7,275 |
+| s3 | 4.458 | s1 | 0.618 | 12,719 |
+|  |  | s5 | 0.618 | 12,719 |
+|  |  | s2 | 0.188 | 3,882 |
+| s4 | 4.447 | s6 | 0.619 | 12,749 |
+|  |  | s2 | 0.619 | 12,740 |
+|  |  | s5 | 0.189 | 3,885 |
+| s5 | 4.473 | s3 | 0.618 | 12,719 |
+|  |  | s7 | 0.618 | 12,719 |
+|  |  | s4 | 0.189 | 3,885 |
+| s6 | 4.506 | s8 | 0.622 | 12,803 |
+|  |  | s4 | 0.619 | 12,749 |
+|  |  | s7 | 0.189 | 3,899 |
+| s7 | 4.463 | s9 | 0.620 | 12,770 |
+|  |  | s5 | 0.618 | 12,719 |
+|  |  | s6 | 0.189 | 3,899 |
+| s8 | 4.668 | s6 | 0.622 | 12,803 |
+|  |  | s9 | 0.189 | 3,884 |
+|  |  | SAMPLE8 | 0.176 | 3,628 |
+| s9 | 4.721 | s7 | 0.620 | 12,770 |
+|  |  | s8 | 0.189 | 3,884 |
+|  |  | SAMPLE9 | 0.170 | 3,505 |
+
+## After the redraw
+
+The table below was written by the same command on the netlist that `signoff run signoff/faps_sky130.toml` extracted from the layout of the commit that added this note. `make test` leaves that netlist in build/, and the command prints the table again.
+
+| node | wiring to GND (fF) | aggressor | coupling (fF) | electrons at full rail |
+|---|---:|---|---:|---:|
+| pd | 3.513 | INJ | 0.172 | 3,544 |
+|  |  | ni | 0.119 | 2,456 |
+|  |  | RST | 0.110 | 2,256 |
+| ow | 2.458 | WRITE_LOAD | 0.578 | 11,908 |
+|  |  | nl | 0.405 | 8,350 |
+|  |  | sf | 0.379 | 7,807 |
+| s0 | 5.277 | s1 | 0.187 | 3,845 |
+|  |  | SAMPLE0 | 0.123 | 2,524 |
+|  |  | ow | 0.102 | 2,104 |
+| s1 | 5.154 | s0 | 0.187 | 3,845 |
+|  |  | SAMPLE1 | 0.120 | 2,472 |
+|  |  | ow | 0.117 | 2,411 |
+| s2 | 5.606 | s3 | 0.185 | 3,807 |
+|  |  | ow | 0.099 | 2,043 |
+|  |  | SAMPLE2 | 0.083 | 1,706 |
+| s3 | 5.594 | s2 | 0.185 | 3,807 |
+|  |  | ow | 0.113 | 2,325 |
+|  |  | SAMPLE3 | 0.080 | 1,649 |
+| s4 | 5.612 | s5 | 0.185 | 3,813 |
+|  |  | SAMPLE4 | 0.122 | 2,510 |
+|  |  | ow | 0.101 | 2,086 |
+| s5 | 5.603 | s4 | 0.185 | 3,813 |
+|  |  | SAMPLE5 | 0.120 | 2,472 |
+|  |  | ow | 0.116 | 2,383 |
+| s6 | 5.599 | s7 | 0.185 | 3,818 |
+|  |  | SAMPLE6 | 0.122 | 2,513 |
+|  |  | ow | 0.105 | 2,156 |
+| s7 | 5.725 | s6 | 0.185 | 3,818 |
+|  |  | ow | 0.119 | 2,458 |
+|  |  | SAMPLE7 | 0.080 | 1,649 |
+| s8 | 5.110 | s9 | 0.188 | 3,864 |
+|  |  | INJ | 0.148 | 3,045 |
+|  |  | ow | 0.121 | 2,494 |
+| s9 | 5.191 | s8 | 0.188 | 3,864 |
+|  |  | INJ | 0.143 | 2,955 |
+|  |  | ow | 0.114 | 2,345 |
+
+## What stays
+
+- Each pair of cells that share a capacitor row couples by about 0.19 fF through the channel between the columns. A cell written from 0 V therefore lifts its neighbour by about 2 mV in the first burst after power-up. In the proof bench this is the largest part of the spread between the two cells of a pair.
+- PD keeps 3.5 fF of wiring to GND, most of it the shield rows and the plate above. This is part of the 15.5 fF input capacitance that the design file was sized against.
+- INJ adds 0.17 fF of wiring to PD beside CINJ, so a 1000 e step of the bench injects about 6% more charge than its nominal 2.65 fF plate.
+- The storage nodes of pixels that abut in a column are not shielded from each other across the cell edge.
