@@ -13,7 +13,7 @@ State of the project
 We have built these parts:
 
 - the spec reader, ``arupix/spec.py``, with its tests in ``tests/test_spec.py``
-- the design file ``designs/faps_sky130.sized.yaml``, sized by hand against the extracted loads
+- the design file ``designs/faps_sky130.sized.yaml``, sized from ngspice probes of the extracted layout
 - the schematic template
 - the laygo2 layout, with its tests in ``tests/test_layout.py``
 - the transient proof bench ``benches/transient.sp``, which prints ``ow_preset_v`` and

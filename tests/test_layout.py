@@ -82,3 +82,18 @@ def test_report_lists_the_fallback(built):
     text = report.read_text()
     assert "klayout.db fallback" in text
     assert text.strip().endswith("none") or "| reason |" in text
+
+
+def test_no_row_line_crosses_the_front_end(built):
+    _, layout, cell, _ = built
+    rings = [polygon.bbox() for polygon in region(layout, cell, "tap").each()
+             if polygon.bbox().width() > 3000 and polygon.bbox().height() > 3000]
+    injection = [polygon.bbox() for polygon in region(layout, cell, "capm").each()
+                 if polygon.bbox().width() < 2000]
+    assert len(rings) == 1 and len(injection) == 1
+    bottom = min(rings[0].bottom, injection[0].bottom)
+    top = max(rings[0].top, injection[0].top)
+    band = kdb.Box(0, bottom, cell.bbox().right, top)
+    pins = region(layout, cell, "met2", "pin")
+    crossing = [polygon.bbox() for polygon in pins.each() if polygon.bbox().overlaps(band)]
+    assert crossing == []

@@ -10,8 +10,10 @@ def write_report(path, design, builder, gds):
         "",
         f"The layout of {design.cell} on {design.kit.name} was drawn from {Path(design.path).as_posix()} "
         f"and written to {gds.name} with top cell {design.cell}.",
-        "Every device, plate, via and wire was drawn as a laygo2 template instance or a laygo2 wire "
-        "on the routing grid, and klayout.db only wrote the GDS.",
+        "Devices, MIM cells, islands and grid vias are laygo2 template instances, and the routing is laygo2 "
+        "wires on the routing grid. The capacitor bottom plates, the met4 tabs, shields and strap, the plate "
+        "vias, the gate ties of the base load units and the thick-oxide marker are laygo2 rectangles off the "
+        "routing grid. klayout.db only wrote the GDS.",
         "",
         "## Drawn by the klayout.db fallback",
         "",
