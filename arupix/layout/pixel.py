@@ -30,6 +30,9 @@ NODE_TRACK = 31
 TOP_PLATE_INSET = 150
 SHIELD_HALF_HEIGHT = 170
 SHIELD_VIAS = 3
+# Met4 beside a plate wider than 3 um keeps 0.4 um from it.
+LARGE_MET4_SPACE = 400
+CHANNEL_SHIELD_WIDTH = 300
 PLATE_VIA_ROW = 0
 PLATE_VIA_TRACKS = (12, 36)
 # Magic grows a via2 to its contact size, so the plate vias sit 20 nm below row 0 to keep 0.1 um from capm.
@@ -268,12 +271,39 @@ class PixelBuilder:
                 centre = (top + CAP_FIRST_ROW_Y + (row + 1) * CAP_ROW_PITCH) // 2
                 x0 = column_x - tech.CAPM_MET3_ENCLOSURE
                 x1 = column_x + width + tech.CAPM_MET3_ENCLOSURE
+                if column_x == CAP_COLUMNS_X[0]:
+                    x1 = column_x + width + LARGE_MET4_SPACE + CHANNEL_SHIELD_WIDTH
+                else:
+                    x0 = column_x - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH
                 self.rect("met4", x0, centre - SHIELD_HALF_HEIGHT, x1, centre + SHIELD_HALF_HEIGHT)
                 step = (width - 2000) // (SHIELD_VIAS - 1)
                 for index in range(SHIELD_VIAS):
                     x = column_x + 1000 + index * step
                     half = tech.VIA3 // 2
                     self.rect("via3", x - half, centre - half, x + half, centre + half)
+
+        self.draw_channel_shields(memory, width, length)
+
+    def draw_channel_shields(self, memory, width, length):
+        """Grounded met4 down each side of the channel, broken where a storage tab crosses it.
+
+        A piece that meets no row shield would float, so it is left out.
+        """
+        rows = (len(memory) + 1) // 2
+        centres = [(CAP_FIRST_ROW_Y + row * CAP_ROW_PITCH + length + CAP_FIRST_ROW_Y + (row + 1) * CAP_ROW_PITCH) // 2
+                   for row in range(rows - 1)]
+        sides = [(CAP_COLUMNS_X[0] + width + LARGE_MET4_SPACE, 0),
+                 (CAP_COLUMNS_X[1] - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH, 1)]
+        for x0, parity in sides:
+            cuts = [self.tab_y(index) for index in range(len(memory)) if index % 2 == parity]
+            gap = 165 + LARGE_MET4_SPACE
+            edges = [0] + [edge for tab in sorted(cuts) for edge in (tab - gap, tab + gap)] + [CELL_SIZE]
+            for bottom, top in zip(edges[0::2], edges[1::2]):
+                if any(bottom < centre < top for centre in centres):
+                    self.rect("met4", x0, bottom, x0 + CHANNEL_SHIELD_WIDTH, top)
+
+    def tab_y(self, index):
+        return track_y(SAMPLE_ROWS[index] - 2) + NODE_DROP_VIA3_OFFSET
 
     def storage_node(self, index, cap_x, cap_y, width, length):
         """Met4 from the top plate across to the island where the node drops to the switch source."""

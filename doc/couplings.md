@@ -15,14 +15,19 @@ The pixel has three kinds of node that hold a signal while row lines switch besi
 - The injection capacitor now has its met3 plate on PD and its top plate on INJ, so PD needs no island.
 - Every sample line crosses OW only at the trunk of switch drains, which runs past the top gate row. The OW wiring to MW1, MW2 and the follower stays in the band.
 - The storage node drops from its island to the switch source through stacked vias and has no met2 of its own. Grounded met4 strips with vias to the plate lie between the top plates of cells that sit one above the other, and the met4 of each top plate stops 0.15 um inside the capm edge that faces a strip.
+- Grounded met4 strips run down both sides of the channel between the columns. They are broken where a storage tab crosses and join the strips between the plates.
 - Static met2 lies between RST and READ and the islands two rows above them.
 
-## Sample lines into PD and OW
+## Summary
 
-| netlist | into PD, greatest | into OW, least | into OW, greatest |
-|---|---|---|---|
-| before the redraw | SAMPLE1, 1.143 fF | SAMPLE9, 0.066 fF | SAMPLE2, 0.868 fF |
-| after the redraw | SAMPLE8, 0.010 fF | SAMPLE9, 0.096 fF | SAMPLE8, 0.163 fF |
+| coupling | before the redraw | after the redraw |
+|---|---|---|
+| sample line into PD, greatest | SAMPLE1, 1.143 fF | SAMPLE8, 0.010 fF |
+| sample line into OW, least | SAMPLE9, 0.066 fF | SAMPLE9, 0.096 fF |
+| sample line into OW, greatest | SAMPLE2, 0.868 fF | SAMPLE8, 0.163 fF |
+| storage node to the one above it | 0.618 to 0.622 fF | 0.010 to 0.014 fF |
+| storage node to the other cell of its pair | 0.188 to 0.189 fF | 0.069 to 0.109 fF |
+| RST or READ into a storage node, greatest | RST into s0, 0.189 fF | RST into s4, 0.016 fF |
 
 ## Before the redraw
 
@@ -76,43 +81,44 @@ The table below was written by the same command on the netlist that `signoff run
 | pd | 3.513 | INJ | 0.172 | 3,544 |
 |  |  | ni | 0.119 | 2,456 |
 |  |  | RST | 0.110 | 2,256 |
-| ow | 2.458 | WRITE_LOAD | 0.578 | 11,908 |
+| ow | 2.550 | WRITE_LOAD | 0.578 | 11,908 |
 |  |  | nl | 0.405 | 8,350 |
 |  |  | sf | 0.379 | 7,807 |
-| s0 | 5.277 | s1 | 0.187 | 3,845 |
-|  |  | SAMPLE0 | 0.123 | 2,524 |
-|  |  | ow | 0.102 | 2,104 |
-| s1 | 5.154 | s0 | 0.187 | 3,845 |
-|  |  | SAMPLE1 | 0.120 | 2,472 |
-|  |  | ow | 0.117 | 2,411 |
-| s2 | 5.606 | s3 | 0.185 | 3,807 |
-|  |  | ow | 0.099 | 2,043 |
-|  |  | SAMPLE2 | 0.083 | 1,706 |
-| s3 | 5.594 | s2 | 0.185 | 3,807 |
-|  |  | ow | 0.113 | 2,325 |
-|  |  | SAMPLE3 | 0.080 | 1,649 |
-| s4 | 5.612 | s5 | 0.185 | 3,813 |
-|  |  | SAMPLE4 | 0.122 | 2,510 |
-|  |  | ow | 0.101 | 2,086 |
-| s5 | 5.603 | s4 | 0.185 | 3,813 |
-|  |  | SAMPLE5 | 0.120 | 2,472 |
-|  |  | ow | 0.116 | 2,383 |
-| s6 | 5.599 | s7 | 0.185 | 3,818 |
-|  |  | SAMPLE6 | 0.122 | 2,513 |
-|  |  | ow | 0.105 | 2,156 |
-| s7 | 5.725 | s6 | 0.185 | 3,818 |
-|  |  | ow | 0.119 | 2,458 |
-|  |  | SAMPLE7 | 0.080 | 1,649 |
-| s8 | 5.110 | s9 | 0.188 | 3,864 |
-|  |  | INJ | 0.148 | 3,045 |
-|  |  | ow | 0.121 | 2,494 |
-| s9 | 5.191 | s8 | 0.188 | 3,864 |
-|  |  | INJ | 0.143 | 2,955 |
-|  |  | ow | 0.114 | 2,345 |
+| s0 | 5.550 | SAMPLE0 | 0.123 | 2,524 |
+|  |  | s1 | 0.109 | 2,250 |
+|  |  | ow | 0.099 | 2,040 |
+| s1 | 5.347 | SAMPLE1 | 0.119 | 2,456 |
+|  |  | ow | 0.112 | 2,316 |
+|  |  | s0 | 0.109 | 2,250 |
+| s2 | 6.020 | ow | 0.096 | 1,968 |
+|  |  | SAMPLE2 | 0.082 | 1,690 |
+|  |  | s3 | 0.069 | 1,422 |
+| s3 | 5.984 | ow | 0.103 | 2,120 |
+|  |  | SAMPLE3 | 0.078 | 1,610 |
+|  |  | s2 | 0.069 | 1,422 |
+| s4 | 6.024 | SAMPLE4 | 0.121 | 2,494 |
+|  |  | ow | 0.098 | 2,018 |
+|  |  | s5 | 0.069 | 1,422 |
+| s5 | 5.997 | SAMPLE5 | 0.118 | 2,433 |
+|  |  | ow | 0.107 | 2,196 |
+|  |  | s4 | 0.069 | 1,422 |
+| s6 | 5.996 | SAMPLE6 | 0.121 | 2,496 |
+|  |  | ow | 0.100 | 2,061 |
+|  |  | s7 | 0.069 | 1,422 |
+| s7 | 6.112 | ow | 0.107 | 2,195 |
+|  |  | SAMPLE7 | 0.078 | 1,610 |
+|  |  | s6 | 0.069 | 1,422 |
+| s8 | 5.343 | INJ | 0.148 | 3,045 |
+|  |  | SAMPLE8 | 0.118 | 2,436 |
+|  |  | ow | 0.115 | 2,376 |
+| s9 | 5.510 | INJ | 0.143 | 2,955 |
+|  |  | ow | 0.103 | 2,116 |
+|  |  | s8 | 0.100 | 2,054 |
 
 ## What stays
 
-- Each pair of cells that share a capacitor row couples by about 0.19 fF through the channel between the columns. A cell written from 0 V therefore lifts its neighbour by about 2 mV in the first burst after power-up. In the proof bench this is the largest part of the spread between the two cells of a pair.
+- The two cells that share a capacitor row still couple by 0.07 to 0.11 fF through the islands and the switch column, where no shield fits. A cell written from 0 V therefore lifts the other by 1 to 2 mV in the first burst after power-up.
+- The sample lines next to the front-end band, SAMPLE7 and SAMPLE8, still reach OW with about 0.04 fF more than the others, and SAMPLE9 with about 0.02 fF less.
 - PD keeps 3.5 fF of wiring to GND, most of it the shield rows and the plate above. This is part of the 15.5 fF input capacitance that the design file was sized against.
 - INJ adds 0.17 fF of wiring to PD beside CINJ, so a 1000 e step of the bench injects about 6% more charge than its nominal 2.65 fF plate.
 - The storage nodes of pixels that abut in a column are not shielded from each other across the cell edge.
