@@ -112,6 +112,7 @@ if complete = 1
   echo "mean_step_uv = $&mean_step_uv"
   echo "step_tolerance_uv = $&tolerance_uv"
   echo "follower_margin_v = $&follower_margin_v"
+  echo "trim_code = $&trim_code"
   echo "step_errors = $&errors"
 else
   echo "Error: transient: a measure failed, so no figure is printed"

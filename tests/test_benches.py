@@ -25,6 +25,7 @@ def test_stimulus_renders_from_committed_files():
     assert "vtrim0 trim0 0 {vdd}\n" in text
     assert "vtrim1 trim1 0 0\n" in text
     assert ".param column_sink_current=2e-06\n" in text
+    assert ".csparam trim_code=1\n" in text
     for net in ["rst", "inj", "write_load", "write_input", "read"] + [f"sample{index}" for index in range(10)]:
         assert f"\nv{net} {net} 0 pwl(" in text
 

@@ -28,3 +28,4 @@ v{{ line.net }} {{ line.net }} 0 pwl(
 .csparam stop={{ '%.10g' % (stimulus.stop_ns * 1e-9) }}
 .csparam preset_share={{ '%g' % stimulus.preset_share }}
 .csparam least_step={{ '%g' % stimulus.least_step_v }}
+.csparam trim_code={{ stimulus.trim_code }}
