@@ -307,9 +307,8 @@ class PixelBuilder:
 
     def storage_node(self, index, cap_x, cap_y, width, length):
         """Met4 from the top plate across to the island where the node drops to the switch source."""
-        row = SAMPLE_ROWS[index] - 2
-        self.place("node_drop", f"node{index}", track_x(NODE_TRACK), track_y(row))
-        tab_y = track_y(row) + NODE_DROP_VIA3_OFFSET
+        self.place("node_drop", f"node{index}", track_x(NODE_TRACK), track_y(SAMPLE_ROWS[index] - 2))
+        tab_y = self.tab_y(index)
         half = 165
         if not cap_y + half + TOP_PLATE_INSET <= tab_y <= cap_y + length - half - TOP_PLATE_INSET:
             raise ArupixError(f"storage node {index} cannot reach its capacitor plate")
