@@ -33,6 +33,7 @@ SHIELD_VIAS = 3
 # Met4 beside a plate wider than 3 um keeps 0.4 um from it.
 LARGE_MET4_SPACE = 400
 CHANNEL_SHIELD_WIDTH = 300
+TAB_HALF_HEIGHT = 165
 PLATE_VIA_ROW = 0
 PLATE_VIA_TRACKS = (12, 36)
 # Magic grows a via2 to its contact size, so the plate vias sit 20 nm below row 0 to keep 0.1 um from capm.
@@ -237,16 +238,18 @@ class PixelBuilder:
         enclosure = tech.CAPM_MET3_ENCLOSURE
         memory = [capacitor for capacitor in self.design.capacitors if capacitor.group == "CM"]
         width = max(tech.nm(capacitor.w_um) for capacitor in memory)
+        length = max(tech.nm(capacitor.l_um) for capacitor in memory)
         # The plates run to the top and bottom edges and merge with the neighbours' plates. Separate plates
         # would face the next cell's capm across the edge and break the bottom-plate spacing rules.
         for column_x in CAP_COLUMNS_X:
             self.rect("met3", column_x - enclosure, 0, column_x + width + enclosure, CELL_SIZE)
         for index, capacitor in enumerate(memory):
             x, y = self.cap_origin(index)
-            width, length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
-            self.place("mim", capacitor.name, x, y, params={"w": width, "l": length, "top_inset": TOP_PLATE_INSET})
-            self.storage_node(index, x, y, width, length)
-        self.draw_shields(memory)
+            plate_width, plate_length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
+            self.place("mim", capacitor.name, x, y,
+                       params={"w": plate_width, "l": plate_length, "top_inset": TOP_PLATE_INSET})
+            self.storage_node(index, x, y, plate_width, plate_length)
+        self.draw_shields(width, length, len(memory))
         for track in PLATE_VIA_TRACKS:
             self.plate_via(track_x(track), PLATE_VIA_Y)
         gnd = COLUMN_LINES["GND"]
@@ -260,44 +263,33 @@ class PixelBuilder:
         pad = half + tech.VIA2_MET3_ENCLOSURE
         self.rect("met3", x - pad, y - pad, x + pad, y + pad)
 
-    def draw_shields(self, memory):
-        """Grounded met4 between the top plates of cells that sit one above the other."""
-        rows = (len(memory) + 1) // 2
-        width = max(tech.nm(capacitor.w_um) for capacitor in memory)
-        length = max(tech.nm(capacitor.l_um) for capacitor in memory)
-        for column_x in CAP_COLUMNS_X:
-            for row in range(rows - 1):
-                top = CAP_FIRST_ROW_Y + row * CAP_ROW_PITCH + length
-                centre = (top + CAP_FIRST_ROW_Y + (row + 1) * CAP_ROW_PITCH) // 2
-                x0 = column_x - tech.CAPM_MET3_ENCLOSURE
-                x1 = column_x + width + tech.CAPM_MET3_ENCLOSURE
-                if column_x == CAP_COLUMNS_X[0]:
-                    x1 = column_x + width + LARGE_MET4_SPACE + CHANNEL_SHIELD_WIDTH
-                else:
-                    x0 = column_x - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH
-                self.rect("met4", x0, centre - SHIELD_HALF_HEIGHT, x1, centre + SHIELD_HALF_HEIGHT)
-                step = (width - 2000) // (SHIELD_VIAS - 1)
-                for index in range(SHIELD_VIAS):
-                    x = column_x + 1000 + index * step
-                    half = tech.VIA3 // 2
-                    self.rect("via3", x - half, centre - half, x + half, centre + half)
+    def draw_shields(self, width, length, cells):
+        """Grounded met4 between the top plates of cells that sit one above the other.
 
-        self.draw_channel_shields(memory, width, length)
-
-    def draw_channel_shields(self, memory, width, length):
-        """Grounded met4 down each side of the channel, broken where a storage tab crosses it.
-
-        A piece that meets no row shield would float, so it is left out.
+        Each strip reaches into the channel to meet the strip that runs down that side of it.
         """
-        rows = (len(memory) + 1) // 2
+        rows = (cells + 1) // 2
         centres = [(CAP_FIRST_ROW_Y + row * CAP_ROW_PITCH + length + CAP_FIRST_ROW_Y + (row + 1) * CAP_ROW_PITCH) // 2
                    for row in range(rows - 1)]
-        sides = [(CAP_COLUMNS_X[0] + width + LARGE_MET4_SPACE, 0),
-                 (CAP_COLUMNS_X[1] - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH, 1)]
+        left, right = CAP_COLUMNS_X
+        spans = [(left - tech.CAPM_MET3_ENCLOSURE, left + width + LARGE_MET4_SPACE + CHANNEL_SHIELD_WIDTH),
+                 (right - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH, right + width + tech.CAPM_MET3_ENCLOSURE)]
+        half = tech.VIA3 // 2
+        step = (width - 2000) // (SHIELD_VIAS - 1)
+        for column_x, (x0, x1) in zip(CAP_COLUMNS_X, spans):
+            for centre in centres:
+                self.rect("met4", x0, centre - SHIELD_HALF_HEIGHT, x1, centre + SHIELD_HALF_HEIGHT)
+                for index in range(SHIELD_VIAS):
+                    x = column_x + 1000 + index * step
+                    self.rect("via3", x - half, centre - half, x + half, centre + half)
+
+        # Channel strips, broken where a storage tab crosses. A piece that meets no row strip would
+        # float, so it is left out.
+        sides = [(left + width + LARGE_MET4_SPACE, 0), (right - LARGE_MET4_SPACE - CHANNEL_SHIELD_WIDTH, 1)]
+        gap = TAB_HALF_HEIGHT + LARGE_MET4_SPACE
         for x0, parity in sides:
-            cuts = [self.tab_y(index) for index in range(len(memory)) if index % 2 == parity]
-            gap = 165 + LARGE_MET4_SPACE
-            edges = [0] + [edge for tab in sorted(cuts) for edge in (tab - gap, tab + gap)] + [CELL_SIZE]
+            cuts = sorted(self.tab_y(index) for index in range(cells) if index % 2 == parity)
+            edges = [0] + [edge for tab in cuts for edge in (tab - gap, tab + gap)] + [CELL_SIZE]
             for bottom, top in zip(edges[0::2], edges[1::2]):
                 if any(bottom < centre < top for centre in centres):
                     self.rect("met4", x0, bottom, x0 + CHANNEL_SHIELD_WIDTH, top)
@@ -309,7 +301,7 @@ class PixelBuilder:
         """Met4 from the top plate across to the island where the node drops to the switch source."""
         self.place("node_drop", f"node{index}", track_x(NODE_TRACK), track_y(SAMPLE_ROWS[index] - 2))
         tab_y = self.tab_y(index)
-        half = 165
+        half = TAB_HALF_HEIGHT
         if not cap_y + half + TOP_PLATE_INSET <= tab_y <= cap_y + length - half - TOP_PLATE_INSET:
             raise ArupixError(f"storage node {index} cannot reach its capacitor plate")
         node_x = track_x(NODE_TRACK)
@@ -359,7 +351,7 @@ class PixelBuilder:
         devices = self.chain(units, INPUT_FIRST_TRACK, PD_ROW)
         strips = self.strips(devices)
         ni = strips[0::2]
-        gnd = strips[1::2]
+        ground_strips = strips[1::2]
         gates = [device.gate_track for device in devices]
 
         # PD: injection tab, reset, diode, input gates
@@ -370,7 +362,7 @@ class PixelBuilder:
         self.met1(switch.gate_track, self.rows["WRITE_INPUT"], PD_ROW)
         self.via1(switch.gate_track, self.rows["WRITE_INPUT"])
         self.met2(PD_ROW - 2, min(ni), switch.source_track, vias=ni + [switch.source_track])
-        self.met2(PD_ROW - 1, ring_right, max(gnd), vias=[ring_right] + gnd)
+        self.met2(PD_ROW - 1, ring_right, max(ground_strips), vias=[ring_right] + ground_strips)
         self.met2(PD_ROW - 1, switch.drain_track, OW_TRACK, vias=[switch.drain_track, OW_TRACK])
 
         for index, (m, n) in enumerate(SUBSTRATE_TAPS):
