@@ -38,6 +38,8 @@ class TransientStimulus:
     spec_source: str
     vrst_v: float
     column_sink_ua: float
+    column_sink_w_um: float
+    column_sink_l_um: float
     trim_code: int
     trim_lines: tuple
     injection_capacitance_ff: float
@@ -129,6 +131,8 @@ def transient_stimulus(design, spec):
     return TransientStimulus(source=_project_path(design.path), spec_source=_project_path(spec.path),
                              vrst_v=float(design.bias["vrst_v"]),
                              column_sink_ua=float(design.bias["column_sink_ua"]),
+                             column_sink_w_um=float(design.bias["column_sink_w_um"]),
+                             column_sink_l_um=float(design.bias["column_sink_l_um"]),
                              trim_code=code, trim_lines=(code & 1, code >> 1), injection_capacitance_ff=capacitance_ff,
                              injection_step_v=step_v, injections=injections, least_step_v=least_step_v,
                              preset_share=preset_share, lines=lines, burst_start_ns=burst_start,

@@ -59,6 +59,17 @@ def couplings(arguments):
     return 0
 
 
+def predict(arguments):
+    from .predict import environment_value, print_figures, run_bench
+    design = load_design(arguments.design)
+    figures = run_bench(design, environment_value("SIGNOFF_NETLIST"), environment_value("SIGNOFF_HEADER"),
+                        environment_value("SIGNOFF_DIR"), environment_value("SIGNOFF_CORNER"),
+                        float(environment_value("SIGNOFF_VDD")), float(environment_value("SIGNOFF_TEMP")),
+                        arguments.cache)
+    print_figures(*figures, sys.stdout)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arupix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -81,6 +92,11 @@ def main(argv=None):
     couplings_parser.add_argument("--cells", type=int, default=10, help="memory cells, storage nodes s0 upward")
     couplings_parser.add_argument("--output", help="Markdown file (default: stdout)")
     couplings_parser.set_defaults(run=couplings)
+
+    predict_parser = commands.add_parser("predict", help="signoff bench: the equations against ngspice on the extracted cell")
+    predict_parser.add_argument("design", help="sized design file")
+    predict_parser.add_argument("--cache", default="build/devices", help="device table cache")
+    predict_parser.set_defaults(run=predict)
 
     arguments = parser.parse_args(argv)
     try:

@@ -151,9 +151,11 @@ def parse_design(data, source="design"):
                   anode=entry["anode"], cathode=entry["cathode"])
 
     bias = data["bias"]
-    _require(source, "bias", bias, ["vrst_v", "column_sink_ua", "trim_code"])
+    _require(source, "bias", bias, ["vrst_v", "column_sink_ua", "column_sink_w_um", "column_sink_l_um", "trim_code"])
     _number(source, "bias", "vrst_v", bias["vrst_v"], 0.3, 3.0)
     _number(source, "bias", "column_sink_ua", bias["column_sink_ua"], 0.1, 100.0)
+    _number(source, "bias", "column_sink_w_um", bias["column_sink_w_um"], kit.min_nmos_w_um, 100.0)
+    _number(source, "bias", "column_sink_l_um", bias["column_sink_l_um"], kit.min_nmos_l_um, 20.0)
     code = bias["trim_code"]
     if isinstance(code, bool) or code not in (0, 1, 2, 3):
         raise FieldError(source, "bias.trim_code", f"must be 0, 1, 2 or 3, got {code!r}")

@@ -13,8 +13,8 @@ xdut vdd 0 vrst rst inj write_load write_input
 * The reference current is ideal because it belongs to the bench. The mirror's saturation voltage
 * stays under 0.2 V at the sized sink current, and the capacitor stands for the line and its sampler.
 isink_reference vdd sink_gate {column_sink_current}
-xsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
-xsink col sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2
+xsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={column_sink_w} l={column_sink_l}
+xsink col sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={column_sink_w} l={column_sink_l}
 ccolumn col 0 200f
 
 .control

@@ -9,6 +9,7 @@ vvrst vrst 0 {{ stimulus.vrst_v }}
 vtrim0 trim0 0 {{ '{vdd}' if stimulus.trim_lines[0] else 0 }}
 vtrim1 trim1 0 {{ '{vdd}' if stimulus.trim_lines[1] else 0 }}
 .param column_sink_current={{ '%g' % (stimulus.column_sink_ua * 1e-6) }}
+.param column_sink_w={{ '%g' % stimulus.column_sink_w_um }} column_sink_l={{ '%g' % stimulus.column_sink_l_um }}
 
 * ROW LINES
 {%- for name, line in stimulus.lines.items() %}

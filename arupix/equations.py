@@ -1,0 +1,211 @@
+"""FAPS pixel equations in sympy, evaluated with numpy.
+
+Symbols carry their unit in the name: _s for siemens, _f for farads, _v for volts, _k for kelvin,
+_a2_per_hz for a current noise density and _c for coulombs. Gains are ratios.
+"""
+import math
+
+import numpy as np
+import sympy
+
+from .errors import ArupixError
+
+BOLTZMANN_J_PER_K = 1.380649e-23
+ELEMENTARY_CHARGE_C = 1.602176634e-19
+
+# Correlated double sampling subtracts two independent samples.
+CDS_VARIANCE_FACTOR = 2
+
+
+class EquationError(ArupixError):
+    pass
+
+
+def _channel_current(gm, gmb, gds, gate, drain, source):
+    """Small-signal drain-to-source current of an NMOS with its bulk on ground."""
+    return gm * (gate - source) - gmb * source + gds * (drain - source)
+
+
+def _device_symbols(role):
+    return sympy.symbols(f"gm_{role}_s gmb_{role}_s gds_{role}_s", positive=True)
+
+
+# WRITE AMPLIFIER
+# Nodes: x between the load MBI and MW1, ow the output, y between MW2 and MIN. VDD and every gate
+# but MIN's are AC ground. Noise currents flow from drain to source through each device.
+INPUT = _device_symbols("input")
+INPUT_SWITCH = _device_symbols("input_switch")
+LOAD_SWITCH = _device_symbols("load_switch")
+LOAD = _device_symbols("load")
+AMPLIFIER_SYMBOLS = INPUT + INPUT_SWITCH + LOAD_SWITCH + LOAD
+
+
+C_LOAD_NODE, C_INPUT_NODE = sympy.symbols("c_load_node_f c_input_node_f", positive=True)
+LAPLACE = sympy.Symbol("s")
+
+
+def _amplifier_network():
+    vx, vow, vy, vin, itest = sympy.symbols("v_x v_ow v_y v_in i_test")
+    noise = sympy.symbols("i_input i_input_switch i_load_switch i_load")
+    load = _channel_current(*LOAD, 0, 0, vx) + noise[3]
+    load_switch = _channel_current(*LOAD_SWITCH, 0, vx, vow) + noise[2]
+    input_switch = _channel_current(*INPUT_SWITCH, 0, vow, vy) + noise[1]
+    input_device = _channel_current(*INPUT, vin, vy, 0) + noise[0]
+    equations = [sympy.Eq(load, load_switch + LAPLACE * C_LOAD_NODE * vx),
+                 sympy.Eq(load_switch + itest, input_switch),
+                 sympy.Eq(input_switch, input_device + LAPLACE * C_INPUT_NODE * vy)]
+    matrix, rhs = sympy.linear_eq_to_matrix(equations, [vx, vow, vy])
+    inverse = matrix.adjugate() / matrix.det()
+    solution = dict(zip([vx, vow, vy], (inverse * rhs)))
+    at_dc = {key: sympy.expand(value.subs(LAPLACE, 0)) for key, value in solution.items()}
+    ow = at_dc[vow]
+    resistance = ow.coeff(itest)
+    gain = -ow.coeff(vin)
+    x_gain = at_dc[vx].coeff(itest) / resistance
+    y_gain = at_dc[vy].coeff(itest) / resistance
+    # Signed gains from the diode node to the load and input nodes
+    x_input_gain = at_dc[vx].coeff(vin)
+    y_input_gain = at_dc[vy].coeff(vin)
+    # Each noise current as a Norton current at ow: its open-circuit voltage over the output resistance
+    transfers = [ow.coeff(source) / resistance for source in noise]
+    # The load and input nodes follow ow through the switches, so their capacitance adds to ow's to first order in s.
+    admittance = 1 / sympy.expand(solution[vow]).coeff(itest)
+    internal = sympy.diff(admittance, LAPLACE).subs(LAPLACE, 0)
+    return gain, 1 / resistance, x_gain, y_gain, x_input_gain, y_input_gain, transfers, internal
+
+
+(_GAIN, _CONDUCTANCE, _X_GAIN, _Y_GAIN, _X_INPUT_GAIN, _Y_INPUT_GAIN, _TRANSFERS,
+ _INTERNAL_CAPACITANCE) = _amplifier_network()
+
+
+# READ FOLLOWER
+FOLLOWER = _device_symbols("follower")
+ROW_SELECT = _device_symbols("row_select")
+SINK_GDS = sympy.Symbol("gds_sink_s", positive=True)
+FOLLOWER_SYMBOLS = FOLLOWER + ROW_SELECT + (SINK_GDS,)
+
+
+def _follower_network():
+    vsf, vcol, vow = sympy.symbols("v_sf v_col v_ow")
+    follower = _channel_current(*FOLLOWER, vow, 0, vsf)
+    row_select = _channel_current(*ROW_SELECT, 0, vsf, vcol)
+    equations = [sympy.Eq(follower, row_select), sympy.Eq(row_select, SINK_GDS * vcol)]
+    solution = sympy.solve(equations, [vsf, vcol], dict=True)[0]
+    return sympy.expand(solution[vcol]).coeff(vow), sympy.expand(solution[vsf]).coeff(vow)
+
+
+_FOLLOWER_GAIN, _SF_GAIN = _follower_network()
+
+
+# SAMPLING NETWORK
+# ow with conductance G and capacitance Cs to ground, the memory switch g_sw, and the cell CM.
+G_OUT, C_STRAY, G_SWITCH, C_CELL = sympy.symbols("g_out_s c_stray_f g_switch_s c_cell_f", positive=True)
+S_OW, S_SWITCH = sympy.symbols("s_ow_a2_per_hz s_switch_a2_per_hz", positive=True)
+_A0 = G_OUT
+_A1 = C_STRAY + C_CELL + G_OUT * C_CELL / G_SWITCH
+_A2 = C_STRAY * C_CELL / G_SWITCH
+
+# One-sided integrals of |H(j 2 pi f)|^2 over f for H = (b0 + b1 s) / (a0 + a1 s + a2 s^2)
+_AMPLIFIER_VARIANCE = S_OW / (4 * _A0 * _A1)
+_SWITCH_VARIANCE = S_SWITCH / G_SWITCH**2 * (_A0 * _A2 + C_STRAY**2) / (4 * _A1 * _A2)
+_PRESET_VARIANCE = S_OW / (4 * G_OUT * C_STRAY)
+
+# -3 dB frequency of 1 / (a0 + a1 s + a2 s^2), written in the form that stays finite as a2 goes to 0
+_B = _A1**2 - 2 * _A0 * _A2
+_F0 = sympy.sqrt(2 * _A0**2 / (_B + sympy.sqrt(_B**2 + 4 * _A2**2 * _A0**2))) / (2 * sympy.pi)
+
+
+# CHARGE AND NOISE FIGURES
+A_GAIN, C_INPUT, C_STRAY_READ, SHARE, FOLLOWER_GAIN_SYMBOL = sympy.symbols(
+    "a c_input_f c_stray_read_f charge_sharing follower_gain", positive=True)
+Q_INPUT = sympy.Symbol("q_input_c", positive=True)
+TEMPERATURE = sympy.Symbol("temperature_k", positive=True)
+CAPACITANCE = sympy.Symbol("capacitance_f", positive=True)
+V2_WRITE, V2_PRESET, PRESET_WEIGHT = sympy.symbols("v2_write_v2 v2_preset_v2 preset_weight", nonnegative=True)
+
+_V_SAMPLE = A_GAIN * Q_INPUT / C_INPUT
+_GQ = A_GAIN * C_CELL / C_INPUT
+_SHARE = C_CELL / (C_CELL + C_STRAY_READ)
+_COLUMN_GAIN = ELEMENTARY_CHARGE_C / C_INPUT * A_GAIN * SHARE * FOLLOWER_GAIN_SYMBOL
+_KT_OVER_C = BOLTZMANN_J_PER_K * TEMPERATURE / CAPACITANCE
+# A reading is share v_CM + (1 - share) v_preset, so the preset noise is referred to CM by (1 - share) / share.
+_ENC = sympy.sqrt(CDS_VARIANCE_FACTOR * (V2_WRITE + (PRESET_WEIGHT * (1 - SHARE) / SHARE)**2 * V2_PRESET)) / (
+    A_GAIN * ELEMENTARY_CHARGE_C / C_INPUT)
+
+
+def _function(expression, symbols):
+    function = sympy.lambdify(symbols, expression, modules="numpy")
+    names = [str(symbol) for symbol in symbols]
+
+    def evaluate(**values):
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise EquationError(f"missing input {', '.join(missing)}")
+        unknown = sorted(set(values) - set(names))
+        if unknown:
+            raise EquationError(f"unknown input {', '.join(unknown)}")
+        for name in names:
+            value = values[name]
+            if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+                raise EquationError(f"input {name} is {value!r}, not a finite number")
+        with np.errstate(all="ignore"):
+            try:
+                result = float(function(*(float(values[name]) for name in names)))
+            except ZeroDivisionError:
+                result = math.nan
+        if not math.isfinite(result):
+            raise EquationError(f"the result is {result} for {values}")
+        return result
+
+    evaluate.names = names
+    return evaluate
+
+
+def _names(symbols):
+    return [str(symbol) for symbol in symbols]
+
+
+amplifier_gain = _function(_GAIN, AMPLIFIER_SYMBOLS)
+amplifier_gain.__doc__ = "Magnitude of the write amplifier's gain from the diode to ow."
+output_conductance = _function(_CONDUCTANCE, AMPLIFIER_SYMBOLS)
+output_conductance.__doc__ = "Conductance at ow in S, with MW1 in series with the load and MW2 over MIN."
+x_gain = _function(_X_GAIN, AMPLIFIER_SYMBOLS)
+x_gain.__doc__ = "Voltage at the load node over the voltage at ow, for a current into ow."
+y_gain = _function(_Y_GAIN, AMPLIFIER_SYMBOLS)
+y_gain.__doc__ = "Voltage at MIN's drain over the voltage at ow, for a current into ow."
+x_input_gain = _function(_X_INPUT_GAIN, AMPLIFIER_SYMBOLS)
+x_input_gain.__doc__ = "Signed voltage gain from the diode node to the load node."
+y_input_gain = _function(_Y_INPUT_GAIN, AMPLIFIER_SYMBOLS)
+y_input_gain.__doc__ = "Signed voltage gain from the diode node to MIN's drain."
+internal_capacitance_f = _function(_INTERNAL_CAPACITANCE, AMPLIFIER_SYMBOLS + (C_LOAD_NODE, C_INPUT_NODE))
+internal_capacitance_f.__doc__ = "Capacitance in F that the load and input nodes add at ow, to first order in frequency."
+NOISE_ROLES = ("input", "input_switch", "load_switch", "load")
+noise_transfers = {role: _function(transfer, AMPLIFIER_SYMBOLS) for role, transfer in zip(NOISE_ROLES, _TRANSFERS)}
+
+follower_gain = _function(_FOLLOWER_GAIN, FOLLOWER_SYMBOLS)
+follower_gain.__doc__ = "Source-follower gain from ow to COL, with the row switch and the sink's output conductance."
+follower_source_gain = _function(_SF_GAIN, FOLLOWER_SYMBOLS)
+
+SAMPLING_SYMBOLS = (G_OUT, C_STRAY, G_SWITCH, C_CELL)
+f0_hz = _function(_F0, SAMPLING_SYMBOLS)
+f0_hz.__doc__ = "-3 dB frequency in Hz of the write amplifier driving Cs and, through the switch, CM."
+amplifier_variance_v2 = _function(_AMPLIFIER_VARIANCE, SAMPLING_SYMBOLS + (S_OW,))
+amplifier_variance_v2.__doc__ = "Variance in V2 sampled on CM from a white current density s_ow at ow."
+switch_variance_v2 = _function(_SWITCH_VARIANCE, SAMPLING_SYMBOLS + (S_SWITCH,))
+switch_variance_v2.__doc__ = "Variance in V2 sampled on CM from the memory switch's own channel noise."
+preset_variance_v2 = _function(_PRESET_VARIANCE, (G_OUT, C_STRAY, S_OW))
+preset_variance_v2.__doc__ = "Variance in V2 frozen on Cstray when the write lines fall with no cell connected."
+
+v_sample_v = _function(_V_SAMPLE, (A_GAIN, Q_INPUT, C_INPUT))
+charge_gain = _function(_GQ, (A_GAIN, C_CELL, C_INPUT))
+charge_gain.__doc__ = "GQ, the charge on CM over the charge on the diode."
+charge_sharing = _function(_SHARE, (C_CELL, C_STRAY_READ))
+column_gain_v_per_e = _function(_COLUMN_GAIN, (C_INPUT, A_GAIN, SHARE, FOLLOWER_GAIN_SYMBOL))
+kt_over_c_v2 = _function(_KT_OVER_C, (TEMPERATURE, CAPACITANCE))
+enc_e = _function(_ENC, (V2_WRITE, V2_PRESET, PRESET_WEIGHT, SHARE, A_GAIN, C_INPUT))
+enc_e.__doc__ = ("Input-referred noise in electrons of a CDS pair from the write and preset terms; preset_weight is 1 "
+                 "when the preset level stays in the reading and 0 when the first column sample removes it.")
+
+
+def cds_rms_factor():
+    return math.sqrt(CDS_VARIANCE_FACTOR)

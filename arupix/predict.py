@@ -1,0 +1,688 @@
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import equations
+from .couplings import logical_lines, parse_value
+from .devices import VSB_V, Geometry, Junction, Plate, device_tables
+from .errors import ArupixError
+from .runner import SimulationError, simulate
+
+LOW_FREQUENCY_HZ = 1e5
+WRITE_PROBE_HZ = 5e7
+AC_POINTS_PER_DECADE = 40
+AC_STOP_HZ = 1e10
+NOISE_START_HZ = 1e3
+NOISE_STOP_HZ = 1e11
+NOISE_POINTS_PER_DECADE = 20
+PD_BIAS_OHM = 1e9
+OW_BIAS_OHM = 1e8
+BISECTIONS = 80
+
+# Inner nets that the probe copy of the extracted cell brings out as ports
+PROBED = ("pd", "ow", "nl", "ni", "sf", "s0")
+
+# Groups by role; the load is MBI with the trim units whose line the code drives high.
+ROLES = {"input": "MIN", "input_switch": "MW2", "load_switch": "MW1", "follower": "MIR", "row_select": "MRD",
+         "reset": "MRST", "memory_switch": "MS"}
+COMPARED = ("a", "f0_hz", "gq", "input_noise_v2", "load_noise_v2", "memory_noise_v2", "column_gain_uv_per_e")
+
+
+class PredictError(ArupixError):
+    pass
+
+
+# EXTRACTED NETLIST
+@dataclass(frozen=True)
+class Element:
+    name: str
+    model: str
+    nets: tuple
+    parameters: dict
+
+
+@dataclass
+class Extracted:
+    path: str
+    ports: list
+    elements: list
+    couplings: dict = field(default_factory=dict)
+
+    def coupling(self, net):
+        """{other net: F} of the wiring capacitance at one net."""
+        found = {}
+        for (first, second), value in self.couplings.items():
+            if net == first:
+                found[second] = found.get(second, 0.0) + value
+            elif net == second:
+                found[first] = found.get(first, 0.0) + value
+        return found
+
+
+def read_extracted(path, cell):
+    ports = None
+    elements = []
+    couplings = {}
+    inside = False
+    for number, fields in logical_lines(path):
+        word = fields[0].lower()
+        if word == ".subckt":
+            if fields[1] == cell:
+                inside, ports = True, [net.lower() for net in fields[2:]]
+            continue
+        if word == ".ends":
+            inside = False
+            continue
+        if not inside or word.startswith("."):
+            continue
+        if word[0] == "c":
+            if len(fields) != 4 or parse_value(fields[3]) is None:
+                raise PredictError(f"{path}: line {number}: unparsed capacitor {' '.join(fields)}")
+            pair = tuple(sorted(net.lower() for net in fields[1:3]))
+            couplings[pair] = couplings.get(pair, 0.0) + parse_value(fields[3])
+        elif word[0] == "x":
+            nets, parameters, model = [], {}, None
+            for item in fields[1:]:
+                if "=" in item:
+                    key, _, value = item.partition("=")
+                    number_value = parse_value(value)
+                    if number_value is None:
+                        raise PredictError(f"{path}: line {number}: {fields[0]} parameter {item} is not a number")
+                    parameters[key.lower()] = number_value
+                elif parameters:
+                    raise PredictError(f"{path}: line {number}: {fields[0]} has a net after its parameters")
+                else:
+                    nets.append(item.lower())
+            model = nets.pop()
+            elements.append(Element(fields[0].lower(), model, tuple(nets), parameters))
+        else:
+            raise PredictError(f"{path}: line {number}: unexpected element {fields[0]}")
+    if ports is None:
+        raise PredictError(f"{path}: no .subckt {cell}")
+    if not elements:
+        raise PredictError(f"{path}: no devices in {cell}")
+    return Extracted(str(path), ports, elements, couplings)
+
+
+def probe_netlist(path, cell, output):
+    """A copy of the extracted cell with its probed inner nets added to the ports, and nothing else changed."""
+    text = Path(path).read_text()
+    extracted = read_extracted(path, cell)
+    inner = {net for element in extracted.elements for net in element.nets}
+    for net in PROBED:
+        if net not in inner:
+            raise PredictError(f"{path}: the extracted {cell} has no net {net}")
+    pattern = re.compile(rf"(?im)^(\.subckt\s+{re.escape(cell)}\b[^\n]*(?:\n\+[^\n]*)*)")
+    match = pattern.search(text)
+    if match is None:
+        raise PredictError(f"{path}: no .subckt {cell} line")
+    header = match.group(1).replace(f" {cell}", f" {cell}_probe", 1) + " " + " ".join(PROBED)
+    Path(output).write_text(text[:match.start()] + header + text[match.end():])
+    return f"{cell}_probe"
+
+
+def _design_net(name):
+    return name.lower()
+
+
+def match_roles(design, extracted):
+    """{group: [(element, design transistor)]}, matched by terminals and size; any leftover fails."""
+    transistors = [element for element in extracted.elements if element.model == design.kit.nmos]
+    free = list(transistors)
+    matched = {}
+    for device in design.transistors:
+        wanted = {_design_net(device.drain), _design_net(device.source)}
+        for element in free:
+            drain, gate, source = element.nets[:3]
+            if ({drain, source} == wanted and gate == _design_net(device.gate)
+                    and math.isclose(element.parameters.get("w", 0), device.w_um, rel_tol=1e-6)
+                    and math.isclose(element.parameters.get("l", 0), device.l_um, rel_tol=1e-6)):
+                matched.setdefault(device.group, []).append((element, device))
+                free.remove(element)
+                break
+        else:
+            raise PredictError(f"{extracted.path}: no extracted device matches {device.name} "
+                               f"({device.drain} {device.gate} {device.source}, {device.w_um}/{device.l_um})")
+    if free:
+        raise PredictError(f"{extracted.path}: extracted devices {', '.join(element.name for element in free)} "
+                           "match no device of the design")
+    return matched
+
+
+# OPERATING POINT FROM THE TABLES
+def _bisect(function, low, high, what, clamp=False):
+    """Root of an increasing function on [low, high] after a fixed count of halvings. With clamp, a function
+    that keeps one sign gives the nearer end, which lets an outer search pass through."""
+    f_low, f_high = function(low), function(high)
+    if clamp and f_low > 0:
+        return low
+    if clamp and f_high < 0:
+        return high
+    if f_low > 0 or f_high < 0:
+        raise PredictError(f"{what}: no solution between {low:.4g} and {high:.4g} ({f_low:.3g}, {f_high:.3g})")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+@dataclass(frozen=True)
+class Unit:
+    table: object
+    count: int
+
+    def current(self, vgs, vds, vsb):
+        return self.count * self.table("id", vgs, vds, vsb)
+
+    def small_signal(self, vgs, vds, vsb):
+        values = self.table.bias(vgs, vds, vsb)
+        return {name: self.count * value for name, value in values.items()}
+
+
+def _load_units(design):
+    groups = design.raw["transistors"]
+    code = design.bias["trim_code"]
+    units = groups["MBI"]["units"]
+    if code & 1:
+        units += groups["MBT0"]["units"]
+    if code & 2:
+        units += groups["MBT1"]["units"]
+    return units
+
+
+def _unit(tables, design, group, count=None):
+    entry = design.raw["transistors"][group]
+    return Unit(tables.transistor(entry["w_um"], entry["l_um"]), count or entry["units"])
+
+
+def solve_write(tables, design, vdd):
+    """Node voltages of the write amplifier at the reset level, with both write lines at VDD."""
+    vrst = float(design.bias["vrst_v"])
+    load = _unit(tables, design, "MBI", _load_units(design))
+    load_switch = _unit(tables, design, "MW1")
+    input_switch = _unit(tables, design, "MW2")
+    input_device = _unit(tables, design, "MIN")
+
+    def load_node(current):
+        return _bisect(lambda x: current - load.current(vdd - x, vdd - x, x), 0.0, min(vdd, VSB_V[-1]), "load node",
+                       clamp=True)
+
+    def input_node(current):
+        return _bisect(lambda y: input_device.current(vrst, y, 0.0) - current, 0.0, min(vdd, VSB_V[-1]), "input node",
+                       clamp=True)
+
+    def output_from_top(current):
+        x = load_node(current)
+        return _bisect(lambda ow: current - load_switch.current(vdd - ow, x - ow, ow), 0.0, x, "ow from MW1", clamp=True)
+
+    def output_from_bottom(current):
+        y = input_node(current)
+        return _bisect(lambda ow: input_switch.current(vdd - y, ow - y, y) - current, y, vdd, "ow from MW2", clamp=True)
+
+    # The stack's current is where both halves put ow at the same level.
+    highest = min(input_device.current(vrst, vdd, 0.0), load.current(vdd, vdd, 0.0))
+    current = math.exp(_bisect(lambda log_current: output_from_bottom(math.exp(log_current))
+                               - output_from_top(math.exp(log_current)),
+                               math.log(highest * 1e-6), math.log(highest * 0.999), "write current"))
+    x, y = load_node(current), input_node(current)
+    ow = 0.5 * (output_from_top(current) + output_from_bottom(current))
+    return {"current_a": current, "nl": x, "ni": y, "ow": ow, "pd": vrst}
+
+
+def solve_read(tables, design, vdd, ow):
+    """Follower, row switch and column sink with ow held at the written level."""
+    follower = _unit(tables, design, "MIR")
+    row_select = _unit(tables, design, "MRD")
+    sink = Unit(tables.transistor(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]), 1)
+    reference = float(design.bias["column_sink_ua"]) * 1e-6
+    gate = _bisect(lambda v: sink.current(v, v, 0.0) - reference, 0.0, vdd, "sink gate")
+
+    def source_node(col):
+        current = sink.current(gate, col, 0.0)
+        return _bisect(lambda sf: row_select.current(vdd - col, sf - col, col) - current, col, min(vdd, VSB_V[-1]),
+                       "follower source")
+
+    def excess(col):
+        sf = source_node(col)
+        return sink.current(gate, col, 0.0) - follower.current(ow - sf, vdd - sf, sf)
+
+    col = _bisect(excess, 1e-3, ow, "column level")
+    return {"sink_gate": gate, "col": col, "sf": source_node(col), "current_a": sink.current(gate, col, 0.0)}
+
+
+def _small_signal(unit, vd, vg, vs):
+    """Table values of a unit with its terminals swapped where needed, so that VDS is not negative."""
+    if vd < vs:
+        vd, vs = vs, vd
+    return unit.small_signal(vg - vs, vd - vs, vs)
+
+
+# CAPACITANCES
+def _terminal_capacitance(tables, element, net, voltages, gains):
+    """Capacitance seen at one net of a transistor, with its other terminals moving by their gains."""
+    drain, gate, source, _ = element.nets
+    w, l = element.parameters["w"], element.parameters["l"]
+    table = tables.transistor(w, l)
+    vd, vg, vs = (voltages.get(node, 0.0) for node in (drain, gate, source))
+    swapped = vd < vs
+    if swapped:
+        drain, source, vd, vs = source, drain, vs, vd
+    values = table.bias(vg - vs, vd - vs, vs)
+    gain = {node: gains.get(node, 0.0) for node in (drain, gate, source)}
+    total = 0.0
+    if net == gate:
+        total += values["cgg"] + values["cgs"] * gain[source] + values["cgd"] * gain[drain]
+        total += values["cgso"] * (1 - gain[source]) + values["cgdo"] * (1 - gain[drain])
+    if net == drain:
+        total += values["cdd"] + values["cds"] * gain[source] + values["cgdo"] * (1 - gain[gate])
+        total += _junction(tables, element, net, voltages)
+    if net == source:
+        total += values["css"] + values["csd"] * gain[drain] + values["cgso"] * (1 - gain[gate])
+        total += _junction(tables, element, net, voltages)
+    return total
+
+
+def _junction(tables, element, net, voltages):
+    drain, _, source, _ = element.nets
+    parameters = element.parameters
+    area, perimeter = (parameters.get("ad", 0), parameters.get("pd", 0)) if net == drain else (
+        parameters.get("as", 0), parameters.get("ps", 0))
+    if area == 0 and perimeter == 0:
+        return 0.0
+    return tables.junction(parameters["w"], parameters["l"], area, perimeter, voltages.get(net, 0.0))
+
+
+def _junctions_needed(extracted, nets):
+    found = set()
+    for element in extracted.elements:
+        if len(element.nets) != 4:
+            continue
+        drain, _, source, _ = element.nets
+        parameters = element.parameters
+        for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if terminal in nets and (parameters.get(area, 0) or parameters.get(perimeter, 0)):
+                found.add(Junction(parameters["w"], parameters["l"], parameters.get(area, 0), parameters.get(perimeter, 0)))
+    return found
+
+
+def node_capacitance(tables, design, extracted, net, voltages, gains):
+    """Capacitance in F at a net, with every other net moving by its gain (0 where not given): wiring with its
+    Miller factors, transistor terminals, plates and diodes."""
+    total = 0.0
+    for other, value in extracted.coupling(net).items():
+        total += value * (1 - gains.get(other, 0.0))
+    kit = design.kit
+    for element in extracted.elements:
+        if net not in element.nets:
+            continue
+        if element.model == kit.nmos:
+            total += _terminal_capacitance(tables, element, net, voltages, gains)
+        elif element.model == kit.mim:
+            top, bottom = element.nets[:2]
+            other = bottom if net == top else top
+            total += tables.capacitor(element.parameters["w"], element.parameters["l"]) * (1 - gains.get(other, 0.0))
+        elif element.model == kit.diode:
+            anode, cathode = element.nets[:2]
+            reverse = voltages.get(cathode, 0.0) - voltages.get(anode, 0.0)
+            total += tables.diode(element.parameters["area"], element.parameters["perim"], reverse)
+        else:
+            raise PredictError(f"{extracted.path}: no capacitance model for {element.name} ({element.model})")
+    return total
+
+
+# PREDICTION
+def _sum(units):
+    total = {}
+    for values in units:
+        for name, value in values.items():
+            total[name] = total.get(name, 0.0) + value
+    return total
+
+
+def _role_values(role, values):
+    return {f"gm_{role}_s": values["gm"], f"gmb_{role}_s": values["gmb"], f"gds_{role}_s": values["gds"]}
+
+
+def write_amplifier(tables, design, vdd):
+    """Operating point and small-signal values of the write amplifier at the reset level."""
+    write = solve_write(tables, design, vdd)
+    pd, nl, ni, ow = write["pd"], write["nl"], write["ni"], write["ow"]
+    devices = {"load": _small_signal(_unit(tables, design, "MBI", _load_units(design)), vdd, vdd, nl),
+               "load_switch": _small_signal(_unit(tables, design, "MW1"), nl, vdd, ow),
+               "input_switch": _small_signal(_unit(tables, design, "MW2"), ow, vdd, ni),
+               "input": _small_signal(_unit(tables, design, "MIN"), ni, pd, 0.0)}
+    amplifier = {}
+    for role, values in devices.items():
+        amplifier |= _role_values(role, values)
+    return write, devices, amplifier
+
+
+def predict(tables, design, extracted, vdd, temp_c):
+    write, devices, amplifier = write_amplifier(tables, design, vdd)
+    pd, nl, ni, ow = write["pd"], write["nl"], write["ni"], write["ow"]
+    matched = match_roles(design, extracted)
+    input_device, input_switch = devices["input"], devices["input_switch"]
+    load_switch, load = devices["load_switch"], devices["load"]
+    a = equations.amplifier_gain(**amplifier)
+    g_out = equations.output_conductance(**amplifier)
+    gain_x, gain_y = equations.x_gain(**amplifier), equations.y_gain(**amplifier)
+
+    # Memory switch of cell 0, on, at the written level
+    switch = _small_signal(_unit(tables, design, "MS"), ow, vdd, ow)
+    g_switch = switch["gds"]
+
+    # While writing, the follower's source floats where MIR passes what the row switch leaks.
+    follower_unit, row_unit = _unit(tables, design, "MIR"), _unit(tables, design, "MRD")
+    sf_write = _bisect(lambda sf: row_unit.current(0.0, sf, 0.0) - follower_unit.current(ow - sf, vdd - sf, sf),
+                       0.0, ow, "follower source while writing", clamp=True)
+
+    # Capacitances while writing cell 0
+    write_voltages = {"vdd": vdd, "write_load": vdd, "write_input": vdd, "sample0": vdd, "trim0": vdd * (design.bias["trim_code"] & 1),
+                      "trim1": vdd * (design.bias["trim_code"] >> 1), "vrst": pd, "pd": pd, "ow": ow, "nl": nl,
+                      "ni": ni, "s0": ow, "sf": sf_write, "col": 0.0, "gnd": 0.0}
+    # ow with the diode node held, and the load and input nodes that follow it through the switches
+    ow_gains = {"ow": 1.0, "nl": gain_x, "ni": gain_y}
+    c_ow = node_capacitance(tables, design, extracted, "ow", write_voltages, ow_gains)
+    c_load_node = node_capacitance(tables, design, extracted, "nl", write_voltages,
+                                   {"nl": 1.0, "ow": 1.0 / gain_x, "ni": gain_y / gain_x})
+    c_input_node = node_capacitance(tables, design, extracted, "ni", write_voltages,
+                                    {"ni": 1.0, "ow": 1.0 / gain_y, "nl": gain_x / gain_y})
+    c_stray = c_ow + equations.internal_capacitance_f(**amplifier, c_load_node_f=c_load_node,
+                                                      c_input_node_f=c_input_node)
+    c_cell = node_capacitance(tables, design, extracted, "s0", write_voltages, {"s0": 1.0})
+    pd_gains = {"pd": 1.0, "ow": -a, "nl": equations.x_input_gain(**amplifier), "ni": equations.y_input_gain(**amplifier)}
+    c_input = node_capacitance(tables, design, extracted, "pd", write_voltages, pd_gains)
+
+    # The floating diode node follows ow through its couplings, which feeds back through MIN while sampling. MIN's
+    # own noise spreads over the nodes as a signal does, the other sources as a current into ow does.
+    c_diode_node = node_capacitance(tables, design, extracted, "pd", write_voltages, {})
+    signal_gains = {"ow": 1.0, "nl": -pd_gains["nl"] / a, "ni": -pd_gains["ni"] / a}
+    g_sampling = {}
+    for role, gains in (("input", signal_gains), ("output", ow_gains)):
+        feedback = 1.0 - node_capacitance(tables, design, extracted, "pd", write_voltages, gains) / c_diode_node
+        g_sampling[role] = g_out * (1.0 + a * feedback)
+
+    # Sampled noise of each device group on CM
+    temp_k = temp_c + 273.15
+    noise = {}
+    for role, values in (("input", input_device), ("input_switch", input_switch), ("load_switch", load_switch),
+                         ("load", load)):
+        density = values["noise"] * equations.noise_transfers[role](**amplifier) ** 2
+        conductance = g_sampling["input" if role == "input" else "output"]
+        sampling = {"g_out_s": conductance, "c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
+        noise[role] = equations.amplifier_variance_v2(**sampling, s_ow_a2_per_hz=density)
+        noise[f"{role}_preset"] = equations.preset_variance_v2(g_out_s=conductance, c_stray_f=c_stray,
+                                                               s_ow_a2_per_hz=density)
+    sampling = {"g_out_s": g_sampling["output"], "c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
+    noise["memory_switch"] = equations.switch_variance_v2(**sampling, s_switch_a2_per_hz=switch["noise"])
+
+    # Read: follower, and the charge shared between CM and ow
+    read = solve_read(tables, design, vdd, ow)
+    follower = _small_signal(_unit(tables, design, "MIR"), vdd, ow, read["sf"])
+    row_select = _small_signal(_unit(tables, design, "MRD"), read["sf"], vdd, read["col"])
+    sink_unit = Unit(tables.transistor(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]), 1)
+    sink = _small_signal(sink_unit, read["col"], read["sink_gate"], 0.0)
+    follower_values = (_role_values("follower", follower) | _role_values("row_select", row_select)
+                       | {"gds_sink_s": sink["gds"]})
+    gsf = equations.follower_gain(**follower_values)
+    gain_sf = equations.follower_source_gain(**follower_values)
+    read_voltages = {"vdd": vdd, "rst": vdd, "read": vdd, "trim0": write_voltages["trim0"], "trim1": write_voltages["trim1"],
+                     "vrst": pd, "pd": pd, "ow": ow, "s0": ow, "sf": read["sf"], "col": read["col"], "gnd": 0.0,
+                     "nl": nl, "ni": 0.0}
+    read_gains = {"ow": 1.0, "sf": gain_sf, "col": gsf}
+    c_stray_read = node_capacitance(tables, design, extracted, "ow", read_voltages, read_gains)
+    read_voltages["sample0"] = vdd
+    merged = read_gains | {"s0": 1.0}
+    c_total_read = (node_capacitance(tables, design, extracted, "ow", read_voltages, merged)
+                    + node_capacitance(tables, design, extracted, "s0", read_voltages, merged))
+    c_memory = c_total_read - c_stray_read
+    share = equations.charge_sharing(c_cell_f=c_memory, c_stray_read_f=c_stray_read)
+
+    figures = {
+        "a": a, "f0_hz": equations.f0_hz(**(sampling | {"g_out_s": g_out})), "gq": equations.charge_gain(a=a, c_cell_f=c_memory, c_input_f=c_input),
+        "input_noise_v2": noise["input"], "load_noise_v2": noise["load"], "memory_noise_v2": noise["memory_switch"],
+        "column_gain_uv_per_e": 1e6 * equations.column_gain_v_per_e(c_input_f=c_input, a=a, charge_sharing=share,
+                                                                    follower_gain=gsf),
+        "c_input_f": c_input, "c_stray_f": c_stray, "c_cell_f": c_cell, "c_stray_read_f": c_stray_read,
+        "c_memory_f": c_memory, "charge_sharing": share, "follower_gain": gsf, "g_out_s": g_out, "g_sampling_s": g_sampling["output"], "g_switch_s": g_switch,
+        "ow_v": ow, "write_current_a": write["current_a"],
+    }
+    v2_write = sum(noise[role] for role in ("input", "input_switch", "load_switch", "load", "memory_switch"))
+    v2_preset = sum(noise[f"{role}_preset"] for role in ("input", "input_switch", "load_switch", "load"))
+    figures["preset_noise_v2"] = v2_preset
+    figures["enc_write_e"] = equations.enc_e(v2_write_v2=v2_write, v2_preset_v2=v2_preset, preset_weight=0.0,
+                                             charge_sharing=share, a=a, c_input_f=c_input)
+    figures["kt_over_cm_v2"] = equations.kt_over_c_v2(temperature_k=temp_k, capacitance_f=c_cell)
+    return figures, matched
+
+
+# SIMULATION OF THE EXTRACTED CELL
+def simulation_circuit(design, probe_cell, vdd):
+    code = design.bias["trim_code"]
+    ports = [port.lower() for port in design.ports] + list(PROBED)
+    circuit = [f"xdut {' '.join(ports)} {probe_cell}",
+               "vvdd vdd 0 {vdd}", f"vvrst vrst 0 {design.bias['vrst_v']}", "vrst rst 0 0", "vinj inj 0 0",
+               "vwrite_load write_load 0 {vdd}", "vwrite_input write_input 0 {vdd}", "vread read 0 0",
+               f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}", f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}",
+               "vsample0 sample0 0 {vdd}"]
+    circuit += [f"vsample{index} sample{index} 0 0" for index in range(1, design.cells)]
+    # The diode node is held at VRST through 1 GOhm, and ow through 100 MOhm to a level set in the control block.
+    circuit += [f"rpd pd vrst {PD_BIAS_OHM:g}", "ipd 0 pd dc 0 ac 1",
+                f"row ow ow_bias {OW_BIAS_OHM:g}", "vow_bias ow_bias 0 0", "iow 0 ow dc 0 ac 0",
+                f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
+                f"xsink_reference sink_gate sink_gate 0 0 {design.kit.nmos} w={design.bias['column_sink_w_um']:g} "
+                f"l={design.bias['column_sink_l_um']:g}",
+                f"xsink col sink_gate 0 0 {design.kit.nmos} w={design.bias['column_sink_w_um']:g} "
+                f"l={design.bias['column_sink_l_um']:g}"]
+    return "\n".join(circuit)
+
+
+def simulation_control(vdd):
+    return "\n".join([
+        "save all",
+        "op",
+        "let ow_level = v(ow)",
+        "write op_write.raw all",
+        f"ac dec {AC_POINTS_PER_DECADE} {LOW_FREQUENCY_HZ:g} {AC_STOP_HZ:g}",
+        "write ac_write.raw v(pd) v(ow) v(s0)",
+        f"noise v(s0) ipd dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
+        "setplot noise1",
+        "write noise_write.raw all",
+        "alter vsample0 dc = 0",
+        "alter ipd acmag = 0",
+        "alter iow acmag = 1",
+        "alter rpd = 1e3",
+        f"ac lin 1 {WRITE_PROBE_HZ:g} {WRITE_PROBE_HZ:g}",
+        "write ac_output.raw v(ow)",
+        f"alter rpd = {PD_BIAS_OHM:g}",
+        f"alter vsample0 dc = {vdd:g}",
+        "setplot op1",
+        "alter vow_bias dc = $&ow_level",
+        "alter vwrite_load dc = 0",
+        "alter vwrite_input dc = 0",
+        f"alter vrst dc = {vdd:g}",
+        f"alter vread dc = {vdd:g}",
+        "op",
+        "write op_read.raw all",
+        f"ac lin 1 {LOW_FREQUENCY_HZ:g} {LOW_FREQUENCY_HZ:g}",
+        "write ac_read.raw v(ow) v(col)",
+        "alter vsample0 dc = 0",
+        f"ac lin 1 {LOW_FREQUENCY_HZ:g} {LOW_FREQUENCY_HZ:g}",
+        "write ac_open.raw v(ow)",
+    ])
+
+
+SIMULATION_OUTPUTS = ("op_write.raw", "ac_write.raw", "noise_write.raw", "ac_output.raw", "op_read.raw", "ac_read.raw", "ac_open.raw")
+
+
+def _vector(vectors, name, run):
+    for key, values in vectors.items():
+        if key.lower() == name.lower():
+            values = np.asarray(values)
+            if not np.all(np.isfinite(values)):
+                raise PredictError(f"{run.deck}: {name} holds a value that is not finite; see {run.log}")
+            return values
+    raise PredictError(f"{run.deck}: {name} missing from its raw file; see {run.log}")
+
+
+def minus_3db_frequency(frequency, transfer):
+    """First frequency where |transfer| falls to 1/sqrt(2) of its value at the lowest frequency."""
+    magnitude = np.abs(np.asarray(transfer))
+    frequency = np.asarray(frequency, dtype=float)
+    if len(magnitude) < 2 or not np.all(np.isfinite(magnitude)) or magnitude[0] <= 0:
+        raise PredictError("the transfer has too few points or no finite gain to find its -3 dB frequency")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if len(below) == 0:
+        raise PredictError(f"the transfer stays above -3 dB up to {frequency[-1]:g} Hz")
+    index = below[0]
+    low, high = magnitude[index - 1], magnitude[index]
+    fraction = (math.log(low) - math.log(level)) / (math.log(low) - math.log(high))
+    return float(math.exp(math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))))
+
+
+def integrate_density(frequency, density):
+    """Integral over f of a density given in V/sqrt(Hz), in V2."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(density)) ** 2
+    if len(frequency) < 2 or not np.all(np.isfinite(power)) or np.any(np.diff(frequency) <= 0):
+        raise PredictError("the noise density has too few points or a value that is not finite")
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))
+
+
+NOISE_VECTOR = re.compile(r"^onoise\.m\.xdut\.(x[^.]+)\.m[^.]*\.id$", re.IGNORECASE)
+
+
+def simulate_figures(run, design, matched):
+    ac = run.vectors("ac_write.raw")
+    frequency = np.real(_vector(ac, "frequency", run))
+    pd, ow = _vector(ac, "v(pd)", run), _vector(ac, "v(ow)", run)
+    if not math.isclose(frequency[0], LOW_FREQUENCY_HZ, rel_tol=1e-6):
+        raise PredictError(f"{run.deck}: the AC sweep starts at {frequency[0]} Hz")
+    transfer = ow / pd
+    omega = 2 * math.pi * frequency[0]
+    a = float(abs(transfer[0]))
+    c_input = float(np.imag(1.0 / pd[0]) / omega)
+    f0 = minus_3db_frequency(frequency, transfer)
+
+    noise = run.read("noise_write.raw")[0]
+    noise_frequency = np.real(_vector(noise, "frequency", run))
+    by_element = {}
+    for name, values in noise.items():
+        match = NOISE_VECTOR.match(name)
+        if match:
+            by_element[match.group(1).lower()] = values
+    terms = {}
+    load_groups = ["MBI"] + [group for bit, group in ((1, "MBT0"), (2, "MBT1")) if design.bias["trim_code"] & bit]
+    for term, groups in (("input_noise_v2", ["MIN"]), ("load_noise_v2", load_groups)):
+        total = 0.0
+        for group in groups:
+            for element, _ in matched[group]:
+                if element.name not in by_element:
+                    raise PredictError(f"{run.deck}: no .id noise of {element.name} ({group}); see {run.log}")
+                total += integrate_density(noise_frequency, by_element[element.name])
+        terms[term] = total
+    switches = [element for element, device in matched["MS"] if device.gate.upper() == "SAMPLE0"]
+    if len(switches) != 1 or switches[0].name not in by_element:
+        raise PredictError(f"{run.deck}: no .id noise of the memory switch of cell 0; see {run.log}")
+    terms["memory_noise_v2"] = integrate_density(noise_frequency, by_element[switches[0].name])
+
+    output = complex(_vector(run.vectors("ac_output.raw"), "v(ow)", run)[0])
+    g_out, c_stray = (1.0 / output).real, (1.0 / output).imag / (2 * math.pi * WRITE_PROBE_HZ)
+
+    read = run.vectors("ac_read.raw")
+    opened = run.vectors("ac_open.raw")
+    ow_read = complex(_vector(read, "v(ow)", run)[0])
+    col_read = complex(_vector(read, "v(col)", run)[0])
+    c_total = (1.0 / ow_read).imag / omega
+    c_stray_read = (1.0 / complex(_vector(opened, "v(ow)", run)[0])).imag / omega
+    c_memory = c_total - c_stray_read
+    share = c_memory / c_total
+    gsf = abs(col_read / ow_read)
+    operating = run.vectors("op_write.raw")
+    figures = {"a": a, "f0_hz": f0, "gq": a * c_memory / c_input, **terms,
+               "column_gain_uv_per_e": 1e6 * equations.ELEMENTARY_CHARGE_C / c_input * a * share * gsf,
+               "c_input_f": c_input, "c_memory_f": c_memory, "c_stray_read_f": c_stray_read, "charge_sharing": share,
+               "follower_gain": gsf, "g_out_s": g_out, "c_stray_f": c_stray, "ow_v": float(np.real(_vector(operating, "v(ow)", run))[0])}
+    for name, value in figures.items():
+        if not math.isfinite(value) or value <= 0:
+            raise PredictError(f"{run.deck}: the simulated {name} is {value}; see {run.log}")
+    return figures
+
+
+def error_pct(predicted, simulated):
+    if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated == 0:
+        raise PredictError(f"cannot compare {predicted} with {simulated}")
+    return abs(predicted / simulated - 1.0) * 100.0
+
+
+def worst_error(errors):
+    """(name, value) of the largest error."""
+    if not errors:
+        raise PredictError("no errors to compare")
+    name = max(errors, key=lambda key: errors[key])
+    return name, errors[name]
+
+
+def compare(predicted, simulated):
+    errors = {name: error_pct(predicted[name], simulated[name]) for name in COMPARED}
+    return errors, worst_error(errors)
+
+
+# BENCH
+def tables_for(design, extracted, corner_name, temp_c, header, cache):
+    groups = design.raw["transistors"]
+    geometries = {Geometry(entry["w_um"], entry["l_um"]) for entry in groups.values()}
+    geometries.add(Geometry(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]))
+    junctions = _junctions_needed(extracted, {"ow", "pd", "s0", "nl", "ni", "sf"})
+    capacitors = {Plate(element.parameters["w"], element.parameters["l"]) for element in extracted.elements
+                  if element.model == design.kit.mim}
+    diodes = {Plate(element.parameters["area"], element.parameters["perim"]) for element in extracted.elements
+              if element.model == design.kit.diode}
+    return device_tables(design.kit.name, corner_name, temp_c, header, geometries, junctions, diodes, capacitors,
+                         cache=cache)
+
+
+def run_bench(design, netlist, header_path, folder, corner_name, vdd, temp_c, cache):
+    header = Path(header_path).read_text()
+    extracted = read_extracted(netlist, design.cell)
+    tables = tables_for(design, extracted, corner_name, temp_c, header, cache)
+    predicted, matched = predict(tables, design, extracted, vdd, temp_c)
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probe_path = folder / "probe_cells.spice"
+    probe_cell = probe_netlist(netlist, design.cell, probe_path)
+    circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell, vdd)
+    run = simulate(folder / "simulation", design.kit.name, f"{design.cell} prediction bench at {corner_name}", header,
+                   circuit, simulation_control(vdd), SIMULATION_OUTPUTS)
+    simulated = simulate_figures(run, design, matched)
+    errors, (worst_name, worst_value) = compare(predicted, simulated)
+    return predicted, simulated, errors, worst_name, worst_value
+
+
+def print_figures(predicted, simulated, errors, worst_name, worst_value, output):
+    for name in COMPARED:
+        stem = name.removesuffix("_v2").removesuffix("_hz").removesuffix("_uv_per_e")
+        print(f"{stem}_error_pct = {errors[name]:.4f}", file=output)
+    for name in sorted(set(predicted) & set(simulated)):
+        print(f"{name}_predicted = {predicted[name]:.6g}", file=output)
+        print(f"{name}_simulated = {simulated[name]:.6g}", file=output)
+    for name in sorted(set(predicted) - set(simulated)):
+        print(f"{name}_predicted = {predicted[name]:.6g}", file=output)
+    print(f"worst figure {worst_name}", file=output)
+    print(f"max_error_pct = {worst_value:.4f}", file=output)
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise PredictError(f"{name} is not set; run this bench from signoff")
+    return value

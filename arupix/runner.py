@@ -1,0 +1,204 @@
+import math
+import os
+import re
+import shutil
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from .errors import ArupixError, FieldError
+from .kits import kit_by_name
+
+BOLTZMANN_J_PER_K = 1.380649e-23
+ZERO_CELSIUS_K = 273.15
+
+SKY130_COMBINED = "libs.tech/combined"
+SKY130_MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+SKY130_RESCAP = {("low", "low"): "res_low__cap_low", ("typical", "typical"): "res_typical__cap_typical",
+                 ("high", "high"): "res_high__cap_high"}
+SG13G2_SPICEINIT = "libs.tech/ngspice/.spiceinit"
+
+# ngspice reports these on a failed or incomplete run, even with exit status 0
+LOG_FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*"
+                          r"|.*could not find a valid modelname.*|.*unknown subckt.*)$")
+
+
+class SimulationError(ArupixError):
+    pass
+
+
+class Ngspice(NGspiceSimulator):
+    # spicelib asks for a compatibility mode by default, which reads the kit models unlike signoff's runs
+    _compatibility_mode = None
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd_v: float
+    temp_c: float
+    res: str = "typical"
+    cap: str = "typical"
+    params: dict = field(default_factory=dict)
+
+    @property
+    def temp_k(self):
+        return self.temp_c + ZERO_CELSIUS_K
+
+    @property
+    def kt_j(self):
+        return BOLTZMANN_J_PER_K * self.temp_k
+
+
+def load_corners(limits_path):
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ArupixError(f"{path}: cannot read the corners: {error.strerror or error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise ArupixError(f"{path}: not TOML: {error}") from error
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise FieldError(path, "corner", "no [[corner]] entries")
+    corners = {}
+    for index, entry in enumerate(entries):
+        where = f"corner[{index}]"
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in entry:
+                raise FieldError(path, f"{where}.{key}", "missing")
+        try:
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (TypeError, ValueError) as error:
+            raise FieldError(path, where, f"vdd and temp must be numbers: {error}") from error
+        corners[entry["name"]] = Corner(name=entry["name"], process=entry["process"], vdd_v=vdd, temp_c=temp,
+                                        res=entry.get("res", "typical"), cap=entry.get("cap", "typical"),
+                                        params=dict(entry.get("params", {})))
+    return corners
+
+
+def corner_from_environment(limits_path):
+    """The corner that signoff names in SIGNOFF_CORNER, with its values from the limits file."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise ArupixError("SIGNOFF_CORNER is not set; this command runs as a signoff bench")
+    corners = load_corners(limits_path)
+    if name not in corners:
+        raise FieldError(limits_path, "corner", f"no corner named '{name}'")
+    corner = corners[name]
+    told = {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": corner.vdd_v, "SIGNOFF_TEMP": corner.temp_c}
+    for variable, value in told.items():
+        given = os.environ.get(variable)
+        if given is not None and str(given) != str(value) and _number(given) != value:
+            raise ArupixError(f"{variable} is {given}, but corner {name} of {limits_path} has {value}")
+    return corner
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return math.nan
+
+
+def kit_header(kit, corner):
+    """Model includes, temperature and supply parameters of one corner."""
+    root = kit.root
+    lines = [f"* {kit.name} at {corner.name}"]
+    if kit.name == "sky130A":
+        key = (corner.res, corner.cap)
+        if key not in SKY130_RESCAP:
+            raise FieldError(corner.name, "res", f"sky130A has no corner with res {corner.res} and cap {corner.cap}")
+        combined = root / SKY130_COMBINED
+        lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                  ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        resistance = {"typical": "nom"}.get(corner.res, corner.res)
+        capacitance = {"typical": "nom"}.get(corner.cap, corner.cap)
+        lines += [f".include {combined}/continuous/parameters_fet_{corner.process}.spice",
+                  f".include {combined}/continuous/parameters_res_{resistance}.spice",
+                  f".include {combined}/continuous/parameters_cap_{capacitance}.spice"]
+        lines += [f".include {combined}/continuous/{name}.spice" for name in SKY130_MODELS]
+        rescap = SKY130_RESCAP[key]
+        lines += [f".include {combined}/corners/{corner.process}.spice",
+                  f".include {combined}/corners/{corner.process}/specialized_cells.spice",
+                  f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice"]
+    elif kit.name == "ihp-sg13g2":
+        models = root / "libs.tech/ngspice/models"
+        lines += [f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+                  f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+                  f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt"]
+    else:
+        raise FieldError(corner.name, "kit", f"no model header for {kit.name}")
+    lines += [f".temp {corner.temp_c:g}", f".param vdd={corner.vdd_v:g}"]
+    lines += [f".param {name}={value:g}" for name, value in sorted(corner.params.items())]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    deck: Path
+    log: Path
+
+    def read(self, name):
+        """The plots of one raw file that the control block wrote, as {vector: array} each."""
+        path = self.folder / name
+        if not path.exists():
+            raise SimulationError(f"{self.deck}: the run wrote no {name}; see {self.log}")
+        try:
+            raw = RawRead(str(path), verbose=False)
+            plots = []
+            for plot in raw.plots:
+                vectors = {trace: plot.get_wave(trace) for trace in plot.get_trace_names()}
+                if plot.has_axis:
+                    vectors["axis"] = plot.get_axis()
+                plots.append(vectors)
+        except Exception as error:
+            raise SimulationError(f"{path}: unreadable raw file ({error}); see {self.log}") from error
+        if not plots or not all(len(vector) for vector in plots[0].values()):
+            raise SimulationError(f"{path}: empty raw file; see {self.log}")
+        return plots
+
+    def vectors(self, name):
+        plots = self.read(name)
+        if len(plots) != 1:
+            raise SimulationError(f"{self.folder / name}: {len(plots)} plots where one was written; see {self.log}")
+        return plots[0]
+
+
+def simulate(folder, kit_name, title, header, circuit, control, outputs):
+    """Runs one ngspice process on one thread in its own folder, and checks that every raw file in outputs exists."""
+    kit = kit_by_name(kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = folder / ".spiceinit"
+    if kit.name == "ihp-sg13g2":
+        shutil.copyfile(kit.root / SG13G2_SPICEINIT, spiceinit)
+    elif spiceinit.exists():
+        raise SimulationError(f"{spiceinit}: a {kit.name} run must not start beside a .spiceinit")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+
+    deck = folder / "run.sp"
+    if "\n" in title:
+        raise SimulationError(f"{deck}: the title must be one line")
+    deck.write_text(f"{title}\n{header}\n{circuit.rstrip()}\n\n.control\nset num_threads=1\n{control.rstrip()}\n"
+                    ".endc\n.end\n")
+    log = folder / "run.log"
+    status = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if status != 0:
+        raise SimulationError(f"{deck}: ngspice exited with status {status}; see {log}")
+    if not text:
+        raise SimulationError(f"{deck}: ngspice wrote no log")
+    failure = LOG_FAILURES.search(text)
+    if failure:
+        raise SimulationError(f"{deck}: {failure.group(1).strip()}; see {log}")
+    run = Run(folder=folder, deck=deck, log=log)
+    for output in outputs:
+        run.read(output)
+    return run

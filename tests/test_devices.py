@@ -1,0 +1,127 @@
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from arupix import ROOT, equations
+from arupix.equations import EquationError
+from arupix.devices import NGSPICE_NAMES, Geometry, Junction, Plate, TableError, device_tables, load_tables
+from arupix.kits import kit_by_name
+from arupix.runner import BOLTZMANN_J_PER_K, kit_header, load_corners
+
+LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
+CACHE = ROOT / "build" / "devices"
+SWITCH = Geometry(1.0, 0.5)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    corner = load_corners(LIMITS)["tt"]
+    header = kit_header(kit_by_name("sky130A"), corner)
+    tables = device_tables("sky130A", corner.name, corner.temp_c, header, [SWITCH],
+                           junctions=[Junction(1.0, 0.5, 0.355, 2.71)], diodes=[Plate(4.0, 8.0)],
+                           capacitors=[Plate(1.0, 1.0)], cache=CACHE)
+    return corner, header, tables
+
+
+def _operating_point(header, vgs, vds, vsb, tmp_path):
+    deck = tmp_path / "point.sp"
+    names = ["id", "gm", "gmb", "gds"]
+    prints = " ".join(f"@m.xm.msky130_fd_pr__nfet_g5v0d10v5[{NGSPICE_NAMES.get(name, name)}]" for name in names)
+    deck.write_text(f"one bias point\n{header}\nvg g 0 {vgs}\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+                    "xm d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
+                    f".control\nset num_threads=1\nop\nprint {prints}\n.endc\n.end\n")
+    text = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    values = [float(value) for value in re.findall(r"\] = (\S+)", text)]
+    assert len(values) == len(names), text
+    return dict(zip(names, values))
+
+
+def test_table_between_grid_points_agrees_with_ngspice(typical, tmp_path):
+    _, header, tables = typical
+    table = tables.transistor(1.0, 0.5)
+    for vgs, vds, vsb in [(1.237, 1.411, 0.063), (1.861, 0.0371, 1.517)]:
+        direct = _operating_point(header, vgs, vds, vsb, tmp_path)
+        for name, value in direct.items():
+            assert table(name, vgs, vds, vsb) == pytest.approx(value, rel=0.01), name
+
+
+def _channel_noise(header, vgs, vsb, tmp_path):
+    deck = tmp_path / "noise.sp"
+    deck.write_text(f"one switch's channel noise\n{header}\nvg g 0 {vgs} ac 1\nvd d 0 0\nvb b 0 {-vsb}\n"
+                    "vsense d dd 0\nxm dd g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\nhsense out 0 vsense 1\n"
+                    "rout out 0 1e12\n.control\nset num_threads=1\nnoise v(out) vg lin 1 1e8 1e8 1\n"
+                    "print onoise.m.xm.msky130_fd_pr__nfet_g5v0d10v5.id\n.endc\n.end\n")
+    text = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    values = re.findall(r"\.id = (\S+)", text)
+    assert len(values) == 1, text
+    return float(values[0]) ** 2
+
+
+def test_switch_noise_is_the_kits_own(typical, tmp_path):
+    corner, header, tables = typical
+    table = tables.transistor(1.0, 0.5)
+    # a point on the noise grid and the switch's write bias between grid points
+    for vgs, vsb, tolerance in [(1.8, 1.2, 1e-4), (1.79, 1.51, 0.05)]:
+        assert table("noise", vgs, 0.0, vsb) == pytest.approx(_channel_noise(header, vgs, vsb, tmp_path), rel=tolerance)
+    values = table.bias(1.79, 0.0, 1.51)
+    ratio = values["noise"] / (4 * BOLTZMANN_J_PER_K * corner.temp_k * values["gds"])
+    # the kit's fully-on nfet_g5v0d10v5 reads well under 4kT gds
+    assert 0.5 < ratio < 0.9
+
+
+def test_plates_and_diode(typical):
+    _, _, tables = typical
+    # the kit widens each side of the plate by 0.15 um at 2 fF/um2
+    assert tables.capacitor(1.0, 1.0) == pytest.approx(2e-15 * 1.15 * 1.15, rel=0.01)
+    assert tables.diode(4.0, 8.0, 0.5) > tables.diode(4.0, 8.0, 2.0) > 0
+    assert tables.junction(1.0, 0.5, 0.355, 2.71, 0.5) > tables.junction(1.0, 0.5, 0.355, 2.71, 2.0) > 0
+
+
+def test_queries_off_the_grid_or_untabled_fail(typical):
+    _, _, tables = typical
+    table = tables.transistor(1.0, 0.5)
+    with pytest.raises(TableError, match="negative"):
+        table("gm", 1.0, -0.1, 0.0)
+    with pytest.raises(TableError, match="off the characterised grid"):
+        table("gm", 1.0, 1.0, 3.5)
+    with pytest.raises(TableError, match="not finite"):
+        table("gm", float("nan"), 1.0, 0.0)
+    with pytest.raises(TableError, match="no table"):
+        tables.transistor(2.0, 0.5)
+    assert np.isnan(table.bias(-1.5, 1.0, 0.0)["noise"])
+
+
+def test_missing_and_garbled_table_files_fail(typical, tmp_path):
+    with pytest.raises(TableError, match="no device table file"):
+        load_tables(tmp_path / "missing.npz")
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(TableError, match="garbled"):
+        load_tables(garbled)
+
+
+def test_a_table_without_a_quantity_fails(typical, tmp_path):
+    source = typical[2].source
+    truncated = tmp_path / "truncated.npz"
+    with np.load(source) as archive:
+        arrays = {key: archive[key] for key in archive.files if not key.endswith("/gm")}
+    np.savez(truncated, **arrays)
+    with pytest.raises(TableError, match="garbled"):
+        load_tables(truncated)
+
+
+def test_negative_noise_from_the_kit_fails_in_the_equations(typical, tmp_path):
+    source = typical[2].source
+    changed = tmp_path / "negative.npz"
+    with np.load(source) as archive:
+        arrays = {key: archive[key].copy() for key in archive.files}
+    key = f"noise/{SWITCH.key}"
+    arrays[key][:] = -1e-24
+    np.savez(changed, **arrays)
+    values = load_tables(changed).transistor(1.0, 0.5).bias(1.8, 0.0, 0.0)
+    assert np.isnan(values["noise"])
+    with pytest.raises(EquationError, match="s_switch_a2_per_hz"):
+        equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=values["gds"], c_cell_f=75e-15,
+                                     s_switch_a2_per_hz=values["noise"])

@@ -1,0 +1,184 @@
+import math
+
+import pytest
+
+from arupix import equations
+from arupix.equations import EquationError
+from arupix.kits import kit_by_name
+from arupix.runner import BOLTZMANN_J_PER_K, Corner, kit_header, simulate
+
+KELVIN_27C = 300.15
+KELVIN_85C = 358.15
+
+# Switches as plain 1 mS resistors, MIN with no output conductance
+RESISTIVE_SWITCHES = {
+    "gm_input_s": 100e-6, "gmb_input_s": 20e-6, "gds_input_s": 0.0,
+    "gm_input_switch_s": 0.0, "gmb_input_switch_s": 0.0, "gds_input_switch_s": 1e-3,
+    "gm_load_switch_s": 0.0, "gmb_load_switch_s": 0.0, "gds_load_switch_s": 1e-3,
+    "gm_load_s": 40e-6, "gmb_load_s": 10e-6, "gds_load_s": 0.0,
+}
+
+
+def test_gain_has_mw1_in_series_with_the_load():
+    # load 50 uS in series with 1 mS gives 47.62 uS, so A = 100 / 47.62
+    assert equations.amplifier_gain(**RESISTIVE_SWITCHES) == pytest.approx(2.1, rel=1e-9)
+    assert equations.output_conductance(**RESISTIVE_SWITCHES) == pytest.approx(47.619e-6, rel=1e-4)
+    assert equations.x_gain(**RESISTIVE_SWITCHES) == pytest.approx(1e-3 / 1.05e-3, rel=1e-9)
+
+
+def test_gain_falls_with_the_body_term():
+    without_body = dict(RESISTIVE_SWITCHES, gmb_load_s=0.0)
+    # 40 uS in series with 1 mS is 38.46 uS, so A = 2.6
+    assert equations.amplifier_gain(**without_body) == pytest.approx(2.6, rel=1e-9)
+    assert equations.amplifier_gain(**without_body) > equations.amplifier_gain(**RESISTIVE_SWITCHES)
+
+
+def test_internal_nodes_add_their_capacitance_through_the_switches():
+    # 10 fF at the load node follows ow by 1 / 1.05, and the input node follows it fully
+    added = equations.internal_capacitance_f(**RESISTIVE_SWITCHES, c_load_node_f=10e-15, c_input_node_f=5e-15)
+    assert added == pytest.approx(10e-15 / 1.05**2 + 5e-15, rel=1e-6)
+
+
+def test_noise_transfers_split_the_load_current():
+    transfers = {role: function(**RESISTIVE_SWITCHES) for role, function in equations.noise_transfers.items()}
+    assert abs(transfers["input"]) == pytest.approx(1.0)
+    assert transfers["load"] == pytest.approx(1e-3 / 1.05e-3)
+    assert transfers["load_switch"] == pytest.approx(50e-6 / 1.05e-3)
+
+
+def test_f0_of_a_single_pole():
+    # 50 uS into 90 fF with an ideal switch: 50e-6 / (2 pi 90e-15) = 88.42 MHz
+    f0 = equations.f0_hz(g_out_s=50e-6, c_stray_f=15e-15, g_switch_s=1e3, c_cell_f=75e-15)
+    assert f0 == pytest.approx(88.42e6, rel=1e-3)
+
+
+def test_f0_falls_with_the_switch_resistance():
+    ideal = equations.f0_hz(g_out_s=50e-6, c_stray_f=15e-15, g_switch_s=1e3, c_cell_f=75e-15)
+    resistive = equations.f0_hz(g_out_s=50e-6, c_stray_f=15e-15, g_switch_s=1e-4, c_cell_f=75e-15)
+    assert resistive < ideal
+
+
+def test_charge_gain_and_sample():
+    # GQ = 1.6 x 75 / 10, and 1000 e on 10 fF gives 16.02 mV at the diode, 25.6 mV after A
+    assert equations.charge_gain(a=1.6, c_cell_f=75e-15, c_input_f=10e-15) == pytest.approx(12.0)
+    sample = equations.v_sample_v(a=1.6, q_input_c=1000 * 1.602176634e-19, c_input_f=10e-15)
+    assert sample == pytest.approx(25.63e-3, rel=1e-3)
+
+
+def test_column_gain():
+    # 1.602e-19 / 15 fF x 1.8 x 0.84 x 0.82 = 13.23 uV/e
+    gain = equations.column_gain_v_per_e(c_input_f=15e-15, a=1.8, charge_sharing=0.84, follower_gain=0.82)
+    assert gain * 1e6 == pytest.approx(13.24, rel=1e-3)
+    assert equations.charge_sharing(c_cell_f=75e-15, c_stray_read_f=15e-15) == pytest.approx(75 / 90)
+
+
+def test_kt_over_c_and_cds_factor():
+    assert equations.kt_over_c_v2(temperature_k=300.0, capacitance_f=75e-15) == pytest.approx(5.5226e-8, rel=1e-4)
+    assert equations.cds_rms_factor() == pytest.approx(1.41421, rel=1e-5)
+
+
+def test_enc_of_write_noise():
+    # sqrt(2e-8) V over 1.5 x 1.602e-19 / 15 fF = 16.02 uV/e gives 8.827 e
+    enc = equations.enc_e(v2_write_v2=1e-8, v2_preset_v2=1e-6, preset_weight=0.0, charge_sharing=0.8, a=1.5,
+                          c_input_f=15e-15)
+    assert enc == pytest.approx(8.827, rel=1e-3)
+
+
+def test_enc_keeps_the_preset_share_when_it_is_not_removed():
+    # (1 - 0.8) / 0.8 = 0.25 of the 1 mV preset noise is added to each reading, referred to CM
+    enc = equations.enc_e(v2_write_v2=0.0, v2_preset_v2=1e-6, preset_weight=1.0, charge_sharing=0.8, a=1.5,
+                          c_input_f=15e-15)
+    assert enc == pytest.approx(math.sqrt(2) * 0.25e-3 / 16.0218e-6, rel=1e-3)
+
+
+# NOISE TERMS AT 85 C
+def test_input_term_is_gamma_kt_a_over_c_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    gm_input, a = 100e-6, 1.6
+    variance = equations.amplifier_variance_v2(g_out_s=gm_input / a, c_stray_f=15e-15, g_switch_s=1e3,
+                                               c_cell_f=75e-15, s_ow_a2_per_hz=4 * kt * gm_input)
+    # kT A / C = 1.3806e-23 x 358.15 x 1.6 / 90 fF
+    assert variance == pytest.approx(8.791e-8, rel=1e-3)
+
+
+def test_load_term_scales_by_its_transconductance_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    gm_input, load, a = 100e-6, 60e-6, 1.6
+    variance = equations.amplifier_variance_v2(g_out_s=gm_input / a, c_stray_f=15e-15, g_switch_s=1e3,
+                                               c_cell_f=75e-15, s_ow_a2_per_hz=4 * kt * load)
+    assert variance == pytest.approx(8.791e-8 * 0.6, rel=1e-3)
+
+
+def test_switch_term_alone_is_kt_over_the_series_pair_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    g_switch = 1e-4
+    variance = equations.switch_variance_v2(g_out_s=1e-15, c_stray_f=15e-15, g_switch_s=g_switch, c_cell_f=75e-15,
+                                            s_switch_a2_per_hz=4 * kt * g_switch)
+    # kT Cs / (CM (Cs + CM)) = 4.9447e-21 x 15 / (75 x 90) / 1e-15
+    assert variance == pytest.approx(1.0988e-8, rel=1e-3)
+
+
+def test_preset_term_is_a_plus_one_kt_over_cstray_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    gm_input, a = 100e-6, 1.6
+    g_out = gm_input / a
+    variance = equations.preset_variance_v2(g_out_s=g_out, c_stray_f=15e-15, s_ow_a2_per_hz=4 * kt * (gm_input + g_out))
+    # (A + 1) kT / Cstray = 2.6 x 4.9447e-21 / 15 fF, about 0.93 mV rms
+    assert variance == pytest.approx(8.571e-7, rel=1e-3)
+
+
+# BAD INPUT
+def test_nan_input_fails():
+    with pytest.raises(EquationError, match="g_switch_s"):
+        equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=math.nan, c_cell_f=75e-15,
+                                     s_switch_a2_per_hz=1e-24)
+
+
+def test_missing_and_unknown_inputs_fail():
+    with pytest.raises(EquationError, match="missing input c_input_f"):
+        equations.charge_gain(a=1.6, c_cell_f=75e-15)
+    with pytest.raises(EquationError, match="unknown input c_memory_f"):
+        equations.charge_gain(a=1.6, c_cell_f=75e-15, c_input_f=1e-14, c_memory_f=1e-14)
+
+
+def test_a_result_that_is_not_finite_fails():
+    with pytest.raises(EquationError, match="result"):
+        equations.preset_variance_v2(g_out_s=0.0, c_stray_f=15e-15, s_ow_a2_per_hz=1e-24)
+
+
+# TWO-POLE NETWORK AGAINST NGSPICE
+LINEAR_NETWORK = """* 8 uS noiseless amplifier output, 10 kOhm switch, Cstray and CM
+vin in 0 0 ac 1
+gamplifier 0 ow in 0 1u
+{amplifier}
+rswitch ow cm 10k {switch_noise}
+cstray ow 0 15f
+cmemory cm 0 75f
+"""
+
+
+def _noise_variance(tmp_path, amplifier, switch_noise):
+    corner = Corner(name="tt", process="tt", vdd_v=3.3, temp_c=27.0)
+    circuit = LINEAR_NETWORK.format(amplifier=amplifier, switch_noise=switch_noise)
+    control = "noise v(cm) vin dec 50 1 1e13\nsetplot noise2\nwrite total.raw onoise_total"
+    run = simulate(tmp_path, "sky130A", "two-pole sampling network", kit_header(kit_by_name("sky130A"), corner),
+                   circuit, control, ["total.raw"])
+    return float(run.vectors("total.raw")["v(onoise_total)"][0]) ** 2
+
+
+def test_switch_noise_matches_ngspice_on_the_linear_network(tmp_path):
+    simulated = _noise_variance(tmp_path, "gout ow 0 ow 0 8u", "")
+    kt = BOLTZMANN_J_PER_K * KELVIN_27C
+    predicted = equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=1e-4, c_cell_f=75e-15,
+                                             s_switch_a2_per_hz=4 * kt * 1e-4)
+    assert predicted == pytest.approx(simulated, rel=0.05)
+    # far under kT/CM, which the plain sum would add
+    assert math.sqrt(predicted) == pytest.approx(110e-6, rel=0.05)
+
+
+def test_amplifier_noise_matches_ngspice_on_the_linear_network(tmp_path):
+    simulated = _noise_variance(tmp_path, "rout ow 0 125k", "noisy=0")
+    kt = BOLTZMANN_J_PER_K * KELVIN_27C
+    predicted = equations.amplifier_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=1e-4, c_cell_f=75e-15,
+                                                s_ow_a2_per_hz=4 * kt * 8e-6)
+    assert predicted == pytest.approx(simulated, rel=0.05)
