@@ -205,7 +205,3 @@ kt_over_c_v2 = _function(_KT_OVER_C, (TEMPERATURE, CAPACITANCE))
 enc_e = _function(_ENC, (V2_WRITE, V2_PRESET, PRESET_WEIGHT, SHARE, A_GAIN, C_INPUT))
 enc_e.__doc__ = ("Input-referred noise in electrons of a CDS pair from the write and preset terms; preset_weight is 1 "
                  "when the preset level stays in the reading and 0 when the first column sample removes it.")
-
-
-def cds_rms_factor():
-    return math.sqrt(CDS_VARIANCE_FACTOR)

@@ -10,7 +10,7 @@ from . import equations
 from .couplings import logical_lines, parse_value
 from .devices import VSB_V, Geometry, Junction, Plate, device_tables
 from .errors import ArupixError
-from .runner import SimulationError, simulate
+from .runner import ZERO_CELSIUS_K, simulate
 
 LOW_FREQUENCY_HZ = 1e5
 WRITE_PROBE_HZ = 5e7
@@ -26,9 +26,6 @@ BISECTIONS = 80
 # Inner nets that the probe copy of the extracted cell brings out as ports
 PROBED = ("pd", "ow", "nl", "ni", "sf", "s0")
 
-# Groups by role; the load is MBI with the trim units whose line the code drives high.
-ROLES = {"input": "MIN", "input_switch": "MW2", "load_switch": "MW1", "follower": "MIR", "row_select": "MRD",
-         "reset": "MRST", "memory_switch": "MS"}
 COMPARED = ("a", "f0_hz", "gq", "input_noise_v2", "load_noise_v2", "memory_noise_v2", "column_gain_uv_per_e")
 
 
@@ -410,7 +407,7 @@ def predict(tables, design, extracted, vdd, temp_c):
         g_sampling[role] = g_out * (1.0 + a * feedback)
 
     # Sampled noise of each device group on CM
-    temp_k = temp_c + 273.15
+    temp_k = temp_c + ZERO_CELSIUS_K
     noise = {}
     for role, values in (("input", input_device), ("input_switch", input_switch), ("load_switch", load_switch),
                          ("load", load)):

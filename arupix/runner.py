@@ -1,5 +1,3 @@
-import math
-import os
 import re
 import shutil
 import tomllib
@@ -12,7 +10,6 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from .errors import ArupixError, FieldError
 from .kits import kit_by_name
 
-BOLTZMANN_J_PER_K = 1.380649e-23
 ZERO_CELSIUS_K = 273.15
 
 SKY130_COMBINED = "libs.tech/combined"
@@ -49,10 +46,6 @@ class Corner:
     def temp_k(self):
         return self.temp_c + ZERO_CELSIUS_K
 
-    @property
-    def kt_j(self):
-        return BOLTZMANN_J_PER_K * self.temp_k
-
 
 def load_corners(limits_path):
     path = Path(limits_path)
@@ -79,30 +72,6 @@ def load_corners(limits_path):
                                         res=entry.get("res", "typical"), cap=entry.get("cap", "typical"),
                                         params=dict(entry.get("params", {})))
     return corners
-
-
-def corner_from_environment(limits_path):
-    """The corner that signoff names in SIGNOFF_CORNER, with its values from the limits file."""
-    name = os.environ.get("SIGNOFF_CORNER")
-    if not name:
-        raise ArupixError("SIGNOFF_CORNER is not set; this command runs as a signoff bench")
-    corners = load_corners(limits_path)
-    if name not in corners:
-        raise FieldError(limits_path, "corner", f"no corner named '{name}'")
-    corner = corners[name]
-    told = {"SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": corner.vdd_v, "SIGNOFF_TEMP": corner.temp_c}
-    for variable, value in told.items():
-        given = os.environ.get(variable)
-        if given is not None and str(given) != str(value) and _number(given) != value:
-            raise ArupixError(f"{variable} is {given}, but corner {name} of {limits_path} has {value}")
-    return corner
-
-
-def _number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return math.nan
 
 
 def kit_header(kit, corner):

@@ -19,12 +19,16 @@ We have built these parts:
 - the transient proof bench ``benches/transient.sp``, which prints ``ow_preset_v`` and
   ``follower_margin_v`` for R1
 - the coupling measurement ``arupix couplings``, with its tests in ``tests/test_couplings.py``
+- the ngspice runner ``arupix/runner.py``, the device tables ``arupix/devices.py`` and the
+  equations ``arupix/equations.py``, with their tests in ``tests/test_runner.py``,
+  ``tests/test_devices.py`` and ``tests/test_equations.py``
+- the predict bench ``arupix predict``, with its tests in ``tests/test_predict.py``, and the gmb fault
 - the signoff configuration
 
 These parts are not built yet:
 
-- the equations, the runner, the device tables, the sizing solver and the trim solver
-- the gain, noise, settling, droop, pattern, predict, calibration and shifter benches
+- the sizing solver and the trim solver
+- the gain, noise, settling, droop, pattern, calibration and shifter benches
 - the guard-ring check
 - the row driver
 - the SG13G2 pixel
@@ -74,8 +78,11 @@ Findings
      - MW1's W/L is at least four times the whole load's at code 3, and the equations carry MW1's
        series conductance.
      - ``review_problems`` in ``arupix/design.py`` holds the W/L rule, and ``tests/test_spec.py``
-       calls it. The equations stand on ``arupix:equations``, the predict bench on
-       ``faps_sky130:spec:prediction_gain`` and the fault on ``arupix:fault:gmb_dropped``.
+       calls it. ``test_predicted_gain_against_ac_at_ss_cold`` in ``tests/test_predict.py``
+       compares the predicted A with an .ac run of the schematic amplifier at ss_cold, with MW1 at
+       one and at four times the load. The predict bench holds A against the extracted pixel in the
+       row ``prediction_gain`` at every corner, and the fault ``gmb_dropped`` must fail that row.
+       doc/prediction.md gives the figures.
    * - R4
      - The amplifier and the memory switch share the sampled white noise, each with its own weight.
        Adding the amplifier terms to kT/CM counts kT/C twice, and the prediction row fails at every
@@ -84,7 +91,10 @@ Findings
      - The equations carry the closed form of the two-pole network, and the switch's noise density
        comes from the device tables. kT/CM stays only as a bound in the ENC budget, and a NaN from
        .noise fails the comparison.
-     - Not built. It stands on ``arupix:equations`` and ``faps_sky130:spec:prediction``.
+     - ``tests/test_equations.py`` compares the switch term and the amplifier term with .noise of
+       the linear network of the finding (10 kOhm, 8 uS, 15 fF and 75 fF) within 5%, and feeds a NaN
+       that must fail. The predict bench compares the switch term with .noise of the extracted pixel
+       in the row ``prediction``, and fails on a NaN or a missing analysis.
    * - R5
      - The sizing solver undoes a fault planted in the pixel spec by re-sizing the load. A MIN at the
        kit's minimum width has no model at half width and stops ngspice, and a trim solver that
@@ -123,8 +133,8 @@ Findings
        the area limit and keep COW large and A low. The preset share is subtracted using the first
        column sample, as the transient bench already does. At least 12 e must be left for readout,
        and the total must stay 15% under 30 e.
-     - Not built. The noise bench stands on ``faps_sky130:spec:enc_cds`` and ``faps_sg13g2:*``, and
-       the preset term on ``arupix:equations``.
+     - ``tests/test_equations.py`` checks the MIN, MBI, switch and preset terms against hand values
+       at 85 C. The noise bench stands on ``faps_sky130:spec:enc_cds`` and ``faps_sg13g2:*``.
    * - R9
      - The benches cost far more time than planned. A calibration sample takes 25 to 45 s, a
        one-minute noise bench gives only about 15 independent pairs, and the full set comes to
@@ -133,7 +143,7 @@ Findings
      - Every corner and sample runs in its own process, the calibration folds its injections into
        one burst, and the noise bench uses at least 200 pairs with 15% margin on ENC. CI is timed on
        2 cores.
-     - Not run. The runner stands on ``arupix:runner`` and the noise bench on
+     - Not run. The runner gives every run its own folder and one thread. The noise bench stands on
        ``faps_sky130:spec:enc_cds``. No row stands for the timed CI run, which waits for the full
        bench set.
    * - R10

@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from arupix import ROOT, equations
-from arupix.equations import EquationError
 from arupix.devices import NGSPICE_NAMES, Geometry, Junction, Plate, TableError, device_tables, load_tables
+from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
-from arupix.runner import BOLTZMANN_J_PER_K, kit_header, load_corners
+from arupix.runner import kit_header, load_corners
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 CACHE = ROOT / "build" / "devices"

@@ -3,9 +3,9 @@ import math
 import pytest
 
 from arupix import equations
-from arupix.equations import EquationError
+from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
-from arupix.runner import BOLTZMANN_J_PER_K, Corner, kit_header, simulate
+from arupix.runner import Corner, kit_header, simulate
 
 KELVIN_27C = 300.15
 KELVIN_85C = 358.15
@@ -72,9 +72,15 @@ def test_column_gain():
     assert equations.charge_sharing(c_cell_f=75e-15, c_stray_read_f=15e-15) == pytest.approx(75 / 90)
 
 
-def test_kt_over_c_and_cds_factor():
+def test_kt_over_c():
     assert equations.kt_over_c_v2(temperature_k=300.0, capacitance_f=75e-15) == pytest.approx(5.5226e-8, rel=1e-4)
-    assert equations.cds_rms_factor() == pytest.approx(1.41421, rel=1e-5)
+
+
+def test_cds_doubles_the_variance():
+    # one sample of 100 uV rms over 16.02 uV/e is 6.242 e, and a CDS pair 1.41421 times that
+    enc = equations.enc_e(v2_write_v2=1e-8, v2_preset_v2=0.0, preset_weight=0.0, charge_sharing=0.8, a=1.5,
+                          c_input_f=15e-15)
+    assert enc == pytest.approx(6.242 * 1.41421, rel=1e-3)
 
 
 def test_enc_of_write_noise():

@@ -3,7 +3,7 @@ import pytest
 from arupix import ROOT
 from arupix.errors import ArupixError, FieldError
 from arupix.kits import kit_by_name
-from arupix.runner import Corner, SimulationError, corner_from_environment, kit_header, load_corners, simulate
+from arupix.runner import Corner, SimulationError, kit_header, load_corners, simulate
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 TYPICAL = Corner(name="tt", process="tt", vdd_v=3.3, temp_c=27.0)
@@ -28,18 +28,6 @@ def test_a_garbled_limits_file_fails(tmp_path):
         load_corners(path)
     with pytest.raises(ArupixError, match="cannot read"):
         load_corners(tmp_path / "missing.toml")
-
-
-def test_signoff_corner_must_agree_with_the_limits_file(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
-    monkeypatch.setenv("SIGNOFF_VDD", "3.135")
-    assert corner_from_environment(LIMITS).name == "ss_cold"
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    with pytest.raises(ArupixError, match="SIGNOFF_VDD"):
-        corner_from_environment(LIMITS)
-    monkeypatch.setenv("SIGNOFF_CORNER", "sf_hot")
-    with pytest.raises(FieldError, match="sf_hot"):
-        corner_from_environment(LIMITS)
 
 
 def test_sky130_header_follows_the_corner():

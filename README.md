@@ -17,6 +17,8 @@ make test
 
 `make signoff` runs only the sign-off after a build, and `make clean` removes build/.
 
+signoff runs two benches on the extracted pixel at every corner. benches/transient.sp is the transient proof of the burst, and `arupix predict` holds the equations' figures against ngspice .op, .ac and .noise. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
 
 ## Tools
@@ -39,14 +41,14 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 
 | folder | holds |
 |---|---|
-| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering |
+| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations and the predict bench |
 | arupix/layout/ | the pixel layout on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
 | arupix/templates/ | jinja2 templates of the pixel schematic and the transient stimulus |
 | benches/ | ngspice decks that signoff simulates on the extracted pixel |
 | designs/ | sized design files, committed, from which every netlist and layout is rendered |
 | specs/ | pixel specs in YAML |
 | signoff/ | the signoff configuration, the locked limits files and the pending list |
-| tests/ | pytest tests |
-| doc/ | engineering notes: the design review table and the coupling note |
+| tests/ | pytest tests, their input cases and the planted faults |
+| doc/ | engineering notes: the design review table, the coupling note and the prediction note |
 
 build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.

@@ -1,0 +1,74 @@
+# Prediction of the pixel figures
+
+The sizing tool predicts the small-signal figures of the FAPS pixel from device tables and the FAPS equations, and never from the circuit's own operating point. The predict bench holds these predictions against ngspice on signoff's extracted pixel at every corner. This note describes the tables, the equations and the bench, and gives the agreement we measured.
+
+## Device tables
+
+arupix/devices.py characterises each kit and corner once with the runner, in one ngspice process that loads the models once. The tables cover every W and L that the sized design uses, and the column sink.
+
+| table | axes | source |
+|---|---|---|
+| id, gm, gmb, gds | VGS from -2.0 to 3.6 V, VDS from 0 to 3.6 V, VSB from 0 to 2.8 V | .dc sweeps, operating-point values |
+| intrinsic capacitances cgg, cgs, cgd, cdd, cds, css, csd and the overlaps cgso, cgdo | as above | .dc sweeps |
+| channel noise density | VGS from -0.4 to 3.6 V in 0.2 V steps, twelve VDS and eight VSB values | .noise at 100 MHz, the kit's own id generator |
+| junction capacitance of each drawn diffusion | 0 to 3.6 V reverse bias | .dc sweep of capbd with the extracted area and perimeter |
+| diode and MIM plates | 0 to 3.6 V | .ac current at 1 MHz |
+
+The grid steps are 25 mV in VGS above -0.2 V and in VDS below 0.5 V, where the switches sit, and 100 mV elsewhere. Currents and transconductances are interpolated as the logarithm of their ratio to VDS, which stays smooth from subthreshold to saturation and through VDS = 0. Between grid points the tables agree with a direct operating point within 1% (tests/test_devices.py).
+
+The tables are cached under build/devices, keyed by the model header and the geometries. A missing or garbled cache file fails with its name. A negative noise density from the kit is kept as NaN, so any prediction that uses it fails.
+
+On sky130 the fully-on nfet_g5v0d10v5 memory switch reads well under 4kT gds. At its write bias at tt (VGS 1.79 V, VSB 1.51 V) the tables give 0.67 of 4kT gds, against the 0.8 that "Arupix architecture" quotes. The switch noise term uses the table's value.
+
+## Equations
+
+arupix/equations.py holds the equations in sympy and evaluates them with numpy. Every input must be a finite number, and a result that is not finite fails.
+
+| quantity | form |
+|---|---|
+| A | KCL of the stack MBI, MW1, MW2, MIN with each device's gm, gmb and gds, so MW1's series conductance and MW2 over MIN are carried |
+| output conductance and the gains of the load and input nodes | the same network |
+| f0 | -3 dB frequency of the two-pole network of ow with Cstray, the memory switch and CM |
+| sampled noise on CM | closed forms of the integral of the two-pole network for a current at ow and for the switch's own noise |
+| preset noise | the current at ow integrated on Cstray alone |
+| GQ, v_sample, charge sharing, follower gain, column gain | as in "FAPS: A CMOS Sensor with multiple storage", section 2, with the follower's row switch and sink |
+| ENC | sqrt(2) times the write noise, with the preset share referred to CM, over A q / Cin |
+
+The predict bench solves the operating point of the write amplifier at the reset level from the tables, by halving a fixed number of times. Capacitances come from the tables and from the extracted netlist's wiring and diffusion sizes. Three effects had to be carried to get within a few percent.
+
+- The load node and MIN's drain follow ow through the switches. Their capacitance adds to ow's as C g squared, where g is their gain from ow, which nearly doubles Cstray while writing.
+- The Miller multiplication at the diode uses each node's gain from the diode. MIN's drain swings about 1.2 times as far as ow, because the signal current drops across MW2.
+- The diode floats while a cell is sampled. Its couplings to ow and MIN's drain feed back through MIN and raise the conductance that shapes the sampled noise by 1 + A k, where k is the share of the ow swing that reaches the diode. MIN's own noise spreads over the nodes as a signal does.
+
+## Predict bench
+
+The bench runs as a signoff command bench, `arupix predict designs/faps_sky130.sized.yaml`, once per corner. It makes a copy of the extracted cell with the inner nets pd, ow, nl, ni, sf and s0 added to its ports, and runs one ngspice process for all analyses.
+
+- Writing cell 0: .op, .ac from the diode to ow, .noise on the storage node, and the admittance of ow with the diode held.
+- Reading cell 0: .op with ow held at its written level through 100 MOhm, and .ac into ow with SAMPLE0 high and low, which gives the follower gain, the charge-sharing factor and the cell capacitance.
+
+The noise terms are the integrated id contributions of the MIN units, of the MBI and active trim units, and of the memory switch of cell 0. The bench prints one error per predicted quantity, as a magnitude in percent, and the worst of them as max_error_pct. A NaN or a missing analysis fails the run.
+
+## Results
+
+These errors come from `signoff run signoff/faps_sky130.toml` on a clean clone of commit c0be464, in build/signoff/faps_sky130/spec/predict/CORNER/command.log. The limits are 10% for A and 20% for the others.
+
+| error in % | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| A | 0.18 | 0.78 | 0.19 |
+| f0 | 3.31 | 2.86 | 2.54 |
+| GQ | 0.19 | 0.73 | 0.14 |
+| MIN noise term | 2.54 | 3.04 | 2.36 |
+| MBI noise term | 1.07 | 3.25 | 0.53 |
+| memory switch noise term | 1.51 | 0.66 | 1.90 |
+| column gain | 0.16 | 0.70 | 0.14 |
+
+The same run predicted A of 1.82, 1.66 and 1.74 and a column gain of 12.4, 10.7 and 12.6 uV/e at tt, ss_cold and ff_hot. Its fault check planted tests/faults/equations_without_gmb.patch, which drops gmb from the equations. The A error then read 18.5%, 19.7% and 17.8% at tt, ss_cold and ff_hot, so the row prediction_gain failed at every corner.
+
+The gain test of review finding R3 runs the schematic write amplifier at ss_cold. With MW1 at the whole load's W/L the prediction was 2.001 against 2.008 from .ac, while the load alone without MW1 would have given 1.633. With MW1 at four times the load it was 1.666 against 1.665.
+
+## Limits of the prediction
+
+- The operating point is the reset level with the diode at VRST. The transient proof bench at ff_hot steps 10.3 mV for 1000 e where this prediction gives 12.6 uV/e, so the large-signal write at ff_hot is not yet explained. The gain bench of the sizing work must measure it.
+- ENC covers the write and preset terms only. The readout chain is not in the equations yet.
+- Only sky130A has operating-point names in the tables. SG13G2 has its model header and .spiceinit in the runner, but no tables yet.
