@@ -157,12 +157,7 @@ def _function(expression, symbols):
             raise EquationError(f"the result is {result} for {values}")
         return result
 
-    evaluate.names = names
     return evaluate
-
-
-def _names(symbols):
-    return [str(symbol) for symbol in symbols]
 
 
 amplifier_gain = _function(_GAIN, AMPLIFIER_SYMBOLS)
