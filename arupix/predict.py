@@ -199,6 +199,15 @@ def _unit(tables, design, group, count=None):
     return Unit(tables.transistor(entry["w_um"], entry["l_um"]), count or entry["units"])
 
 
+def _sink_geometry(design):
+    return Geometry(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"])
+
+
+def _sink_unit(tables, design):
+    geometry = _sink_geometry(design)
+    return Unit(tables.transistor(geometry.w_um, geometry.l_um), 1)
+
+
 def solve_write(tables, design, vdd):
     """Node voltages of the write amplifier at the reset level, with both write lines at VDD."""
     vrst = float(design.bias["vrst_v"])
@@ -237,7 +246,7 @@ def solve_read(tables, design, vdd, ow):
     """Follower, row switch and column sink with ow held at the written level."""
     follower = _unit(tables, design, "MIR")
     row_select = _unit(tables, design, "MRD")
-    sink = Unit(tables.transistor(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]), 1)
+    sink = _sink_unit(tables, design)
     reference = float(design.bias["column_sink_ua"]) * 1e-6
     gate = _bisect(lambda v: sink.current(v, v, 0.0) - reference, 0.0, vdd, "sink gate")
 
@@ -335,14 +344,6 @@ def node_capacitance(tables, design, extracted, net, voltages, gains):
 
 
 # PREDICTION
-def _sum(units):
-    total = {}
-    for values in units:
-        for name, value in values.items():
-            total[name] = total.get(name, 0.0) + value
-    return total
-
-
 def _role_values(role, values):
     return {f"gm_{role}_s": values["gm"], f"gmb_{role}_s": values["gmb"], f"gds_{role}_s": values["gds"]}
 
@@ -381,9 +382,10 @@ def predict(tables, design, extracted, vdd, temp_c):
                        0.0, ow, "follower source while writing", clamp=True)
 
     # Capacitances while writing cell 0
-    write_voltages = {"vdd": vdd, "write_load": vdd, "write_input": vdd, "sample0": vdd, "trim0": vdd * (design.bias["trim_code"] & 1),
-                      "trim1": vdd * (design.bias["trim_code"] >> 1), "vrst": pd, "pd": pd, "ow": ow, "nl": nl,
-                      "ni": ni, "s0": ow, "sf": sf_write, "col": 0.0, "gnd": 0.0}
+    code = design.bias["trim_code"]
+    write_voltages = {"vdd": vdd, "write_load": vdd, "write_input": vdd, "sample0": vdd, "trim0": vdd * (code & 1),
+                      "trim1": vdd * (code >> 1), "vrst": pd, "pd": pd, "ow": ow, "nl": nl, "ni": ni, "s0": ow,
+                      "sf": sf_write, "col": 0.0, "gnd": 0.0}
     # ow with the diode node held, and the load and input nodes that follow it through the switches
     ow_gains = {"ow": 1.0, "nl": gain_x, "ni": gain_y}
     c_ow = node_capacitance(tables, design, extracted, "ow", write_voltages, ow_gains)
@@ -394,7 +396,8 @@ def predict(tables, design, extracted, vdd, temp_c):
     c_stray = c_ow + equations.internal_capacitance_f(**amplifier, c_load_node_f=c_load_node,
                                                       c_input_node_f=c_input_node)
     c_cell = node_capacitance(tables, design, extracted, "s0", write_voltages, {"s0": 1.0})
-    pd_gains = {"pd": 1.0, "ow": -a, "nl": equations.x_input_gain(**amplifier), "ni": equations.y_input_gain(**amplifier)}
+    pd_gains = {"pd": 1.0, "ow": -a, "nl": equations.x_input_gain(**amplifier),
+                "ni": equations.y_input_gain(**amplifier)}
     c_input = node_capacitance(tables, design, extracted, "pd", write_voltages, pd_gains)
 
     # The floating diode node follows ow through its couplings, which feeds back through MIN while sampling. MIN's
@@ -408,31 +411,30 @@ def predict(tables, design, extracted, vdd, temp_c):
 
     # Sampled noise of each device group on CM
     temp_k = temp_c + ZERO_CELSIUS_K
+    network = {"c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
     noise = {}
     for role, values in (("input", input_device), ("input_switch", input_switch), ("load_switch", load_switch),
                          ("load", load)):
         density = values["noise"] * equations.noise_transfers[role](**amplifier) ** 2
         conductance = g_sampling["input" if role == "input" else "output"]
-        sampling = {"g_out_s": conductance, "c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
-        noise[role] = equations.amplifier_variance_v2(**sampling, s_ow_a2_per_hz=density)
+        noise[role] = equations.amplifier_variance_v2(**network, g_out_s=conductance, s_ow_a2_per_hz=density)
         noise[f"{role}_preset"] = equations.preset_variance_v2(g_out_s=conductance, c_stray_f=c_stray,
                                                                s_ow_a2_per_hz=density)
-    sampling = {"g_out_s": g_sampling["output"], "c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
-    noise["memory_switch"] = equations.switch_variance_v2(**sampling, s_switch_a2_per_hz=switch["noise"])
+    noise["memory_switch"] = equations.switch_variance_v2(**network, g_out_s=g_sampling["output"],
+                                                          s_switch_a2_per_hz=switch["noise"])
 
     # Read: follower, and the charge shared between CM and ow
     read = solve_read(tables, design, vdd, ow)
     follower = _small_signal(_unit(tables, design, "MIR"), vdd, ow, read["sf"])
     row_select = _small_signal(_unit(tables, design, "MRD"), read["sf"], vdd, read["col"])
-    sink_unit = Unit(tables.transistor(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]), 1)
-    sink = _small_signal(sink_unit, read["col"], read["sink_gate"], 0.0)
+    sink = _small_signal(_sink_unit(tables, design), read["col"], read["sink_gate"], 0.0)
     follower_values = (_role_values("follower", follower) | _role_values("row_select", row_select)
                        | {"gds_sink_s": sink["gds"]})
     gsf = equations.follower_gain(**follower_values)
     gain_sf = equations.follower_source_gain(**follower_values)
-    read_voltages = {"vdd": vdd, "rst": vdd, "read": vdd, "trim0": write_voltages["trim0"], "trim1": write_voltages["trim1"],
-                     "vrst": pd, "pd": pd, "ow": ow, "s0": ow, "sf": read["sf"], "col": read["col"], "gnd": 0.0,
-                     "nl": nl, "ni": 0.0}
+    read_voltages = {"vdd": vdd, "rst": vdd, "read": vdd, "trim0": write_voltages["trim0"],
+                     "trim1": write_voltages["trim1"], "vrst": pd, "pd": pd, "ow": ow, "s0": ow, "sf": read["sf"],
+                     "col": read["col"], "gnd": 0.0, "nl": nl, "ni": 0.0}
     read_gains = {"ow": 1.0, "sf": gain_sf, "col": gsf}
     c_stray_read = node_capacitance(tables, design, extracted, "ow", read_voltages, read_gains)
     read_voltages["sample0"] = vdd
@@ -442,14 +444,16 @@ def predict(tables, design, extracted, vdd, temp_c):
     c_memory = c_total_read - c_stray_read
     share = equations.charge_sharing(c_cell_f=c_memory, c_stray_read_f=c_stray_read)
 
+    # f0 is the open-loop transfer from the diode, so it takes the output conductance without the feedback.
     figures = {
-        "a": a, "f0_hz": equations.f0_hz(**(sampling | {"g_out_s": g_out})), "gq": equations.charge_gain(a=a, c_cell_f=c_memory, c_input_f=c_input),
+        "a": a, "f0_hz": equations.f0_hz(**network, g_out_s=g_out),
+        "gq": equations.charge_gain(a=a, c_cell_f=c_memory, c_input_f=c_input),
         "input_noise_v2": noise["input"], "load_noise_v2": noise["load"], "memory_noise_v2": noise["memory_switch"],
         "column_gain_uv_per_e": 1e6 * equations.column_gain_v_per_e(c_input_f=c_input, a=a, charge_sharing=share,
                                                                     follower_gain=gsf),
         "c_input_f": c_input, "c_stray_f": c_stray, "c_cell_f": c_cell, "c_stray_read_f": c_stray_read,
-        "c_memory_f": c_memory, "charge_sharing": share, "follower_gain": gsf, "g_out_s": g_out, "g_sampling_s": g_sampling["output"], "g_switch_s": g_switch,
-        "ow_v": ow, "write_current_a": write["current_a"],
+        "c_memory_f": c_memory, "charge_sharing": share, "follower_gain": gsf, "g_out_s": g_out,
+        "g_sampling_s": g_sampling["output"], "g_switch_s": g_switch, "ow_v": ow, "write_current_a": write["current_a"],
     }
     v2_write = sum(noise[role] for role in ("input", "input_switch", "load_switch", "load", "memory_switch"))
     v2_preset = sum(noise[f"{role}_preset"] for role in ("input", "input_switch", "load_switch", "load"))
@@ -461,7 +465,7 @@ def predict(tables, design, extracted, vdd, temp_c):
 
 
 # SIMULATION OF THE EXTRACTED CELL
-def simulation_circuit(design, probe_cell, vdd):
+def simulation_circuit(design, probe_cell):
     code = design.bias["trim_code"]
     ports = [port.lower() for port in design.ports] + list(PROBED)
     circuit = [f"xdut {' '.join(ports)} {probe_cell}",
@@ -516,7 +520,8 @@ def simulation_control(vdd):
     ])
 
 
-SIMULATION_OUTPUTS = ("op_write.raw", "ac_write.raw", "noise_write.raw", "ac_output.raw", "op_read.raw", "ac_read.raw", "ac_open.raw")
+SIMULATION_OUTPUTS = ("op_write.raw", "ac_write.raw", "noise_write.raw", "ac_output.raw", "op_read.raw",
+                      "ac_read.raw", "ac_open.raw")
 
 
 def _vector(vectors, name, run):
@@ -542,7 +547,8 @@ def minus_3db_frequency(frequency, transfer):
     index = below[0]
     low, high = magnitude[index - 1], magnitude[index]
     fraction = (math.log(low) - math.log(level)) / (math.log(low) - math.log(high))
-    return float(math.exp(math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))))
+    low_log, high_log = math.log(frequency[index - 1]), math.log(frequency[index])
+    return float(math.exp(low_log + fraction * (high_log - low_log)))
 
 
 def integrate_density(frequency, density):
@@ -607,7 +613,8 @@ def simulate_figures(run, design, matched):
     figures = {"a": a, "f0_hz": f0, "gq": a * c_memory / c_input, **terms,
                "column_gain_uv_per_e": 1e6 * equations.ELEMENTARY_CHARGE_C / c_input * a * share * gsf,
                "c_input_f": c_input, "c_memory_f": c_memory, "c_stray_read_f": c_stray_read, "charge_sharing": share,
-               "follower_gain": gsf, "g_out_s": g_out, "c_stray_f": c_stray, "ow_v": float(np.real(_vector(operating, "v(ow)", run))[0])}
+               "follower_gain": gsf, "g_out_s": g_out, "c_stray_f": c_stray,
+               "ow_v": float(np.real(_vector(operating, "v(ow)", run))[0])}
     for name, value in figures.items():
         if not math.isfinite(value) or value <= 0:
             raise PredictError(f"{run.deck}: the simulated {name} is {value}; see {run.log}")
@@ -637,8 +644,8 @@ def compare(predicted, simulated):
 def tables_for(design, extracted, corner_name, temp_c, header, cache):
     groups = design.raw["transistors"]
     geometries = {Geometry(entry["w_um"], entry["l_um"]) for entry in groups.values()}
-    geometries.add(Geometry(design.bias["column_sink_w_um"], design.bias["column_sink_l_um"]))
-    junctions = _junctions_needed(extracted, {"ow", "pd", "s0", "nl", "ni", "sf"})
+    geometries.add(_sink_geometry(design))
+    junctions = _junctions_needed(extracted, set(PROBED))
     capacitors = {Plate(element.parameters["w"], element.parameters["l"]) for element in extracted.elements
                   if element.model == design.kit.mim}
     diodes = {Plate(element.parameters["area"], element.parameters["perim"]) for element in extracted.elements
@@ -657,7 +664,7 @@ def run_bench(design, netlist, header_path, folder, corner_name, vdd, temp_c, ca
     folder.mkdir(parents=True, exist_ok=True)
     probe_path = folder / "probe_cells.spice"
     probe_cell = probe_netlist(netlist, design.cell, probe_path)
-    circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell, vdd)
+    circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell)
     run = simulate(folder / "simulation", design.kit.name, f"{design.cell} prediction bench at {corner_name}", header,
                    circuit, simulation_control(vdd), SIMULATION_OUTPUTS)
     simulated = simulate_figures(run, design, matched)
