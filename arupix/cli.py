@@ -6,6 +6,7 @@ from .benches import write_transient_stimulus
 from .couplings import measure_couplings, render_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
+from .gain import CODES
 from .netlist import write_pixel
 from .spec import load_spec
 
@@ -70,6 +71,58 @@ def predict(arguments):
     return 0
 
 
+def signoff_bench():
+    from .predict import environment_value
+    return (environment_value("SIGNOFF_NETLIST"), Path(environment_value("SIGNOFF_HEADER")).read_text(),
+            Path(environment_value("SIGNOFF_DIR")))
+
+
+def gain(arguments):
+    from .trim import least_linear_range, trimmed
+    design, spec = load_design(arguments.design), load_spec(arguments.spec)
+    least_range = least_linear_range(arguments.limits)
+    netlist, header, folder = signoff_bench()
+    codes = CODES if arguments.code is None else (arguments.code,)
+    choice, sweeps = trimmed(design, spec, netlist, header, folder, least_range, codes)
+    for code, sweep in sweeps.items():
+        print(f"code{code}_uv_per_e = {sweep.gain_uv_per_e:.4f}")
+        print(f"code{code}_linear_range_e = {sweep.fit.linear_range:.0f}")
+    chosen = sweeps[choice.code]
+    for charge, output in sorted(zip(chosen.charges, chosen.outputs)):
+        print(f"point {charge:.0f} e {output * 1e3:.4f} mV")
+    print(f"codes_meeting_range = {choice.candidates}")
+    print(f"total_uv_per_e = {chosen.gain_uv_per_e:.4f}")
+    print(f"linear_range_e = {chosen.fit.linear_range:.0f}")
+    print(f"trim_code = {choice.code}")
+    print(f"trim_error_pct = {choice.error_pct:.4f}")
+    return 0
+
+
+def settling(arguments):
+    from .settling import measure
+    from .trim import least_linear_range, trimmed
+    design, spec = load_design(arguments.design), load_spec(arguments.spec)
+    least_range = least_linear_range(arguments.limits)
+    netlist, header, folder = signoff_bench()
+    if arguments.code is None:
+        choice, _ = trimmed(design, spec, netlist, header, folder / "trim", least_range)
+        code = choice.code
+    else:
+        code = arguments.code
+    results = measure(design, spec, netlist, header, folder, code, least_range)
+    for result in results:
+        cell, error = result.worst
+        print(f"{result.case}_error_pct = {error:.4f}")
+        print(f"{result.case}_worst_cell = {cell}")
+        print(f"{result.case}_step_mv = {result.step_v * 1e3:.3f}")
+    worst = max(results, key=lambda result: result.worst[1])
+    print(f"worst case {worst.case}, cell {worst.worst[0]}")
+    print(f"full_scale_e = {least_range:.0f}")
+    print(f"trim_code = {code}")
+    print(f"error_pct = {worst.worst[1]:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arupix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -97,6 +150,21 @@ def main(argv=None):
     predict_parser.add_argument("design", help="sized design file")
     predict_parser.add_argument("--cache", default="build/devices", help="device table cache")
     predict_parser.set_defaults(run=predict)
+
+    gain_parser = commands.add_parser("gain", help="signoff bench: trim sweep and gain at the chosen code")
+    gain_parser.add_argument("design", help="sized design file")
+    gain_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (target gain, burst timing)")
+    gain_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml", help="limits with the linear range")
+    gain_parser.add_argument("--code", type=int, choices=CODES, help="measure this trim code alone")
+    gain_parser.set_defaults(run=gain)
+
+    settling_parser = commands.add_parser("settling", help="signoff bench: pulsed-write settling at the chosen code")
+    settling_parser.add_argument("design", help="sized design file")
+    settling_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (burst timing)")
+    settling_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml",
+                                 help="limits with the linear range, which sets full scale")
+    settling_parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code")
+    settling_parser.set_defaults(run=settling)
 
     arguments = parser.parse_args(argv)
     try:

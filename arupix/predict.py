@@ -105,19 +105,19 @@ def read_extracted(path, cell):
     return Extracted(str(path), ports, elements, couplings)
 
 
-def probe_netlist(path, cell, output):
+def probe_netlist(path, cell, output, nets=PROBED):
     """A copy of the extracted cell with its probed inner nets added to the ports, and nothing else changed."""
     text = Path(path).read_text()
     extracted = read_extracted(path, cell)
     inner = {net for element in extracted.elements for net in element.nets}
-    for net in PROBED:
+    for net in nets:
         if net not in inner:
             raise PredictError(f"{path}: the extracted {cell} has no net {net}")
     pattern = re.compile(rf"(?im)^(\.subckt\s+{re.escape(cell)}\b[^\n]*(?:\n\+[^\n]*)*)")
     match = pattern.search(text)
     if match is None:
         raise PredictError(f"{path}: no .subckt {cell} line")
-    header = match.group(1).replace(f" {cell}", f" {cell}_probe", 1) + " " + " ".join(PROBED)
+    header = match.group(1).replace(f" {cell}", f" {cell}_probe", 1) + " " + " ".join(nets)
     Path(output).write_text(text[:match.start()] + header + text[match.end():])
     return f"{cell}_probe"
 

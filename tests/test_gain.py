@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+import pytest
+
+from arupix import ROOT
+from arupix.burst import CHARGE_PULSE_NS, ELEMENTARY_CHARGE_C, BurstError, Schedule
+from arupix.design import load_design
+from arupix.gain import GainError, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule
+from arupix.netlist import write_pixel
+from arupix.predict import predict, read_extracted, tables_for
+from arupix.runner import kit_header, load_corners
+from arupix.spec import load_spec
+
+DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
+SPEC = ROOT / "specs" / "faps_sky130.yaml"
+LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
+CACHE = ROOT / "build" / "devices"
+GAIN_V_PER_E = 15e-6
+
+
+def sweep_points():
+    charges = np.array([charge for burst in sweep_charges(10) for charge in burst])
+    return charges
+
+
+# SWEEP
+def test_sweep_covers_the_range_in_equal_interleaved_steps():
+    bursts = sweep_charges(10)
+    assert len(bursts) == 2 and all(len(burst) == 10 and burst[0] == 0.0 for burst in bursts)
+    levels = sorted(charge for burst in bursts for charge in burst[1:])
+    assert levels == pytest.approx([30000.0 / 18 * step for step in range(1, 19)])
+    assert bursts[0][1] < bursts[1][1] < bursts[0][2]
+
+
+def test_photocurrent_lands_the_charge():
+    schedule, _ = sweep_schedule(10, load_spec(SPEC).burst, [[0.0] + [1000.0 * cell for cell in range(1, 10)]])
+    assert len(schedule.pulses) == 9
+    fields = schedule.photocurrent().split()
+    times = np.array([float(value.rstrip("n")) for value in fields[0::2]]) * 1e-9
+    currents = np.array([float(value) for value in fields[1::2]])
+    assert np.all(np.diff(times) >= 0)
+    assert np.trapezoid(currents, times) == pytest.approx(9 * 1000.0 * ELEMENTARY_CHARGE_C, rel=1e-6)
+    assert currents.max() == pytest.approx(1000.0 * ELEMENTARY_CHARGE_C / (CHARGE_PULSE_NS * 1e-9))
+
+
+def test_a_burst_whose_charge_falls_fails():
+    with pytest.raises(BurstError, match="cannot fall"):
+        sweep_schedule(3, load_spec(SPEC).burst, [[0.0, 2000.0, 1000.0]])
+    with pytest.raises(BurstError):
+        sweep_schedule(3, load_spec(SPEC).burst, [[500.0, 1000.0, 2000.0]])
+
+
+def test_overlapping_edges_fail():
+    schedule = Schedule(cells=2, burst=load_spec(SPEC).burst)
+    schedule.set("rst", 10.0, 1)
+    with pytest.raises(BurstError, match="overlap"):
+        schedule.set("rst", 10.5, 0)
+    with pytest.raises(BurstError, match="before"):
+        schedule.set("rst", 5.0, 0)
+
+
+# LINEAR RANGE
+def clipped(charges, clip):
+    return GAIN_V_PER_E * np.minimum(charges, clip)
+
+
+def test_a_clip_at_20000_reports_20000():
+    charges = sweep_points()
+    fit = linear_range(charges, clipped(charges, 20000.0))
+    assert fit.linear_range == pytest.approx(20000.0)
+    assert fit.slope == pytest.approx(GAIN_V_PER_E)
+
+
+def test_a_clip_just_under_the_next_point_stops_one_point_lower():
+    # With steps of 1667 e, a clip 3% of full scale under the 20,000 e point pulls that point off the line.
+    charges = sweep_points()
+    fit = linear_range(charges, clipped(charges, 19400.0))
+    assert fit.linear_range == pytest.approx(30000.0 / 18 * 11)
+    assert fit.linear_range < 20000.0
+
+
+def test_the_tolerance_is_two_percent_of_full_scale():
+    charges = sweep_points()[:10]
+    outputs = GAIN_V_PER_E * charges
+    outputs[np.argmax(charges)] *= 0.95
+    slope, intercept = line_fit(charges, outputs)
+    worst = np.abs(outputs - (slope * charges + intercept)).max() / (abs(slope) * charges.max())
+    assert linear_range(charges, outputs, tolerance=worst * 1.001).linear_range == charges.max()
+    assert linear_range(charges, outputs, tolerance=worst * 0.999).linear_range < charges.max()
+
+
+def test_a_noisy_line_in_both_orders():
+    charges = sweep_points()
+    generator = np.random.default_rng(7)
+    outputs = GAIN_V_PER_E * charges + generator.normal(0.0, 0.002 * GAIN_V_PER_E * 30000.0, charges.size)
+    forward = linear_range(charges, outputs)
+    backward = linear_range(charges[::-1], outputs[::-1])
+    assert forward.linear_range == backward.linear_range == pytest.approx(30000.0)
+    assert forward.slope == pytest.approx(backward.slope)
+    assert forward.slope == pytest.approx(GAIN_V_PER_E, rel=0.01)
+
+
+def test_a_line_with_no_linear_part_reports_zero():
+    charges = np.arange(10.0) * 1000.0
+    outputs = np.where(np.arange(10) % 2 == 0, 0.0, 1.0)
+    assert linear_range(charges, outputs).linear_range == 0.0
+
+
+def test_garbled_points_fail():
+    charges = sweep_points()
+    outputs = clipped(charges, 20000.0)
+    outputs[4] = math.nan
+    with pytest.raises(GainError, match="finite"):
+        linear_range(charges, outputs)
+    with pytest.raises(GainError):
+        linear_range(charges[:5], outputs[:4])
+    with pytest.raises(GainError, match="at least"):
+        linear_range([0.0, 1.0], [0.0, 1.0])
+
+
+# SECOND SIMULATION
+def test_swept_gain_against_the_predicted_column_gain(tmp_path):
+    # The sweep's slope over the first points of the schematic at tt must agree with the gain that the
+    # equations predict from the device tables at the reset level.
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(LIMITS)["tt"]
+    header = kit_header(design.kit, corner)
+    netlist = write_pixel(design, tmp_path)
+    sweep = measure_sweep(design, spec, netlist, header, tmp_path / "sweep", design.bias["trim_code"])
+    low = sweep.charges <= 5000.0
+    swept = line_fit(sweep.charges[low], sweep.outputs[low])[0] * 1e6
+
+    extracted = read_extracted(netlist, design.cell)
+    tables = tables_for(design, extracted, "tt", corner.temp_c, header, CACHE)
+    predicted = predict(tables, design, extracted, corner.vdd_v, corner.temp_c)[0]["column_gain_uv_per_e"]
+    assert swept == pytest.approx(predicted, rel=0.08)
