@@ -4,10 +4,11 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from ..errors import ArupixError
+from ..errors import ArupixError, FieldError
 from . import technology as tech
 from .grids import PLACEMENT_RESOLUTION, placement_grid, routing_grids, track_x, track_y
-from .templates import NODE_DROP_VIA3_OFFSET, nmos_tracks, ring_offset, template_library
+from .templates import (NODE_DROP_VIA3_OFFSET, draw_nmos, nmos_pin_rows, nmos_tracks, ring_offset,
+                        template_library)
 
 CELL_SIZE = 25000
 
@@ -56,21 +57,33 @@ CINJ_VIA_TRACK = 4
 CINJ_CAPM_GAP = 200
 INJ_ISLAND_TRACK = 3
 
-# Amplifier and readout, right of the OW trunk in the same band
+# Amplifier and readout, right of the OW trunk in the same band. MIR and MRD share a gate row so that
+# they can share the SF column.
 LOAD_SWITCH_TRACK = 35
 LOAD_SWITCH_GATE_ROW = 47
-FOLLOWER_TRACK = 41
-FOLLOWER_GATE_ROW = 46
-SELECT_TRACK = 47
-SELECT_GATE_ROW = 47
+READOUT_GATE_ROW = 46
+BAND_LAST_TRACK = 52
+# No device of the two bands reaches below the shield row under them.
+BAND_FLOOR_ROW = 40
+INPUT_SWITCH_LAST_TRACK = 30
 
-# Load chains below the OW band: gate row and the groups placed on it, left to right.
-LOAD_CHAINS = [
-    (16, ["MBT1", "MBT1", "MBI"]),
-    (12, ["MBT0", "MBI", "MBI"]),
-    (6, ["MBI"]),
-]
+# Load chains below the OW band, filled in this order. The trim rows come first and hold their trim
+# units at the left end. Every chain starts on the NL trunk.
+LOAD_ROWS = [16, 12, 6, 23, 27]
+TRIM_LINES = {"MBT1": "TRIM1", "MBT0": "TRIM0"}
 LOAD_FIRST_TRACK = 35
+LOAD_LAST_TRACK = 52
+# The plate-via met2 runs on row 0 up to track 36.
+LOAD_FLOOR_ROW = 1
+# A tap under the chains, fed from the plate-via GND row. Without it the far end of a full lower chain is
+# more than 15 um from any tap, which breaks the latch-up rule LU.2.
+LOAD_TAP = (35, 1)
+
+# Two diffusions that share no contact column sit this many tracks apart.
+DIFFUSION_GAP = 2
+# Spacings between a chain and the gate row of the chain below it, upper layer first
+CHAIN_SPACINGS = {("poly", "poly"): 210, ("met1", "met1"): 140, ("li", "li"): 170, ("licon", "licon"): 170,
+                  ("diff", "poly"): 75, ("diff", "licon"): 190}
 
 # Grounded met2 rows between the front end and the sample lines that bound its band
 FRONT_END_SHIELD_ROWS = (40, 48)
@@ -86,20 +99,90 @@ SUBSTRATE_TAPS = [(10, 10), (10, 30), (52, 38)]
 TAP_GND_ROW = 38
 
 
+@dataclass(frozen=True)
+class Slot:
+    """Where a unit of a chain goes: its left, gate and right tracks and the nets of its two columns."""
+    unit: object
+    left_track: int
+    gate_track: int
+    right_track: int
+    left_net: str
+    right_net: str
+
+
 @dataclass
 class Placed:
-    """A transistor unit and the tracks of its source, gate and drain columns."""
+    """A placed transistor unit, its columns and the nets they carry."""
     name: str
+    group: str
     instance: object
     source_track: int
     gate_track: int
     drain_track: int
     gate_row: int
+    left_net: str
+    right_net: str
+    pin_rows: list
 
 
 @dataclass
 class Report:
     fallback: list = field(default_factory=list)
+
+
+def unit_params(unit):
+    return {"w": tech.nm(unit.w_um), "l": tech.nm(unit.l_um)}
+
+
+def unit_extents(unit):
+    """Lowest and highest point of each layer of a unit, relative to its gate row."""
+    extents = {}
+    for shape in draw_nmos(unit_params(unit)).shapes.values():
+        layer = shape.layer[0]
+        low, high = int(shape.xy[:, 1].min()), int(shape.xy[:, 1].max())
+        if layer in extents:
+            low, high = min(low, extents[layer][0]), max(high, extents[layer][1])
+        extents[layer] = (low, high)
+    return extents
+
+
+def unit_bottom(unit):
+    extents = unit_extents(unit)
+    return min(extents[layer][0] for layer in ("diff", "poly", "licon", "li", "met1"))
+
+
+def plan_chain(units, nets, first_track):
+    """Units side by side from first_track, each given the two nets of its columns.
+
+    A unit shares its left column with the unit before when that column carries one of its nets and
+    both have the same width, so that their contacts coincide. Otherwise it starts a new diffusion.
+    """
+    slots = []
+    for unit, (left, right) in zip(units, nets):
+        track = first_track
+        if slots:
+            previous = slots[-1]
+            if previous.right_net in (left, right) and previous.unit.w_um == unit.w_um:
+                track = previous.right_track
+                left, right = previous.right_net, right if left == previous.right_net else left
+            else:
+                track = previous.right_track + DIFFUSION_GAP
+        drain, gate = nmos_tracks(unit_params(unit))
+        slots.append(Slot(unit, track, track + gate, track + drain, left, right))
+    return slots
+
+
+def columns(devices, net):
+    """Tracks of the contact columns on one net, left to right, each once."""
+    tracks = {track for device in devices
+              for track, name in ((device.source_track, device.left_net), (device.drain_track, device.right_net))
+              if name == net}
+    return sorted(tracks)
+
+
+def describe(units):
+    unit = units[0]
+    return f"{len(units)} unit{'s' if len(units) > 1 else ''} of {unit.w_um:g} x {unit.l_um:g} um"
 
 
 class PixelBuilder:
@@ -111,6 +194,9 @@ class PixelBuilder:
         self.layout = Design(name=design.cell, libname="arupix")
         self.report = Report()
         self.units = {}
+
+    def error(self, name, message):
+        return FieldError(self.design.path, name, message)
 
     # PRIMITIVES
     def place(self, template, name, x, y, params=None):
@@ -139,7 +225,7 @@ class PixelBuilder:
         """Met2 along row n from track m0 to m1, with a via1 at each track in vias."""
         if m0 != m1:
             self.layout.route(grid=self.grids["m1m2"], mn=np.array([[m0, n], [m1, n]]))
-        for m in vias:
+        for m in sorted(set(vias)):
             self.via1(m, n)
 
     def met1(self, m, n0, n1):
@@ -152,34 +238,43 @@ class PixelBuilder:
         x0, x1 = sorted((track_x(m0), track_x(m1)))
         self.rect("met1", x0 - half, track_y(n) - half, x1 + half, track_y(n) + half)
 
-    def nmos(self, unit, source_track, gate_row):
-        params = {"w": tech.nm(unit.w_um), "l": tech.nm(unit.l_um)}
+    def nmos(self, unit, source_track, gate_row, nets=("S", "D")):
+        params = unit_params(unit)
         drain_offset, gate_offset = nmos_tracks(params)
         instance = self.templates["nmos"].generate(name=unit.name, params=params)
         self.layout.place(inst=instance, grid=self.placement,
                           mn=[track_x(source_track) // PLACEMENT_RESOLUTION,
                               track_y(gate_row) // PLACEMENT_RESOLUTION])
-        placed = Placed(unit.name, instance, source_track, source_track + gate_offset,
-                        source_track + drain_offset, gate_row)
+        placed = Placed(unit.name, unit.group, instance, source_track, source_track + gate_offset,
+                        source_track + drain_offset, gate_row, nets[0], nets[1],
+                        [gate_row + row for row in nmos_pin_rows(params)])
         self.units[unit.name] = placed
         return placed
 
-    def chain(self, units, first_track, gate_row):
-        """Units side by side, each sharing its right contact column with the next one's left."""
-        placed = []
-        track = first_track
-        for unit in units:
-            device = self.nmos(unit, track, gate_row)
-            placed.append(device)
-            track = device.drain_track
-        return placed
+    def place_chain(self, slots, gate_row):
+        return [self.nmos(slot.unit, slot.left_track, gate_row, (slot.left_net, slot.right_net)) for slot in slots]
+
+    def chain(self, units, nets, first_track, gate_row):
+        return self.place_chain(plan_chain(units, nets, first_track), gate_row)
+
+    def reach(self, devices, track, row):
+        """Extends a contact column on met1 to a row outside its own via rows."""
+        pin_rows = [n for device in devices if track in (device.source_track, device.drain_track)
+                    for n in device.pin_rows]
+        if row < min(pin_rows):
+            self.met1(track, row, min(pin_rows))
+        elif row > max(pin_rows):
+            self.met1(track, max(pin_rows), row)
 
     def group(self, name):
         return [unit for unit in self.design.transistors if unit.group == name]
 
-    def strips(self, devices):
-        """Contact columns of a chain from left to right."""
-        return [devices[0].source_track] + [device.drain_track for device in devices]
+    def check_floor(self, units, gate_row, floor_row):
+        for unit in units:
+            if track_y(gate_row) + unit_bottom(unit) < track_y(floor_row):
+                raise self.error(f"transistors.{unit.group}.w_um",
+                                 f"a unit {unit.w_um:g} um wide on gate row {gate_row} reaches below row "
+                                 f"{floor_row}, the floor of its band")
 
     # PLAN
     def build(self):
@@ -197,23 +292,15 @@ class PixelBuilder:
     def check_plan(self):
         cells = self.design.cells
         if cells > len(SAMPLE_ROWS):
-            raise ArupixError(f"{self.design.path}: the floorplan holds {len(SAMPLE_ROWS)} cells, not {cells}")
+            raise self.error("cells", f"the floorplan holds {len(SAMPLE_ROWS)} cells, not {cells}")
         for capacitor in self.design.capacitors:
             if capacitor.group == "CM" and (tech.nm(capacitor.w_um) > 8880 or tech.nm(capacitor.l_um) > 4160):
-                raise ArupixError(f"{self.design.path}: field 'capacitors.CM': {capacitor.w_um} x "
-                                  f"{capacitor.l_um} um does not fit the 8.88 x 4.16 um cap slot")
-        placed = {}
-        for _, groups in LOAD_CHAINS:
-            for name in groups:
-                placed[name] = placed.get(name, 0) + 1
-        for name, count in placed.items():
+                raise self.error("capacitors.CM", f"{capacitor.w_um} x {capacitor.l_um} um does not fit the "
+                                                  f"8.88 x 4.16 um cap slot")
+        for name, count in (("MS", cells), ("MRST", 1)):
             if len(self.group(name)) != count:
-                raise ArupixError(f"{self.design.path}: field 'transistors.{name}.units': the floorplan "
-                                  f"places {count} units, not {len(self.group(name))}")
-        for name, count in (("MW1", 2), ("MIR", 2), ("MRD", 2), ("MIN", 2), ("MW2", 1), ("MRST", 1)):
-            if len(self.group(name)) != count:
-                raise ArupixError(f"{self.design.path}: field 'transistors.{name}.units': the floorplan "
-                                  f"places {count} units, not {len(self.group(name))}")
+                raise self.error(f"transistors.{name}.units", "the floorplan places one unit per cell" if name == "MS"
+                                 else "the floorplan places one unit")
 
     # LINES
     def draw_lines(self):
@@ -303,7 +390,7 @@ class PixelBuilder:
         tab_y = self.tab_y(index)
         half = TAB_HALF_HEIGHT
         if not cap_y + half + TOP_PLATE_INSET <= tab_y <= cap_y + length - half - TOP_PLATE_INSET:
-            raise ArupixError(f"storage node {index} cannot reach its capacitor plate")
+            raise self.error("capacitors.CM.l_um", f"storage node {index} cannot reach its capacitor plate")
         node_x = track_x(NODE_TRACK)
         if index % 2 == 0:
             self.rect("met4", cap_x + width - 10, tab_y - half, node_x + half, tab_y + half)
@@ -317,7 +404,8 @@ class PixelBuilder:
             gate_row = SAMPLE_ROWS[index]
             device = self.nmos(unit, SWITCH_SOURCE_TRACK, gate_row)
             if device.drain_track != OW_TRACK:
-                raise ArupixError(f"{unit.name}: the switch must span tracks {SWITCH_SOURCE_TRACK} to {OW_TRACK}")
+                raise self.error("transistors.MS.l_um", f"{unit.l_um:g} um does not span tracks "
+                                                        f"{SWITCH_SOURCE_TRACK} to {OW_TRACK}")
             self.via1(device.gate_track, gate_row)
             # The island's via2 sits on this via1, so the storage node has no met2 run of its own.
             self.via1(SWITCH_SOURCE_TRACK, gate_row - 2)
@@ -332,12 +420,13 @@ class PixelBuilder:
         centre_m, centre_n = DIODE_CENTRE
         ring_tracks = ring_offset(params) // tech.TRACK_PITCH
         if centre_m - ring_tracks != COLUMN_LINES["GND"]:
-            raise ArupixError(f"{self.design.path}: field 'diode.D1': the guard ring no longer meets the GND line")
+            raise self.error("diode.D1", "the guard ring no longer meets the GND line")
         self.place("diode_ring", "D1", track_x(centre_m), track_y(centre_n), params=params)
         self.diode_params = params
         ring_right = centre_m + ring_tracks
 
         # MRST below the PD row, its gate reached from the RST line below
+        self.check_floor(self.group("MRST"), RESET_GATE_ROW, BAND_FLOOR_ROW)
         reset = self.nmos(self.group("MRST")[0], RESET_SOURCE_TRACK, RESET_GATE_ROW)
         pin_row = RESET_GATE_ROW - 1
         self.met1(reset.gate_track, self.rows["RST"], RESET_GATE_ROW)
@@ -348,22 +437,32 @@ class PixelBuilder:
 
         # MIN: drains on NI, sources on GND
         units = self.group("MIN")
-        devices = self.chain(units, INPUT_FIRST_TRACK, PD_ROW)
-        strips = self.strips(devices)
-        ni = strips[0::2]
-        ground_strips = strips[1::2]
-        gates = [device.gate_track for device in devices]
+        self.check_floor(units, PD_ROW, BAND_FLOOR_ROW)
+        inputs = self.chain(units, [("NI", "GND")] * len(units), INPUT_FIRST_TRACK, PD_ROW)
+        gates = [device.gate_track for device in inputs]
 
         # PD: injection tab, reset, diode, input gates
         self.met2(PD_ROW, CINJ_VIA_TRACK, max(gates), vias=[reset.drain_track, centre_m] + gates)
 
         # MW2 beside the input pair, gate reached from the WRITE_INPUT line below
-        switch = self.nmos(self.group("MW2")[0], INPUT_SWITCH_TRACK, PD_ROW)
-        self.met1(switch.gate_track, self.rows["WRITE_INPUT"], PD_ROW)
-        self.via1(switch.gate_track, self.rows["WRITE_INPUT"])
-        self.met2(PD_ROW - 2, min(ni), switch.source_track, vias=ni + [switch.source_track])
-        self.met2(PD_ROW - 1, ring_right, max(ground_strips), vias=[ring_right] + ground_strips)
-        self.met2(PD_ROW - 1, switch.drain_track, OW_TRACK, vias=[switch.drain_track, OW_TRACK])
+        switches = self.input_switches(inputs)
+        for device in switches:
+            self.met1(device.gate_track, self.rows["WRITE_INPUT"], PD_ROW)
+            self.via1(device.gate_track, self.rows["WRITE_INPUT"])
+
+        # NI, GND and OW rows under the pair
+        devices = inputs + switches
+        ni, ground, ow = (columns(devices, net) for net in ("NI", "GND", "OW"))
+        if max(ground) >= min(ow):
+            raise self.error("transistors.MIN.units", f"{describe(units)} reach track {max(ground)}, past MW2's "
+                                                      f"OW column on track {min(ow)}")
+        for track in ni:
+            self.reach(devices, track, PD_ROW - 2)
+        for track in ground + ow:
+            self.reach(devices, track, PD_ROW - 1)
+        self.met2(PD_ROW - 2, min(ni), max(ni), vias=ni)
+        self.met2(PD_ROW - 1, ring_right, max(ground), vias=[ring_right] + ground)
+        self.met2(PD_ROW - 1, min(ow), OW_TRACK, vias=ow + [OW_TRACK])
 
         for index, (m, n) in enumerate(SUBSTRATE_TAPS):
             self.place("substrate_tap", f"tap{index}", track_x(m), track_y(n))
@@ -380,6 +479,26 @@ class PixelBuilder:
             self.met2(row, vdd, AMPLIFIER_SHIELD_LAST_TRACK, vias=[vdd])
         for row in ISLAND_SHIELD_ROWS:
             self.met2(row, ISLAND_SHIELD_FIRST_TRACK, vdd, vias=[vdd])
+
+    def input_switches(self, inputs):
+        """MW2 at its own track, or further right where the input pair needs the room.
+
+        It shares the pair's last column when that column is on NI and the widths agree.
+        """
+        units = self.group("MW2")
+        self.check_floor(units, PD_ROW, BAND_FLOOR_ROW)
+        last = inputs[-1]
+        shares = (last.right_net == "NI" and last.drain_track >= INPUT_SWITCH_TRACK
+                  and self.group("MIN")[0].w_um == units[0].w_um)
+        first = last.drain_track if shares else max(INPUT_SWITCH_TRACK, last.drain_track + DIFFUSION_GAP)
+        slots = plan_chain(units, [("NI", "OW")] * len(units), first)
+        end = slots[-1].right_track
+        if end > INPUT_SWITCH_LAST_TRACK:
+            culprit = "MIN" if first > INPUT_SWITCH_TRACK else "MW2"
+            raise self.error(f"transistors.{culprit}.units",
+                             f"{describe(self.group('MIN'))} and MW2 with {describe(units)} need tracks "
+                             f"{INPUT_FIRST_TRACK} to {end}, and the front end ends at track {INPUT_SWITCH_LAST_TRACK}")
+        return self.place_chain(slots, PD_ROW)
 
     # INJECTION CAPACITOR
     def draw_injection(self):
@@ -400,73 +519,153 @@ class PixelBuilder:
         self.place("node_drop", "node_inj", track_x(INJ_ISLAND_TRACK), track_y(inj_row))
         island_bottom = track_y(inj_row) - 250
         if island_bottom - (capm_y + length) < tech.CAPM_FOREIGN_MET3_SPACE:
-            raise ArupixError("the INJ island is too close to the injection capacitor")
+            raise self.error("capacitors.CINJ.l_um", "the INJ island is too close to the injection capacitor")
         strap_x = track_x(INJ_ISLAND_TRACK)
         self.rect("met4", strap_x - 165, capm_y + length // 2, strap_x + 165,
                   track_y(inj_row) + NODE_DROP_VIA3_OFFSET + 165)
 
     # AMPLIFIER AND READOUT
+    def plan_band(self):
+        """MW1 from the NL trunk, then MIR and MRD as one diffusion on the shared SF column."""
+        groups = {name: self.group(name) for name in ("MW1", "MIR", "MRD")}
+        self.check_floor(groups["MW1"], LOAD_SWITCH_GATE_ROW, BAND_FLOOR_ROW)
+        self.check_floor(groups["MIR"] + groups["MRD"], READOUT_GATE_ROW, BAND_FLOOR_ROW)
+        switches = plan_chain(groups["MW1"], [("NL", "OW")] * len(groups["MW1"]), LOAD_SWITCH_TRACK)
+
+        # The follower starts on VDD when its count is odd, so that it always ends on SF.
+        followers = len(groups["MIR"])
+        nets = [("SF", "VDD") if followers % 2 == 0 else ("VDD", "SF")] + [("SF", "VDD")] * (followers - 1)
+        nets += [("SF", "COL")] * len(groups["MRD"])
+        readout = plan_chain(groups["MIR"] + groups["MRD"], nets, switches[-1].right_track + DIFFUSION_GAP)
+
+        end = readout[-1].right_track
+        if end > BAND_LAST_TRACK:
+            spans = {}
+            for slot in switches + readout:
+                spans[slot.unit.group] = spans.get(slot.unit.group, 0) + slot.right_track - slot.left_track
+            widest = max(spans, key=spans.get)
+            taken = ", ".join(f"{name} takes {spans[name]} tracks with {describe(groups[name])}" for name in groups)
+            raise self.error(f"transistors.{widest}.units",
+                             f"the amplifier band holds tracks {LOAD_SWITCH_TRACK} to {BAND_LAST_TRACK}, and the "
+                             f"devices need tracks up to {end} ({taken})")
+        return switches, readout
+
     def draw_amplifier(self):
         vdd = COLUMN_LINES["VDD"]
         col = COLUMN_LINES["COL"]
+        switch_slots, readout_slots = self.plan_band()
 
-        # MW1: drains on NL, source on OW, gates from the WRITE_LOAD line below
-        switches = self.chain(self.group("MW1"), LOAD_SWITCH_TRACK, LOAD_SWITCH_GATE_ROW)
-        nl_strips = self.strips(switches)[0::2]
-        ow_strip = self.strips(switches)[1]
+        # MW1: drains on NL, sources on OW, gates from the WRITE_LOAD line below
+        switches = self.place_chain(switch_slots, LOAD_SWITCH_GATE_ROW)
         for device in switches:
             self.met1(device.gate_track, self.rows["WRITE_LOAD"], LOAD_SWITCH_GATE_ROW)
             self.via1(device.gate_track, self.rows["WRITE_LOAD"])
 
-        # MIR: drain on VDD, sources on SF, gates on OW
-        follower = self.chain(self.group("MIR"), FOLLOWER_TRACK, FOLLOWER_GATE_ROW)
-        follower_strips = self.strips(follower)
-        follower_gates = [device.gate_track for device in follower]
+        # MIR: drains on VDD, sources on SF, gates on OW. MRD: drains on SF, sources on COL, gates from READ
+        readout = self.place_chain(readout_slots, READOUT_GATE_ROW)
+        follower_gates = [device.gate_track for device in readout if device.group == "MIR"]
+        for device in readout:
+            if device.group == "MRD":
+                self.met1(device.gate_track, self.rows["READ"], READOUT_GATE_ROW)
+                self.via1(device.gate_track, self.rows["READ"])
 
-        # MRD: drain on COL, sources on SF, gates from the READ line below
-        select = self.chain(self.group("MRD"), SELECT_TRACK, SELECT_GATE_ROW)
-        select_strips = self.strips(select)
-        for device in select:
-            self.met1(device.gate_track, self.rows["READ"], SELECT_GATE_ROW)
-            self.via1(device.gate_track, self.rows["READ"])
-
-        # OW from the trunk to MW1 and the follower gates
-        self.met2(FOLLOWER_GATE_ROW, OW_TRACK, max(follower_gates), vias=[OW_TRACK, ow_strip] + follower_gates)
-        sf = follower_strips[0::2] + select_strips[0::2]
-        self.met2(FOLLOWER_GATE_ROW - 1, min(sf), max(sf), vias=sf)
-        self.met2(FOLLOWER_GATE_ROW - 2, min(nl_strips), max(nl_strips), vias=nl_strips)
-        self.met2(FOLLOWER_GATE_ROW - 2, select_strips[1], col, vias=[select_strips[1], col])
-        self.met2(FOLLOWER_GATE_ROW - 3, vdd, follower_strips[1], vias=[vdd, follower_strips[1]])
-        self.nl_track = nl_strips[0]
+        # OW from the trunk to MW1 and the follower gates, then SF, NL, COL and VDD below it
+        ow_row = READOUT_GATE_ROW
+        self.met2(ow_row, OW_TRACK, max(follower_gates), vias=[OW_TRACK] + columns(switches, "OW") + follower_gates)
+        sf = columns(readout, "SF")
+        self.met2(ow_row - 1, min(sf), max(sf), vias=sf)
+        for net, devices, row in (("NL", switches, ow_row - 2), ("COL", readout, ow_row - 2),
+                                  ("VDD", readout, ow_row - 3)):
+            for track in columns(devices, net):
+                self.reach(devices, track, row)
+        nl = columns(switches, "NL")
+        self.met2(ow_row - 2, min(nl), max(nl), vias=nl)
+        select = columns(readout, "COL")
+        self.met2(ow_row - 2, min(select), col, vias=select + [col])
+        supply = columns(readout, "VDD")
+        self.met2(ow_row - 3, vdd, max(supply), vias=[vdd] + supply)
+        self.nl_track = nl[0]
 
     # LOAD
+    def plan_load(self):
+        """Gate rows and the load units on each, left to right."""
+        rows = {row: [] for row in LOAD_ROWS}
+        for name, line in TRIM_LINES.items():
+            row = ROW_LINES[line]
+            rows[row] += self.group(name)
+            end = self.load_end(rows[row])
+            if end > LOAD_LAST_TRACK:
+                raise self.error(f"transistors.{name}.units",
+                                 f"{describe(self.group(name))} on the {line} row need tracks {LOAD_FIRST_TRACK} to "
+                                 f"{end}, and the row ends at track {LOAD_LAST_TRACK}")
+        base = list(self.group("MBI"))
+        for row in LOAD_ROWS:
+            while base and self.load_end(rows[row] + base[:1]) <= LOAD_LAST_TRACK:
+                rows[row].append(base.pop(0))
+        if base:
+            total = len(self.group("MBI"))
+            raise self.error("transistors.MBI.units",
+                             f"{total - len(base)} of {describe(self.group('MBI'))} fit beside the trim units on "
+                             f"load rows {', '.join(str(row) for row in LOAD_ROWS)}")
+
+        chains = sorted(((row, units) for row, units in rows.items() if units), reverse=True)
+        for (upper_row, upper), (lower_row, lower) in zip(chains, chains[1:]):
+            need = self.chain_pitch(upper, lower)
+            if (upper_row - lower_row) * tech.TRACK_PITCH < need:
+                widest = max(upper, key=lambda unit: unit.w_um)
+                raise self.error(f"transistors.{widest.group}.w_um",
+                                 f"the load chain on row {upper_row} needs {need} nm down to the gate row of the "
+                                 f"chain below, and row {lower_row} is {(upper_row - lower_row) * tech.TRACK_PITCH} nm away")
+        lowest_row, lowest = chains[-1]
+        self.check_floor(lowest, lowest_row, LOAD_FLOOR_ROW)
+        return [(row, rows[row]) for row in LOAD_ROWS if rows[row]]
+
+    def load_end(self, units):
+        return plan_chain(units, [("NL", "VDD")] * len(units), LOAD_FIRST_TRACK)[-1].right_track
+
+    def chain_pitch(self, upper, lower):
+        """Distance in nm that a chain needs from its gate row down to the gate row of the chain below."""
+        below = {}
+        for unit in upper:
+            for layer, (low, _) in unit_extents(unit).items():
+                below[layer] = min(below.get(layer, 0), low)
+        # The VDD columns reach down to their via row two rows under the gate.
+        below["met1"] = min(below["met1"], -2 * tech.TRACK_PITCH - tech.VIA1 // 2 - tech.VIA1_MET1_ENCLOSURE[1])
+        above = {}
+        for unit in lower:
+            for layer, (_, high) in unit_extents(unit).items():
+                above[layer] = max(above.get(layer, 0), high)
+        return max(space - below[upper_layer] + above[lower_layer]
+                   for (upper_layer, lower_layer), space in CHAIN_SPACINGS.items())
+
     def draw_load(self):
         vdd = COLUMN_LINES["VDD"]
-        remaining = {name: list(self.group(name)) for name in ("MBI", "MBT0", "MBT1")}
         lowest = None
-        for gate_row, names in LOAD_CHAINS:
-            units = [remaining[name].pop(0) for name in names]
-            devices = self.chain(units, LOAD_FIRST_TRACK, gate_row)
-            strips = self.strips(devices)
-            nl, supply = strips[0::2], strips[1::2]
+        for gate_row, units in self.plan_load():
+            devices = self.chain(units, [("NL", "VDD")] * len(units), LOAD_FIRST_TRACK, gate_row)
+            nl, supply = columns(devices, "NL"), columns(devices, "VDD")
             pin_row = gate_row - 1
             if len(nl) > 1:
                 self.met2(pin_row, min(nl), max(nl), vias=nl)
             for track in supply:
-                self.met1(track, gate_row - 2, pin_row)
+                self.reach(devices, track, gate_row - 2)
             self.met2(gate_row - 2, vdd, max(supply), vias=[vdd] + supply)
 
             # Trim gates take the line on their own row, base gates tie to the VDD strip beside them.
-            for device, name in zip(devices, names):
-                if name == "MBI":
-                    tie = device.drain_track if device.drain_track in supply else device.source_track
+            for device in devices:
+                if device.group == "MBI":
+                    tie = device.source_track if device.left_net == "VDD" else device.drain_track
                     self.met1(tie, pin_row, gate_row)
                     self.met1_across(gate_row, device.gate_track, tie)
                 else:
-                    if self.rows[name.replace("MBT", "TRIM")] != gate_row:
-                        raise ArupixError(f"{name}: the trim unit must sit on its TRIM line")
                     self.via1(device.gate_track, gate_row)
             lowest = pin_row if lowest is None else min(lowest, pin_row)
+
+        # Substrate tap under the chains
+        tap_track, tap_row = LOAD_TAP
+        self.place("substrate_tap", "tap_load", track_x(tap_track), track_y(tap_row))
+        self.met1(tap_track, PLATE_VIA_ROW, tap_row)
+        self.via1(tap_track, PLATE_VIA_ROW)
 
         # NL trunk from the lowest chain up to MW1
         if LOAD_FIRST_TRACK != self.nl_track:
