@@ -2,20 +2,44 @@ import klayout.db as kdb
 import pytest
 
 from arupix.design import load_design
+from arupix.errors import ArupixError
 from arupix.layout import build_layout
-from arupix.layout.technology import LAYERS, NWELL, nm
+from arupix.layout.grids import track_x, track_y
+from arupix.layout.pixel import ROW_LINES, PixelBuilder, unit_extents
+from arupix.layout.technology import LAYERS, NWELL, TRACK_PITCH, nm
 
 DESIGN = "designs/faps_sky130.sized.yaml"
 PITCH_UM = 25.0
 
+# Copies of the sized design with other unit counts
+VARIANTS = [
+    "tests/cases/layout_min1.yaml",
+    "tests/cases/layout_min3.yaml",
+    "tests/cases/layout_load_6_2_3.yaml",
+    "tests/cases/layout_mw1_3.yaml",
+]
+UNFIT = [
+    ("tests/cases/layout_mbt1_4.yaml", "transistors.MBT1.units"),
+    ("tests/cases/layout_mw1_4.yaml", "transistors.MW1.units"),
+]
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    design = load_design(DESIGN)
-    gds, report = build_layout(design, tmp_path_factory.mktemp("build"))
+
+def build(path, folder):
+    design = load_design(path)
+    gds, report = build_layout(design, folder)
     layout = kdb.Layout()
     layout.read(str(gds))
     return design, layout, layout.cell(design.cell), report
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build(DESIGN, tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture(scope="module", params=[DESIGN] + VARIANTS)
+def variant(request, tmp_path_factory):
+    return build(request.param, tmp_path_factory.mktemp("variant"))
 
 
 def region(layout, cell, name, purpose="drawing"):
@@ -61,8 +85,8 @@ def test_no_nwell_and_every_gate_is_n_type(built):
     assert (gates - region(layout, cell, "hvi")).is_empty()
 
 
-def test_sizes_follow_the_design(built):
-    design, layout, cell, _ = built
+def test_sizes_follow_the_design(variant):
+    design, layout, cell, _ = variant
     gates = (region(layout, cell, "diff") & region(layout, cell, "poly")).merged()
     drawn = sorted((box.height(), box.width()) for box in (polygon.bbox() for polygon in gates.each()))
     wanted = sorted((nm(unit.w_um), nm(unit.l_um)) for unit in design.transistors)
@@ -97,3 +121,47 @@ def test_no_row_line_crosses_the_front_end(built):
     pins = region(layout, cell, "met2", "pin")
     crossing = [polygon.bbox() for polygon in pins.each() if polygon.bbox().overlaps(band)]
     assert crossing == []
+
+
+@pytest.mark.parametrize("path", [DESIGN] + VARIANTS)
+def test_trim_units_sit_on_their_lines(path):
+    builder = PixelBuilder(load_design(path))
+    builder.build()
+    for group, line in (("MBT0", "TRIM0"), ("MBT1", "TRIM1")):
+        units = [unit for unit in builder.units.values() if unit.group == group]
+        assert units and all(unit.gate_row == ROW_LINES[line] for unit in units), group
+    groups = {unit.group for unit in builder.units.values()}
+    assert {"MBI", "MIN", "MW1", "MIR", "MRD"} <= groups
+
+
+@pytest.mark.parametrize("path, field", UNFIT)
+def test_a_design_that_does_not_fit_names_its_field(path, field, tmp_path):
+    with pytest.raises(ArupixError, match=f"field '{field}'"):
+        build_layout(load_design(path), tmp_path)
+
+
+def test_one_input_unit_changes_only_the_input_pair(built, tmp_path):
+    design, layout, cell, _ = built
+    _, fault_layout, fault_cell, _ = build("tests/cases/layout_min1.yaml", tmp_path)
+
+    # A box one track round the two MIN units and their implants, up to the row above PD
+    builder = PixelBuilder(design)
+    builder.build()
+    inputs = [unit for unit in builder.units.values() if unit.group == "MIN"]
+    assert len(inputs) == 2
+    units = [unit for unit in design.transistors if unit.group == "MIN"]
+    bottom = min(low for unit in units for low, _ in unit_extents(unit).values())
+    box = kdb.Box(track_x(min(unit.source_track for unit in inputs) - 1),
+                  min(track_y(unit.gate_row) for unit in inputs) + bottom,
+                  track_x(max(unit.drain_track for unit in inputs) + 1),
+                  track_y(max(unit.gate_row for unit in inputs) + 1))
+    assert box.width() <= 8 * TRACK_PITCH and box.height() <= 6 * TRACK_PITCH
+
+    inside = kdb.Region(box)
+    changed = kdb.Region()
+    for name, purposes in LAYERS.items():
+        for purpose in purposes:
+            difference = region(layout, cell, name, purpose) ^ region(fault_layout, fault_cell, name, purpose)
+            assert (difference - inside).is_empty(), f"{name}/{purpose} differs outside the input pair"
+            changed += difference
+    assert not changed.is_empty()
