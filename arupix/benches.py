@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -43,6 +44,7 @@ class TransientStimulus:
     trim_code: int
     trim_lines: tuple
     injection_capacitance_ff: float
+    injection_source: str
     injection_step_v: float
     injections: int
     least_step_v: float
@@ -71,7 +73,7 @@ def _project_path(path):
     return path.as_posix()
 
 
-def transient_stimulus(design, spec):
+def transient_stimulus(design, spec, code=None, capacitance_ff=None):
     burst = spec.burst
     cells = design.cells
     slot = burst["slot_ns"]
@@ -80,7 +82,10 @@ def transient_stimulus(design, spec):
     preset = burst["read_preset_ns"]
     preset_input_lead = burst["write_load_fall_ns"] - burst["write_input_fall_ns"]
 
-    capacitance_ff = injection_capacitance_ff(design)
+    source = "the coupling that the corner's netlist gives"
+    if capacitance_ff is None:
+        capacitance_ff = injection_capacitance_ff(design)
+        source = "the kit model of the sized plate"
     step_v = INJECTED_ELECTRONS * ELEMENTARY_CHARGE_C / (capacitance_ff * 1e-15)
     injections = (cells - 1) // 2
 
@@ -127,21 +132,22 @@ def transient_stimulus(design, spec):
         raise ArupixError(f"{design.path}: field 'predicted.charge_sharing': missing")
     preset_share = 1.0 - float(predicted["charge_sharing"])
     least_step_v = 0.5 * spec.column_gain_target_uv_per_e * 1e-6 * INJECTED_ELECTRONS
-    code = design.bias["trim_code"]
+    code = design.bias["trim_code"] if code is None else code
     return TransientStimulus(source=_project_path(design.path), spec_source=_project_path(spec.path),
                              vrst_v=float(design.bias["vrst_v"]),
                              column_sink_ua=float(design.bias["column_sink_ua"]),
                              column_sink_w_um=float(design.bias["column_sink_w_um"]),
                              column_sink_l_um=float(design.bias["column_sink_l_um"]),
                              trim_code=code, trim_lines=(code & 1, code >> 1), injection_capacitance_ff=capacitance_ff,
+                             injection_source=source,
                              injection_step_v=step_v, injections=injections, least_step_v=least_step_v,
                              preset_share=preset_share, lines=lines, burst_start_ns=burst_start,
                              read_start_ns=read_start, stop_ns=stop, burst=dict(burst), cells=cells)
 
 
-def render_transient_stimulus(design, spec):
+def render_transient_stimulus(design, spec, code=None, capacitance_ff=None):
     template = environment().get_template("transient_stimulus.spice.j2")
-    return template.render(stimulus=transient_stimulus(design, spec))
+    return template.render(stimulus=transient_stimulus(design, spec, code, capacitance_ff))
 
 
 def write_transient_stimulus(design, spec, build_dir):
@@ -150,3 +156,27 @@ def write_transient_stimulus(design, spec, build_dir):
     path = folder / "transient_stimulus.spice"
     path.write_text(render_transient_stimulus(design, spec))
     return path
+
+
+# DECKS AT A TRIM CODE
+STIMULUS_INCLUDE = re.compile(r"(?i)^\s*\.include\s+\S*transient_stimulus\.spice\s*$")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def deck_with_stimulus(deck_path, stimulus_path, header, netlist):
+    """The deck with the models, the cells and a stimulus of our own in place of its stimulus include."""
+    lines = Path(deck_path).read_text().splitlines()
+    if not lines:
+        raise ArupixError(f"{deck_path}: empty deck")
+    body = []
+    for line in lines[1:]:
+        body.append(f".include {Path(stimulus_path).resolve()}" if STIMULUS_INCLUDE.match(line) else line)
+    if sum(1 for line in lines if STIMULUS_INCLUDE.match(line)) != 1:
+        raise ArupixError(f"{deck_path}: needs exactly one .include of transient_stimulus.spice")
+    return "\n".join([lines[0], header.rstrip(), f".include {Path(netlist).resolve()}"] + body) + "\n"
+
+
+def printed_figures(log_text):
+    """Every 'name = number' line of a run's log, in order."""
+    return [(match.group(1), float(match.group(2))) for match in map(FIGURE_LINE.match, log_text.splitlines())
+            if match]

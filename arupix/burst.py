@@ -1,3 +1,5 @@
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,6 +10,7 @@ from .runner import simulate
 
 ELEMENTARY_CHARGE_C = 1.602176634e-19
 COLUMN_LOAD_F = 200e-15
+INJECTION_PROBE_HZ = 1e6
 # Photocurrent pulses are this wide, so that each one lands while no cell samples.
 CHARGE_PULSE_NS = 4.0
 # Gap after WRITE_LOAD falls before a charge pulse or an INJ edge
@@ -154,3 +157,21 @@ def run_schedule(design, netlist, header, folder, title, schedule, code, probed,
                              f"write {outputs[0]} {traces}"])
     run = simulate(folder, design.kit.name, title, header, circuit, control, outputs)
     return run.vectors(outputs[0]), run
+
+
+def injection_coupling_f(design, netlist, header, folder):
+    """Capacitance from INJ to the diode node at the corner, with the kit's plate model and the wiring, from the
+    current into the diode node held at VRST."""
+    schedule = Schedule(cells=design.cells, burst={})
+    sources = schedule.sources().replace("ipd pd 0 pwl(0 0)", f"vpd pd 0 dc {design.bias['vrst_v']} ac 0")
+    sources = re.sub(r"(?m)^vinj inj 0 pwl\([^)]*\)$", "vinj inj 0 dc 0 ac 1", sources)
+    control = "\n".join([f"ac lin 1 {INJECTION_PROBE_HZ:g} {INJECTION_PROBE_HZ:g}", "write injection.raw i(vpd)"])
+    vectors, run = run_schedule(design, netlist, header, folder, f"{design.cell} injection coupling", None, 0, ("pd",),
+                                None, sources=sources, control=control, outputs=("injection.raw",))
+    current = vectors.get("i(vpd)")
+    if current is None or len(current) != 1:
+        raise BurstError(f"{run.log}: the injection probe wrote no i(vpd)")
+    capacitance = abs(complex(current[0]).imag) / (2 * math.pi * INJECTION_PROBE_HZ)
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise BurstError(f"{run.log}: injection coupling of {capacitance} F")
+    return capacitance

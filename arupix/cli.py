@@ -109,7 +109,7 @@ def settling(arguments):
         code = choice.code
     else:
         code = arguments.code
-    results = measure(design, spec, netlist, header, folder, code, least_range)
+    results, coupling = measure(design, spec, netlist, header, folder, code, least_range)
     for result in results:
         cell, error = result.worst
         print(f"{result.case}_error_pct = {error:.4f}")
@@ -118,8 +118,30 @@ def settling(arguments):
     worst = max(results, key=lambda result: result.worst[1])
     print(f"worst case {worst.case}, cell {worst.worst[0]}")
     print(f"full_scale_e = {least_range:.0f}")
+    print(f"injection_coupling_ff = {coupling * 1e15:.4f}")
     print(f"trim_code = {code}")
     print(f"error_pct = {worst.worst[1]:.4f}")
+    return 0
+
+
+def deck(arguments):
+    from .benches import deck_with_stimulus, printed_figures, render_transient_stimulus
+    from .burst import injection_coupling_f
+    from .runner import run_deck
+    from .trim import least_linear_range, trimmed
+    design, spec = load_design(arguments.design), load_spec(arguments.spec)
+    least_range = least_linear_range(arguments.limits)
+    netlist, header, folder = signoff_bench()
+    choice, _ = trimmed(design, spec, netlist, header, folder / "trim", least_range)
+    stimulus = folder / "stimulus.spice"
+    coupling = injection_coupling_f(design, netlist, header, folder / "injection")
+    stimulus.write_text(render_transient_stimulus(design, spec, choice.code, coupling * 1e15))
+    run = run_deck(folder / "deck", design.kit.name, deck_with_stimulus(arguments.deck, stimulus, header, netlist))
+    figures = printed_figures(run.log.read_text(errors="replace"))
+    if not figures:
+        raise ArupixError(f"{run.log}: the deck printed no figure")
+    for name, value in figures:
+        print(f"{name} = {value:.10g}")
     return 0
 
 
@@ -165,6 +187,14 @@ def main(argv=None):
                                  help="limits with the linear range, which sets full scale")
     settling_parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code")
     settling_parser.set_defaults(run=settling)
+
+    deck_parser = commands.add_parser("deck", help="signoff bench: a transient deck at the trim code that the gain "
+                                      "sweep chooses")
+    deck_parser.add_argument("deck", help="ngspice deck that includes transient_stimulus.spice")
+    deck_parser.add_argument("design", help="sized design file")
+    deck_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec")
+    deck_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml", help="limits with the linear range")
+    deck_parser.set_defaults(run=deck)
 
     arguments = parser.parse_args(argv)
     try:

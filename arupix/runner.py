@@ -141,6 +141,14 @@ class Run:
 
 def simulate(folder, kit_name, title, header, circuit, control, outputs):
     """Runs one ngspice process on one thread in its own folder, and checks that every raw file in outputs exists."""
+    if "\n" in title:
+        raise SimulationError(f"{Path(folder) / 'run.sp'}: the title must be one line")
+    return run_deck(folder, kit_name, f"{title}\n{header}\n{circuit.rstrip()}\n\n.control\nset num_threads=1\n"
+                    f"{control.rstrip()}\n.endc\n.end\n", outputs)
+
+
+def run_deck(folder, kit_name, text, outputs=()):
+    """Runs a whole deck, whose control block must set one thread, in its own folder."""
     kit = kit_by_name(kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -153,10 +161,9 @@ def simulate(folder, kit_name, title, header, circuit, control, outputs):
         (folder / output).unlink(missing_ok=True)
 
     deck = folder / "run.sp"
-    if "\n" in title:
-        raise SimulationError(f"{deck}: the title must be one line")
-    deck.write_text(f"{title}\n{header}\n{circuit.rstrip()}\n\n.control\nset num_threads=1\n{control.rstrip()}\n"
-                    ".endc\n.end\n")
+    if not re.search(r"(?im)^\s*set\s+num_threads\s*=\s*1\s*$", text):
+        raise SimulationError(f"{deck}: the control block must set num_threads=1")
+    deck.write_text(text)
     log = folder / "run.log"
     status = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True)
     text = log.read_text(errors="replace") if log.exists() else ""

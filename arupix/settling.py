@@ -3,8 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import injection_capacitance_ff
-from .burst import ELEMENTARY_CHARGE_C, Schedule, run_schedule
+from .burst import ELEMENTARY_CHARGE_C, Schedule, injection_coupling_f, run_schedule
 from .errors import ArupixError
 
 PATTERN_HOLD_NS = 200.0
@@ -89,10 +88,6 @@ def settling_schedule(cells, burst_timing, case, step_v, measured_slots=None):
     return schedule, measured, pattern
 
 
-def injection_step_v(design, electrons):
-    return electrons * ELEMENTARY_CHARGE_C / (injection_capacitance_ff(design) * 1e-15)
-
-
 def storage_nets(cells):
     return tuple(f"s{index}" for index in range(cells))
 
@@ -116,9 +111,9 @@ def settled_output(design, netlist, header, folder, code, diode_levels):
     return np.asarray(diode), np.asarray(output)
 
 
-def measure_case(design, spec, netlist, header, folder, code, case, electrons):
+def measure_case(design, spec, netlist, header, folder, code, case, step_v):
     cells = design.cells
-    schedule, opens, pattern = settling_schedule(cells, spec.burst, case, injection_step_v(design, electrons))
+    schedule, opens, pattern = settling_schedule(cells, spec.burst, case, step_v)
     storage = storage_nets(cells)
     # Storage nodes start at 0 V, as after power-up, where the case asks for it.
     initial = " ".join(f"v({net})=0" for net in storage) if case == "from_zero" else None
@@ -144,5 +139,8 @@ def measure_case(design, spec, netlist, header, folder, code, case, electrons):
 
 
 def measure(design, spec, netlist, header, folder, code, electrons):
-    return [measure_case(design, spec, netlist, header, Path(folder) / case, code, case, electrons)
-            for case in CASES]
+    """Every case, with full scale on INJ scaled by the coupling that the corner's netlist gives."""
+    coupling = injection_coupling_f(design, netlist, header, Path(folder) / "injection")
+    step_v = electrons * ELEMENTARY_CHARGE_C / coupling
+    return [measure_case(design, spec, netlist, header, Path(folder) / case, code, case, step_v)
+            for case in CASES], coupling

@@ -8,8 +8,9 @@ from arupix.burst import run_schedule
 from arupix.design import load_design
 from arupix.netlist import write_pixel
 from arupix.runner import kit_header, load_corners
-from arupix.settling import (CASES, SettlingError, injection_step_v, measure_case, measured_pattern,
-                             settling_errors, settling_schedule)
+from arupix.benches import injection_capacitance_ff
+from arupix.burst import ELEMENTARY_CHARGE_C, injection_coupling_f
+from arupix.settling import CASES, SettlingError, measure_case, measured_pattern, settling_errors, settling_schedule
 from arupix.spec import load_spec
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
@@ -65,15 +66,13 @@ def test_settling_error_against_a_long_slot(tmp_path):
     design, spec = load_design(DESIGN), load_spec(SPEC)
     header = kit_header(design.kit, load_corners(LIMITS)["ss_cold"])
     netlist = write_pixel(design, tmp_path)
-    full_scale = 20000.0
-    result = measure_case(design, spec, netlist, header, tmp_path / "case", 0, "over_inverse", full_scale)
+    step_v = 20000.0 * ELEMENTARY_CHARGE_C / (injection_capacitance_ff(design) * 1e-15)
+    result = measure_case(design, spec, netlist, header, tmp_path / "case", 0, "over_inverse", step_v)
     cell, error = result.worst
     assert pattern_is_full_scale(cell)
 
-    schedule, opens, _ = settling_schedule(design.cells, spec.burst, "over_inverse",
-                                           injection_step_v(design, full_scale))
-    long_schedule, long_opens, _ = settling_schedule(design.cells, spec.burst, "over_inverse",
-                                                     injection_step_v(design, full_scale),
+    schedule, opens, _ = settling_schedule(design.cells, spec.burst, "over_inverse", step_v)
+    long_schedule, long_opens, _ = settling_schedule(design.cells, spec.burst, "over_inverse", step_v,
                                                      {cell: 10 * spec.burst["slot_ns"]})
     storage = f"s{cell}"
     short, _ = run_schedule(design, netlist, header, tmp_path / "short", "short slot", schedule, 0,
@@ -88,3 +87,16 @@ def test_settling_error_against_a_long_slot(tmp_path):
 
 def pattern_is_full_scale(cell):
     return measured_pattern(cell + 1)[cell]
+
+
+def test_injection_coupling_against_the_plate_model(tmp_path):
+    # On the schematic INJ reaches the diode through CINJ alone, so the probe must give the kit model's
+    # plate capacitance, at the high corner more than at the low one.
+    design = load_design(DESIGN)
+    netlist = write_pixel(design, tmp_path)
+    corners = load_corners(LIMITS)
+    typical = injection_coupling_f(design, netlist, kit_header(design.kit, corners["tt"]), tmp_path / "tt")
+    high = injection_coupling_f(design, netlist, kit_header(design.kit, corners["ss_cold"]), tmp_path / "ss_cold")
+    low = injection_coupling_f(design, netlist, kit_header(design.kit, corners["ff_hot"]), tmp_path / "ff_hot")
+    assert typical * 1e15 == pytest.approx(injection_capacitance_ff(design), rel=0.02)
+    assert low < typical < high

@@ -2,7 +2,7 @@
 {%- if line.analog -%}{{ '%.6g' % value }}{%- elif value -%}{vdd}{%- else -%}0{%- endif -%}
 {%- endmacro -%}
 * transient stimulus of faps_pixel, rendered by arupix from {{ stimulus.source }} and {{ stimulus.spec_source }}; do not edit
-* INJ falls by 1000 q / C_INJ = {{ '%.2f' % (stimulus.injection_step_v * 1000) }} mV a step, with C_INJ = {{ '%.3f' % stimulus.injection_capacitance_ff }} fF from the kit model of the sized plate
+* INJ falls by 1000 q / C_INJ = {{ '%.2f' % (stimulus.injection_step_v * 1000) }} mV a step, with C_INJ = {{ '%.3f' % stimulus.injection_capacitance_ff }} fF from {{ stimulus.injection_source }}
 
 * BIAS
 vvrst vrst 0 {{ stimulus.vrst_v }}
