@@ -64,3 +64,15 @@ def test_limits_without_the_row_or_garbled_fail(tmp_path):
         least_linear_range(garbled)
     with pytest.raises(ArupixError, match="cannot read"):
         least_linear_range(tmp_path / "absent.toml")
+
+
+def test_a_target_mid_step_stays_in_the_window():
+    # Codes that scale the gain by 1, 0.89, 0.82 and 0.76 step by at most 11%, so a target halfway
+    # between two codes is at most 6% from either of them.
+    scales = (1.0, 0.89, 0.82, 0.76)
+    for upper, lower in zip(scales, scales[1:]):
+        code_gain = 2 * TARGET / (upper + lower)
+        results = {code: (code_gain * scale, 25000.0) for code, scale in enumerate(scales)}
+        choice = choose(results, TARGET, RANGE)
+        assert choice.error_pct <= 6.0
+        assert choice.code == scales.index(upper)

@@ -17,7 +17,16 @@ make test
 
 `make signoff` runs only the sign-off after a build, and `make clean` removes build/.
 
-signoff runs two benches on the extracted pixel at every corner. benches/transient.sp is the transient proof of the burst, and `arupix predict` holds the equations' figures against ngspice .op, .ac and .noise. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+signoff runs four benches on the extracted pixel at every corner.
+
+| bench | command | what it measures |
+|---|---|---|
+| gain | `arupix gain` | the gain sweep at the four trim codes, the chosen code, the column gain, the linear range and the trim error |
+| settling | `arupix settling` | the write error at the end of each slot, with cells alternating between zero and full scale |
+| transient | `arupix deck benches/transient.sp` | the transient proof of the burst |
+| predict | `arupix predict` | the equations' figures against ngspice .op, .ac and .noise |
+
+The gain, settling and transient benches first run the gain sweep at the four trim codes, and then run at the code that it chooses at that corner. doc/gain_and_settling.md describes them. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
 
@@ -41,14 +50,14 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 
 | folder | holds |
 |---|---|
-| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations and the predict bench |
+| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the sizing and trim solvers and the benches |
 | arupix/layout/ | the pixel layout on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
 | arupix/templates/ | jinja2 templates of the pixel schematic and the transient stimulus |
-| benches/ | ngspice decks that signoff simulates on the extracted pixel |
+| benches/ | ngspice decks that the benches run on the extracted pixel |
 | designs/ | sized design files, committed, from which every netlist and layout is rendered |
 | specs/ | pixel specs in YAML |
 | signoff/ | the signoff configuration, the locked limits files and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
-| doc/ | engineering notes: the design review table, the coupling note and the prediction note |
+| doc/ | engineering notes: the design review table, the coupling note, the prediction note and the bench note |
 
 build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.
