@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .benches import write_transient_stimulus
@@ -71,19 +72,41 @@ def predict(arguments):
     return 0
 
 
-def signoff_bench():
+@dataclass(frozen=True)
+class PixelBench:
+    design: object
+    spec: object
+    least_range_e: float
+    netlist: str
+    header: str
+    folder: Path
+
+    def code(self, forced):
+        """The forced code, or the one that the gain sweep chooses at this corner."""
+        from .trim import trimmed
+        if forced is not None:
+            return forced
+        choice, _ = trimmed(self.design, self.spec, self.netlist, self.header, self.folder / "trim",
+                            self.least_range_e)
+        return choice.code
+
+
+def pixel_bench(arguments):
     from .predict import environment_value
-    return (environment_value("SIGNOFF_NETLIST"), Path(environment_value("SIGNOFF_HEADER")).read_text(),
-            Path(environment_value("SIGNOFF_DIR")))
+    from .trim import least_linear_range
+    return PixelBench(design=load_design(arguments.design), spec=load_spec(arguments.spec),
+                      least_range_e=least_linear_range(arguments.limits),
+                      netlist=environment_value("SIGNOFF_NETLIST"),
+                      header=Path(environment_value("SIGNOFF_HEADER")).read_text(),
+                      folder=Path(environment_value("SIGNOFF_DIR")))
 
 
 def gain(arguments):
-    from .trim import least_linear_range, trimmed
-    design, spec = load_design(arguments.design), load_spec(arguments.spec)
-    least_range = least_linear_range(arguments.limits)
-    netlist, header, folder = signoff_bench()
+    from .trim import trimmed
+    bench = pixel_bench(arguments)
     codes = CODES if arguments.code is None else (arguments.code,)
-    choice, sweeps = trimmed(design, spec, netlist, header, folder, least_range, codes)
+    choice, sweeps = trimmed(bench.design, bench.spec, bench.netlist, bench.header, bench.folder,
+                             bench.least_range_e, codes)
     for code, sweep in sweeps.items():
         print(f"code{code}_uv_per_e = {sweep.gain_uv_per_e:.4f}")
         print(f"code{code}_linear_range_e = {sweep.fit.linear_range:.0f}")
@@ -100,16 +123,10 @@ def gain(arguments):
 
 def settling(arguments):
     from .settling import measure
-    from .trim import least_linear_range, trimmed
-    design, spec = load_design(arguments.design), load_spec(arguments.spec)
-    least_range = least_linear_range(arguments.limits)
-    netlist, header, folder = signoff_bench()
-    if arguments.code is None:
-        choice, _ = trimmed(design, spec, netlist, header, folder / "trim", least_range)
-        code = choice.code
-    else:
-        code = arguments.code
-    results, coupling = measure(design, spec, netlist, header, folder, code, least_range)
+    bench = pixel_bench(arguments)
+    code = bench.code(arguments.code)
+    results, coupling = measure(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code,
+                                bench.least_range_e)
     for result in results:
         cell, error = result.worst
         print(f"{result.case}_error_pct = {error:.4f}")
@@ -117,7 +134,7 @@ def settling(arguments):
         print(f"{result.case}_step_mv = {result.step_v * 1e3:.3f}")
     worst = max(results, key=lambda result: result.worst[1])
     print(f"worst case {worst.case}, cell {worst.worst[0]}")
-    print(f"full_scale_e = {least_range:.0f}")
+    print(f"full_scale_e = {bench.least_range_e:.0f}")
     print(f"injection_coupling_ff = {coupling * 1e15:.4f}")
     print(f"trim_code = {code}")
     print(f"error_pct = {worst.worst[1]:.4f}")
@@ -128,21 +145,31 @@ def deck(arguments):
     from .benches import deck_with_stimulus, printed_figures, render_transient_stimulus
     from .burst import injection_coupling_f
     from .runner import run_deck
-    from .trim import least_linear_range, trimmed
-    design, spec = load_design(arguments.design), load_spec(arguments.spec)
-    least_range = least_linear_range(arguments.limits)
-    netlist, header, folder = signoff_bench()
-    choice, _ = trimmed(design, spec, netlist, header, folder / "trim", least_range)
-    stimulus = folder / "stimulus.spice"
-    coupling = injection_coupling_f(design, netlist, header, folder / "injection")
-    stimulus.write_text(render_transient_stimulus(design, spec, choice.code, coupling * 1e15))
-    run = run_deck(folder / "deck", design.kit.name, deck_with_stimulus(arguments.deck, stimulus, header, netlist))
+    bench = pixel_bench(arguments)
+    code = bench.code(arguments.code)
+    coupling = injection_coupling_f(bench.design, bench.netlist, bench.header, bench.folder / "injection")
+    stimulus = bench.folder / "stimulus.spice"
+    stimulus.write_text(render_transient_stimulus(bench.design, bench.spec, code, coupling * 1e15))
+    run = run_deck(bench.folder / "deck", bench.design.kit.name,
+                   deck_with_stimulus(arguments.deck, stimulus, bench.header, bench.netlist))
     figures = printed_figures(run.log.read_text(errors="replace"))
     if not figures:
         raise ArupixError(f"{run.log}: the deck printed no figure")
     for name, value in figures:
         print(f"{name} = {value:.10g}")
     return 0
+
+
+def add_pixel_bench(commands, name, help_text, run):
+    parser = commands.add_parser(name, help=help_text)
+    if name == "deck":
+        parser.add_argument("deck", help="ngspice deck that includes transient_stimulus.spice")
+    parser.add_argument("design", help="sized design file")
+    parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (target gain, burst timing)")
+    parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml",
+                        help="limits file, whose linear range row sets full scale")
+    parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code instead of the chosen one")
+    parser.set_defaults(run=run)
 
 
 def main(argv=None):
@@ -173,28 +200,9 @@ def main(argv=None):
     predict_parser.add_argument("--cache", default="build/devices", help="device table cache")
     predict_parser.set_defaults(run=predict)
 
-    gain_parser = commands.add_parser("gain", help="signoff bench: trim sweep and gain at the chosen code")
-    gain_parser.add_argument("design", help="sized design file")
-    gain_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (target gain, burst timing)")
-    gain_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml", help="limits with the linear range")
-    gain_parser.add_argument("--code", type=int, choices=CODES, help="measure this trim code alone")
-    gain_parser.set_defaults(run=gain)
-
-    settling_parser = commands.add_parser("settling", help="signoff bench: pulsed-write settling at the chosen code")
-    settling_parser.add_argument("design", help="sized design file")
-    settling_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (burst timing)")
-    settling_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml",
-                                 help="limits with the linear range, which sets full scale")
-    settling_parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code")
-    settling_parser.set_defaults(run=settling)
-
-    deck_parser = commands.add_parser("deck", help="signoff bench: a transient deck at the trim code that the gain "
-                                      "sweep chooses")
-    deck_parser.add_argument("deck", help="ngspice deck that includes transient_stimulus.spice")
-    deck_parser.add_argument("design", help="sized design file")
-    deck_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec")
-    deck_parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml", help="limits with the linear range")
-    deck_parser.set_defaults(run=deck)
+    add_pixel_bench(commands, "gain", "signoff bench: the gain sweep at each trim code, and the chosen code", gain)
+    add_pixel_bench(commands, "settling", "signoff bench: pulsed-write settling at the chosen trim code", settling)
+    add_pixel_bench(commands, "deck", "signoff bench: a transient deck at the chosen trim code", deck)
 
     arguments = parser.parse_args(argv)
     try:

@@ -47,14 +47,19 @@ class Corner:
         return self.temp_c + ZERO_CELSIUS_K
 
 
-def load_corners(limits_path):
+def read_limits(limits_path):
     path = Path(limits_path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
-        raise ArupixError(f"{path}: cannot read the corners: {error.strerror or error}") from error
+        raise ArupixError(f"{path}: cannot read the limits: {error.strerror or error}") from error
     except tomllib.TOMLDecodeError as error:
         raise ArupixError(f"{path}: not TOML: {error}") from error
+
+
+def load_corners(limits_path):
+    path = Path(limits_path)
+    data = read_limits(path)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise FieldError(path, "corner", "no [[corner]] entries")

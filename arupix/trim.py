@@ -1,10 +1,10 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import ArupixError, FieldError
 from .gain import CODES, measure_sweep
+from .runner import read_limits
 
 
 @dataclass(frozen=True)
@@ -40,12 +40,7 @@ def choose(results, target_uv_per_e, least_range_e):
 def least_linear_range(limits_path):
     """The binding linear-range row's minimum, from the limits file."""
     path = Path(limits_path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ArupixError(f"{path}: cannot read the limits: {error.strerror or error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ArupixError(f"{path}: not TOML: {error}") from error
+    data = read_limits(path)
     rows = [row for row in data.get("spec", []) if row.get("figure") == "gain.linear_range_e"
             and not row.get("stretch", False)]
     if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
