@@ -1,9 +1,16 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
+
+from arupix import ROOT
 
 from arupix.design import load_design
 from arupix.errors import ArupixError
 from arupix.layout import build_layout
+from arupix.netlist import render_pixel
 from arupix.layout.grids import track_x, track_y
 from arupix.layout.pixel import ROW_LINES, PixelBuilder, unit_extents
 from arupix.layout.technology import LAYERS, NWELL, TRACK_PITCH, nm
@@ -22,6 +29,16 @@ UNFIT = [
     ("tests/cases/layout_mbt1_4.yaml", "transistors.MBT1.units"),
     ("tests/cases/layout_mw1_4.yaml", "transistors.MW1.units"),
 ]
+
+
+def planted_fault(name, folder):
+    """A copy of the sized design file with the fault's patch applied."""
+    copy = Path(folder) / "project"
+    (copy / "designs").mkdir(parents=True)
+    shutil.copyfile(ROOT / DESIGN, copy / DESIGN)
+    with open(ROOT / "tests" / "faults" / f"{name}.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(copy)], stdin=patch, check=True)
+    return copy / DESIGN
 
 
 def build(path, folder):
@@ -142,7 +159,7 @@ def test_a_design_that_does_not_fit_names_its_field(path, field, tmp_path):
 
 def test_one_input_unit_changes_only_the_input_pair(built, tmp_path):
     design, layout, cell, _ = built
-    _, fault_layout, fault_cell, _ = build("tests/cases/layout_min1.yaml", tmp_path)
+    _, fault_layout, fault_cell, _ = build(planted_fault("min_half_width", tmp_path), tmp_path / "fault")
 
     # A box one track round the two MIN units and their implants, up to the row above PD
     builder = PixelBuilder(design)
@@ -165,3 +182,12 @@ def test_one_input_unit_changes_only_the_input_pair(built, tmp_path):
             assert (difference - inside).is_empty(), f"{name}/{purpose} differs outside the input pair"
             changed += difference
     assert not changed.is_empty()
+
+
+def test_one_input_unit_changes_only_the_input_lines_of_the_netlist(tmp_path):
+    def devices(path):
+        return [line for line in render_pixel(load_design(path)).splitlines() if not line.startswith("*")]
+
+    clean, fault = devices(DESIGN), devices(planted_fault("min_half_width", tmp_path))
+    assert [line.split()[0] for line in clean if line not in fault] == ["XMIN_1"]
+    assert [line for line in fault if line not in clean] == []
