@@ -59,6 +59,48 @@ def couplings(arguments):
     return 0
 
 
+def loads(arguments):
+    from .loads import measure_loads, project_path, render_loads
+    measured = measure_loads(arguments.netlist, arguments.cell)
+    command = f"arupix loads {project_path(arguments.netlist)}"
+    text = render_loads(measured, arguments.cell, command)
+    try:
+        Path(arguments.output).write_text(text)
+    except OSError as error:
+        raise ArupixError(f"{arguments.output}: cannot write the loads view: {error.strerror or error}") from error
+    print(f"loads {arguments.output}")
+    return 0
+
+
+def size(arguments):
+    import time
+    from .loads import project_path
+    from .sizing import solve
+    spec = load_spec(arguments.spec)
+    stem = Path(arguments.spec).stem
+    limits = arguments.limits or f"signoff/faps_{spec.kit.signoff_kit}.limits.toml"
+    loads_view = arguments.loads or f"designs/{stem}.loads.yaml"
+    output = Path(arguments.output or design_path(arguments.spec))
+    start = time.monotonic()
+    solution = solve(arguments.spec, limits, loads_view, arguments.cache, arguments.folder, arguments.processes,
+                     command=f"arupix size {project_path(arguments.spec)}")
+    try:
+        output.write_text(solution.text)
+    except OSError as error:
+        raise ArupixError(f"{output}: cannot write the sized design: {error.strerror or error}") from error
+    print(f"sized design {output} in {time.monotonic() - start:.0f} s")
+    failing = []
+    for condition in solution.conditions:
+        verdict = "holds" if condition.holds else "FAILS"
+        print(f"{condition.name} = {condition.figure:.4g} {condition.unit} (limit {condition.limit:.4g}) {verdict}")
+        if not condition.holds:
+            failing.append(condition.name)
+    if failing:
+        print(f"arupix: sizing conditions not held: {', '.join(failing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def predict(arguments):
     from .predict import environment_value, print_figures, run_bench
     design = load_design(arguments.design)
@@ -92,6 +134,22 @@ def main(argv=None):
     couplings_parser.add_argument("--cells", type=int, default=10, help="memory cells, storage nodes s0 upward")
     couplings_parser.add_argument("--output", help="Markdown file (default: stdout)")
     couplings_parser.set_defaults(run=couplings)
+
+    size_parser = commands.add_parser("size", help="size the pixel from its spec and write the sized design file")
+    size_parser.add_argument("spec")
+    size_parser.add_argument("--output", help="sized design file (default: designs/SPEC.sized.yaml)")
+    size_parser.add_argument("--loads", help="loads view (default: designs/SPEC.loads.yaml)")
+    size_parser.add_argument("--limits", help="signoff limits file with the corners (default: from the kit)")
+    size_parser.add_argument("--cache", default="build/devices", help="device table cache")
+    size_parser.add_argument("--folder", default="build/sizing", help="folder of the solver's ngspice runs")
+    size_parser.add_argument("--processes", type=int, default=3, choices=(1, 2, 3), help="corner processes")
+    size_parser.set_defaults(run=size)
+
+    loads_parser = commands.add_parser("loads", help="write the wiring loads of an extracted pixel for the sizing solver")
+    loads_parser.add_argument("netlist", help="extracted SPICE netlist of the pixel")
+    loads_parser.add_argument("--cell", default="faps_pixel", help="subcircuit of the pixel")
+    loads_parser.add_argument("--output", default="designs/faps_sky130.loads.yaml", help="loads view")
+    loads_parser.set_defaults(run=loads)
 
     predict_parser = commands.add_parser("predict", help="signoff bench: the equations against ngspice on the extracted cell")
     predict_parser.add_argument("design", help="sized design file")

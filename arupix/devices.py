@@ -87,11 +87,15 @@ class TransistorTable:
         self.geometry = geometry
         axes = (VGS_V, VDS_V, VSB_V)
         self._interpolators = {}
+        forward = []
         for name in QUANTITIES:
             values = np.asarray(grids[name], dtype=float)
             if values.shape != tuple(len(axis) for axis in axes):
                 raise TableError(f"{geometry.key}: {name} has shape {values.shape}")
-            self._interpolators[name] = RegularGridInterpolator(axes, _forward(name, values), bounds_error=True)
+            forward.append(_forward(name, values))
+            self._interpolators[name] = RegularGridInterpolator(axes, forward[-1], bounds_error=True)
+        # Every quantity in one interpolator, because a bias point costs one lookup instead of one a quantity
+        self._every = RegularGridInterpolator(axes, np.stack(forward, axis=-1), bounds_error=True)
         noise = np.asarray(noise, dtype=float)
         if noise.shape != (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)):
             raise TableError(f"{geometry.key}: noise has shape {noise.shape}")
@@ -118,9 +122,30 @@ class TransistorTable:
         except KeyError as error:
             raise TableError(f"no table quantity '{name}'") from error
 
+    def currents(self, vgs, vds, vsb):
+        """Drain currents in A at arrays of bias points, each inside the grid and with VDS not negative."""
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        if np.any(vds < 0):
+            raise TableError(f"{self.geometry.key}: VDS is negative; swap drain and source")
+        points = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
+        try:
+            logarithm = self._interpolators["id"](points)
+        except ValueError as error:
+            raise TableError(f"{self.geometry.key}: a bias point is off the characterised grid") from error
+        return (vds.ravel() * np.exp(logarithm)).reshape(vgs.shape)
+
     def bias(self, vgs, vds, vsb):
         """Every quantity at a bias; the noise density is NaN off its coarser grid, so only a use of it fails."""
-        values = {name: self(name, vgs, vds, vsb) for name in QUANTITIES}
+        if vds < 0:
+            raise TableError(f"{self.geometry.key}: VDS {vds} V is negative; swap drain and source")
+        if not all(math.isfinite(value) for value in (vgs, vds, vsb)):
+            raise TableError(f"{self.geometry.key}: bias ({vgs}, {vds}, {vsb}) V is not finite")
+        try:
+            every = self._every(np.array([vgs, vds, vsb]))[0]
+        except ValueError as error:
+            raise TableError(f"{self.geometry.key}: bias VGS {vgs:.3f}, VDS {vds:.3f}, VSB {vsb:.3f} V is off the "
+                             "characterised grid") from error
+        values = {name: _backward(name, float(value), vds) for name, value in zip(QUANTITIES, every)}
         on_noise_grid = (NOISE_VGS_V[0] <= vgs <= NOISE_VGS_V[-1] and vds <= NOISE_VDS_V[-1]
                          and NOISE_VSB_V[0] <= vsb <= NOISE_VSB_V[-1])
         values["noise"] = self("noise", vgs, vds, vsb) if on_noise_grid else math.nan

@@ -348,9 +348,10 @@ def _role_values(role, values):
     return {f"gm_{role}_s": values["gm"], f"gmb_{role}_s": values["gmb"], f"gds_{role}_s": values["gds"]}
 
 
-def write_amplifier(tables, design, vdd):
-    """Operating point and small-signal values of the write amplifier at the reset level."""
-    write = solve_write(tables, design, vdd)
+def write_amplifier(tables, design, vdd, write=None):
+    """Operating point and small-signal values of the write amplifier at the reset level; a caller that has
+    solved the operating point already can pass it as write."""
+    write = write or solve_write(tables, design, vdd)
     pd, nl, ni, ow = write["pd"], write["nl"], write["ni"], write["ow"]
     devices = {"load": _small_signal(_unit(tables, design, "MBI", _load_units(design)), vdd, vdd, nl),
                "load_switch": _small_signal(_unit(tables, design, "MW1"), nl, vdd, ow),
@@ -362,8 +363,8 @@ def write_amplifier(tables, design, vdd):
     return write, devices, amplifier
 
 
-def predict(tables, design, extracted, vdd, temp_c):
-    write, devices, amplifier = write_amplifier(tables, design, vdd)
+def predict(tables, design, extracted, vdd, temp_c, write=None, read=None):
+    write, devices, amplifier = write_amplifier(tables, design, vdd, write)
     pd, nl, ni, ow = write["pd"], write["nl"], write["ni"], write["ow"]
     matched = match_roles(design, extracted)
     input_device, input_switch = devices["input"], devices["input_switch"]
@@ -424,7 +425,7 @@ def predict(tables, design, extracted, vdd, temp_c):
                                                           s_switch_a2_per_hz=switch["noise"])
 
     # Read: follower, and the charge shared between CM and ow
-    read = solve_read(tables, design, vdd, ow)
+    read = read or solve_read(tables, design, vdd, ow)
     follower = _small_signal(_unit(tables, design, "MIR"), vdd, ow, read["sf"])
     row_select = _small_signal(_unit(tables, design, "MRD"), read["sf"], vdd, read["col"])
     sink = _small_signal(_sink_unit(tables, design), read["col"], read["sink_gate"], 0.0)
@@ -457,6 +458,7 @@ def predict(tables, design, extracted, vdd, temp_c):
     }
     v2_write = sum(noise[role] for role in ("input", "input_switch", "load_switch", "load", "memory_switch"))
     v2_preset = sum(noise[f"{role}_preset"] for role in ("input", "input_switch", "load_switch", "load"))
+    figures["write_noise_v2"] = v2_write
     figures["preset_noise_v2"] = v2_preset
     figures["enc_write_e"] = equations.enc_e(v2_write_v2=v2_write, v2_preset_v2=v2_preset, preset_weight=0.0,
                                              charge_sharing=share, a=a, c_input_f=c_input)

@@ -19,13 +19,16 @@ def edges(line, level):
 
 
 def test_stimulus_renders_from_committed_files():
-    text = render_transient_stimulus(load_design(DESIGN), load_spec(SPEC))
+    design = load_design(DESIGN)
+    text = render_transient_stimulus(design, load_spec(SPEC))
+    bias = design.bias
+    code = bias["trim_code"]
     assert "designs/faps_sky130.sized.yaml" in text
-    assert "vvrst vrst 0 1.0\n" in text
-    assert "vtrim0 trim0 0 {vdd}\n" in text
-    assert "vtrim1 trim1 0 0\n" in text
-    assert ".param column_sink_current=2e-06\n" in text
-    assert ".csparam trim_code=1\n" in text
+    assert f"vvrst vrst 0 {bias['vrst_v']}\n" in text
+    assert f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}\n" in text
+    assert f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}\n" in text
+    assert f".param column_sink_current={bias['column_sink_ua'] * 1e-6:g}\n" in text
+    assert f".csparam trim_code={code}\n" in text
     for net in ["rst", "inj", "write_load", "write_input", "read"] + [f"sample{index}" for index in range(10)]:
         assert f"\nv{net} {net} 0 pwl(" in text
 

@@ -12,9 +12,10 @@ from arupix.predict import (PredictError, error_pct, integrate_density, minus_3d
                             worst_error, write_amplifier)
 from arupix.runner import kit_header, load_corners, simulate
 
-DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 CASES = ROOT / "tests" / "cases"
+# The R3 widths below are set against this case's load, so the test does not follow the committed design.
+R3_DESIGN = CASES / "design_before_solver.sized.yaml"
 CACHE = ROOT / "build" / "devices"
 
 
@@ -93,7 +94,7 @@ def test_netlist_reads_devices_and_couplings():
 
 # R3: MW1 IN SERIES WITH THE LOAD
 def _design_with_load_switch(units, w_um):
-    data = yaml.safe_load(DESIGN.read_text())
+    data = yaml.safe_load(R3_DESIGN.read_text())
     data = copy.deepcopy(data)
     data["transistors"]["MW1"]["units"] = units
     data["transistors"]["MW1"]["w_um"] = w_um

@@ -1,0 +1,921 @@
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from .design import parse_design
+from .devices import VSB_V, Geometry, Junction, Plate
+from .errors import ArupixError, FieldError
+from .layout import technology as tech
+from .layout.templates import nmos_tracks
+from .predict import Element, Extracted
+
+# CANDIDATE GRID
+# Widths and lengths in um, currents in uA. Every geometry of one corner is characterised in one run.
+INPUT_WIDTHS_UM = (1.0, 1.5, 2.0)
+LOAD_LENGTHS_UM = (1.9, 2.5, 3.0)
+MEMORY_WIDTHS_UM = (1.0, 1.5, 2.0)
+SINK_CURRENTS_UA = (1.0, 1.5, 2.0)
+LOAD_SWITCH_WIDTHS_UM = (1.0, 1.2, 1.6, 2.0)
+RESET_LEVELS_V = tuple(round(0.8 + 0.05 * index, 2) for index in range(13))
+
+# FIXED DEVICES
+SWITCH_LENGTH_UM = 0.5
+LOAD_WIDTH_UM = 0.42
+RESET_SIZE_UM = (0.42, 0.5)
+INPUT_SWITCH_SIZE_UM = (1.0, 0.5)
+FOLLOWER_SIZE_UM = (2.0, 0.5)
+SELECT_SIZE_UM = (2.0, 0.5)
+SINK_SIZE_UM = (2.0, 2.0)
+INJECTION_PLATE_UM = (1.0, 1.0)
+UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
+LOAD_SWITCH_RATIO = 4.0
+
+# Storage plate slot of the floorplan, per cell
+SLOT_UM = (8.88, 4.16)
+
+
+class SizingError(ArupixError):
+    pass
+
+
+# DIFFUSION AS DRAWN
+def diffusion(w_um, l_um):
+    """(area um2, perimeter um) of an end column and of one side of a shared column of a unit."""
+    drain_tracks, _ = nmos_tracks({"w": tech.nm(w_um), "l": tech.nm(l_um)})
+    width = tech.nm(w_um)
+    inner = drain_tracks * tech.TRACK_PITCH // 2 - tech.nm(l_um) // 2
+    end = inner + tech.LICON // 2 + tech.DIFF_LICON_ENCLOSURE
+    return ((round(width * end * 1e-6, 6), round(2 * (width + end) * 1e-3, 6)),
+            (round(width * inner * 1e-6, 6), round((width + 2 * inner) * 1e-3, 6)))
+
+
+# The first contact column of each chain and the chains of the load, as the floorplan draws them.
+# Units alternate orientation along a chain, so each shares its right column with the next unit's left.
+FIRST_COLUMN = {"MIN": "drain", "MW1": "drain", "MIR": "source", "MRD": "drain", "MBI": "source",
+                "MBT0": "source", "MBT1": "source"}
+LOAD_CHAIN_UNITS = 3
+
+
+def chains(design):
+    """Lists of transistor units drawn side by side, each list one chain."""
+    groups = {}
+    for device in design.transistors:
+        groups.setdefault(device.group, []).append(device)
+    found = []
+    for name, devices in groups.items():
+        if name in ("MBI", "MBT0", "MBT1"):
+            continue
+        if name in FIRST_COLUMN:
+            found.append(devices)
+        else:
+            found += [[device] for device in devices]
+    base = groups.get("MBI", [])
+    order = groups.get("MBT1", []) + base[:1] + groups.get("MBT0", []) + base[1:]
+    found += [order[index:index + LOAD_CHAIN_UNITS] for index in range(0, len(order), LOAD_CHAIN_UNITS)]
+    return found
+
+
+def junction_parameters(design):
+    """{device name: {ad, pd, as, ps}} of every unit, from its chain."""
+    other = {"drain": "source", "source": "drain"}
+    keys = {"drain": ("ad", "pd"), "source": ("as", "ps")}
+    parameters = {}
+    for chain in chains(design):
+        for index, device in enumerate(chain):
+            end, shared = diffusion(device.w_um, device.l_um)
+            first = FIRST_COLUMN.get(device.group, "drain")
+            left = first if index % 2 == 0 else other[first]
+            values = {}
+            for terminal, column in ((left, index), (other[left], index + 1)):
+                area, perimeter = end if column in (0, len(chain)) else shared
+                values |= dict(zip(keys[terminal], (area, perimeter)))
+            parameters[device.name] = values
+    return parameters
+
+
+# DEVICE TABLES
+def load_switch_width(load_l_um):
+    """Least MW1 unit width of the grid whose two units have four times the whole load's W/L at code 3."""
+    load_units = UNITS["MBI"] + UNITS["MBT0"] + UNITS["MBT1"]
+    needed = LOAD_SWITCH_RATIO * load_units * LOAD_WIDTH_UM / load_l_um * SWITCH_LENGTH_UM / UNITS["MW1"]
+    return least_at_least(LOAD_SWITCH_WIDTHS_UM, needed, "MW1 width")
+
+
+def least_at_least(values, bound, what):
+    fitting = [value for value in values if value >= bound - 1e-9]
+    if not fitting:
+        raise SizingError(f"no {what} of {', '.join(f'{value:g}' for value in values)} reaches {bound:.4g}")
+    return min(fitting)
+
+
+def grid_geometries():
+    geometries = {Geometry(*RESET_SIZE_UM), Geometry(*INPUT_SWITCH_SIZE_UM), Geometry(*FOLLOWER_SIZE_UM),
+                  Geometry(*SELECT_SIZE_UM), Geometry(*SINK_SIZE_UM)}
+    geometries |= {Geometry(width, SWITCH_LENGTH_UM) for width in INPUT_WIDTHS_UM + MEMORY_WIDTHS_UM}
+    for length in LOAD_LENGTHS_UM:
+        geometries |= {Geometry(LOAD_WIDTH_UM, length), Geometry(load_switch_width(length), SWITCH_LENGTH_UM)}
+    return sorted(geometries)
+
+
+def grid_junctions():
+    junctions = set()
+    for geometry in grid_geometries():
+        for area, perimeter in diffusion(geometry.w_um, geometry.l_um):
+            junctions.add(Junction(geometry.w_um, geometry.l_um, area, perimeter))
+    return sorted(junctions)
+
+
+def grid_tables(spec, corner, header, cache):
+    from .devices import device_tables
+    diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
+    plates = [Plate(*SLOT_UM), Plate(*INJECTION_PLATE_UM)]
+    return device_tables(spec.kit.name, corner.name, corner.temp_c, header, grid_geometries(), grid_junctions(),
+                         diodes, plates, cache=cache)
+
+
+# EXTRACTED STAND-IN
+def stand_in(design, couplings, source="stand-in"):
+    """An Extracted view of the rendered schematic with the drawn diffusion and the wiring of the loads view."""
+    kit = design.kit
+    junctions = junction_parameters(design)
+    elements = []
+    for device in design.transistors:
+        parameters = {"w": device.w_um, "l": device.l_um} | junctions[device.name]
+        nets = tuple(net.lower() for net in (device.drain, device.gate, device.source, "GND"))
+        elements.append(Element(f"x{device.name.lower()}", kit.nmos, nets, parameters))
+    for capacitor in design.capacitors:
+        elements.append(Element(f"x{capacitor.name.lower()}", kit.mim,
+                                (capacitor.top.lower(), capacitor.bottom.lower()),
+                                {"w": capacitor.w_um, "l": capacitor.l_um}))
+    for diode in design.diodes:
+        elements.append(Element(f"x{diode.name.lower()}", kit.diode, (diode.anode.lower(), diode.cathode.lower()),
+                                {"area": diode.area_um2, "perim": diode.perimeter_um}))
+    ports = [port.lower() for port in design.ports]
+    return Extracted(str(source), ports, elements, dict(couplings))
+
+
+# CANDIDATES
+@dataclass(frozen=True, order=True)
+class Candidate:
+    input_w_um: float
+    load_l_um: float
+    memory_w_um: float
+    sink_ua: float
+
+    @property
+    def load_switch_w_um(self):
+        return load_switch_width(self.load_l_um)
+
+    @property
+    def label(self):
+        return (f"MIN {UNITS['MIN']}x{self.input_w_um:g}/{SWITCH_LENGTH_UM:g}, load {LOAD_WIDTH_UM:g}/{self.load_l_um:g}, "
+                f"MS {self.memory_w_um:g}/{SWITCH_LENGTH_UM:g}, sink {self.sink_ua:g} uA")
+
+
+def candidates():
+    return [Candidate(input_w, load_l, memory_w, sink) for input_w in INPUT_WIDTHS_UM for load_l in LOAD_LENGTHS_UM
+            for memory_w in MEMORY_WIDTHS_UM for sink in SINK_CURRENTS_UA]
+
+
+def _transistor(group, w_um, l_um, drain, gate, source, per_cell=False):
+    entry = {"units": UNITS[group], "w_um": w_um, "l_um": l_um, "drain": drain, "gate": gate, "source": source}
+    if per_cell:
+        entry["per_cell"] = True
+    return entry
+
+
+def design_data(spec, candidate, vrst_v, trim_code):
+    """The sized design as the mapping that design.parse_design reads."""
+    length = SWITCH_LENGTH_UM
+    transistors = {
+        "MRST": _transistor("MRST", *RESET_SIZE_UM, "VRST", "RST", "PD"),
+        "MIN": _transistor("MIN", candidate.input_w_um, length, "NI", "PD", "GND"),
+        "MW2": _transistor("MW2", *INPUT_SWITCH_SIZE_UM, "OW", "WRITE_INPUT", "NI"),
+        "MW1": _transistor("MW1", candidate.load_switch_w_um, length, "NL", "WRITE_LOAD", "OW"),
+        "MBI": _transistor("MBI", LOAD_WIDTH_UM, candidate.load_l_um, "VDD", "VDD", "NL"),
+        "MBT0": _transistor("MBT0", LOAD_WIDTH_UM, candidate.load_l_um, "VDD", "TRIM0", "NL"),
+        "MBT1": _transistor("MBT1", LOAD_WIDTH_UM, candidate.load_l_um, "VDD", "TRIM1", "NL"),
+        "MS": _transistor("MS", candidate.memory_w_um, length, "OW", "SAMPLE", "S", per_cell=True),
+        "MIR": _transistor("MIR", *FOLLOWER_SIZE_UM, "VDD", "OW", "SF"),
+        "MRD": _transistor("MRD", *SELECT_SIZE_UM, "SF", "READ", "COL"),
+    }
+    return {
+        "kit": spec.kit.name, "cell": "faps_pixel", "cells": spec.cells, "transistors": transistors,
+        "capacitors": {"CM": {"w_um": SLOT_UM[0], "l_um": SLOT_UM[1], "top": "S", "bottom": "GND", "per_cell": True},
+                       "CINJ": {"w_um": INJECTION_PLATE_UM[0], "l_um": INJECTION_PLATE_UM[1], "top": "INJ",
+                                "bottom": "PD"}},
+        "diode": {"D1": {"area_um2": spec.diode["area_um2"], "perimeter_um": spec.diode["perimeter_um"],
+                         "anode": "GND", "cathode": "PD"}},
+        "bias": {"vrst_v": vrst_v, "column_sink_ua": candidate.sink_ua, "column_sink_w_um": SINK_SIZE_UM[0],
+                 "column_sink_l_um": SINK_SIZE_UM[1], "trim_code": trim_code},
+    }
+
+
+def candidate_design(spec, candidate, vrst_v, trim_code):
+    return parse_design(design_data(spec, candidate, vrst_v, trim_code), "candidate")
+
+
+# WRITE AMPLIFIER TRANSFER
+HALVINGS = 48
+CURRENT_POINTS = 400
+
+
+def _solve(excess, low, high):
+    """Elementwise root of an increasing function of an array on [low, high], by a fixed count of halvings."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    for _ in range(HALVINGS):
+        middle = 0.5 * (low + high)
+        above = excess(middle) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return 0.5 * (low + high)
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """DC levels of the write amplifier with both write lines high, in order of rising current."""
+    current_a: np.ndarray
+    pd: np.ndarray
+    ow: np.ndarray
+    nl: np.ndarray
+    ni: np.ndarray
+
+    def at(self, pd_v):
+        """(ow, A) at a diode level, A from the slope of the transfer."""
+        step = 0.002
+        levels = np.interp([pd_v - step, pd_v, pd_v + step], self.pd, self.ow, left=np.nan, right=np.nan)
+        if not np.all(np.isfinite(levels)):
+            raise SizingError(f"the diode level {pd_v:.3f} V is off the write amplifier's transfer")
+        return float(levels[1]), float((levels[0] - levels[2]) / (2 * step))
+
+
+def load_units(code):
+    return UNITS["MBI"] + (UNITS["MBT0"] if code & 1 else 0) + (UNITS["MBT1"] if code & 2 else 0)
+
+
+def write_transfer(tables, design, vdd, code):
+    groups = design.raw["transistors"]
+    table = lambda group: tables.transistor(groups[group]["w_um"], groups[group]["l_um"])
+    load, load_switch, input_switch, input_device = table("MBI"), table("MW1"), table("MW2"), table("MIN")
+    load_count, input_count = load_units(code), groups["MIN"]["units"]
+    switch_count = groups["MW1"]["units"]
+    top = min(vdd, float(VSB_V[-1]))
+    highest = 0.98 * load_count * float(load.currents(vdd - 0.0, vdd, 0.0))
+    current = np.geomspace(1e-9, highest, CURRENT_POINTS)
+    zeros, tops = np.zeros_like(current), np.full_like(current, top)
+
+    nl = _solve(lambda x: current - load_count * load.currents(vdd - x, vdd - x, x), zeros, tops)
+    ow = _solve(lambda v: current - switch_count * load_switch.currents(vdd - v, nl - v, v), zeros, nl)
+    ni = _solve(lambda y: current - input_switch.currents(vdd - y, ow - y, y), zeros, ow)
+    pd = _solve(lambda v: input_count * input_device.currents(v, ni, 0.0) - current, zeros, np.full_like(current, vdd))
+    return Transfer(current, pd, ow, nl, ni)
+
+
+# RESET RELEASE TRANSIENT
+RELEASE_STEP_NS = 0.05
+RELEASE_MAX_STEP_NS = 1.0
+RELEASE_PROBED = ("pd", "ow")
+
+
+def stand_in_subcircuit(design, extracted, name):
+    """SPICE text of a stand-in, with its wiring as capacitors."""
+    lines = [f".subckt {name} {' '.join(extracted.ports)}"]
+    for element in extracted.elements:
+        parameters = " ".join(f"{key}={value:g}" for key, value in element.parameters.items())
+        lines.append(f"{element.name} {' '.join(element.nets)} {element.model} {parameters}")
+    for index, ((first, second), value) in enumerate(sorted(extracted.couplings.items())):
+        lines.append(f"cw{index} {first} {second} {value:.6g}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def release_deck(spec, instances, vdd):
+    """(circuit, control, sample time in s) of the reset release and the first write slot of every instance.
+
+    instances is a list of (design, extracted); each runs at its own VRST and trim code.
+    """
+    burst = spec.burst
+    reset, edge = burst["reset_ns"], 1.0
+    sample_open = reset + burst["sample_fall_ns"]
+    stop = reset + burst["write_load_fall_ns"] + 2 * edge
+
+    def line(name, rises, falls):
+        return (f"v{name} {name} 0 pwl(0 0 {rises:g}n 0 {rises + edge:g}n {vdd:g} {falls:g}n {vdd:g} "
+                f"{falls + edge:g}n 0)")
+
+    circuit = [f"vvdd vdd 0 {vdd:g}", "vinj inj 0 0", "vread read 0 0",
+               f"vrst rst 0 pwl(0 {vdd:g} {reset:g}n {vdd:g} {reset + edge:g}n 0)",
+               line("write_load", reset, reset + burst["write_load_fall_ns"]),
+               line("write_input", reset, reset + burst["write_input_fall_ns"]),
+               line("sample0", reset + burst["sample_rise_ns"], sample_open)]
+    circuit += [f"vsample{index} sample{index} 0 0" for index in range(1, spec.cells)]
+    subcircuits = {}
+    for index, (design, extracted) in enumerate(instances):
+        text = stand_in_subcircuit(design, extracted, f"pixel{index}")
+        subcircuits[index] = text
+        code = design.bias["trim_code"]
+        ports = [port if port not in ("vrst", "trim0", "trim1", "col") else f"{port}_{index}" for port in extracted.ports]
+        circuit += [text, f"x{index} {' '.join(ports)} pixel{index}",
+                    f"vvrst_{index} vrst_{index} 0 {design.bias['vrst_v']:g}",
+                    f"vtrim0_{index} trim0_{index} 0 {vdd if code & 1 else 0:g}",
+                    f"vtrim1_{index} trim1_{index} 0 {vdd if code & 2 else 0:g}",
+                    f"rcol_{index} col_{index} 0 1e9"]
+    saved = " ".join(f"v(x{index}.{net})" for index in range(len(instances)) for net in RELEASE_PROBED)
+    control = [f"save {saved}", f"tran {RELEASE_STEP_NS:g}n {stop:g}n 0 {RELEASE_MAX_STEP_NS:g}n", "write release.raw all"]
+    return "\n".join(circuit), "\n".join(control), (sample_open - 0.5 * edge) * 1e-9
+
+
+def release_levels(spec, corner, header, instances, folder):
+    """[(pd, ow)] of each instance just before SAMPLE0 opens in the first write slot."""
+    from .runner import simulate
+    circuit, control, sample_s = release_deck(spec, instances, corner.vdd_v)
+    run = simulate(folder, spec.kit.name, f"reset release and first write slot at {corner.name}", header, circuit,
+                   control, ["release.raw"])
+    vectors = {name.lower(): np.real(values) for name, values in run.vectors("release.raw").items()}
+    time = vectors.get("time")
+    if time is None:
+        raise SizingError(f"{run.deck}: no time axis in release.raw; see {run.log}")
+    levels = []
+    for index in range(len(instances)):
+        values = []
+        for net in RELEASE_PROBED:
+            trace = vectors.get(f"v(x{index}.{net})")
+            if trace is None:
+                raise SizingError(f"{run.deck}: v(x{index}.{net}) missing from release.raw; see {run.log}")
+            values.append(float(np.interp(sample_s, np.abs(time), trace)))
+        levels.append(tuple(values))
+    return levels
+
+
+# READ FOLLOWER TRANSFER
+READ_POINTS = 200
+
+
+@dataclass(frozen=True)
+class ReadTransfer:
+    """DC levels of the follower, row switch and column sink, in order of rising column level."""
+    sink_gate: float
+    col: np.ndarray
+    sf: np.ndarray
+    ow: np.ndarray
+    current_a: np.ndarray
+
+    def at(self, ow_v):
+        if not self.ow[0] <= ow_v <= self.ow[-1]:
+            raise SizingError(f"ow at {ow_v:.3f} V is off the follower's transfer")
+        col = float(np.interp(ow_v, self.ow, self.col))
+        return {"sink_gate": self.sink_gate, "col": col, "sf": float(np.interp(ow_v, self.ow, self.sf)),
+                "current_a": float(np.interp(ow_v, self.ow, self.current_a))}
+
+    sink_saturation_v: float
+
+    @property
+    def floor_v(self):
+        """Least ow that keeps the column sink at its saturation voltage."""
+        if not self.col[0] <= self.sink_saturation_v <= self.col[-1]:
+            raise SizingError(f"the sink saturation voltage {self.sink_saturation_v:.3f} V is off the column range")
+        return float(np.interp(self.sink_saturation_v, self.col, self.ow))
+
+
+def read_transfer(tables, design, vdd):
+    groups, bias = design.raw["transistors"], design.bias
+    follower = tables.transistor(groups["MIR"]["w_um"], groups["MIR"]["l_um"])
+    select = tables.transistor(groups["MRD"]["w_um"], groups["MRD"]["l_um"])
+    sink = tables.transistor(bias["column_sink_w_um"], bias["column_sink_l_um"])
+    reference = float(bias["column_sink_ua"]) * 1e-6
+    gate = float(_solve(lambda v: sink.currents(v, v, 0.0) - reference, np.zeros(1), np.full(1, vdd))[0])
+
+    top = min(vdd, float(VSB_V[-1]))
+    col = np.linspace(0.005, top - 1.0, READ_POINTS)
+    current = sink.currents(gate, col, 0.0)
+    sf = _solve(lambda v: groups["MRD"]["units"] * select.currents(vdd - col, v - col, col) - current,
+                col, np.full_like(col, top))
+    ow = _solve(lambda v: groups["MIR"]["units"] * follower.currents(v - sf, vdd - sf, sf) - current,
+                sf - 1.0, np.full_like(col, vdd))
+    # Saturation voltage as 2 I / gm, which holds from moderate to strong inversion
+    saturation = 2 * reference / sink.bias(gate, gate, 0.0)["gm"]
+    return ReadTransfer(gate, col, sf, ow, current, saturation)
+
+
+# FIGURES AT A DIODE LEVEL
+LINEARITY = 0.02
+SPAN_STEP_V = 0.005
+
+
+def write_point(transfer, pd_v):
+    """Operating point of the write amplifier at a diode level, as predict.solve_write gives it."""
+    if not transfer.pd[0] <= pd_v <= transfer.pd[-1]:
+        raise SizingError(f"the diode level {pd_v:.3f} V is off the write amplifier's transfer")
+    point = {name: float(np.interp(pd_v, transfer.pd, getattr(transfer, name))) for name in ("ow", "nl", "ni")}
+    point["current_a"] = float(np.exp(np.interp(pd_v, transfer.pd, np.log(transfer.current_a))))
+    point["pd"] = pd_v
+    return point
+
+
+def small_signal(tables, design, extracted, corner, transfer, reads, pd_v):
+    """predict's figures with the diode at pd_v, from the solver's own operating points."""
+    from .predict import predict
+    write = write_point(transfer, pd_v)
+    level = replace(design, bias=design.bias | {"vrst_v": pd_v})
+    figures, _ = predict(tables, level, extracted, corner.vdd_v, corner.temp_c, write, reads.at(write["ow"]))
+    return figures
+
+
+def linear_span(transfer, pd_v):
+    """OW swing from the level at pd_v up to the largest level whose fit, over the points up to it only, keeps
+    every point within LINEARITY of that swing."""
+    levels = np.arange(pd_v, transfer.pd[0], -SPAN_STEP_V)
+    ow = np.interp(levels, transfer.pd, transfer.ow)
+    span = 0.0
+    for last in range(2, len(levels)):
+        swing = ow[last] - ow[0]
+        if swing <= span:
+            continue
+        slope, offset = np.polyfit(levels[:last + 1], ow[:last + 1], 1)
+        if np.max(np.abs(ow[:last + 1] - (slope * levels[:last + 1] + offset))) <= LINEARITY * swing:
+            span = float(swing)
+    return span
+
+
+# CONDITIONS
+FULL_SCALE_E = 20000
+GAIN_EDGE = 1.06
+SPAN_USE = 0.85
+NOISE_E = 30
+NOISE_MARGIN = 1.15
+SETTLING_S = 15e-9
+TRIM_WINDOW = 0.12
+WINDOW_ERROR = 0.04
+FAULT_DROP = 0.29
+RATIO_CAP = 10.0
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    figure: float
+    limit: float
+    holds: bool
+    ratio: float
+    unit: str = ""
+
+
+def _ratio(value):
+    return min(float(value), RATIO_CAP) if math.isfinite(value) else RATIO_CAP
+
+
+def headroom_condition(span_v, target_uv_per_e, charge_sharing, follower_gain):
+    """Share of the linear OW span that full scale at the window's upper gain edge uses."""
+    swing = FULL_SCALE_E * target_uv_per_e * GAIN_EDGE * 1e-6 / (charge_sharing * follower_gain)
+    used = swing / span_v if span_v > 0 else math.inf
+    return Condition("headroom", used, SPAN_USE, used <= SPAN_USE, _ratio(SPAN_USE / used) if used > 0 else RATIO_CAP)
+
+
+def follower_condition(ow_v, floor_v):
+    return Condition("follower_floor", ow_v, floor_v, ow_v >= floor_v, _ratio(ow_v / floor_v), "V")
+
+
+def noise_condition(span_v, noise_v):
+    """Linear span over the CDS noise of the write and preset terms."""
+    least = NOISE_MARGIN * FULL_SCALE_E / NOISE_E
+    ratio = span_v / noise_v
+    return Condition("span_over_noise", ratio, least, ratio >= least, _ratio(ratio / least))
+
+
+def settling_condition(time_constant_s):
+    return Condition("settling", time_constant_s * 1e9, SETTLING_S * 1e9, time_constant_s <= SETTLING_S,
+                     _ratio(SETTLING_S / time_constant_s), "ns")
+
+
+def plate_condition(w_um, l_um, slot_um, least_side_um):
+    fits = w_um <= slot_um[0] + 1e-9 and l_um <= slot_um[1] + 1e-9 and min(w_um, l_um) >= least_side_um
+    return Condition("plate_fits", w_um * l_um, slot_um[0] * slot_um[1], fits, 1.0 if fits else 0.0, "um2")
+
+
+def trim_conditions(gains, target_uv_per_e):
+    """Trim span against the untrimmed corner spread, and the widest step against the window.
+
+    gains maps each corner to its four column gains in code order.
+    """
+    span = min(codes[0] / codes[3] for codes in gains.values())
+    spread = max(max(codes[code] for codes in gains.values()) / min(codes[code] for codes in gains.values())
+                 for code in range(4))
+    step = max((codes[code] - codes[code + 1]) / target_uv_per_e for codes in gains.values() for code in range(3))
+    return [Condition("trim_span", span, spread, span > spread, _ratio(math.log(span) / math.log(spread))
+                      if spread > 1 else RATIO_CAP),
+            Condition("trim_step", step, TRIM_WINDOW, step <= TRIM_WINDOW, _ratio(TRIM_WINDOW / step)
+                      if step > 0 else 0.0)]
+
+
+def trim_code(codes, target_uv_per_e):
+    """Code whose gain is nearest the target, the lower code on a tie."""
+    errors = [abs(gain / target_uv_per_e - 1) for gain in codes]
+    return errors.index(min(errors))
+
+
+def window_condition(gains, target_uv_per_e):
+    worst = max(abs(codes[trim_code(codes, target_uv_per_e)] / target_uv_per_e - 1) for codes in gains.values())
+    return Condition("trim_window", worst * 100, WINDOW_ERROR * 100, worst <= WINDOW_ERROR,
+                     _ratio(WINDOW_ERROR / worst) if worst > 0 else RATIO_CAP, "%")
+
+
+def load_switch_condition(design_groups):
+    load = design_groups["MBI"]
+    load_ratio = (load["units"] + design_groups["MBT0"]["units"] + design_groups["MBT1"]["units"]) * (
+        load["w_um"] / load["l_um"])
+    switch = design_groups["MW1"]
+    ratio = switch["units"] * switch["w_um"] / switch["l_um"] / load_ratio
+    return Condition("load_switch_ratio", ratio, LOAD_SWITCH_RATIO, ratio >= LOAD_SWITCH_RATIO,
+                     _ratio(ratio / LOAD_SWITCH_RATIO))
+
+
+def fault_condition(units, gain_fault_code0, target_uv_per_e):
+    """With one MIN unit removed, even code 0 must stay below the window."""
+    edge = target_uv_per_e * (1 - TRIM_WINDOW / 2)
+    holds = units >= 2 and gain_fault_code0 < edge
+    return Condition("min_fault", gain_fault_code0, edge, holds, _ratio(edge / gain_fault_code0) if holds else
+                     min(_ratio(edge / gain_fault_code0), 0.99))
+
+
+def worst_ratio(conditions):
+    return min(condition.ratio for condition in conditions)
+
+
+# CORNER RUNS
+HEADROOM_CORNER = "ss_cold"
+NOISE_CORNER = "ff_hot"
+SCREEN_LEVELS_V = (0.8, 1.1, 1.4)
+SCREEN_CODE = 1
+CODES = (0, 1, 2, 3)
+
+
+@dataclass(frozen=True)
+class Job:
+    spec_path: str
+    limits_path: str
+    loads_path: str
+    corner: str
+    cache: str
+    folder: str
+
+
+def _setting(job):
+    from .loads import read_loads
+    from .runner import kit_header, load_corners
+    from .spec import load_spec
+    spec = load_spec(job.spec_path)
+    corner = load_corners(job.limits_path)[job.corner]
+    header = kit_header(spec.kit, corner)
+    couplings = read_loads(job.loads_path)["couplings"]
+    tables = grid_tables(spec, corner, header, job.cache)
+    return spec, corner, header, couplings, tables
+
+
+def cds_noise_v(figures):
+    """CDS noise referred to CM of the write and preset terms, with the preset level left in the reading."""
+    preset_share = (1 - figures["charge_sharing"]) / figures["charge_sharing"]
+    return math.sqrt(2 * (figures["write_noise_v2"] + preset_share**2 * figures["preset_noise_v2"]))
+
+
+def _geometries():
+    return [(input_w, load_l) for input_w in INPUT_WIDTHS_UM for load_l in LOAD_LENGTHS_UM]
+
+
+def screen_corner(job):
+    """Figures of every geometry and reset level at one corner, with the MS and sink of the grid's first choice.
+
+    The diode level comes from the release transient at SCREEN_LEVELS_V, fitted over VRST, and the gains of
+    the other codes scale with their A at that level.
+    """
+    spec, corner, header, couplings, tables = _setting(job)
+    vdd = corner.vdd_v
+    instances = []
+    for input_w, load_l in _geometries():
+        for level in SCREEN_LEVELS_V:
+            design = candidate_design(spec, Candidate(input_w, load_l, MEMORY_WIDTHS_UM[0], SINK_CURRENTS_UA[-1]),
+                                      level, SCREEN_CODE)
+            instances.append((design, stand_in(design, couplings)))
+    released = release_levels(spec, corner, header, instances, Path(job.folder) / "screen")
+
+    results = {}
+    floors = {}
+    for index, (input_w, load_l) in enumerate(_geometries()):
+        candidate = Candidate(input_w, load_l, MEMORY_WIDTHS_UM[0], SINK_CURRENTS_UA[-1])
+        offsets = [released[index * len(SCREEN_LEVELS_V) + number][0] - level
+                   for number, level in enumerate(SCREEN_LEVELS_V)]
+        fit = np.polyfit(SCREEN_LEVELS_V, offsets, 2)
+        transfers = [write_transfer(tables, candidate_design(spec, candidate, 1.0, code), vdd, code) for code in CODES]
+        reads = read_transfer(tables, candidate_design(spec, candidate, 1.0, SCREEN_CODE), vdd)
+        for vrst in RESET_LEVELS_V:
+            design = candidate_design(spec, candidate, vrst, SCREEN_CODE)
+            pd = float(vrst + np.polyval(fit, vrst))
+            try:
+                points = [transfer.at(pd) for transfer in transfers]
+                figures = small_signal(tables, design, stand_in(design, couplings), corner, transfers[SCREEN_CODE],
+                                       reads, pd)
+            except ArupixError:
+                continue
+            reference_a = points[SCREEN_CODE][1]
+            entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points],
+                     "gains": [figures["column_gain_uv_per_e"] * a / reference_a for _, a in points],
+                     "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"],
+                     "noise_v": cds_noise_v(figures)}
+            if corner.name == HEADROOM_CORNER:
+                entry["spans"] = [linear_span(transfer, pd) for transfer in transfers]
+            results[(input_w, load_l, vrst)] = entry
+    if corner.name == HEADROOM_CORNER:
+        for sink in SINK_CURRENTS_UA:
+            design = candidate_design(spec, Candidate(INPUT_WIDTHS_UM[0], LOAD_LENGTHS_UM[0], MEMORY_WIDTHS_UM[0], sink),
+                                      1.0, 0)
+            floors[sink] = read_transfer(tables, design, vdd).floor_v
+    return corner.name, results, floors
+
+
+def screen_conditions(entries, floors, target):
+    """Conditions of one geometry and reset level from the screen's figures at every corner."""
+    gains = {name: entry["gains"] for name, entry in entries.items()}
+    headroom = entries[HEADROOM_CORNER]
+    code = trim_code(headroom["gains"], target)
+    span = headroom["spans"][code]
+    noise_entry = entries[NOISE_CORNER]
+    conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"]),
+                  follower_condition(headroom["ow"][code], min(floors.values())),
+                  noise_condition(span, noise_entry["noise_v"])]
+    conditions += trim_conditions(gains, target)
+    conditions.append(window_condition(gains, target))
+    return conditions
+
+
+def choose_screened(screens, floors, target):
+    """(input width, load length, VRST) whose worst condition has the best ratio, the first in grid order on a tie."""
+    keys = sorted(set.intersection(*(set(results) for results in screens.values())))
+    if not keys:
+        raise SizingError("no geometry and reset level has figures at every corner")
+    scored = []
+    for key in keys:
+        conditions = screen_conditions({name: results[key] for name, results in screens.items()}, floors, target)
+        scored.append((worst_ratio(conditions), key, conditions))
+    return greatest(scored, lambda item: item[0])
+
+
+def greatest(items, value):
+    """The item of the greatest value, the first one on a tie."""
+    best = None
+    for item in items:
+        if best is None or value(item) > value(best):
+            best = item
+    return best
+
+
+def least(items, value):
+    """The item of the least value, the first one on a tie."""
+    best = None
+    for item in items:
+        if best is None or value(item) < value(best):
+            best = item
+    return best
+
+
+@dataclass(frozen=True)
+class FinalJob:
+    job: Job
+    input_w_um: float
+    load_l_um: float
+    vrst_v: float
+
+
+def final_corner(final):
+    """Exact figures of the chosen geometry and VRST at one corner, for every MS width, sink current and code."""
+    spec, corner, header, couplings, tables = _setting(final.job)
+    vdd = corner.vdd_v
+    variants = [(memory_w, code) for memory_w in MEMORY_WIDTHS_UM for code in CODES]
+    instances = []
+    for memory_w, code in variants:
+        candidate = Candidate(final.input_w_um, final.load_l_um, memory_w, SINK_CURRENTS_UA[-1])
+        design = candidate_design(spec, candidate, final.vrst_v, code)
+        instances.append((design, stand_in(design, couplings)))
+    for memory_w in MEMORY_WIDTHS_UM:
+        design = faulted(candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, memory_w,
+                                                          SINK_CURRENTS_UA[-1]), final.vrst_v, 0))
+        instances.append((design, stand_in(design, couplings)))
+    released = release_levels(spec, corner, header, instances, Path(final.job.folder) / "final")
+
+    geometry_design = candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0],
+                                                       SINK_CURRENTS_UA[-1]), final.vrst_v, 0)
+    transfers = [write_transfer(tables, geometry_design, vdd, code) for code in CODES]
+    reads_by_sink = {sink: read_transfer(tables, candidate_design(
+        spec, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0], sink), final.vrst_v, 0), vdd)
+        for sink in SINK_CURRENTS_UA}
+    figures = {}
+    for (memory_w, code), (pd, ow) in zip(variants, released):
+        for sink in SINK_CURRENTS_UA:
+            candidate = Candidate(final.input_w_um, final.load_l_um, memory_w, sink)
+            design = candidate_design(spec, candidate, final.vrst_v, code)
+            extracted = stand_in(design, couplings)
+            reads = reads_by_sink[sink]
+            values = small_signal(tables, design, extracted, corner, transfers[code], reads, pd)
+            entry = {"pd_v": pd, "ow_transient_v": ow, "noise_v": cds_noise_v(values), "floor_v": reads.floor_v}
+            entry |= {name: values[name] for name in ("a", "c_input_f", "charge_sharing", "follower_gain",
+                                                      "column_gain_uv_per_e", "ow_v", "c_stray_f", "c_cell_f",
+                                                      "write_current_a")}
+            if corner.name == HEADROOM_CORNER:
+                entry["span_v"] = linear_span(transfers[code], pd)
+                entry |= settling(tables, design, extracted, corner, transfers[code], reads, pd, values, spec)
+            figures[(memory_w, sink, code)] = entry
+
+    faults = {}
+    for memory_w, (pd, _) in zip(MEMORY_WIDTHS_UM, released[len(variants):]):
+        design = faulted(candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, memory_w,
+                                                          SINK_CURRENTS_UA[-1]), final.vrst_v, 0))
+        transfer = write_transfer(tables, design, vdd, 0)
+        values = small_signal(tables, design, stand_in(design, couplings), corner, transfer,
+                              read_transfer(tables, design, vdd), pd)
+        faults[memory_w] = values["column_gain_uv_per_e"]
+    return corner.name, figures, faults
+
+
+def faulted(design):
+    """The design with one MIN unit removed, as the planted fault draws it."""
+    data = dict(design.raw)
+    data["transistors"] = dict(data["transistors"])
+    data["transistors"]["MIN"] = data["transistors"]["MIN"] | {"units": data["transistors"]["MIN"]["units"] - 1}
+    return parse_design(data, "faulted candidate")
+
+
+def settling(tables, design, extracted, corner, transfer, reads, pd, values, spec):
+    """Write time constant plus Ron CM with OW at the top of the range, full scale at the window's upper edge."""
+    swing = FULL_SCALE_E * spec.column_gain_target_uv_per_e * GAIN_EDGE * 1e-6 / (
+        values["charge_sharing"] * values["follower_gain"])
+    top_ow = values["ow_v"] + swing
+    if not transfer.ow[-1] <= top_ow <= transfer.ow[0]:
+        return {"settling_s": math.inf, "top_ow_v": top_ow}
+    top_pd = float(np.interp(top_ow, transfer.ow[::-1], transfer.pd[::-1]))
+    top = small_signal(tables, design, extracted, corner, transfer, reads, top_pd)
+    time_constant = ((top["c_stray_f"] + top["c_cell_f"]) / top["g_out_s"] + top["c_cell_f"] / top["g_switch_s"])
+    return {"settling_s": time_constant, "top_ow_v": top_ow, "top_g_out_s": top["g_out_s"],
+            "top_g_switch_s": top["g_switch_s"]}
+
+
+# FINAL CHOICE
+def final_conditions(spec, design, figures, faults, memory_w, sink):
+    """Every condition of one MS width and sink current from the exact corner figures."""
+    target = spec.column_gain_target_uv_per_e
+    gains = {name: [entries[(memory_w, sink, code)]["column_gain_uv_per_e"] for code in CODES]
+             for name, entries in figures.items()}
+    codes = {name: trim_code(values, target) for name, values in gains.items()}
+    headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
+    noise = figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])]
+    cm = design.raw["capacitors"]["CM"]
+    conditions = [headroom_condition(headroom["span_v"], target, headroom["charge_sharing"],
+                                     headroom["follower_gain"]),
+                  follower_condition(headroom["ow_v"], headroom["floor_v"]),
+                  noise_condition(headroom["span_v"], noise["noise_v"]),
+                  settling_condition(headroom["settling_s"]),
+                  plate_condition(cm["w_um"], cm["l_um"], SLOT_UM, design.kit.min_mim_side_um)]
+    conditions += trim_conditions(gains, target)
+    conditions += [window_condition(gains, target), load_switch_condition(design.raw["transistors"]),
+                   fault_condition(design.raw["transistors"]["MIN"]["units"],
+                                   max(corner_faults[memory_w] for corner_faults in faults.values()), target)]
+    return conditions, gains, codes
+
+
+def choose_final(spec, input_w, load_l, vrst, figures, faults):
+    """(MS width, sink current): the least width that settles, then the greatest current whose follower floor
+    stays under the reset level at the headroom corner. Without one that holds, the best ratio is taken."""
+    def conditions(memory_w, sink):
+        design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
+        found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink)
+        return {condition.name: condition for condition in found}
+
+    table = {(memory_w, sink): conditions(memory_w, sink) for memory_w in MEMORY_WIDTHS_UM
+             for sink in SINK_CURRENTS_UA}
+    settled = [memory_w for memory_w in MEMORY_WIDTHS_UM
+               if any(table[(memory_w, sink)]["settling"].holds for sink in SINK_CURRENTS_UA)]
+    if settled:
+        memory_w = least(settled, lambda value: value)
+    else:
+        memory_w = greatest(MEMORY_WIDTHS_UM, lambda value: table[(value, SINK_CURRENTS_UA[0])]["settling"].ratio)
+    above = [sink for sink in SINK_CURRENTS_UA if table[(memory_w, sink)]["follower_floor"].holds]
+    sink = greatest(above, lambda value: value) if above else least(SINK_CURRENTS_UA, lambda value: value)
+    return memory_w, sink
+
+
+# SIZED DESIGN FILE
+SIGNIFICANT = 4
+TRANSISTOR_NOTE = ("# Each transistor row is a device group. A group of several units is drawn and netlisted as that many\n"
+                   "# equal instances. W and L are per unit, in um.")
+
+
+def _round(value):
+    if isinstance(value, bool) or isinstance(value, (int, str)):
+        return value
+    if isinstance(value, float):
+        return float(f"{value:.{SIGNIFICANT}g}") if math.isfinite(value) else str(value)
+    if isinstance(value, dict):
+        return {key: _round(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_round(item) for item in value]
+    return _round(float(value))
+
+
+def _flow(value):
+    text = yaml.safe_dump(_round(value), default_flow_style=True, sort_keys=False, width=100000)
+    return text.removesuffix("\n").removesuffix("\n...").strip()
+
+
+def render_design(command, data, predicted, conditions):
+    lines = [f"# Generated by {command}; do not edit", f"kit: {data['kit']}", f"cell: {data['cell']}",
+             f"cells: {data['cells']}", "", TRANSISTOR_NOTE, "transistors:"]
+    lines += [f"  {group}: {_flow(entry)}" for group, entry in data["transistors"].items()]
+    lines += ["", "# MIM plates in um. The top plate is the first terminal.", "capacitors:"]
+    lines += [f"  {group}: {_flow(entry)}" for group, entry in data["capacitors"].items()]
+    lines += ["", "diode:"] + [f"  {name}: {_flow(entry)}" for name, entry in data["diode"].items()]
+    lines += ["", "bias:"] + [f"  {key}: {_flow(value)}" for key, value in data["bias"].items()]
+    lines += ["", "# Small-signal figures from the device tables at the diode level of the release transient. The",
+              "# top-level figures are those of tt at its trim code; gains per corner are listed in code order.",
+              "predicted:"]
+    lines += [f"  {key}: {_flow(value)}" for key, value in predicted.items() if key != "corners"]
+    lines += ["  corners:"] + [f"    {name}: {_flow(entry)}" for name, entry in predicted["corners"].items()]
+    lines += ["", "# Sizing conditions: the figure, its limit and whether it holds.", "conditions:"]
+    lines += [f"  {condition.name}: {_flow({'figure': condition.figure, 'limit': condition.limit, 'holds': condition.holds})}"
+              for condition in conditions]
+    return "\n".join(lines) + "\n"
+
+
+def predicted_figures(figures, gains, codes, memory_w, sink):
+    corners = {}
+    for name, entries in figures.items():
+        chosen = entries[(memory_w, sink, codes[name])]
+        entry = {"trim_code": codes[name], "diode_level_v": chosen["pd_v"], "ow_v": chosen["ow_v"],
+                 "a": [entries[(memory_w, sink, code)]["a"] for code in CODES],
+                 "column_gain_uv_per_e": gains[name], "cin_ff": chosen["c_input_f"] * 1e15,
+                 "charge_sharing": chosen["charge_sharing"], "source_follower_gain": chosen["follower_gain"],
+                 "cds_noise_uv": chosen["noise_v"] * 1e6}
+        if "span_v" in chosen:
+            entry |= {"linear_span_v": chosen["span_v"], "settling_ns": chosen["settling_s"] * 1e9,
+                      "follower_floor_v": chosen["floor_v"]}
+        corners[name] = entry
+    typical = corners["tt"]
+    code = typical["trim_code"]
+    return {"note": "tt at its trim code, from the device tables and the loads view", "a": typical["a"][code],
+            "cin_ff": typical["cin_ff"], "charge_sharing": typical["charge_sharing"],
+            "source_follower_gain": typical["source_follower_gain"],
+            "column_gain_uv_per_e": typical["column_gain_uv_per_e"][code], "corners": corners}
+
+
+# SOLVER
+def _pool_map(function, jobs, processes):
+    from concurrent.futures import ProcessPoolExecutor
+    if processes <= 1:
+        return [function(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=min(processes, len(jobs))) as pool:
+        return list(pool.map(function, jobs))
+
+
+@dataclass(frozen=True)
+class Solution:
+    text: str
+    conditions: list
+    screened: tuple
+
+
+def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="build/sizing", processes=3,
+          command=None):
+    from .loads import project_path
+    from .runner import load_corners
+    from .spec import load_spec
+    spec = load_spec(spec_path)
+    corners = load_corners(limits_path)
+    for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
+        if name not in corners:
+            raise FieldError(limits_path, "corner", f"no corner named {name}")
+    names = ["tt", HEADROOM_CORNER, NOISE_CORNER]
+    jobs = [Job(str(spec_path), str(limits_path), str(loads_path), name, str(cache), str(Path(folder) / name))
+            for name in names]
+    target = spec.column_gain_target_uv_per_e
+
+    # Screen
+    screens, floors = {}, {}
+    for name, results, corner_floors in _pool_map(screen_corner, jobs, processes):
+        screens[name] = results
+        floors |= corner_floors
+    _, (input_w, load_l, vrst), _ = choose_screened(screens, floors, target)
+
+    # Exact figures of the choice
+    figures, faults = {}, {}
+    for name, corner_figures, corner_faults in _pool_map(
+            final_corner, [FinalJob(job, input_w, load_l, vrst) for job in jobs], processes):
+        figures[name], faults[name] = corner_figures, corner_faults
+    memory_w, sink = choose_final(spec, input_w, load_l, vrst, figures, faults)
+
+    design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
+    conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink)
+    data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), vrst, codes["tt"])
+    predicted = predicted_figures(figures, gains, codes, memory_w, sink)
+    command = command or f"arupix size {project_path(spec_path)}"
+    text = render_design(command, data, predicted, conditions)
+    parse_design(yaml.safe_load(text), "sized design")
+    return Solution(text, conditions, (input_w, load_l, vrst, memory_w, sink))

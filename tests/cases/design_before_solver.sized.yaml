@@ -1,0 +1,41 @@
+# Test case of review finding R3: the hand-sized design that preceded the sizing solver, with its load of 0.42 / 1.9
+kit: sky130A
+cell: faps_pixel
+cells: 10
+
+# Each transistor row is a device group. A group of several units is drawn and netlisted as that many
+# equal instances. W and L are per unit, in um.
+transistors:
+  MRST: {units: 1, w_um: 0.42, l_um: 0.5, drain: VRST, gate: RST, source: PD}
+  MIN: {units: 2, w_um: 1.0, l_um: 0.5, drain: NI, gate: PD, source: GND}
+  MW2: {units: 1, w_um: 1.0, l_um: 0.5, drain: OW, gate: WRITE_INPUT, source: NI}
+  MW1: {units: 2, w_um: 1.6, l_um: 0.5, drain: NL, gate: WRITE_LOAD, source: OW}
+  MBI: {units: 4, w_um: 0.42, l_um: 1.9, drain: VDD, gate: VDD, source: NL}
+  MBT0: {units: 1, w_um: 0.42, l_um: 1.9, drain: VDD, gate: TRIM0, source: NL}
+  MBT1: {units: 2, w_um: 0.42, l_um: 1.9, drain: VDD, gate: TRIM1, source: NL}
+  MS: {units: 1, w_um: 1.0, l_um: 0.5, drain: OW, gate: SAMPLE, source: S, per_cell: true}
+  MIR: {units: 2, w_um: 2.0, l_um: 0.5, drain: VDD, gate: OW, source: SF}
+  MRD: {units: 2, w_um: 2.0, l_um: 0.5, drain: SF, gate: READ, source: COL}
+
+# MIM plates in um. The top plate is the first terminal.
+capacitors:
+  CM: {w_um: 8.88, l_um: 4.16, top: S, bottom: GND, per_cell: true}
+  CINJ: {w_um: 1.0, l_um: 1.0, top: INJ, bottom: PD}
+
+diode:
+  D1: {area_um2: 4.0, perimeter_um: 8.0, anode: GND, cathode: PD}
+
+bias:
+  vrst_v: 1.0
+  column_sink_ua: 2.0
+  column_sink_w_um: 2.0
+  column_sink_l_um: 2.0
+  trim_code: 1
+
+predicted:
+  note: tt figures of the extracted layout at code 1; A, Cin and the follower gain from an .ac probe of the extracted netlist, the column gain from the transient proof bench
+  a: 1.82
+  cin_ff: 15.5
+  charge_sharing: 0.84
+  source_follower_gain: 0.82
+  column_gain_uv_per_e: 13.2

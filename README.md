@@ -19,6 +19,8 @@ make test
 
 signoff runs two benches on the extracted pixel at every corner. benches/transient.sp is the transient proof of the burst, and `arupix predict` holds the equations' figures against ngspice .op, .ac and .noise. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
+`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It takes about 3 minutes with an empty build/devices and under a minute from the cache, on three processes. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
+
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
 
 ## Tools
@@ -41,14 +43,14 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 
 | folder | holds |
 |---|---|
-| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations and the predict bench |
+| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the predict bench, the loads view and the sizing solver |
 | arupix/layout/ | the pixel layout on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
 | arupix/templates/ | jinja2 templates of the pixel schematic and the transient stimulus |
 | benches/ | ngspice decks that signoff simulates on the extracted pixel |
-| designs/ | sized design files, committed, from which every netlist and layout is rendered |
+| designs/ | sized design files and the loads view they were sized against, committed and generated, from which every netlist and layout is rendered |
 | specs/ | pixel specs in YAML |
 | signoff/ | the signoff configuration, the locked limits files and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
-| doc/ | engineering notes: the design review table, the coupling note and the prediction note |
+| doc/ | engineering notes: the design review table, the coupling note, the prediction note and the sizing note |
 
 build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.

@@ -1,0 +1,63 @@
+# Sizing of the pixel
+
+`arupix size specs/faps_sky130.yaml` chooses the sizes and the bias of the FAPS pixel and writes designs/faps_sky130.sized.yaml, which every netlist and layout is rendered from. The file carries the predicted figures per corner and the figure of every sizing condition, and says whether each condition holds. The command exits with status 1 when one does not, after writing the file, so that a failing design is recorded rather than hidden.
+
+The solver sizes against the wiring of the extracted layout. `arupix loads build/signoff/faps_sky130/spec/transient/tt/cells.spice` reads signoff's extraction and writes designs/faps_sky130.loads.yaml, which holds the wiring capacitance of PD, OW, NL, NI, SF and the storage nodes. Couplings to the supplies and static lines are folded into ground, and so is any coupling under 10 aF. The view must be written again whenever the layout changes.
+
+## Stand-in for the extracted pixel
+
+For each candidate the solver renders the schematic from a sized design and adds the diffusion of every unit as the layout draws it. An end column of a chain gets the full drain length and an inner column half of the space between two gates, on the layout's track grid. With the loads view as wiring, the stand-in gives predict's figures within 0.05% of those of the extracted netlist of the same design at every corner.
+
+## Candidates
+
+| group | choices |
+|---|---|
+| MIN | two units of 1.0, 1.5 or 2.0 / 0.5 |
+| MBI, MBT0, MBT1 | four, one and two units of 0.42 / 1.9, 2.5 or 3.0 |
+| MW1 | two units, the least width of 1.0, 1.2, 1.6 and 2.0 that gives four times the load's W/L at code 3 |
+| MS | 1.0, 1.5 or 2.0 / 0.5 |
+| column sink | 2 / 2 at 1.0, 1.5 or 2.0 uA |
+| VRST | 0.80 to 1.40 V in 50 mV steps |
+| CM | the 8.88 x 4.16 um slot of the floorplan |
+
+MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner are characterised in one device_tables run, which takes about 130 s a corner on this machine, with the three corners in parallel.
+
+## Procedure
+
+The write amplifier's DC transfer from PD to OW is solved from the tables for each geometry and trim code, by stepping the stack current and solving each node in turn. It agrees with a DC sweep of the extracted pixel at ss_cold within 1 mV. The linear span is the largest OW swing from the reset level whose fit, over the points up to it only, keeps every point within 2% of that swing. The span is taken against the diode voltage, so the change of Cin over the swing is not in it. For the hand-sized design that preceded the solver, at ss_cold and code 0, it gives 0.115 V, which is the OW swing of the 6,667 e linear range that the gain bench measured there.
+
+VRST is chosen from a transient of the RST release and the first write slot, run on the stand-ins in one ngspice process a corner. The diode level just before SAMPLE0 opens is where every gain is predicted. The release pulls the diode down, and the rising write lines lift it again through MIN's gate-drain capacitance, so at VRST 1.1 V the diode sits 3 to 9 mV above VRST at sampling.
+
+The search runs in two passes.
+
+1. A screen of every geometry and VRST at each corner, with the smallest memory switch and the largest sink current. The release transient runs at three VRST levels and its offset is fitted over VRST. predict's figures are taken at code 1 and the other codes' gains scale with their A.
+2. An exact pass of the chosen geometry and VRST, with a release transient of each code and memory switch, predict's figures for every code, switch and sink current, and the settling at the top of the range.
+
+The screen keeps the candidate whose worst condition has the greatest ratio of figure to limit. The exact pass then takes the least memory switch that settles and the greatest sink current whose follower floor stays under the reset level at ss_cold.
+
+## Conditions
+
+| condition | figure | holds when |
+|---|---|---|
+| headroom | share of the linear span at ss_cold that 20,000 e at 1.06 times the target gain uses, at ss_cold's trim code | at most 0.85 |
+| follower_floor | OW at the reset level at ss_cold against the OW at which the column sink reaches 2 I / gm | OW is above it |
+| span_over_noise | linear span at ss_cold over the CDS noise at ff_hot | at least 1.15 x 20,000 / 30 |
+| settling | (Cstray + CM) / gout plus Ron CM with OW at the top of the range at ss_cold | at most 15 ns |
+| plate_fits | CM against the slot and the kit's least side | inside |
+| trim_span | least ratio of code 0 to code 3 gain against the greatest corner ratio of any one code | greater |
+| trim_step | widest step between codes, as a share of the target | at most 0.12 |
+| trim_window | worst distance of the nearest code's gain from the target | at most 4% |
+| load_switch_ratio | MW1's W/L over the whole load's at code 3 | at least 4 |
+| min_fault | greatest code-0 gain of any corner with one MIN unit removed | under the window |
+
+The CDS noise is sqrt 2 of the write terms plus the preset term referred to CM by Cstray / CM, as in predict's ENC with the preset level left in the reading. The settling uses the output conductance without the feedback through the floating diode, which is the slower case.
+
+## Result on the current layout
+
+No candidate of the grid holds every condition, and the committed design fails headroom, span_over_noise, settling and trim_window. The two demands pull apart at ss_cold.
+
+- Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2.1 to 2.6.
+- At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.59 V of linear span, while designs with A above 2 reach 0.32 to 0.47 V.
+- Full scale at the window's upper edge needs 0.52 to 0.55 V of OW swing, because charge sharing and the follower pass only 0.60 to 0.65 of it to the column. The headroom condition asks for 0.61 to 0.65 V of span.
+
+The chosen design is the least failing one of the grid. Its loads of 0.42 / 3.0 do not fit the three-unit load chains of the current floorplan, so the layout needs the parametric load.
