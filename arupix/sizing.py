@@ -6,7 +6,8 @@ import numpy as np
 import yaml
 
 from .design import parse_design
-from .devices import VSB_V, Geometry, Junction, Plate
+from .devices import VSB_V, Geometry, Junction, Plate, TableError
+from .equations import EquationError
 from .errors import ArupixError, FieldError
 from .layout import technology as tech
 from .layout.templates import nmos_tracks
@@ -616,7 +617,9 @@ def screen_corner(job):
                 points = [transfer.at(pd) for transfer in transfers]
                 figures = small_signal(tables, design, stand_in(design, couplings), corner, transfers[SCREEN_CODE],
                                        reads, pd)
-            except ArupixError:
+            except (SizingError, TableError, EquationError):
+                # A reset level off the transfer or the characterised grid, or one where a noise density is not
+                # finite, is no candidate. The exact pass lets these errors through.
                 continue
             reference_a = points[SCREEN_CODE][1]
             entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points],
