@@ -58,6 +58,7 @@ No candidate of the grid holds every condition, and the committed design fails h
 
 - Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2.1 to 2.6.
 - At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.59 V of linear span, while designs with A above 2 reach 0.32 to 0.47 V.
-- Full scale at the window's upper edge needs 0.52 to 0.55 V of OW swing, because charge sharing and the follower pass only 0.60 to 0.65 of it to the column. The headroom condition asks for 0.61 to 0.65 V of span.
+- Full scale at the window's upper edge needs 0.51 to 0.53 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.62 to 0.65 of it to the column. The headroom condition therefore asks for 0.60 to 0.62 V of span, which no candidate reaches even at A near 1.
+- At A near 1.2 the target gain would need Cin under about 8 fF, while the part of Cin that the sizing does not set is already 11.2 fF.
 
 The chosen design is the least failing one of the grid. Its loads of 0.42 / 3.0 do not fit the three-unit load chains of the current floorplan, so the layout needs the parametric load.
