@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -6,12 +7,15 @@ import numpy as np
 import yaml
 
 from .design import parse_design
-from .devices import VSB_V, Geometry, Junction, Plate, TableError
+from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
 from .equations import EquationError
 from .errors import ArupixError, FieldError
 from .layout import technology as tech
 from .layout.templates import nmos_tracks
-from .predict import Element, Extracted
+from .loads import project_path, read_loads
+from .predict import Element, Extracted, predict
+from .runner import kit_header, load_corners, simulate
+from .spec import load_spec
 
 # CANDIDATE GRID
 # Widths and lengths in um, currents in uA. Every geometry of one corner is characterised in one run.
@@ -130,7 +134,6 @@ def grid_junctions():
 
 
 def grid_tables(spec, corner, header, cache):
-    from .devices import device_tables
     diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
     plates = [Plate(*SLOT_UM), Plate(*INJECTION_PLATE_UM)]
     return device_tables(spec.kit.name, corner.name, corner.temp_c, header, grid_geometries(), grid_junctions(),
@@ -169,17 +172,6 @@ class Candidate:
     @property
     def load_switch_w_um(self):
         return load_switch_width(self.load_l_um)
-
-    @property
-    def label(self):
-        return (f"MIN {UNITS['MIN']}x{self.input_w_um:g}/{SWITCH_LENGTH_UM:g}, load {LOAD_WIDTH_UM:g}/{self.load_l_um:g}, "
-                f"MS {self.memory_w_um:g}/{SWITCH_LENGTH_UM:g}, sink {self.sink_ua:g} uA")
-
-
-def candidates():
-    return [Candidate(input_w, load_l, memory_w, sink) for input_w in INPUT_WIDTHS_UM for load_l in LOAD_LENGTHS_UM
-            for memory_w in MEMORY_WIDTHS_UM for sink in SINK_CURRENTS_UA]
-
 
 def _transistor(group, w_um, l_um, drain, gate, source, per_cell=False):
     entry = {"units": UNITS[group], "w_um": w_um, "l_um": l_um, "drain": drain, "gate": gate, "source": source}
@@ -259,12 +251,12 @@ def load_units(code):
 
 def write_transfer(tables, design, vdd, code):
     groups = design.raw["transistors"]
-    table = lambda group: tables.transistor(groups[group]["w_um"], groups[group]["l_um"])
-    load, load_switch, input_switch, input_device = table("MBI"), table("MW1"), table("MW2"), table("MIN")
+    load, load_switch, input_switch, input_device = (tables.transistor(groups[group]["w_um"], groups[group]["l_um"])
+                                                     for group in ("MBI", "MW1", "MW2", "MIN"))
     load_count, input_count = load_units(code), groups["MIN"]["units"]
     switch_count = groups["MW1"]["units"]
     top = min(vdd, float(VSB_V[-1]))
-    highest = 0.98 * load_count * float(load.currents(vdd - 0.0, vdd, 0.0))
+    highest = 0.98 * load_count * float(load.currents(vdd, vdd, 0.0))
     current = np.geomspace(1e-9, highest, CURRENT_POINTS)
     zeros, tops = np.zeros_like(current), np.full_like(current, top)
 
@@ -313,10 +305,8 @@ def release_deck(spec, instances, vdd):
                line("write_input", reset, reset + burst["write_input_fall_ns"]),
                line("sample0", reset + burst["sample_rise_ns"], sample_open)]
     circuit += [f"vsample{index} sample{index} 0 0" for index in range(1, spec.cells)]
-    subcircuits = {}
     for index, (design, extracted) in enumerate(instances):
         text = stand_in_subcircuit(design, extracted, f"pixel{index}")
-        subcircuits[index] = text
         code = design.bias["trim_code"]
         ports = [port if port not in ("vrst", "trim0", "trim1", "col") else f"{port}_{index}" for port in extracted.ports]
         circuit += [text, f"x{index} {' '.join(ports)} pixel{index}",
@@ -331,7 +321,6 @@ def release_deck(spec, instances, vdd):
 
 def release_levels(spec, corner, header, instances, folder):
     """[(pd, ow)] of each instance just before SAMPLE0 opens in the first write slot."""
-    from .runner import simulate
     circuit, control, sample_s = release_deck(spec, instances, corner.vdd_v)
     run = simulate(folder, spec.kit.name, f"reset release and first write slot at {corner.name}", header, circuit,
                    control, ["release.raw"])
@@ -363,6 +352,7 @@ class ReadTransfer:
     sf: np.ndarray
     ow: np.ndarray
     current_a: np.ndarray
+    sink_saturation_v: float
 
     def at(self, ow_v):
         if not self.ow[0] <= ow_v <= self.ow[-1]:
@@ -370,8 +360,6 @@ class ReadTransfer:
         col = float(np.interp(ow_v, self.ow, self.col))
         return {"sink_gate": self.sink_gate, "col": col, "sf": float(np.interp(ow_v, self.ow, self.sf)),
                 "current_a": float(np.interp(ow_v, self.ow, self.current_a))}
-
-    sink_saturation_v: float
 
     @property
     def floor_v(self):
@@ -418,7 +406,6 @@ def write_point(transfer, pd_v):
 
 def small_signal(tables, design, extracted, corner, transfer, reads, pd_v):
     """predict's figures with the diode at pd_v, from the solver's own operating points."""
-    from .predict import predict
     write = write_point(transfer, pd_v)
     level = replace(design, bias=design.bias | {"vrst_v": pd_v})
     figures, _ = predict(tables, level, extracted, corner.vdd_v, corner.temp_c, write, reads.at(write["ow"]))
@@ -450,7 +437,6 @@ NOISE_MARGIN = 1.15
 SETTLING_S = 15e-9
 TRIM_WINDOW = 0.12
 WINDOW_ERROR = 0.04
-FAULT_DROP = 0.29
 RATIO_CAP = 10.0
 
 
@@ -505,6 +491,7 @@ def trim_conditions(gains, target_uv_per_e):
     spread = max(max(codes[code] for codes in gains.values()) / min(codes[code] for codes in gains.values())
                  for code in range(4))
     step = max((codes[code] - codes[code + 1]) / target_uv_per_e for codes in gains.values() for code in range(3))
+    # Gain ratios compare on a log scale, so that the ratio of ratios reads like the others.
     return [Condition("trim_span", span, spread, span > spread, _ratio(math.log(span) / math.log(spread))
                       if spread > 1 else RATIO_CAP),
             Condition("trim_step", step, TRIM_WINDOW, step <= TRIM_WINDOW, _ratio(TRIM_WINDOW / step)
@@ -564,9 +551,6 @@ class Job:
 
 
 def _setting(job):
-    from .loads import read_loads
-    from .runner import kit_header, load_corners
-    from .spec import load_spec
     spec = load_spec(job.spec_path)
     corner = load_corners(job.limits_path)[job.corner]
     header = kit_header(spec.kit, corner)
@@ -871,7 +855,6 @@ def predicted_figures(figures, gains, codes, memory_w, sink):
 
 # SOLVER
 def _pool_map(function, jobs, processes):
-    from concurrent.futures import ProcessPoolExecutor
     if processes <= 1:
         return [function(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=min(processes, len(jobs))) as pool:
@@ -887,9 +870,6 @@ class Solution:
 
 def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="build/sizing", processes=3,
           command=None):
-    from .loads import project_path
-    from .runner import load_corners
-    from .spec import load_spec
     spec = load_spec(spec_path)
     corners = load_corners(limits_path)
     for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
