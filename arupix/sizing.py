@@ -9,11 +9,13 @@ import yaml
 from .design import parse_design
 from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
 from .equations import EquationError
+from .equations import ELEMENTARY_CHARGE_C
 from .errors import ArupixError, FieldError
 from .layout import technology as tech
 from .layout.templates import nmos_tracks
 from .loads import project_path, read_loads
-from .predict import Element, Extracted, predict
+from . import equations
+from .predict import Element, Extracted, node_capacitance, predict, write_amplifier
 from .runner import kit_header, load_corners, simulate
 from .spec import load_spec
 
@@ -392,6 +394,8 @@ def read_transfer(tables, design, vdd):
 # FIGURES AT A DIODE LEVEL
 LINEARITY = 0.02
 SPAN_STEP_V = 0.005
+CHARGE_STEP_V = 0.05
+SWEEP_E = 30000
 
 
 def write_point(transfer, pd_v):
@@ -412,20 +416,70 @@ def small_signal(tables, design, extracted, corner, transfer, reads, pd_v):
     return figures
 
 
-def linear_span(transfer, pd_v):
-    """OW swing from the level at pd_v up to the largest level whose fit, over the points up to it only, keeps
-    every point within LINEARITY of that swing."""
-    levels = np.arange(pd_v, transfer.pd[0], -SPAN_STEP_V)
-    ow = np.interp(levels, transfer.pd, transfer.ow)
-    span = 0.0
-    for last in range(2, len(levels)):
-        swing = ow[last] - ow[0]
-        if swing <= span:
-            continue
-        slope, offset = np.polyfit(levels[:last + 1], ow[:last + 1], 1)
-        if np.max(np.abs(ow[:last + 1] - (slope * levels[:last + 1] + offset))) <= LINEARITY * swing:
-            span = float(swing)
-    return span
+def input_capacitance(tables, design, extracted, vdd, transfer, pd_v):
+    """Cin in F at a diode level, with the Miller terms of that level, as predict takes it."""
+    write = write_point(transfer, pd_v)
+    level = replace(design, bias=design.bias | {"vrst_v": pd_v})
+    _, _, amplifier = write_amplifier(tables, level, vdd, write)
+    code = design.bias["trim_code"]
+    voltages = {"vdd": vdd, "write_load": vdd, "write_input": vdd, "sample0": vdd, "trim0": vdd * (code & 1),
+                "trim1": vdd * (code >> 1), "vrst": pd_v, "pd": pd_v, "ow": write["ow"], "nl": write["nl"],
+                "ni": write["ni"], "s0": write["ow"], "gnd": 0.0}
+    gains = {"pd": 1.0, "ow": -equations.amplifier_gain(**amplifier), "nl": equations.x_input_gain(**amplifier),
+             "ni": equations.y_input_gain(**amplifier)}
+    return node_capacitance(tables, level, extracted, "pd", voltages, gains)
+
+
+def signal_sweep(tables, design, extracted, vdd, transfer, pd_v):
+    """(charge in C, OW in V) from the reset level at pd_v as the signal pulls the diode down.
+
+    Cin is taken every CHARGE_STEP_V and interpolated, and the sweep stops where it leaves the tables.
+    """
+    coarse, capacitances = [], []
+    for level in np.arange(pd_v, transfer.pd[0], -CHARGE_STEP_V):
+        try:
+            capacitances.append(input_capacitance(tables, design, extracted, vdd, transfer, float(level)))
+        except (SizingError, TableError):
+            break
+        coarse.append(level)
+    if len(coarse) < 2:
+        raise SizingError(f"no signal range below the diode level {pd_v:.3f} V")
+    levels = np.arange(pd_v, coarse[-1] - SPAN_STEP_V / 2, -SPAN_STEP_V)
+    capacitance = np.interp(levels, coarse[::-1], capacitances[::-1])
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1]) * -np.diff(levels))])
+    return charge, np.interp(levels, transfer.pd, transfer.ow)
+
+
+def linear_extent(charge, output):
+    """Index of the largest point whose fit against charge, over the points up to it only, keeps every point
+    within LINEARITY of the output's swing to it."""
+    extent = 0
+    for last in range(2, len(charge)):
+        swing = abs(output[last] - output[0])
+        slope, offset = np.polyfit(charge[:last + 1], output[:last + 1], 1)
+        if swing > 0 and np.max(np.abs(output[:last + 1] - (slope * charge[:last + 1] + offset))) <= LINEARITY * swing:
+            extent = last
+    return extent
+
+
+def linear_span(charge, ow):
+    """OW swing over the linear extent of the write amplifier."""
+    return float(ow[linear_extent(charge, ow)] - ow[0])
+
+
+def column_response(charge, ow, charge_sharing, reads, preset_v):
+    """(gain in uV/e, linear range in e) of the CDS reading against charge, fitted as the gain bench fits it.
+
+    A reading is the follower's output at charge_sharing of the cell level plus the rest of the preset level,
+    less the preset's share of the first sample, which only shifts it.
+    """
+    electrons = charge / ELEMENTARY_CHARGE_C
+    inside = electrons <= SWEEP_E
+    electrons, ow = electrons[inside], ow[inside]
+    reading = np.interp(charge_sharing * ow + (1 - charge_sharing) * preset_v, reads.ow, reads.col)
+    extent = linear_extent(electrons, reading)
+    slope = np.polyfit(electrons[:extent + 1], reading[:extent + 1], 1)[0]
+    return float(slope * 1e6), float(electrons[extent])
 
 
 # CONDITIONS
@@ -463,6 +517,12 @@ def headroom_condition(span_v, target_uv_per_e, charge_sharing, follower_gain):
 
 def follower_condition(ow_v, floor_v):
     return Condition("follower_floor", ow_v, floor_v, ow_v >= floor_v, _ratio(ow_v / floor_v), "V")
+
+
+def range_condition(linear_range_e):
+    """Column linear range at the trim code, the worst corner's."""
+    return Condition("linear_range", linear_range_e, FULL_SCALE_E, linear_range_e >= FULL_SCALE_E,
+                     _ratio(linear_range_e / FULL_SCALE_E), "e")
 
 
 def noise_condition(span_v, noise_v):
@@ -572,8 +632,8 @@ def _geometries():
 def screen_corner(job):
     """Figures of every geometry and reset level at one corner, with the MS and sink of the grid's first choice.
 
-    The diode level comes from the release transient at SCREEN_LEVELS_V, fitted over VRST, and the gains of
-    the other codes scale with their A at that level.
+    The diode level comes from the release transient at SCREEN_LEVELS_V, fitted over VRST, and the charge
+    sharing, follower gain and noise of every code from predict at code SCREEN_CODE.
     """
     spec, corner, header, couplings, tables = _setting(job)
     vdd = corner.vdd_v
@@ -594,6 +654,7 @@ def screen_corner(job):
         fit = np.polyfit(SCREEN_LEVELS_V, offsets, 2)
         transfers = [write_transfer(tables, candidate_design(spec, candidate, 1.0, code), vdd, code) for code in CODES]
         reads = read_transfer(tables, candidate_design(spec, candidate, 1.0, SCREEN_CODE), vdd)
+        fault_transfer = write_transfer(tables, faulted(candidate_design(spec, candidate, 1.0, 0)), vdd, 0)
         for vrst in RESET_LEVELS_V:
             design = candidate_design(spec, candidate, vrst, SCREEN_CODE)
             pd = float(vrst + np.polyval(fit, vrst))
@@ -605,13 +666,27 @@ def screen_corner(job):
                 # A reset level off the transfer or the characterised grid, or one where a noise density is not
                 # finite, is no candidate. The exact pass lets these errors through.
                 continue
-            reference_a = points[SCREEN_CODE][1]
-            entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points],
-                     "gains": [figures["column_gain_uv_per_e"] * a / reference_a for _, a in points],
+            sweeps, responses = [], []
+            try:
+                for code in CODES:
+                    coded = candidate_design(spec, candidate, vrst, code)
+                    sweeps.append(signal_sweep(tables, coded, stand_in(coded, couplings), vdd, transfers[code], pd))
+                    responses.append(column_response(*sweeps[-1], figures["charge_sharing"], reads,
+                                                     transfers[code].ow[0]))
+                broken = faulted(candidate_design(spec, candidate, vrst, 0))
+                fault_gain = column_response(*signal_sweep(tables, broken, stand_in(broken, couplings), vdd,
+                                                           fault_transfer, pd),
+                                             figures["charge_sharing"], reads, fault_transfer.ow[0])[0]
+            except SizingError:
+                continue
+            gains = [gain for gain, _ in responses]
+            code = trim_code(gains, spec.column_gain_target_uv_per_e)
+            entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points], "gains": gains,
+                     "linear_range": responses[code][1], "fault_gain": fault_gain,
                      "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"],
                      "noise_v": cds_noise_v(figures)}
             if corner.name == HEADROOM_CORNER:
-                entry["spans"] = [linear_span(transfer, pd) for transfer in transfers]
+                entry["span"] = linear_span(*sweeps[code])
             results[(input_w, load_l, vrst)] = entry
     if corner.name == HEADROOM_CORNER:
         for sink in SINK_CURRENTS_UA:
@@ -626,13 +701,15 @@ def screen_conditions(entries, floors, target):
     gains = {name: entry["gains"] for name, entry in entries.items()}
     headroom = entries[HEADROOM_CORNER]
     code = trim_code(headroom["gains"], target)
-    span = headroom["spans"][code]
+    span = headroom["span"]
     noise_entry = entries[NOISE_CORNER]
     conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"]),
                   follower_condition(headroom["ow"][code], min(floors.values())),
-                  noise_condition(span, noise_entry["noise_v"])]
+                  noise_condition(span, noise_entry["noise_v"]),
+                  range_condition(min(entry["linear_range"] for entry in entries.values()))]
     conditions += trim_conditions(gains, target)
-    conditions.append(window_condition(gains, target))
+    conditions += [window_condition(gains, target),
+                   fault_condition(UNITS["MIN"], max(entry["fault_gain"] for entry in entries.values()), target)]
     return conditions
 
 
@@ -704,12 +781,14 @@ def final_corner(final):
             extracted = stand_in(design, couplings)
             reads = reads_by_sink[sink]
             values = small_signal(tables, design, extracted, corner, transfers[code], reads, pd)
-            entry = {"pd_v": pd, "ow_transient_v": ow, "noise_v": cds_noise_v(values), "floor_v": reads.floor_v}
-            entry |= {name: values[name] for name in ("a", "c_input_f", "charge_sharing", "follower_gain",
-                                                      "column_gain_uv_per_e", "ow_v", "c_stray_f", "c_cell_f",
-                                                      "write_current_a")}
+            sweep = signal_sweep(tables, design, extracted, vdd, transfers[code], pd)
+            gain, linear_range = column_response(*sweep, values["charge_sharing"], reads, transfers[code].ow[0])
+            entry = {"pd_v": pd, "ow_transient_v": ow, "noise_v": cds_noise_v(values), "floor_v": reads.floor_v,
+                     "column_gain_uv_per_e": gain, "small_signal_gain_uv_per_e": values["column_gain_uv_per_e"],
+                     "linear_range_e": linear_range, "span_v": linear_span(*sweep)}
+            entry |= {name: values[name] for name in ("a", "c_input_f", "charge_sharing", "follower_gain", "ow_v",
+                                                      "c_stray_f", "c_cell_f", "write_current_a")}
             if corner.name == HEADROOM_CORNER:
-                entry["span_v"] = linear_span(transfers[code], pd)
                 entry |= settling(tables, design, extracted, corner, transfers[code], reads, pd, values, spec)
             figures[(memory_w, sink, code)] = entry
 
@@ -718,9 +797,11 @@ def final_corner(final):
         design = faulted(candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, memory_w,
                                                           SINK_CURRENTS_UA[-1]), final.vrst_v, 0))
         transfer = write_transfer(tables, design, vdd, 0)
-        values = small_signal(tables, design, stand_in(design, couplings), corner, transfer,
-                              read_transfer(tables, design, vdd), pd)
-        faults[memory_w] = values["column_gain_uv_per_e"]
+        extracted = stand_in(design, couplings)
+        reads = read_transfer(tables, design, vdd)
+        values = small_signal(tables, design, extracted, corner, transfer, reads, pd)
+        faults[memory_w] = column_response(*signal_sweep(tables, design, extracted, vdd, transfer, pd),
+                                           values["charge_sharing"], reads, transfer.ow[0])[0]
     return corner.name, figures, faults
 
 
@@ -760,6 +841,8 @@ def final_conditions(spec, design, figures, faults, memory_w, sink):
                                      headroom["follower_gain"]),
                   follower_condition(headroom["ow_v"], headroom["floor_v"]),
                   noise_condition(headroom["span_v"], noise["noise_v"]),
+                  range_condition(min(figures[name][(memory_w, sink, codes[name])]["linear_range_e"]
+                                      for name in figures)),
                   settling_condition(headroom["settling_s"]),
                   plate_condition(cm["w_um"], cm["l_um"], SLOT_UM, design.kit.min_mim_side_um)]
     conditions += trim_conditions(gains, target)
@@ -821,8 +904,10 @@ def render_design(command, data, predicted, conditions):
     lines += [f"  {group}: {_flow(entry)}" for group, entry in data["capacitors"].items()]
     lines += ["", "diode:"] + [f"  {name}: {_flow(entry)}" for name, entry in data["diode"].items()]
     lines += ["", "bias:"] + [f"  {key}: {_flow(value)}" for key, value in data["bias"].items()]
-    lines += ["", "# Small-signal figures from the device tables at the diode level of the release transient. The",
-              "# top-level figures are those of tt at its trim code; gains per corner are listed in code order.",
+    lines += ["", "# Figures at the diode level of the release transient. A, Cin, the charge sharing and the follower",
+              "# gain are small-signal figures. The column gain is the slope of the CDS reading against charge over",
+              "# its linear range, as the gain bench fits it. The top-level figures are those of tt at its trim",
+              "# code, and the gains per corner are listed in code order.",
               "predicted:"]
     lines += [f"  {key}: {_flow(value)}" for key, value in predicted.items() if key != "corners"]
     lines += ["  corners:"] + [f"    {name}: {_flow(entry)}" for name, entry in predicted["corners"].items()]
@@ -841,9 +926,10 @@ def predicted_figures(figures, gains, codes, memory_w, sink):
                  "column_gain_uv_per_e": gains[name], "cin_ff": chosen["c_input_f"] * 1e15,
                  "charge_sharing": chosen["charge_sharing"], "source_follower_gain": chosen["follower_gain"],
                  "cds_noise_uv": chosen["noise_v"] * 1e6}
-        if "span_v" in chosen:
-            entry |= {"linear_span_v": chosen["span_v"], "settling_ns": chosen["settling_s"] * 1e9,
-                      "follower_floor_v": chosen["floor_v"]}
+        entry |= {"small_signal_gain_uv_per_e": chosen["small_signal_gain_uv_per_e"],
+                  "linear_range_e": chosen["linear_range_e"], "linear_span_v": chosen["span_v"]}
+        if "settling_s" in chosen:
+            entry |= {"settling_ns": chosen["settling_s"] * 1e9, "follower_floor_v": chosen["floor_v"]}
         corners[name] = entry
     typical = corners["tt"]
     code = typical["trim_code"]

@@ -5,10 +5,12 @@ from arupix import ROOT
 from arupix.design import load_design
 from arupix.errors import FieldError
 from arupix.loads import measure_loads, read_loads, render_loads
+import numpy as np
+
 from arupix.sizing import (SLOT_UM, Condition, diffusion, fault_condition, follower_condition, greatest,
-                           headroom_condition, junction_parameters, least, least_at_least, load_switch_condition,
-                           noise_condition, plate_condition, settling_condition, solve, trim_code, trim_conditions,
-                           window_condition, worst_ratio)
+                           headroom_condition, junction_parameters, least, least_at_least, linear_extent,
+                           linear_span, load_switch_condition, noise_condition, plate_condition, range_condition,
+                           settling_condition, solve, trim_code, trim_conditions, window_condition, worst_ratio)
 
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
@@ -50,6 +52,11 @@ def test_headroom_at_and_past_85_percent():
 def test_follower_floor():
     assert follower_condition(1.2, 1.2).holds
     assert not follower_condition(1.199, 1.2).holds
+
+
+def test_linear_range_at_20000_e():
+    assert range_condition(20000.0).holds
+    assert not range_condition(19999.0).holds
 
 
 def test_span_over_noise():
@@ -121,6 +128,20 @@ def test_worst_ratio_is_the_least():
     conditions = [Condition("one", 1.0, 1.0, True, 1.5), Condition("two", 1.0, 1.0, False, 0.7)]
     assert worst_ratio(conditions) == 0.7
     assert worst_ratio(list(reversed(conditions))) == 0.7
+
+
+# LINEAR EXTENT
+def test_straight_line_is_linear_to_its_end():
+    charge = np.linspace(0.0, 30000.0, 31)
+    assert linear_extent(charge, 1e-5 * charge) == 30
+    assert linear_span(charge, 0.5 + 1e-5 * charge) == pytest.approx(0.3)
+
+
+def test_clipped_line_ends_near_its_clip():
+    # Clipped at 20,000 e: one point past the clip already bends the fit by more than 2% of the swing.
+    charge = np.linspace(0.0, 30000.0, 31)
+    output = 1e-5 * np.minimum(charge, 20000.0)
+    assert linear_extent(charge, output) == 20
 
 
 # LEAST AND GREATEST PICKS

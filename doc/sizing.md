@@ -24,14 +24,17 @@ MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner are ch
 
 ## Procedure
 
-The write amplifier's DC transfer from PD to OW is solved from the tables for each geometry and trim code, by stepping the stack current and solving each node in turn. It agrees with a DC sweep of the extracted pixel at ss_cold within 1 mV. The linear span is the largest OW swing from the reset level whose fit, over the points up to it only, keeps every point within 2% of that swing. The span is taken against the diode voltage, so the change of Cin over the swing is not in it. For the hand-sized design that preceded the solver, at ss_cold and code 0, it gives 0.115 V, which is the OW swing of the 6,667 e linear range that the gain bench measured there.
+The write amplifier's DC transfer from PD to OW is solved from the tables for each geometry and trim code, by stepping the stack current and solving each node in turn. It agrees with a DC sweep of the extracted pixel at ss_cold within 1 mV. The signal is swept from the reset level downward, with the charge taken as the integral of Cin, Miller terms included, over the diode's swing.
+
+- The linear span is the largest OW swing from the reset level whose fit against charge, over the points up to it only, keeps every point within 2% of that swing. For the hand-sized design that preceded the solver, at ss_cold and code 0, it gives 0.115 V, which is the OW swing of the 6,667 e linear range that the gain bench measured there.
+- The column gain is the slope of the CDS reading against charge over its linear range, up to 30,000 e, as the gain bench fits it. The reading passes the charge-shared cell level through the follower's DC transfer. On the layout drawn for the first solver design (VRST 1.1 V), this predicted the gain bench's slopes within 2% at tt and within 3.5% at ff_hot. The small-signal gain at the reset level read up to 15% low at ff_hot, where OW sits low at reset and A rises with the signal.
 
 VRST is chosen from a transient of the RST release and the first write slot, run on the stand-ins in one ngspice process a corner. The diode level just before SAMPLE0 opens is where every gain is predicted. The release pulls the diode down, and the rising write lines lift it again through MIN's gate-drain capacitance, so at VRST 1.1 V the diode sits 3 to 9 mV above VRST at sampling.
 
 The search runs in two passes.
 
-1. A screen of every geometry and VRST at each corner, with the smallest memory switch and the largest sink current. The release transient runs at three VRST levels and its offset is fitted over VRST. predict's figures are taken at code 1 and the other codes' gains scale with their A.
-2. An exact pass of the chosen geometry and VRST, with a release transient of each code and memory switch, predict's figures for every code, switch and sink current, and the settling at the top of the range.
+1. A screen of every geometry and VRST at each corner, with the smallest memory switch and the largest sink current. The release transient runs at three VRST levels and its offset is fitted over VRST. Charge sharing, the follower gain and the noise come from predict at code 1, and every code gets its own signal sweep.
+2. An exact pass of the chosen geometry and VRST, with a release transient of each code and memory switch, predict's figures and a signal sweep for every code, switch and sink current, and the settling at the top of the range.
 
 The screen keeps the candidate whose worst condition has the greatest ratio of figure to limit. The exact pass then takes the least memory switch that settles and the greatest sink current whose follower floor stays under the reset level at ss_cold.
 
@@ -42,6 +45,7 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 | headroom | share of the linear span at ss_cold that 20,000 e at 1.06 times the target gain uses, at ss_cold's trim code | at most 0.85 |
 | follower_floor | OW at the reset level at ss_cold against the OW at which the column sink reaches 2 I / gm | OW is above it |
 | span_over_noise | linear span at ss_cold over the CDS noise at ff_hot | at least 1.15 x 20,000 / 30 |
+| linear_range | least column linear range of any corner at its trim code | at least 20,000 e |
 | settling | (Cstray + CM) / gout plus Ron CM with OW at the top of the range at ss_cold | at most 15 ns |
 | plate_fits | CM against the slot and the kit's least side | inside |
 | trim_span | least ratio of code 0 to code 3 gain against the greatest corner ratio of any one code | greater |
@@ -54,11 +58,12 @@ The CDS noise is sqrt 2 of the write terms plus the preset term referred to CM b
 
 ## Result on the current layout
 
-No candidate of the grid holds every condition, and the committed design fails headroom, span_over_noise, settling and trim_window. The two demands pull apart at ss_cold.
+No candidate of the grid holds every condition. The committed design fails headroom, linear_range at ff_hot and min_fault, and holds the others. The demands pull apart at ss_cold.
 
-- Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2.1 to 2.6.
-- At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.59 V of linear span, while designs with A above 2 reach 0.32 to 0.47 V.
-- Full scale at the window's upper edge needs 0.51 to 0.53 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.62 to 0.65 of it to the column. The headroom condition therefore asks for 0.60 to 0.62 V of span, which no candidate reaches even at A near 1.
-- At A near 1.2 the target gain would need Cin under about 8 fF, while the part of Cin that the sizing does not set is already 11.2 fF.
+- Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2 to 2.5.
+- At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.6 V of linear OW span, while designs with A above 2 reach 0.35 to 0.5 V.
+- Full scale at the window's upper edge needs 0.52 to 0.54 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.61 to 0.63 of it to the column. The headroom condition therefore asks for 0.61 to 0.64 V of span.
+- A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading before 20,000 e.
+- With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover.
 
-The chosen design is the least failing one of the grid. Its loads of 0.42 / 3.0 do not fit the three-unit load chains of the current floorplan, so the layout needs the parametric load.
+The loads of 0.42 / 3.0 do not fit the 25 um pitch in the floorplan of the layout generator, so the design cannot be drawn yet.
