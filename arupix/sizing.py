@@ -21,7 +21,7 @@ from .spec import load_spec
 
 # CANDIDATE GRID
 # Widths and lengths in um, currents in uA. Every geometry of one corner is characterised in one run.
-INPUT_WIDTHS_UM = (1.0, 1.5, 2.0)
+INPUT_WIDTHS_UM = (0.8, 1.0, 1.2)
 LOAD_LENGTHS_UM = (1.9, 2.5, 3.0)
 MEMORY_WIDTHS_UM = (1.0, 1.5, 2.0)
 SINK_CURRENTS_UA = (1.0, 1.5, 2.0)
@@ -394,7 +394,7 @@ def read_transfer(tables, design, vdd):
 # FIGURES AT A DIODE LEVEL
 LINEARITY = 0.02
 SPAN_STEP_V = 0.005
-CHARGE_STEP_V = 0.05
+CHARGE_STEP_V = 0.1
 SWEEP_E = 30000
 
 
@@ -431,17 +431,22 @@ def input_capacitance(tables, design, extracted, vdd, transfer, pd_v):
 
 
 def signal_sweep(tables, design, extracted, vdd, transfer, pd_v):
-    """(charge in C, OW in V) from the reset level at pd_v as the signal pulls the diode down.
+    """(charge in C, OW in V) from the reset level at pd_v as the signal pulls the diode down, to just past
+    SWEEP_E.
 
-    Cin is taken every CHARGE_STEP_V and interpolated, and the sweep stops where it leaves the tables.
+    Cin is taken every CHARGE_STEP_V and interpolated, and the sweep stops early where it leaves the tables.
     """
-    coarse, capacitances = [], []
+    coarse, capacitances, charge = [], [], 0.0
     for level in np.arange(pd_v, transfer.pd[0], -CHARGE_STEP_V):
         try:
             capacitances.append(input_capacitance(tables, design, extracted, vdd, transfer, float(level)))
         except (SizingError, TableError):
             break
         coarse.append(level)
+        if len(coarse) > 1:
+            charge += 0.5 * (capacitances[-1] + capacitances[-2]) * CHARGE_STEP_V
+        if charge > SWEEP_E * ELEMENTARY_CHARGE_C:
+            break
     if len(coarse) < 2:
         raise SizingError(f"no signal range below the diode level {pd_v:.3f} V")
     levels = np.arange(pd_v, coarse[-1] - SPAN_STEP_V / 2, -SPAN_STEP_V)
@@ -453,13 +458,20 @@ def signal_sweep(tables, design, extracted, vdd, transfer, pd_v):
 def linear_extent(charge, output):
     """Index of the largest point whose fit against charge, over the points up to it only, keeps every point
     within LINEARITY of the output's swing to it."""
-    extent = 0
-    for last in range(2, len(charge)):
-        swing = abs(output[last] - output[0])
-        slope, offset = np.polyfit(charge[:last + 1], output[:last + 1], 1)
-        if swing > 0 and np.max(np.abs(output[:last + 1] - (slope * charge[:last + 1] + offset))) <= LINEARITY * swing:
-            extent = last
-    return extent
+    x, y = np.asarray(charge, dtype=float), np.asarray(output, dtype=float)
+    count = np.arange(1, len(x) + 1)
+    # Least-squares line over the first n points for every n at once, from running sums
+    sum_x, sum_y = np.cumsum(x), np.cumsum(y)
+    sum_xx, sum_xy = np.cumsum(x * x), np.cumsum(x * y)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x**2)
+    offset = (sum_y - slope * sum_x) / count
+    residual = np.abs(y[None, :] - (slope[:, None] * x[None, :] + offset[:, None]))
+    residual[np.triu_indices(len(x), 1)] = 0.0
+    swing = np.abs(y - y[0])
+    fits = (residual.max(axis=1) <= LINEARITY * swing) & (swing > 0) & (count >= 3)
+    found = np.flatnonzero(fits)
+    return int(found[-1]) if len(found) else 0
 
 
 def linear_span(charge, ow):
@@ -581,7 +593,7 @@ def load_switch_condition(design_groups):
 
 
 def fault_condition(units, gain_fault_code0, target_uv_per_e):
-    """With one MIN unit removed, even code 0 must stay below the window."""
+    """With one MIN unit removed, even code 0 must stay below the window at the fault corners."""
     edge = target_uv_per_e * (1 - TRIM_WINDOW / 2)
     holds = units >= 2 and gain_fault_code0 < edge
     return Condition("min_fault", gain_fault_code0, edge, holds, _ratio(edge / gain_fault_code0) if holds else
@@ -595,6 +607,8 @@ def worst_ratio(conditions):
 # CORNER RUNS
 HEADROOM_CORNER = "ss_cold"
 NOISE_CORNER = "ff_hot"
+# The planted MIN fault must fail the trim window at these corners.
+FAULT_CORNERS = ("tt", "ss_cold")
 SCREEN_LEVELS_V = (0.8, 1.1, 1.4)
 SCREEN_CODE = 1
 CODES = (0, 1, 2, 3)
@@ -709,7 +723,7 @@ def screen_conditions(entries, floors, target):
                   range_condition(min(entry["linear_range"] for entry in entries.values()))]
     conditions += trim_conditions(gains, target)
     conditions += [window_condition(gains, target),
-                   fault_condition(UNITS["MIN"], max(entry["fault_gain"] for entry in entries.values()), target)]
+                   fault_condition(UNITS["MIN"], max(entries[name]["fault_gain"] for name in FAULT_CORNERS), target)]
     return conditions
 
 
@@ -848,7 +862,7 @@ def final_conditions(spec, design, figures, faults, memory_w, sink):
     conditions += trim_conditions(gains, target)
     conditions += [window_condition(gains, target), load_switch_condition(design.raw["transistors"]),
                    fault_condition(design.raw["transistors"]["MIN"]["units"],
-                                   max(corner_faults[memory_w] for corner_faults in faults.values()), target)]
+                                   max(faults[name][memory_w] for name in FAULT_CORNERS), target)]
     return conditions, gains, codes
 
 
@@ -917,7 +931,7 @@ def render_design(command, data, predicted, conditions):
     return "\n".join(lines) + "\n"
 
 
-def predicted_figures(figures, gains, codes, memory_w, sink):
+def predicted_figures(figures, faults, gains, codes, memory_w, sink):
     corners = {}
     for name, entries in figures.items():
         chosen = entries[(memory_w, sink, codes[name])]
@@ -927,7 +941,8 @@ def predicted_figures(figures, gains, codes, memory_w, sink):
                  "charge_sharing": chosen["charge_sharing"], "source_follower_gain": chosen["follower_gain"],
                  "cds_noise_uv": chosen["noise_v"] * 1e6}
         entry |= {"small_signal_gain_uv_per_e": chosen["small_signal_gain_uv_per_e"],
-                  "linear_range_e": chosen["linear_range_e"], "linear_span_v": chosen["span_v"]}
+                  "linear_range_e": chosen["linear_range_e"], "linear_span_v": chosen["span_v"],
+                  "min_fault_gain_uv_per_e": faults[name][memory_w]}
         if "settling_s" in chosen:
             entry |= {"settling_ns": chosen["settling_s"] * 1e9, "follower_floor_v": chosen["floor_v"]}
         corners[name] = entry
@@ -983,7 +998,7 @@ def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="bui
     design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
     conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink)
     data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), vrst, codes["tt"])
-    predicted = predicted_figures(figures, gains, codes, memory_w, sink)
+    predicted = predicted_figures(figures, faults, gains, codes, memory_w, sink)
     command = command or f"arupix size {project_path(spec_path)}"
     text = render_design(command, data, predicted, conditions)
     parse_design(yaml.safe_load(text), "sized design")

@@ -19,7 +19,7 @@ make test
 
 signoff runs two benches on the extracted pixel at every corner. benches/transient.sp is the transient proof of the burst, and `arupix predict` holds the equations' figures against ngspice .op, .ac and .noise. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
-`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It takes about 3 minutes with an empty build/devices and under a minute from the cache, on three processes. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
+`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It takes about 3.5 minutes with an empty build/devices and about 40 s from the cache, on three processes. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
 
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
 
