@@ -88,7 +88,9 @@ def size(arguments):
         output.write_text(solution.text)
     except OSError as error:
         raise ArupixError(f"{output}: cannot write the sized design: {error.strerror or error}") from error
-    print(f"sized design {output} in {time.monotonic() - start:.0f} s")
+    input_w, load_l, vrst, memory_w, sink = solution.chosen
+    print(f"sized design {output} in {time.monotonic() - start:.0f} s: MIN 2 x {input_w:g} / 0.5, load "
+          f"0.42 / {load_l:g}, MS {memory_w:g} / 0.5, sink {sink:g} uA, VRST {vrst:g} V")
     failing = []
     for condition in solution.conditions:
         verdict = "holds" if condition.holds else "FAILS"

@@ -966,7 +966,7 @@ def _pool_map(function, jobs, processes):
 class Solution:
     text: str
     conditions: list
-    screened: tuple
+    chosen: tuple
 
 
 def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="build/sizing", processes=3,
