@@ -570,14 +570,19 @@ def trim_conditions(gains, target_uv_per_e):
                       if step > 0 else 0.0)]
 
 
-def trim_code(codes, target_uv_per_e):
-    """Code whose gain is nearest the target, the lower code on a tie."""
-    errors = [abs(gain / target_uv_per_e - 1) for gain in codes]
-    return errors.index(min(errors))
+def trim_code(codes, target_uv_per_e, ranges=None):
+    """Code whose gain is nearest the target among those whose linear range reaches full scale, as the trim
+    solver picks it, or among all codes when none does. The lower code wins a tie."""
+    eligible = [code for code in range(len(codes)) if ranges is None or ranges[code] >= FULL_SCALE_E]
+    errors = {code: abs(codes[code] / target_uv_per_e - 1) for code in (eligible or range(len(codes)))}
+    return min(errors, key=lambda code: (errors[code], code))
 
 
-def window_condition(gains, target_uv_per_e):
-    worst = max(abs(codes[trim_code(codes, target_uv_per_e)] / target_uv_per_e - 1) for codes in gains.values())
+def window_condition(gains, target_uv_per_e, ranges=None):
+    """Worst distance from the target of the trim code's gain over the corners; ranges maps each corner to the
+    linear range of its codes."""
+    worst = max(abs(codes[trim_code(codes, target_uv_per_e, ranges and ranges[name])] / target_uv_per_e - 1)
+                for name, codes in gains.items())
     return Condition("trim_window", worst * 100, WINDOW_ERROR * 100, worst <= WINDOW_ERROR,
                      _ratio(WINDOW_ERROR / worst) if worst > 0 else RATIO_CAP, "%")
 
@@ -693,10 +698,10 @@ def screen_corner(job):
                                              figures["charge_sharing"], reads, fault_transfer.ow[0])[0]
             except SizingError:
                 continue
-            gains = [gain for gain, _ in responses]
-            code = trim_code(gains, spec.column_gain_target_uv_per_e)
+            gains, ranges = [gain for gain, _ in responses], [extent for _, extent in responses]
+            code = trim_code(gains, spec.column_gain_target_uv_per_e, ranges)
             entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points], "gains": gains,
-                     "linear_range": responses[code][1], "fault_gain": fault_gain,
+                     "ranges": ranges, "linear_range": ranges[code], "fault_gain": fault_gain,
                      "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"],
                      "noise_v": cds_noise_v(figures)}
             if corner.name == HEADROOM_CORNER:
@@ -713,8 +718,9 @@ def screen_corner(job):
 def screen_conditions(entries, floors, target):
     """Conditions of one geometry and reset level from the screen's figures at every corner."""
     gains = {name: entry["gains"] for name, entry in entries.items()}
+    ranges = {name: entry["ranges"] for name, entry in entries.items()}
     headroom = entries[HEADROOM_CORNER]
-    code = trim_code(headroom["gains"], target)
+    code = trim_code(headroom["gains"], target, headroom["ranges"])
     span = headroom["span"]
     noise_entry = entries[NOISE_CORNER]
     conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"]),
@@ -722,7 +728,7 @@ def screen_conditions(entries, floors, target):
                   noise_condition(span, noise_entry["noise_v"]),
                   range_condition(min(entry["linear_range"] for entry in entries.values()))]
     conditions += trim_conditions(gains, target)
-    conditions += [window_condition(gains, target),
+    conditions += [window_condition(gains, target, ranges),
                    fault_condition(UNITS["MIN"], max(entries[name]["fault_gain"] for name in FAULT_CORNERS), target)]
     return conditions
 
@@ -847,7 +853,9 @@ def final_conditions(spec, design, figures, faults, memory_w, sink):
     target = spec.column_gain_target_uv_per_e
     gains = {name: [entries[(memory_w, sink, code)]["column_gain_uv_per_e"] for code in CODES]
              for name, entries in figures.items()}
-    codes = {name: trim_code(values, target) for name, values in gains.items()}
+    ranges = {name: [entries[(memory_w, sink, code)]["linear_range_e"] for code in CODES]
+              for name, entries in figures.items()}
+    codes = {name: trim_code(values, target, ranges[name]) for name, values in gains.items()}
     headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
     noise = figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])]
     cm = design.raw["capacitors"]["CM"]
@@ -860,7 +868,7 @@ def final_conditions(spec, design, figures, faults, memory_w, sink):
                   settling_condition(headroom["settling_s"]),
                   plate_condition(cm["w_um"], cm["l_um"], SLOT_UM, design.kit.min_mim_side_um)]
     conditions += trim_conditions(gains, target)
-    conditions += [window_condition(gains, target), load_switch_condition(design.raw["transistors"]),
+    conditions += [window_condition(gains, target, ranges), load_switch_condition(design.raw["transistors"]),
                    fault_condition(design.raw["transistors"]["MIN"]["units"],
                                    max(faults[name][memory_w] for name in FAULT_CORNERS), target)]
     return conditions, gains, codes

@@ -105,6 +105,12 @@ def test_trim_window_with_margin():
                                 TARGET).holds
 
 
+def test_trim_window_uses_the_codes_that_reach_full_scale():
+    gains = {"ff_hot": [TARGET * 1.01, TARGET * 0.95, 13.0, 12.0]}
+    assert window_condition(gains, TARGET).figure == pytest.approx(1.0)
+    assert not window_condition(gains, TARGET, {"ff_hot": [15000, 25000, 25000, 25000]}).holds
+
+
 def _groups(switch_w):
     load = {"units": 4, "w_um": 0.42, "l_um": 1.9}
     return {"MBI": load, "MBT0": load | {"units": 1}, "MBT1": load | {"units": 2},
@@ -168,6 +174,13 @@ def test_least_and_greatest_keep_the_first_on_a_tie():
 @pytest.mark.parametrize("codes,expected", [([16.5, 15.4, 14.0, 13.0], 1), ([17.0, 16.0, 15.3, 14.0], 2)])
 def test_trim_code_nearest_the_target(codes, expected):
     assert trim_code(codes, TARGET) == expected
+
+
+@pytest.mark.parametrize("codes,ranges,expected", [([15.6, 15.3, 14.0, 13.0], [18000, 25000, 25000, 25000], 1),
+                                                   ([17.0, 16.0, 15.4, 14.0], [25000, 25000, 19999, 25000], 1),
+                                                   ([15.6, 15.3, 14.0, 13.0], [1000, 1000, 1000, 1000], 0)])
+def test_trim_code_skips_codes_short_of_full_scale(codes, ranges, expected):
+    assert trim_code(codes, TARGET, ranges) == expected
 
 
 def test_trim_code_takes_the_lower_code_on_a_tie():

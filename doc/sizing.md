@@ -27,7 +27,7 @@ MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner are ch
 The write amplifier's DC transfer from PD to OW is solved from the tables for each geometry and trim code, by stepping the stack current and solving each node in turn. It agrees with a DC sweep of the extracted pixel at ss_cold within 1 mV. The signal is swept from the reset level downward, with the charge taken as the integral of Cin, Miller terms included, over the diode's swing.
 
 - The linear span is the largest OW swing from the reset level whose fit against charge, over the points up to it only, keeps every point within 2% of that swing. For the hand-sized design that preceded the solver, at ss_cold and code 0, it gives 0.115 V, which is the OW swing of the 6,667 e linear range that the gain bench measured there.
-- The column gain is the slope of the CDS reading against charge over its linear range, up to 30,000 e, as the gain bench fits it. The reading passes the charge-shared cell level through the follower's DC transfer. On the layout drawn for the first solver design (VRST 1.1 V), this predicted the gain bench's slopes within 2% at tt and within 3.5% at ff_hot. The small-signal gain at the reset level read up to 15% low at ff_hot, where OW sits low at reset and A rises with the signal.
+- The column gain is the slope of the CDS reading against charge over its linear range, up to 30,000 e, as the gain bench fits it. The reading passes the charge-shared cell level through the follower's DC transfer. The small-signal gain at the reset level reads up to 15% low at ff_hot, where OW sits low at reset and A rises with the signal, so the trim decisions use the fitted slope.
 
 VRST is chosen from a transient of the RST release and the first write slot, run on the stand-ins in one ngspice process a corner. The diode level just before SAMPLE0 opens is where every gain is predicted. The release pulls the diode down, and the rising write lines lift it again through MIN's gate-drain capacitance, so at VRST 1.1 V the diode sits 3 to 9 mV above VRST at sampling.
 
@@ -50,7 +50,7 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 | plate_fits | CM against the slot and the kit's least side | inside |
 | trim_span | least ratio of code 0 to code 3 gain against the greatest corner ratio of any one code | greater |
 | trim_step | widest step between codes, as a share of the target | at most 0.12 |
-| trim_window | worst distance of the nearest code's gain from the target | at most 4% |
+| trim_window | worst distance from the target of the code that the trim solver would pick, the nearest among those whose linear range reaches 20,000 e | at most 4% |
 | load_switch_ratio | MW1's W/L over the whole load's at code 3 | at least 4 |
 | min_fault | greatest code-0 gain at tt and ss_cold with one MIN unit removed, where the planted fault must fail the trim window | under the window |
 
@@ -58,10 +58,12 @@ The CDS noise is sqrt 2 of the write terms plus the preset term referred to CM b
 
 ## Result on the current layout
 
-No candidate of the grid holds every condition. The committed design fails headroom and linear_range at ff_hot, and holds the others. The demands pull apart at ss_cold.
+No candidate of the grid holds every condition. The committed design holds all of them but headroom, where full scale at the window's upper edge would use 1.11 of the linear OW span at ss_cold. The demands pull apart at ss_cold.
 
 - Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2 to 2.5.
 - At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.6 V of linear OW span, while designs with A above 2 reach 0.35 to 0.5 V.
 - Full scale at the window's upper edge needs 0.52 to 0.54 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.61 to 0.63 of it to the column. The headroom condition therefore asks for 0.61 to 0.64 V of span.
-- A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading before 20,000 e.
+- A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading of code 0 before 20,000 e.
 - With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover. The planted fault is therefore caught at tt and ss_cold only.
+
+The headroom condition is stricter than the column's linear range, because the follower's gain rises with OW and makes up part of the amplifier's compression. The first solver design (VRST 1.1 V) was drawn and run on the extracted layout. Its predicted gains were 1 to 2% above the gain bench's at every corner and code, and its predicted linear ranges at the bench's codes were 27,200, 16,000 and 29,600 e against 26,667, 16,667 and 30,000 e measured in steps of 1,667 e.
