@@ -28,6 +28,8 @@ signoff runs four benches on the extracted pixel at every corner.
 
 The gain, settling and transient benches first run the gain sweep at the four trim codes, and then run at the code that it chooses at that corner. doc/gain_and_settling.md describes them. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
+`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It takes about 3.5 minutes with an empty build/devices and about 40 s from the cache, on three processes. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
+
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
 
 ## Tools
@@ -50,14 +52,14 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 
 | folder | holds |
 |---|---|
-| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the sizing and trim solvers and the benches |
+| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the loads view, the sizing and trim solvers and the benches |
 | arupix/layout/ | the pixel layout on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
 | arupix/templates/ | jinja2 templates of the pixel schematic and the transient stimulus |
 | benches/ | ngspice decks that the benches run on the extracted pixel |
-| designs/ | sized design files, committed, from which every netlist and layout is rendered |
+| designs/ | sized design files and the loads view they were sized against, committed and generated, from which every netlist and layout is rendered |
 | specs/ | pixel specs in YAML |
 | signoff/ | the signoff configuration, the locked limits files and the pending list |
 | tests/ | pytest tests, their input cases and the planted faults |
-| doc/ | engineering notes: the design review table, the coupling note, the prediction note and the bench note |
+| doc/ | engineering notes: the design review table, the coupling note, the prediction note, the sizing note and the bench note |
 
 build/ holds everything that is generated, the virtual environment and signoff's reports included. It is never committed.
