@@ -59,20 +59,28 @@ def linear_range(charges, outputs, tolerance=LINEAR_TOLERANCE):
     """The largest charge whose every point, in a fit over the points up to that charge only, lies within the
     tolerance of full scale from the line. Full scale is the fitted line's span over those points."""
     charges, outputs = _checked(charges, outputs)
-    best = None
-    for last in range(LEAST_FIT_POINTS - 1, charges.size):
-        upto = charges <= charges[last]
-        if np.unique(charges[upto]).size < 2:
-            continue
-        slope, intercept = line_fit(charges[upto], outputs[upto])
-        full_scale = abs(slope) * (charges[last] - charges[0])
-        residual = np.abs(outputs[upto] - (slope * charges[upto] + intercept))
-        if full_scale > 0 and residual.max() <= tolerance * full_scale:
-            best = Fit(slope, intercept, float(charges[last]))
-    if best is None:
-        slope, intercept = line_fit(charges, outputs)
-        return Fit(slope, intercept, 0.0)
-    return best
+    count = np.arange(1, charges.size + 1)
+
+    # Least-squares lines over every leading run of points at once, from running sums
+    sum_x, sum_y = np.cumsum(charges), np.cumsum(outputs)
+    sum_xx, sum_xy = np.cumsum(charges * charges), np.cumsum(charges * outputs)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x**2)
+        intercept = (sum_y - slope * sum_x) / count
+        residual = np.abs(outputs[None, :] - (slope[:, None] * charges[None, :] + intercept[:, None]))
+    residual[np.triu_indices(charges.size, 1)] = 0.0
+    full_scale = np.abs(slope) * (charges - charges[0])
+
+    # A run must end on the last of the points at its charge, and span two charges.
+    whole = np.append(charges[1:] > charges[:-1], True)
+    fits = (whole & (count >= LEAST_FIT_POINTS) & (full_scale > 0)
+            & (residual.max(axis=1) <= tolerance * full_scale))
+    found = np.flatnonzero(fits)
+    if not found.size:
+        slope_all, intercept_all = line_fit(charges, outputs)
+        return Fit(slope_all, intercept_all, 0.0)
+    last = found[-1]
+    return Fit(float(slope[last]), float(intercept[last]), float(charges[last]))
 
 
 # SWEEP

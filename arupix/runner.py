@@ -57,6 +57,16 @@ def read_limits(limits_path):
         raise ArupixError(f"{path}: not TOML: {error}") from error
 
 
+def binding_bound(limits_path, figure, key):
+    """The min or max of the one binding row of a figure in the limits file."""
+    path = Path(limits_path)
+    rows = [row for row in read_limits(path).get("spec", []) if row.get("figure") == figure
+            and not row.get("stretch", False)]
+    if len(rows) != 1 or not isinstance(rows[0].get(key), (int, float)) or isinstance(rows[0].get(key), bool):
+        raise FieldError(path, "spec", f"needs exactly one binding {figure} row with a {key}")
+    return float(rows[0][key])
+
+
 def load_corners(limits_path):
     path = Path(limits_path)
     data = read_limits(path)

@@ -6,18 +6,19 @@ from pathlib import Path
 import numpy as np
 import yaml
 
+from . import equations
 from .design import parse_design
 from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
-from .equations import EquationError
-from .equations import ELEMENTARY_CHARGE_C
+from .equations import ELEMENTARY_CHARGE_C, EquationError
 from .errors import ArupixError, FieldError
+from .gain import linear_range
 from .layout import technology as tech
 from .layout.templates import nmos_tracks
 from .loads import project_path, read_loads
-from . import equations
 from .predict import Element, Extracted, node_capacitance, predict, write_amplifier
-from .runner import kit_header, load_corners, simulate
+from .runner import binding_bound, kit_header, load_corners, simulate
 from .spec import load_spec
+from .trim import choose
 
 # CANDIDATE GRID
 # Widths and lengths in um, currents in uA. Every geometry of one corner is characterised in one run.
@@ -456,22 +457,9 @@ def signal_sweep(tables, design, extracted, vdd, transfer, pd_v):
 
 
 def linear_extent(charge, output):
-    """Index of the largest point whose fit against charge, over the points up to it only, keeps every point
-    within LINEARITY of the output's swing to it."""
-    x, y = np.asarray(charge, dtype=float), np.asarray(output, dtype=float)
-    count = np.arange(1, len(x) + 1)
-    # Least-squares line over the first n points for every n at once, from running sums
-    sum_x, sum_y = np.cumsum(x), np.cumsum(y)
-    sum_xx, sum_xy = np.cumsum(x * x), np.cumsum(x * y)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        slope = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x**2)
-    offset = (sum_y - slope * sum_x) / count
-    residual = np.abs(y[None, :] - (slope[:, None] * x[None, :] + offset[:, None]))
-    residual[np.triu_indices(len(x), 1)] = 0.0
-    swing = np.abs(y - y[0])
-    fits = (residual.max(axis=1) <= LINEARITY * swing) & (swing > 0) & (count >= 3)
-    found = np.flatnonzero(fits)
-    return int(found[-1]) if len(found) else 0
+    """Index of the last point of the linear range, as the gain bench measures it."""
+    extent = linear_range(charge, output).linear_range
+    return int(np.flatnonzero(np.asarray(charge) <= extent)[-1])
 
 
 def linear_span(charge, ow):
@@ -495,15 +483,31 @@ def column_response(charge, ow, charge_sharing, reads, preset_v):
 
 
 # CONDITIONS
-FULL_SCALE_E = 20000
 GAIN_EDGE = 1.06
 SPAN_USE = 0.85
-NOISE_E = 30
 NOISE_MARGIN = 1.15
 SETTLING_S = 15e-9
-TRIM_WINDOW = 0.12
 WINDOW_ERROR = 0.04
 RATIO_CAP = 10.0
+
+
+@dataclass(frozen=True)
+class SizingLimits:
+    """The specification's bounds that the conditions use."""
+    full_scale_e: float
+    window_pct: float
+    noise_e: float
+
+    @property
+    def window(self):
+        """Width of the trim window as a share of the target."""
+        return 2 * self.window_pct / 100
+
+
+def sizing_limits(limits_path):
+    return SizingLimits(full_scale_e=binding_bound(limits_path, "gain.linear_range_e", "min"),
+                        window_pct=binding_bound(limits_path, "gain.trim_error_pct", "max"),
+                        noise_e=binding_bound(limits_path, "noise.enc_cds_e", "max"))
 
 
 @dataclass(frozen=True)
@@ -520,9 +524,9 @@ def _ratio(value):
     return min(float(value), RATIO_CAP) if math.isfinite(value) else RATIO_CAP
 
 
-def headroom_condition(span_v, target_uv_per_e, charge_sharing, follower_gain):
+def headroom_condition(span_v, target_uv_per_e, charge_sharing, follower_gain, limits):
     """Share of the linear OW span that full scale at the window's upper gain edge uses."""
-    swing = FULL_SCALE_E * target_uv_per_e * GAIN_EDGE * 1e-6 / (charge_sharing * follower_gain)
+    swing = limits.full_scale_e * target_uv_per_e * GAIN_EDGE * 1e-6 / (charge_sharing * follower_gain)
     used = swing / span_v if span_v > 0 else math.inf
     return Condition("headroom", used, SPAN_USE, used <= SPAN_USE, _ratio(SPAN_USE / used) if used > 0 else RATIO_CAP)
 
@@ -531,15 +535,16 @@ def follower_condition(ow_v, floor_v):
     return Condition("follower_floor", ow_v, floor_v, ow_v >= floor_v, _ratio(ow_v / floor_v), "V")
 
 
-def range_condition(linear_range_e):
+def range_condition(linear_range_e, limits):
     """Column linear range at the trim code, the worst corner's."""
-    return Condition("linear_range", linear_range_e, FULL_SCALE_E, linear_range_e >= FULL_SCALE_E,
-                     _ratio(linear_range_e / FULL_SCALE_E), "e")
+    full_scale = limits.full_scale_e
+    return Condition("linear_range", linear_range_e, full_scale, linear_range_e >= full_scale,
+                     _ratio(linear_range_e / full_scale), "e")
 
 
-def noise_condition(span_v, noise_v):
+def noise_condition(span_v, noise_v, limits):
     """Linear span over the CDS noise of the write and preset terms."""
-    least = NOISE_MARGIN * FULL_SCALE_E / NOISE_E
+    least = NOISE_MARGIN * limits.full_scale_e / limits.noise_e
     ratio = span_v / noise_v
     return Condition("span_over_noise", ratio, least, ratio >= least, _ratio(ratio / least))
 
@@ -554,7 +559,7 @@ def plate_condition(w_um, l_um, slot_um, least_side_um):
     return Condition("plate_fits", w_um * l_um, slot_um[0] * slot_um[1], fits, 1.0 if fits else 0.0, "um2")
 
 
-def trim_conditions(gains, target_uv_per_e):
+def trim_conditions(gains, target_uv_per_e, limits):
     """Trim span against the untrimmed corner spread, and the widest step against the window.
 
     gains maps each corner to its four column gains in code order.
@@ -566,22 +571,22 @@ def trim_conditions(gains, target_uv_per_e):
     # Gain ratios compare on a log scale, so that the ratio of ratios reads like the others.
     return [Condition("trim_span", span, spread, span > spread, _ratio(math.log(span) / math.log(spread))
                       if spread > 1 else RATIO_CAP),
-            Condition("trim_step", step, TRIM_WINDOW, step <= TRIM_WINDOW, _ratio(TRIM_WINDOW / step)
+            Condition("trim_step", step, limits.window, step <= limits.window, _ratio(limits.window / step)
                       if step > 0 else 0.0)]
 
 
-def trim_code(codes, target_uv_per_e, ranges=None):
-    """Code whose gain is nearest the target among those whose linear range reaches full scale, as the trim
-    solver picks it, or among all codes when none does. The lower code wins a tie."""
-    eligible = [code for code in range(len(codes)) if ranges is None or ranges[code] >= FULL_SCALE_E]
-    errors = {code: abs(codes[code] / target_uv_per_e - 1) for code in (eligible or range(len(codes)))}
-    return min(errors, key=lambda code: (errors[code], code))
+def trim_code(codes, target_uv_per_e, limits, ranges=None):
+    """The trim solver's pick from the gains in code order, with every code reaching full scale where no
+    ranges are given."""
+    ranges = [math.inf] * len(codes) if ranges is None else ranges
+    return choose({code: (gain, extent) for code, (gain, extent) in enumerate(zip(codes, ranges))},
+                  target_uv_per_e, limits.full_scale_e).code
 
 
-def window_condition(gains, target_uv_per_e, ranges=None):
+def window_condition(gains, target_uv_per_e, limits, ranges=None):
     """Worst distance from the target of the trim code's gain over the corners; ranges maps each corner to the
     linear range of its codes."""
-    worst = max(abs(codes[trim_code(codes, target_uv_per_e, ranges and ranges[name])] / target_uv_per_e - 1)
+    worst = max(abs(codes[trim_code(codes, target_uv_per_e, limits, ranges and ranges[name])] / target_uv_per_e - 1)
                 for name, codes in gains.items())
     return Condition("trim_window", worst * 100, WINDOW_ERROR * 100, worst <= WINDOW_ERROR,
                      _ratio(WINDOW_ERROR / worst) if worst > 0 else RATIO_CAP, "%")
@@ -597,9 +602,9 @@ def load_switch_condition(design_groups):
                      _ratio(ratio / LOAD_SWITCH_RATIO))
 
 
-def fault_condition(units, gain_fault_code0, target_uv_per_e):
+def fault_condition(units, gain_fault_code0, target_uv_per_e, limits):
     """With one MIN unit removed, even code 0 must stay below the window at the fault corners."""
-    edge = target_uv_per_e * (1 - TRIM_WINDOW / 2)
+    edge = target_uv_per_e * (1 - limits.window / 2)
     holds = units >= 2 and gain_fault_code0 < edge
     return Condition("min_fault", gain_fault_code0, edge, holds, _ratio(edge / gain_fault_code0) if holds else
                      min(_ratio(edge / gain_fault_code0), 0.99))
@@ -635,7 +640,7 @@ def _setting(job):
     header = kit_header(spec.kit, corner)
     couplings = read_loads(job.loads_path)["couplings"]
     tables = grid_tables(spec, corner, header, job.cache)
-    return spec, corner, header, couplings, tables
+    return spec, corner, header, couplings, tables, sizing_limits(job.limits_path)
 
 
 def cds_noise_v(figures):
@@ -654,7 +659,7 @@ def screen_corner(job):
     The diode level comes from the release transient at SCREEN_LEVELS_V, fitted over VRST, and the charge
     sharing, follower gain and noise of every code from predict at code SCREEN_CODE.
     """
-    spec, corner, header, couplings, tables = _setting(job)
+    spec, corner, header, couplings, tables, limits = _setting(job)
     vdd = corner.vdd_v
     instances = []
     for input_w, load_l in _geometries():
@@ -699,7 +704,7 @@ def screen_corner(job):
             except SizingError:
                 continue
             gains, ranges = [gain for gain, _ in responses], [extent for _, extent in responses]
-            code = trim_code(gains, spec.column_gain_target_uv_per_e, ranges)
+            code = trim_code(gains, spec.column_gain_target_uv_per_e, limits, ranges)
             entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points], "gains": gains,
                      "ranges": ranges, "linear_range": ranges[code], "fault_gain": fault_gain,
                      "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"],
@@ -715,32 +720,34 @@ def screen_corner(job):
     return corner.name, results, floors
 
 
-def screen_conditions(entries, floors, target):
+def screen_conditions(entries, floors, target, limits):
     """Conditions of one geometry and reset level from the screen's figures at every corner."""
     gains = {name: entry["gains"] for name, entry in entries.items()}
     ranges = {name: entry["ranges"] for name, entry in entries.items()}
     headroom = entries[HEADROOM_CORNER]
-    code = trim_code(headroom["gains"], target, headroom["ranges"])
+    code = trim_code(headroom["gains"], target, limits, headroom["ranges"])
     span = headroom["span"]
     noise_entry = entries[NOISE_CORNER]
-    conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"]),
+    conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"], limits),
                   follower_condition(headroom["ow"][code], min(floors.values())),
-                  noise_condition(span, noise_entry["noise_v"]),
-                  range_condition(min(entry["linear_range"] for entry in entries.values()))]
-    conditions += trim_conditions(gains, target)
-    conditions += [window_condition(gains, target, ranges),
-                   fault_condition(UNITS["MIN"], max(entries[name]["fault_gain"] for name in FAULT_CORNERS), target)]
+                  noise_condition(span, noise_entry["noise_v"], limits),
+                  range_condition(min(entry["linear_range"] for entry in entries.values()), limits)]
+    conditions += trim_conditions(gains, target, limits)
+    conditions += [window_condition(gains, target, limits, ranges),
+                   fault_condition(UNITS["MIN"], max(entries[name]["fault_gain"] for name in FAULT_CORNERS), target,
+                                   limits)]
     return conditions
 
 
-def choose_screened(screens, floors, target):
+def choose_screened(screens, floors, target, limits):
     """(input width, load length, VRST) whose worst condition has the best ratio, the first in grid order on a tie."""
     keys = sorted(set.intersection(*(set(results) for results in screens.values())))
     if not keys:
         raise SizingError("no geometry and reset level has figures at every corner")
     scored = []
     for key in keys:
-        conditions = screen_conditions({name: results[key] for name, results in screens.items()}, floors, target)
+        conditions = screen_conditions({name: results[key] for name, results in screens.items()}, floors, target,
+                                       limits)
         scored.append((worst_ratio(conditions), key, conditions))
     return greatest(scored, lambda item: item[0])
 
@@ -773,7 +780,7 @@ class FinalJob:
 
 def final_corner(final):
     """Exact figures of the chosen geometry and VRST at one corner, for every MS width, sink current and code."""
-    spec, corner, header, couplings, tables = _setting(final.job)
+    spec, corner, header, couplings, tables, limits = _setting(final.job)
     vdd = corner.vdd_v
     variants = [(memory_w, code) for memory_w in MEMORY_WIDTHS_UM for code in CODES]
     instances = []
@@ -809,7 +816,8 @@ def final_corner(final):
             entry |= {name: values[name] for name in ("a", "c_input_f", "charge_sharing", "follower_gain", "ow_v",
                                                       "c_stray_f", "c_cell_f", "write_current_a")}
             if corner.name == HEADROOM_CORNER:
-                entry |= settling(tables, design, extracted, corner, transfers[code], reads, pd, values, spec)
+                entry |= settling(tables, design, extracted, corner, transfers[code], reads, pd, values, spec,
+                                  limits)
             figures[(memory_w, sink, code)] = entry
 
     faults = {}
@@ -833,9 +841,9 @@ def faulted(design):
     return parse_design(data, "faulted candidate")
 
 
-def settling(tables, design, extracted, corner, transfer, reads, pd, values, spec):
+def settling(tables, design, extracted, corner, transfer, reads, pd, values, spec, limits):
     """Write time constant plus Ron CM with OW at the top of the range, full scale at the window's upper edge."""
-    swing = FULL_SCALE_E * spec.column_gain_target_uv_per_e * GAIN_EDGE * 1e-6 / (
+    swing = limits.full_scale_e * spec.column_gain_target_uv_per_e * GAIN_EDGE * 1e-6 / (
         values["charge_sharing"] * values["follower_gain"])
     top_ow = values["ow_v"] + swing
     if not transfer.ow[-1] <= top_ow <= transfer.ow[0]:
@@ -848,38 +856,38 @@ def settling(tables, design, extracted, corner, transfer, reads, pd, values, spe
 
 
 # FINAL CHOICE
-def final_conditions(spec, design, figures, faults, memory_w, sink):
+def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
     """Every condition of one MS width and sink current from the exact corner figures."""
     target = spec.column_gain_target_uv_per_e
     gains = {name: [entries[(memory_w, sink, code)]["column_gain_uv_per_e"] for code in CODES]
              for name, entries in figures.items()}
     ranges = {name: [entries[(memory_w, sink, code)]["linear_range_e"] for code in CODES]
               for name, entries in figures.items()}
-    codes = {name: trim_code(values, target, ranges[name]) for name, values in gains.items()}
+    codes = {name: trim_code(values, target, limits, ranges[name]) for name, values in gains.items()}
     headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
     noise = figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])]
     cm = design.raw["capacitors"]["CM"]
     conditions = [headroom_condition(headroom["span_v"], target, headroom["charge_sharing"],
-                                     headroom["follower_gain"]),
+                                     headroom["follower_gain"], limits),
                   follower_condition(headroom["ow_v"], headroom["floor_v"]),
-                  noise_condition(headroom["span_v"], noise["noise_v"]),
+                  noise_condition(headroom["span_v"], noise["noise_v"], limits),
                   range_condition(min(figures[name][(memory_w, sink, codes[name])]["linear_range_e"]
-                                      for name in figures)),
+                                      for name in figures), limits),
                   settling_condition(headroom["settling_s"]),
                   plate_condition(cm["w_um"], cm["l_um"], SLOT_UM, design.kit.min_mim_side_um)]
-    conditions += trim_conditions(gains, target)
-    conditions += [window_condition(gains, target, ranges), load_switch_condition(design.raw["transistors"]),
+    conditions += trim_conditions(gains, target, limits)
+    conditions += [window_condition(gains, target, limits, ranges), load_switch_condition(design.raw["transistors"]),
                    fault_condition(design.raw["transistors"]["MIN"]["units"],
-                                   max(faults[name][memory_w] for name in FAULT_CORNERS), target)]
+                                   max(faults[name][memory_w] for name in FAULT_CORNERS), target, limits)]
     return conditions, gains, codes
 
 
-def choose_final(spec, input_w, load_l, vrst, figures, faults):
+def choose_final(spec, input_w, load_l, vrst, figures, faults, limits):
     """(MS width, sink current): the least width that settles, then the greatest current whose follower floor
     stays under the reset level at the headroom corner. Without one that holds, the best ratio is taken."""
     def conditions(memory_w, sink):
         design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
-        found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink)
+        found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
         return {condition.name: condition for condition in found}
 
     table = {(memory_w, sink): conditions(memory_w, sink) for memory_w in MEMORY_WIDTHS_UM
@@ -981,6 +989,7 @@ def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="bui
           command=None):
     spec = load_spec(spec_path)
     corners = load_corners(limits_path)
+    limits = sizing_limits(limits_path)
     for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
         if name not in corners:
             raise FieldError(limits_path, "corner", f"no corner named {name}")
@@ -994,17 +1003,17 @@ def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="bui
     for name, results, corner_floors in _pool_map(screen_corner, jobs, processes):
         screens[name] = results
         floors |= corner_floors
-    _, (input_w, load_l, vrst), _ = choose_screened(screens, floors, target)
+    _, (input_w, load_l, vrst), _ = choose_screened(screens, floors, target, limits)
 
     # Exact figures of the choice
     figures, faults = {}, {}
     for name, corner_figures, corner_faults in _pool_map(
             final_corner, [FinalJob(job, input_w, load_l, vrst) for job in jobs], processes):
         figures[name], faults[name] = corner_figures, corner_faults
-    memory_w, sink = choose_final(spec, input_w, load_l, vrst, figures, faults)
+    memory_w, sink = choose_final(spec, input_w, load_l, vrst, figures, faults, limits)
 
     design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
-    conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink)
+    conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
     data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), vrst, codes["tt"])
     predicted = predicted_figures(figures, faults, gains, codes, memory_w, sink)
     command = command or f"arupix size {project_path(spec_path)}"

@@ -2,9 +2,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import ArupixError, FieldError
+from .errors import ArupixError
 from .gain import CODES, measure_sweep
-from .runner import read_limits
+from .runner import binding_bound
 
 
 @dataclass(frozen=True)
@@ -39,13 +39,7 @@ def choose(results, target_uv_per_e, least_range_e):
 
 def least_linear_range(limits_path):
     """The binding linear-range row's minimum, from the limits file."""
-    path = Path(limits_path)
-    data = read_limits(path)
-    rows = [row for row in data.get("spec", []) if row.get("figure") == "gain.linear_range_e"
-            and not row.get("stretch", False)]
-    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
-        raise FieldError(path, "spec", "needs exactly one binding gain.linear_range_e row with a min")
-    return float(rows[0]["min"])
+    return binding_bound(limits_path, "gain.linear_range_e", "min")
 
 
 def trim_sweeps(design, spec, netlist, header, folder, codes=CODES):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 import yaml
 
@@ -5,12 +6,11 @@ from arupix import ROOT
 from arupix.design import load_design
 from arupix.errors import FieldError
 from arupix.loads import measure_loads, read_loads, render_loads
-import numpy as np
-
 from arupix.sizing import (SLOT_UM, Condition, diffusion, fault_condition, follower_condition, greatest,
                            headroom_condition, junction_parameters, least, least_at_least, linear_extent,
                            linear_span, load_switch_condition, noise_condition, plate_condition, range_condition,
-                           settling_condition, solve, trim_code, trim_conditions, window_condition, worst_ratio)
+                           settling_condition, sizing_limits, solve, trim_code, trim_conditions, window_condition,
+                           worst_ratio)
 
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
@@ -19,6 +19,7 @@ DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 CACHE = ROOT / "build" / "devices"
 CASES = ROOT / "tests" / "cases"
 TARGET = 15.5
+BOUNDS = sizing_limits(LIMITS)
 
 
 # REPRODUCTION
@@ -44,9 +45,9 @@ def _swing(share=0.8, gain=0.8):
 
 def test_headroom_at_and_past_85_percent():
     span = _swing() / 0.85
-    assert headroom_condition(span * 1.0001, TARGET, 0.8, 0.8).holds
-    assert not headroom_condition(span * 0.999, TARGET, 0.8, 0.8).holds
-    assert not headroom_condition(0.0, TARGET, 0.8, 0.8).holds
+    assert headroom_condition(span * 1.0001, TARGET, 0.8, 0.8, BOUNDS).holds
+    assert not headroom_condition(span * 0.999, TARGET, 0.8, 0.8, BOUNDS).holds
+    assert not headroom_condition(0.0, TARGET, 0.8, 0.8, BOUNDS).holds
 
 
 def test_follower_floor():
@@ -55,14 +56,14 @@ def test_follower_floor():
 
 
 def test_linear_range_at_20000_e():
-    assert range_condition(20000.0).holds
-    assert not range_condition(19999.0).holds
+    assert range_condition(20000.0, BOUNDS).holds
+    assert not range_condition(19999.0, BOUNDS).holds
 
 
 def test_span_over_noise():
     least_ratio = 1.15 * 20000 / 30
-    assert noise_condition(0.5, 0.5 / least_ratio / 1.0001).holds
-    assert not noise_condition(0.5, 0.5 / least_ratio * 1.001).holds
+    assert noise_condition(0.5, 0.5 / least_ratio / 1.0001, BOUNDS).holds
+    assert not noise_condition(0.5, 0.5 / least_ratio * 1.001, BOUNDS).holds
 
 
 def test_settling_at_15_ns():
@@ -85,30 +86,30 @@ def test_trim_span_against_the_corner_spread():
     # Codes a step of 8% apart span 1.26; corners 1.259 apart hold, 1.26 apart do not.
     spread = 1.08**3
     held = {"tt": _codes(16.0, 1.08), "ss_cold": _codes(16.0 * spread / 1.0005, 1.08)}
-    assert trim_conditions(held, TARGET)[0].holds
+    assert trim_conditions(held, TARGET, BOUNDS)[0].holds
     failing = {"tt": _codes(16.0, 1.08), "ss_cold": _codes(16.0 * spread * 1.0005, 1.08)}
-    assert not trim_conditions(failing, TARGET)[0].holds
+    assert not trim_conditions(failing, TARGET, BOUNDS)[0].holds
 
 
 def test_trim_step_against_the_window():
     step = 0.12 * TARGET
     held = {"tt": [20.0 - code * step * 0.9999 for code in range(4)]}
-    assert trim_conditions(held, TARGET)[1].holds
+    assert trim_conditions(held, TARGET, BOUNDS)[1].holds
     wide = {"tt": [20.0, 20.0 - step * 1.0001, 20.0 - 2 * step, 20.0 - 3 * step]}
-    assert not trim_conditions(wide, TARGET)[1].holds
+    assert not trim_conditions(wide, TARGET, BOUNDS)[1].holds
 
 
 def test_trim_window_with_margin():
-    assert window_condition({"tt": [TARGET * 1.0399, 10.0, 9.0, 8.0]}, TARGET).holds
-    assert not window_condition({"tt": [TARGET * 1.0401, 10.0, 9.0, 8.0]}, TARGET).holds
+    assert window_condition({"tt": [TARGET * 1.0399, 10.0, 9.0, 8.0]}, TARGET, BOUNDS).holds
+    assert not window_condition({"tt": [TARGET * 1.0401, 10.0, 9.0, 8.0]}, TARGET, BOUNDS).holds
     assert not window_condition({"tt": [TARGET, 14.0, 13.0, 12.0], "ff_hot": [TARGET * 0.9599, 14.0, 13.0, 12.0]},
-                                TARGET).holds
+                                TARGET, BOUNDS).holds
 
 
 def test_trim_window_uses_the_codes_that_reach_full_scale():
     gains = {"ff_hot": [TARGET * 1.01, TARGET * 0.95, 13.0, 12.0]}
-    assert window_condition(gains, TARGET).figure == pytest.approx(1.0)
-    assert not window_condition(gains, TARGET, {"ff_hot": [15000, 25000, 25000, 25000]}).holds
+    assert window_condition(gains, TARGET, BOUNDS).figure == pytest.approx(1.0)
+    assert not window_condition(gains, TARGET, BOUNDS, {"ff_hot": [15000, 25000, 25000, 25000]}).holds
 
 
 def _groups(switch_w):
@@ -125,9 +126,9 @@ def test_load_switch_four_times_the_load():
 
 def test_min_fault_beyond_the_trim():
     edge = TARGET * 0.94
-    assert fault_condition(2, edge * 0.999, TARGET).holds
-    assert not fault_condition(2, edge, TARGET).holds
-    assert not fault_condition(1, edge * 0.5, TARGET).holds
+    assert fault_condition(2, edge * 0.999, TARGET, BOUNDS).holds
+    assert not fault_condition(2, edge, TARGET, BOUNDS).holds
+    assert not fault_condition(1, edge * 0.5, TARGET, BOUNDS).holds
 
 
 def test_worst_ratio_is_the_least():
@@ -136,7 +137,12 @@ def test_worst_ratio_is_the_least():
     assert worst_ratio(list(reversed(conditions))) == 0.7
 
 
-# LINEAR EXTENT
+# LIMITS AND LINEAR EXTENT
+def test_limits_come_from_the_limits_file():
+    assert (BOUNDS.full_scale_e, BOUNDS.window_pct, BOUNDS.noise_e) == (20000.0, 6.0, 30.0)
+    assert BOUNDS.window == pytest.approx(0.12)
+
+
 def test_straight_line_is_linear_to_its_end():
     charge = np.linspace(0.0, 30000.0, 31)
     assert linear_extent(charge, 1e-5 * charge) == 30
@@ -173,18 +179,18 @@ def test_least_and_greatest_keep_the_first_on_a_tie():
 
 @pytest.mark.parametrize("codes,expected", [([16.5, 15.4, 14.0, 13.0], 1), ([17.0, 16.0, 15.3, 14.0], 2)])
 def test_trim_code_nearest_the_target(codes, expected):
-    assert trim_code(codes, TARGET) == expected
+    assert trim_code(codes, TARGET, BOUNDS) == expected
 
 
 @pytest.mark.parametrize("codes,ranges,expected", [([15.6, 15.3, 14.0, 13.0], [18000, 25000, 25000, 25000], 1),
                                                    ([17.0, 16.0, 15.4, 14.0], [25000, 25000, 19999, 25000], 1),
                                                    ([15.6, 15.3, 14.0, 13.0], [1000, 1000, 1000, 1000], 0)])
 def test_trim_code_skips_codes_short_of_full_scale(codes, ranges, expected):
-    assert trim_code(codes, TARGET, ranges) == expected
+    assert trim_code(codes, TARGET, BOUNDS, ranges) == expected
 
 
 def test_trim_code_takes_the_lower_code_on_a_tie():
-    assert trim_code([TARGET + 1.0, TARGET - 1.0, 10.0, 9.0], TARGET) == 0
+    assert trim_code([TARGET + 1.0, TARGET - 1.0, 10.0, 9.0], TARGET, BOUNDS) == 0
 
 
 # SPEC AND LOADS FIELDS
