@@ -13,9 +13,11 @@ State of the project
 We have built these parts:
 
 - the spec reader, ``arupix/spec.py``, with its tests in ``tests/test_spec.py``
-- the design file ``designs/faps_sky130.sized.yaml``, sized from ngspice probes of the extracted layout
+- the sizing solver ``arupix size`` and the loads view ``arupix loads``, with their tests in
+  ``tests/test_sizing.py``, and the sized design ``designs/faps_sky130.sized.yaml`` that the solver writes
 - the schematic template
-- the laygo2 layout, with its tests in ``tests/test_layout.py``
+- the laygo2 layout, which follows the sized file's unit counts and sizes, with its tests in
+  ``tests/test_layout.py``
 - the transient proof bench ``benches/transient.sp``, which prints ``ow_preset_v`` and
   ``follower_margin_v`` for R1
 - the coupling measurement ``arupix couplings``, with its tests in ``tests/test_couplings.py``
@@ -23,12 +25,14 @@ We have built these parts:
   equations ``arupix/equations.py``, with their tests in ``tests/test_runner.py``,
   ``tests/test_devices.py`` and ``tests/test_equations.py``
 - the predict bench ``arupix predict``, with its tests in ``tests/test_predict.py``, and the gmb fault
+- the trim solver ``arupix/trim.py`` and the gain and settling benches, with their tests in
+  ``tests/test_trim.py``, ``tests/test_gain.py`` and ``tests/test_settling.py``, and the fault MIN at
+  half width
 - the signoff configuration
 
 These parts are not built yet:
 
-- the sizing solver and the trim solver
-- the gain, noise, settling, droop, pattern, calibration and shifter benches
+- the noise, droop, pattern, calibration and shifter benches
 - the guard-ring check
 - the row driver
 - the SG13G2 pixel
@@ -65,11 +69,18 @@ Findings
        holds about 16,400 e against the 20,000 e row, and the RST release costs up to 3,400 e more.
      - high
      - We budget from the simulated 2% span at ss_cold, with a wide follower at low current, which
-       the design file has as MIR of two 2/0.5 units and a 2 uA column sink. At the upper gain edge 20,000 e may
+       the design file has as MIR of two 2/0.5 units and a 1 uA column sink. At the upper gain edge 20,000 e may
        use at most 85% of the span after the reset step. VRST comes from a transient, and the linear
        range is fitted only over the points up to each charge.
-     - Not built. The gain bench stands on ``faps_sky130:spec:linear_range``, and the span check of
-       the solver on ``arupix:sizing``.
+     - The gain bench fits the linear range as the finding asks, at the code that the trim sweep
+       chooses, and the solver takes VRST from a transient of the RST release and the first write
+       slot. The solver's headroom condition is not met. No candidate of its grid keeps full scale
+       at the upper gain edge within 85% of the linear OW span at ss_cold, and the best uses 110%
+       of it. The column's linear range still meets the row, because the follower makes up part of
+       the compression. In the sign-off run of commit b48e935 it was 21,667 e at ss_cold.
+       ``arupix gain --code 0`` and ``--code 3`` at ss_cold, on signoff's extraction of commit
+       d995f70, whose layout b48e935 keeps, gave 15.31 and 12.53 uV/e, each with 21,667 e. The row ``linear_range`` holds it at every corner, and
+       ``arupix:sizing`` keeps the unmet condition.
    * - R3
      - MW1 is in series with the load at small overdrive and cancels most of the body term. The
        planned gain formula then reads 14% low, while the formula without gmb reads right, so the
@@ -104,17 +115,24 @@ Findings
        re-solving, so the fault is a patch that removes one MIN unit. The trim solver always prints
        its code and trim_error_pct.
      - ``review_problems`` holds the unit count, and ``tests/test_spec.py`` calls it. The fault
-       stands on ``arupix:fault:min_half_width``, the trim solver on ``arupix:trim`` and the row
-       it must fail on ``faps_sky130:spec:trim_window``.
+       ``min_half_width`` is a patch to the sized file. ``tests/test_layout.py`` applies it to a copy
+       and checks that the netlist loses one MIN instance and that the layout changes only inside a
+       box round the input pair. In the sign-off run of commit b48e935 the fault moved the chosen
+       gain at ss_cold to 10.5% from the target, and the row ``trim_window`` failed there. At tt and
+       ff_hot the fault's gain stayed within the window, because Cin falls with MIN's gate. The trim
+       solver's tests in ``tests/test_trim.py`` feed it gains that no code reaches and check that it
+       still chooses and reports.
    * - R6
      - With two base load units the trim steps are 12 to 18%, wider than the 12% window. A corner
        whose gain falls mid-step then misses the window on both neighbouring codes.
      - medium
      - At least four base units, with trim segments of one and two units. The steps are then at
        most 11% and the span reaches 0.76.
-     - ``review_problems`` holds the unit counts, and ``tests/test_spec.py`` calls it. The solver
-       test with gains placed mid-step stands on ``arupix:trim``, and the trim error at every corner
-       on ``faps_sky130:spec:trim_window``.
+     - ``review_problems`` holds the unit counts, and ``tests/test_spec.py`` calls it.
+       ``test_a_target_mid_step_stays_in_the_window`` in ``tests/test_trim.py`` places the target
+       halfway between codes with steps of 11%. The solver's ``trim_step`` and ``trim_span``
+       conditions hold, with the widest step at 7.9% of the target. The row ``trim_window`` holds at
+       every corner, with 3.3, 1.4 and 2.1% at tt, ss_cold and ff_hot.
    * - R7
      - On SG13G2 the n+ diode has no nSD layer, so a check that looks for diodes the sky130 way finds
        none and passes with the ring deleted. A check of geometry alone also passes a closed ring
@@ -152,10 +170,12 @@ Findings
      - medium
      - The amplifier time constant plus Ron CM is held at 15 ns or less there, with memory switches
        1 to 2 um wide whose junctions count in Cstray.
-     - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The switches
-       are now 1 um wide, the narrowest the fix allows, so that they stack four rows apart. The
-       settling bench stands on ``faps_sky130:spec:settling_error``, and the time constant check on
-       ``arupix:sizing``.
+     - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The
+       solver's ``settling`` condition gives 8.6 ns at the top of the range at ss_cold. The settling
+       bench writes full scale at 20,000 e, scaled by the INJ coupling of the corner, so at ss_cold
+       each full-scale cell ends its step at the top of the range. The row ``settling_error`` holds
+       at every corner, with 0.011% at ss_cold. ``test_settling_error_against_a_long_slot`` in
+       ``tests/test_settling.py`` checks the measure against a slot ten times as long.
    * - R11
      - The plan stated the leakage budget as 5 fA, where 7.5 mV on 75 fF over 100 us is 5.6 pA. The
        default gmin then looked far larger than the budget, when it is about a quarter of it.
@@ -236,8 +256,9 @@ Settling moves the other way and is slowest at code 0, so no single code serves 
 The rule is that at each corner the gain sweep chooses the code first. Every other pixel bench then
 runs at that code and prints it.
 
-Status: not built yet. It stands on ``arupix:trim`` and ``faps_sky130:spec:enc_cds``, whose pending
-rows carry the rule.
+Status: fixed for the benches that exist. The gain, settling and transient benches run the gain
+sweep at the four codes first, run at the chosen code and print it. The noise bench is not built
+yet, and the pending row ``faps_sky130:spec:enc_cds`` carries the rule.
 
 Start of the settling write
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -250,5 +271,7 @@ reads about a quarter low.
 The rule is that the measured burst is written directly over the inverse pattern, without reading it
 out. A second burst starts with every cell at 0 V, and the bench reports the worse of the two.
 
-Status: not built yet. It stands on ``faps_sky130:spec:settling_error``, whose pending row carries
-the rule.
+Status: fixed. The settling bench runs three cases, the inverse pattern read out, the inverse
+pattern not read out and every storage node at 0 V, and reports the worst cell of the worst case.
+The case with the nodes at 0 V was the worst at every corner in the sign-off run of commit b48e935,
+and every case stayed under 0.02%.

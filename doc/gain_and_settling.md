@@ -53,3 +53,21 @@ A readout leaves each cell between its level and the preset level, so the read_i
 | gain.linear_range_e | a synthetic clip at 20,000 e, a clip that moves the 20,000 e point off the line, the 2% bound on both sides, and a noisy line in both orders | tests/test_gain.py |
 | gain.trim_code, gain.trim_error_pct | hand values, in both orders, with a code short of the linear range and with no code in reach | tests/test_trim.py |
 | settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold, within 20% | tests/test_settling.py |
+
+## Results
+
+These figures come from `signoff run signoff/faps_sky130.toml` on commit b48e935, in build/signoff/faps_sky130/spec/BENCH/CORNER/command.log. The target gain is 15.5 uV/e.
+
+| corner | gain at codes 0 to 3, uV/e | chosen code | total_uv_per_e | linear_range_e | trim_error_pct | settling error_pct |
+|---|---|---|---|---|---|---|
+| tt | 16.02, 14.82, 13.90, 13.17 | 0 | 16.02 | 30,000 | 3.34 | 0.004 |
+| ss_cold | 15.29, 14.12, 13.23, 12.52 | 0 | 15.29 | 21,667 | 1.37 | 0.011 |
+| ff_hot | 16.07, 15.17, 14.28, 13.56 | 1 | 15.17 | 30,000 | 2.11 | 0.004 |
+
+- The linear range at ss_cold passes by one sweep point. The column output there compresses from 15.6 uV/e per electron at 10,000 e to about 13.7 at 30,000 e.
+- At ff_hot code 0 reaches only 26,667 e, which is why that corner needs code 1.
+- The from_zero case is the worst settling case at every corner. All three cases stay under 0.02%.
+- The INJ coupling that the settling and transient benches measured is 2.82 fF at tt, 3.63 fF at ss_cold and 2.15 fF at ff_hot. The kit model's plate alone gives 2.65 fF at tt, so the MIM corner moves this small plate by +29% and -24%.
+- The transient proof kept step_errors at 0 at every corner, at the chosen codes.
+
+The hand-sized design that preceded the solver had 6,667 e of linear range and 6.7% settling error at ss_cold, and 11.0 to 26.3% trim error, in the sign-off run of commit 3c5014f.

@@ -2,7 +2,7 @@
 
 `arupix size specs/faps_sky130.yaml` chooses the sizes and the bias of the FAPS pixel and writes designs/faps_sky130.sized.yaml, which every netlist and layout is rendered from. The file carries the predicted figures per corner and the figure of every sizing condition, and says whether each condition holds. The command exits with status 1 when one does not, after writing the file, so that a failing design is recorded rather than hidden.
 
-The solver sizes against the wiring of the extracted layout. `arupix loads build/signoff/faps_sky130/spec/transient/tt/cells.spice` reads signoff's extraction and writes designs/faps_sky130.loads.yaml, which holds the wiring capacitance of PD, OW, NL, NI, SF and the storage nodes. Couplings to the supplies and static lines are folded into ground, and so is any coupling under 10 aF. The view must be written again whenever the layout changes.
+The solver sizes against the wiring of the extracted layout. `arupix loads build/signoff/faps_sky130/netlists/faps_pixel.spice --output designs/faps_sky130.loads.yaml` reads signoff's extraction and writes designs/faps_sky130.loads.yaml, which holds the wiring capacitance of PD, OW, NL, NI, SF and the storage nodes. Couplings to the supplies and static lines are folded into ground, and so is any coupling under 10 aF. The view must be written again whenever the layout changes.
 
 ## Stand-in for the extracted pixel
 
