@@ -72,3 +72,5 @@ The gain test of review finding R3 runs the schematic write amplifier at ss_cold
 - The operating point is the reset level with the diode at VRST. The transient proof bench at ff_hot steps 10.3 mV for 1000 e where this prediction gives 12.6 uV/e, so the large-signal write at ff_hot is not yet explained. The gain bench of the sizing work must measure it.
 - ENC covers the write and preset terms only. The readout chain is not in the equations yet.
 - Only sky130A has operating-point names in the tables. SG13G2 has its model header and .spiceinit in the runner, but no tables yet.
+
+The sized design has changed since that run. In the sign-off run of commit b48e935 the worst errors were 4.3% at tt and 4.0% at ff_hot, both on the memory switch noise term. At ss_cold the MIN noise term was 11.9% off, against 3.0% on the earlier design. The new design's MIN works near threshold at ss_cold, and we have not found which part of the noise prediction loses accuracy there.

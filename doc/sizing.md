@@ -64,6 +64,18 @@ No candidate of the grid holds every condition. The committed design holds all o
 - At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.6 V of linear OW span, while designs with A above 2 reach 0.35 to 0.5 V.
 - Full scale at the window's upper edge needs 0.52 to 0.54 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.61 to 0.63 of it to the column. The headroom condition therefore asks for 0.61 to 0.64 V of span.
 - A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading of code 0 before 20,000 e.
-- With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover. The planted fault is therefore caught at tt and ss_cold only.
+- With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover. The solver therefore holds the fault only at tt and ss_cold.
 
 The headroom condition is stricter than the column's linear range, because the follower's gain rises with OW and makes up part of the amplifier's compression. The first solver design (VRST 1.1 V) was drawn and run on the extracted layout. Its predicted gains were 1 to 2% above the gain bench's at every corner and code, and its predicted linear ranges at the bench's codes were 27,200, 16,000 and 29,600 e against 26,667, 16,667 and 30,000 e measured in steps of 1,667 e.
+
+The committed design was run on its own extracted layout in the sign-off run of commit b48e935. The gain bench's figures at the chosen codes came within 2% of the predicted ones.
+
+| corner | predicted gain at the trim code, uV/e | measured | predicted linear range, e | measured |
+|---|---|---|---|---|
+| tt | 15.07 at code 1 | 14.82 at code 1, and 16.02 at code 0, which the bench chose | 29,950 | 30,000 |
+| ss_cold | 15.58 at code 0 | 15.29 | 21,320 | 21,667 |
+| ff_hot | 15.21 at code 1 | 15.17 | 25,000 | 30,000 |
+
+The solver and the bench chose different codes at tt. Both codes lie within the window there, at 2.7% and 3.3%, and the predicted gain of code 0 was 16.30 against 16.02 measured.
+
+The planted fault fared worse than the solver predicted. In the fault check of that run, the faulted pixel's code-0 gain was 14.68 uV/e at tt against the 14.28 predicted, inside the window at 5.3%. The fault was caught at ss_cold alone, where the trim error reached 10.5%.
