@@ -188,6 +188,12 @@ def test_one_input_unit_changes_only_the_input_lines_of_the_netlist(tmp_path):
     def devices(path):
         return [line for line in render_pixel(load_design(path)).splitlines() if not line.startswith("*")]
 
+    def inputs(lines):
+        return [line.split()[1:] for line in lines if line.split()[0].startswith("XMIN")]
+
+    def others(lines):
+        return [line for line in lines if not line.split()[0].startswith("XMIN")]
+
     clean, fault = devices(DESIGN), devices(planted_fault("min_half_width", tmp_path))
-    assert [line.split()[0] for line in clean if line not in fault] == ["XMIN_1"]
-    assert [line for line in fault if line not in clean] == []
+    assert others(clean) == others(fault)
+    assert len(inputs(clean)) == 2 and inputs(fault) == inputs(clean)[:1]

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -61,9 +62,12 @@ def test_cases_start_from_the_opposite_level():
 
 # SECOND SIMULATION
 def test_settling_error_against_a_long_slot(tmp_path):
-    # At ss_cold the full-scale cells of the schematic settle slowly. The error against the DC sweep must
-    # match the error against the same cell written in a slot ten times as long.
-    design, spec = load_design(DESIGN), load_spec(SPEC)
+    # With SAMPLE open after 20 ns the full-scale cells of the schematic at ss_cold are still settling. The
+    # error against the DC sweep must match the error against the same cell written in a slot ten times
+    # as long.
+    design = load_design(DESIGN)
+    spec = load_spec(SPEC)
+    spec = replace(spec, burst=spec.burst | {"sample_fall_ns": spec.burst["sample_rise_ns"] + 20.0})
     header = kit_header(design.kit, load_corners(LIMITS)["ss_cold"])
     netlist = write_pixel(design, tmp_path)
     step_v = 20000.0 * ELEMENTARY_CHARGE_C / (injection_capacitance_ff(design) * 1e-15)

@@ -52,7 +52,7 @@ A readout leaves each cell between its level and the preset level, so the read_i
 | gain.total_uv_per_e | the column gain that the equations predict from the device tables at the reset level, on the schematic at tt, within 8% of the sweep's slope up to 5,000 e | tests/test_gain.py |
 | gain.linear_range_e | a synthetic clip at 20,000 e, a clip that moves the 20,000 e point off the line, the 2% bound on both sides, and a noisy line in both orders | tests/test_gain.py |
 | gain.trim_code, gain.trim_error_pct | hand values, in both orders, with a code short of the linear range and with no code in reach | tests/test_trim.py |
-| settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold, within 20% | tests/test_settling.py |
+| settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold with SAMPLE open after 20 ns, within 20% | tests/test_settling.py |
 
 ## Results
 
