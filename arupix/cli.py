@@ -166,7 +166,7 @@ def gain(arguments):
 
 
 def settling(arguments):
-    from .settling import measure
+    from .settling import measure, worst_case
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)
     results, coupling = measure(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code,
@@ -176,7 +176,7 @@ def settling(arguments):
         print(f"{result.case}_error_pct = {error:.4f}")
         print(f"{result.case}_worst_cell = {cell}")
         print(f"{result.case}_step_mv = {result.step_v * 1e3:.3f}")
-    worst = max(results, key=lambda result: result.worst[1])
+    worst = worst_case(results)
     print(f"worst case {worst.case}, cell {worst.worst[0]}")
     print(f"full_scale_e = {bench.least_range_e:.0f}")
     print(f"injection_coupling_ff = {coupling * 1e15:.4f}")

@@ -30,6 +30,13 @@ class CaseResult:
         return cell, self.errors_pct[cell]
 
 
+def worst_case(results):
+    """The case whose worst cell has the greatest error, the first one on a tie."""
+    if not results:
+        raise SettlingError("no settling case was measured")
+    return max(results, key=lambda result: result.worst[1])
+
+
 def measured_pattern(cells):
     """Alternating zero and full-scale cells, cell 0 at zero."""
     return [index % 2 == 1 for index in range(cells)]

@@ -11,7 +11,8 @@ from arupix.netlist import write_pixel
 from arupix.runner import kit_header, load_corners
 from arupix.benches import injection_capacitance_ff
 from arupix.burst import ELEMENTARY_CHARGE_C, injection_coupling_f
-from arupix.settling import CASES, SettlingError, measure_case, measured_pattern, settling_errors, settling_schedule
+from arupix.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern, settling_errors,
+                             settling_schedule, worst_case)
 from arupix.spec import load_spec
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
@@ -30,6 +31,16 @@ def test_errors_are_shares_of_the_full_scale_step():
     low, _ = settling_errors([1.19, 1.65], [1.2, 1.65], [False, True])
     high, _ = settling_errors([1.21, 1.65], [1.2, 1.65], [False, True])
     assert low == pytest.approx(high)
+
+
+def test_worst_cell_and_worst_case_in_both_orders():
+    assert CaseResult("a", [0.1, 0.7, 0.3], 0.4).worst == (1, 0.7)
+    assert CaseResult("a", [0.3, 0.7, 0.1], 0.4).worst == (1, 0.7)
+    low, high = CaseResult("low", [0.1, 0.2], 0.4), CaseResult("high", [0.5, 0.1], 0.4)
+    assert worst_case([low, high]).case == "high"
+    assert worst_case([high, low]).case == "high"
+    with pytest.raises(SettlingError):
+        worst_case([])
 
 
 def test_garbled_cells_fail():
