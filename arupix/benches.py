@@ -3,10 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
+from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 from .netlist import environment
 
-ELEMENTARY_CHARGE_C = 1.602176634e-19
 INJECTED_ELECTRONS = 1000
 EDGE_NS = 1.0
 

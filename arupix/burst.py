@@ -4,11 +4,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line
+from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 from .predict import probe_netlist
 from .runner import simulate
 
-ELEMENTARY_CHARGE_C = 1.602176634e-19
 COLUMN_LOAD_F = 200e-15
 INJECTION_PROBE_HZ = 1e6
 # Photocurrent pulses are this wide, so that each one lands while no cell samples.

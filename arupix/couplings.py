@@ -2,9 +2,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 
-ELEMENTARY_CHARGE_C = 1.602176634e-19
 STATIC_NETS = ("GND", "VDD", "VRST", "TRIM0", "TRIM1")
 GROUND = "gnd"
 

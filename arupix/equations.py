@@ -8,10 +8,9 @@ import math
 import numpy as np
 import sympy
 
+from .constants import BOLTZMANN_J_PER_K, ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 
-BOLTZMANN_J_PER_K = 1.380649e-23
-ELEMENTARY_CHARGE_C = 1.602176634e-19
 
 # Correlated double sampling subtracts two independent samples.
 CDS_VARIANCE_FACTOR = 2

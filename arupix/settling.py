@@ -3,7 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .burst import ELEMENTARY_CHARGE_C, Schedule, injection_coupling_f, run_schedule
+from .burst import Schedule, injection_coupling_f, run_schedule
+from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 
 PATTERN_HOLD_NS = 200.0

@@ -7,9 +7,10 @@ import numpy as np
 import yaml
 
 from . import equations
+from .constants import ELEMENTARY_CHARGE_C
 from .design import parse_design
 from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
-from .equations import ELEMENTARY_CHARGE_C, EquationError
+from .equations import EquationError
 from .errors import ArupixError, FieldError
 from .gain import linear_range
 from .layout import technology as tech

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.burst import CHARGE_PULSE_NS, ELEMENTARY_CHARGE_C, BurstError, Schedule
+from arupix.burst import CHARGE_PULSE_NS, BurstError, Schedule
+from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
 from arupix.gain import GainError, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule
 from arupix.netlist import write_pixel

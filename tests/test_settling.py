@@ -10,7 +10,8 @@ from arupix.design import load_design
 from arupix.netlist import write_pixel
 from arupix.runner import kit_header, load_corners
 from arupix.benches import injection_capacitance_ff
-from arupix.burst import ELEMENTARY_CHARGE_C, injection_coupling_f
+from arupix.burst import injection_coupling_f
+from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern, settling_errors,
                              settling_schedule, worst_case)
 from arupix.spec import load_spec
