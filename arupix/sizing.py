@@ -14,6 +14,7 @@ from .equations import EquationError
 from .errors import ArupixError, FieldError
 from .gain import linear_range
 from .layout import technology as tech
+from .layout.pixel import CAP_SLOT
 from .layout.templates import nmos_tracks
 from .loads import project_path, read_loads
 from .predict import Element, Extracted, node_capacitance, predict, write_amplifier
@@ -42,8 +43,7 @@ INJECTION_PLATE_UM = (1.0, 1.0)
 UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
 LOAD_SWITCH_RATIO = 4.0
 
-# Storage plate slot of the floorplan, per cell
-SLOT_UM = (8.88, 4.16)
+SLOT_UM = tuple(side / 1000 for side in CAP_SLOT)
 
 
 class SizingError(ArupixError):
@@ -176,6 +176,7 @@ class Candidate:
     @property
     def load_switch_w_um(self):
         return load_switch_width(self.load_l_um)
+
 
 def _transistor(group, w_um, l_um, drain, gate, source, per_cell=False):
     entry = {"units": UNITS[group], "w_um": w_um, "l_um": l_um, "drain": drain, "gate": gate, "source": source}

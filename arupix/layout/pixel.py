@@ -23,6 +23,8 @@ COLUMN_LINES = {"VRST": 1, "GND": 10, "VDD": 34, "COL": 53}
 
 # Memory capacitors: two columns of five on one GND plate, storage-node islands in the channel.
 CAP_COLUMNS_X = (3800, 15880)
+# Largest plate that one cell's place holds, W by L in nm
+CAP_SLOT = (8880, 4160)
 CAP_ROW_PITCH = 5000
 CAP_FIRST_ROW_Y = 420
 NODE_TRACK = 31
@@ -294,9 +296,10 @@ class PixelBuilder:
         if cells > len(SAMPLE_ROWS):
             raise self.error("cells", f"the floorplan holds {len(SAMPLE_ROWS)} cells, not {cells}")
         for capacitor in self.design.capacitors:
-            if capacitor.group == "CM" and (tech.nm(capacitor.w_um) > 8880 or tech.nm(capacitor.l_um) > 4160):
+            if capacitor.group == "CM" and (tech.nm(capacitor.w_um) > CAP_SLOT[0]
+                                            or tech.nm(capacitor.l_um) > CAP_SLOT[1]):
                 raise self.error("capacitors.CM", f"{capacitor.w_um} x {capacitor.l_um} um does not fit the "
-                                                  f"8.88 x 4.16 um cap slot")
+                                                  f"{CAP_SLOT[0] / 1000:g} x {CAP_SLOT[1] / 1000:g} um cap slot")
         for name, count in (("MS", cells), ("MRST", 1)):
             if len(self.group(name)) != count:
                 raise self.error(f"transistors.{name}.units", "the floorplan places one unit per cell" if name == "MS"
