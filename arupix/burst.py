@@ -41,7 +41,10 @@ class Schedule:
             raise BurstError(f"{name}: edge at {time_ns} ns before the one at {edges[-1][0]} ns")
         if edges[-1][1] == level:
             return
-        if time_ns < edges[-1][0] + EDGE_NS and len(edges) > 1:
+        if len(edges) == 1 and time_ns == edges[0][0]:
+            edges[0] = (time_ns, level)
+            return
+        if time_ns < edges[-1][0] + EDGE_NS:
             raise BurstError(f"{name}: edges at {edges[-1][0]} and {time_ns} ns overlap")
         edges.append((time_ns, level))
 

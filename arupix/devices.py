@@ -13,7 +13,7 @@ from .errors import ArupixError
 from .kits import kit_by_name
 from .runner import simulate
 
-TABLE_VERSION = 1
+TABLE_VERSION = 2
 
 # BIAS GRID
 # Steps are finer where the devices of the pixel sit: small VDS for the switches and the positive VGS range.

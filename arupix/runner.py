@@ -17,6 +17,8 @@ SKY130_MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "
 SKY130_RESCAP = {("low", "low"): "res_low__cap_low", ("typical", "typical"): "res_typical__cap_typical",
                  ("high", "high"): "res_high__cap_high"}
 SG13G2_SPICEINIT = "libs.tech/ngspice/.spiceinit"
+# ngspice compatibility modes, as signoff's start-up file sets them for each kit
+KIT_BEHAVIOUR = {"sky130A": "hsa"}
 
 # ngspice reports these on a failed or incomplete run, even with exit status 0
 LOG_FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*"
@@ -28,7 +30,7 @@ class SimulationError(ArupixError):
 
 
 class Ngspice(NGspiceSimulator):
-    # spicelib asks for a compatibility mode by default, which reads the kit models unlike signoff's runs
+    # spicelib's default mode is not signoff's, so the mode is passed per kit on each run
     _compatibility_mode = None
 
 
@@ -180,7 +182,9 @@ def run_deck(folder, kit_name, text, outputs=()):
         raise SimulationError(f"{deck}: the control block must set num_threads=1")
     deck.write_text(text)
     log = folder / "run.log"
-    status = Ngspice.run(deck.resolve(), cwd=folder, exe_log=True)
+    behaviour = KIT_BEHAVIOUR.get(kit.name)
+    switches = ["-D", f"ngbehavior={behaviour}"] if behaviour else []
+    status = Ngspice.run(deck.resolve(), cmd_line_switches=switches, cwd=folder, exe_log=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if status != 0:
         raise SimulationError(f"{deck}: ngspice exited with status {status}; see {log}")

@@ -171,7 +171,7 @@ Findings
      - The amplifier time constant plus Ron CM is held at 15 ns or less there, with memory switches
        1 to 2 um wide whose junctions count in Cstray.
      - ``review_problems`` holds the switch width, and ``tests/test_spec.py`` calls it. The
-       solver's ``settling`` condition gives 8.6 ns at the top of the range at ss_cold. The settling
+       solver's ``settling`` condition gives 8.7 ns at the top of the range at ss_cold. The settling
        bench writes full scale at 20,000 e, scaled by the INJ coupling of the corner, so at ss_cold
        each full-scale cell ends its step at the top of the range. The row ``settling_error`` holds
        at every corner, with 0.011% at ss_cold. ``test_settling_error_against_a_long_slot`` in

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
+from arupix.benches import Line
 from arupix.burst import CHARGE_PULSE_NS, BurstError, Schedule
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
@@ -136,3 +137,14 @@ def test_swept_gain_against_the_predicted_column_gain(tmp_path):
     tables = tables_for(design, extracted, "tt", corner.temp_c, header, CACHE)
     predicted = predict(tables, design, extracted, corner.vdd_v, corner.temp_c)[0]["column_gain_uv_per_e"]
     assert swept == pytest.approx(predicted, rel=0.08)
+
+
+def test_an_edge_at_the_start_sets_the_first_level():
+    # ngspice warns on a PWL whose time points do not rise, so a reset at 0 ns replaces the first level.
+    burst = load_spec(SPEC).burst
+    schedule = Schedule(cells=2, burst=burst)
+    schedule.reset()
+    assert schedule.edges["rst"] == [(0.0, 1), (burst["reset_ns"], 0)]
+    for name, edges in schedule.edges.items():
+        points = Line(name, edges).points()
+        assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])), name

@@ -73,8 +73,8 @@ The committed design was run on its own extracted layout in the sign-off run of 
 | corner | predicted gain at the trim code, uV/e | measured | predicted linear range, e | measured |
 |---|---|---|---|---|
 | tt | 15.07 at code 1 | 14.82 at code 1, and 16.02 at code 0, which the bench chose | 29,950 | 30,000 |
-| ss_cold | 15.58 at code 0 | 15.29 | 21,320 | 21,667 |
-| ff_hot | 15.21 at code 1 | 15.17 | 25,000 | 30,000 |
+| ss_cold | 15.56 at code 0 | 15.29 | 21,320 | 21,667 |
+| ff_hot | 15.20 at code 1 | 15.17 | 25,000 | 30,000 |
 
 The solver and the bench chose different codes at tt. Both codes lie within the window there, at 2.7% and 3.3%, and the predicted gain of code 0 was 16.30 against 16.02 measured.
 
