@@ -79,7 +79,7 @@ Findings
        of it. The column's linear range still meets the row, because the follower makes up part of
        the compression. In the sign-off run of commit b48e935 it was 21,667 e at ss_cold.
        ``arupix gain --code 0`` and ``--code 3`` at ss_cold, on signoff's extraction of commit
-       d995f70, whose layout b48e935 keeps, gave 15.31 and 12.53 uV/e, each with 21,667 e. The row ``linear_range`` holds it at every corner, and
+       da8947c, gave 15.29 and 12.52 uV/e, each with 21,667 e. The row ``linear_range`` holds it at every corner, and
        ``arupix:sizing`` keeps the unmet condition.
    * - R3
      - MW1 is in series with the load at small overdrive and cancels most of the body term. The
