@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ROOT
+from . import project_path
 from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 from .netlist import environment
@@ -66,13 +66,6 @@ def injection_capacitance_ff(design):
     return kit.mim_ff_per_um2 * (plate.w_um + growth) * (plate.l_um + growth)
 
 
-def _project_path(path):
-    path = Path(path)
-    if path.is_absolute() and path.is_relative_to(ROOT):
-        path = path.relative_to(ROOT)
-    return path.as_posix()
-
-
 def transient_stimulus(design, spec, code=None, capacitance_ff=None):
     burst = spec.burst
     cells = design.cells
@@ -133,7 +126,7 @@ def transient_stimulus(design, spec, code=None, capacitance_ff=None):
     preset_share = 1.0 - float(predicted["charge_sharing"])
     least_step_v = 0.5 * spec.column_gain_target_uv_per_e * 1e-6 * INJECTED_ELECTRONS
     code = design.bias["trim_code"] if code is None else code
-    return TransientStimulus(source=_project_path(design.path), spec_source=_project_path(spec.path),
+    return TransientStimulus(source=project_path(design.path), spec_source=project_path(spec.path),
                              vrst_v=float(design.bias["vrst_v"]),
                              column_sink_ua=float(design.bias["column_sink_ua"]),
                              column_sink_w_um=float(design.bias["column_sink_w_um"]),

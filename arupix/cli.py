@@ -62,7 +62,8 @@ def couplings(arguments):
 
 
 def loads(arguments):
-    from .loads import measure_loads, project_path, render_loads
+    from . import project_path
+    from .loads import measure_loads, render_loads
     measured = measure_loads(arguments.netlist, arguments.cell)
     command = f"arupix loads {project_path(arguments.netlist)}"
     text = render_loads(measured, arguments.cell, command)
@@ -76,7 +77,7 @@ def loads(arguments):
 
 def size(arguments):
     import time
-    from .loads import project_path
+    from . import project_path
     from .sizing import solve
     spec = load_spec(arguments.spec)
     stem = Path(arguments.spec).stem

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT
 from .errors import ArupixError, FieldError
 from .predict import read_extracted
 
@@ -65,13 +64,6 @@ def measure_loads(netlist, cell):
                   "couplings": {other: _round(value) for other, value in sorted(entry["couplings"].items(),
                                                                                 key=lambda item: _order(item[0]))}}
             for net, entry in loads.items()}
-
-
-def project_path(path):
-    path = Path(path)
-    if path.is_absolute() and path.is_relative_to(ROOT):
-        path = path.relative_to(ROOT)
-    return path.as_posix()
 
 
 def render_loads(loads, cell, command):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import equations
+from . import equations, project_path
 from .constants import ELEMENTARY_CHARGE_C
 from .design import parse_design
 from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
@@ -16,7 +16,7 @@ from .gain import linear_range
 from .layout import technology as tech
 from .layout.pixel import CAP_SLOT
 from .layout.templates import nmos_tracks
-from .loads import project_path, read_loads
+from .loads import read_loads
 from .predict import Element, Extracted, node_capacitance, predict, write_amplifier
 from .runner import binding_bound, kit_header, load_corners, simulate
 from .spec import load_spec
