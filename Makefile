@@ -1,6 +1,7 @@
 VENV := build/venv
 SPEC := specs/faps_sky130.yaml
 CONFIG := signoff/faps_sky130.toml
+RUN := build/signoff/faps_sky130
 
 .PHONY: build test signoff clean
 
@@ -14,10 +15,14 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q --no-cache-dir -e '.[test]'
 	touch $@
 
+# signoff's output is held back until the cost table is printed, so that its verdict stays the last line.
+# The target fails with signoff, or where the table cannot be made.
 test: build
 	$(VENV)/bin/python -m pytest -q
 	cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) > build/signoff.out 2>&1; status=$$?; \
+	$(VENV)/bin/arupix cost $(RUN) || status=1; \
+	cat build/signoff.out; exit $$status
 
 signoff: build
 	signoff run $(CONFIG)

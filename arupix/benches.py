@@ -153,7 +153,6 @@ def write_transient_stimulus(design, spec, build_dir):
 
 # DECKS AT A TRIM CODE
 STIMULUS_INCLUDE = re.compile(r"(?i)^\s*\.include\s+\S*transient_stimulus\.spice\s*$")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def deck_with_stimulus(deck_path, stimulus_path, header, netlist):
@@ -167,9 +166,3 @@ def deck_with_stimulus(deck_path, stimulus_path, header, netlist):
     if sum(1 for line in lines if STIMULUS_INCLUDE.match(line)) != 1:
         raise ArupixError(f"{deck_path}: needs exactly one .include of transient_stimulus.spice")
     return "\n".join([lines[0], header.rstrip(), f".include {Path(netlist).resolve()}"] + body) + "\n"
-
-
-def printed_figures(log_text):
-    """Every 'name = number' line of a run's log, in order."""
-    return [(match.group(1), float(match.group(2))) for match in map(FIGURE_LINE.match, log_text.splitlines())
-            if match]

@@ -1,6 +1,6 @@
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .benches import write_transient_stimulus
@@ -125,15 +125,23 @@ class PixelBench:
     netlist: str
     header: str
     folder: Path
+    trims: dict = field(default_factory=dict, compare=False, repr=False)
+
+    def trim(self):
+        """The gain sweep at every code at this corner, which the first bench to ask runs for all of them."""
+        from .trim import corner_trim
+        if "result" not in self.trims:
+            result = corner_trim(self.design, self.spec, self.netlist, self.header, self.least_range_e)
+            if result.ran:
+                print(f"trim_sweep_core_seconds = {result.core_seconds:.2f}")
+            self.trims["result"] = result
+        return self.trims["result"]
 
     def code(self, forced):
         """The forced code, or the one that the gain sweep chooses at this corner."""
-        from .trim import trimmed
         if forced is not None:
             return forced
-        choice, _ = trimmed(self.design, self.spec, self.netlist, self.header, self.folder / "trim",
-                            self.least_range_e)
-        return choice.code
+        return self.trim().choice.code
 
 
 def pixel_bench(arguments):
@@ -149,18 +157,24 @@ def pixel_bench(arguments):
 def gain(arguments):
     from .trim import trimmed
     bench = pixel_bench(arguments)
-    codes = CODES if arguments.code is None else (arguments.code,)
-    choice, sweeps = trimmed(bench.design, bench.spec, bench.netlist, bench.header, bench.folder,
-                             bench.least_range_e, codes)
+    if arguments.code is None:
+        result = bench.trim()
+        choice, sweeps = result.choice, result.sweeps
+    else:
+        # A forced code is measured alone in the bench's folder, and the store is left alone.
+        choice, sweeps = trimmed(bench.design, bench.spec, bench.netlist, bench.header, bench.folder,
+                                 bench.least_range_e, (arguments.code,))
     for code, sweep in sweeps.items():
         print(f"code{code}_uv_per_e = {sweep.gain_uv_per_e:.4f}")
         print(f"code{code}_linear_range_e = {sweep.fit.linear_range:.0f}")
+        print(f"code{code}_zero_signal_uv_per_e = {sweep.zero_signal_uv_per_e:.4f}")
     chosen = sweeps[choice.code]
     for charge, output in sorted(zip(chosen.charges, chosen.outputs)):
         print(f"point {charge:.0f} e {output * 1e3:.4f} mV")
     print(f"codes_meeting_range = {choice.candidates}")
     print(f"total_uv_per_e = {chosen.gain_uv_per_e:.4f}")
     print(f"linear_range_e = {chosen.fit.linear_range:.0f}")
+    print(f"zero_signal_uv_per_e = {chosen.zero_signal_uv_per_e:.4f}")
     print(f"trim_code = {choice.code}")
     print(f"trim_error_pct = {choice.error_pct:.4f}")
     return 0
@@ -187,8 +201,9 @@ def settling(arguments):
 
 
 def deck(arguments):
-    from .benches import deck_with_stimulus, printed_figures, render_transient_stimulus
+    from .benches import deck_with_stimulus, render_transient_stimulus
     from .burst import injection_coupling_f
+    from .proof import figures, printed_measures, prove, stimulus_parameters
     from .runner import run_deck
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)
@@ -197,11 +212,16 @@ def deck(arguments):
     stimulus.write_text(render_transient_stimulus(bench.design, bench.spec, code, coupling * 1e15))
     run = run_deck(bench.folder / "deck", bench.design.kit.name,
                    deck_with_stimulus(arguments.deck, stimulus, bench.header, bench.netlist))
-    figures = printed_figures(run.log.read_text(errors="replace"))
-    if not figures:
-        raise ArupixError(f"{run.log}: the deck printed no figure")
-    for name, value in figures:
-        print(f"{name} = {value:.10g}")
+    parameters = stimulus_parameters(stimulus.read_text(), stimulus)
+    measures = printed_measures(run.log.read_text(errors="replace"), run.log, parameters.cells)
+    for name, value in figures(measures, prove(measures, parameters)):
+        print(f"{name} = {value}")
+    return 0
+
+
+def cost(arguments):
+    from .cost import cost_table, find_logs
+    print(cost_table(find_logs(arguments.folder)), end="")
     return 0
 
 
@@ -265,12 +285,23 @@ def main(argv=None):
     add_pixel_bench(commands, "settling", "signoff bench: pulsed-write settling at the chosen trim code", settling)
     add_pixel_bench(commands, "deck", "signoff bench: a transient deck at the chosen trim code", deck)
 
+    cost_parser = commands.add_parser("cost", help="table of the core-minutes of a signoff run's benches")
+    cost_parser.add_argument("folder", help="signoff's run folder, such as build/signoff/faps_sky130")
+    cost_parser.set_defaults(run=cost)
+
+    # Benches print their CPU time as the last figure, for the cost table.
+    benches = {"gain", "settling", "deck", "predict"}
+
     arguments = parser.parse_args(argv)
     try:
-        return arguments.run(arguments)
+        status = arguments.run(arguments)
     except ArupixError as error:
         print(f"arupix: {error}", file=sys.stderr)
         return 2
+    if status == 0 and arguments.command in benches:
+        from .cost import core_seconds
+        print(f"core_seconds = {core_seconds():.2f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ BURSTS = 2
 SWEEP_HOLD_NS = 1000.0
 LINEAR_TOLERANCE = 0.02
 LEAST_FIT_POINTS = 3
+# Noise at zero signal is referred to the input by the slope over this many sweep steps.
+ZERO_SIGNAL_STEPS = 2
 CODES = (0, 1, 2, 3)
 
 
@@ -31,10 +33,15 @@ class Sweep:
     charges: np.ndarray
     outputs: np.ndarray
     fit: Fit
+    step_e: float
 
     @property
     def gain_uv_per_e(self):
         return self.fit.slope * 1e6
+
+    @property
+    def zero_signal_uv_per_e(self):
+        return zero_signal_slope(self.charges, self.outputs, self.step_e) * 1e6
 
 
 def _checked(charges, outputs):
@@ -83,11 +90,34 @@ def linear_range(charges, outputs, tolerance=LINEAR_TOLERANCE):
     return Fit(float(slope[last]), float(intercept[last]), float(charges[last]))
 
 
+def zero_signal_slope(charges, outputs, step_e, steps=ZERO_SIGNAL_STEPS):
+    """Least-squares slope of the points whose charge is at most the given count of sweep steps.
+
+    Each of those steps must hold a point. The slope over the whole linear range reads high where the output
+    expands with signal, so it cannot refer noise at zero signal to the input.
+    """
+    charges, outputs = _checked(charges, outputs)
+    if not (np.isfinite(step_e) and step_e > 0):
+        raise GainError(f"a sweep step of {step_e} e")
+    tolerance = 1e-6 * step_e
+    window = charges <= steps * step_e + tolerance
+    for step in range(1, steps + 1):
+        if not np.any(np.abs(charges[window] - step * step_e) <= tolerance):
+            raise GainError(f"no point at {step * step_e:.0f} e, step {step} of the zero-signal slope")
+    if np.count_nonzero(window) < LEAST_FIT_POINTS:
+        raise GainError(f"{np.count_nonzero(window)} points up to {steps * step_e:.0f} e, at least "
+                        f"{LEAST_FIT_POINTS} are needed for the zero-signal slope")
+    return line_fit(charges[window], outputs[window])[0]
+
+
 # SWEEP
+def sweep_step(cells, bursts=BURSTS, top=SWEEP_TOP_E):
+    return top / (bursts * (cells - 1))
+
+
 def sweep_charges(cells, bursts=BURSTS, top=SWEEP_TOP_E):
     """Charge of each cell in each burst. Cell 0 holds the reset level, and the bursts interleave their steps."""
-    levels = bursts * (cells - 1)
-    step = top / levels
+    step = sweep_step(cells, bursts, top)
     return [[0.0] + [step * (burst + 1 + bursts * (cell - 1)) for cell in range(1, cells)]
             for burst in range(bursts)]
 
@@ -147,4 +177,5 @@ def measure_sweep(design, spec, netlist, header, folder, code):
         points += burst_charges
         outputs += [reading - readings[0] for reading in readings]
     fit = linear_range(points, outputs)
-    return Sweep(code=code, charges=np.asarray(points), outputs=np.asarray(outputs), fit=fit)
+    return Sweep(code=code, charges=np.asarray(points), outputs=np.asarray(outputs), fit=fit,
+                 step_e=sweep_step(design.cells))

@@ -8,10 +8,12 @@ from arupix.benches import Line
 from arupix.burst import CHARGE_PULSE_NS, BurstError, Schedule
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
-from arupix.gain import GainError, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule
+from arupix.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
+                         sweep_step, zero_signal_slope)
 from arupix.netlist import write_pixel
-from arupix.predict import predict, read_extracted, tables_for
-from arupix.runner import kit_header, load_corners
+from arupix.predict import (SIMULATION_OUTPUTS, match_roles, predict, probe_netlist, read_extracted,
+                            simulate_figures, simulation_circuit, simulation_control, tables_for)
+from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
@@ -121,7 +123,62 @@ def test_garbled_points_fail():
         linear_range([0.0, 1.0], [0.0, 1.0])
 
 
+# ZERO-SIGNAL SLOPE
+STEP_E = 30000.0 / 18
+
+
+def test_zero_signal_slope_of_a_line_with_a_clip_above_5000():
+    charges = sweep_points()
+    outputs = 0.003 + clipped(charges, 5500.0)
+    assert zero_signal_slope(charges, outputs, STEP_E) == pytest.approx(GAIN_V_PER_E, rel=1e-9)
+    assert zero_signal_slope(charges[::-1], outputs[::-1], STEP_E) == pytest.approx(GAIN_V_PER_E, rel=1e-9)
+    assert line_fit(charges, outputs)[0] < 0.5 * GAIN_V_PER_E
+    sweep = Sweep(code=0, charges=charges, outputs=outputs, fit=linear_range(charges, outputs), step_e=STEP_E)
+    assert sweep_step(10) == STEP_E
+    assert sweep.zero_signal_uv_per_e == pytest.approx(GAIN_V_PER_E * 1e6, rel=1e-9)
+
+
+def test_zero_signal_slope_needs_its_first_two_steps():
+    charges = sweep_points()
+    outputs = GAIN_V_PER_E * charges
+    for step in (1, 2):
+        kept = ~np.isclose(charges, step * STEP_E)
+        with pytest.raises(GainError, match=f"no point at {step * STEP_E:.0f} e"):
+            zero_signal_slope(charges[kept], outputs[kept], STEP_E)
+    # One zero-signal point and the two steps are the fewest that pass.
+    low = np.isclose(charges, STEP_E) | np.isclose(charges, 2 * STEP_E)
+    one_zero = low | (np.arange(charges.size) == 0)
+    assert zero_signal_slope(charges[one_zero], outputs[one_zero], STEP_E) == pytest.approx(GAIN_V_PER_E)
+    above = charges > 2.5 * STEP_E
+    with pytest.raises(GainError, match="2 points up to 3333 e, at least 3"):
+        zero_signal_slope(charges[low | above], outputs[low | above], STEP_E)
+    with pytest.raises(GainError, match="sweep step"):
+        zero_signal_slope(charges, outputs, math.nan)
+
+
 # SECOND SIMULATION
+@pytest.mark.xfail(strict=True, reason="on the schematic at ff_hot at code 1 the zero-signal slope is 19.72 uV/e "
+                   "against 21.61 uV/e from .ac, 8.8% low; the 1,667 and 3,333 e points alone give 22.0 uV/e, on a "
+                   "line that meets 0 e 7 mV under the 0 e points of cell 0")
+def test_zero_signal_slope_against_the_small_signal_column_gain(tmp_path):
+    # At ff_hot the output expands with signal, so the zero-signal slope of the schematic must agree with
+    # the column gain that the predict bench's .op and .ac give on the same netlist.
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(LIMITS)["ff_hot"]
+    header = kit_header(design.kit, corner)
+    netlist = write_pixel(design, tmp_path)
+    sweep = measure_sweep(design, spec, netlist, header, tmp_path / "sweep", design.bias["trim_code"])
+
+    extracted = read_extracted(netlist, design.cell)
+    probe_path = tmp_path / "probe_cells.spice"
+    probe_cell = probe_netlist(netlist, design.cell, probe_path)
+    circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell)
+    run = simulate(tmp_path / "small_signal", design.kit.name, "small-signal column gain at ff_hot", header, circuit,
+                   simulation_control(corner.vdd_v), SIMULATION_OUTPUTS)
+    small_signal = simulate_figures(run, design, match_roles(design, extracted))["column_gain_uv_per_e"]
+    assert sweep.zero_signal_uv_per_e == pytest.approx(small_signal, rel=0.08)
+
+
 def test_swept_gain_against_the_predicted_column_gain(tmp_path):
     # The sweep's slope over the first points of the schematic at tt must agree with the gain that the
     # equations predict from the device tables at the reset level.

@@ -19,19 +19,34 @@ The sweep reaches 30,000 e in two bursts of ten cells. Cell 0 of each burst hold
 
 The linear range is the largest charge whose every point, in a least-squares fit over the points up to that charge only, lies within 2% of full scale from the line. Full scale is the fitted line's span over those points. gain.total_uv_per_e is the slope of the fit at the linear range. Where no fit passes, the linear range is 0 and the slope is that of the fit over all points.
 
+The zero-signal slope is the least-squares slope of the points up to two sweep steps, which are the 0 e points of both bursts and the points at 1,667 e and 3,333 e. Noise at zero signal must be referred to the input by this slope and not by gain.total_uv_per_e, because the output expands with signal and the fit over the linear range reads high. On the extracted pixel of the last sign-off run at ff_hot, code 1 gives 13.14 uV/e at zero signal and 15.17 uV/e over the linear range, and the predict bench of that run gives a simulated column gain of 12.89 uV/e. A sweep that has no point at either of the two steps, or fewer than three points up to them, fails. The gain bench prints the zero-signal slope at each code and at the chosen code.
+
 ## Trim solver
 
 arupix/trim.py runs the gain sweep at the four codes. It keeps the codes whose linear range meets the binding row, and picks the one nearest the pixel spec's target gain. Where no code meets the linear range, it picks the nearest of all four. A tie goes to the lower code. It always prints trim_code and trim_error_pct, the distance of the chosen gain from the target as a magnitude in percent, and never stops for a gain that no code reaches.
 
-Every pixel bench runs the trim sweep first and then runs at the chosen code, and prints that code.
+Every pixel bench runs at the code that the trim sweep chose at its corner, and prints that code.
 
 | bench | command | figures |
 |---|---|---|
-| gain | `arupix gain` | total_uv_per_e, linear_range_e, trim_code, trim_error_pct, and the gain and linear range at each code |
+| gain | `arupix gain` | total_uv_per_e, linear_range_e, zero_signal_uv_per_e, trim_code, trim_error_pct, and the gain, linear range and zero-signal slope at each code |
 | settling | `arupix settling` | error_pct, the worst cell and step of each case, trim_code |
 | transient | `arupix deck benches/transient.sp` | the proof figures of benches/transient.sp with a stimulus rendered at the chosen code |
 
-`arupix gain --code N` measures one code alone, which the R2 runs use.
+`arupix gain --code N` measures one code alone in the bench's own folder, and leaves the store alone. The R2 runs use it.
+
+### One sweep per corner
+
+The sweep at the four codes runs once for each corner and extracted netlist, and every pixel bench at that corner reads its result. signoff starts all benches at once, so the first bench to ask runs the sweep and the others wait for it.
+
+The result is kept in build/trim/DIGEST/result.json, beside the run folders code0 to code3. DIGEST is a SHA-256 of the extracted netlist, the corner's model header, the sized design file, the spec's burst timing and target gain, the least linear range, the code list and the source of the modules that the sweep runs. These are gain.py, burst.py, trim.py, benches.py, runner.py, predict.py, kits.py and constants.py. signoff hands each bench its own copy of the netlist, and the copies differ in their first comment line, so comment lines are left out of the digest. A change to any input gives a new folder, and old folders stay until `make clean`. The model files that the header includes are not in the digest, so build/trim must be removed when the kit's models change.
+
+- A bench holds an exclusive lock on build/trim/DIGEST/lock while it reads or runs the sweep. A bench that starts during the sweep waits for the lock.
+- A result that is there is read and checked. The digest inside must be the folder's, every code and field must be present and finite, and the stored choice must be the one that its sweeps give. A garbled or stale result fails the bench with its path and is never replaced.
+- A sweep that raises leaves failure.json with its message, and every later bench at that corner fails with it. The folder must be removed to run the sweep again.
+- The result is written to a sibling file and then renamed, so that no bench reads part of it.
+
+Every bench prints core_seconds as its last figure, the CPU seconds of its process and of the ngspice runs that it waited for. The bench that ran the sweep also prints trim_sweep_core_seconds. `arupix cost build/signoff/faps_sky130` reads these from every command.log of a sign-off run and of its faults, and prints the core-minutes of each bench summed over the corners, with the trim sweep in a row of its own. A fault bench keeps its sweep in its own row. A log with no core_seconds line, with two of them, or with a value that does not parse fails the table, as does a run folder without logs. `make test` prints the table before signoff's output, so that the verdict stays the last line.
 
 ## Settling bench
 
@@ -51,8 +66,13 @@ A readout leaves each cell between its level and the preset level, so the read_i
 |---|---|---|
 | gain.total_uv_per_e | the column gain that the equations predict from the device tables at the reset level, on the schematic at tt, within 8% of the sweep's slope up to 5,000 e | tests/test_gain.py |
 | gain.linear_range_e | a synthetic clip at 20,000 e, a clip that moves the 20,000 e point off the line, the 2% bound on both sides, and a noisy line in both orders | tests/test_gain.py |
+| gain.zero_signal_uv_per_e | a synthetic line with a clip above 5,000 e, sweeps short of either step or of three points, and the chosen code's slope with the codes in both orders | tests/test_gain.py, tests/test_trim.py |
+| gain.zero_signal_uv_per_e | the small-signal column gain that the predict bench's .op and .ac give on the schematic at ff_hot, within 8% of the zero-signal slope at the design's trim code | tests/test_gain.py, a listed miss |
 | gain.trim_code, gain.trim_error_pct | hand values, in both orders, with a code short of the linear range and with no code in reach | tests/test_trim.py |
+| the stored sweep | a garbled, a stale and a failed sweep and a missing field, which fail, a result read with the simulation disabled, and two benches started together, which run the sweep once | tests/test_trim.py |
 | settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold with SAMPLE open after 20 ns, within 20% | tests/test_settling.py |
+
+The zero-signal check misses on the schematic. At code 1 the zero-signal slope is 19.72 uV/e against 21.61 uV/e from .ac, 8.8% low. The points at 1,667 e and 3,333 e alone give 22.0 uV/e, on a line that meets 0 e about 7 mV under the 0 e points. The 0 e points are cell 0 of each burst, which every output is referred to, so an offset between cell 0 and the other cells would enter the slope. We have not yet told such an offset apart from a compression of the first step.
 
 ## Results
 
