@@ -200,6 +200,17 @@ def settling(arguments):
     return 0
 
 
+def droop(arguments):
+    from .droop import print_figures, run_bench
+    bench = pixel_bench(arguments)
+    code = bench.code(arguments.code)
+    gain_uv_per_e = bench.trim().sweeps[code].gain_uv_per_e
+    figures = run_bench(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code, gain_uv_per_e,
+                        bench.least_range_e)
+    print_figures(*figures, code, gain_uv_per_e, bench.spec.burst["hold_us"], sys.stdout)
+    return 0
+
+
 def deck(arguments):
     from .benches import deck_with_stimulus, render_transient_stimulus
     from .burst import injection_coupling_f
@@ -283,6 +294,7 @@ def main(argv=None):
 
     add_pixel_bench(commands, "gain", "signoff bench: the gain sweep at each trim code, and the chosen code", gain)
     add_pixel_bench(commands, "settling", "signoff bench: pulsed-write settling at the chosen trim code", settling)
+    add_pixel_bench(commands, "droop", "signoff bench: hold droop of a mid-range and a full-scale cell", droop)
     add_pixel_bench(commands, "deck", "signoff bench: a transient deck at the chosen trim code", deck)
 
     cost_parser = commands.add_parser("cost", help="table of the core-minutes of a signoff run's benches")
@@ -290,7 +302,7 @@ def main(argv=None):
     cost_parser.set_defaults(run=cost)
 
     # Benches print their CPU time as the last figure, for the cost table.
-    benches = {"gain", "settling", "deck", "predict"}
+    benches = {"gain", "settling", "deck", "predict", "droop"}
 
     arguments = parser.parse_args(argv)
     try:
