@@ -109,7 +109,8 @@ def size(arguments):
 def predict(arguments):
     from .predict import environment_value, print_figures, run_bench
     design = load_design(arguments.design)
-    figures = run_bench(design, environment_value("SIGNOFF_NETLIST"), environment_value("SIGNOFF_HEADER"),
+    figures = run_bench(design, load_spec(arguments.spec), environment_value("SIGNOFF_NETLIST"),
+                        environment_value("SIGNOFF_HEADER"),
                         environment_value("SIGNOFF_DIR"), environment_value("SIGNOFF_CORNER"),
                         float(environment_value("SIGNOFF_VDD")), float(environment_value("SIGNOFF_TEMP")),
                         arguments.cache)
@@ -211,6 +212,28 @@ def droop(arguments):
     return 0
 
 
+def noise(arguments):
+    from .noise import print_figures, run_bench
+    from .predict import environment_value
+    bench = pixel_bench(arguments)
+    code = bench.code(arguments.code)
+    slope = bench.trim().sweeps[code].zero_signal_uv_per_e
+    temp_c, vdd = float(environment_value("SIGNOFF_TEMP")), float(environment_value("SIGNOFF_VDD"))
+    result = run_bench(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code, temp_c, vdd)
+    predicted = predicted_enc(bench, code, environment_value("SIGNOFF_CORNER"), vdd, temp_c, arguments.cache)
+    print_figures(result, code, slope, predicted, sys.stdout)
+    return 0
+
+
+def predicted_enc(bench, code, corner_name, vdd, temp_c, cache):
+    """The whole ENC that predict gives at the bench's trim code."""
+    from dataclasses import replace
+    from .predict import prediction
+    design = replace(bench.design, bias=bench.design.bias | {"trim_code": code})
+    figures, _ = prediction(design, bench.spec, bench.netlist, bench.header, corner_name, vdd, temp_c, cache)
+    return figures["enc_total_e"]
+
+
 def deck(arguments):
     from .benches import deck_with_stimulus, render_transient_stimulus
     from .burst import injection_coupling_f
@@ -245,6 +268,8 @@ def add_pixel_bench(commands, name, help_text, run):
     parser.add_argument("--limits", default="signoff/faps_sky130.limits.toml",
                         help="limits file, whose linear range row sets full scale")
     parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code instead of the chosen one")
+    if name == "noise":
+        parser.add_argument("--cache", default="build/devices", help="device table cache of the predicted ENC")
     parser.set_defaults(run=run)
 
 
@@ -289,12 +314,14 @@ def main(argv=None):
 
     predict_parser = commands.add_parser("predict", help="signoff bench: the equations against ngspice on the extracted cell")
     predict_parser.add_argument("design", help="sized design file")
+    predict_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (hold capacitance)")
     predict_parser.add_argument("--cache", default="build/devices", help="device table cache")
     predict_parser.set_defaults(run=predict)
 
     add_pixel_bench(commands, "gain", "signoff bench: the gain sweep at each trim code, and the chosen code", gain)
     add_pixel_bench(commands, "settling", "signoff bench: pulsed-write settling at the chosen trim code", settling)
     add_pixel_bench(commands, "droop", "signoff bench: hold droop of a mid-range and a full-scale cell", droop)
+    add_pixel_bench(commands, "noise", "signoff bench: ENC of zero-signal cell pairs with sampled noise sources", noise)
     add_pixel_bench(commands, "deck", "signoff bench: a transient deck at the chosen trim code", deck)
 
     cost_parser = commands.add_parser("cost", help="table of the core-minutes of a signoff run's benches")
@@ -302,7 +329,7 @@ def main(argv=None):
     cost_parser.set_defaults(run=cost)
 
     # Benches print their CPU time as the last figure, for the cost table.
-    benches = {"gain", "settling", "deck", "predict", "droop"}
+    benches = {"gain", "settling", "deck", "predict", "droop", "noise"}
 
     arguments = parser.parse_args(argv)
     try:

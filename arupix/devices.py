@@ -1,3 +1,4 @@
+import fcntl
 import hashlib
 import json
 import math
@@ -488,6 +489,20 @@ def device_tables(kit_name, corner_name, temp_c, header, transistors, junctions=
     path = folder / f"{key}.npz"
     if path.exists():
         return load_tables(path)
+
+    # Benches of one corner start together and may need the same tables, so the first characterises them
+    # under a lock and the others wait for its file.
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            return load_tables(path)
+        return _characterise_and_save(kit_name, corner_name, temp_c, header, transistors, junctions, diodes,
+                                      capacitors, folder, key, path)
+
+
+def _characterise_and_save(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors, folder,
+                           key, path):
     data = characterise(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors,
                         folder / f"run_{key}")
     meta = {"kit": kit_name, "corner": corner_name, "temp_c": temp_c,

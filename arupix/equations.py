@@ -199,3 +199,87 @@ kt_over_c_v2 = _function(_KT_OVER_C, (TEMPERATURE, CAPACITANCE))
 enc_e = _function(_ENC, (V2_WRITE, V2_PRESET, PRESET_WEIGHT, SHARE, A_GAIN, C_INPUT))
 enc_e.__doc__ = ("Input-referred noise in electrons of a CDS pair from the write and preset terms; preset_weight is 1 "
                  "when the preset level stays in the reading and 0 when the first column sample removes it.")
+
+
+# COLUMN
+# sf between the follower and the row switch, and the column line col. ow and every gate but the sink's are AC
+# ground. Noise currents flow from drain to source through each device.
+def _column_network():
+    vsf, vcol, itest = sympy.symbols("v_sf v_col i_test")
+    noise = sympy.symbols("i_follower i_row_select i_sink")
+    follower = _channel_current(*FOLLOWER, 0, 0, vsf) + noise[0]
+    row_select = _channel_current(*ROW_SELECT, 0, vsf, vcol) + noise[1]
+    sink = SINK_GDS * vcol + noise[2]
+    solution = sympy.solve([sympy.Eq(follower, row_select), sympy.Eq(row_select + itest, sink)], [vsf, vcol],
+                           dict=True)[0]
+    resistance = sympy.diff(solution[vcol], itest)
+    # Each noise current as a Norton current at col
+    transfers = [sympy.simplify(sympy.diff(solution[vcol], source) / resistance) for source in noise]
+    return sympy.simplify(1 / resistance), transfers
+
+
+_COLUMN_CONDUCTANCE, _COLUMN_TRANSFERS = _column_network()
+
+# The reference device is diode-connected, so its noise current moves the sink's gate by 1 / (gm + gds).
+GM_SINK, GM_REFERENCE, GDS_REFERENCE = sympy.symbols("gm_sink_s gm_sink_reference_s gds_sink_reference_s",
+                                                     positive=True)
+_REFERENCE_TRANSFER = GM_SINK / (GM_REFERENCE + GDS_REFERENCE)
+
+
+# COLUMN SAMPLING
+# The write sampling network with col in place of ow, the sampler in place of the memory switch and the hold
+# capacitor in place of CM.
+G_COLUMN, C_COLUMN, G_SAMPLER, C_HOLD = sympy.symbols("g_column_s c_column_f g_sampler_s c_hold_f", positive=True)
+S_COLUMN, S_SAMPLER = sympy.symbols("s_column_a2_per_hz s_sampler_a2_per_hz", positive=True)
+_HOLD_NETWORK = {G_OUT: G_COLUMN, C_STRAY: C_COLUMN, G_SWITCH: G_SAMPLER, C_CELL: C_HOLD}
+_COLUMN_VARIANCE = _AMPLIFIER_VARIANCE.subs(_HOLD_NETWORK | {S_OW: S_COLUMN}, simultaneous=True)
+_SAMPLER_VARIANCE = _SWITCH_VARIANCE.subs(_HOLD_NETWORK | {S_SWITCH: S_SAMPLER}, simultaneous=True)
+
+# A reading is the second held sample less (1 - share_design) of the first, and the two are independent.
+SHARE_DESIGN = sympy.Symbol("charge_sharing_design", positive=True)
+V2_FIRST, V2_SECOND = sympy.symbols("v2_first_v2 v2_second_v2", nonnegative=True)
+_READING_VARIANCE = V2_SECOND + (1 - SHARE_DESIGN)**2 * V2_FIRST
+
+
+# WHOLE ENC
+# The RST release freezes kT over the diode node's capacitance, which A carries to ow and CM. Both cells of a CDS
+# pair hold the same reset level, so its weight after CDS is zero.
+RESET_CDS_WEIGHT = 0
+C_DIODE = sympy.Symbol("c_diode_f", positive=True)
+V2_RESET, RESET_WEIGHT, V2_READOUT = sympy.symbols("v2_reset_v2 reset_weight v2_readout_v2", nonnegative=True)
+_RESET_VARIANCE = A_GAIN**2 * BOLTZMANN_J_PER_K * TEMPERATURE / C_DIODE
+
+# The cell level reaches ow by share and the preset level by 1 - share, and the first sample takes away
+# 1 - share_design of the preset level. The rest is referred to CM by share.
+_PRESET_RESIDUAL = ((SHARE_DESIGN - SHARE) / SHARE)**2 * V2_PRESET
+
+_ENC_TOTAL = sympy.sqrt(CDS_VARIANCE_FACTOR * (
+    V2_WRITE + RESET_WEIGHT * V2_RESET + _PRESET_RESIDUAL + V2_READOUT / (FOLLOWER_GAIN_SYMBOL * SHARE)**2)) / (
+    A_GAIN * ELEMENTARY_CHARGE_C / C_INPUT)
+
+column_conductance = _function(_COLUMN_CONDUCTANCE, FOLLOWER_SYMBOLS)
+column_conductance.__doc__ = "Conductance at COL in S, through the row switch and the follower, with the sink's gds."
+COLUMN_ROLES = ("follower", "row_select", "sink")
+column_transfers = {role: _function(transfer, FOLLOWER_SYMBOLS) for role, transfer in zip(COLUMN_ROLES,
+                                                                                           _COLUMN_TRANSFERS)}
+reference_transfer = _function(_REFERENCE_TRANSFER, (GM_SINK, GM_REFERENCE, GDS_REFERENCE))
+reference_transfer.__doc__ = "Sink current over the reference device's noise current."
+
+HOLD_SYMBOLS = (G_COLUMN, C_COLUMN, G_SAMPLER, C_HOLD)
+column_variance_v2 = _function(_COLUMN_VARIANCE, HOLD_SYMBOLS + (S_COLUMN,))
+column_variance_v2.__doc__ = "Variance in V2 held on a hold capacitor from a white current density at COL."
+sampler_variance_v2 = _function(_SAMPLER_VARIANCE, HOLD_SYMBOLS + (S_SAMPLER,))
+sampler_variance_v2.__doc__ = "Variance in V2 held on a hold capacitor from the sampler's own channel noise."
+held_variance_v2 = _function(_COLUMN_VARIANCE + _SAMPLER_VARIANCE, HOLD_SYMBOLS + (S_COLUMN, S_SAMPLER))
+held_variance_v2.__doc__ = "Variance in V2 of one held column sample, from COL and from its sampler."
+reading_variance_v2 = _function(_READING_VARIANCE, (V2_FIRST, V2_SECOND, SHARE_DESIGN))
+reading_variance_v2.__doc__ = "Readout variance in V2 of one reading, second - (1 - share_design) first."
+
+reset_variance_v2 = _function(_RESET_VARIANCE, (A_GAIN, TEMPERATURE, C_DIODE))
+reset_variance_v2.__doc__ = "Variance in V2 on ow and CM of the diode level frozen by the RST release."
+preset_residual_v2 = _function(_PRESET_RESIDUAL, (V2_PRESET, SHARE_DESIGN, SHARE))
+preset_residual_v2.__doc__ = "Variance in V2 referred to CM of the preset level that the first sample leaves."
+enc_total_e = _function(_ENC_TOTAL, (V2_WRITE, V2_RESET, RESET_WEIGHT, V2_PRESET, SHARE_DESIGN, V2_READOUT, SHARE,
+                                     FOLLOWER_GAIN_SYMBOL, A_GAIN, C_INPUT))
+enc_total_e.__doc__ = ("Input-referred noise in electrons of a CDS pair from the write, reset, preset residual and "
+                       "readout terms; v2_write_v2 is on CM and v2_readout_v2 is one reading at COL.")

@@ -28,6 +28,10 @@ PROBED = ("pd", "ow", "nl", "ni", "sf", "s0")
 
 COMPARED = ("a", "f0_hz", "gq", "input_noise_v2", "load_noise_v2", "memory_noise_v2", "column_gain_uv_per_e")
 
+# Roles in triode at their operating point. The whole ENC takes their noise as 4kT gds, as the noise bench does,
+# and the other roles take the kit's density.
+TRIODE_ROLES = ("input_switch", "load_switch", "memory_switch", "row_select", "sampler")
+
 
 class PredictError(ArupixError):
     pass
@@ -208,6 +212,22 @@ def _sink_unit(tables, design):
     return Unit(tables.transistor(geometry.w_um, geometry.l_um), 1)
 
 
+@dataclass(frozen=True)
+class Column:
+    """The noise bench's column: its load, each hold capacitor and the sampler switch."""
+    load_f: float
+    hold_f: float
+    sampler: Geometry
+
+
+def bench_column(spec):
+    # burst and noise import this module, so their values are read when a column is built.
+    from .burst import COLUMN_LOAD_F
+    from .noise import SAMPLER_L_UM, SAMPLER_W_UM
+    return Column(COLUMN_LOAD_F, float(spec.column["hold_capacitance_ff"]) * 1e-15,
+                  Geometry(SAMPLER_W_UM, SAMPLER_L_UM))
+
+
 def solve_write(tables, design, vdd):
     """Node voltages of the write amplifier at the reset level, with both write lines at VDD."""
     vrst = float(design.bias["vrst_v"])
@@ -363,7 +383,14 @@ def write_amplifier(tables, design, vdd, write=None):
     return write, devices, amplifier
 
 
-def predict(tables, design, extracted, vdd, temp_c, write=None, read=None):
+def bench_density(role, values, temp_k):
+    """A role's channel noise density in A2/Hz as the noise bench sizes it."""
+    if role in TRIODE_ROLES:
+        return 4 * equations.BOLTZMANN_J_PER_K * temp_k * values["gds"]
+    return values["noise"]
+
+
+def predict(tables, design, extracted, column, vdd, temp_c, write=None, read=None):
     write, devices, amplifier = write_amplifier(tables, design, vdd, write)
     pd, nl, ni, ow = write["pd"], write["nl"], write["ni"], write["ow"]
     matched = match_roles(design, extracted)
@@ -410,19 +437,23 @@ def predict(tables, design, extracted, vdd, temp_c, write=None, read=None):
         feedback = 1.0 - node_capacitance(tables, design, extracted, "pd", write_voltages, gains) / c_diode_node
         g_sampling[role] = g_out * (1.0 + a * feedback)
 
-    # Sampled noise of each device group on CM
+    # Sampled noise of each device group on CM, once with the kit's densities, which .noise reads, and once as
+    # the noise bench sizes its sources
     temp_k = temp_c + ZERO_CELSIUS_K
     network = {"c_stray_f": c_stray, "g_switch_s": g_switch, "c_cell_f": c_cell}
-    noise = {}
+    noise, total = {}, {}
     for role, values in (("input", input_device), ("input_switch", input_switch), ("load_switch", load_switch),
                          ("load", load)):
-        density = values["noise"] * equations.noise_transfers[role](**amplifier) ** 2
+        transfer = equations.noise_transfers[role](**amplifier) ** 2
         conductance = g_sampling["input" if role == "input" else "output"]
-        noise[role] = equations.amplifier_variance_v2(**network, g_out_s=conductance, s_ow_a2_per_hz=density)
-        noise[f"{role}_preset"] = equations.preset_variance_v2(g_out_s=conductance, c_stray_f=c_stray,
-                                                               s_ow_a2_per_hz=density)
-    noise["memory_switch"] = equations.switch_variance_v2(**network, g_out_s=g_sampling["output"],
-                                                          s_switch_a2_per_hz=switch["noise"])
+        for terms, own in ((noise, values["noise"]), (total, bench_density(role, values, temp_k))):
+            terms[role] = equations.amplifier_variance_v2(**network, g_out_s=conductance,
+                                                          s_ow_a2_per_hz=own * transfer)
+            terms[f"{role}_preset"] = equations.preset_variance_v2(g_out_s=conductance, c_stray_f=c_stray,
+                                                                   s_ow_a2_per_hz=own * transfer)
+    for terms, own in ((noise, switch["noise"]), (total, bench_density("memory_switch", switch, temp_k))):
+        terms["memory_switch"] = equations.switch_variance_v2(**network, g_out_s=g_sampling["output"],
+                                                              s_switch_a2_per_hz=own)
 
     # Read: follower, and the charge shared between CM and ow
     read = read or solve_read(tables, design, vdd, ow)
@@ -445,6 +476,27 @@ def predict(tables, design, extracted, vdd, temp_c, write=None, read=None):
     c_memory = c_total_read - c_stray_read
     share = equations.charge_sharing(c_cell_f=c_memory, c_stray_read_f=c_stray_read)
 
+    # Readout: follower, row switch and sink noise at col, held on a hold capacitor through its sampler. With no
+    # charge written ow sits at the preset level for both samples, so one operating point serves both.
+    reference = _small_signal(_sink_unit(tables, design), read["sink_gate"], read["sink_gate"], 0.0)
+    sampler = Unit(tables.transistor(column.sampler.w_um, column.sampler.l_um), 1).small_signal(
+        vdd - read["col"], 0.0, read["col"])
+    c_column = (column.load_f + node_capacitance(tables, design, extracted, "col", read_voltages, {"col": 1.0})
+                + sink["cdd"] + sink["cgdo"] + sampler["cdd"] + sampler["cgdo"])
+    c_hold = column.hold_f + sampler["css"] + sampler["cgso"]
+    g_column = equations.column_conductance(**follower_values)
+    reference_gain = equations.reference_transfer(gm_sink_s=sink["gm"], gm_sink_reference_s=reference["gm"],
+                                                  gds_sink_reference_s=reference["gds"])
+    column_densities = {"follower": bench_density("follower", follower, temp_k),
+                        "row_select": bench_density("row_select", row_select, temp_k),
+                        "sink": (bench_density("sink", sink, temp_k)
+                                 + bench_density("sink_reference", reference, temp_k) * reference_gain ** 2)}
+    s_column = sum(density * equations.column_transfers[role](**follower_values) ** 2
+                   for role, density in column_densities.items())
+    held = equations.held_variance_v2(g_column_s=g_column, c_column_f=c_column, g_sampler_s=sampler["gds"],
+                                      c_hold_f=c_hold, s_column_a2_per_hz=s_column,
+                                      s_sampler_a2_per_hz=bench_density("sampler", sampler, temp_k))
+
     # f0 is the open-loop transfer from the diode, so it takes the output conductance without the feedback.
     figures = {
         "a": a, "f0_hz": equations.f0_hz(**network, g_out_s=g_out),
@@ -463,7 +515,33 @@ def predict(tables, design, extracted, vdd, temp_c, write=None, read=None):
     figures["enc_write_e"] = equations.enc_e(v2_write_v2=v2_write, v2_preset_v2=v2_preset, preset_weight=0.0,
                                              charge_sharing=share, a=a, c_input_f=c_input)
     figures["kt_over_cm_v2"] = equations.kt_over_c_v2(temperature_k=temp_k, capacitance_f=c_cell)
+
+    # Terms of the whole ENC
+    figures["total_write_noise_v2"] = sum(total[role] for role in ("input", "input_switch", "load_switch", "load",
+                                                                    "memory_switch"))
+    figures["total_preset_noise_v2"] = sum(total[f"{role}_preset"] for role in ("input", "input_switch",
+                                                                                 "load_switch", "load"))
+    figures["reset_noise_v2"] = equations.reset_variance_v2(a=a, temperature_k=temp_k, c_diode_f=c_diode_node)
+    figures["held_noise_v2"] = held
+    figures |= {"c_diode_f": c_diode_node, "g_column_s": g_column, "c_column_f": c_column,
+                "g_sampler_s": sampler["gds"], "c_hold_f": c_hold, "column_noise_a2_per_hz": s_column}
     return figures, matched
+
+
+def whole_noise(figures, share_design):
+    """The readout of one reading, the preset residual on CM and the whole ENC of a CDS pair, from predict's
+    figures and the charge sharing that the readings subtract with."""
+    readout = equations.reading_variance_v2(v2_first_v2=figures["held_noise_v2"],
+                                            v2_second_v2=figures["held_noise_v2"], charge_sharing_design=share_design)
+    residual = equations.preset_residual_v2(v2_preset_v2=figures["total_preset_noise_v2"],
+                                            charge_sharing_design=share_design,
+                                            charge_sharing=figures["charge_sharing"])
+    enc = equations.enc_total_e(v2_write_v2=figures["total_write_noise_v2"], v2_reset_v2=figures["reset_noise_v2"],
+                                reset_weight=equations.RESET_CDS_WEIGHT, v2_preset_v2=figures["total_preset_noise_v2"],
+                                charge_sharing_design=share_design, v2_readout_v2=readout,
+                                charge_sharing=figures["charge_sharing"], follower_gain=figures["follower_gain"],
+                                a=figures["a"], c_input_f=figures["c_input_f"])
+    return {"readout_noise_v2": readout, "preset_residual_noise_v2": residual, "enc_total_e": enc}
 
 
 # SIMULATION OF THE EXTRACTED CELL
@@ -643,11 +721,11 @@ def compare(predicted, simulated):
 
 
 # BENCH
-def tables_for(design, extracted, corner_name, temp_c, header, cache):
+def tables_for(design, extracted, column, corner_name, temp_c, header, cache):
     groups = design.raw["transistors"]
     geometries = {Geometry(entry["w_um"], entry["l_um"]) for entry in groups.values()}
-    geometries.add(_sink_geometry(design))
-    junctions = _junctions_needed(extracted, set(PROBED))
+    geometries |= {_sink_geometry(design), column.sampler}
+    junctions = _junctions_needed(extracted, set(PROBED) | {"col"})
     capacitors = {Plate(element.parameters["w"], element.parameters["l"]) for element in extracted.elements
                   if element.model == design.kit.mim}
     diodes = {Plate(element.parameters["area"], element.parameters["perim"]) for element in extracted.elements
@@ -656,11 +734,27 @@ def tables_for(design, extracted, corner_name, temp_c, header, cache):
                          cache=cache)
 
 
-def run_bench(design, netlist, header_path, folder, corner_name, vdd, temp_c, cache):
-    header = Path(header_path).read_text()
+def check_kit(design, spec):
+    if spec.kit.name != design.kit.name:
+        raise PredictError(f"{spec.path}: field 'kit': {spec.kit.name} differs from the design's {design.kit.name}")
+
+
+def prediction(design, spec, netlist, header, corner_name, vdd, temp_c, cache):
+    """predict's figures of the extracted pixel at the design's trim code, with the whole ENC."""
+    # gain imports this module through burst, so preset_share is read at run time.
+    from .gain import preset_share
+    check_kit(design, spec)
+    column = bench_column(spec)
     extracted = read_extracted(netlist, design.cell)
-    tables = tables_for(design, extracted, corner_name, temp_c, header, cache)
-    predicted, matched = predict(tables, design, extracted, vdd, temp_c)
+    tables = tables_for(design, extracted, column, corner_name, temp_c, header, cache)
+    predicted, matched = predict(tables, design, extracted, column, vdd, temp_c)
+    return predicted | whole_noise(predicted, 1.0 - preset_share(design)), matched
+
+
+def run_bench(design, spec, netlist, header_path, folder, corner_name, vdd, temp_c, cache):
+    check_kit(design, spec)
+    header = Path(header_path).read_text()
+    predicted, matched = prediction(design, spec, netlist, header, corner_name, vdd, temp_c, cache)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -17,7 +17,7 @@ from .layout import technology as tech
 from .layout.pixel import CAP_SLOT
 from .layout.templates import nmos_tracks
 from .loads import read_loads
-from .predict import Element, Extracted, node_capacitance, predict, write_amplifier
+from .predict import Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier
 from .runner import binding_bound, kit_header, load_corners, simulate
 from .spec import load_spec
 from .trim import choose
@@ -140,8 +140,9 @@ def grid_junctions():
 def grid_tables(spec, corner, header, cache):
     diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
     plates = [Plate(*SLOT_UM), Plate(*INJECTION_PLATE_UM)]
-    return device_tables(spec.kit.name, corner.name, corner.temp_c, header, grid_geometries(), grid_junctions(),
-                         diodes, plates, cache=cache)
+    geometries = grid_geometries() + [bench_column(spec).sampler]
+    return device_tables(spec.kit.name, corner.name, corner.temp_c, header, geometries, grid_junctions(), diodes,
+                         plates, cache=cache)
 
 
 # EXTRACTED STAND-IN
@@ -411,11 +412,12 @@ def write_point(transfer, pd_v):
     return point
 
 
-def small_signal(tables, design, extracted, corner, transfer, reads, pd_v):
+def small_signal(tables, design, extracted, column, corner, transfer, reads, pd_v):
     """predict's figures with the diode at pd_v, from the solver's own operating points."""
     write = write_point(transfer, pd_v)
     level = replace(design, bias=design.bias | {"vrst_v": pd_v})
-    figures, _ = predict(tables, level, extracted, corner.vdd_v, corner.temp_c, write, reads.at(write["ow"]))
+    figures, _ = predict(tables, level, extracted, column, corner.vdd_v, corner.temp_c, write,
+                         reads.at(write["ow"]))
     return figures
 
 
@@ -467,6 +469,11 @@ def linear_extent(charge, output):
 def linear_span(charge, ow):
     """OW swing over the linear extent of the write amplifier."""
     return float(ow[linear_extent(charge, ow)] - ow[0])
+
+
+def linear_span_e(charge, ow):
+    """Charge in electrons at the end of the linear extent of the write amplifier."""
+    return float(charge[linear_extent(charge, ow)] / ELEMENTARY_CHARGE_C)
 
 
 def column_response(charge, ow, charge_sharing, reads, preset_v):
@@ -544,10 +551,10 @@ def range_condition(linear_range_e, limits):
                      _ratio(linear_range_e / full_scale), "e")
 
 
-def noise_condition(span_v, noise_v, limits):
-    """Linear span over the CDS noise of the write and preset terms."""
+def noise_condition(span_e, enc_e, limits):
+    """Linear span of the write amplifier over the whole ENC of a CDS pair, both in electrons."""
     least = NOISE_MARGIN * limits.full_scale_e / limits.noise_e
-    ratio = span_v / noise_v
+    ratio = span_e / enc_e
     return Condition("span_over_noise", ratio, least, ratio >= least, _ratio(ratio / least))
 
 
@@ -645,10 +652,15 @@ def _setting(job):
     return spec, corner, header, couplings, tables, sizing_limits(job.limits_path)
 
 
-def cds_noise_v(figures):
-    """CDS noise referred to CM of the write and preset terms, with the preset level left in the reading."""
-    preset_share = (1 - figures["charge_sharing"]) / figures["charge_sharing"]
-    return math.sqrt(2 * (figures["write_noise_v2"] + preset_share**2 * figures["preset_noise_v2"]))
+# predict's figures that the whole ENC is formed from
+NOISE_FIGURES = ("total_write_noise_v2", "total_preset_noise_v2", "reset_noise_v2", "held_noise_v2",
+                 "charge_sharing", "follower_gain", "a", "c_input_f")
+
+
+def corner_enc_e(entry, share_design):
+    """The whole ENC of a CDS pair at a corner, with the readings subtracting the preset by the design's charge
+    sharing, which is the typical corner's at its trim code."""
+    return whole_noise(entry, share_design)["enc_total_e"]
 
 
 def _geometries():
@@ -663,6 +675,7 @@ def screen_corner(job):
     """
     spec, corner, header, couplings, tables, limits = _setting(job)
     vdd = corner.vdd_v
+    column = bench_column(spec)
     instances = []
     for input_w, load_l in _geometries():
         for level in SCREEN_LEVELS_V:
@@ -686,8 +699,8 @@ def screen_corner(job):
             pd = float(vrst + np.polyval(fit, vrst))
             try:
                 points = [transfer.at(pd) for transfer in transfers]
-                figures = small_signal(tables, design, stand_in(design, couplings), corner, transfers[SCREEN_CODE],
-                                       reads, pd)
+                figures = small_signal(tables, design, stand_in(design, couplings), column, corner,
+                                       transfers[SCREEN_CODE], reads, pd)
             except (SizingError, TableError, EquationError):
                 # A reset level off the transfer or the characterised grid, or one where a noise density is not
                 # finite, is no candidate. The exact pass lets these errors through.
@@ -709,10 +722,11 @@ def screen_corner(job):
             code = trim_code(gains, spec.column_gain_target_uv_per_e, limits, ranges)
             entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points], "gains": gains,
                      "ranges": ranges, "linear_range": ranges[code], "fault_gain": fault_gain,
-                     "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"],
-                     "noise_v": cds_noise_v(figures)}
+                     "noise": {name: figures[name] for name in NOISE_FIGURES},
+                     "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"]}
             if corner.name == HEADROOM_CORNER:
                 entry["span"] = linear_span(*sweeps[code])
+                entry["span_e"] = linear_span_e(*sweeps[code])
             results[(input_w, load_l, vrst)] = entry
     if corner.name == HEADROOM_CORNER:
         for sink in SINK_CURRENTS_UA:
@@ -729,10 +743,10 @@ def screen_conditions(entries, floors, target, limits):
     headroom = entries[HEADROOM_CORNER]
     code = trim_code(headroom["gains"], target, limits, headroom["ranges"])
     span = headroom["span"]
-    noise_entry = entries[NOISE_CORNER]
+    enc = corner_enc_e(entries[NOISE_CORNER]["noise"], entries["tt"]["charge_sharing"])
     conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"], limits),
                   follower_condition(headroom["ow"][code], min(floors.values())),
-                  noise_condition(span, noise_entry["noise_v"], limits),
+                  noise_condition(headroom["span_e"], enc, limits),
                   range_condition(min(entry["linear_range"] for entry in entries.values()), limits)]
     conditions += trim_conditions(gains, target, limits)
     conditions += [window_condition(gains, target, limits, ranges),
@@ -784,6 +798,7 @@ def final_corner(final):
     """Exact figures of the chosen geometry and VRST at one corner, for every MS width, sink current and code."""
     spec, corner, header, couplings, tables, limits = _setting(final.job)
     vdd = corner.vdd_v
+    column = bench_column(spec)
     variants = [(memory_w, code) for memory_w in MEMORY_WIDTHS_UM for code in CODES]
     instances = []
     for memory_w, code in variants:
@@ -809,17 +824,17 @@ def final_corner(final):
             design = candidate_design(spec, candidate, final.vrst_v, code)
             extracted = stand_in(design, couplings)
             reads = reads_by_sink[sink]
-            values = small_signal(tables, design, extracted, corner, transfers[code], reads, pd)
+            values = small_signal(tables, design, extracted, column, corner, transfers[code], reads, pd)
             sweep = signal_sweep(tables, design, extracted, vdd, transfers[code], pd)
             gain, linear_range = column_response(*sweep, values["charge_sharing"], reads, transfers[code].ow[0])
-            entry = {"pd_v": pd, "ow_transient_v": ow, "noise_v": cds_noise_v(values), "floor_v": reads.floor_v,
-                     "column_gain_uv_per_e": gain, "small_signal_gain_uv_per_e": values["column_gain_uv_per_e"],
-                     "linear_range_e": linear_range, "span_v": linear_span(*sweep)}
-            entry |= {name: values[name] for name in ("a", "c_input_f", "charge_sharing", "follower_gain", "ow_v",
-                                                      "c_stray_f", "c_cell_f", "write_current_a")}
+            entry = {"pd_v": pd, "ow_transient_v": ow, "floor_v": reads.floor_v, "column_gain_uv_per_e": gain,
+                     "small_signal_gain_uv_per_e": values["column_gain_uv_per_e"], "linear_range_e": linear_range,
+                     "span_v": linear_span(*sweep), "span_e": linear_span_e(*sweep)}
+            entry |= {name: values[name] for name in NOISE_FIGURES + ("ow_v", "c_stray_f", "c_cell_f",
+                                                                       "write_current_a")}
             if corner.name == HEADROOM_CORNER:
-                entry |= settling(tables, design, extracted, corner, transfers[code], reads, pd, values, spec,
-                                  limits)
+                entry |= settling(tables, design, extracted, column, corner, transfers[code], reads, pd, values,
+                                  spec, limits)
             figures[(memory_w, sink, code)] = entry
 
     faults = {}
@@ -829,7 +844,7 @@ def final_corner(final):
         transfer = write_transfer(tables, design, vdd, 0)
         extracted = stand_in(design, couplings)
         reads = read_transfer(tables, design, vdd)
-        values = small_signal(tables, design, extracted, corner, transfer, reads, pd)
+        values = small_signal(tables, design, extracted, column, corner, transfer, reads, pd)
         faults[memory_w] = column_response(*signal_sweep(tables, design, extracted, vdd, transfer, pd),
                                            values["charge_sharing"], reads, transfer.ow[0])[0]
     return corner.name, figures, faults
@@ -843,7 +858,7 @@ def faulted(design):
     return parse_design(data, "faulted candidate")
 
 
-def settling(tables, design, extracted, corner, transfer, reads, pd, values, spec, limits):
+def settling(tables, design, extracted, column, corner, transfer, reads, pd, values, spec, limits):
     """Write time constant plus Ron CM with OW at the top of the range, full scale at the window's upper edge."""
     swing = limits.full_scale_e * spec.column_gain_target_uv_per_e * GAIN_EDGE * 1e-6 / (
         values["charge_sharing"] * values["follower_gain"])
@@ -851,7 +866,7 @@ def settling(tables, design, extracted, corner, transfer, reads, pd, values, spe
     if not transfer.ow[-1] <= top_ow <= transfer.ow[0]:
         return {"settling_s": math.inf, "top_ow_v": top_ow}
     top_pd = float(np.interp(top_ow, transfer.ow[::-1], transfer.pd[::-1]))
-    top = small_signal(tables, design, extracted, corner, transfer, reads, top_pd)
+    top = small_signal(tables, design, extracted, column, corner, transfer, reads, top_pd)
     time_constant = ((top["c_stray_f"] + top["c_cell_f"]) / top["g_out_s"] + top["c_cell_f"] / top["g_switch_s"])
     return {"settling_s": time_constant, "top_ow_v": top_ow, "top_g_out_s": top["g_out_s"],
             "top_g_switch_s": top["g_switch_s"]}
@@ -867,12 +882,13 @@ def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
               for name, entries in figures.items()}
     codes = {name: trim_code(values, target, limits, ranges[name]) for name, values in gains.items()}
     headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
-    noise = figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])]
+    share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
+    enc = corner_enc_e(figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])], share_design)
     cm = design.raw["capacitors"]["CM"]
     conditions = [headroom_condition(headroom["span_v"], target, headroom["charge_sharing"],
                                      headroom["follower_gain"], limits),
                   follower_condition(headroom["ow_v"], headroom["floor_v"]),
-                  noise_condition(headroom["span_v"], noise["noise_v"], limits),
+                  noise_condition(headroom["span_e"], enc, limits),
                   range_condition(min(figures[name][(memory_w, sink, codes[name])]["linear_range_e"]
                                       for name in figures), limits),
                   settling_condition(headroom["settling_s"]),
@@ -938,8 +954,9 @@ def render_design(command, data, predicted, conditions):
     lines += ["", "bias:"] + [f"  {key}: {_flow(value)}" for key, value in data["bias"].items()]
     lines += ["", "# Figures at the diode level of the release transient. A, Cin, the charge sharing and the follower",
               "# gain are small-signal figures. The column gain is the slope of the CDS reading against charge over",
-              "# its linear range, as the gain bench fits it. The top-level figures are those of tt at its trim",
-              "# code, and the gains per corner are listed in code order.",
+              "# its linear range, as the gain bench fits it. The ENC is that of a CDS pair, referred through the",
+              "# small-signal column gain. The top-level figures are those of tt at its trim code, and the gains",
+              "# per corner are listed in code order.",
               "predicted:"]
     lines += [f"  {key}: {_flow(value)}" for key, value in predicted.items() if key != "corners"]
     lines += ["  corners:"] + [f"    {name}: {_flow(entry)}" for name, entry in predicted["corners"].items()]
@@ -951,15 +968,17 @@ def render_design(command, data, predicted, conditions):
 
 def predicted_figures(figures, faults, gains, codes, memory_w, sink):
     corners = {}
+    share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
     for name, entries in figures.items():
         chosen = entries[(memory_w, sink, codes[name])]
         entry = {"trim_code": codes[name], "diode_level_v": chosen["pd_v"], "ow_v": chosen["ow_v"],
                  "a": [entries[(memory_w, sink, code)]["a"] for code in CODES],
                  "column_gain_uv_per_e": gains[name], "cin_ff": chosen["c_input_f"] * 1e15,
                  "charge_sharing": chosen["charge_sharing"], "source_follower_gain": chosen["follower_gain"],
-                 "cds_noise_uv": chosen["noise_v"] * 1e6}
+                 "enc_e": corner_enc_e(chosen, share_design)}
         entry |= {"small_signal_gain_uv_per_e": chosen["small_signal_gain_uv_per_e"],
                   "linear_range_e": chosen["linear_range_e"], "linear_span_v": chosen["span_v"],
+                  "linear_span_e": chosen["span_e"],
                   "min_fault_gain_uv_per_e": faults[name][memory_w]}
         if "settling_s" in chosen:
             entry |= {"settling_ns": chosen["settling_s"] * 1e9, "follower_floor_v": chosen["floor_v"]}

@@ -27,6 +27,10 @@ DIODE_MODEL_FIELDS = {
     "capacitance_ff": (NUMBER, 0.5, 20.0),
 }
 
+COLUMN_FIELDS = {
+    "hold_capacitance_ff": (NUMBER, 50.0, 10000.0),
+}
+
 BURST_FIELDS = {
     "reset_ns": (NUMBER, 50.0, 10000.0),
     "slot_ns": (NUMBER, 20.0, 10000.0),
@@ -52,6 +56,7 @@ class PixelSpec:
     diode: dict
     column_gain_target_uv_per_e: float
     burst: dict
+    column: dict
 
 
 def _check_fields(source, data, fields, prefix):
@@ -90,7 +95,7 @@ def _reject_unknown(source, data, allowed, prefix):
 def parse_spec(data, source="spec"):
     if not isinstance(data, dict):
         raise FieldError(source, "(top)", "the file must hold a mapping of fields")
-    _reject_unknown(source, data, set(TOP_FIELDS) | {"diode", "burst"}, "")
+    _reject_unknown(source, data, set(TOP_FIELDS) | {"diode", "burst", "column"}, "")
     top = _check_fields(source, data, TOP_FIELDS, "")
     kit = kit_by_name(top["kit"], source)
 
@@ -124,10 +129,16 @@ def parse_spec(data, source="spec"):
     burst = _check_fields(source, data["burst"], BURST_FIELDS, "burst.")
     _check_burst_order(source, burst)
 
+    if "column" not in data:
+        raise FieldError(source, "column", "missing")
+    _reject_unknown(source, data["column"] if isinstance(data["column"], dict) else {}, set(COLUMN_FIELDS),
+                    "column.")
+    column = _check_fields(source, data["column"], COLUMN_FIELDS, "column.")
+
     return PixelSpec(path=str(source), kit=kit, vdd_v=float(top["vdd_v"]), cells=top["cells"],
                      pitch_um=float(top["pitch_um"]), diode=diode,
                      column_gain_target_uv_per_e=float(top["column_gain_target_uv_per_e"]),
-                     burst=burst)
+                     burst=burst, column=column)
 
 
 def _check_burst_order(source, burst):

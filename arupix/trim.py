@@ -98,15 +98,19 @@ def _read_bytes(path, what):
         raise TrimStoreError(f"{path}: cannot read the {what}: {error.strerror or error}") from error
 
 
+def without_comments(text):
+    """SPICE text without its whole-line comments, which differ between signoff's copies for each bench and
+    for each condition of a row."""
+    return b"".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith(b"*"))
+
+
 def netlist_circuit(path):
-    """The netlist without its whole-line comments, which differ between signoff's copies for each bench."""
-    lines = _read_bytes(path, "netlist").splitlines(keepends=True)
-    return b"".join(line for line in lines if not line.lstrip().startswith(b"*"))
+    return without_comments(_read_bytes(path, "netlist"))
 
 
 def trim_digest(design, spec, netlist, header, least_range_e, codes=CODES):
     timing = {"burst": spec.burst, "column_gain_target_uv_per_e": spec.column_gain_target_uv_per_e}
-    parts = [("netlist", netlist_circuit(netlist)), ("header", header.encode()),
+    parts = [("netlist", netlist_circuit(netlist)), ("header", without_comments(header.encode())),
              ("design", _read_bytes(design.path, "sized design")),
              ("spec", json.dumps(timing, sort_keys=True).encode()),
              ("least_range_e", repr(float(least_range_e)).encode()), ("codes", json.dumps(list(codes)).encode())]

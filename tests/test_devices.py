@@ -125,3 +125,33 @@ def test_negative_noise_from_the_kit_fails_in_the_equations(typical, tmp_path):
     with pytest.raises(EquationError, match="s_switch_a2_per_hz"):
         equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=values["gds"], c_cell_f=75e-15,
                                      s_switch_a2_per_hz=values["noise"])
+
+
+def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    from arupix import devices
+
+    calls = []
+
+    def characterise_once(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors, folder,
+                          key, path):
+        calls.append(key)
+        time.sleep(0.5)
+        path.write_bytes(b"tables")
+        return "tables"
+
+    monkeypatch.setattr(devices, "_characterise_and_save", characterise_once)
+    monkeypatch.setattr(devices, "load_tables", lambda path: "tables")
+    results = []
+
+    def ask():
+        results.append(device_tables("sky130A", "tt", 27.0, "* header\n", [Geometry(1.0, 0.5)], cache=tmp_path))
+
+    threads = [threading.Thread(target=ask) for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert results == ["tables"] * 3 and len(calls) == 1

@@ -133,6 +133,110 @@ def test_preset_term_is_a_plus_one_kt_over_cstray_at_85c():
     assert variance == pytest.approx(8.571e-7, rel=1e-3)
 
 
+# COLUMN AT 85 C
+# Follower 40 + 8 + 1 uS, the row switch as a 200 uS resistor and a sink of 0.1 uS
+COLUMN = {"gm_follower_s": 40e-6, "gmb_follower_s": 8e-6, "gds_follower_s": 1e-6,
+          "gm_row_select_s": 0.0, "gmb_row_select_s": 0.0, "gds_row_select_s": 200e-6, "gds_sink_s": 0.1e-6}
+HOLD = {"g_column_s": 40e-6, "c_column_f": 200e-15, "g_sampler_s": 20e-6, "c_hold_f": 1e-12}
+
+
+def test_column_conductance_is_the_follower_through_the_row_switch():
+    # 49 uS in series with 200 uS is 39.357 uS, and the sink adds 0.1 uS
+    assert equations.column_conductance(**COLUMN) == pytest.approx(39.457e-6, rel=1e-4)
+
+
+def test_column_transfers_split_between_follower_and_row_switch():
+    transfers = {role: function(**COLUMN) for role, function in equations.column_transfers.items()}
+    assert abs(transfers["follower"]) == pytest.approx(200 / 249, rel=1e-9)
+    assert abs(transfers["row_select"]) == pytest.approx(49 / 249, rel=1e-9)
+    assert abs(transfers["sink"]) == pytest.approx(1.0)
+
+
+def test_reference_noise_reaches_the_sink_through_its_mirror():
+    transfer = equations.reference_transfer(gm_sink_s=20e-6, gm_sink_reference_s=20e-6, gds_sink_reference_s=0.2e-6)
+    assert transfer == pytest.approx(20 / 20.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("hold", [HOLD, HOLD | {"g_column_s": 8e-6, "g_sampler_s": 100e-6}])
+def test_held_sample_of_two_resistors_is_kt_over_the_hold_capacitor_at_85c(hold):
+    # Resistors at one temperature put kT / C on every capacitor: 4.9448e-21 / 1 pF
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    variance = equations.held_variance_v2(**hold, s_column_a2_per_hz=4 * kt * hold["g_column_s"],
+                                          s_sampler_a2_per_hz=4 * kt * hold["g_sampler_s"])
+    assert variance == pytest.approx(4.9448e-9, rel=1e-4)
+
+
+def test_sampler_alone_is_kt_over_the_series_pair_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    variance = equations.sampler_variance_v2(**HOLD | {"g_column_s": 1e-15}, s_sampler_a2_per_hz=4 * kt * 20e-6)
+    # kT Ccol / (Chold (Ccol + Chold)) = 4.9448e-21 x 0.2 / 1.2 / 1 pF
+    assert variance == pytest.approx(8.2413e-10, rel=1e-3)
+
+
+def test_column_noise_through_an_ideal_sampler_at_85c():
+    kt = BOLTZMANN_J_PER_K * KELVIN_85C
+    variance = equations.column_variance_v2(**HOLD | {"g_sampler_s": 1e3},
+                                            s_column_a2_per_hz=4 * kt * 2 / 3 * HOLD["g_column_s"])
+    # 2/3 kT / (Ccol + Chold) = 2/3 x 4.9448e-21 / 1.2 pF
+    assert variance == pytest.approx(2.7471e-9, rel=1e-3)
+
+
+def test_reading_weights_the_first_sample_by_the_preset_share():
+    # 4.9448e-9 x (1 + 0.2^2)
+    assert equations.reading_variance_v2(v2_first_v2=4.9448e-9, v2_second_v2=4.9448e-9,
+                                         charge_sharing_design=0.8) == pytest.approx(5.1426e-9, rel=1e-4)
+    assert equations.reading_variance_v2(v2_first_v2=1e-8, v2_second_v2=0.0,
+                                         charge_sharing_design=0.8) == pytest.approx(4e-10)
+    assert equations.reading_variance_v2(v2_first_v2=0.0, v2_second_v2=1e-8,
+                                         charge_sharing_design=0.8) == pytest.approx(1e-8)
+
+
+# RESET, PRESET RESIDUAL AND WHOLE ENC AT 85 C
+def test_reset_term_is_a_squared_kt_over_the_diode_at_85c():
+    # 1.6^2 x 4.9448e-21 / 15 fF, about 0.92 mV rms on ow
+    variance = equations.reset_variance_v2(a=1.6, temperature_k=KELVIN_85C, c_diode_f=15e-15)
+    assert variance == pytest.approx(8.4391e-7, rel=1e-4)
+
+
+def test_preset_residual_is_the_share_difference():
+    # (0.80 - 0.78) / 0.78 of the 8.571e-7 preset variance, referred to CM
+    residual = equations.preset_residual_v2(v2_preset_v2=8.571e-7, charge_sharing_design=0.80, charge_sharing=0.78)
+    assert residual == pytest.approx(5.6351e-10, rel=1e-4)
+    below = equations.preset_residual_v2(v2_preset_v2=8.571e-7, charge_sharing_design=0.76, charge_sharing=0.78)
+    assert below == pytest.approx(residual, rel=1e-9)
+    assert equations.preset_residual_v2(v2_preset_v2=8.571e-7, charge_sharing_design=0.78,
+                                        charge_sharing=0.78) == 0.0
+
+
+# Write noise on CM, the preset of the residual test, a reading of two 1 pF samples and the reset of the reset test
+WHOLE = {"v2_write_v2": 8.0e-8, "v2_reset_v2": 8.4391e-7, "reset_weight": equations.RESET_CDS_WEIGHT,
+         "v2_preset_v2": 8.571e-7, "charge_sharing_design": 0.80, "v2_readout_v2": 5.1426e-9,
+         "charge_sharing": 0.78, "follower_gain": 0.8, "a": 1.6, "c_input_f": 15e-15}
+
+
+def test_whole_enc_at_85c():
+    # On CM: 8.0e-8 + 5.635e-10 + 5.1426e-9 / (0.8 x 0.78)^2 = 9.3771e-8. sqrt(2 x 9.3771e-8) = 433.06 uV over
+    # 1.6 x 1.602e-19 / 15 fF = 17.090 uV/e gives 25.340 e.
+    assert equations.enc_total_e(**WHOLE) == pytest.approx(25.340, rel=1e-3)
+
+
+def test_whole_enc_with_kt_over_cm_on_top_of_the_shared_write_noise_reads_high():
+    # Finding R4: adding kT/CM (75 fF at 85 C) to the shared write noise counts the switch twice.
+    kt_over_cm = BOLTZMANN_J_PER_K * KELVIN_85C / 75e-15
+    right = equations.enc_total_e(**WHOLE)
+    double = equations.enc_total_e(**WHOLE | {"v2_write_v2": WHOLE["v2_write_v2"] + kt_over_cm})
+    assert (double / right) ** 2 == pytest.approx(1.70, rel=0.01)
+    assert double != pytest.approx(25.340, rel=0.05)
+
+
+def test_reset_enters_the_whole_enc_with_its_weight():
+    assert equations.RESET_CDS_WEIGHT == 0
+    assert equations.enc_total_e(**WHOLE | {"v2_reset_v2": 1.0}) == equations.enc_total_e(**WHOLE)
+    # Weight 1 counts it for each cell: 9.3771e-8 + 8.4391e-7 on CM gives 80.13 e
+    independent = equations.enc_total_e(**WHOLE | {"reset_weight": 1})
+    assert independent == pytest.approx(80.13, rel=1e-3)
+
+
 # BAD INPUT
 def test_nan_input_fails():
     with pytest.raises(EquationError, match="g_switch_s"):
@@ -150,6 +254,15 @@ def test_missing_and_unknown_inputs_fail():
 def test_a_result_that_is_not_finite_fails():
     with pytest.raises(EquationError, match="result"):
         equations.preset_variance_v2(g_out_s=0.0, c_stray_f=15e-15, s_ow_a2_per_hz=1e-24)
+
+
+def test_nan_in_a_readout_input_fails():
+    with pytest.raises(EquationError, match="s_column_a2_per_hz"):
+        equations.held_variance_v2(**HOLD, s_column_a2_per_hz=math.nan, s_sampler_a2_per_hz=1e-24)
+    with pytest.raises(EquationError, match="charge_sharing_design"):
+        equations.enc_total_e(**WHOLE | {"charge_sharing_design": math.inf})
+    with pytest.raises(EquationError, match="missing input reset_weight"):
+        equations.enc_total_e(**{key: value for key, value in WHOLE.items() if key != "reset_weight"})
 
 
 # TWO-POLE NETWORK AGAINST NGSPICE
@@ -187,4 +300,46 @@ def test_amplifier_noise_matches_ngspice_on_the_linear_network(tmp_path):
     kt = BOLTZMANN_J_PER_K * KELVIN_27C
     predicted = equations.amplifier_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=1e-4, c_cell_f=75e-15,
                                                 s_ow_a2_per_hz=4 * kt * 8e-6)
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+# COLUMN SAMPLING NETWORK AGAINST NGSPICE
+COLUMN_NETWORK = """* col with 40 uS and 200 fF, a 50 kOhm sampler and a 1 pF hold capacitor
+vin in 0 0 ac 1
+gdrive 0 col in 0 1u
+rcolumn col 0 25k {column_noise}
+ccolumn col 0 200f
+rsampler col hold 50k {sampler_noise}
+chold hold 0 1p
+"""
+
+
+def _held_variance(tmp_path, column_noise, sampler_noise):
+    corner = Corner(name="tt", process="tt", vdd_v=3.3, temp_c=27.0)
+    circuit = COLUMN_NETWORK.format(column_noise=column_noise, sampler_noise=sampler_noise)
+    control = "noise v(hold) vin dec 50 1 1e12\nsetplot noise2\nwrite total.raw onoise_total"
+    run = simulate(tmp_path, "sky130A", "column sampling network", kit_header(kit_by_name("sky130A"), corner),
+                   circuit, control, ["total.raw"])
+    return float(run.vectors("total.raw")["v(onoise_total)"][0]) ** 2
+
+
+def test_column_noise_matches_ngspice_on_the_linear_network(tmp_path):
+    simulated = _held_variance(tmp_path, "", "noisy=0")
+    kt = BOLTZMANN_J_PER_K * KELVIN_27C
+    predicted = equations.column_variance_v2(**HOLD, s_column_a2_per_hz=4 * kt * 40e-6)
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+def test_sampler_noise_matches_ngspice_on_the_linear_network(tmp_path):
+    simulated = _held_variance(tmp_path, "noisy=0", "")
+    kt = BOLTZMANN_J_PER_K * KELVIN_27C
+    predicted = equations.sampler_variance_v2(**HOLD, s_sampler_a2_per_hz=4 * kt * 20e-6)
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+def test_held_sample_matches_ngspice_on_the_linear_network(tmp_path):
+    simulated = _held_variance(tmp_path, "", "")
+    kt = BOLTZMANN_J_PER_K * KELVIN_27C
+    predicted = equations.held_variance_v2(**HOLD, s_column_a2_per_hz=4 * kt * 40e-6,
+                                           s_sampler_a2_per_hz=4 * kt * 20e-6)
     assert predicted == pytest.approx(simulated, rel=0.05)

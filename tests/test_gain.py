@@ -11,8 +11,8 @@ from arupix.design import load_design
 from arupix.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
                          sweep_step, zero_signal_slope)
 from arupix.netlist import write_pixel
-from arupix.predict import (SIMULATION_OUTPUTS, match_roles, predict, probe_netlist, read_extracted,
-                            simulate_figures, simulation_circuit, simulation_control, tables_for)
+from arupix.predict import (SIMULATION_OUTPUTS, match_roles, prediction, probe_netlist, read_extracted,
+                            simulate_figures, simulation_circuit, simulation_control)
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
 
@@ -190,9 +190,8 @@ def test_swept_gain_against_the_predicted_column_gain(tmp_path):
     low = sweep.charges <= 5000.0
     swept = line_fit(sweep.charges[low], sweep.outputs[low])[0] * 1e6
 
-    extracted = read_extracted(netlist, design.cell)
-    tables = tables_for(design, extracted, "tt", corner.temp_c, header, CACHE)
-    predicted = predict(tables, design, extracted, corner.vdd_v, corner.temp_c)[0]["column_gain_uv_per_e"]
+    figures, _ = prediction(design, spec, netlist, header, "tt", corner.vdd_v, corner.temp_c, CACHE)
+    predicted = figures["column_gain_uv_per_e"]
     assert swept == pytest.approx(predicted, rel=0.08)
 
 

@@ -6,13 +6,18 @@ import pytest
 import yaml
 
 from arupix import ROOT, equations
-from arupix.design import parse_design
+from arupix.design import load_design, parse_design
 from arupix.devices import Geometry, device_tables
-from arupix.predict import (PredictError, error_pct, integrate_density, minus_3db_frequency, read_extracted,
-                            worst_error, write_amplifier)
+from arupix.equations import BOLTZMANN_J_PER_K, EquationError
+from arupix.noise import SAMPLER_L_UM, SAMPLER_W_UM
+from arupix.predict import (TRIODE_ROLES, PredictError, bench_column, bench_density, error_pct, integrate_density,
+                            minus_3db_frequency, read_extracted, run_bench, whole_noise, worst_error, write_amplifier)
 from arupix.runner import kit_header, load_corners, simulate
+from arupix.spec import load_spec
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
+SPEC = ROOT / "specs" / "faps_sky130.yaml"
+DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 CASES = ROOT / "tests" / "cases"
 # The R3 widths below are set against this case's load, so the test does not follow the committed design.
 R3_DESIGN = CASES / "design_before_solver.sized.yaml"
@@ -67,6 +72,61 @@ def test_integrated_density_fails_on_nan_or_unsorted_points():
         integrate_density([1.0, 2.0], [1e-8, math.nan])
     with pytest.raises(PredictError):
         integrate_density([2.0, 1.0], [1e-8, 1e-8])
+
+
+# WHOLE ENC
+def test_switches_take_4kt_gds_and_the_others_the_kits_density():
+    assert set(TRIODE_ROLES) == {"input_switch", "load_switch", "memory_switch", "row_select", "sampler"}
+    values = {"gds": 1e-4, "noise": 1e-24}
+    # 4 x 1.3806e-23 x 358.15 K x 100 uS
+    assert bench_density("sampler", values, 358.15) == pytest.approx(1.9779e-24, rel=1e-4)
+    assert bench_density("memory_switch", values, 358.15) == pytest.approx(1.9779e-24, rel=1e-4)
+    assert bench_density("follower", values, 358.15) == 1e-24
+    assert bench_density("sink_reference", values, 358.15) == 1e-24
+
+
+def test_a_saturated_device_without_a_kit_density_fails():
+    # The tables give NaN where the kit reads a negative density.
+    density = bench_density("sink", {"gds": 1e-6, "noise": math.nan}, 300.0)
+    with pytest.raises(EquationError, match="s_column_a2_per_hz"):
+        equations.held_variance_v2(g_column_s=20e-6, c_column_f=200e-15, g_sampler_s=40e-6, c_hold_f=1e-12,
+                                   s_column_a2_per_hz=density, s_sampler_a2_per_hz=4 * BOLTZMANN_J_PER_K * 300 * 4e-5)
+
+
+# Terms of a corner as predict gives them, the hand case of tests/test_equations.py
+FIGURES = {"total_write_noise_v2": 8.0e-8, "total_preset_noise_v2": 8.571e-7, "reset_noise_v2": 8.4391e-7,
+           "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8, "a": 1.6, "c_input_f": 15e-15}
+
+
+def test_whole_noise_reads_both_samples_and_the_design_share():
+    terms = whole_noise(FIGURES, 0.80)
+    assert terms["readout_noise_v2"] == pytest.approx(5.1426e-9, rel=1e-4)
+    assert terms["preset_residual_noise_v2"] == pytest.approx(5.6351e-10, rel=1e-4)
+    assert terms["enc_total_e"] == pytest.approx(25.340, rel=1e-3)
+
+
+def test_whole_noise_without_a_term_fails():
+    with pytest.raises(KeyError):
+        whole_noise({key: value for key, value in FIGURES.items() if key != "total_preset_noise_v2"}, 0.80)
+    with pytest.raises(EquationError, match="charge_sharing_design"):
+        whole_noise(FIGURES, math.nan)
+
+
+def test_bench_column_from_the_spec():
+    column = bench_column(load_spec(SPEC))
+    assert column.hold_f == pytest.approx(1e-12)
+    assert column.load_f == pytest.approx(200e-15)
+    assert (column.sampler.w_um, column.sampler.l_um) == (SAMPLER_W_UM, SAMPLER_L_UM)
+
+
+def test_spec_of_another_kit_fails(tmp_path):
+    data = yaml.safe_load(SPEC.read_text())
+    data["kit"] = "ihp-sg13g2"
+    spec_path = tmp_path / "other.yaml"
+    spec_path.write_text(yaml.safe_dump(data))
+    with pytest.raises(PredictError, match="other.yaml: field 'kit'"):
+        run_bench(load_design(DESIGN), load_spec(spec_path), tmp_path / "none.spice", tmp_path / "none_header.spice",
+                  tmp_path / "run", "tt", 3.3, 27.0, CACHE)
 
 
 # EXTRACTED NETLIST

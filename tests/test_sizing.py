@@ -1,16 +1,20 @@
+import math
+
 import numpy as np
 import pytest
 import yaml
 
 from arupix import ROOT
+from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
+from arupix.equations import EquationError
 from arupix.errors import FieldError
 from arupix.loads import measure_loads, read_loads, render_loads
-from arupix.sizing import (SLOT_UM, Condition, diffusion, fault_condition, follower_condition, greatest,
-                           headroom_condition, junction_parameters, least, least_at_least, linear_extent,
-                           linear_span, load_switch_condition, noise_condition, plate_condition, range_condition,
-                           settling_condition, sizing_limits, solve, trim_code, trim_conditions, window_condition,
-                           worst_ratio)
+from arupix.sizing import (SLOT_UM, Condition, corner_enc_e, diffusion, fault_condition, follower_condition,
+                           greatest, headroom_condition, junction_parameters, least, least_at_least, linear_extent,
+                           linear_span, linear_span_e, load_switch_condition, noise_condition, plate_condition,
+                           range_condition, settling_condition, sizing_limits, solve, trim_code, trim_conditions,
+                           window_condition, worst_ratio)
 
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
@@ -61,9 +65,33 @@ def test_linear_range_at_20000_e():
 
 
 def test_span_over_noise():
+    # 22,000 e of linear span over an ENC in electrons
     least_ratio = 1.15 * 20000 / 30
-    assert noise_condition(0.5, 0.5 / least_ratio / 1.0001, BOUNDS).holds
-    assert not noise_condition(0.5, 0.5 / least_ratio * 1.001, BOUNDS).holds
+    assert noise_condition(22000.0, 22000.0 / least_ratio / 1.0001, BOUNDS).holds
+    assert not noise_condition(22000.0, 22000.0 / least_ratio * 1.001, BOUNDS).holds
+
+
+# Terms of a corner on CM and at COL, as predict gives them
+NOISE_ENTRY = {"total_write_noise_v2": 8.0e-8, "total_preset_noise_v2": 8.571e-7, "reset_noise_v2": 8.4391e-7,
+               "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8, "a": 1.6,
+               "c_input_f": 15e-15}
+
+
+def test_corner_enc_carries_the_readout_and_the_preset_residual():
+    # The hand case of tests/test_equations.py: 25.340 e with the design's charge sharing at 0.80
+    assert corner_enc_e(NOISE_ENTRY, 0.80) == pytest.approx(25.340, rel=1e-3)
+    # Without the preset residual: 8.0e-8 + 4.9448e-9 x (1 + 0.22^2) / (0.8 x 0.78)^2 on CM gives 25.278 e
+    assert corner_enc_e(NOISE_ENTRY, 0.78) == pytest.approx(25.278, rel=1e-3)
+    # Without the readout: sqrt(2 x 8.0e-8) / 17.090 uV/e = 23.405 e
+    quiet = NOISE_ENTRY | {"held_noise_v2": 0.0}
+    assert corner_enc_e(quiet, 0.78) == pytest.approx(23.405, rel=1e-3)
+
+
+def test_corner_enc_of_a_garbled_entry_fails():
+    with pytest.raises(EquationError, match="a is"):
+        corner_enc_e(NOISE_ENTRY | {"a": math.nan}, 0.80)
+    with pytest.raises(KeyError):
+        corner_enc_e({key: value for key, value in NOISE_ENTRY.items() if key != "held_noise_v2"}, 0.80)
 
 
 def test_settling_at_15_ns():
@@ -147,6 +175,9 @@ def test_straight_line_is_linear_to_its_end():
     charge = np.linspace(0.0, 30000.0, 31)
     assert linear_extent(charge, 1e-5 * charge) == 30
     assert linear_span(charge, 0.5 + 1e-5 * charge) == pytest.approx(0.3)
+    coulombs = charge * ELEMENTARY_CHARGE_C
+    assert linear_span_e(coulombs, 0.5 + 1e-5 * charge) == pytest.approx(30000.0)
+    assert linear_span_e(coulombs, 0.5 + 1e-5 * np.minimum(charge, 20000.0)) == pytest.approx(20000.0)
 
 
 def test_clipped_line_ends_near_its_clip():

@@ -55,3 +55,18 @@ def test_schematic_is_nmos_only_without_multiplier():
     assert len(devices) == 27 + 11 + 1
     assert "pfet" not in netlist and "nwell" not in netlist
     assert not any(" m=" in line for line in devices)
+
+
+def test_hold_capacitor_is_required_and_bounded():
+    data = spec_data()
+    del data["column"]["hold_capacitance_ff"]
+    with pytest.raises(FieldError, match="column.hold_capacitance_ff"):
+        parse_spec(data)
+    data = spec_data()
+    data["column"]["hold_capacitance_ff"] = 49.9
+    with pytest.raises(FieldError, match="column.hold_capacitance_ff"):
+        parse_spec(data)
+    data = spec_data()
+    data["column"]["resistance"] = 1.0
+    with pytest.raises(FieldError, match="column.resistance"):
+        parse_spec(data)

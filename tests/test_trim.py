@@ -273,6 +273,8 @@ def test_the_digest_follows_the_circuit_and_not_its_comments(corner, tmp_path):
     other_circuit.write_text(netlist.read_text().replace("1k", "2k"))
     assert trim_digest(design, spec, other_circuit, HEADER, RANGE) != digest
     assert trim_digest(design, spec, netlist, HEADER.replace("27", "85"), RANGE) != digest
+    # signoff names a row's condition in the header's first line, as in "* tt temp=27".
+    assert trim_digest(design, spec, netlist, "* tt temp=27\n" + HEADER, RANGE) == digest
     assert trim_digest(design, spec, netlist, HEADER, RANGE + 1.0) != digest
     assert trim_digest(design, spec, netlist, HEADER, RANGE, codes=(0, 1)) != digest
     with pytest.raises(TrimStoreError, match="absent.spice"):

@@ -1,0 +1,269 @@
+import io
+import math
+
+import numpy as np
+import pytest
+
+from arupix import ROOT
+from arupix.constants import BOLTZMANN_J_PER_K
+from arupix.design import load_design
+from arupix.noise import (Density, Group, NoiseError, Windows, choose_density, levels_on_grid, noise_control,
+                          noise_sources, pair_differences, pair_statistics, phases, read_schedule, referred_e,
+                          source_sigma, write_schedule)
+from arupix.runner import simulate
+from arupix.spec import load_spec
+
+DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
+SPEC = ROOT / "specs" / "faps_sky130.yaml"
+TEMP_K = 358.15
+THERMAL = 4 * BOLTZMANN_J_PER_K * TEMP_K
+
+
+def unit(vds, vdsat, gds, kit, kit_low=None, vgs=2.3, vth=1.0):
+    return {"vds": vds, "vdsat": vdsat, "gds": gds, "kit": kit, "kit_low": kit if kit_low is None else kit_low,
+            "vgs": vgs, "vth": vth}
+
+
+# SOURCES
+def test_sigma_gives_the_density_at_low_frequency():
+    # A value held or interpolated over steps of T with deviation s has a one-sided density of 2 s^2 T.
+    sigma = source_sigma(4e-24, 0.2)
+    assert 2 * sigma**2 * 0.2e-9 == pytest.approx(4e-24)
+    assert source_sigma(0.0, 0.2) == 0.0
+    for density, step in ((-1e-24, 0.2), (math.nan, 0.2), (1e-24, 0.0)):
+        with pytest.raises(NoiseError):
+            source_sigma(density, step)
+
+
+def test_a_switch_in_triode_takes_4kt_gds():
+    inside = choose_density("MS0", "write", [unit(0.049, 0.05, 3e-4, 1e-24)], TEMP_K, 3.25)
+    assert inside.sized_by == "4kT gds" and inside.value == pytest.approx(THERMAL * 3e-4)
+    # The gate falls 3.25 V in 1 ns, so an overdrive of 1.3 V is gone after 0.4 ns.
+    assert inside.turn_off_ns == pytest.approx(0.4)
+    past = choose_density("MS0", "write", [unit(0.051, 0.05, 3e-4, 1e-24)], TEMP_K)
+    assert past.sized_by == "kit .noise" and past.value == pytest.approx(1e-24)
+
+
+def test_a_reversed_switch_is_judged_by_the_magnitude_of_vds():
+    density = choose_density("MIN", "write", [unit(-0.3, 0.2, 1e-6, 2e-24)], TEMP_K)
+    assert density.sized_by == "kit .noise"
+
+
+def test_units_add_and_mixed_groups_say_so():
+    both = choose_density("load", "write", [unit(1.0, 0.2, 1e-7, 1e-24), unit(1.0, 0.2, 1e-7, 2e-24)], TEMP_K)
+    assert both.value == pytest.approx(3e-24) and both.sized_by == "kit .noise"
+    mixed = choose_density("MIN", "write", [unit(1.0, 0.2, 1e-7, 1e-24), unit(0.01, 0.2, 1e-4, 1e-24)], TEMP_K)
+    assert mixed.sized_by == "mixed" and mixed.value == pytest.approx(1e-24 + THERMAL * 1e-4)
+
+
+def test_a_saturated_device_with_a_negative_or_missing_kit_density_fails():
+    for kit in (-1e-24, 0.0, math.nan):
+        with pytest.raises(NoiseError, match="saturation"):
+            choose_density("MIN", "write", [unit(1.0, 0.2, 1e-7, kit)], TEMP_K)
+    # A switch may read negative from the kit, because its source is sized from 4kT gds.
+    assert choose_density("MRD", "read_cell", [unit(0.01, 0.5, 1e-4, math.nan)], TEMP_K, 3.3).sized_by == "4kT gds"
+
+
+def test_a_switch_without_a_supply_or_an_overdrive_fails():
+    with pytest.raises(NoiseError, match="supply"):
+        choose_density("MS0", "write", [unit(0.01, 0.05, 3e-4, 1e-24)], TEMP_K)
+    with pytest.raises(NoiseError, match="overdrive"):
+        choose_density("MS0", "write", [unit(0.01, 0.05, 3e-4, 1e-24, vgs=0.9, vth=1.0)], TEMP_K, 3.3)
+
+
+def test_a_garbled_operating_point_fails():
+    with pytest.raises(NoiseError, match="finite"):
+        choose_density("MIN", "write", [unit(math.nan, 0.2, 1e-7, 1e-24)], TEMP_K)
+    with pytest.raises(NoiseError, match="no unit"):
+        choose_density("MIN", "write", [], TEMP_K)
+
+
+def densities(value=1e-24, triode=False, turn_off_ns=0.0):
+    result = {}
+    for phase in phases(10):
+        result[phase.name] = {name: Density(name, phase.name, value, "kit .noise", value, value, 1.0, triode,
+                                            turn_off_ns) for name in phase.groups}
+    return result
+
+
+def test_levels_follow_the_windows():
+    windows = Windows()
+    windows.add("MIN", 10.0, 20.0, "write")
+    windows.add("MIN", 30.0, 40.0, "preset")
+    grid, sigma = levels_on_grid(windows, "MIN", densities(), 1.0, 50.0)
+    expected = source_sigma(1e-24, 1.0)
+    # Each window runs on through the edge of its line.
+    assert sigma[10] == pytest.approx(expected) and sigma[20] == pytest.approx(expected)
+    assert sigma[9] == 0.0 and sigma[21] == 0.0 and sigma[25] == 0.0
+    assert sigma[30] == pytest.approx(expected) and sigma[40] == pytest.approx(expected) and sigma[41] == 0.0
+    assert grid[-1] == pytest.approx(50.0)
+
+
+def test_a_switch_fades_over_its_turn_off_time():
+    windows = Windows()
+    windows.add("MS0", 0.0, 10.0, "write")
+    _, sigma = levels_on_grid(windows, "MS0", densities(triode=True, turn_off_ns=0.4), 0.1, 20.0)
+    level = source_sigma(1e-24, 0.1)
+    assert sigma[99] == pytest.approx(level) and sigma[100] == pytest.approx(level)
+    # Half the conductance is left 0.2 ns into the edge, and the deviation goes as its square root.
+    assert sigma[102] == pytest.approx(level * math.sqrt(0.5))
+    assert sigma[104] == 0.0 and sigma[110] == 0.0
+
+
+def test_every_memory_switch_takes_cell_zeros_density():
+    windows = Windows()
+    windows.add("MS7", 0.0, 5.0, "write")
+    _, sigma = levels_on_grid(windows, "MS7", densities(2e-24), 1.0, 10.0)
+    assert sigma[0] == pytest.approx(source_sigma(2e-24, 1.0))
+
+
+def test_a_missing_density_or_an_unknown_group_fails(tmp_path):
+    windows = Windows()
+    windows.add("MIR", 0.0, 5.0, "write")
+    with pytest.raises(NoiseError, match="no density of MIR"):
+        levels_on_grid(windows, "MIR", densities(), 1.0, 10.0)
+    windows = Windows()
+    windows.add("nokit", 0.0, 5.0, "write")
+    with pytest.raises(NoiseError, match="unknown group"):
+        noise_sources([Group("MIN", "ni", "0", ("xdut.x19",))], densities(), windows, 1.0, 10.0, 1,
+                      tmp_path / "noise.txt")
+
+
+def test_sources_repeat_with_the_seed(tmp_path):
+    groups = [Group("MIN", "ni", "0", ("xdut.x19",)), Group("load", "vdd", "nl", ("xdut.x4",))]
+    windows = Windows()
+    windows.add("MIN", 0.0, 8.0, "write")
+    windows.add("load", 4.0, 9.0, "write")
+    noise_sources(groups, densities(), windows, 1.0, 10.0, 5, tmp_path / "first.txt")
+    noise_sources(groups, densities(), windows, 1.0, 10.0, 5, tmp_path / "second.txt")
+    noise_sources(groups, densities(), windows, 1.0, 10.0, 6, tmp_path / "third.txt")
+    first, second, third = (np.loadtxt(tmp_path / name) for name in ("first.txt", "second.txt", "third.txt"))
+    assert np.array_equal(first, second) and not np.array_equal(first, third)
+    assert first.shape == (11, 3)
+    assert np.all(first[10:, 1] == 0.0) and np.all(first[:4, 2] == 0.0) and np.all(first[4:10, 2] != 0.0)
+
+
+def test_schedules_hold_the_windows_of_every_phase():
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    write, windows = write_schedule(design, spec)
+    names = {name for _, name, _ in windows.changes}
+    assert names == {"MRST", "MIN", "MW2", "MW1", "load"} | {f"MS{cell}" for cell in range(10)}
+    assert write.time_ns == pytest.approx(spec.burst["reset_ns"] + 10 * spec.burst["slot_ns"] + 100.0)
+    read, windows, held = read_schedule(design, spec)
+    phases_seen = {phase for _, _, phase in windows.changes if phase}
+    assert phases_seen == {"preset", "read_first", "read_cell"}
+    assert len(held) == 10
+    assert all(first < second for first, second in held)
+
+
+# STATISTICS
+def bursts_of(differences, base=1.0):
+    """Readings whose pairs (2j, 2j+1) differ by the given values."""
+    rows = []
+    for row in differences:
+        readings = []
+        for difference in row:
+            readings += [base, base + difference]
+        rows.append(readings)
+    return rows
+
+
+def test_rms_about_the_pair_means_with_its_degrees_of_freedom():
+    rng = np.random.default_rng(3)
+    offsets = np.array([1e-3, -2e-4, 0.0, 5e-4, 3e-4])
+    noise = rng.standard_normal((41, 5)) * 300e-6
+    statistics = pair_statistics(bursts_of(offsets + noise), 10)
+    assert statistics.pairs == 205 and statistics.freedom == 200
+    deviations = noise - noise.mean(axis=0)
+    assert statistics.rms_v == pytest.approx(math.sqrt(np.sum(deviations**2) / 200))
+    assert statistics.offsets_v == pytest.approx(list(offsets + noise.mean(axis=0)))
+    assert statistics.standard_error_v == pytest.approx(statistics.rms_v / 20)
+
+
+def test_the_order_of_the_bursts_does_not_matter():
+    rng = np.random.default_rng(4)
+    values = rng.standard_normal((41, 5)) * 1e-4
+    forward = pair_statistics(bursts_of(values), 10)
+    backward = pair_statistics(bursts_of(values[::-1]), 10)
+    assert forward.rms_v == pytest.approx(backward.rms_v)
+    assert forward.position_rms_v == pytest.approx(backward.position_rms_v)
+
+
+def test_one_burst_short_of_200_degrees_of_freedom_fails():
+    values = np.random.default_rng(5).standard_normal((40, 5)) * 1e-4
+    with pytest.raises(NoiseError, match="195 degrees of freedom"):
+        pair_statistics(bursts_of(values), 10)
+    assert pair_statistics(bursts_of(np.vstack([values, values[:1] * 2])), 10).freedom == 200
+
+
+def test_missing_or_garbled_readings_fail():
+    values = bursts_of(np.zeros((41, 5)))
+    values[3] = values[3][:-1]
+    with pytest.raises(NoiseError, match="burst 3: 9 readings"):
+        pair_differences(values, 10)
+    values = bursts_of(np.zeros((41, 5)))
+    values[7][4] = math.nan
+    with pytest.raises(NoiseError, match="burst 7"):
+        pair_differences(values, 10)
+    with pytest.raises(NoiseError, match="no burst"):
+        pair_differences([], 10)
+
+
+def test_referral_through_the_zero_signal_slope():
+    assert referred_e(300e-6, 15.0) == pytest.approx(20.0)
+    for rms, slope in ((300e-6, 0.0), (300e-6, math.nan), (math.nan, 15.0), (-1e-6, 15.0)):
+        with pytest.raises(NoiseError):
+            referred_e(rms, slope)
+
+
+# SECOND SIMULATION
+def test_a_file_source_gives_its_density(tmp_path):
+    # A current of density S into R parallel C gives S R / 4C on the node. With RC a hundred steps long the
+    # interpolation loses under 0.5% of it, and 200 us hold 2,000 time constants.
+    density, resistance, capacitance, step_ns = 4e-24, 1e4, 10e-12, 1.0
+    stop_ns = 200e3
+    group = Group("MIN", "out", "0", ())
+    windows = Windows()
+    windows.add("MIN", 0.0, stop_ns, "write")
+    lines = noise_sources([group], {"write": {"MIN": Density("MIN", "write", density, "kit .noise", density, density,
+                                                             1.0, False)}},
+                          windows, step_ns, stop_ns, 7, tmp_path / "noise_sources.txt")
+    circuit = "\n".join(lines + [f"r1 out 0 {resistance:g}", f"c1 out 0 {capacitance:g}"])
+    run = simulate(tmp_path, "sky130A", "file source calibration", "* no models\n", circuit,
+                   noise_control(step_ns, stop_ns, ["v(out)"], "transient.raw"), ("transient.raw",))
+    vectors = run.vectors("transient.raw")
+    time = np.real(np.asarray(vectors["time"]))
+    out = np.real(np.asarray(vectors["v(out)"]))
+    uniform = np.interp(np.arange(time[0], time[-1], step_ns * 1e-9), time, out)
+    measured = float(np.mean(uniform[len(uniform) // 20:] ** 2))
+    assert measured == pytest.approx(density * resistance / (4 * capacitance), rel=0.1)
+
+
+def test_write_noise_against_noise_integration(tmp_path):
+    # The transient's write noise of MIN and the load on the storage nodes must match .noise of the same phase.
+    # Twelve bursts of ten cells leave 110 degrees of freedom, so the variance carries about 13% of standard
+    # error, and the bound of 35% still catches a term counted twice.
+    from arupix.netlist import write_pixel
+    from arupix.noise import integrated_write_noise, phase_densities, prepare, run_burst, write_phase_variance
+    from arupix.runner import kit_header, load_corners
+
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(ROOT / "signoff" / "faps_sky130.limits.toml")["tt"]
+    header = kit_header(design.kit, corner)
+    netlist = write_pixel(design, tmp_path / "schematic")
+    bench = prepare(design, spec, netlist, header, tmp_path / "bench", design.bias["trim_code"])
+    reference = run_burst(bench, tmp_path / "reference", "reference", None, None, 1)
+    densities = phase_densities(bench, reference, tmp_path / "densities", corner.temp_c, corner.vdd_v)
+    groups = ("MIN", "load")
+    variance, freedom = write_phase_variance(bench, densities, tmp_path / "transient", 12, 21, groups)
+    integrated = integrated_write_noise(bench, reference.levels["write"], tmp_path / "integrated", groups)
+    assert freedom == 110
+    assert variance == pytest.approx(integrated, rel=0.35)
+
+
+def test_the_prediction_ratio_and_a_garbled_prediction():
+    from arupix.noise import prediction_ratio
+    assert prediction_ratio(27.0, 25.0) == pytest.approx(1.08)
+    for enc, predicted in ((27.0, 0.0), (27.0, math.nan), (math.inf, 25.0)):
+        with pytest.raises(NoiseError):
+            prediction_ratio(enc, predicted)

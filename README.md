@@ -13,20 +13,22 @@ make test
 
 `make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the default spec on sky130A. The schematic, the transient stimulus and the layout are written to build/sky130/.
 
-`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. The last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints just before the sign-off. The make target fails when pytest or signoff fails, and CI runs `make test` through .ci/run.
+`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. signoff's output is held back until `arupix cost build/signoff/faps_sky130` has printed the core-minutes that each bench took, and then printed in full, so that the last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or signoff fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run.
 
 `make signoff` runs only the sign-off after a build, and `make clean` removes build/.
 
-signoff runs four benches on the extracted pixel at every corner.
+signoff runs six benches on the extracted pixel at every corner.
 
 | bench | command | what it measures |
 |---|---|---|
-| gain | `arupix gain` | the gain sweep at the four trim codes, the chosen code, the column gain, the linear range and the trim error |
+| gain | `arupix gain` | the gain sweep at the four trim codes, the chosen code, the column gain, its slope at zero signal, the linear range and the trim error |
 | settling | `arupix settling` | the write error at the end of each slot, with cells alternating between zero and full scale |
 | transient | `arupix deck benches/transient.sp` | the transient proof of the burst |
+| noise | `arupix noise` | ENC after CDS of zero-signal cell pairs, with a noise source on every device, and the ENC that the equations predict |
+| droop | `arupix droop` | the change of a mid-range and a full-scale cell over the 100 us hold, at 27 C and at 85 C |
 | predict | `arupix predict` | the equations' figures against ngspice .op, .ac and .noise |
 
-The gain, settling and transient benches first run the gain sweep at the four trim codes, and then run at the code that it chooses at that corner. doc/gain_and_settling.md describes them. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
 `arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It takes about 3.5 minutes with an empty build/devices and about 40 s from the cache, on three processes. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
 

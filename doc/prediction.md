@@ -4,7 +4,7 @@ The sizing tool predicts the small-signal figures of the FAPS pixel from device 
 
 ## Device tables
 
-arupix/devices.py characterises each kit and corner once with the runner, in one ngspice process that loads the models once. The tables cover every W and L that the sized design uses, and the column sink.
+arupix/devices.py characterises each kit and corner once with the runner, in one ngspice process that loads the models once. The tables cover every W and L that the sized design uses, the column sink and the column sampler of the noise bench.
 
 | table | axes | source |
 |---|---|---|
@@ -32,7 +32,13 @@ arupix/equations.py holds the equations in sympy and evaluates them with numpy. 
 | sampled noise on CM | closed forms of the integral of the two-pole network for a current at ow and for the switch's own noise |
 | preset noise | the current at ow integrated on Cstray alone |
 | GQ, v_sample, charge sharing, follower gain, column gain | as in "FAPS: A CMOS Sensor with multiple storage", section 2, with the follower's row switch and sink |
-| ENC | sqrt(2) times the write noise, with the preset share referred to CM, over A q / Cin |
+| ENC of the write terms | sqrt(2) times the write noise, with the preset share referred to CM, over A q / Cin |
+| column conductance and noise | KCL of MIR, MRD and the sink's gds, with each noise current as a Norton current at col |
+| held column sample | the two-pole network of the write sampling, with col, the sampler and the hold capacitor in place of ow, the memory switch and CM |
+| readout of a reading | the second held sample plus (1 - s_design) squared times the first |
+| reset | A squared kT over the diode node's capacitance |
+| preset residual | ((s_design - s) / s) squared times the preset noise |
+| whole ENC | sqrt(2 (write + preset residual + readout / (GSF s) squared)) over A q / Cin |
 
 The predict bench solves the operating point of the write amplifier at the reset level from the tables, by halving a fixed number of times. Capacitances come from the tables and from the extracted netlist's wiring and diffusion sizes. Three effects had to be carried to get within a few percent.
 
@@ -40,14 +46,49 @@ The predict bench solves the operating point of the write amplifier at the reset
 - The Miller multiplication at the diode uses each node's gain from the diode. MIN's drain swings about 1.2 times as far as ow, because the signal current drops across MW2.
 - The diode floats while a cell is sampled. Its couplings to ow and MIN's drain feed back through MIN and raise the conductance that shapes the sampled noise by 1 + A k, where k is the share of the ow swing that reaches the diode. MIN's own noise spreads over the nodes as a signal does.
 
+## Whole ENC
+
+The noise bench, `arupix noise`, reads each cell through two column sample-and-hold branches and refers the rms of the cell-pair differences by the slope of the gain sweep at zero signal. predict forms the same figure from the tables as enc_total_e, from four terms.
+
+- Write. The sampled noise of MIN, the load, MW1, MW2 and the memory switch on CM, from the two-pole network.
+- Reset. The RST release freezes kT over the diode node's capacitance on the diode, and A carries it to ow and CM. Both cells of a CDS pair are written after the same release, so the term enters with the weight RESET_CDS_WEIGHT of arupix/equations.py, which is zero. It is printed as reset_noise_v2.
+- Preset residual. The preset leaves its noise on Cstray, and 1 - s of it reaches the reading, where s is the charge sharing at the corner. The first column sample removes 1 - s_design of it, where s_design is the sized file's predicted charge sharing. The rest, (s_design - s) of the preset noise, is referred to CM by s.
+- Readout. The noise of MIR, MRD and the sink at col is held on each hold capacitor through its sampler, together with the sampler's own noise. A reading is the second held sample less 1 - s_design times the first, and the two samples are independent. With no charge written, ow sits at the preset level for both samples, so one operating point from solve_read serves both. The reading is referred to CM by GSF s.
+
+The whole ENC is sqrt(2 (write + preset residual + readout / (GSF s) squared)) over A q / Cin. This is the CDS noise at the column over the small-signal column gain, which is the slope at zero signal that the noise bench refers by.
+
+The column is that of the noise bench.
+
+| part | value |
+|---|---|
+| column load | COLUMN_LOAD_F of arupix/burst.py, 200 fF, plus MRD's source, the sink's drain and the sampler's drain |
+| hold capacitor | column.hold_capacitance_ff of the pixel spec, 1 pF, plus the sampler's source |
+| sampler | SAMPLER_W_UM / SAMPLER_L_UM of arupix/noise.py, 0.42 / 0.5 um in the runs below, at VGS = VDD - col and VDS = 0 |
+| conductance at col | MIR through MRD, with the sink's gds |
+| sink reference | its noise reaches the sink current by gm of the sink over gm + gds of the reference |
+
+The noise bench sizes a device in triode from 4kT gds, because the kit's .noise reads a fully-on nfet_g5v0d10v5 low or negative, and the whole ENC does the same. The comparison with .noise keeps the kit's density, because it holds the equations against the kit's own .noise.
+
+| device | whole ENC | comparison with .noise |
+|---|---|---|
+| MIN, MBI and the active trim units | kit density | kit density |
+| MW1, MW2 | 4kT gds | not compared |
+| memory switch | 4kT gds | kit density, memory_noise_v2 |
+| MIR, column sink and its reference | kit density | not compared |
+| MRD, column samplers | 4kT gds | not compared |
+
+The tables hold no VDSAT, so predict names the devices in triode by role (TRIODE_ROLES in arupix/predict.py) rather than testing VDS against VDSAT as the noise bench does. enc_write_e keeps the kit's densities and the write and preset terms alone.
+
 ## Predict bench
 
-The bench runs as a signoff command bench, `arupix predict designs/faps_sky130.sized.yaml`, once per corner. It makes a copy of the extracted cell with the inner nets pd, ow, nl, ni, sf and s0 added to its ports, and runs one ngspice process for all analyses.
+The bench runs as a signoff command bench, `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml`, once per corner. The pixel spec gives the hold capacitance. It makes a copy of the extracted cell with the inner nets pd, ow, nl, ni, sf and s0 added to its ports, and runs one ngspice process for all analyses.
 
 - Writing cell 0: .op, .ac from the diode to ow, .noise on the storage node, and the admittance of ow with the diode held.
 - Reading cell 0: .op with ow held at its written level through 100 MOhm, and .ac into ow with SAMPLE0 high and low, which gives the follower gain, the charge-sharing factor and the cell capacitance.
 
 The noise terms are the integrated id contributions of the MIN units, of the MBI and active trim units, and of the memory switch of cell 0. The bench prints one error per predicted quantity, as a magnitude in percent, and the worst of them as max_error_pct. A NaN or a missing analysis fails the run.
+
+The bench also prints the terms of the whole ENC, which are not compared. total_write_noise_v2 and total_preset_noise_v2 are the write and preset noise with the switches at 4kT gds, held_noise_v2 is one held column sample, readout_noise_v2 one reading, preset_residual_noise_v2 the residual on CM, and reset_noise_v2 the reset term on ow.
 
 ## Results
 
@@ -67,10 +108,33 @@ The same run predicted A of 1.82, 1.66 and 1.74 and a column gain of 12.4, 10.7 
 
 The gain test of review finding R3 runs the schematic write amplifier at ss_cold. With MW1 at the whole load's W/L the prediction was 2.001 against 2.008 from .ac, while the load alone without MW1 would have given 1.633. With MW1 at four times the load it was 1.666 against 1.665.
 
+### Whole ENC
+
+We ran `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml` from the project root once per corner on a copy of signoff's extracted pixel and its three model headers, with the environment that signoff sets and a run folder of its own per corner. The sized design is the one the solver wrote with the noise condition of this note. The terms are in V2, the write and preset residual on CM, the reset on ow and the readout at the column.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| write, total_write_noise_v2 | 9.17e-8 | 6.91e-8 | 1.164e-7 |
+| reset, reset_noise_v2, weight 0 | 1.307e-6 | 1.237e-6 | 1.323e-6 |
+| preset residual, preset_residual_noise_v2 | 1.2e-14 | 8.0e-11 | 1.37e-10 |
+| one held sample, held_noise_v2 | 5.50e-9 | 5.16e-9 | 7.93e-9 |
+| readout of a reading, readout_noise_v2 | 5.71e-9 | 5.36e-9 | 8.23e-9 |
+| small-signal column gain, uV/e | 13.47 | 13.84 | 12.77 |
+| enc_write_e | 18.27 | 15.89 | 21.06 |
+| enc_total_e | 21.56 | 18.67 | 25.56 |
+| core seconds | 15.1 | 12.1 | 13.3 |
+
+- The device tables were read from the cache.
+- At ff_hot each term alone after CDS gives 23.5 e for the write, 10.1 e for the readout and 0.8 e for the preset residual. The total lies 0.2% above the 25.5 e that the budget of "Arupix architecture" allows there, 15% below 30 e.
+- The readout of a reading is 91 uV rms at the column at ff_hot, or 128 uV after CDS.
+- enc_write_e is lower than the write term of the whole ENC because the kit's density of the three switches reads below 4kT gds.
+
 ## Limits of the prediction
 
 - The operating point is the reset level with the diode at VRST. The transient proof bench at ff_hot steps 10.3 mV for 1000 e where this prediction gives 12.6 uV/e, so the large-signal write at ff_hot is not yet explained. The gain bench of the sizing work must measure it.
-- ENC covers the write and preset terms only. The readout chain is not in the equations yet.
+- The whole ENC leaves out two sources that the noise bench carries. MRST's noise reaches the preset level through the diode while RST is high, and enters the reading only with the small preset residual weight. The memory switch's noise during the second sample reaches col through the follower and is filtered by the column's bandwidth.
+- The first column sample tracks for 150 ns, two to three time constants of col and its hold capacitor (56 to 74 ns at the three corners). The held variance is still that of the stationary network, because the hold capacitor starts from an earlier sample of the same variance, but 7 to 13% of that earlier sample is left in the new one.
+- The tables give each density at 100 MHz, so flicker noise is not in the terms. The noise bench's sources are white as well.
 - Only sky130A has operating-point names in the tables. SG13G2 has its model header and .spiceinit in the runner, but no tables yet.
 
 The sized design has changed since that run. In the sign-off run of commit b48e935 the worst errors were 4.3% at tt and 4.0% at ff_hot, both on the memory switch noise term. At ss_cold the MIN noise term was 11.9% off, against 3.0% on the earlier design. The new design's MIN works near threshold at ss_cold, and we have not found which part of the noise prediction loses accuracy there.

@@ -20,7 +20,7 @@ For each candidate the solver renders the schematic from a sized design and adds
 | VRST | 0.80 to 1.40 V in 50 mV steps |
 | CM | the 8.88 x 4.16 um slot of the floorplan |
 
-MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner are characterised in one device_tables run, which takes about 160 s a corner on this machine, with the three corners in parallel.
+MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner, and the column sampler of the noise bench, are characterised in one device_tables run, which takes about 160 s a corner on this machine, with the three corners in parallel.
 
 ## Procedure
 
@@ -44,7 +44,7 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 |---|---|---|
 | headroom | share of the linear span at ss_cold that 20,000 e at 1.06 times the target gain uses, at ss_cold's trim code | at most 0.85 |
 | follower_floor | OW at the reset level at ss_cold against the OW at which the column sink reaches 2 I / gm | OW is above it |
-| span_over_noise | linear span at ss_cold over the CDS noise at ff_hot | at least 1.15 x 20,000 / 30 |
+| span_over_noise | linear span at ss_cold over the whole ENC at ff_hot, both in electrons | at least 1.15 x 20,000 / 30 |
 | linear_range | least column linear range of any corner at its trim code | at least 20,000 e |
 | settling | (Cstray + CM) / gout plus Ron CM with OW at the top of the range at ss_cold | at most 15 ns |
 | plate_fits | CM against the slot and the kit's least side | inside |
@@ -54,7 +54,15 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 | load_switch_ratio | MW1's W/L over the whole load's at code 3 | at least 4 |
 | min_fault | greatest code-0 gain at tt and ss_cold with one MIN unit removed, where the planted fault must fail the trim window | under the window |
 
-The CDS noise is sqrt 2 of the write terms plus the preset term referred to CM by Cstray / CM, as in predict's ENC with the preset level left in the reading. The settling uses the output conductance without the feedback through the floating diode, which is the slower case.
+The span_over_noise condition compares electrons with electrons, because the two corners have different write gains and only the column gain is trimmed to the target.
+
+- The linear span is the charge at the end of the linear OW span at ss_cold and its trim code.
+- The noise is predict's whole ENC of a CDS pair at ff_hot and its trim code, whose header takes the low capacitor corner. It carries the write terms, the preset residual and the readout of the noise bench's column, with the devices in triode at 4kT gds (doc/prediction.md). It is referred through the small-signal column gain at the reset level, which is the slope at zero signal, and not through the fitted slope, which reads up to 15% higher at ff_hot.
+- The readings subtract the preset by the charge sharing of tt at its trim code, which the sized file carries as predicted.charge_sharing. The preset residual at ff_hot is therefore set by the difference between the two corners' charge sharing.
+
+The ratio must be at least 1.15 times 20,000 / 30, which is what the linear_range and ENC rows need together, with our noise margin. The sized file gives each corner's whole ENC as enc_e and its linear span as linear_span_e.
+
+The settling uses the output conductance without the feedback through the floating diode, which is the slower case.
 
 ## Result on the current layout
 
@@ -65,6 +73,8 @@ No candidate of the grid holds every condition. The committed design holds all o
 - Full scale at the window's upper edge needs 0.52 to 0.54 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.61 to 0.63 of it to the column. The headroom condition therefore asks for 0.61 to 0.64 V of span.
 - A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading of code 0 before 20,000 e.
 - With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover. The solver therefore holds the fault only at tt and ss_cold.
+
+With the whole ENC in the noise condition, `arupix size specs/faps_sky130.yaml` chose the same geometry, VRST, memory switch and sink as with the write and preset terms alone. span_over_noise reads 809.8 against its limit of 766.7, from 20,800 e of linear span at ss_cold over a whole ENC of 25.68 e at ff_hot. That ENC lies above the 25.5 e that 15% below 30 e allows, and the condition holds because the linear span exceeds 20,000 e.
 
 The headroom condition is stricter than the column's linear range, because the follower's gain rises with OW and makes up part of the amplifier's compression. The first solver design (VRST 1.1 V) was drawn and run on the extracted layout. Its predicted gains were 1 to 2% above the gain bench's at every corner and code, and its predicted linear ranges at the bench's codes were 27,200, 16,000 and 29,600 e against 26,667, 16,667 and 30,000 e measured in steps of 1,667 e.
 
