@@ -219,19 +219,24 @@ def noise(arguments):
     code = bench.code(arguments.code)
     slope = bench.trim().sweeps[code].zero_signal_uv_per_e
     temp_c, vdd = float(environment_value("SIGNOFF_TEMP")), float(environment_value("SIGNOFF_VDD"))
-    result = run_bench(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code, temp_c, vdd)
-    predicted = predicted_enc(bench, code, environment_value("SIGNOFF_CORNER"), vdd, temp_c, arguments.cache)
+    result = run_bench(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code, temp_c, vdd,
+                       sources=arguments.sources)
+    print(f"sources: {arguments.sources}")
+    predicted, parts = predicted_enc(bench, code, environment_value("SIGNOFF_CORNER"), vdd, temp_c, arguments.cache)
+    for name, value in parts.items():
+        print(f"enc_predicted_{name}_e = {value:.4f}")
     print_figures(result, code, slope, predicted, sys.stdout)
     return 0
 
 
 def predicted_enc(bench, code, corner_name, vdd, temp_c, cache):
-    """The whole ENC that predict gives at the bench's trim code."""
+    """The whole ENC that predict gives at the bench's trim code, and the part of each term alone."""
     from dataclasses import replace
-    from .predict import prediction
+    from .gain import preset_share
+    from .predict import enc_parts, prediction
     design = replace(bench.design, bias=bench.design.bias | {"trim_code": code})
     figures, _ = prediction(design, bench.spec, bench.netlist, bench.header, corner_name, vdd, temp_c, cache)
-    return figures["enc_total_e"]
+    return figures["enc_total_e"], enc_parts(figures, 1.0 - preset_share(design))
 
 
 def deck(arguments):
@@ -270,6 +275,8 @@ def add_pixel_bench(commands, name, help_text, run):
     parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code instead of the chosen one")
     if name == "noise":
         parser.add_argument("--cache", default="build/devices", help="device table cache of the predicted ENC")
+        parser.add_argument("--sources", default="all", choices=("all", "write", "preset", "read"),
+                            help="phases whose sources are noisy; the others are silent")
     parser.set_defaults(run=run)
 
 

@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -643,12 +643,26 @@ class Result:
     points: int
 
 
+# Phases of each source set, for runs that measure one part of the noise alone
+SOURCE_SETS = {"all": ("reset", "write", "preset", "read_first", "read_cell"), "write": ("reset", "write"),
+               "preset": ("preset",), "read": ("read_first", "read_cell")}
+
+
+def silenced(densities, kept):
+    """The densities with every phase outside the kept ones set to zero."""
+    return {phase: (groups if phase in kept else {name: replace(density, value=0.0)
+                                                  for name, density in groups.items()})
+            for phase, groups in densities.items()}
+
+
 def run_bench(design, spec, netlist, header, folder, code, temp_c, vdd, bursts=BURSTS, seed=SEED,
-              least_pairs=LEAST_PAIRS):
+              least_pairs=LEAST_PAIRS, sources="all"):
+    if sources not in SOURCE_SETS:
+        raise NoiseError(f"unknown source set {sources}")
     folder = Path(folder)
     bench = prepare(design, spec, netlist, header, folder, code)
     reference = run_burst(bench, folder / "reference", "reference", None, None, seed)
-    densities = phase_densities(bench, reference, folder / "densities", temp_c, vdd)
+    densities = silenced(phase_densities(bench, reference, folder / "densities", temp_c, vdd), SOURCE_SETS[sources])
     state, readings, points = reference.state, [], 0
     for index in range(bursts):
         burst = run_burst(bench, folder / "bursts", f"burst{index}", densities, state, seed + 2 * (index + 1))

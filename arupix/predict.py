@@ -721,6 +721,22 @@ def compare(predicted, simulated):
 
 
 # BENCH
+def enc_parts(figures, share_design):
+    """The ENC of each term alone, in e, as the whole ENC counts it."""
+    terms = {"write": "v2_write_v2", "preset": "v2_preset_v2", "readout": "v2_readout_v2"}
+    values = {"v2_write_v2": figures["total_write_noise_v2"], "v2_preset_v2": figures["total_preset_noise_v2"],
+              "v2_readout_v2": figures["readout_noise_v2"]}
+    parts = {}
+    for name, key in terms.items():
+        alone = {other: (value if other == key else 0.0) for other, value in values.items()}
+        parts[name] = equations.enc_total_e(**alone, v2_reset_v2=figures["reset_noise_v2"],
+                                            reset_weight=equations.RESET_CDS_WEIGHT,
+                                            charge_sharing_design=share_design, charge_sharing=figures["charge_sharing"],
+                                            follower_gain=figures["follower_gain"], a=figures["a"],
+                                            c_input_f=figures["c_input_f"])
+    return parts
+
+
 def tables_for(design, extracted, column, corner_name, temp_c, header, cache):
     groups = design.raw["transistors"]
     geometries = {Geometry(entry["w_um"], entry["l_um"]) for entry in groups.values()}

@@ -3,9 +3,10 @@ Design review findings
 
 The FAPS pixel on sky130A resets its sensing diode and writes a burst of ten samples into in-pixel MIM
 cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
-the column line. The design is given in "Arupix architecture", and the findings R1 to R11 in "Design
-review of the architecture". This note keeps our own table of those findings, with the fix we took
-and the test or run that holds each one. It then adds three cases from a second review of the plan.
+the column line. The design is given in "Arupix architecture", and the findings R1 to R16 in "Design
+review of the architecture". This note keeps our own table of findings R1 to R11 and R13, with the fix
+we took and the test or run that holds each one. R12 and R14 to R16 wait for the SG13G2 port, the
+crossing study and the two-kit CI. It then adds three cases from a second review of the plan.
 
 State of the project
 --------------------
@@ -28,11 +29,13 @@ We have built these parts:
 - the trim solver ``arupix/trim.py`` and the gain and settling benches, with their tests in
   ``tests/test_trim.py``, ``tests/test_gain.py`` and ``tests/test_settling.py``, and the fault MIN at
   half width
+- the noise bench ``arupix noise`` and the droop bench ``arupix droop``, with their tests in
+  ``tests/test_noise.py`` and ``tests/test_droop.py``
 - the signoff configuration
 
 These parts are not built yet:
 
-- the noise, droop, pattern, calibration and shifter benches
+- the pattern, calibration and shifter benches
 - the guard-ring check
 - the row driver
 - the SG13G2 pixel
@@ -106,6 +109,12 @@ Findings
        the linear network of the finding (10 kOhm, 8 uS, 15 fF and 75 fF) within 5%, and feeds a NaN
        that must fail. The predict bench compares the switch term with .noise of the extracted pixel
        in the row ``prediction``, and fails on a NaN or a missing analysis.
+       ``test_whole_enc_with_kt_over_cm_on_top_of_the_shared_write_noise_reads_high`` shows that the
+       double count reads 1.7 times in variance. ``test_write_noise_against_noise_integration`` in
+       ``tests/test_noise.py`` holds the noise bench's write noise on the cells within 35% of .noise of
+       the write phase. The project's row ``noise_prediction`` holds the bench's ENC within 0.7 to 1.4
+       times the equations' whole ENC. In the clean-clone CI run of commit ef3759c the ratio was 1.08,
+       1.16 and 1.09 at tt, ss_cold and ff_hot.
    * - R5
      - The sizing solver undoes a fault planted in the pixel spec by re-sizing the load. A MIN at the
        kit's minimum width has no model at half width and stops ngspice, and a trim solver that
@@ -151,8 +160,11 @@ Findings
        the area limit and keep COW large and A low. The preset share is subtracted using the first
        column sample, as the transient bench already does. At least 12 e must be left for readout,
        and the total must stay 15% under 30 e.
-     - ``tests/test_equations.py`` checks the MIN, MBI, switch and preset terms against hand values
-       at 85 C. The noise bench stands on ``faps_sky130:spec:enc_cds`` and ``faps_sg13g2:*``.
+     - ``tests/test_equations.py`` checks the MIN, MBI, switch, preset, reset and readout terms
+       against hand values at 85 C. The noise bench measures ENC after CDS at every corner with a
+       noise source on every device, in every phase. In the clean-clone CI run of commit ef3759c it
+       gave 27.86 e at ff_hot with a standard error of 1.39 e, which meets the 30 e row but not the
+       15% margin. The SG13G2 bench stands on ``faps_sg13g2:*``.
    * - R9
      - The benches cost far more time than planned. A calibration sample takes 25 to 45 s, a
        one-minute noise bench gives only about 15 independent pairs, and the full set comes to
@@ -161,9 +173,10 @@ Findings
      - Every corner and sample runs in its own process, the calibration folds its injections into
        one burst, and the noise bench uses at least 200 pairs with 15% margin on ENC. CI is timed on
        2 cores.
-     - Not run. The runner gives every run its own folder and one thread. The noise bench stands on
-       ``faps_sky130:spec:enc_cds``. No row stands for the timed CI run, which waits for the full
-       bench set.
+     - The runner gives every run its own folder and one thread. The noise bench uses 205 pairs with
+       200 degrees of freedom, a standard error of 5%, and took 2.5 core-minutes a corner on the
+       extracted pixel. ``make test`` prints the core-minutes of every bench and fault after
+       ``arupix cost``, and the closing note of each stop gives the clean-clone CI time on 2 cores.
    * - R10
      - At the top of the range at ss_cold a 0.42/0.5 memory switch has 38 to 89 kOhm. Its Ron CM
        adds 2.8 to 6.7 ns to the amplifier's 12 ns and leaves about 1.4% error after 80 ns.
@@ -181,7 +194,29 @@ Findings
        default gmin then looked far larger than the budget, when it is about a quarter of it.
      - low
      - The plan states 5.6 pA, and the droop bench still sets gmin to 1e-15.
-     - Not built. It stands on ``faps_sky130:spec:hold_droop``.
+     - The droop bench sets gmin to 1e-15 and names it in every title line.
+       ``test_default_gmin_droop_grows_by_gmin_over_cm`` in ``tests/test_droop.py`` runs the droop at
+       the default gmin as the second simulation of the same figure, and its growth must match gmin
+       times the level times the hold over the node capacitance within 30%.
+       ``test_the_hand_figure_follows_the_leakage`` and the 85 C test beside it hold the droop against
+       the storage node's leakage from .op. The row ``hold_droop`` holds at every process corner, with
+       at most 0.37 e at 27 C in the clean-clone CI run of commit ef3759c.
+   * - R13
+     - The noise bench as planned divides by the best-fit slope of the gain sweep, which reads 17%
+       high at ff_hot, and reserves a readout term that the 200 fF column alone exceeds.
+     - high
+     - The noise bench refers the pair rms by the slope over the first two steps of the sweep at the
+       same corner and code, which the gain bench prints as ``zero_signal_uv_per_e``. The readout term
+       is computed from the column load, with a hold capacitor of 1 pF that the pixel spec states,
+       and the solver's noise condition carries it, referred through the zero-signal gain at ff_hot
+       with low capacitors.
+     - ``tests/test_gain.py`` checks the zero-signal slope on synthetic points, and
+       ``test_zero_signal_slope_against_the_small_signal_column_gain`` compares it with the .ac gain
+       at zero signal on the schematic at ff_hot, a listed miss at 19.72 against 21.61 uV/e. On the
+       extracted pixel the bench's slope at ff_hot is 13.14 uV/e against 12.89 uV/e from predict's .ac,
+       and the best fit 15.17 uV/e. ``tests/test_equations.py`` compares the readout term with .noise
+       of a linear column network within 5%, and ``tests/test_sizing.py`` checks the noise condition
+       just inside and just past its limit.
 
 Second review of the plan
 -------------------------
@@ -256,9 +291,10 @@ Settling moves the other way and is slowest at code 0, so no single code serves 
 The rule is that at each corner the gain sweep chooses the code first. Every other pixel bench then
 runs at that code and prints it.
 
-Status: fixed for the benches that exist. The gain, settling and transient benches run the gain
-sweep at the four codes first, run at the chosen code and print it. The noise bench is not built
-yet, and the pending row ``faps_sky130:spec:enc_cds`` carries the rule.
+Status: fixed. The gain sweep at the four codes runs once per corner and extracted netlist, and
+the gain, settling, transient, noise and droop benches read its choice, run at that code and print
+it. ``tests/test_trim.py`` checks that two benches which start together run the sweep once, and
+that a garbled, stale or failed result fails.
 
 Start of the settling write
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

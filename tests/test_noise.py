@@ -267,3 +267,11 @@ def test_the_prediction_ratio_and_a_garbled_prediction():
     for enc, predicted in ((27.0, 0.0), (27.0, math.nan), (math.inf, 25.0)):
         with pytest.raises(NoiseError):
             prediction_ratio(enc, predicted)
+
+
+def test_a_source_set_silences_the_other_phases():
+    from arupix.noise import SOURCE_SETS, silenced
+    quiet = silenced(densities(2e-24), SOURCE_SETS["preset"])
+    assert quiet["preset"]["MIN"].value == 2e-24
+    assert quiet["write"]["MIN"].value == 0.0 and quiet["read_cell"]["MIR"].value == 0.0
+    assert set(SOURCE_SETS["write"]) | set(SOURCE_SETS["preset"]) | set(SOURCE_SETS["read"]) == set(SOURCE_SETS["all"])

@@ -202,3 +202,16 @@ def test_predicted_gain_against_ac_at_ss_cold(tmp_path, units, w_um):
     load_only = devices["input"]["gm"] / (load["gm"] + load["gmb"] + load["gds"])
     if units == 1:
         assert abs(load_only / simulated - 1) > 0.10
+
+
+def test_the_parts_of_the_enc_add_in_quadrature():
+    from arupix.predict import enc_parts
+    from arupix import equations
+    figures = {"total_write_noise_v2": 1e-7, "total_preset_noise_v2": 2e-7, "readout_noise_v2": 8e-9,
+               "reset_noise_v2": 1e-6, "charge_sharing": 0.79, "follower_gain": 0.8, "a": 2.0, "c_input_f": 15e-15}
+    parts = enc_parts(figures, 0.80)
+    whole = equations.enc_total_e(v2_write_v2=1e-7, v2_reset_v2=1e-6, reset_weight=equations.RESET_CDS_WEIGHT,
+                                  v2_preset_v2=2e-7, charge_sharing_design=0.80, v2_readout_v2=8e-9,
+                                  charge_sharing=0.79, follower_gain=0.8, a=2.0, c_input_f=15e-15)
+    assert sum(value**2 for value in parts.values()) == pytest.approx(whole**2)
+    assert parts["write"] > parts["readout"] > parts["preset"] > 0

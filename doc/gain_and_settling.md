@@ -71,8 +71,11 @@ A readout leaves each cell between its level and the preset level, so the read_i
 | gain.trim_code, gain.trim_error_pct | hand values, in both orders, with a code short of the linear range and with no code in reach | tests/test_trim.py |
 | the stored sweep | a garbled, a stale and a failed sweep and a missing field, which fail, a result read with the simulation disabled, and two benches started together, which run the sweep once | tests/test_trim.py |
 | settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold with SAMPLE open after 20 ns, within 20% | tests/test_settling.py |
+| transient.step_errors | a pair just inside and just past the quarter-step tolerance, a mean step just under and just over the floor, unequal steps in both orders, the follower margin's lower sample in both orders, and missing or garbled readings, which fail | tests/test_proof.py |
 
 The zero-signal check misses on the schematic. At code 1 the zero-signal slope is 19.72 uV/e against 21.61 uV/e from .ac, 8.8% low. The points at 1,667 e and 3,333 e alone give 22.0 uV/e, on a line that meets 0 e about 7 mV under the 0 e points. The 0 e points are cell 0 of each burst, which every output is referred to, so an offset between cell 0 and the other cells would enter the slope. We have not yet told such an offset apart from a compression of the first step.
+
+The proof's own end-to-end test on the schematic at tt is a listed miss too. Pair (0, 1) breaks the pattern at every code, with cds_1 between -6.3 and -7.4 mV against a tolerance of 4.9 to 5.7 mV. Cell 0 is read in the first read slot after the hold, where the follower's source node starts from the level that the hold left, and its preset sample sits about 60 mV under those of the other cells. The extracted pixel shows the same effect smaller, a cds_1 of -1.47 mV at tt, inside its tolerance.
 
 ## Results
 

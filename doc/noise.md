@@ -1,5 +1,102 @@
 # Noise and hold droop
 
+The FAPS pixel is held by two rows that the gain benches do not reach. ENC after CDS is the budget that set CM, the OW capacitance and the amplifier gain, and the row holds it at 30 e rms at every corner. The hold droop row holds the change of a stored sample over 100 us of hold at 300 e at 27 C. The noise bench `arupix noise` and the droop bench `arupix droop` measure them on signoff's extracted pixel at the code that the corner's gain sweep chose, and both print that code.
+
+## Noise bench
+
+### Schedule
+
+arupix/noise.py simulates 41 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
+
+A burst runs as two ngspice processes. The write run covers the reset and the write slots and steps at 0.2 ns. The read run starts from the write run's final node levels through .ic and steps at 2 ns, because the column moves at a few megahertz. The next burst starts from the read run's final levels. A first burst with every source silent gives the levels at which each phase's operating point is taken.
+
+### Sources
+
+Every device, or group of equal devices in parallel, has one noise current between its drain and source. Its density is taken in each phase from the same extracted netlist, in a run of its own with the lines at their levels in that phase and the floating nodes held at their levels in the silent burst through 1 GOhm.
+
+- A device in saturation takes the kit's .noise density. The bench injects a test current between the device's nets, and the device's own .id noise at that pair of nets over the impedance that .ac gives there is its current density.
+- A device in triode takes 4kT gds of its .op point, because the kit's .noise reads a fully-on nfet_g5v0d10v5 low or negative. A triode device is one whose VDS is under its VDSAT.
+
+| group | nets | noisy in | sized by, at every corner |
+|---|---|---|---|
+| MRST | VRST, PD | reset and preset | 4kT gds |
+| MIN | NI, GND | write slots and presets | kit .noise |
+| MW2 | OW, NI | write slots and presets | 4kT gds |
+| MW1 | NL, OW | write slots and presets | 4kT gds |
+| MBI and the active trim units | VDD, NL | write slots and presets | kit .noise |
+| MSk | OW, Sk | its write slot and its read slot | 4kT gds |
+| MIR | VDD, SF | read slots | kit .noise |
+| MRD | SF, COL | read slots | 4kT gds |
+| column sink and its reference | COL or its gate, GND | read slots | kit .noise |
+| each column sampler | COL, its hold capacitor | its tracking window | 4kT gds |
+
+The bench log lists each group's density in each phase with the kit's .noise and 4kT gds beside it. Cell 0's memory switch stands for every memory switch, because the cells are equal instances at equal levels. A device is silent outside the phases in the table, where it is off or its node is isolated from every reading.
+
+Each source draws a Gaussian value at every step from a generator of fixed seed and interpolates linearly between them, as trnoise does. The deviation is set so that the one-sided density at low frequency, 2 sigma^2 T for a step T, equals the phase's density. An XSPICE file source plays the values. We did not use trnoise itself, because ngspice draws its values from a seed that neither .options seed nor setseed fixes, so two runs of one deck differ. trrandom repeats with setseed, but it holds each value and sets a breakpoint at every step, after which ngspice takes four or five steps, which made a burst about four times as long to simulate.
+
+A switch's source fades at the end of its window with the square root of its conductance, which falls with the overdrive over the part of the gate's 1 ns edge that the overdrive takes of the supply. A source cut off while its switch still conducts loses its noise from the cell within a fraction of a nanosecond, and one held at full density through the edge charges the open cell as a random walk. Each of the other sources runs on through the edge of the line that ends its window.
+
+The write noise that the sources put on the cells does not depend on the step. With only the memory switches noisy at ff_hot, the variance of the written levels over 12 bursts was 3.19e-8, 2.96e-8 and 2.73e-8 V2 at steps of 0.2, 0.1 and 0.05 ns, each with 13% standard error, and 3.1e-8 V2 from predict's switch term scaled to 4kT gds.
+
+### Column sampling
+
+The bench's column is the 200 fF load and the mirror sink of the other pixel benches, with two sample-and-hold branches. Each is an nfet_g5v0d10v5 of 0.42 / 0.5 um from COL to a hold capacitor of 1 pF, the value that the pixel spec gives in column.hold_capacitance_ff. The first branch tracks from READ's rise to the first column sample, and the second from SAMPLE's rise to the second. A reading is the second held sample less the design's preset share, 1 - 0.8044, of the first.
+
+The first branch tracks for 150 ns against a time constant of about 50 ns with the follower at 1 uA, so a few percent of the previous held value stays in the first sample. A 0.42 / 2.0 um sampler left 15% there, and the preset noise then reached the readings, because the first sample no longer matched the preset share.
+
+### Pairs and referral
+
+The ENC is the rms of the pair differences about the mean of each of the five pair positions, over 200 degrees of freedom, divided by the slope of the gain sweep over its first two steps, 0 to 3,333 e, at the same corner and code. The mean of a position holds the deterministic part of that pair, which is largest for pair (0, 1) because cell 0 is the first cell read after the hold. The standard error of the rms is the rms over the square root of twice the degrees of freedom, 5.0%.
+
+The bench prints enc_cds_e with the number of pairs, the degrees of freedom, the rms, its standard error, the zero-signal slope, trim_code, and the rms and mean of each pair position. The count of bursts is the bench's length. 41 bursts took 2.5 core-minutes a corner on this machine when the trim sweep and the device tables had already run, and 10.8 core-minutes for the three corners in the clean-clone CI run of commit ef3759c on 2 cores, where the device tables of the predicted ENC were characterised on the way.
+
+### Prediction
+
+predict's equations carry the write terms of the two-pole sampling network, the preset residual that the first sample leaves, the readout of one reading through the column sampler, and the reset term, which the pair removes. The noise bench prints the whole ENC that they give at its own trim code, and each term alone, from the same extracted netlist and device tables. doc/prediction.md describes the terms. The project's row noise_prediction in signoff/faps_sky130.toml holds the bench's ENC within 0.7 to 1.4 times the prediction at every corner, so a term counted twice or left out fails it.
+
+### Checks of the measures
+
+| check | test |
+|---|---|
+| a density held or interpolated at a step T has 2 sigma^2 T at low frequency | `test_sigma_gives_the_density_at_low_frequency` |
+| a file source of a known density into R parallel C gives S R / 4C within 10% | `test_a_file_source_gives_its_density` |
+| the transient's write noise of MIN and the load on the cells, on the schematic at tt, within 35% of .noise of the write phase integrated on cell 0 | `test_write_noise_against_noise_integration` |
+| a unit just inside and just past VDSAT, a reversed unit, mixed groups, and a saturated unit whose kit density is negative or missing | tests/test_noise.py |
+| the windows, the switch fade and the fixed seeds | tests/test_noise.py |
+| the rms about the position means, both orders of the bursts, one burst short of 200 degrees of freedom, and missing or garbled readings | tests/test_noise.py |
+| the zero-signal slope on synthetic points, and against the small-signal column gain of .ac | tests/test_gain.py, the second a listed miss on the schematic |
+
+On the schematic at tt the test's transient gave 8.03e-8 V2 against 8.22e-8 V2 from .noise, 0.98 times. The same functions on a copy of signoff's extraction at ff_hot gave 8.26e-8 against 7.95e-8 V2, 1.04 times.
+
+### Results
+
+These figures come from the clean-clone CI run of commit ef3759c, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of signoff's extraction of the same layout, at each corner's header.
+
+| corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
+|---|---|---|---|---|---|---|
+| tt | 0 | 14.49 | 22.16 | 1.11 | 20.59 | 1.08 |
+| ss_cold | 0 | 14.92 | 20.43 | 1.02 | 17.63 | 1.16 |
+| ff_hot | 1 | 13.14 | 27.86 | 1.39 | 25.56 | 1.09 |
+
+Each term alone, in e after CDS, with its share of the bench's variance at that corner:
+
+| corner | write, bench | write, predicted | preset, bench | preset, predicted | readout, bench | readout, predicted |
+|---|---|---|---|---|---|---|
+| tt | 20.45 (85%) | 19.19 | 1.66 (1%) | 0.04 | 8.47 (15%) | 7.46 |
+| ss_cold | 19.21 (88%) | 16.22 | 2.99 (2%) | 0.52 | 7.55 (14%) | 6.91 |
+| ff_hot | 24.29 (76%) | 23.49 | 6.17 (5%) | 0.81 | 10.52 (14%) | 10.05 |
+
+- The row passes at every corner. At ff_hot the ENC sits 2.1 e, 1.5 standard errors, under the 30 e row, but not 15% under it as the budget of "Arupix architecture", section Noise, asks.
+- The paper's figure is 15 e rms, simulated for the FAPS pixel of "FAPS: A CMOS Sensor with multiple storage", section 2, whose write gain is 32 uV/e. Our write gain is A q / Cin, 21 uV/e at tt, because Cin is 15.7 fF, and ENC falls with the write gain at a fixed noise on the cell.
+- The write terms are 76 to 88% of the variance. At ss_cold the bench's write noise is 18% above the prediction, where predict's MIN term is also 11.9% off against .noise.
+- The equations' preset residual reads low. The bench's preset noise includes the 5 ns in which MW2 has opened and the load alone lifts OW, and the part of the first sample that the slow first tracking window misses.
+
+### Limits
+
+- The sources carry the channel's thermal noise only. At ff_hot MIN's .noise density at 1 MHz is 50 times its density at 100 MHz, and the load's and MIR's are 2.7 and 3.5 times. CDS of cells written 100 ns apart and read 1 us apart removes part of the flicker noise, but we have not measured how much survives, so the ENC is low by that share.
+- Shot noise of the diode's leakage and the noise of the hold capacitors' switches when they are off are not in the bench.
+- The predicted ENC leaves out MRST's noise in the preset and the memory switch's noise in the read slot, which the bench carries.
+
 ## Hold droop
 
 The hold_droop row holds droop.hold_e at 300 e or less at 27 C at every process corner. The droop bench `arupix droop` writes one burst on signoff's extracted pixel, holds it for the pixel spec's hold_us and reads it out, and compares the readings with those of the same write read at once. It also gives the droop at 85 C, which the datasheet needs, and a leakage estimate beside it.
@@ -84,14 +181,14 @@ The schematic's switches carry no junction areas, so its storage leakage at 85 C
 
 ### Results
 
-We ran `arupix droop designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml --limits signoff/faps_sky130.limits.toml` once per corner on a copy of signoff's extracted pixel, with SIGNOFF_TEMP=27 and the corner's header with its .temp line set to 27, as signoff runs the row. Each corner had a run folder of its own, with the subfolders droop/ (the 27 C pair), droop_85c/ (the 85 C pair) and hand_85c/ (the leakage point). The trim sweeps ran in the shared store under build/trim.
+These figures come from the clean-clone CI run of commit ef3759c, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log, where signoff runs the row at each process corner at 27 C. Runs of `arupix droop` on a copy of the same extraction before that commit gave the same figures to the printed digits.
 
 | corner | code | column gain, uV/e | mid droop, e | full droop, e | hold_e | reset_droop_e | hold_85c_e | hold_85c_hand_e | core seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 16.02 | -0.313 | -0.120 | 0.313 | 16.0 | 8.80 | 8.68 | 13.0 |
-| ss_cold | 0 | 14.91 | -0.260 | -0.099 | 0.260 | 34.5 | 8.35 | 8.23 | 12.9 |
-| ff_hot | 1 | 15.68 | -0.372 | -0.131 | 0.372 | -6.2 | 10.21 | 10.13 | 13.1 |
+| tt | 0 | 16.02 | -0.313 | -0.120 | 0.313 | 16.0 | 8.80 | 8.68 | 13.4 |
+| ss_cold | 0 | 14.91 | -0.260 | -0.099 | 0.260 | 34.5 | 8.35 | 8.23 | 29.5 |
+| ff_hot | 1 | 15.68 | -0.372 | -0.131 | 0.372 | -6.2 | 10.21 | 10.13 | 33.5 |
 
-- The core seconds are those of the droop runs alone, because the trim sweeps were read from the store. The sweeps at the 27 C headers had taken 21.9 s at tt, 19.3 s at ss_cold and 17.5 s at ff_hot in earlier runs of the bench.
+- The core seconds at ss_cold and ff_hot include the trim sweep at their 27 C headers, 15.8 and 17.8 s.
 - Every 27 C droop is a loss of under 0.4 e, within the numerical floor. The row passes by three orders.
 - At 85 C both cells lose 8 to 10 e, and the simulation agrees with the leakage estimate within 2%.

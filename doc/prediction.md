@@ -124,6 +124,8 @@ We ran `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.y
 | enc_total_e | 21.56 | 18.67 | 25.56 |
 | core seconds | 15.1 | 12.1 | 13.3 |
 
+The predict bench in the clean-clone CI run of commit ef3759c printed the same enc_total_e at every corner, 21.56, 18.67 and 25.56 e.
+
 - The device tables were read from the cache.
 - At ff_hot each term alone after CDS gives 23.5 e for the write, 10.1 e for the readout and 0.8 e for the preset residual. The total lies 0.2% above the 25.5 e that the budget of "Arupix architecture" allows there, 15% below 30 e.
 - The readout of a reading is 91 uV rms at the column at ff_hot, or 128 uV after CDS.
