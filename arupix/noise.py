@@ -1,12 +1,11 @@
 import math
-import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from .benches import EDGE_NS, READ_SAMPLE_RISE_NS
-from .burst import Schedule, pixel_circuit, run_schedule
+from .burst import Schedule, pixel_circuit
 from .constants import BOLTZMANN_J_PER_K
 from .errors import ArupixError
 from .gain import preset_share
@@ -22,8 +21,8 @@ LEAST_PAIRS = 200
 SEED = 1
 
 # Source steps. A write slot samples noise up to the memory switch's pole near 2 GHz, so the write run steps
-# finely. The readout runs at the column's few megahertz and steps coarsely. trrandom holds each value for one
-# step, so the sources are flat up to about a third of the inverse step.
+# finely. The readout runs at the column's few megahertz and steps coarsely. The sources interpolate linearly
+# between steps, so they are flat up to about a third of the inverse step.
 FINE_STEP_NS = 0.2
 COARSE_STEP_NS = 2.0
 
@@ -232,13 +231,7 @@ def phase_outputs(phase):
 
 
 def _find(vectors, name, where):
-    for key, values in vectors.items():
-        if key.lower() == name.lower():
-            values = np.real(np.asarray(values, dtype=complex))
-            if not np.all(np.isfinite(values)):
-                raise NoiseError(f"{where}: {name} is not a finite number")
-            return values
-    raise NoiseError(f"{where}: {name} missing")
+    return np.real(_complex(vectors, name, where))
 
 
 def _complex(vectors, name, where):
