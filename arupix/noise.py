@@ -444,6 +444,11 @@ class Bench:
     circuit: str
     groups: list
 
+    @property
+    def include(self):
+        """The line that reads the probed copy of the extracted pixel, which every run of the bench shares."""
+        return f".include {(self.folder / 'probe_cells.spice').resolve()}"
+
 
 def prepare(design, spec, netlist, header, folder, code):
     folder = Path(folder)
@@ -458,11 +463,7 @@ def prepare(design, spec, netlist, header, folder, code):
 
 def transient(bench, folder, title, schedule, sources, control, initial):
     """One run of a schedule on the bench circuit; returns its vectors."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    probe = folder / "probe_cells.spice"
-    probe.write_text((bench.folder / "probe_cells.spice").read_text())
-    body = "\n".join([f".include {probe.resolve()}", bench.circuit, schedule.sources(), sources]
+    body = "\n".join([bench.include, bench.circuit, schedule.sources(), sources]
                      + ([f".ic {initial}"] if initial else []))
     run = simulate(folder, bench.design.kit.name, title, bench.header, body, control, ("transient.raw",))
     return run.vectors("transient.raw"), run
@@ -620,7 +621,7 @@ def phase_densities(bench, reference, folder, temp_c, vdd):
         if missing:
             raise NoiseError(f"the noise-free burst gives no level of {', '.join(missing)} in the {phase.name} phase")
         lines, control = phase_deck(design, bench.groups, phase, levels, line_names)
-        body = "\n".join([f".include {(bench.folder / 'probe_cells.spice').resolve()}", bench.circuit, lines])
+        body = "\n".join([bench.include, bench.circuit, lines])
         run = simulate(Path(folder) / phase.name, design.kit.name, f"{design.cell} noise densities, {phase.name}",
                        bench.header, body, control, phase_outputs(phase))
         densities[phase.name] = measure_densities(design, bench.groups, phase, run, temp_c + ZERO_CELSIUS_K, vdd)
@@ -744,7 +745,7 @@ def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=
     phase = next(phase for phase in phases(design.cells) if phase.name == "write")
     line_names = list(LINE_NETS) + [f"sample{index}" for index in range(design.cells)] + list(TRACK_NETS)
     lines, _ = phase_deck(design, bench.groups, Phase(phase.name, phase.high, phase.pinned, ()), levels, line_names)
-    body = "\n".join([f".include {(bench.folder / 'probe_cells.spice').resolve()}", bench.circuit, lines,
+    body = "\n".join([bench.include, bench.circuit, lines,
                       "iprobe_input 0 pd dc 0 ac 0"])
     control = "\n".join([f"noise v(s0) iprobe_input dec {points_per_decade} {start_hz:g} {stop_hz:g} 1",
                          "setplot noise1", "write noise_write.raw all"])
