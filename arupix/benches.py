@@ -13,6 +13,9 @@ EDGE_NS = 1.0
 # SAMPLEk rise in a read slot, which has no burst field
 READ_SAMPLE_RISE_NS = 400.0
 
+REFERENCE_CELL = "vrst_bias"
+REFERENCE_INSTANCE = "xreference"
+
 # The kit's MIM model widens each side of the drawn plate by sw_cap_mim_dw before applying the area density.
 MIM_SIDE_GROWTH_UM = {"sky130A": 0.15}
 
@@ -33,11 +36,17 @@ class Line:
         return points
 
 
+def reference_lines(design):
+    """The VRST replica bias on the VRST line, with the bench's reference current drawn from its IREF port."""
+    current = float(design.bias["reference_current_ua"]) * 1e-6
+    return [f"{REFERENCE_INSTANCE} vdd 0 iref vrst {REFERENCE_CELL}", f"ireference iref 0 {current:g}"]
+
+
 @dataclass(frozen=True)
 class TransientStimulus:
     source: str
     spec_source: str
-    vrst_v: float
+    reference_current_ua: float
     column_sink_ua: float
     column_sink_w_um: float
     column_sink_l_um: float
@@ -127,7 +136,7 @@ def transient_stimulus(design, spec, code=None, capacitance_ff=None):
     least_step_v = 0.5 * spec.column_gain_target_uv_per_e * 1e-6 * INJECTED_ELECTRONS
     code = design.bias["trim_code"] if code is None else code
     return TransientStimulus(source=project_path(design.path), spec_source=project_path(spec.path),
-                             vrst_v=float(design.bias["vrst_v"]),
+                             reference_current_ua=float(design.bias["reference_current_ua"]),
                              column_sink_ua=float(design.bias["column_sink_ua"]),
                              column_sink_w_um=float(design.bias["column_sink_w_um"]),
                              column_sink_l_um=float(design.bias["column_sink_l_um"]),

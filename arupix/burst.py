@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line
+from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line, reference_lines
 from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 from .predict import probe_netlist
@@ -134,7 +134,7 @@ def pixel_circuit(design, probe_cell, probed, code):
     return "\n".join([
         f"xdut {' '.join(ports)} {probe_cell}",
         "vvdd vdd 0 {vdd}",
-        f"vvrst vrst 0 {design.bias['vrst_v']}",
+        *reference_lines(design),
         f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}",
         f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}",
         f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
@@ -166,7 +166,7 @@ def injection_coupling_f(design, netlist, header, folder):
     """Capacitance from INJ to the diode node at the corner, with the kit's plate model and the wiring, from the
     current into the diode node held at VRST."""
     schedule = Schedule(cells=design.cells, burst={})
-    sources = schedule.sources().replace("ipd pd 0 pwl(0 0)", f"vpd pd 0 dc {design.bias['vrst_v']} ac 0")
+    sources = schedule.sources().replace("ipd pd 0 pwl(0 0)", "vpd pd vrst dc 0 ac 0")
     sources = re.sub(r"(?m)^vinj inj 0 pwl\([^)]*\)$", "vinj inj 0 dc 0 ac 1", sources)
     control = "\n".join([f"ac lin 1 {INJECTION_PROBE_HZ:g} {INJECTION_PROBE_HZ:g}", "write injection.raw i(vpd)"])
     vectors, run = run_schedule(design, netlist, header, folder, f"{design.cell} injection coupling", None, 0, ("pd",),
@@ -178,3 +178,22 @@ def injection_coupling_f(design, netlist, header, folder):
     if not math.isfinite(capacitance) or capacitance <= 0:
         raise BurstError(f"{run.log}: injection coupling of {capacitance} F")
     return capacitance
+
+
+def sink_saturation_v(design, header, folder):
+    """Saturation voltage 2 I / gm of the column sink at its reference current, as the sizing solver takes it."""
+    sink = f"{design.kit.nmos} w={design.bias['column_sink_w_um']:g} l={design.bias['column_sink_l_um']:g}"
+    reference = float(design.bias["column_sink_ua"]) * 1e-6
+    circuit = "\n".join(["vvdd vdd 0 {vdd}", f"isink_reference vdd sink_gate {reference:g}",
+                         f"xsink_reference sink_gate sink_gate 0 0 {sink}"])
+    gm = f"@m.xsink_reference.m{design.kit.nmos}[gm]"
+    control = "\n".join([f"save {gm}", "op", f"write sink.raw {gm}"])
+    run = simulate(folder, design.kit.name, f"{design.cell} column sink at its reference", header, circuit, control,
+                   ["sink.raw"])
+    values = run.vectors("sink.raw").get(gm)
+    if values is None or len(values) != 1:
+        raise BurstError(f"{run.log}: the sink probe wrote no gm")
+    conductance = float(abs(values[0]))
+    if not math.isfinite(conductance) or conductance <= 0:
+        raise BurstError(f"{run.log}: a column sink gm of {conductance} S")
+    return 2 * reference / conductance

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .benches import write_transient_stimulus
+from .bias import write_bias
 from .couplings import measure_couplings, render_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
@@ -33,6 +34,7 @@ def build(arguments):
         gds, report = build_layout(design, arguments.build)
         print(f"layout {gds}")
         print(f"layout report {report}")
+    print(f"schematic {write_bias(design.reference_bias, design.kit, design.path, arguments.build)}")
     return 0
 
 
@@ -91,9 +93,9 @@ def size(arguments):
         output.write_text(solution.text)
     except OSError as error:
         raise ArupixError(f"{output}: cannot write the sized design: {error.strerror or error}") from error
-    input_w, load_l, vrst, memory_w, sink = solution.chosen
+    input_w, load_l, reference, memory_w, sink = solution.chosen
     print(f"sized design {output} in {time.monotonic() - start:.0f} s: MIN 2 x {input_w:g} / 0.5, load "
-          f"0.42 / {load_l:g}, MS {memory_w:g} / 0.5, sink {sink:g} uA, VRST {vrst:g} V")
+          f"0.42 / {load_l:g}, MS {memory_w:g} / 0.5, sink {sink:g} uA, reference {reference:g} uA")
     failing = []
     for condition in solution.conditions:
         verdict = "holds" if condition.holds else "FAILS"
@@ -126,13 +128,19 @@ class PixelBench:
     netlist: str
     header: str
     folder: Path
+    sample: bool = False
     trims: dict = field(default_factory=dict, compare=False, repr=False)
 
     def trim(self):
-        """The gain sweep at every code at this corner, which the first bench to ask runs for all of them."""
+        """The gain sweep at every code at this corner, which the first bench to ask runs for all of them.
+
+        A mismatch sample reads the sweep of its nominal corner, because the trim is global.
+        """
+        from .runner import nominal_header
         from .trim import corner_trim
         if "result" not in self.trims:
-            result = corner_trim(self.design, self.spec, self.netlist, self.header, self.least_range_e)
+            header = nominal_header(self.design.kit, self.header) if self.sample else self.header
+            result = corner_trim(self.design, self.spec, self.netlist, header, self.least_range_e)
             if result.ran:
                 print(f"trim_sweep_core_seconds = {result.core_seconds:.2f}")
             self.trims["result"] = result
@@ -146,25 +154,29 @@ class PixelBench:
 
 
 def pixel_bench(arguments):
+    import os
     from .predict import environment_value
     from .trim import least_linear_range
     return PixelBench(design=load_design(arguments.design), spec=load_spec(arguments.spec),
                       least_range_e=least_linear_range(arguments.limits),
                       netlist=environment_value("SIGNOFF_NETLIST"),
                       header=Path(environment_value("SIGNOFF_HEADER")).read_text(),
-                      folder=Path(environment_value("SIGNOFF_DIR")))
+                      folder=Path(environment_value("SIGNOFF_DIR")), sample=bool(os.environ.get("SIGNOFF_SEED")))
 
 
 def gain(arguments):
+    from .burst import sink_saturation_v
+    from .gain import lowest_level
     from .trim import trimmed
     bench = pixel_bench(arguments)
-    if arguments.code is None:
+    if arguments.code is None and not bench.sample:
         result = bench.trim()
         choice, sweeps = result.choice, result.sweeps
     else:
-        # A forced code is measured alone in the bench's folder, and the store is left alone.
+        # A forced code, or a mismatch sample at its nominal corner's code, is measured alone in the bench's
+        # folder, and the store is left alone.
         choice, sweeps = trimmed(bench.design, bench.spec, bench.netlist, bench.header, bench.folder,
-                                 bench.least_range_e, (arguments.code,))
+                                 bench.least_range_e, (bench.code(arguments.code),))
     for code, sweep in sweeps.items():
         print(f"code{code}_uv_per_e = {sweep.gain_uv_per_e:.4f}")
         print(f"code{code}_linear_range_e = {sweep.fit.linear_range:.0f}")
@@ -178,6 +190,11 @@ def gain(arguments):
     print(f"zero_signal_uv_per_e = {chosen.zero_signal_uv_per_e:.4f}")
     print(f"trim_code = {choice.code}")
     print(f"trim_error_pct = {choice.error_pct:.4f}")
+    lowest = lowest_level(chosen)
+    saturation = sink_saturation_v(bench.design, bench.header, bench.folder / "sink")
+    print(f"lowest_column_v = {lowest:.4f}")
+    print(f"sink_saturation_v = {saturation:.4f}")
+    print(f"follower_margin_mv = {(lowest - saturation) * 1e3:.2f}")
     return 0
 
 
@@ -258,6 +275,29 @@ def deck(arguments):
     return 0
 
 
+def crossings(arguments):
+    from .crossings import CROSSINGS, Study, render_table, row_limits, run_study
+    spec = load_spec(arguments.spec)
+    kit = spec.kit.signoff_kit
+    study = Study(spec=Path(arguments.spec), design=Path(arguments.design or design_path(arguments.spec)),
+                  limits=Path(arguments.limits or f"signoff/faps_{kit}.limits.toml"),
+                  netlist=Path(arguments.netlist or f"build/signoff/faps_{kit}/spec/gain/tt/cells.spice").resolve(),
+                  kit=spec.kit.name)
+    if not study.netlist.exists():
+        raise ArupixError(f"{study.netlist}: no extracted netlist; run signoff first or give --netlist")
+    chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.name in arguments.only]
+    unknown = set(arguments.only or ()) - {crossing.name for crossing in CROSSINGS}
+    if unknown:
+        raise ArupixError(f"unknown crossing {', '.join(sorted(unknown))}")
+    results = run_study(study, chosen, Path(arguments.folder).resolve(), arguments.processes)
+    table = render_table(chosen, results, row_limits(study.limits))
+    print(table, end="")
+    if arguments.output:
+        Path(arguments.output).write_text(table)
+    failed = [name for name, found in results.items() if any(isinstance(value, str) for value in found.values())]
+    return 1 if failed else 0
+
+
 def cost(arguments):
     from .cost import cost_table, find_logs
     print(cost_table(find_logs(arguments.folder)), end="")
@@ -310,7 +350,7 @@ def main(argv=None):
     size_parser.add_argument("--limits", help="signoff limits file with the corners (default: from the kit)")
     size_parser.add_argument("--cache", default="build/devices", help="device table cache")
     size_parser.add_argument("--folder", default="build/sizing", help="folder of the solver's ngspice runs")
-    size_parser.add_argument("--processes", type=int, default=3, choices=(1, 2, 3), help="corner processes")
+    size_parser.add_argument("--processes", type=int, default=3, choices=(1, 2, 3, 4, 5), help="corner processes")
     size_parser.set_defaults(run=size)
 
     loads_parser = commands.add_parser("loads", help="write the wiring loads of an extracted pixel for the sizing solver")
@@ -330,6 +370,19 @@ def main(argv=None):
     add_pixel_bench(commands, "droop", "signoff bench: hold droop of a mid-range and a full-scale cell", droop)
     add_pixel_bench(commands, "noise", "signoff bench: ENC of zero-signal cell pairs with sampled noise sources", noise)
     add_pixel_bench(commands, "deck", "signoff bench: a transient deck at the chosen trim code", deck)
+
+    crossings_parser = commands.add_parser("crossings", help="the gain, proof and settling benches at the corner "
+                                           "crossings, on signoff's extracted pixel")
+    crossings_parser.add_argument("spec")
+    crossings_parser.add_argument("--design", help="sized design file (default: designs/SPEC.sized.yaml)")
+    crossings_parser.add_argument("--limits", help="limits file (default: from the kit)")
+    crossings_parser.add_argument("--netlist", help="extracted cells (default: the cells of signoff's gain bench "
+                                  "at tt)")
+    crossings_parser.add_argument("--folder", default="build/crossings", help="folder of the runs")
+    crossings_parser.add_argument("--processes", type=int, default=2, help="crossings run at once")
+    crossings_parser.add_argument("--only", nargs="+", help="crossings to run")
+    crossings_parser.add_argument("--output", help="Markdown table file")
+    crossings_parser.set_defaults(run=crossings)
 
     cost_parser = commands.add_parser("cost", help="table of the core-minutes of a signoff run's benches")
     cost_parser.add_argument("folder", help="signoff's run folder, such as build/signoff/faps_sky130")

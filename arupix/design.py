@@ -4,6 +4,7 @@ from pathlib import Path
 import yaml
 
 from .errors import FieldError
+from .bias import parse_bias
 from .kits import kit_by_name
 
 PORTS_BEFORE_CELLS = ["VDD", "GND", "VRST", "RST", "INJ", "WRITE_LOAD", "WRITE_INPUT"]
@@ -53,6 +54,7 @@ class SizedDesign:
     diodes: list
     bias: dict
     raw: dict
+    reference_bias: object = None
 
     @property
     def ports(self):
@@ -90,7 +92,7 @@ def _require(source, group, data, keys):
 def parse_design(data, source="design"):
     if not isinstance(data, dict):
         raise FieldError(source, "(top)", "the file must hold a mapping of fields")
-    _require(source, "", data, ["kit", "cell", "cells", "transistors", "capacitors", "diode", "bias"])
+    _require(source, "", data, ["kit", "cell", "cells", "transistors", "capacitors", "diode", "vrst_bias", "bias"])
     kit = kit_by_name(data["kit"], source)
     cells = data["cells"]
     if isinstance(cells, bool) or not isinstance(cells, int) or not 2 <= cells <= 10:
@@ -151,8 +153,9 @@ def parse_design(data, source="design"):
                   anode=entry["anode"], cathode=entry["cathode"])
 
     bias = data["bias"]
-    _require(source, "bias", bias, ["vrst_v", "column_sink_ua", "column_sink_w_um", "column_sink_l_um", "trim_code"])
-    _number(source, "bias", "vrst_v", bias["vrst_v"], 0.3, 3.0)
+    _require(source, "bias", bias, ["reference_current_ua", "column_sink_ua", "column_sink_w_um", "column_sink_l_um",
+                                    "trim_code"])
+    _number(source, "bias", "reference_current_ua", bias["reference_current_ua"], 0.1, 1000.0)
     _number(source, "bias", "column_sink_ua", bias["column_sink_ua"], 0.1, 100.0)
     _number(source, "bias", "column_sink_w_um", bias["column_sink_w_um"], kit.min_nmos_w_um, 100.0)
     _number(source, "bias", "column_sink_l_um", bias["column_sink_l_um"], kit.min_nmos_l_um, 20.0)
@@ -160,9 +163,11 @@ def parse_design(data, source="design"):
     if isinstance(code, bool) or code not in (0, 1, 2, 3):
         raise FieldError(source, "bias.trim_code", f"must be 0, 1, 2 or 3, got {code!r}")
 
+    reference_bias = parse_bias(data, source, kit)
+
     return SizedDesign(path=str(source), kit=kit, cell=data["cell"], cells=cells,
                        transistors=transistors, capacitors=capacitors, diodes=[diode],
-                       bias=dict(bias), raw=data)
+                       bias=dict(bias), raw=data, reference_bias=reference_bias)
 
 
 def review_problems(design):

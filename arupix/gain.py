@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -34,6 +34,8 @@ class Sweep:
     outputs: np.ndarray
     fit: Fit
     step_e: float
+    # Column level at the second sample of each point, in V
+    levels: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
     @property
     def gain_uv_per_e(self):
@@ -171,11 +173,22 @@ def measure_sweep(design, spec, netlist, header, folder, code):
     if time is None or column is None:
         raise GainError(f"{folder}: the run wrote no time or v(col)")
     share = preset_share(design)
-    points, outputs = [], []
+    points, outputs, levels = [], [], []
     for burst_charges, burst_samples in zip(charges, samples):
         readings = column_readings(np.asarray(time), np.asarray(column), burst_samples, share)
         points += burst_charges
         outputs += [reading - readings[0] for reading in readings]
+        levels += [float(np.interp(second * 1e-9, time, column)) for _, second in burst_samples]
     fit = linear_range(points, outputs)
     return Sweep(code=code, charges=np.asarray(points), outputs=np.asarray(outputs), fit=fit,
-                 step_e=sweep_step(design.cells))
+                 step_e=sweep_step(design.cells), levels=np.asarray(levels))
+
+
+def lowest_level(sweep):
+    """The lowest column level at a second sample, which the reset level of OW sets."""
+    levels = np.asarray(sweep.levels, dtype=float)
+    if levels.size != np.asarray(sweep.charges).size or not levels.size:
+        raise GainError(f"{levels.size} column levels against {np.asarray(sweep.charges).size} points")
+    if not np.all(np.isfinite(levels)):
+        raise GainError("a column level is not a finite number")
+    return float(levels.min())

@@ -20,6 +20,16 @@ def render_pixel(design):
     return template.render(design=design, source=source.as_posix())
 
 
+def write_cells(design, folder):
+    """The pixel and its VRST replica bias in one file, as signoff hands a bench its cells."""
+    from .bias import render_bias
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text(render_pixel(design) + render_bias(design.reference_bias, design.kit, design.path))
+    return path
+
+
 def write_pixel(design, build_dir):
     folder = Path(build_dir) / design.kit.signoff_kit
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,12 +1,13 @@
 import math
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import equations
+from .benches import reference_lines
 from .couplings import logical_lines, parse_value
 from .devices import VSB_V, Geometry, Junction, Plate, device_tables
 from .errors import ArupixError
@@ -226,6 +227,19 @@ def bench_column(spec):
     from .noise import SAMPLER_L_UM, SAMPLER_W_UM
     return Column(COLUMN_LOAD_F, float(spec.column["hold_capacitance_ff"]) * 1e-15,
                   Geometry(SAMPLER_W_UM, SAMPLER_L_UM))
+
+
+def replica_level(tables, design, vdd):
+    """VRST at which the replica's units carry the reference current, with the PMOS mirror taken as exact."""
+    entry = design.raw["vrst_bias"]["MR"]
+    replica = Unit(tables.transistor(entry["w_um"], entry["l_um"]), entry["units"])
+    current = float(design.bias["reference_current_ua"]) * 1e-6
+    return _bisect(lambda v: replica.current(v, v, 0.0) - current, 0.0, min(vdd, VSB_V[-1]), "VRST of the replica")
+
+
+def at_reset_level(design, vrst_v):
+    """The design with the VRST level of one corner, which the equations read as the reset level."""
+    return replace(design, bias=design.bias | {"vrst_v": vrst_v})
 
 
 def solve_write(tables, design, vdd):
@@ -549,7 +563,7 @@ def simulation_circuit(design, probe_cell):
     code = design.bias["trim_code"]
     ports = [port.lower() for port in design.ports] + list(PROBED)
     circuit = [f"xdut {' '.join(ports)} {probe_cell}",
-               "vvdd vdd 0 {vdd}", f"vvrst vrst 0 {design.bias['vrst_v']}", "vrst rst 0 0", "vinj inj 0 0",
+               "vvdd vdd 0 {vdd}", *reference_lines(design), "vrst rst 0 0", "vinj inj 0 0",
                "vwrite_load write_load 0 {vdd}", "vwrite_input write_input 0 {vdd}", "vread read 0 0",
                f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}", f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}",
                "vsample0 sample0 0 {vdd}"]
@@ -694,7 +708,8 @@ def simulate_figures(run, design, matched):
                "column_gain_uv_per_e": 1e6 * equations.ELEMENTARY_CHARGE_C / c_input * a * share * gsf,
                "c_input_f": c_input, "c_memory_f": c_memory, "c_stray_read_f": c_stray_read, "charge_sharing": share,
                "follower_gain": gsf, "g_out_s": g_out, "c_stray_f": c_stray,
-               "ow_v": float(np.real(_vector(operating, "v(ow)", run))[0])}
+               "ow_v": float(np.real(_vector(operating, "v(ow)", run))[0]),
+               "vrst_v": float(np.real(_vector(operating, "v(vrst)", run))[0])}
     for name, value in figures.items():
         if not math.isfinite(value) or value <= 0:
             raise PredictError(f"{run.deck}: the simulated {name} is {value}; see {run.log}")
@@ -740,7 +755,8 @@ def enc_parts(figures, share_design):
 def tables_for(design, extracted, column, corner_name, temp_c, header, cache):
     groups = design.raw["transistors"]
     geometries = {Geometry(entry["w_um"], entry["l_um"]) for entry in groups.values()}
-    geometries |= {_sink_geometry(design), column.sampler}
+    replica = design.raw["vrst_bias"]["MR"]
+    geometries |= {_sink_geometry(design), column.sampler, Geometry(replica["w_um"], replica["l_um"])}
     junctions = _junctions_needed(extracted, set(PROBED) | {"col"})
     capacitors = {Plate(element.parameters["w"], element.parameters["l"]) for element in extracted.elements
                   if element.model == design.kit.mim}
@@ -763,7 +779,9 @@ def prediction(design, spec, netlist, header, corner_name, vdd, temp_c, cache):
     column = bench_column(spec)
     extracted = read_extracted(netlist, design.cell)
     tables = tables_for(design, extracted, column, corner_name, temp_c, header, cache)
-    predicted, matched = predict(tables, design, extracted, column, vdd, temp_c)
+    vrst = replica_level(tables, design, vdd)
+    predicted, matched = predict(tables, at_reset_level(design, vrst), extracted, column, vdd, temp_c)
+    predicted["vrst_v"] = vrst
     return predicted | whole_noise(predicted, 1.0 - preset_share(design)), matched
 
 

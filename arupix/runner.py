@@ -124,6 +124,24 @@ def kit_header(kit, corner):
     return "\n".join(lines) + "\n"
 
 
+# Header lines that turn transistor mismatch on and off, as signoff writes them for a mismatch sample
+MISMATCH_SWITCHES = {"sky130A": (".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")}
+
+
+def nominal_header(kit, header):
+    """The header of a mismatch sample with mismatch turned off, which is the nominal corner's but for its seed
+    and comments."""
+    if kit.name not in MISMATCH_SWITCHES:
+        raise SimulationError(f"no mismatch switch is known for {kit.name}")
+    on, off = MISMATCH_SWITCHES[kit.name]
+    lines = header.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.strip() == on]
+    if len(found) != 1:
+        raise SimulationError(f"the sample's header has {len(found)} lines '{on}', where one is needed")
+    lines[found[0]] = off + "\n"
+    return "".join(lines)
+
+
 @dataclass(frozen=True)
 class Run:
     folder: Path

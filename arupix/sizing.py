@@ -29,7 +29,7 @@ LOAD_LENGTHS_UM = (1.9, 2.5, 3.0)
 MEMORY_WIDTHS_UM = (1.0, 1.5, 2.0)
 SINK_CURRENTS_UA = (1.0, 1.5, 2.0)
 LOAD_SWITCH_WIDTHS_UM = (1.0, 1.2, 1.6, 2.0)
-RESET_LEVELS_V = tuple(round(0.8 + 0.05 * index, 2) for index in range(13))
+REFERENCE_CURRENTS_UA = tuple(round(8.0 * 1.2 ** index, 1) for index in range(13))
 
 # FIXED DEVICES
 SWITCH_LENGTH_UM = 0.5
@@ -40,6 +40,8 @@ FOLLOWER_SIZE_UM = (2.0, 0.5)
 SELECT_SIZE_UM = (2.0, 0.5)
 SINK_SIZE_UM = (2.0, 2.0)
 INJECTION_PLATE_UM = (1.0, 1.0)
+MIRROR_SIZE_UM = (2.0, 2.0)
+MIRROR_UNITS = 2
 UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
 LOAD_SWITCH_RATIO = 4.0
 
@@ -186,7 +188,7 @@ def _transistor(group, w_um, l_um, drain, gate, source, per_cell=False):
     return entry
 
 
-def design_data(spec, candidate, vrst_v, trim_code):
+def design_data(spec, candidate, reference_ua, trim_code):
     """The sized design as the mapping that design.parse_design reads."""
     length = SWITCH_LENGTH_UM
     transistors = {
@@ -208,13 +210,31 @@ def design_data(spec, candidate, vrst_v, trim_code):
                                 "bottom": "PD"}},
         "diode": {"D1": {"area_um2": spec.diode["area_um2"], "perimeter_um": spec.diode["perimeter_um"],
                          "anode": "GND", "cathode": "PD"}},
-        "bias": {"vrst_v": vrst_v, "column_sink_ua": candidate.sink_ua, "column_sink_w_um": SINK_SIZE_UM[0],
-                 "column_sink_l_um": SINK_SIZE_UM[1], "trim_code": trim_code},
+        "vrst_bias": {
+            "MR": {"units": UNITS["MIN"], "w_um": candidate.input_w_um, "l_um": length, "drain": "VRST",
+                   "gate": "VRST", "source": "GND", "kind": "nmos"},
+            "MPR": {"units": MIRROR_UNITS, "w_um": MIRROR_SIZE_UM[0], "l_um": MIRROR_SIZE_UM[1], "drain": "IREF",
+                    "gate": "IREF", "source": "VDD", "kind": "pmos"},
+            "MPO": {"units": MIRROR_UNITS, "w_um": MIRROR_SIZE_UM[0], "l_um": MIRROR_SIZE_UM[1], "drain": "VRST",
+                    "gate": "IREF", "source": "VDD", "kind": "pmos"}},
+        "bias": {"reference_current_ua": reference_ua, "column_sink_ua": candidate.sink_ua,
+                 "column_sink_w_um": SINK_SIZE_UM[0], "column_sink_l_um": SINK_SIZE_UM[1], "trim_code": trim_code},
     }
 
 
-def candidate_design(spec, candidate, vrst_v, trim_code):
-    return parse_design(design_data(spec, candidate, vrst_v, trim_code), "candidate")
+def candidate_design(spec, candidate, reference_ua, trim_code, vrst_v):
+    """A candidate with the VRST level that its replica gives at one corner."""
+    design = parse_design(design_data(spec, candidate, reference_ua, trim_code), "candidate")
+    return replace(design, bias=design.bias | {"vrst_v": vrst_v})
+
+
+def replica_level(tables, input_w_um, reference_ua, vdd):
+    """VRST at which the replica, a copy of MIN's units, carries the reference current."""
+    replica = tables.transistor(input_w_um, SWITCH_LENGTH_UM)
+    current = reference_ua * 1e-6
+    level = _solve(lambda v: UNITS["MIN"] * replica.currents(v, v, np.zeros_like(v)) - current, np.zeros(1),
+                   np.full(1, min(vdd, float(VSB_V[-1]))))
+    return float(level[0])
 
 
 # WRITE AMPLIFIER TRANSFER
@@ -498,6 +518,9 @@ NOISE_MARGIN = 1.15
 SETTLING_S = 15e-9
 WINDOW_ERROR = 0.04
 RATIO_CAP = 10.0
+# The read level must clear the floor by this much, because the extracted pixel with a schematic replica
+# read 60 mV lower at ss_cold than the solver predicted.
+FOLLOWER_MARGIN_V = 0.1
 
 
 @dataclass(frozen=True)
@@ -540,8 +563,11 @@ def headroom_condition(span_v, target_uv_per_e, charge_sharing, follower_gain, l
     return Condition("headroom", used, SPAN_USE, used <= SPAN_USE, _ratio(SPAN_USE / used) if used > 0 else RATIO_CAP)
 
 
-def follower_condition(ow_v, floor_v):
-    return Condition("follower_floor", ow_v, floor_v, ow_v >= floor_v, _ratio(ow_v / floor_v), "V")
+def follower_condition(level_v, floor_v):
+    """The charge-shared read level of a reset cell against the follower floor and its margin."""
+    least_level = floor_v + FOLLOWER_MARGIN_V
+    return Condition("follower_floor", level_v, least_level, level_v >= least_level, _ratio(level_v / least_level),
+                     "V")
 
 
 def range_condition(linear_range_e, limits):
@@ -628,6 +654,9 @@ HEADROOM_CORNER = "ss_cold"
 NOISE_CORNER = "ff_hot"
 # The planted MIN fault must fail the trim window at these corners.
 FAULT_CORNERS = ("tt", "ss_cold")
+# These locked corners are also solved at the lowest supply of the locked corners, with their own tables.
+LOW_SUPPLY_OF = ("tt", "ff_hot")
+LOW_SUPPLY_SUFFIX = "_low_supply"
 SCREEN_LEVELS_V = (0.8, 1.1, 1.4)
 SCREEN_CODE = 1
 CODES = (0, 1, 2, 3)
@@ -643,12 +672,34 @@ class Job:
     folder: str
 
 
+def solver_corners(limits_path):
+    """{name: (corner, name of the locked corner whose models and tables it takes)} of every corner solved."""
+    locked = load_corners(limits_path)
+    for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
+        if name not in locked:
+            raise FieldError(limits_path, "corner", f"no corner named {name}")
+    lowest = min(corner.vdd_v for corner in locked.values())
+    corners = {name: (locked[name], name) for name in ("tt", HEADROOM_CORNER, NOISE_CORNER)}
+    for name in LOW_SUPPLY_OF:
+        if locked[name].vdd_v > lowest:
+            corners[name + LOW_SUPPLY_SUFFIX] = (replace(locked[name], name=name + LOW_SUPPLY_SUFFIX, vdd_v=lowest),
+                                                 name)
+    return corners
+
+
+def low_supply_corners(names):
+    """The solved corners at the lowest supply, where the follower floor binds."""
+    return [name for name in names if name == HEADROOM_CORNER or name.endswith(LOW_SUPPLY_SUFFIX)]
+
+
 def _setting(job):
     spec = load_spec(job.spec_path)
-    corner = load_corners(job.limits_path)[job.corner]
-    header = kit_header(spec.kit, corner)
+    corner, tables_of = solver_corners(job.limits_path)[job.corner]
+    # Device tables do not depend on the supply, so a low-supply corner reads those of its locked corner.
+    locked = load_corners(job.limits_path)[tables_of]
+    header = kit_header(spec.kit, locked)
     couplings = read_loads(job.loads_path)["couplings"]
-    tables = grid_tables(spec, corner, header, job.cache)
+    tables = grid_tables(spec, locked, header, job.cache)
     return spec, corner, header, couplings, tables, sizing_limits(job.limits_path)
 
 
@@ -663,12 +714,18 @@ def corner_enc_e(entry, share_design):
     return whole_noise(entry, share_design)["enc_total_e"]
 
 
+def read_level(ow_v, preset_v, charge_sharing):
+    """OW once the cell at ow_v shares its charge with the preset level on Cstray."""
+    return charge_sharing * ow_v + (1 - charge_sharing) * preset_v
+
+
 def _geometries():
     return [(input_w, load_l) for input_w in INPUT_WIDTHS_UM for load_l in LOAD_LENGTHS_UM]
 
 
 def screen_corner(job):
-    """Figures of every geometry and reset level at one corner, with the MS and sink of the grid's first choice.
+    """Figures of every geometry and reference current at one corner, with the MS and sink of the grid's first
+    choice.
 
     The diode level comes from the release transient at SCREEN_LEVELS_V, fitted over VRST, and the charge
     sharing, follower gain and noise of every code from predict at code SCREEN_CODE.
@@ -680,22 +737,24 @@ def screen_corner(job):
     for input_w, load_l in _geometries():
         for level in SCREEN_LEVELS_V:
             design = candidate_design(spec, Candidate(input_w, load_l, MEMORY_WIDTHS_UM[0], SINK_CURRENTS_UA[-1]),
-                                      level, SCREEN_CODE)
+                                      REFERENCE_CURRENTS_UA[0], SCREEN_CODE, level)
             instances.append((design, stand_in(design, couplings)))
     released = release_levels(spec, corner, header, instances, Path(job.folder) / "screen")
 
     results = {}
-    floors = {}
     for index, (input_w, load_l) in enumerate(_geometries()):
         candidate = Candidate(input_w, load_l, MEMORY_WIDTHS_UM[0], SINK_CURRENTS_UA[-1])
         offsets = [released[index * len(SCREEN_LEVELS_V) + number][0] - level
                    for number, level in enumerate(SCREEN_LEVELS_V)]
         fit = np.polyfit(SCREEN_LEVELS_V, offsets, 2)
-        transfers = [write_transfer(tables, candidate_design(spec, candidate, 1.0, code), vdd, code) for code in CODES]
-        reads = read_transfer(tables, candidate_design(spec, candidate, 1.0, SCREEN_CODE), vdd)
-        fault_transfer = write_transfer(tables, faulted(candidate_design(spec, candidate, 1.0, 0)), vdd, 0)
-        for vrst in RESET_LEVELS_V:
-            design = candidate_design(spec, candidate, vrst, SCREEN_CODE)
+        first = REFERENCE_CURRENTS_UA[0]
+        transfers = [write_transfer(tables, candidate_design(spec, candidate, first, code, 1.0), vdd, code)
+                     for code in CODES]
+        reads = read_transfer(tables, candidate_design(spec, candidate, first, SCREEN_CODE, 1.0), vdd)
+        fault_transfer = write_transfer(tables, faulted(candidate_design(spec, candidate, first, 0, 1.0)), vdd, 0)
+        for reference in REFERENCE_CURRENTS_UA:
+            vrst = replica_level(tables, input_w, reference, vdd)
+            design = candidate_design(spec, candidate, reference, SCREEN_CODE, vrst)
             pd = float(vrst + np.polyval(fit, vrst))
             try:
                 points = [transfer.at(pd) for transfer in transfers]
@@ -708,11 +767,11 @@ def screen_corner(job):
             sweeps, responses = [], []
             try:
                 for code in CODES:
-                    coded = candidate_design(spec, candidate, vrst, code)
+                    coded = candidate_design(spec, candidate, reference, code, vrst)
                     sweeps.append(signal_sweep(tables, coded, stand_in(coded, couplings), vdd, transfers[code], pd))
                     responses.append(column_response(*sweeps[-1], figures["charge_sharing"], reads,
                                                      transfers[code].ow[0]))
-                broken = faulted(candidate_design(spec, candidate, vrst, 0))
+                broken = faulted(candidate_design(spec, candidate, reference, 0, vrst))
                 fault_gain = column_response(*signal_sweep(tables, broken, stand_in(broken, couplings), vdd,
                                                            fault_transfer, pd),
                                              figures["charge_sharing"], reads, fault_transfer.ow[0])[0]
@@ -720,32 +779,45 @@ def screen_corner(job):
                 continue
             gains, ranges = [gain for gain, _ in responses], [extent for _, extent in responses]
             code = trim_code(gains, spec.column_gain_target_uv_per_e, limits, ranges)
-            entry = {"pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points], "gains": gains,
+            entry = {"vrst": vrst, "pd": pd, "ow": [ow for ow, _ in points], "a": [a for _, a in points],
+                     "preset": [transfer.ow[0] for transfer in transfers], "gains": gains,
                      "ranges": ranges, "linear_range": ranges[code], "fault_gain": fault_gain,
                      "noise": {name: figures[name] for name in NOISE_FIGURES},
                      "charge_sharing": figures["charge_sharing"], "follower_gain": figures["follower_gain"]}
             if corner.name == HEADROOM_CORNER:
                 entry["span"] = linear_span(*sweeps[code])
                 entry["span_e"] = linear_span_e(*sweeps[code])
-            results[(input_w, load_l, vrst)] = entry
-    if corner.name == HEADROOM_CORNER:
+            results[(input_w, load_l, reference)] = entry
+    floors = {}
+    if corner.name in low_supply_corners([corner.name]):
         for sink in SINK_CURRENTS_UA:
-            design = candidate_design(spec, Candidate(INPUT_WIDTHS_UM[0], LOAD_LENGTHS_UM[0], MEMORY_WIDTHS_UM[0], sink),
-                                      1.0, 0)
+            design = candidate_design(spec, Candidate(INPUT_WIDTHS_UM[0], LOAD_LENGTHS_UM[0], MEMORY_WIDTHS_UM[0],
+                                                      sink), REFERENCE_CURRENTS_UA[0], 0, 1.0)
             floors[sink] = read_transfer(tables, design, vdd).floor_v
     return corner.name, results, floors
 
 
+def follower_worst(entries, floors, target, limits):
+    """The follower condition at the low-supply corner where the charge-shared read level of a reset cell lies
+    least above the floor."""
+    found = []
+    for name in low_supply_corners(entries):
+        entry = entries[name]
+        code = trim_code(entry["gains"], target, limits, entry["ranges"])
+        level = read_level(entry["ow"][code], entry["preset"][code], entry["charge_sharing"])
+        found.append(follower_condition(level, min(floors[name].values())))
+    return least(found, lambda condition: condition.ratio)
+
+
 def screen_conditions(entries, floors, target, limits):
-    """Conditions of one geometry and reset level from the screen's figures at every corner."""
+    """Conditions of one geometry and reference current from the screen's figures at every corner."""
     gains = {name: entry["gains"] for name, entry in entries.items()}
     ranges = {name: entry["ranges"] for name, entry in entries.items()}
     headroom = entries[HEADROOM_CORNER]
-    code = trim_code(headroom["gains"], target, limits, headroom["ranges"])
     span = headroom["span"]
     enc = corner_enc_e(entries[NOISE_CORNER]["noise"], entries["tt"]["charge_sharing"])
     conditions = [headroom_condition(span, target, headroom["charge_sharing"], headroom["follower_gain"], limits),
-                  follower_condition(headroom["ow"][code], min(floors.values())),
+                  follower_worst(entries, floors, target, limits),
                   noise_condition(headroom["span_e"], enc, limits),
                   range_condition(min(entry["linear_range"] for entry in entries.values()), limits)]
     conditions += trim_conditions(gains, target, limits)
@@ -756,10 +828,11 @@ def screen_conditions(entries, floors, target, limits):
 
 
 def choose_screened(screens, floors, target, limits):
-    """(input width, load length, VRST) whose worst condition has the best ratio, the first in grid order on a tie."""
+    """(input width, load length, reference current) whose worst condition has the best ratio, the first in grid
+    order on a tie."""
     keys = sorted(set.intersection(*(set(results) for results in screens.values())))
     if not keys:
-        raise SizingError("no geometry and reset level has figures at every corner")
+        raise SizingError("no geometry and reference current has figures at every corner")
     scored = []
     for key in keys:
         conditions = screen_conditions({name: results[key] for name, results in screens.items()}, floors, target,
@@ -791,47 +864,58 @@ class FinalJob:
     job: Job
     input_w_um: float
     load_l_um: float
-    vrst_v: float
+    reference_ua: float
 
 
 def final_corner(final):
-    """Exact figures of the chosen geometry and VRST at one corner, for every MS width, sink current and code."""
+    """Exact figures of the chosen geometry and reference current at one corner, for every MS width, sink current
+    and code."""
     spec, corner, header, couplings, tables, limits = _setting(final.job)
     vdd = corner.vdd_v
     column = bench_column(spec)
+    reference = final.reference_ua
+    vrst = replica_level(tables, final.input_w_um, reference, vdd)
     variants = [(memory_w, code) for memory_w in MEMORY_WIDTHS_UM for code in CODES]
     instances = []
     for memory_w, code in variants:
         candidate = Candidate(final.input_w_um, final.load_l_um, memory_w, SINK_CURRENTS_UA[-1])
-        design = candidate_design(spec, candidate, final.vrst_v, code)
+        design = candidate_design(spec, candidate, reference, code, vrst)
         instances.append((design, stand_in(design, couplings)))
     for memory_w in MEMORY_WIDTHS_UM:
         design = faulted(candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, memory_w,
-                                                          SINK_CURRENTS_UA[-1]), final.vrst_v, 0))
+                                                          SINK_CURRENTS_UA[-1]), reference, 0, vrst))
         instances.append((design, stand_in(design, couplings)))
     released = release_levels(spec, corner, header, instances, Path(final.job.folder) / "final")
 
     geometry_design = candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0],
-                                                       SINK_CURRENTS_UA[-1]), final.vrst_v, 0)
+                                                       SINK_CURRENTS_UA[-1]), reference, 0, vrst)
     transfers = [write_transfer(tables, geometry_design, vdd, code) for code in CODES]
     reads_by_sink = {sink: read_transfer(tables, candidate_design(
-        spec, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0], sink), final.vrst_v, 0), vdd)
+        spec, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0], sink), reference, 0, vrst), vdd)
         for sink in SINK_CURRENTS_UA}
     figures = {}
     for (memory_w, code), (pd, ow) in zip(variants, released):
         for sink in SINK_CURRENTS_UA:
             candidate = Candidate(final.input_w_um, final.load_l_um, memory_w, sink)
-            design = candidate_design(spec, candidate, final.vrst_v, code)
+            design = candidate_design(spec, candidate, reference, code, vrst)
             extracted = stand_in(design, couplings)
             reads = reads_by_sink[sink]
-            values = small_signal(tables, design, extracted, column, corner, transfers[code], reads, pd)
+            try:
+                values = small_signal(tables, design, extracted, column, corner, transfers[code], reads, pd)
+            except EquationError:
+                # The kit's .noise of a wide switch that is fully on can be NaN, and such a width is then no
+                # candidate at any corner.
+                figures[(memory_w, sink, code)] = None
+                continue
             sweep = signal_sweep(tables, design, extracted, vdd, transfers[code], pd)
             gain, linear_range = column_response(*sweep, values["charge_sharing"], reads, transfers[code].ow[0])
-            entry = {"pd_v": pd, "ow_transient_v": ow, "floor_v": reads.floor_v, "column_gain_uv_per_e": gain,
+            entry = {"vrst_v": vrst, "pd_v": pd, "ow_transient_v": ow, "floor_v": reads.floor_v,
+                     "preset_v": float(transfers[code].ow[0]), "column_gain_uv_per_e": gain,
                      "small_signal_gain_uv_per_e": values["column_gain_uv_per_e"], "linear_range_e": linear_range,
                      "span_v": linear_span(*sweep), "span_e": linear_span_e(*sweep)}
             entry |= {name: values[name] for name in NOISE_FIGURES + ("ow_v", "c_stray_f", "c_cell_f",
                                                                        "write_current_a")}
+            entry["read_level_v"] = read_level(entry["ow_v"], entry["preset_v"], entry["charge_sharing"])
             if corner.name == HEADROOM_CORNER:
                 entry |= settling(tables, design, extracted, column, corner, transfers[code], reads, pd, values,
                                   spec, limits)
@@ -840,7 +924,7 @@ def final_corner(final):
     faults = {}
     for memory_w, (pd, _) in zip(MEMORY_WIDTHS_UM, released[len(variants):]):
         design = faulted(candidate_design(spec, Candidate(final.input_w_um, final.load_l_um, memory_w,
-                                                          SINK_CURRENTS_UA[-1]), final.vrst_v, 0))
+                                                          SINK_CURRENTS_UA[-1]), reference, 0, vrst))
         transfer = write_transfer(tables, design, vdd, 0)
         extracted = stand_in(design, couplings)
         reads = read_transfer(tables, design, vdd)
@@ -855,7 +939,8 @@ def faulted(design):
     data = dict(design.raw)
     data["transistors"] = dict(data["transistors"])
     data["transistors"]["MIN"] = data["transistors"]["MIN"] | {"units": data["transistors"]["MIN"]["units"] - 1}
-    return parse_design(data, "faulted candidate")
+    broken = parse_design(data, "faulted candidate")
+    return replace(broken, bias=design.bias)
 
 
 def settling(tables, design, extracted, column, corner, transfer, reads, pd, values, spec, limits):
@@ -884,10 +969,13 @@ def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
     headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
     share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
     enc = corner_enc_e(figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])], share_design)
+    followers = [follower_condition(figures[name][(memory_w, sink, codes[name])]["read_level_v"],
+                                    figures[name][(memory_w, sink, codes[name])]["floor_v"])
+                 for name in low_supply_corners(figures)]
     cm = design.raw["capacitors"]["CM"]
     conditions = [headroom_condition(headroom["span_v"], target, headroom["charge_sharing"],
                                      headroom["follower_gain"], limits),
-                  follower_condition(headroom["ow_v"], headroom["floor_v"]),
+                  least(followers, lambda condition: condition.ratio),
                   noise_condition(headroom["span_e"], enc, limits),
                   range_condition(min(figures[name][(memory_w, sink, codes[name])]["linear_range_e"]
                                       for name in figures), limits),
@@ -900,22 +988,26 @@ def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
     return conditions, gains, codes
 
 
-def choose_final(spec, input_w, load_l, vrst, figures, faults, limits):
+def choose_final(spec, input_w, load_l, reference, figures, faults, limits):
     """(MS width, sink current): the least width that settles, then the greatest current whose follower floor
-    stays under the reset level at the headroom corner. Without one that holds, the best ratio is taken."""
+    stays under the read level at the low-supply corners. Without one that holds, the best ratio is taken."""
     def conditions(memory_w, sink):
-        design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
+        design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), reference, 0, 1.0)
         found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
         return {condition.name: condition for condition in found}
 
-    table = {(memory_w, sink): conditions(memory_w, sink) for memory_w in MEMORY_WIDTHS_UM
-             for sink in SINK_CURRENTS_UA}
-    settled = [memory_w for memory_w in MEMORY_WIDTHS_UM
+    widths = [memory_w for memory_w in MEMORY_WIDTHS_UM
+              if all(entries[(memory_w, sink, code)] is not None for entries in figures.values()
+                     for sink in SINK_CURRENTS_UA for code in CODES)]
+    if not widths:
+        raise SizingError("no memory switch width has finite noise figures at every corner and code")
+    table = {(memory_w, sink): conditions(memory_w, sink) for memory_w in widths for sink in SINK_CURRENTS_UA}
+    settled = [memory_w for memory_w in widths
                if any(table[(memory_w, sink)]["settling"].holds for sink in SINK_CURRENTS_UA)]
     if settled:
         memory_w = least(settled, lambda value: value)
     else:
-        memory_w = greatest(MEMORY_WIDTHS_UM, lambda value: table[(value, SINK_CURRENTS_UA[0])]["settling"].ratio)
+        memory_w = greatest(widths, lambda value: table[(value, SINK_CURRENTS_UA[0])]["settling"].ratio)
     above = [sink for sink in SINK_CURRENTS_UA if table[(memory_w, sink)]["follower_floor"].holds]
     sink = greatest(above, lambda value: value) if above else least(SINK_CURRENTS_UA, lambda value: value)
     return memory_w, sink
@@ -951,6 +1043,9 @@ def render_design(command, data, predicted, conditions):
     lines += ["", "# MIM plates in um. The top plate is the first terminal.", "capacitors:"]
     lines += [f"  {group}: {_flow(entry)}" for group, entry in data["capacitors"].items()]
     lines += ["", "diode:"] + [f"  {name}: {_flow(entry)}" for name, entry in data["diode"].items()]
+    lines += ["", "# The VRST replica bias outside the array. MR repeats MIN's units, and the PMOS mirror feeds it",
+              "# the reference current that the bench draws from IREF.", "vrst_bias:"]
+    lines += [f"  {group}: {_flow(entry)}" for group, entry in data["vrst_bias"].items()]
     lines += ["", "bias:"] + [f"  {key}: {_flow(value)}" for key, value in data["bias"].items()]
     lines += ["", "# Figures at the diode level of the release transient. A, Cin, the charge sharing and the follower",
               "# gain are small-signal figures. The column gain is the slope of the CDS reading against charge over",
@@ -971,9 +1066,11 @@ def predicted_figures(figures, faults, gains, codes, memory_w, sink):
     share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
     for name, entries in figures.items():
         chosen = entries[(memory_w, sink, codes[name])]
-        entry = {"trim_code": codes[name], "diode_level_v": chosen["pd_v"], "ow_v": chosen["ow_v"],
+        span = gains[name][0] / gains[name][3]
+        entry = {"trim_code": codes[name], "vrst_v": chosen["vrst_v"], "diode_level_v": chosen["pd_v"],
+                 "ow_v": chosen["ow_v"], "read_level_v": chosen["read_level_v"], "follower_floor_v": chosen["floor_v"],
                  "a": [entries[(memory_w, sink, code)]["a"] for code in CODES],
-                 "column_gain_uv_per_e": gains[name], "cin_ff": chosen["c_input_f"] * 1e15,
+                 "column_gain_uv_per_e": gains[name], "trim_span": span, "cin_ff": chosen["c_input_f"] * 1e15,
                  "charge_sharing": chosen["charge_sharing"], "source_follower_gain": chosen["follower_gain"],
                  "enc_e": corner_enc_e(chosen, share_design)}
         entry |= {"small_signal_gain_uv_per_e": chosen["small_signal_gain_uv_per_e"],
@@ -981,7 +1078,7 @@ def predicted_figures(figures, faults, gains, codes, memory_w, sink):
                   "linear_span_e": chosen["span_e"],
                   "min_fault_gain_uv_per_e": faults[name][memory_w]}
         if "settling_s" in chosen:
-            entry |= {"settling_ns": chosen["settling_s"] * 1e9, "follower_floor_v": chosen["floor_v"]}
+            entry["settling_ns"] = chosen["settling_s"] * 1e9
         corners[name] = entry
     typical = corners["tt"]
     code = typical["trim_code"]
@@ -1009,12 +1106,8 @@ class Solution:
 def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="build/sizing", processes=3,
           command=None):
     spec = load_spec(spec_path)
-    corners = load_corners(limits_path)
+    names = list(solver_corners(limits_path))
     limits = sizing_limits(limits_path)
-    for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
-        if name not in corners:
-            raise FieldError(limits_path, "corner", f"no corner named {name}")
-    names = ["tt", HEADROOM_CORNER, NOISE_CORNER]
     jobs = [Job(str(spec_path), str(limits_path), str(loads_path), name, str(cache), str(Path(folder) / name))
             for name in names]
     target = spec.column_gain_target_uv_per_e
@@ -1023,21 +1116,22 @@ def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="bui
     screens, floors = {}, {}
     for name, results, corner_floors in _pool_map(screen_corner, jobs, processes):
         screens[name] = results
-        floors |= corner_floors
-    _, (input_w, load_l, vrst), _ = choose_screened(screens, floors, target, limits)
+        if corner_floors:
+            floors[name] = corner_floors
+    _, (input_w, load_l, reference), _ = choose_screened(screens, floors, target, limits)
 
     # Exact figures of the choice
     figures, faults = {}, {}
     for name, corner_figures, corner_faults in _pool_map(
-            final_corner, [FinalJob(job, input_w, load_l, vrst) for job in jobs], processes):
+            final_corner, [FinalJob(job, input_w, load_l, reference) for job in jobs], processes):
         figures[name], faults[name] = corner_figures, corner_faults
-    memory_w, sink = choose_final(spec, input_w, load_l, vrst, figures, faults, limits)
+    memory_w, sink = choose_final(spec, input_w, load_l, reference, figures, faults, limits)
 
-    design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), vrst, 0)
+    design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), reference, 0, 1.0)
     conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
-    data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), vrst, codes["tt"])
+    data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), reference, codes["tt"])
     predicted = predicted_figures(figures, faults, gains, codes, memory_w, sink)
     command = command or f"arupix size {project_path(spec_path)}"
     text = render_design(command, data, predicted, conditions)
     parse_design(yaml.safe_load(text), "sized design")
-    return Solution(text, conditions, (input_w, load_l, vrst, memory_w, sink))
+    return Solution(text, conditions, (input_w, load_l, reference, memory_w, sink))

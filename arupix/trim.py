@@ -104,13 +104,19 @@ def without_comments(text):
     return b"".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith(b"*"))
 
 
+def without_seed(text):
+    """SPICE text without its seed option, which only a mismatch sample reads."""
+    return b"".join(line for line in text.splitlines(keepends=True)
+                    if not line.strip().lower().startswith(b".option seed="))
+
+
 def netlist_circuit(path):
     return without_comments(_read_bytes(path, "netlist"))
 
 
 def trim_digest(design, spec, netlist, header, least_range_e, codes=CODES):
     timing = {"burst": spec.burst, "column_gain_target_uv_per_e": spec.column_gain_target_uv_per_e}
-    parts = [("netlist", netlist_circuit(netlist)), ("header", without_comments(header.encode())),
+    parts = [("netlist", netlist_circuit(netlist)), ("header", without_seed(without_comments(header.encode()))),
              ("design", _read_bytes(design.path, "sized design")),
              ("spec", json.dumps(timing, sort_keys=True).encode()),
              ("least_range_e", repr(float(least_range_e)).encode()), ("codes", json.dumps(list(codes)).encode())]
@@ -143,7 +149,8 @@ def sweep_record(sweep):
             "step_e": sweep.step_e, "gain_uv_per_e": sweep.gain_uv_per_e,
             "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e,
             "charges": [float(charge) for charge in sweep.charges],
-            "outputs": [float(output) for output in sweep.outputs]}
+            "outputs": [float(output) for output in sweep.outputs],
+            "levels": [float(level) for level in sweep.levels]}
 
 
 def result_record(digest, sweeps, choice, core_seconds):
@@ -182,7 +189,7 @@ def _sweep(path, code, record):
     sweep = Sweep(code=code, charges=_numbers(path, record, "charges", where),
                   outputs=_numbers(path, record, "outputs", where),
                   fit=Fit(numbers["slope"], numbers["intercept"], numbers["linear_range_e"]),
-                  step_e=numbers["step_e"])
+                  step_e=numbers["step_e"], levels=_numbers(path, record, "levels", where))
     try:
         derived = {"gain_uv_per_e": sweep.gain_uv_per_e, "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e}
     except ArupixError as error:

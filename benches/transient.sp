@@ -9,6 +9,9 @@ xdut vdd 0 vrst rst inj write_load write_input
 + sample0 sample1 sample2 sample3 sample4 sample5 sample6 sample7 sample8 sample9
 + read trim0 trim1 col faps_pixel
 
+* VRST REPLICA BIAS
+xreference vdd 0 iref vrst vrst_bias
+
 * COLUMN
 * The reference current is ideal because it belongs to the bench. The mirror's saturation voltage
 * stays under 0.2 V at the sized sink current, and the capacitor stands for the line and its sampler.

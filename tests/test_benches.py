@@ -24,7 +24,7 @@ def test_stimulus_renders_from_committed_files():
     bias = design.bias
     code = bias["trim_code"]
     assert "designs/faps_sky130.sized.yaml" in text
-    assert f"vvrst vrst 0 {bias['vrst_v']}\n" in text
+    assert f"ireference iref 0 {bias['reference_current_ua'] * 1e-6:g}\n" in text
     assert f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}\n" in text
     assert f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}\n" in text
     assert f".param column_sink_current={bias['column_sink_ua'] * 1e-6:g}\n" in text

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from arupix import ROOT, trim
+from arupix import ROOT, burst, trim
 from arupix.cli import main
 from arupix.cost import CostError, cost_table, find_logs, read_log
 from arupix.gain import Sweep, linear_range, sweep_charges, sweep_step
@@ -118,13 +118,14 @@ def synthetic_sweeps(design, spec, netlist, header, folder, codes):
     for code in codes:
         outputs = (16.0 - 0.8 * code) * 1e-6 * charges
         sweeps[code] = Sweep(code=code, charges=charges, outputs=outputs, fit=linear_range(charges, outputs),
-                             step_e=sweep_step(10))
+                             step_e=sweep_step(10), levels=1.0 + outputs)
     return sweeps
 
 
 def test_the_gain_bench_prints_its_core_seconds_last(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(trim, "trim_sweeps", synthetic_sweeps)
     monkeypatch.setattr(trim, "STORE", tmp_path / "store")
+    monkeypatch.setattr(burst, "sink_saturation_v", lambda design, header, folder: 0.9)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt faps_pixel a b\n.ends\n")
     header = tmp_path / "header.spice"

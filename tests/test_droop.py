@@ -12,7 +12,7 @@ from arupix.droop import (GMIN_S, HOLD_STEPS, CellDroop, Droop, DroopError, Leak
                           droop_schedule, hand_check, hand_droop_e, header_at, header_temperature, hold_figure,
                           hold_leakage, leakages_of, measure_droop, print_figures, read_out, read_transfer,
                           readout_of, referred_droop)
-from arupix.netlist import write_pixel
+from arupix.netlist import write_cells
 from arupix.runner import binding_bound, kit_header, load_corners
 from arupix.spec import load_spec
 
@@ -239,7 +239,7 @@ def test_printed_figures_parse_and_end_with_the_row():
 def schematic(tmp_path, corner_name):
     design, spec = load_design(DESIGN), load_spec(SPEC)
     header = kit_header(design.kit, load_corners(LIMITS)[corner_name])
-    return design, spec, write_pixel(design, tmp_path), header
+    return design, spec, write_cells(design, tmp_path), header
 
 
 @pytest.mark.xfail(strict=True, reason="on the schematic at tt the readings at the bench's 1 us and at a 1 ns "

@@ -10,7 +10,7 @@ from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
 from arupix.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
                          sweep_step, zero_signal_slope)
-from arupix.netlist import write_pixel
+from arupix.netlist import write_cells
 from arupix.predict import (SIMULATION_OUTPUTS, match_roles, prediction, probe_netlist, read_extracted,
                             simulate_figures, simulation_circuit, simulation_control)
 from arupix.runner import kit_header, load_corners, simulate
@@ -157,16 +157,13 @@ def test_zero_signal_slope_needs_its_first_two_steps():
 
 
 # SECOND SIMULATION
-@pytest.mark.xfail(strict=True, reason="on the schematic at ff_hot at code 1 the zero-signal slope is 19.72 uV/e "
-                   "against 21.61 uV/e from .ac, 8.8% low; the 1,667 and 3,333 e points alone give 22.0 uV/e, on a "
-                   "line that meets 0 e 7 mV under the 0 e points of cell 0")
 def test_zero_signal_slope_against_the_small_signal_column_gain(tmp_path):
     # At ff_hot the output expands with signal, so the zero-signal slope of the schematic must agree with
     # the column gain that the predict bench's .op and .ac give on the same netlist.
     design, spec = load_design(DESIGN), load_spec(SPEC)
     corner = load_corners(LIMITS)["ff_hot"]
     header = kit_header(design.kit, corner)
-    netlist = write_pixel(design, tmp_path)
+    netlist = write_cells(design, tmp_path)
     sweep = measure_sweep(design, spec, netlist, header, tmp_path / "sweep", design.bias["trim_code"])
 
     extracted = read_extracted(netlist, design.cell)
@@ -185,7 +182,7 @@ def test_swept_gain_against_the_predicted_column_gain(tmp_path):
     design, spec = load_design(DESIGN), load_spec(SPEC)
     corner = load_corners(LIMITS)["tt"]
     header = kit_header(design.kit, corner)
-    netlist = write_pixel(design, tmp_path)
+    netlist = write_cells(design, tmp_path)
     sweep = measure_sweep(design, spec, netlist, header, tmp_path / "sweep", design.bias["trim_code"])
     low = sweep.charges <= 5000.0
     swept = line_fit(sweep.charges[low], sweep.outputs[low])[0] * 1e6
@@ -204,3 +201,16 @@ def test_an_edge_at_the_start_sets_the_first_level():
     for name, edges in schedule.edges.items():
         points = Line(name, edges).points()
         assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])), name
+
+
+def test_sink_saturation_against_the_device_tables(tmp_path):
+    # The gain bench's 2 I / gm of the column sink from an .op must agree with the solver's, which reads the
+    # same quantity from the device tables.
+    from arupix.burst import sink_saturation_v
+    from arupix.sizing import grid_tables, read_transfer
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(LIMITS)["ss_cold"]
+    header = kit_header(design.kit, corner)
+    simulated = sink_saturation_v(design, header, tmp_path)
+    tables = grid_tables(spec, corner, header, ROOT / "build" / "devices")
+    assert simulated == pytest.approx(read_transfer(tables, design, corner.vdd_v).sink_saturation_v, rel=0.05)

@@ -242,14 +242,14 @@ def test_write_noise_against_noise_integration(tmp_path):
     # The transient's write noise of MIN and the load on the storage nodes must match .noise of the same phase.
     # Twelve bursts of ten cells leave 110 degrees of freedom, so the variance carries about 13% of standard
     # error, and the bound of 35% still catches a term counted twice.
-    from arupix.netlist import write_pixel
+    from arupix.netlist import write_cells
     from arupix.noise import integrated_write_noise, phase_densities, prepare, run_burst, write_phase_variance
     from arupix.runner import kit_header, load_corners
 
     design, spec = load_design(DESIGN), load_spec(SPEC)
     corner = load_corners(ROOT / "signoff" / "faps_sky130.limits.toml")["tt"]
     header = kit_header(design.kit, corner)
-    netlist = write_pixel(design, tmp_path / "schematic")
+    netlist = write_cells(design, tmp_path / "schematic")
     bench = prepare(design, spec, netlist, header, tmp_path / "bench", design.bias["trim_code"])
     reference = run_burst(bench, tmp_path / "reference", "reference", None, None, 1)
     densities = phase_densities(bench, reference, tmp_path / "densities", corner.temp_c, corner.vdd_v)

@@ -10,8 +10,8 @@ from arupix.design import load_design, parse_design
 from arupix.devices import Geometry, device_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.noise import SAMPLER_L_UM, SAMPLER_W_UM
-from arupix.predict import (TRIODE_ROLES, PredictError, bench_column, bench_density, error_pct, integrate_density,
-                            minus_3db_frequency, read_extracted, run_bench, whole_noise, worst_error, write_amplifier)
+from arupix.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density, error_pct,
+                            integrate_density, minus_3db_frequency, read_extracted, run_bench, whole_noise, worst_error, write_amplifier)
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
 
@@ -158,7 +158,8 @@ def _design_with_load_switch(units, w_um):
     data = copy.deepcopy(data)
     data["transistors"]["MW1"]["units"] = units
     data["transistors"]["MW1"]["w_um"] = w_um
-    return parse_design(data, source=f"MW1 {units} x {w_um}")
+    # The probe of the review held the diode at 1.0 V.
+    return at_reset_level(parse_design(data, source=f"MW1 {units} x {w_um}"), 1.0)
 
 
 AMPLIFIER_GROUPS = ("MIN", "MW2", "MW1", "MBI", "MBT0", "MBT1")
@@ -215,3 +216,27 @@ def test_the_parts_of_the_enc_add_in_quadrature():
                                   charge_sharing=0.79, follower_gain=0.8, a=2.0, c_input_f=15e-15)
     assert sum(value**2 for value in parts.values()) == pytest.approx(whole**2)
     assert parts["write"] > parts["readout"] > parts["preset"] > 0
+
+
+# VRST REPLICA
+def test_replica_level_against_the_schematic_bias_cell(tmp_path):
+    # The level at which the replica carries the reference current, from the tables with the mirror taken as
+    # exact, must agree with an .op of the rendered vrst_bias cell and its PMOS mirror at tt.
+    from arupix.netlist import write_cells
+    from arupix.predict import replica_level
+    from arupix.sizing import grid_tables
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(LIMITS)["tt"]
+    header = kit_header(design.kit, corner)
+    tables = grid_tables(spec, corner, header, CACHE)
+    predicted = replica_level(tables, design, corner.vdd_v)
+
+    netlist = write_cells(design, tmp_path / "cells")
+    current = design.bias["reference_current_ua"] * 1e-6
+    circuit = "\n".join([f".include {netlist.resolve()}", "vvdd vdd 0 {vdd}",
+                         "xreference vdd 0 iref vrst vrst_bias", f"ireference iref 0 {current:g}"])
+    run = simulate(tmp_path / "op", design.kit.name, "replica level at tt", header, circuit,
+                   "op\nwrite op.raw v(vrst)", ["op.raw"])
+    simulated = float(np.real(run.vectors("op.raw")["v(vrst)"][0]))
+    assert predicted == pytest.approx(simulated, abs=0.01)
+    assert predicted == pytest.approx(design.raw["predicted"]["corners"]["tt"]["vrst_v"], abs=0.002)

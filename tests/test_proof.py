@@ -7,7 +7,7 @@ from arupix import ROOT
 from arupix.benches import render_transient_stimulus
 from arupix.cli import main
 from arupix.design import load_design
-from arupix.netlist import write_pixel
+from arupix.netlist import write_cells
 from arupix.proof import (Measures, ProofError, Stimulus, figures, follower_margin, mean_step, printed_measures,
                           prove, step_errors, stimulus_parameters)
 from arupix.runner import kit_header, load_corners
@@ -110,7 +110,8 @@ def test_stimulus_parameters_from_the_rendered_stimulus():
     design = load_design(DESIGN)
     text = render_transient_stimulus(design, load_spec(SPEC), 2)
     stimulus = stimulus_parameters(text, "stimulus.spice")
-    assert stimulus == Stimulus(cells=10, preset_share=pytest.approx(1.0 - 0.8044), least_step_v=LEAST_STEP_V,
+    share = design.raw["predicted"]["charge_sharing"]
+    assert stimulus == Stimulus(cells=10, preset_share=pytest.approx(1.0 - share), least_step_v=LEAST_STEP_V,
                                 trim_code=2)
     with pytest.raises(ProofError, match="stimulus.spice: no .csparam least_step"):
         stimulus_parameters(text.replace(".csparam least_step=", ".csparam least=", 1), "stimulus.spice")
@@ -161,7 +162,7 @@ def schematic_run(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(kit_header(design.kit, load_corners(LIMITS)["tt"]))
     (folder / "bench").mkdir()
-    environment = {"SIGNOFF_NETLIST": str(write_pixel(design, folder / "netlist")), "SIGNOFF_HEADER": str(header),
+    environment = {"SIGNOFF_NETLIST": str(write_cells(design, folder / "netlist")), "SIGNOFF_HEADER": str(header),
                    "SIGNOFF_DIR": str(folder / "bench"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3",
                    "SIGNOFF_TEMP": "27"}
     output = io.StringIO()

@@ -7,7 +7,7 @@ import pytest
 from arupix import ROOT
 from arupix.burst import run_schedule
 from arupix.design import load_design
-from arupix.netlist import write_pixel
+from arupix.netlist import write_cells
 from arupix.runner import kit_header, load_corners
 from arupix.benches import injection_capacitance_ff
 from arupix.burst import injection_coupling_f
@@ -81,7 +81,7 @@ def test_settling_error_against_a_long_slot(tmp_path):
     spec = load_spec(SPEC)
     spec = replace(spec, burst=spec.burst | {"sample_fall_ns": spec.burst["sample_rise_ns"] + 20.0})
     header = kit_header(design.kit, load_corners(LIMITS)["ss_cold"])
-    netlist = write_pixel(design, tmp_path)
+    netlist = write_cells(design, tmp_path)
     step_v = 20000.0 * ELEMENTARY_CHARGE_C / (injection_capacitance_ff(design) * 1e-15)
     result = measure_case(design, spec, netlist, header, tmp_path / "case", 0, "over_inverse", step_v)
     cell, error = result.worst
@@ -109,7 +109,7 @@ def test_injection_coupling_against_the_plate_model(tmp_path):
     # On the schematic INJ reaches the diode through CINJ alone, so the probe must give the kit model's
     # plate capacitance, at the high corner more than at the low one.
     design = load_design(DESIGN)
-    netlist = write_pixel(design, tmp_path)
+    netlist = write_cells(design, tmp_path)
     corners = load_corners(LIMITS)
     typical = injection_coupling_f(design, netlist, kit_header(design.kit, corners["tt"]), tmp_path / "tt")
     high = injection_coupling_f(design, netlist, kit_header(design.kit, corners["ss_cold"]), tmp_path / "ss_cold")

@@ -5,7 +5,7 @@
 * INJ falls by 1000 q / C_INJ = {{ '%.2f' % (stimulus.injection_step_v * 1000) }} mV a step, with C_INJ = {{ '%.3f' % stimulus.injection_capacitance_ff }} fF from {{ stimulus.injection_source }}
 
 * BIAS
-vvrst vrst 0 {{ stimulus.vrst_v }}
+ireference iref 0 {{ '%g' % (stimulus.reference_current_ua * 1e-6) }}
 vtrim0 trim0 0 {{ '{vdd}' if stimulus.trim_lines[0] else 0 }}
 vtrim1 trim1 0 {{ '{vdd}' if stimulus.trim_lines[1] else 0 }}
 .param column_sink_current={{ '%g' % (stimulus.column_sink_ua * 1e-6) }}

@@ -24,8 +24,13 @@ capacitors:
 diode:
   D1: {area_um2: 4.0, perimeter_um: 8.0, anode: GND, cathode: PD}
 
+vrst_bias:
+  MR: {units: 3, w_um: 1.0, l_um: 0.5, drain: VRST, gate: VRST, source: GND, kind: nmos}
+  MPR: {units: 2, w_um: 2.0, l_um: 2.0, drain: IREF, gate: IREF, source: VDD, kind: pmos}
+  MPO: {units: 2, w_um: 2.0, l_um: 2.0, drain: VRST, gate: IREF, source: VDD, kind: pmos}
+
 bias:
-  vrst_v: 1.0
+  reference_current_ua: 28.7
   column_sink_ua: 2.0
   column_sink_w_um: 2.0
   column_sink_l_um: 2.0
