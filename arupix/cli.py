@@ -33,7 +33,20 @@ def build(arguments):
         gds, report = build_layout(design, arguments.build)
         print(f"layout {gds}")
         print(f"layout report {report}")
+    if "vrst_bias" in design.raw:
+        build_bias(design, arguments)
     return 0
+
+
+def build_bias(design, arguments):
+    from .bias import parse_bias, write_bias
+    bias = parse_bias(design.raw, design.path, design.kit)
+    print(f"schematic {write_bias(bias, design.kit, design.path, arguments.build)}")
+    if not arguments.no_layout:
+        from .layout.bias import build_bias_layout
+        gds, report = build_bias_layout(bias, arguments.build)
+        print(f"layout {gds}")
+        print(f"layout report {report}")
 
 
 def check(arguments):

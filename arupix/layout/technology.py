@@ -12,6 +12,7 @@ LAYERS = {
     "nsdm": {"drawing": (93, 44)},
     "psdm": {"drawing": (94, 20)},
     "hvi": {"drawing": (75, 20)},
+    "nwell": {"drawing": (64, 20)},
     "diode": {"drawing": (81, 23)},
     "li": {"drawing": (67, 20), "label": (67, 5), "pin": (67, 16)},
     "mcon": {"drawing": (67, 44)},
@@ -26,7 +27,7 @@ LAYERS = {
     "boundary": {"drawing": (235, 4)},
 }
 
-NWELL = (64, 20)
+NWELL = LAYERS["nwell"]["drawing"]
 
 # CONTACTS AND VIAS
 LICON = 170
@@ -52,9 +53,20 @@ VIA3_MET4_ENCLOSURE = 65
 GATE_LICON_SPACE = 90
 POLY_ENDCAP = 130
 POLY_LICON_TO_DIFF = 230
+# Magic asks 5 nm more from a poly contact to p+ diffusion than to n+ (licon.9 with psdm.5a).
+POLY_LICON_TO_PDIFF = 235
 POLY_LICON_END = 50
 SDM_DIFF_ENCLOSURE = 125
 HVI_DIFF_ENCLOSURE = 180
+
+# THICK-OXIDE PMOS AND TAPS
+TAP_HALF = 205
+NWELL_PDIFF_ENCLOSURE = 330
+NWELL_NTAP_ENCLOSURE = 330
+# Magic asks 0.34 um from n+ diffusion to any n-well, and the kit's rules 0.43 um from an HV n-well.
+NWELL_NDIFF_SPACE = 430
+MV_DIFF_TAP_SPACE = 270
+MV_NDIFF_PTAP_SPACE = 370
 
 # MIM CAPACITOR
 CAPM_MET3_ENCLOSURE = 140

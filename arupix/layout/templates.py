@@ -122,7 +122,7 @@ def nmos_tracks(params):
 
 def nmos_pin_rows(params):
     """Track rows (relative to the gate row) where the source and drain strips take a via."""
-    top = -(tech.POLY_LICON_TO_DIFF + tech.LICON // 2)
+    top = -(params.get("licon_to_diff", tech.POLY_LICON_TO_DIFF) + tech.LICON // 2)
     bottom = top - params["w"]
     rows = [row for row in range(-1, -40, -1) if bottom <= row * tech.TRACK_PITCH <= top]
     return rows or [round((top + bottom) / 2 / tech.TRACK_PITCH)]
@@ -140,7 +140,7 @@ def draw_nmos(params):
     geometry = Geometry()
 
     # diffusion and gate
-    diff_top = -(tech.POLY_LICON_TO_DIFF + half_licon)
+    diff_top = -(params.get("licon_to_diff", tech.POLY_LICON_TO_DIFF) + half_licon)
     diff_bottom = diff_top - width
     diff_left = -half_licon - tech.DIFF_LICON_ENCLOSURE
     diff_right = x_drain + half_licon + tech.DIFF_LICON_ENCLOSURE
@@ -181,6 +181,60 @@ def draw_nmos(params):
         geometry.add_pin(terminal, _rect("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
 
     geometry.fit_bbox(layers={"nsdm", "poly", "npc", "met1", "li"})
+    return geometry
+
+
+# THICK-OXIDE PMOS
+def pmos_params(params):
+    """The NMOS finger's parameters with the gate contact further from the diffusion, as p+ needs."""
+    return {"licon_to_diff": tech.POLY_LICON_TO_PDIFF} | params
+
+
+def pmos_pin_rows(params):
+    return nmos_pin_rows(pmos_params(params))
+
+
+def pmos_tap_row(params):
+    """Highest track row, relative to the gate row, where the well's n-tap clears the p+ diffusion."""
+    diff_bottom = -(tech.POLY_LICON_TO_PDIFF + tech.LICON // 2) - params["w"]
+    return math.floor((diff_bottom - tech.MV_DIFF_TAP_SPACE - tech.TAP_HALF) / tech.TRACK_PITCH)
+
+
+def draw_pmos(params):
+    """One pfet_g5v0d10v5 finger in its own n-well, drawn as the NMOS finger with a p+ implant.
+
+    The well's n-tap runs under the diffusion on track row tap_row, contacted under the gate track, where
+    the body pin B is. Origin: source track, gate row.
+    """
+    geometry = draw_nmos(pmos_params(params))
+    (x0, y0), (x1, y1) = geometry.shapes.pop("nsdm").xy
+    geometry.add("psdm", _rect("psdm", x0, y0, x1, y1))
+
+    # well tap
+    # The tap runs under the whole diffusion, so that the taps of neighbouring units merge or keep the
+    # diffusion spacing. Squares under the gates alone leave their nsdm closer than 0.38 um at short L.
+    (diff_left, _), (diff_right, diff_top) = geometry.shapes["diff"].xy
+    _, gate_track = nmos_tracks(params)
+    x_tap = gate_track * tech.TRACK_PITCH
+    y_tap = params.get("tap_row", pmos_tap_row(params)) * tech.TRACK_PITCH
+    half = tech.TAP_HALF
+    geometry.add("tap", _rect("tap", diff_left, y_tap - half, diff_right, y_tap + half))
+    sdm = tech.SDM_DIFF_ENCLOSURE
+    geometry.add("tap_nsdm", _rect("nsdm", diff_left - sdm, y_tap - half - sdm, diff_right + sdm, y_tap + half + sdm))
+    geometry.add("tap_licon", _square("licon", x_tap, y_tap, tech.LICON))
+    geometry.add("tap_li", _pad("li", x_tap, y_tap, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("tap_mcon", _square("mcon", x_tap, y_tap, tech.MCON))
+    geometry.add_pin("B", _pad("met1", x_tap, y_tap, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+
+    # well and thick-oxide marker
+    pdiff, ntap = tech.NWELL_PDIFF_ENCLOSURE, tech.NWELL_NTAP_ENCLOSURE
+    well_left, well_right = diff_left - max(pdiff, ntap), diff_right + max(pdiff, ntap)
+    well_bottom, well_top = y_tap - half - ntap, diff_top + pdiff
+    geometry.add("nwell", _rect("nwell", well_left, well_bottom, well_right, well_top))
+    poly_top = geometry.shapes["poly"].xy[1][1]
+    geometry.add("hvi", _rect("hvi", well_left, well_bottom, well_right,
+                              max(well_top, poly_top + tech.HVI_DIFF_ENCLOSURE)))
+    geometry.fit_bbox(layers={"nwell", "hvi", "poly", "npc", "met1", "li"})
     return geometry
 
 
@@ -319,6 +373,7 @@ def template_library():
         "via2": DrawnTemplate("via2", draw_via2, "arupix_via2"),
         "node_drop": DrawnTemplate("node_drop", draw_node_drop, "arupix_node_drop"),
         "nmos": DrawnTemplate("nmos", draw_nmos, "arupix_nfet_g5v0d10v5"),
+        "pmos": DrawnTemplate("pmos", draw_pmos, "arupix_pfet_g5v0d10v5"),
         "substrate_tap": DrawnTemplate("substrate_tap", draw_substrate_tap, "arupix_substrate_tap"),
         "diode_ring": DrawnTemplate("diode_ring", draw_diode_ring, "arupix_diode_ring"),
         "mim": DrawnTemplate("mim", draw_mim, "arupix_cap_mim_m3_1"),

@@ -1,0 +1,193 @@
+import math
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from . import technology as tech
+from .export import Exporter
+from .grids import TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
+from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
+from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
+
+# FLOORPLAN
+# Four met2 rails cross the cell, bottom to top: GND on the substrate taps, VRST on the replica's gate row,
+# VDD on the well-tap row and IREF on the mirror's gate row. The devices start two tracks in from the left
+# edge and stop two tracks short of the right edge, so that the n-well stays inside the cell.
+GND_ROW = 1
+EDGE_TRACKS = 2
+# Top edge of the NMOS diffusion, relative to its gate row
+NDIFF_TOP = -(tech.POLY_LICON_TO_DIFF + tech.LICON // 2)
+
+
+def mirror_order(reference, output):
+    """MPR and MPO units in ABBA order, so that the groups share a centroid and their columns."""
+    reference, output = list(reference), list(output)
+    order = []
+    while reference or output:
+        for takes_reference in (True, False, False, True):
+            first, second = (reference, output) if takes_reference else (output, reference)
+            if first:
+                order.append(first.pop(0))
+            elif second:
+                order.append(second.pop(0))
+    return order
+
+
+def rows_for(distance):
+    return math.ceil(distance / tech.TRACK_PITCH)
+
+
+class BiasBuilder(PixelBuilder):
+    """Places and routes vrst_bias with the pixel's templates, grids and routing primitives."""
+
+    def __init__(self, bias):
+        self.design = bias
+        self.templates = template_library()
+        self.placement = placement_grid()
+        self.grids = routing_grids(self.templates)
+        self.layout = Design(name=bias.cell, libname="arupix")
+        self.report = Report()
+        self.units = {}
+
+    # PLAN
+    def build(self):
+        self.plan_rows()
+        replica = self.draw_replica()
+        mirror = self.draw_mirror()
+        self.last_track = max(device.drain_track for device in replica + mirror) + EDGE_TRACKS
+        self.draw_rails()
+        self.draw_marker()
+        return self.layout
+
+    def plan_rows(self):
+        """Track rows of the four rails, from the diffusion, tap and well spacings."""
+        replica = self.design.group("MR")
+        mirror = self.design.group("MPR") + self.design.group("MPO")
+        width = max(tech.nm(unit.w_um) for unit in replica)
+        tap_reach = tech.MV_NDIFF_PTAP_SPACE + tech.TAP_HALF
+        self.replica_row = GND_ROW + rows_for(width - NDIFF_TOP + tap_reach)
+
+        # The well's lowest edge is the n-tap's, and it keeps the HV spacing from the replica's diffusion.
+        well_reach = tech.TAP_HALF + tech.NWELL_NTAP_ENCLOSURE + tech.NWELL_NDIFF_SPACE
+        self.vdd_row = self.replica_row + rows_for(well_reach + NDIFF_TOP)
+        self.tap_row = min(pmos_tap_row(unit_params(unit)) for unit in mirror)
+        self.mirror_row = self.vdd_row - self.tap_row
+        self.rows = {"GND": GND_ROW, "VRST": self.replica_row, "VDD": self.vdd_row, "IREF": self.mirror_row}
+
+    # NMOS REPLICA
+    def draw_replica(self):
+        units = self.design.group("MR")
+        devices = self.chain(units, [(unit.drain, unit.source) for unit in units], EDGE_TRACKS, self.replica_row)
+        self.connect(devices, units)
+
+        # Substrate taps under the GND columns
+        ground = columns(devices, "GND")
+        if not ground:
+            raise self.error("vrst_bias.MR.source", "the replica needs a GND column for its substrate taps")
+        for index, track in enumerate(ground):
+            self.place("substrate_tap", f"tap_gnd{index}", track_x(track), track_y(GND_ROW))
+        return devices
+
+    # PMOS MIRROR
+    def draw_mirror(self):
+        units = mirror_order(self.design.group("MPR"), self.design.group("MPO"))
+        slots = plan_chain(units, [(unit.drain, unit.source) for unit in units], EDGE_TRACKS)
+        devices = [self.pmos(slot) for slot in slots]
+        self.connect(devices, units)
+
+        # Well taps on the VDD rail
+        for device in devices:
+            self.via1(device.gate_track, self.vdd_row)
+        return devices
+
+    def pmos(self, slot):
+        params = unit_params(slot.unit) | {"tap_row": self.tap_row}
+        drain_offset, gate_offset = nmos_tracks(params)
+        row = self.mirror_row
+        instance = self.place("pmos", slot.unit.name, track_x(slot.left_track), track_y(row), params=params)
+        placed = Placed(slot.unit.name, slot.unit.group, instance, slot.left_track, slot.left_track + gate_offset,
+                        slot.left_track + drain_offset, row, slot.left_net, slot.right_net,
+                        [row + pin_row for pin_row in pmos_pin_rows(params)])
+        self.units[slot.unit.name] = placed
+        return placed
+
+    def connect(self, devices, units):
+        """Each contact column and gate on met1 to the rail of its net, with a via1 on the rail."""
+        for net in sorted({device.left_net for device in devices} | {device.right_net for device in devices}):
+            for track in columns(devices, net):
+                self.reach(devices, track, self.rows[net])
+                self.via1(track, self.rows[net])
+        for device, unit in zip(devices, units):
+            self.met1(device.gate_track, device.gate_row, self.rows[unit.gate])
+            self.via1(device.gate_track, self.rows[unit.gate])
+
+    # RAILS AND MARKER
+    def cell_box(self):
+        width = track_x(self.last_track) + TRACK_OFFSET_X
+        height = track_y(self.mirror_row + 1)
+        return width, height
+
+    def draw_rails(self):
+        width, _ = self.cell_box()
+        half = tech.MET2_WIDTH // 2
+        for name, row in self.rows.items():
+            y = track_y(row)
+            self.rect("met2", 0, y - half, width, y + half)
+            self.layout.append(Pin(xy=np.array([[0, y - half], [width, y + half]]), layer=["met2", "pin"],
+                                   netname=name, name=f"pin_{name}"))
+
+    def draw_marker(self):
+        """Thick-oxide marker over the whole cell, taps included, so that every diffusion is a 5 V one."""
+        width, height = self.cell_box()
+        self.rect("hvi", 0, 0, width, height)
+
+
+def write_report(path, bias, builder, gds):
+    width, height = builder.cell_box()
+    lines = [
+        f"# {bias.cell} layout",
+        "",
+        f"The layout of {bias.cell} on {bias.kit.name} was drawn from {Path(bias.path).as_posix()} and written "
+        f"to {gds.name} with top cell {bias.cell}. The cell is {width / 1000:g} um wide and {height / 1000:g} um high.",
+        "",
+        "The replica MR sits at the bottom on the substrate, with a substrate tap under each GND column. The "
+        "mirror pair MPR and MPO sits above it in one n-well, in ABBA order, with an n-tap strip under each "
+        "unit. The well keeps the HV spacing from the replica's diffusion. Four met2 rails cross the whole "
+        "cell and carry the ports.",
+        "",
+        "| port | met2 row | y (um) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {name} | {row} | {track_y(row) / 1000:g} |" for name, row in builder.rows.items()]
+    lines += [
+        "",
+        "Devices, taps and grid vias are laygo2 template instances, and the routing is laygo2 wires on the "
+        "routing grid. The rails, which run to the cell edges, and the thick-oxide marker are laygo2 "
+        "rectangles off the routing grid. klayout.db only wrote the GDS.",
+        "",
+        "## Drawn by the klayout.db fallback",
+        "",
+    ]
+    if builder.report.fallback:
+        lines += ["| shape | reason |", "|---|---|"]
+        lines += [f"| {shape} | {reason} |" for shape, reason in builder.report.fallback]
+    else:
+        lines.append("none")
+    lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def build_bias_layout(bias, build_dir):
+    folder = Path(build_dir) / bias.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    builder = BiasBuilder(bias)
+    layout = builder.build()
+    exporter = Exporter(bias.cell)
+    exporter.add_design(layout)
+    gds = folder / f"{bias.cell}.gds"
+    exporter.write(gds)
+    report = folder / f"{bias.cell}.layout.md"
+    write_report(report, bias, builder, gds)
+    return gds, report
