@@ -11,7 +11,7 @@ from arupix.design import load_design
 from arupix.errors import FieldError
 from arupix.kits import KITS
 from arupix.layout import build_layout
-from arupix.layout.bias import build_bias_layout
+from arupix.layout.bias import build_bias_layout, folds
 from arupix.layout.technology import LAYERS, nm
 
 CASE = "tests/cases/vrst_bias.yaml"
@@ -132,6 +132,15 @@ def drawn(request, tmp_path_factory):
     layout = kdb.Layout()
     layout.read(str(gds))
     return bias, layout, layout.cell(bias.cell), report
+
+
+def test_mirror_folds_only_with_equal_pairs():
+    assert folds(parse_bias(case_data(), CASE, KIT))
+    assert folds(parse_bias(with_mirror(4, 4.0, 4.0), CASE, KIT))
+    assert not folds(parse_bias(with_mirror(1, 2.0, 2.0), CASE, KIT))
+    data = case_data()
+    data["vrst_bias"]["MPO"]["l_um"] = 1.0
+    assert not folds(parse_bias(data, CASE, KIT))
 
 
 def test_every_port_is_labelled_on_met2(drawn):

@@ -7,14 +7,15 @@ from laygo2.object.physical import Pin
 
 from . import technology as tech
 from .export import Exporter
-from .grids import TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
+from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
 from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
 from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
 
 # FLOORPLAN
 # Four met2 rails cross the cell, bottom to top: GND on the substrate taps, VRST on the replica's gate row,
 # VDD on the well-tap row and IREF on the mirror's gate row. The devices start two tracks in from the left
-# edge and stop two tracks short of the right edge, so that the n-well stays inside the cell.
+# edge and stop two tracks short of the right edge, so that the n-well stays inside the cell. A folded
+# mirror's two met1 straps take the next two tracks.
 GND_ROW = 1
 EDGE_TRACKS = 2
 # Top edge of the NMOS diffusion, relative to its gate row
@@ -33,6 +34,17 @@ def mirror_order(reference, output):
             elif second:
                 order.append(second.pop(0))
     return order
+
+
+def folds(bias):
+    """Whether the mirror folds into two rows about its gate row.
+
+    It folds when MPR and MPO have at least two equal units each. With other sizes or counts the gates
+    of the two rows would not line up, and their poly could face each other closer than its spacing.
+    """
+    reference, output = bias.group("MPR"), bias.group("MPO")
+    return (len(reference) == len(output) >= 2
+            and (reference[0].w_um, reference[0].l_um) == (output[0].w_um, output[0].l_um))
 
 
 def rows_for(distance):
@@ -56,13 +68,15 @@ class BiasBuilder(PixelBuilder):
         self.plan_rows()
         replica = self.draw_replica()
         mirror = self.draw_mirror()
-        self.last_track = max(device.drain_track for device in replica + mirror) + EDGE_TRACKS
+        last_column = max(device.drain_track for device in replica + mirror)
+        self.strap_tracks = {"VDD": last_column + EDGE_TRACKS, "VRST": last_column + EDGE_TRACKS + 1}
+        self.last_track = last_column + EDGE_TRACKS + (len(self.strap_tracks) if self.folded else 0)
         self.draw_rails()
         self.draw_marker()
         return self.layout
 
     def plan_rows(self):
-        """Track rows of the four rails, from the diffusion, tap and well spacings."""
+        """Track rows of the rails, from the diffusion, tap and well spacings."""
         replica = self.design.group("MR")
         mirror = self.design.group("MPR") + self.design.group("MPO")
         width = max(tech.nm(unit.w_um) for unit in replica)
@@ -76,11 +90,18 @@ class BiasBuilder(PixelBuilder):
         self.mirror_row = self.vdd_row - self.tap_row
         self.rows = {"GND": GND_ROW, "VRST": self.replica_row, "VDD": self.vdd_row, "IREF": self.mirror_row}
 
+        # The upper row of a folded mirror has its own VDD and VRST rails above it.
+        self.folded = folds(self.design)
+        self.upper_rows = {}
+        if self.folded:
+            upper_vdd = self.mirror_row - self.tap_row
+            self.upper_rows = {"IREF": self.mirror_row, "VDD": upper_vdd, "VRST": upper_vdd + 1}
+
     # NMOS REPLICA
     def draw_replica(self):
         units = self.design.group("MR")
         devices = self.chain(units, [(unit.drain, unit.source) for unit in units], EDGE_TRACKS, self.replica_row)
-        self.connect(devices, units)
+        self.connect(devices, units, self.rows)
 
         # Substrate taps under the GND columns
         ground = columns(devices, "GND")
@@ -92,44 +113,58 @@ class BiasBuilder(PixelBuilder):
 
     # PMOS MIRROR
     def draw_mirror(self):
-        units = mirror_order(self.design.group("MPR"), self.design.group("MPO"))
-        slots = plan_chain(units, [(unit.drain, unit.source) for unit in units], EDGE_TRACKS)
-        devices = [self.pmos(slot) for slot in slots]
-        self.connect(devices, units)
+        reference, output = self.design.group("MPR"), self.design.group("MPO")
+        if self.folded:
+            half = (len(reference) + 1) // 2
+            rows = [(mirror_order(reference[:half], output[:half]), self.rows, False),
+                    (mirror_order(output[half:], reference[half:]), self.upper_rows, True)]
+        else:
+            rows = [(mirror_order(reference, output), self.rows, False)]
+        devices = []
+        for units, rails, flipped in rows:
+            slots = plan_chain(units, [(unit.drain, unit.source) for unit in units], EDGE_TRACKS)
+            placed = [self.pmos(slot, flipped) for slot in slots]
+            self.connect(placed, units, rails)
 
-        # Well taps on the VDD rail
-        for device in devices:
-            self.via1(device.gate_track, self.vdd_row)
+            # Well taps on the VDD rail
+            for device in placed:
+                self.via1(device.gate_track, rails["VDD"])
+            devices += placed
         return devices
 
-    def pmos(self, slot):
+    def pmos(self, slot, flipped):
+        """A mirror unit on the IREF gate row, its diffusion below the row or, flipped, above it."""
         params = unit_params(slot.unit) | {"tap_row": self.tap_row}
         drain_offset, gate_offset = nmos_tracks(params)
         row = self.mirror_row
-        instance = self.place("pmos", slot.unit.name, track_x(slot.left_track), track_y(row), params=params)
+        instance = self.templates["pmos"].generate(name=slot.unit.name, params=params,
+                                                   transform="MX" if flipped else "R0")
+        self.layout.place(inst=instance, grid=self.placement,
+                          mn=[track_x(slot.left_track) // PLACEMENT_RESOLUTION, track_y(row) // PLACEMENT_RESOLUTION])
+        side = -1 if flipped else 1
         placed = Placed(slot.unit.name, slot.unit.group, instance, slot.left_track, slot.left_track + gate_offset,
                         slot.left_track + drain_offset, row, slot.left_net, slot.right_net,
-                        [row + pin_row for pin_row in pmos_pin_rows(params)])
+                        [row + side * pin_row for pin_row in pmos_pin_rows(params)])
         self.units[slot.unit.name] = placed
         return placed
 
-    def connect(self, devices, units):
+    def connect(self, devices, units, rails):
         """Each contact column and gate on met1 to the rail of its net, with a via1 on the rail."""
         for net in sorted({device.left_net for device in devices} | {device.right_net for device in devices}):
             for track in columns(devices, net):
-                self.reach(devices, track, self.rows[net])
-                self.via1(track, self.rows[net])
+                self.reach(devices, track, rails[net])
+                self.via1(track, rails[net])
         for device, unit in zip(devices, units):
-            self.met1(device.gate_track, device.gate_row, self.rows[unit.gate])
-            self.via1(device.gate_track, self.rows[unit.gate])
+            self.met1(device.gate_track, device.gate_row, rails[unit.gate])
+            self.via1(device.gate_track, rails[unit.gate])
 
     # RAILS AND MARKER
     def cell_box(self):
-        width = track_x(self.last_track) + TRACK_OFFSET_X
-        height = track_y(self.mirror_row + 1)
-        return width, height
+        top = max(list(self.rows.values()) + list(self.upper_rows.values()))
+        return track_x(self.last_track) + TRACK_OFFSET_X, track_y(top + 1)
 
     def draw_rails(self):
+        """Met2 rails across the cell, the lower ones with the port pins, and met1 straps up to the upper ones."""
         width, _ = self.cell_box()
         half = tech.MET2_WIDTH // 2
         for name, row in self.rows.items():
@@ -137,6 +172,13 @@ class BiasBuilder(PixelBuilder):
             self.rect("met2", 0, y - half, width, y + half)
             self.layout.append(Pin(xy=np.array([[0, y - half], [width, y + half]]), layer=["met2", "pin"],
                                    netname=name, name=f"pin_{name}"))
+        for name in ("VDD", "VRST") if self.folded else ():
+            y = track_y(self.upper_rows[name])
+            self.rect("met2", 0, y - half, width, y + half)
+            track = self.strap_tracks[name]
+            self.met1(track, self.rows[name], self.upper_rows[name])
+            self.via1(track, self.rows[name])
+            self.via1(track, self.upper_rows[name])
 
     def draw_marker(self):
         """Thick-oxide marker over the whole cell, taps included, so that every diffusion is a 5 V one."""
@@ -155,12 +197,19 @@ def write_report(path, bias, builder, gds):
         "The replica MR sits at the bottom on the substrate, with a substrate tap under each GND column. The "
         "mirror pair MPR and MPO sits above it in one n-well, in ABBA order, with an n-tap strip under each "
         "unit. The well keeps the HV spacing from the replica's diffusion. Four met2 rails cross the whole "
-        "cell and carry the ports.",
+        "cell and carry the port pins.",
         "",
-        "| port | met2 row | y (um) |",
-        "|---|---|---|",
+        "When MPR and MPO have two or more equal units each, the mirror folds into two rows that face each "
+        "other across the IREF gate row, with the second half of each group in the upper row. The upper row "
+        "has VDD and VRST rails of its own, which met1 straps at the right edge join to the lower ones. "
+        f"This layout is {'folded' if builder.folded else 'in one row'}.",
+        "",
+        "| rail | met2 row | y (um) | pin |",
+        "|---|---|---|---|",
     ]
-    lines += [f"| {name} | {row} | {track_y(row) / 1000:g} |" for name, row in builder.rows.items()]
+    lines += [f"| {name} | {row} | {track_y(row) / 1000:g} | yes |" for name, row in builder.rows.items()]
+    lines += [f"| {name} of the upper row | {builder.upper_rows[name]} | {track_y(builder.upper_rows[name]) / 1000:g} | no |"
+              for name in ("VDD", "VRST") if builder.folded]
     lines += [
         "",
         "Devices, taps and grid vias are laygo2 template instances, and the routing is laygo2 wires on the "
