@@ -34,8 +34,18 @@ def build(arguments):
         gds, report = build_layout(design, arguments.build)
         print(f"layout {gds}")
         print(f"layout report {report}")
-    print(f"schematic {write_bias(design.reference_bias, design.kit, design.path, arguments.build)}")
+    build_bias(design, arguments)
     return 0
+
+
+def build_bias(design, arguments):
+    bias = design.reference_bias
+    print(f"schematic {write_bias(bias, design.kit, design.path, arguments.build)}")
+    if not arguments.no_layout:
+        from .layout.bias import build_bias_layout
+        gds, report = build_bias_layout(bias, arguments.build)
+        print(f"layout {gds}")
+        print(f"layout report {report}")
 
 
 def check(arguments):
