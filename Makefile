@@ -3,7 +3,7 @@ SPEC := specs/faps_sky130.yaml
 CONFIG := signoff/faps_sky130.toml
 RUN := build/signoff/faps_sky130
 
-.PHONY: build test signoff clean
+.PHONY: build test signoff crossings clean
 
 build: $(VENV)/installed
 	$(VENV)/bin/arupix build $(SPEC)
@@ -26,6 +26,10 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# The crossing study runs outside CI, on the cells of the last sign-off run.
+crossings: build
+	$(VENV)/bin/arupix crossings $(SPEC) --processes 4 --output build/crossings.md
 
 clean:
 	rm -rf build

@@ -4,9 +4,9 @@ Design review findings
 The FAPS pixel on sky130A resets its sensing diode and writes a burst of ten samples into in-pixel MIM
 cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
 the column line. The design is given in "Arupix architecture", and the findings R1 to R16 in "Design
-review of the architecture". This note keeps our own table of findings R1 to R11 and R13, with the fix
-we took and the test or run that holds each one. R12 and R14 to R16 wait for the SG13G2 port, the
-crossing study and the two-kit CI. It then adds three cases from a second review of the plan.
+review of the architecture". This note keeps our own table of findings R1 to R11, R13 and R14, with the
+fix we took and the test or run that holds each one. R12, R15 and R16 wait for the SG13G2 port and the
+two-kit CI. It then adds three cases from a second review of the plan.
 
 State of the project
 --------------------
@@ -31,6 +31,9 @@ We have built these parts:
   half width
 - the noise bench ``arupix noise`` and the droop bench ``arupix droop``, with their tests in
   ``tests/test_noise.py`` and ``tests/test_droop.py``
+- the VRST replica bias cell vrst_bias, its schematic and laygo2 layout, with their tests in
+  ``tests/test_bias.py``
+- the crossing study ``arupix crossings``, with its tests in ``tests/test_crossings.py``
 - the signoff configuration
 
 These parts are not built yet:
@@ -76,14 +79,14 @@ Findings
        use at most 85% of the span after the reset step. VRST comes from a transient, and the linear
        range is fitted only over the points up to each charge.
      - The gain bench fits the linear range as the finding asks, at the code that the trim sweep
-       chooses, and the solver takes VRST from a transient of the RST release and the first write
-       slot. The solver's headroom condition is not met. No candidate of its grid keeps full scale
-       at the upper gain edge within 85% of the linear OW span at ss_cold, and the best uses 110%
-       of it. The column's linear range still meets the row, because the follower makes up part of
-       the compression. In the sign-off run of commit b48e935 it was 21,667 e at ss_cold.
-       ``arupix gain --code 0`` and ``--code 3`` at ss_cold, on signoff's extraction of commit
-       da8947c, gave 15.29 and 12.52 uV/e, each with 21,667 e. The row ``linear_range`` holds it at every corner, and
-       ``arupix:sizing`` keeps the unmet condition.
+       chooses, and the solver takes the diode level from a transient of the RST release and the
+       first write slot. The solver's headroom condition is not met. Three attempts are recorded in
+       doc/sizing.md, with 1.105, 1.043 and 0.996 of the linear OW span at ss_cold against 0.85. The
+       committed design is the second, and the third lost the follower floor. The column's linear
+       range still meets the row, because the follower makes up part of the compression. In the
+       sign-off run of commit c416bc8 it was 25,000 e at ss_cold, and the crossing study gave 23,333 e
+       at ss_cold with low capacitors. The row ``linear_range`` holds it at every corner, and
+       ``arupix:sizing`` keeps the unmet condition with its best figure.
    * - R3
      - MW1 is in series with the load at small overdrive and cancels most of the body term. The
        planned gain formula then reads 14% low, while the formula without gmb reads right, so the
@@ -212,11 +215,28 @@ Findings
        with low capacitors.
      - ``tests/test_gain.py`` checks the zero-signal slope on synthetic points, and
        ``test_zero_signal_slope_against_the_small_signal_column_gain`` compares it with the .ac gain
-       at zero signal on the schematic at ff_hot, a listed miss at 19.72 against 21.61 uV/e. On the
-       extracted pixel the bench's slope at ff_hot is 13.14 uV/e against 12.89 uV/e from predict's .ac,
-       and the best fit 15.17 uV/e. ``tests/test_equations.py`` compares the readout term with .noise
+       at zero signal on the schematic at ff_hot within 8%. It was a listed miss at 19.72 against
+       21.61 uV/e on the fixed-VRST design, and it passes on the replica-biased design. On the
+       extracted pixel of commit c416bc8 the bench's slope at ff_hot is 15.61 uV/e against 15.39 uV/e
+       from predict's .ac, and the best fit 15.65 uV/e. ``tests/test_equations.py`` compares the readout term with .noise
        of a linear column network within 5%, and ``tests/test_sizing.py`` checks the noise condition
        just inside and just past its limit.
+   * - R14
+     - Every OW level hangs from VDD while the follower floor hangs from ground. With VRST fixed, MIN
+       carries far more current at fast and hot, so at fast, 85 C and 3.135 V OW at reset reads under
+       the follower floor, and no trim code meets both the linear range and the window.
+     - high
+     - VRST comes from the cell vrst_bias outside the array, a diode-connected copy of MIN's units fed
+       through a PMOS mirror by a reference current on its own port IREF. The solver sets the
+       reference current, solves tt and ff_hot at 3.135 V as corners of their own, and holds the
+       follower floor on the charge-shared read level at the three low-supply corners.
+     - The crossing study ``arupix crossings`` (doc/crossings.md) found fast, hot and 3.135 V failing
+       on the fixed-VRST design of commit 26a59b2, at 14.33% trim error with low capacitors and
+       22.87% with high. On the replica-biased design of commit c416bc8 every crossing met every row
+       it runs. The row ``trim_window_ff_hot_low_supply`` runs the gain bench at ff_hot with vdd
+       3.135 V in every sign-off, and read 3.75% in the sign-off run of c416bc8. The predict bench
+       prints the replica's VRST from the tables and from its .op, and
+       ``test_replica_level_against_the_schematic_bias_cell`` holds the two within 10 mV at tt.
 
 Second review of the plan
 -------------------------

@@ -192,7 +192,28 @@ def test_build_writes_the_bias_views(tmp_path, monkeypatch):
         assert (tmp_path / "sky130" / name).exists()
 
 
-def test_build_without_the_section_writes_no_bias_views(tmp_path, monkeypatch):
+def test_a_design_without_the_section_is_refused_by_name(tmp_path, monkeypatch, capsys):
+    data = yaml.safe_load((ROOT / CASE).read_text())
+    del data["vrst_bias"]
+    design = tmp_path / "design.yaml"
+    design.write_text(yaml.safe_dump(data))
     monkeypatch.chdir(ROOT)
-    assert main(["build", "specs/faps_sky130.yaml", "--no-layout", "--build", str(tmp_path)]) == 0
+    assert main(["build", "specs/faps_sky130.yaml", "--design", str(design), "--no-layout", "--build",
+                 str(tmp_path)]) == 2
+    assert "vrst_bias" in capsys.readouterr().err
     assert not (tmp_path / "sky130" / "vrst_bias.spice").exists()
+
+
+def test_the_reference_current_is_read_and_checked():
+    from arupix.design import parse_design
+    data = yaml.safe_load((ROOT / CASE).read_text())
+    assert parse_design(data, "case").bias["reference_current_ua"] == 28.7
+    for value, message in ((None, "missing"), ("high", "must be a number"), (0.05, "must be from 0.1")):
+        broken = yaml.safe_load((ROOT / CASE).read_text())
+        if value is None:
+            del broken["bias"]["reference_current_ua"]
+        else:
+            broken["bias"]["reference_current_ua"] = value
+        with pytest.raises(FieldError, match=message) as caught:
+            parse_design(broken, "case")
+        assert "bias.reference_current_ua" in str(caught.value)

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .export import Exporter
+from .export import fallback_section, write_layout
 from .pixel import PixelBuilder
 
 
@@ -15,15 +15,8 @@ def write_report(path, design, builder, gds):
         "vias, the gate ties of the base load units and the thick-oxide marker are laygo2 rectangles off the "
         "routing grid. klayout.db only wrote the GDS.",
         "",
-        "## Drawn by the klayout.db fallback",
-        "",
     ]
-    if builder.report.fallback:
-        lines += ["| shape | reason |", "|---|---|"]
-        lines += [f"| {shape} | {reason} |" for shape, reason in builder.report.fallback]
-    else:
-        lines.append("none")
-    lines.append("")
+    lines += fallback_section(builder.report.fallback)
     Path(path).write_text("\n".join(lines))
 
 
@@ -31,11 +24,7 @@ def build_layout(design, build_dir):
     folder = Path(build_dir) / design.kit.signoff_kit
     folder.mkdir(parents=True, exist_ok=True)
     builder = PixelBuilder(design)
-    layout = builder.build()
-    exporter = Exporter(design.cell)
-    exporter.add_design(layout)
-    gds = folder / f"{design.cell}.gds"
-    exporter.write(gds)
+    gds = write_layout(builder.build(), design.cell, folder)
     report = folder / f"{design.cell}.layout.md"
     write_report(report, design, builder, gds)
     return gds, report

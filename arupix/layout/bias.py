@@ -6,7 +6,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from . import technology as tech
-from .export import Exporter
+from .export import fallback_section, write_layout
 from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
 from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
 from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
@@ -216,15 +216,8 @@ def write_report(path, bias, builder, gds):
         "routing grid. The rails, which run to the cell edges, and the thick-oxide marker are laygo2 "
         "rectangles off the routing grid. klayout.db only wrote the GDS.",
         "",
-        "## Drawn by the klayout.db fallback",
-        "",
     ]
-    if builder.report.fallback:
-        lines += ["| shape | reason |", "|---|---|"]
-        lines += [f"| {shape} | {reason} |" for shape, reason in builder.report.fallback]
-    else:
-        lines.append("none")
-    lines.append("")
+    lines += fallback_section(builder.report.fallback)
     Path(path).write_text("\n".join(lines))
 
 
@@ -232,11 +225,7 @@ def build_bias_layout(bias, build_dir):
     folder = Path(build_dir) / bias.kit.signoff_kit
     folder.mkdir(parents=True, exist_ok=True)
     builder = BiasBuilder(bias)
-    layout = builder.build()
-    exporter = Exporter(bias.cell)
-    exporter.add_design(layout)
-    gds = folder / f"{bias.cell}.gds"
-    exporter.write(gds)
+    gds = write_layout(builder.build(), bias.cell, folder)
     report = folder / f"{bias.cell}.layout.md"
     write_report(report, bias, builder, gds)
     return gds, report

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import klayout.db as kdb
 import laygo2.util.transform as transform
@@ -77,3 +79,23 @@ class Exporter:
     def write(self, path):
         self.merge()
         self.layout.write(str(path))
+
+
+def write_layout(layout, cellname, folder):
+    """The laygo2 design of one cell, merged and written as folder/CELL.gds."""
+    exporter = Exporter(cellname)
+    exporter.add_design(layout)
+    gds = Path(folder) / f"{cellname}.gds"
+    exporter.write(gds)
+    return gds
+
+
+def fallback_section(fallback):
+    """Report lines naming the shapes that klayout.db drew in place of laygo2."""
+    lines = ["## Drawn by the klayout.db fallback", ""]
+    if fallback:
+        lines += ["| shape | reason |", "|---|---|"]
+        lines += [f"| {shape} | {reason} |" for shape, reason in fallback]
+    else:
+        lines.append("none")
+    return lines + [""]

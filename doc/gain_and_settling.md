@@ -29,11 +29,15 @@ Every pixel bench runs at the code that the trim sweep chose at its corner, and 
 
 | bench | command | figures |
 |---|---|---|
-| gain | `arupix gain` | total_uv_per_e, linear_range_e, zero_signal_uv_per_e, trim_code, trim_error_pct, and the gain, linear range and zero-signal slope at each code |
+| gain | `arupix gain` | total_uv_per_e, linear_range_e, zero_signal_uv_per_e, trim_code, trim_error_pct, follower_margin_mv, and the gain, linear range and zero-signal slope at each code |
 | settling | `arupix settling` | error_pct, the worst cell and step of each case, trim_code |
 | transient | `arupix deck benches/transient.sp` | the proof figures of benches/transient.sp with a stimulus rendered at the chosen code |
 
 `arupix gain --code N` measures one code alone in the bench's own folder, and leaves the store alone. The R2 runs use it.
+
+The follower margin is the lowest column level at a second sample of the chosen code's sweep, which a reset cell sets, less the saturation voltage 2 I / gm of the column sink at its reference current. The gain bench takes gm from an .op of the sink at the corner, and prints both terms as lowest_column_v and sink_saturation_v. No row holds the margin. It shows how near the follower floor a corner runs, and the crossing study tabulates it.
+
+A mismatch sample runs at the code that the sweep chose at its nominal corner, because the trim is global. signoff marks a sample by SIGNOFF_SEED and turns mismatch on in its header with `.param MC_MM_SWITCH=1`. A bench of a sample takes the nominal sweep from the store under the header with that line set to 0, and the gain bench then measures the sample's own sweep at that code alone, in its folder. The digest leaves out the header's seed option, which only a sample reads, so the nominal corner and its samples find the same sweep. A sample header without exactly one such line fails the bench.
 
 ### One sweep per corner
 
@@ -67,30 +71,33 @@ A readout leaves each cell between its level and the preset level, so the read_i
 | gain.total_uv_per_e | the column gain that the equations predict from the device tables at the reset level, on the schematic at tt, within 8% of the sweep's slope up to 5,000 e | tests/test_gain.py |
 | gain.linear_range_e | a synthetic clip at 20,000 e, a clip that moves the 20,000 e point off the line, the 2% bound on both sides, and a noisy line in both orders | tests/test_gain.py |
 | gain.zero_signal_uv_per_e | a synthetic line with a clip above 5,000 e, sweeps short of either step or of three points, and the chosen code's slope with the codes in both orders | tests/test_gain.py, tests/test_trim.py |
-| gain.zero_signal_uv_per_e | the small-signal column gain that the predict bench's .op and .ac give on the schematic at ff_hot, within 8% of the zero-signal slope at the design's trim code | tests/test_gain.py, a listed miss |
+| gain.zero_signal_uv_per_e | the small-signal column gain that the predict bench's .op and .ac give on the schematic at ff_hot, within 8% of the zero-signal slope at the design's trim code | tests/test_gain.py |
+| gain.follower_margin_mv | the lowest level with the levels in both orders, and too few or garbled levels, which fail; the sink's 2 I / gm from the .op against the solver's from the device tables at ss_cold, within 5% | tests/test_crossings.py, tests/test_gain.py |
+| the nominal code of a sample | the sample header with mismatch turned off gives the nominal corner's digest, and a header with no switch line, with two, or of the kit nokit, fails | tests/test_crossings.py |
 | gain.trim_code, gain.trim_error_pct | hand values, in both orders, with a code short of the linear range and with no code in reach | tests/test_trim.py |
 | the stored sweep | a garbled, a stale and a failed sweep and a missing field, which fail, a result read with the simulation disabled, and two benches started together, which run the sweep once | tests/test_trim.py |
 | settling.error_pct | the same full-scale cell written in a slot ten times as long, on the schematic at ss_cold with SAMPLE open after 20 ns, within 20% | tests/test_settling.py |
 | transient.step_errors | a pair just inside and just past the quarter-step tolerance, a mean step just under and just over the floor, unequal steps in both orders, the follower margin's lower sample in both orders, and missing or garbled readings, which fail | tests/test_proof.py |
 
-The zero-signal check misses on the schematic. At code 1 the zero-signal slope is 19.72 uV/e against 21.61 uV/e from .ac, 8.8% low. The points at 1,667 e and 3,333 e alone give 22.0 uV/e, on a line that meets 0 e about 7 mV under the 0 e points. The 0 e points are cell 0 of each burst, which every output is referred to, so an offset between cell 0 and the other cells would enter the slope. We have not yet told such an offset apart from a compression of the first step.
+The zero-signal check missed on the schematic of the fixed-VRST design, at 19.72 uV/e against 21.61 uV/e from .ac, 8.8% low. With VRST from the replica OW sits higher at reset at ff_hot, and the check passes.
 
 The proof's own end-to-end test on the schematic at tt is a listed miss too. Pair (0, 1) breaks the pattern at every code, with cds_1 between -6.3 and -7.4 mV against a tolerance of 4.9 to 5.7 mV. Cell 0 is read in the first read slot after the hold, where the follower's source node starts from the level that the hold left, and its preset sample sits about 60 mV under those of the other cells. The extracted pixel shows the same effect smaller, a cds_1 of -1.47 mV at tt, inside its tolerance.
 
 ## Results
 
-These figures come from `signoff run signoff/faps_sky130.toml` on commit b48e935, in build/signoff/faps_sky130/spec/BENCH/CORNER/command.log. The target gain is 15.5 uV/e.
+These figures come from `signoff run signoff/faps_sky130.toml` on commit c416bc8, in build/signoff/faps_sky130/spec/BENCH/CORNER/command.log. The target gain is 15.5 uV/e.
 
-| corner | gain at codes 0 to 3, uV/e | chosen code | total_uv_per_e | linear_range_e | trim_error_pct | settling error_pct |
-|---|---|---|---|---|---|---|
-| tt | 16.02, 14.82, 13.90, 13.17 | 0 | 16.02 | 30,000 | 3.34 | 0.004 |
-| ss_cold | 15.29, 14.12, 13.23, 12.52 | 0 | 15.29 | 21,667 | 1.37 | 0.011 |
-| ff_hot | 16.07, 15.17, 14.28, 13.56 | 1 | 15.17 | 30,000 | 2.11 | 0.004 |
+| corner | gain at codes 0 to 3, uV/e | chosen code | total_uv_per_e | linear_range_e | trim_error_pct | follower_margin_mv | settling error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 16.04, 14.82, 13.89, 13.15 | 0 | 16.04 | 26,667 | 3.51 | 215.80 | 0.0061 |
+| ss_cold | 15.23, 14.08, 13.20, 12.49 | 0 | 15.23 | 25,000 | 1.75 | 22.04 | 0.0067 |
+| ff_hot | 16.94, 15.65, 14.68, 13.91 | 1 | 15.65 | 26,667 | 0.98 | 483.95 | 0.0049 |
 
-- The linear range at ss_cold passes by one sweep point. The column output there compresses from 15.6 uV/e per electron at 10,000 e to about 13.7 at 30,000 e.
-- At ff_hot code 0 reaches only 26,667 e, which is why that corner needs code 1.
-- The from_zero case is the worst settling case at every corner. All three cases stay under 0.02%.
+- With VRST from the replica, the linear range at ss_cold rose from the 21,667 e of the fixed-VRST design in the sign-off run of commit b48e935 to 25,000 e. At tt and ff_hot it fell from 30,000 to 26,667 e.
+- The follower margin is least at ss_cold, where a reset cell reads 22 mV above the sink's saturation voltage.
+- The worst settling case is read_inverse at tt and ff_hot and from_zero at ss_cold. All three cases stay under 0.01%.
 - The INJ coupling that the settling and transient benches measured is 2.82 fF at tt, 3.63 fF at ss_cold and 2.15 fF at ff_hot. The kit model's plate alone gives 2.65 fF at tt, so the MIM corner moves this small plate by +29% and -24%.
-- The transient proof kept step_errors at 0 at every corner, at the chosen codes.
+- The transient proof kept step_errors at 0 at every corner, at the chosen codes, and in the ten mismatch samples at tt. The gain of those samples lay between 15.995 and 16.132 uV/e at code 0.
+- At ff_hot with a 3.135 V supply the sweep chose code 1, at 14.92 uV/e and a trim error of 3.75%.
 
 The hand-sized design that preceded the solver had 6,667 e of linear range and 6.7% settling error at ss_cold, and 11.0 to 26.3% trim error, in the sign-off run of commit 3c5014f.

@@ -40,7 +40,7 @@ The write noise that the sources put on the cells does not depend on the step. W
 
 ### Column sampling
 
-The bench's column is the 200 fF load and the mirror sink of the other pixel benches, with two sample-and-hold branches. Each is an nfet_g5v0d10v5 of 0.42 / 0.5 um from COL to a hold capacitor of 1 pF, the value that the pixel spec gives in column.hold_capacitance_ff. The first branch tracks from READ's rise to the first column sample, and the second from SAMPLE's rise to the second. A reading is the second held sample less the design's preset share, 1 - 0.8044, of the first.
+The bench's column is the 200 fF load and the mirror sink of the other pixel benches, with two sample-and-hold branches. Each is an nfet_g5v0d10v5 of 0.42 / 0.5 um from COL to a hold capacitor of 1 pF, the value that the pixel spec gives in column.hold_capacitance_ff. The first branch tracks from READ's rise to the first column sample, and the second from SAMPLE's rise to the second. A reading is the second held sample less the design's preset share, 1 - 0.8055, of the first.
 
 The first branch tracks for 150 ns against a time constant of about 50 ns with the follower at 1 uA, so a few percent of the previous held value stays in the first sample. A 0.42 / 2.0 um sampler left 15% there, and the preset noise then reached the readings, because the first sample no longer matched the preset share.
 
@@ -70,24 +70,25 @@ On the schematic at tt the test's transient gave 8.03e-8 V2 against 8.22e-8 V2 f
 
 ### Results
 
-These figures come from the clean-clone CI run of commit ef3759c, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of signoff's extraction of the same layout, at each corner's header.
+These figures come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of the cells of that run, at each corner's header.
 
 | corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
 |---|---|---|---|---|---|---|
-| tt | 0 | 14.49 | 22.16 | 1.11 | 20.59 | 1.08 |
-| ss_cold | 0 | 14.92 | 20.43 | 1.02 | 17.63 | 1.16 |
-| ff_hot | 1 | 13.14 | 27.86 | 1.39 | 25.56 | 1.09 |
+| tt | 0 | 15.56 | 21.94 | 1.10 | 19.61 | 1.12 |
+| ss_cold | 0 | 14.25 | 20.42 | 1.02 | 18.66 | 1.09 |
+| ff_hot | 1 | 15.61 | 24.99 | 1.25 | 22.64 | 1.10 |
 
 Each term alone, in e after CDS, with its share of the bench's variance at that corner:
 
 | corner | write, bench | write, predicted | preset, bench | preset, predicted | readout, bench | readout, predicted |
 |---|---|---|---|---|---|---|
-| tt | 20.45 (85%) | 19.19 | 1.66 (1%) | 0.04 | 8.47 (15%) | 7.46 |
-| ss_cold | 19.21 (88%) | 16.22 | 2.99 (2%) | 0.52 | 7.55 (14%) | 6.91 |
-| ff_hot | 24.29 (76%) | 23.49 | 6.17 (5%) | 0.81 | 10.52 (14%) | 10.05 |
+| tt | 20.56 (88%) | 18.33 | 1.68 (1%) | 0.02 | 7.96 (13%) | 6.98 |
+| ss_cold | 18.86 (85%) | 17.11 | 3.46 (3%) | 0.42 | 7.60 (14%) | 7.44 |
+| ff_hot | 22.36 (80%) | 20.98 | 5.49 (5%) | 0.66 | 8.96 (13%) | 8.46 |
 
-- The row passes at every corner. At ff_hot the ENC sits 2.1 e, 1.5 standard errors, under the 30 e row, but not 15% under it as the budget of "Arupix architecture", section Noise, asks.
-- The paper's figure is 15 e rms, simulated for the FAPS pixel of "FAPS: A CMOS Sensor with multiple storage", section 2, whose write gain is 32 uV/e. Our write gain is A q / Cin, 21 uV/e at tt, because Cin is 15.7 fF, and ENC falls with the write gain at a fixed noise on the cell.
+- The row passes at every corner. At ff_hot the ENC sits 0.5 e under the 25.5 e that the budget of "Arupix architecture", section Noise, asks, 15% under the row, which is less than half a standard error.
+- On the fixed-VRST design, in the clean-clone CI run of commit ef3759c, the ENC was 22.16, 20.43 and 27.86 e. With VRST from the replica, OW sits higher at reset at ff_hot, and the zero-signal slope there rose from 13.14 to 15.61 uV/e.
+- The paper's figure is 15 e rms, simulated for the FAPS pixel of "FAPS: A CMOS Sensor with multiple storage", section 2, whose write gain is 32 uV/e. Our write gain is A q / Cin, 24 uV/e at tt at code 0, because Cin is 15.8 fF, and ENC falls with the write gain at a fixed noise on the cell.
 - The write terms are 76 to 88% of the variance. At ss_cold the bench's write noise is 18% above the prediction, where predict's MIN term is also 11.9% off against .noise.
 - The equations' preset residual reads low. The bench's preset noise includes the 5 ns in which MW2 has opened and the load alone lifts OW, and the part of the first sample that the slow first tracking window misses.
 
@@ -181,14 +182,14 @@ The schematic's switches carry no junction areas, so its storage leakage at 85 C
 
 ### Results
 
-These figures come from the clean-clone CI run of commit ef3759c, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log, where signoff runs the row at each process corner at 27 C. Runs of `arupix droop` on a copy of the same extraction before that commit gave the same figures to the printed digits.
+These figures come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log, where signoff runs the row at each process corner at 27 C.
 
 | corner | code | column gain, uV/e | mid droop, e | full droop, e | hold_e | reset_droop_e | hold_85c_e | hold_85c_hand_e | core seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 16.02 | -0.313 | -0.120 | 0.313 | 16.0 | 8.80 | 8.68 | 13.4 |
-| ss_cold | 0 | 14.91 | -0.260 | -0.099 | 0.260 | 34.5 | 8.35 | 8.23 | 29.5 |
-| ff_hot | 1 | 15.68 | -0.372 | -0.131 | 0.372 | -6.2 | 10.21 | 10.13 | 33.5 |
+| tt | 0 | 16.04 | -0.281 | -0.110 | 0.281 | 9.8 | 8.90 | 8.80 | 13.9 |
+| ss_cold | 0 | 14.77 | -0.263 | -0.076 | 0.263 | 37.3 | 8.44 | 8.32 | 31.8 |
+| ff_hot | 2 | 15.01 | -0.331 | -0.150 | 0.331 | -8.9 | 10.87 | 10.82 | 32.5 |
 
-- The core seconds at ss_cold and ff_hot include the trim sweep at their 27 C headers, 15.8 and 17.8 s.
+- The core seconds at ss_cold and ff_hot include the trim sweep at their 27 C headers, 17.5 and 18.4 s.
 - Every 27 C droop is a loss of under 0.4 e, within the numerical floor. The row passes by three orders.
 - At 85 C both cells lose 8 to 10 e, and the simulation agrees with the leakage estimate within 2%.

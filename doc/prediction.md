@@ -131,9 +131,23 @@ The predict bench in the clean-clone CI run of commit ef3759c printed the same e
 - The readout of a reading is 91 uV rms at the column at ff_hot, or 128 uV after CDS.
 - enc_write_e is lower than the write term of the whole ENC because the kit's density of the three switches reads below 4kT gds.
 
+### VRST of the replica
+
+VRST comes from the extracted vrst_bias cell in the predict bench as in every pixel bench. The equations take the reset level from the device tables, as the level at which MR, a copy of MIN's units, carries the reference current, with the PMOS mirror taken as exact. The bench prints that level as vrst_v_predicted and the level of its .op as vrst_v_simulated. No row holds the pair, and `test_replica_level_against_the_schematic_bias_cell` in tests/test_predict.py holds it within 10 mV on the schematic at tt.
+
+| corner | vrst_v_predicted, V | vrst_v_simulated, V |
+|---|---|---|
+| tt | 1.0942 | 1.0956 |
+| ss_cold | 1.1866 | 1.1864 |
+| ff_hot | 0.9944 | 0.9986 |
+
+These come from the sign-off run of commit c416bc8. The two agree within 4.2 mV at every corner. We have not split that difference between the mirror, whose output device sits at a higher source-drain voltage than its diode, and the extracted junctions of MR.
+
+In the same run the worst errors were 3.56% at tt and 1.19% at ff_hot, both on the MIN noise term, and 6.68% at ss_cold on the memory switch noise term. The predict bench's enc_total_e at the design's trim code was 20.65, 19.56 and 22.64 e at tt, ss_cold and ff_hot.
+
 ## Limits of the prediction
 
-- The operating point is the reset level with the diode at VRST. The transient proof bench at ff_hot steps 10.3 mV for 1000 e where this prediction gives 12.6 uV/e, so the large-signal write at ff_hot is not yet explained. The gain bench of the sizing work must measure it.
+- The operating point is the reset level with the diode at the replica's VRST from the tables. The transient proof bench at ff_hot steps 10.3 mV for 1000 e where this prediction gives 12.6 uV/e, so the large-signal write at ff_hot is not yet explained. The gain bench of the sizing work must measure it.
 - The whole ENC leaves out two sources that the noise bench carries. MRST's noise reaches the preset level through the diode while RST is high, and enters the reading only with the small preset residual weight. The memory switch's noise during the second sample reaches col through the follower and is filtered by the column's bandwidth.
 - The first column sample tracks for 150 ns, two to three time constants of col and its hold capacitor (56 to 74 ns at the three corners). The held variance is still that of the stationary network, because the hold capacitor starts from an earlier sample of the same variance, but 7 to 13% of that earlier sample is left in the new one.
 - The tables give each density at 100 MHz, so flicker noise is not in the terms. The noise bench's sources are white as well.

@@ -17,10 +17,10 @@ For each candidate the solver renders the schematic from a sized design and adds
 | MW1 | two units, the least width of 1.0, 1.2, 1.6 and 2.0 that gives four times the load's W/L at code 3 |
 | MS | 1.0, 1.5 or 2.0 / 0.5 |
 | column sink | 2 / 2 at 1.0, 1.5 or 2.0 uA |
-| VRST | 0.80 to 1.40 V in 50 mV steps |
+| reference current of vrst_bias | 8.0 to 71.3 uA in 13 steps of a factor 1.2 |
 | CM | the 8.88 x 4.16 um slot of the floorplan |
 
-MRST, MW2, MIR, MRD and CINJ keep their sizes. All geometries of a corner, and the column sampler of the noise bench, are characterised in one device_tables run, which takes about 160 s a corner on this machine, with the three corners in parallel.
+MRST, MW2, MIR, MRD and CINJ keep their sizes. In vrst_bias, MR repeats MIN's units and the PMOS mirror has two 2/2 units on each side. All geometries of a corner, and the column sampler of the noise bench, are characterised in one device_tables run, which takes about 160 s a corner on this machine, with the three corners in parallel.
 
 ## Procedure
 
@@ -29,21 +29,23 @@ The write amplifier's DC transfer from PD to OW is solved from the tables for ea
 - The linear span is the largest OW swing from the reset level whose fit against charge, over the points up to it only, keeps every point within 2% of that swing. For the hand-sized design that preceded the solver, at ss_cold and code 0, it gives 0.115 V, which is the OW swing of the 6,667 e linear range that the gain bench measured there.
 - The column gain is the slope of the CDS reading against charge over its linear range, up to 30,000 e, as the gain bench fits it. The reading passes the charge-shared cell level through the follower's DC transfer. The small-signal gain at the reset level reads up to 15% low at ff_hot, where OW sits low at reset and A rises with the signal, so the trim decisions use the fitted slope.
 
-VRST is chosen from a transient of the RST release and the first write slot, run on the stand-ins in one ngspice process a corner. The diode level just before SAMPLE0 opens is where every gain is predicted. The release pulls the diode down, and the rising write lines lift it again through MIN's gate-drain capacitance, so at VRST 1.1 V the diode sits 3 to 9 mV above VRST at sampling.
+VRST comes from the replica bias vrst_bias, so the solver chooses its reference current. At each corner VRST is the level at which MR, a copy of MIN's units, carries the reference current, from the device tables with the PMOS mirror taken as exact. The diode level then comes from a transient of the RST release and the first write slot, run on the stand-ins in one ngspice process a corner, and the diode level just before SAMPLE0 opens is where every gain is predicted. The release pulls the diode down, and the rising write lines lift it again through MIN's gate-drain capacitance, so at VRST 1.1 V the diode sits 3 to 9 mV above VRST at sampling.
+
+The solver runs five corners. Besides the three locked corners it solves tt and ff_hot at the lowest supply of the locked corners, 3.135 V, with the device tables of the locked corner, which do not depend on the supply. These two are named tt_low_supply and ff_hot_low_supply in the sized file, and every condition that takes the worst corner takes them too.
 
 The search runs in two passes.
 
-1. A screen of every geometry and VRST at each corner, with the smallest memory switch and the largest sink current. The release transient runs at three VRST levels and its offset is fitted over VRST. Charge sharing, the follower gain and the noise come from predict at code 1, and every code gets its own signal sweep.
-2. An exact pass of the chosen geometry and VRST, with a release transient of each code and memory switch, predict's figures and a signal sweep for every code, switch and sink current, and the settling at the top of the range.
+1. A screen of every geometry and reference current at each corner, with the smallest memory switch and the largest sink current. The release transient runs at three VRST levels and its offset is fitted over VRST. Charge sharing, the follower gain and the noise come from predict at code 1, and every code gets its own signal sweep.
+2. An exact pass of the chosen geometry and reference current, with a release transient of each code and memory switch, predict's figures and a signal sweep for every code, switch and sink current, and the settling at the top of the range.
 
-The screen keeps the candidate whose worst condition has the greatest ratio of figure to limit. The exact pass then takes the least memory switch that settles and the greatest sink current whose follower floor stays under the reset level at ss_cold.
+The screen keeps the candidate whose worst condition has the greatest ratio of figure to limit. The exact pass then takes the least memory switch that settles and the greatest sink current whose follower condition holds. A memory switch width whose .noise density from the tables is NaN at some corner and code is no candidate. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and at ss_cold with code 0 the 1.5 and 2.0 um switches sit in that region.
 
 ## Conditions
 
 | condition | figure | holds when |
 |---|---|---|
 | headroom | share of the linear span at ss_cold that 20,000 e at 1.06 times the target gain uses, at ss_cold's trim code | at most 0.85 |
-| follower_floor | OW at the reset level at ss_cold against the OW at which the column sink reaches 2 I / gm | OW is above it |
+| follower_floor | least charge-shared read level of a reset cell over ss_cold, tt_low_supply and ff_hot_low_supply, against the OW at which the column sink reaches 2 I / gm at that corner | at least 0.1 V above it |
 | span_over_noise | linear span at ss_cold over the whole ENC at ff_hot, both in electrons | at least 1.15 x 20,000 / 30 |
 | linear_range | least column linear range of any corner at its trim code | at least 20,000 e |
 | settling | (Cstray + CM) / gout plus Ron CM with OW at the top of the range at ss_cold | at most 15 ns |
@@ -66,26 +68,33 @@ The settling uses the output conductance without the feedback through the floati
 
 ## Result on the current layout
 
-No candidate of the grid holds every condition. The committed design holds all of them but headroom, where full scale at the window's upper edge would use 1.11 of the linear OW span at ss_cold. The demands pull apart at ss_cold.
+No candidate of the grid holds every condition. The committed design holds all of them but headroom, where full scale at the window's upper edge would use 1.04 of the linear OW span at ss_cold. It keeps the geometry of the fixed-VRST design, with MIN of two 1.0/0.5 units, loads of 0.42/3.0, a 1.0/0.5 memory switch and a 1 uA sink, and takes a reference current of 28.7 uA. The predicted VRST is 1.094 V at tt, 1.187 V at ss_cold and 0.994 V at ff_hot.
+
+The demands pull apart at ss_cold.
 
 - Cin is 14.5 to 17 fF, of which the wiring (4.3 fF), the diode (4.0 fF), CINJ (2.6 fF) and MRST (0.3 fF) do not depend on the sizing. The target of 15.5 uV/e therefore needs A of 2 to 2.5.
-- At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.6 V of linear OW span, while designs with A above 2 reach 0.35 to 0.5 V.
-- Full scale at the window's upper edge needs 0.52 to 0.54 V of OW swing at ss_cold, because charge sharing and the follower pass only 0.61 to 0.63 of it to the column. The headroom condition therefore asks for 0.61 to 0.64 V of span.
-- A higher VRST buys span at ss_cold, but it leaves OW low at ff_hot, where the follower then compresses the column reading of code 0 before 20,000 e.
+- At ss_cold MIN works near threshold, and A falls as the signal pulls the diode down. Designs with A near 1 reach about 0.6 V of linear OW span, while designs with A above 2 reach 0.35 V up to the 0.58 V of the committed design.
+- In the committed design, full scale at the window's upper edge needs 0.605 V of OW swing at ss_cold, because charge sharing (0.817) and the follower pass only 0.54 of it to the column. The follower's small-signal gain at a reset cell's read level is 0.66 there, because the read level sits only 0.1 V above the floor.
 - With long loads the amplifier works in moderate inversion at ff_hot, so removing one MIN unit lowers the gain there by less than the trim can recover. The solver therefore holds the fault only at tt and ss_cold.
 
-With the whole ENC in the noise condition, `arupix size specs/faps_sky130.yaml` chose the same geometry, VRST, memory switch and sink as with the write and preset terms alone. span_over_noise reads 809.8 against its limit of 766.7, from 20,800 e of linear span at ss_cold over a whole ENC of 25.68 e at ff_hot. That ENC lies above the 25.5 e that 15% below 30 e allows, and the condition holds because the linear span exceeds 20,000 e.
+The headroom condition is stricter than the column's linear range, because the follower's gain rises with OW and makes up part of the amplifier's compression. The linear range at ss_cold is 25,000 e in the sign-off run of commit c416bc8, and 23,333 e at ss_cold with low capacitors in the crossing study (doc/crossings.md).
 
-The headroom condition is stricter than the column's linear range, because the follower's gain rises with OW and makes up part of the amplifier's compression. The first solver design (VRST 1.1 V) was drawn and run on the extracted layout. Its predicted gains were 1 to 2% above the gain bench's at every corner and code, and its predicted linear ranges at the bench's codes were 27,200, 16,000 and 29,600 e against 26,667, 16,667 and 30,000 e measured in steps of 1,667 e.
+We made three attempts at the headroom condition.
 
-The committed design was run on its own extracted layout in the sign-off run of commit b48e935. The gain bench's figures at the chosen codes came within 2% of the predicted ones.
+| attempt | design space | headroom | what else failed |
+|---|---|---|---|
+| 1, commit b456d59 | fixed VRST of 0.80 to 1.40 V, the grid above | 1.105 | nothing |
+| 2, this design | the reference current in place of VRST, the grid above, five corners | 1.043 | nothing |
+| 3 | as 2, with MIN of 0.6, 0.8, 1.0, 1.2 or 1.6 um and loads of 1.5, 1.9, 2.5, 3.0 or 4.0 um | 0.996 | follower_floor, 1.101 V against 1.105 V |
+
+Attempt 3 ran `arupix size` on a copy of the package with the wider grid, and chose MIN of two 0.6/0.5 units, loads of 0.42/4.0 and 23.9 uA. Its headroom of 0.996 is the best figure of the three, and it came at the cost of the follower floor, so we kept attempt 2. A wider span needs A near 1, which the Cin of 15 to 17 fF does not allow at the target gain. The condition stays unmet, and `arupix:sizing` stays on signoff/pending with its figure.
+
+The committed design was run on its own extracted layout in the sign-off run of commit c416bc8. The gain bench's figures at the chosen codes came within 2% of the predicted ones where both chose the same code.
 
 | corner | predicted gain at the trim code, uV/e | measured | predicted linear range, e | measured |
 |---|---|---|---|---|
-| tt | 15.07 at code 1 | 14.82 at code 1, and 16.02 at code 0, which the bench chose | 29,950 | 30,000 |
-| ss_cold | 15.56 at code 0 | 15.29 | 21,320 | 21,667 |
-| ff_hot | 15.20 at code 1 | 15.17 | 25,000 | 30,000 |
+| tt | 15.10 at code 1 | 16.04 at code 0, which the bench chose | 26,500 | 26,667 |
+| ss_cold | 15.45 at code 0 | 15.23 | 25,580 | 25,000 |
+| ff_hot | 15.86 at code 1 | 15.65 | 27,770 | 26,667 |
 
-The solver and the bench chose different codes at tt. Both codes lie within the window there, at 2.7% and 3.3%, and the predicted gain of code 0 was 16.30 against 16.02 measured.
-
-The planted fault fared worse than the solver predicted. In the fault check of that run, the faulted pixel's code-0 gain was 14.68 uV/e at tt against the 14.28 predicted, inside the window at 5.3%. The fault was caught at ss_cold alone, where the trim error reached 10.5%.
+The solver and the bench chose different codes at tt. Both codes lie within the window there, and the predicted gain of code 0 was 16.32 against 16.04 measured.
