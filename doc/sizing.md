@@ -98,3 +98,5 @@ The committed design was run on its own extracted layout in the sign-off run of 
 | ff_hot | 15.86 at code 1 | 15.65 | 27,770 | 26,667 |
 
 The solver and the bench chose different codes at tt. Both codes lie within the window there, and the predicted gain of code 0 was 16.32 against 16.04 measured.
+
+The planted fault fares worse than the solver predicts. In the fault check of the clean-clone CI run of commit a88edc0, the faulted pixel's code-0 gain was 14.86 uV/e at tt against the 14.31 predicted, inside the window at 4.1%. The fault was caught at ss_cold alone, where the trim error reached 10.7%.
