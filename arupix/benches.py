@@ -42,6 +42,21 @@ def reference_lines(design):
     return [f"{REFERENCE_INSTANCE} vdd 0 iref vrst {REFERENCE_CELL}", f"ireference iref 0 {current:g}"]
 
 
+def sink_reference_lines(design):
+    """The column sink's diode-connected reference at the sized current, which sets the sink_gate line."""
+    return [f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
+            f"xsink_reference sink_gate sink_gate 0 0 {column_sink_device(design)}"]
+
+
+def column_sink_lines(design):
+    """The column sink on COL and its reference."""
+    return sink_reference_lines(design) + [f"xsink col sink_gate 0 0 {column_sink_device(design)}"]
+
+
+def column_sink_device(design):
+    return f"{design.kit.nmos} w={design.bias['column_sink_w_um']:g} l={design.bias['column_sink_l_um']:g}"
+
+
 @dataclass(frozen=True)
 class TransientStimulus:
     source: str

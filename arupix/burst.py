@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line, reference_lines
+from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
 from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 from .predict import probe_netlist
@@ -129,7 +129,6 @@ class Schedule:
 
 def pixel_circuit(design, probe_cell, probed, code):
     """The probed extracted pixel with its bias, trim lines and column sink."""
-    sink = f"{design.kit.nmos} w={design.bias['column_sink_w_um']:g} l={design.bias['column_sink_l_um']:g}"
     ports = [port.lower() for port in design.ports] + list(probed)
     return "\n".join([
         f"xdut {' '.join(ports)} {probe_cell}",
@@ -137,9 +136,7 @@ def pixel_circuit(design, probe_cell, probed, code):
         *reference_lines(design),
         f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}",
         f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}",
-        f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
-        f"xsink_reference sink_gate sink_gate 0 0 {sink}",
-        f"xsink col sink_gate 0 0 {sink}",
+        *column_sink_lines(design),
         f"ccolumn col 0 {COLUMN_LOAD_F:g}",
     ])
 
@@ -182,10 +179,8 @@ def injection_coupling_f(design, netlist, header, folder):
 
 def sink_saturation_v(design, header, folder):
     """Saturation voltage 2 I / gm of the column sink at its reference current, as the sizing solver takes it."""
-    sink = f"{design.kit.nmos} w={design.bias['column_sink_w_um']:g} l={design.bias['column_sink_l_um']:g}"
     reference = float(design.bias["column_sink_ua"]) * 1e-6
-    circuit = "\n".join(["vvdd vdd 0 {vdd}", f"isink_reference vdd sink_gate {reference:g}",
-                         f"xsink_reference sink_gate sink_gate 0 0 {sink}"])
+    circuit = "\n".join(["vvdd vdd 0 {vdd}", *sink_reference_lines(design)])
     gm = f"@m.xsink_reference.m{design.kit.nmos}[gm]"
     control = "\n".join([f"save {gm}", "op", f"write sink.raw {gm}"])
     run = simulate(folder, design.kit.name, f"{design.cell} column sink at its reference", header, circuit, control,

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import equations
-from .benches import reference_lines
+from .benches import column_sink_lines, reference_lines
 from .couplings import logical_lines, parse_value
 from .devices import VSB_V, Geometry, Junction, Plate, device_tables
 from .errors import ArupixError
@@ -571,11 +571,7 @@ def simulation_circuit(design, probe_cell):
     # The diode node is held at VRST through 1 GOhm, and ow through 100 MOhm to a level set in the control block.
     circuit += [f"rpd pd vrst {PD_BIAS_OHM:g}", "ipd 0 pd dc 0 ac 1",
                 f"row ow ow_bias {OW_BIAS_OHM:g}", "vow_bias ow_bias 0 0", "iow 0 ow dc 0 ac 0",
-                f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
-                f"xsink_reference sink_gate sink_gate 0 0 {design.kit.nmos} w={design.bias['column_sink_w_um']:g} "
-                f"l={design.bias['column_sink_l_um']:g}",
-                f"xsink col sink_gate 0 0 {design.kit.nmos} w={design.bias['column_sink_w_um']:g} "
-                f"l={design.bias['column_sink_l_um']:g}"]
+                *column_sink_lines(design)]
     return "\n".join(circuit)
 
 

@@ -17,7 +17,8 @@ from .layout import technology as tech
 from .layout.pixel import CAP_SLOT
 from .layout.templates import nmos_tracks
 from .loads import read_loads
-from .predict import Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier
+from .predict import (Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier,
+                      replica_level as predicted_replica_level)
 from .runner import binding_bound, kit_header, load_corners, simulate
 from .spec import load_spec
 from .trim import choose
@@ -228,13 +229,10 @@ def candidate_design(spec, candidate, reference_ua, trim_code, vrst_v):
     return replace(design, bias=design.bias | {"vrst_v": vrst_v})
 
 
-def replica_level(tables, input_w_um, reference_ua, vdd):
-    """VRST at which the replica, a copy of MIN's units, carries the reference current."""
-    replica = tables.transistor(input_w_um, SWITCH_LENGTH_UM)
-    current = reference_ua * 1e-6
-    level = _solve(lambda v: UNITS["MIN"] * replica.currents(v, v, np.zeros_like(v)) - current, np.zeros(1),
-                   np.full(1, min(vdd, float(VSB_V[-1]))))
-    return float(level[0])
+def replica_level(spec, tables, candidate, reference_ua, vdd):
+    """VRST at which the candidate's replica carries the reference current, as predict finds it."""
+    design = parse_design(design_data(spec, candidate, reference_ua, SCREEN_CODE), "candidate")
+    return predicted_replica_level(tables, design, vdd)
 
 
 # WRITE AMPLIFIER TRANSFER
@@ -753,7 +751,7 @@ def screen_corner(job):
         reads = read_transfer(tables, candidate_design(spec, candidate, first, SCREEN_CODE, 1.0), vdd)
         fault_transfer = write_transfer(tables, faulted(candidate_design(spec, candidate, first, 0, 1.0)), vdd, 0)
         for reference in REFERENCE_CURRENTS_UA:
-            vrst = replica_level(tables, input_w, reference, vdd)
+            vrst = replica_level(spec, tables, candidate, reference, vdd)
             design = candidate_design(spec, candidate, reference, SCREEN_CODE, vrst)
             pd = float(vrst + np.polyval(fit, vrst))
             try:
@@ -874,7 +872,8 @@ def final_corner(final):
     vdd = corner.vdd_v
     column = bench_column(spec)
     reference = final.reference_ua
-    vrst = replica_level(tables, final.input_w_um, reference, vdd)
+    vrst = replica_level(spec, tables, Candidate(final.input_w_um, final.load_l_um, MEMORY_WIDTHS_UM[0],
+                                                 SINK_CURRENTS_UA[-1]), reference, vdd)
     variants = [(memory_w, code) for memory_w in MEMORY_WIDTHS_UM for code in CODES]
     instances = []
     for memory_w, code in variants:
