@@ -3,12 +3,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import write_transient_stimulus
+from .benches.stimulus import write_transient_stimulus
 from .bias import write_bias
 from .couplings import measure_couplings, render_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
-from .gain import CODES
+from .benches.gain import CODES
 from .netlist import write_pixel
 from .spec import load_spec
 
@@ -42,7 +42,7 @@ def build_bias(design, arguments):
     bias = design.reference_bias
     print(f"schematic {write_bias(bias, design.kit, design.path, arguments.build)}")
     if not arguments.no_layout:
-        from .layout.bias import build_bias_layout
+        from .layout import build_bias_layout
         gds, report = build_bias_layout(bias, arguments.build)
         print(f"layout {gds}")
         print(f"layout report {report}")
@@ -90,7 +90,7 @@ def loads(arguments):
 def size(arguments):
     import time
     from . import project_path
-    from .sizing import solve
+    from .solvers.sizing import solve
     spec = load_spec(arguments.spec)
     stem = Path(arguments.spec).stem
     limits = arguments.limits or f"signoff/faps_{spec.kit.signoff_kit}.limits.toml"
@@ -119,7 +119,7 @@ def size(arguments):
 
 
 def predict(arguments):
-    from .predict import environment_value, print_figures, run_bench
+    from .benches.predict import environment_value, print_figures, run_bench
     design = load_design(arguments.design)
     figures = run_bench(design, load_spec(arguments.spec), environment_value("SIGNOFF_NETLIST"),
                         environment_value("SIGNOFF_HEADER"),
@@ -147,7 +147,7 @@ class PixelBench:
         A mismatch sample reads the sweep of its nominal corner, because the trim is global.
         """
         from .runner import nominal_header
-        from .trim import corner_trim
+        from .solvers.trim import corner_trim
         if "result" not in self.trims:
             header = nominal_header(self.design.kit, self.header) if self.sample else self.header
             result = corner_trim(self.design, self.spec, self.netlist, header, self.least_range_e)
@@ -165,8 +165,8 @@ class PixelBench:
 
 def pixel_bench(arguments):
     import os
-    from .predict import environment_value
-    from .trim import least_linear_range
+    from .benches.predict import environment_value
+    from .solvers.trim import least_linear_range
     return PixelBench(design=load_design(arguments.design), spec=load_spec(arguments.spec),
                       least_range_e=least_linear_range(arguments.limits),
                       netlist=environment_value("SIGNOFF_NETLIST"),
@@ -175,9 +175,9 @@ def pixel_bench(arguments):
 
 
 def gain(arguments):
-    from .burst import sink_saturation_v
-    from .gain import lowest_level
-    from .trim import trimmed
+    from .benches.burst import sink_saturation_v
+    from .benches.gain import lowest_level
+    from .solvers.trim import trimmed
     bench = pixel_bench(arguments)
     if arguments.code is None and not bench.sample:
         result = bench.trim()
@@ -209,7 +209,7 @@ def gain(arguments):
 
 
 def settling(arguments):
-    from .settling import measure, worst_case
+    from .benches.settling import measure, worst_case
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)
     results, coupling = measure(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code,
@@ -229,7 +229,7 @@ def settling(arguments):
 
 
 def droop(arguments):
-    from .droop import print_figures, run_bench
+    from .benches.droop import print_figures, run_bench
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)
     gain_uv_per_e = bench.trim().sweeps[code].gain_uv_per_e
@@ -240,8 +240,8 @@ def droop(arguments):
 
 
 def noise(arguments):
-    from .noise import print_figures, run_bench
-    from .predict import environment_value
+    from .benches.noise import print_figures, run_bench
+    from .benches.predict import environment_value
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)
     slope = bench.trim().sweeps[code].zero_signal_uv_per_e
@@ -259,17 +259,17 @@ def noise(arguments):
 def predicted_enc(bench, code, corner_name, vdd, temp_c, cache):
     """The whole ENC that predict gives at the bench's trim code, and the part of each term alone."""
     from dataclasses import replace
-    from .gain import preset_share
-    from .predict import enc_parts, prediction
+    from .benches.gain import preset_share
+    from .benches.predict import enc_parts, prediction
     design = replace(bench.design, bias=bench.design.bias | {"trim_code": code})
     figures, _ = prediction(design, bench.spec, bench.netlist, bench.header, corner_name, vdd, temp_c, cache)
     return figures["enc_total_e"], enc_parts(figures, 1.0 - preset_share(design))
 
 
 def deck(arguments):
-    from .benches import deck_with_stimulus, render_transient_stimulus
-    from .burst import injection_coupling_f
-    from .proof import figures, printed_measures, prove, stimulus_parameters
+    from .benches.stimulus import deck_with_stimulus, render_transient_stimulus
+    from .benches.burst import injection_coupling_f
+    from .benches.proof import figures, printed_measures, prove, stimulus_parameters
     from .runner import run_deck
     bench = pixel_bench(arguments)
     code = bench.code(arguments.code)

@@ -42,7 +42,6 @@ OVER_VDS = ("id", "gm", "gmb")
 LOGARITHMIC = ("gds",)
 LINEAR = ("cgg", "cgs", "cgd", "cdd", "cds", "css", "csd", "cgso", "cgdo")
 QUANTITIES = OVER_VDS + LOGARITHMIC + LINEAR
-NGSPICE_NAMES = {"gmb": "gmbs"}
 FLOOR = 1e-30
 
 
@@ -242,10 +241,7 @@ def _instance(kit, name, geometry, drain, gate, source, bulk):
 
 
 def _parameter(kit, name, quantity):
-    model = kit.nmos
-    if kit.name == "sky130A":
-        return f"@m.x{name}.m{model}[{NGSPICE_NAMES.get(quantity, quantity)}]"
-    raise TableError(f"no operating-point names for {kit.name}")
+    return kit.device_vector(f"x{name}", quantity)
 
 
 def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
@@ -302,7 +298,7 @@ def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
             outputs.append(f"plates_{index}.raw")
 
     # Noise loop, printed because each point is its own small plot
-    noise_names = [f"onoise.m.xn{index}.m{kit.nmos}.id" for index in range(len(transistors))]
+    noise_names = [kit.noise_vector(f"xn{index}") for index in range(len(transistors))]
     control += ["let noise_points = 0"]
     control += [f"foreach vsb {' '.join(f'{-value:g}' for value in NOISE_VSB_V)}", "  alter vb dc = $vsb",
                 f"  foreach vds {' '.join(f'{value:g}' for value in NOISE_VDS_V)}", "    alter vd dc = $vds",
@@ -315,9 +311,7 @@ def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
 
 
 def _junction_parameter(kit, index):
-    if kit.name == "sky130A":
-        return f"@m.xj{index}.m{kit.nmos}[capbd]"
-    raise TableError(f"no junction names for {kit.name}")
+    return kit.junction_vector(f"xj{index}")
 
 
 NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+) (\S+)((?: \S+)*)\s*$")

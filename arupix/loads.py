@@ -5,7 +5,7 @@ from pathlib import Path
 import yaml
 
 from .errors import ArupixError, FieldError
-from .predict import read_extracted
+from .benches.predict import read_extracted
 
 # Nets whose wiring the solver sizes against, the storage nodes s0 upward besides
 INNER_NETS = ("pd", "ow", "nl", "ni", "sf")

@@ -12,14 +12,6 @@ from .kits import kit_by_name
 
 ZERO_CELSIUS_K = 273.15
 
-SKY130_COMBINED = "libs.tech/combined"
-SKY130_MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-SKY130_RESCAP = {("low", "low"): "res_low__cap_low", ("typical", "typical"): "res_typical__cap_typical",
-                 ("high", "high"): "res_high__cap_high"}
-SG13G2_SPICEINIT = "libs.tech/ngspice/.spiceinit"
-# ngspice compatibility modes, as signoff's start-up file sets them for each kit
-KIT_BEHAVIOUR = {"sky130A": "hsa"}
-
 # ngspice reports these on a failed or incomplete run, even with exit status 0
 LOG_FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*timestep too small.*"
                           r"|.*could not find a valid modelname.*|.*unknown subckt.*)$")
@@ -42,6 +34,7 @@ class Corner:
     temp_c: float
     res: str = "typical"
     cap: str = "typical"
+    hbt: str = "typical"
     params: dict = field(default_factory=dict)
 
     @property
@@ -87,53 +80,25 @@ def load_corners(limits_path):
             raise FieldError(path, where, f"vdd and temp must be numbers: {error}") from error
         corners[entry["name"]] = Corner(name=entry["name"], process=entry["process"], vdd_v=vdd, temp_c=temp,
                                         res=entry.get("res", "typical"), cap=entry.get("cap", "typical"),
+                                        hbt=entry.get("hbt", "typical"),
                                         params=dict(entry.get("params", {})))
     return corners
 
 
 def kit_header(kit, corner):
     """Model includes, temperature and supply parameters of one corner."""
-    root = kit.root
-    lines = [f"* {kit.name} at {corner.name}"]
-    if kit.name == "sky130A":
-        key = (corner.res, corner.cap)
-        if key not in SKY130_RESCAP:
-            raise FieldError(corner.name, "res", f"sky130A has no corner with res {corner.res} and cap {corner.cap}")
-        combined = root / SKY130_COMBINED
-        lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-                  ".param process_mc_factor=1", ".param mismatch_factor=1"]
-        resistance = {"typical": "nom"}.get(corner.res, corner.res)
-        capacitance = {"typical": "nom"}.get(corner.cap, corner.cap)
-        lines += [f".include {combined}/continuous/parameters_fet_{corner.process}.spice",
-                  f".include {combined}/continuous/parameters_res_{resistance}.spice",
-                  f".include {combined}/continuous/parameters_cap_{capacitance}.spice"]
-        lines += [f".include {combined}/continuous/{name}.spice" for name in SKY130_MODELS]
-        rescap = SKY130_RESCAP[key]
-        lines += [f".include {combined}/corners/{corner.process}.spice",
-                  f".include {combined}/corners/{corner.process}/specialized_cells.spice",
-                  f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice"]
-    elif kit.name == "ihp-sg13g2":
-        models = root / "libs.tech/ngspice/models"
-        lines += [f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-                  f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-                  f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt"]
-    else:
-        raise FieldError(corner.name, "kit", f"no model header for {kit.name}")
+    lines = [f"* {kit.name} at {corner.name}"] + kit.model_lines(kit.root, corner)
     lines += [f".temp {corner.temp_c:g}", f".param vdd={corner.vdd_v:g}"]
     lines += [f".param {name}={value:g}" for name, value in sorted(corner.params.items())]
     return "\n".join(lines) + "\n"
 
 
-# Header lines that turn transistor mismatch on and off, as signoff writes them for a mismatch sample
-MISMATCH_SWITCHES = {"sky130A": (".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")}
-
-
 def nominal_header(kit, header):
     """The header of a mismatch sample with mismatch turned off, which is the nominal corner's but for its seed
     and comments."""
-    if kit.name not in MISMATCH_SWITCHES:
+    if not kit.mismatch_switches:
         raise SimulationError(f"no mismatch switch is known for {kit.name}")
-    on, off = MISMATCH_SWITCHES[kit.name]
+    on, off = kit.mismatch_switches
     lines = header.splitlines(keepends=True)
     found = [index for index, line in enumerate(lines) if line.strip() == on]
     if len(found) != 1:
@@ -188,8 +153,8 @@ def run_deck(folder, kit_name, text, outputs=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = folder / ".spiceinit"
-    if kit.name == "ihp-sg13g2":
-        shutil.copyfile(kit.root / SG13G2_SPICEINIT, spiceinit)
+    if kit.spiceinit:
+        shutil.copyfile(kit.root / kit.spiceinit, spiceinit)
     elif spiceinit.exists():
         raise SimulationError(f"{spiceinit}: a {kit.name} run must not start beside a .spiceinit")
     for output in outputs:
@@ -200,8 +165,7 @@ def run_deck(folder, kit_name, text, outputs=()):
         raise SimulationError(f"{deck}: the control block must set num_threads=1")
     deck.write_text(text)
     log = folder / "run.log"
-    behaviour = KIT_BEHAVIOUR.get(kit.name)
-    switches = ["-D", f"ngbehavior={behaviour}"] if behaviour else []
+    switches = ["-D", f"ngbehavior={kit.behaviour}"] if kit.behaviour else []
     status = Ngspice.run(deck.resolve(), cmd_line_switches=switches, cwd=folder, exe_log=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if status != 0:

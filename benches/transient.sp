@@ -26,7 +26,7 @@ save v(col) v(xdut.ow) @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 tran 0.1n $&stop 0 1n
 
 * COLUMN SAMPLES
-* Every measure prints its own name = value line, which arupix/proof.py reads. A failed measure prints
+* Every measure prints its own name = value line, which arupix/benches/proof.py reads. A failed measure prints
 * no line, so the proof fails.
 let k = 0
 while k < cells

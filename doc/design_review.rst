@@ -26,7 +26,7 @@ We have built these parts:
   equations ``arupix/equations.py``, with their tests in ``tests/test_runner.py``,
   ``tests/test_devices.py`` and ``tests/test_equations.py``
 - the predict bench ``arupix predict``, with its tests in ``tests/test_predict.py``, and the gmb fault
-- the trim solver ``arupix/trim.py`` and the gain and settling benches, with their tests in
+- the trim solver ``arupix/solvers/trim.py`` and the gain and settling benches, with their tests in
   ``tests/test_trim.py``, ``tests/test_gain.py`` and ``tests/test_settling.py``, and the fault MIN at
   half width
 - the noise bench ``arupix noise`` and the droop bench ``arupix droop``, with their tests in

@@ -1,7 +1,7 @@
 import pytest
 
 from arupix import ROOT
-from arupix.benches import EDGE_NS, render_transient_stimulus, transient_stimulus
+from arupix.benches.stimulus import EDGE_NS, render_transient_stimulus, transient_stimulus
 from arupix.design import load_design
 from arupix.spec import load_spec
 

@@ -11,8 +11,8 @@ from arupix.design import load_design
 from arupix.errors import FieldError
 from arupix.kits import KITS
 from arupix.layout import build_layout
-from arupix.layout.bias import build_bias_layout, folds
-from arupix.layout.technology import LAYERS, nm
+from arupix.layout.sky130.bias import build_bias_layout, folds
+from arupix.layout.sky130.technology import LAYERS, nm
 
 CASE = "tests/cases/vrst_bias.yaml"
 PIXEL_DIGEST = "tests/cases/faps_pixel_layers.sha256"

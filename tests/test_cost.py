@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
-from arupix import ROOT, burst, trim
+from arupix import ROOT
+from arupix.benches import burst
+from arupix.solvers import trim
 from arupix.cli import main
 from arupix.cost import CostError, cost_table, find_logs, read_log
-from arupix.gain import Sweep, linear_range, sweep_charges, sweep_step
+from arupix.benches.gain import Sweep, linear_range, sweep_charges, sweep_step
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 SPEC = ROOT / "specs" / "faps_sky130.yaml"

@@ -8,10 +8,10 @@ from arupix import ROOT
 from arupix.crossings import (CROSSINGS, Crossing, CrossingError, misses, read_figures, render_table, row_limits,
                               write_header)
 from arupix.design import load_design
-from arupix.gain import GainError, Sweep, linear_range, lowest_level, sweep_charges, sweep_step
+from arupix.benches.gain import GainError, Sweep, linear_range, lowest_level, sweep_charges, sweep_step
 from arupix.kits import kit_by_name
 from arupix.runner import SimulationError, nominal_header
-from arupix.trim import trim_digest
+from arupix.solvers.trim import trim_digest
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from arupix import ROOT, equations
-from arupix.devices import NGSPICE_NAMES, Geometry, Junction, Plate, TableError, device_tables, load_tables
+from arupix.devices import Geometry, Junction, Plate, TableError, device_tables, load_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
 from arupix.runner import kit_header, load_corners
@@ -28,7 +28,7 @@ def typical():
 def _operating_point(header, vgs, vds, vsb, tmp_path):
     deck = tmp_path / "point.sp"
     names = ["id", "gm", "gmb", "gds"]
-    prints = " ".join(f"@m.xm.msky130_fd_pr__nfet_g5v0d10v5[{NGSPICE_NAMES.get(name, name)}]" for name in names)
+    prints = " ".join(kit_by_name("sky130A").device_vector("xm", name) for name in names)
     deck.write_text(f"one bias point\n{header}\nvg g 0 {vgs}\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
                     "xm d g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n"
                     f".control\nset num_threads=1\nop\nprint {prints}\n.endc\n.end\n")

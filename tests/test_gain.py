@@ -4,14 +4,14 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.benches import Line
-from arupix.burst import CHARGE_PULSE_NS, BurstError, Schedule
+from arupix.benches.stimulus import Line
+from arupix.benches.burst import CHARGE_PULSE_NS, BurstError, Schedule
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
-from arupix.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
+from arupix.benches.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
                          sweep_step, zero_signal_slope)
 from arupix.netlist import write_cells
-from arupix.predict import (SIMULATION_OUTPUTS, match_roles, prediction, probe_netlist, read_extracted,
+from arupix.benches.predict import (SIMULATION_OUTPUTS, match_roles, prediction, probe_netlist, read_extracted,
                             simulate_figures, simulation_circuit, simulation_control)
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
@@ -206,8 +206,8 @@ def test_an_edge_at_the_start_sets_the_first_level():
 def test_sink_saturation_against_the_device_tables(tmp_path):
     # The gain bench's 2 I / gm of the column sink from an .op must agree with the solver's, which reads the
     # same quantity from the device tables.
-    from arupix.burst import sink_saturation_v
-    from arupix.sizing import grid_tables, read_transfer
+    from arupix.benches.burst import sink_saturation_v
+    from arupix.solvers.sizing import grid_tables, read_transfer
     design, spec = load_design(DESIGN), load_spec(SPEC)
     corner = load_corners(LIMITS)["ss_cold"]
     header = kit_header(design.kit, corner)

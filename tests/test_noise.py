@@ -6,7 +6,7 @@ import pytest
 from arupix import ROOT
 from arupix.constants import BOLTZMANN_J_PER_K
 from arupix.design import load_design
-from arupix.noise import (Density, Group, NoiseError, Windows, choose_density, levels_on_grid, noise_control,
+from arupix.benches.noise import (Density, Group, NoiseError, Windows, choose_density, levels_on_grid, noise_control,
                           noise_sources, pair_differences, pair_statistics, phases, read_schedule, referred_e,
                           source_sigma, write_schedule)
 from arupix.runner import simulate
@@ -243,7 +243,7 @@ def test_write_noise_against_noise_integration(tmp_path):
     # Twelve bursts of ten cells leave 110 degrees of freedom, so the variance carries about 13% of standard
     # error, and the bound of 35% still catches a term counted twice.
     from arupix.netlist import write_cells
-    from arupix.noise import integrated_write_noise, phase_densities, prepare, run_burst, write_phase_variance
+    from arupix.benches.noise import integrated_write_noise, phase_densities, prepare, run_burst, write_phase_variance
     from arupix.runner import kit_header, load_corners
 
     design, spec = load_design(DESIGN), load_spec(SPEC)
@@ -261,7 +261,7 @@ def test_write_noise_against_noise_integration(tmp_path):
 
 
 def test_the_prediction_ratio_and_a_garbled_prediction():
-    from arupix.noise import prediction_ratio
+    from arupix.benches.noise import prediction_ratio
     assert prediction_ratio(27.0, 25.0) == pytest.approx(1.08)
     for enc, predicted in ((27.0, 0.0), (27.0, math.nan), (math.inf, 25.0)):
         with pytest.raises(NoiseError):
@@ -269,7 +269,7 @@ def test_the_prediction_ratio_and_a_garbled_prediction():
 
 
 def test_a_source_set_silences_the_other_phases():
-    from arupix.noise import SOURCE_SETS, silenced
+    from arupix.benches.noise import SOURCE_SETS, silenced
     quiet = silenced(densities(2e-24), SOURCE_SETS["preset"])
     assert quiet["preset"]["MIN"].value == 2e-24
     assert quiet["write"]["MIN"].value == 0.0 and quiet["read_cell"]["MIR"].value == 0.0

@@ -9,8 +9,8 @@ from arupix import ROOT, equations
 from arupix.design import load_design, parse_design
 from arupix.devices import Geometry, device_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
-from arupix.noise import SAMPLER_L_UM, SAMPLER_W_UM
-from arupix.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density, error_pct,
+from arupix.benches.noise import SAMPLER_L_UM, SAMPLER_W_UM
+from arupix.benches.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density, error_pct,
                             integrate_density, minus_3db_frequency, read_extracted, run_bench, whole_noise, worst_error, write_amplifier)
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
@@ -206,7 +206,7 @@ def test_predicted_gain_against_ac_at_ss_cold(tmp_path, units, w_um):
 
 
 def test_the_parts_of_the_enc_add_in_quadrature():
-    from arupix.predict import enc_parts
+    from arupix.benches.predict import enc_parts
     from arupix import equations
     figures = {"total_write_noise_v2": 1e-7, "total_preset_noise_v2": 2e-7, "readout_noise_v2": 8e-9,
                "reset_noise_v2": 1e-6, "charge_sharing": 0.79, "follower_gain": 0.8, "a": 2.0, "c_input_f": 15e-15}
@@ -223,8 +223,8 @@ def test_replica_level_against_the_schematic_bias_cell(tmp_path):
     # The level at which the replica carries the reference current, from the tables with the mirror taken as
     # exact, must agree with an .op of the rendered vrst_bias cell and its PMOS mirror at tt.
     from arupix.netlist import write_cells
-    from arupix.predict import replica_level
-    from arupix.sizing import grid_tables
+    from arupix.benches.predict import replica_level
+    from arupix.solvers.sizing import grid_tables
     design, spec = load_design(DESIGN), load_spec(SPEC)
     corner = load_corners(LIMITS)["tt"]
     header = kit_header(design.kit, corner)

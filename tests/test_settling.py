@@ -5,14 +5,14 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.burst import run_schedule
+from arupix.benches.burst import run_schedule
 from arupix.design import load_design
 from arupix.netlist import write_cells
 from arupix.runner import kit_header, load_corners
-from arupix.benches import injection_capacitance_ff
-from arupix.burst import injection_coupling_f
+from arupix.benches.stimulus import injection_capacitance_ff
+from arupix.benches.burst import injection_coupling_f
 from arupix.constants import ELEMENTARY_CHARGE_C
-from arupix.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern, settling_errors,
+from arupix.benches.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern, settling_errors,
                              settling_schedule, worst_case)
 from arupix.spec import load_spec
 

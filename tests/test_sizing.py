@@ -10,7 +10,8 @@ from arupix.design import load_design
 from arupix.equations import EquationError
 from arupix.errors import FieldError
 from arupix.loads import measure_loads, read_loads, render_loads
-from arupix.sizing import (FOLLOWER_MARGIN_V, SLOT_UM, Condition, corner_enc_e, diffusion, fault_condition, follower_condition,
+from arupix.layout.sky130 import CAP_SLOT_UM as SLOT_UM, diffusion
+from arupix.solvers.sizing import (FOLLOWER_MARGIN_V, Condition, corner_enc_e, fault_condition, follower_condition,
                            greatest, headroom_condition, junction_parameters, least, least_at_least, linear_extent,
                            linear_span, linear_span_e, load_switch_condition, noise_condition, plate_condition,
                            range_condition, settling_condition, sizing_limits, solve, trim_code, trim_conditions,

@@ -6,12 +6,13 @@ import threading
 import numpy as np
 import pytest
 
-from arupix import ROOT, trim
+from arupix import ROOT
+from arupix.solvers import trim
 from arupix.design import load_design
 from arupix.errors import ArupixError, FieldError
-from arupix.gain import GainError, Sweep, linear_range, sweep_charges, sweep_step
+from arupix.benches.gain import GainError, Sweep, linear_range, sweep_charges, sweep_step
 from arupix.spec import load_spec
-from arupix.trim import TrimStoreError, choose, corner_trim, least_linear_range, trim_digest, trim_error_pct
+from arupix.solvers.trim import TrimStoreError, choose, corner_trim, least_linear_range, trim_digest, trim_error_pct
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"

@@ -5,20 +5,20 @@ import klayout.db as kdb
 import laygo2.util.transform as transform
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
-from .technology import LAYERS
 
 
 class Exporter:
     """Writes laygo2 objects, flattened, into one klayout.db cell."""
 
-    def __init__(self, cellname):
+    def __init__(self, cellname, layers):
+        self.layers = layers
         self.layout = kdb.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(cellname)
         self._indices = {}
 
     def layer(self, name, purpose="drawing"):
-        key = LAYERS[name][purpose]
+        key = self.layers[name][purpose]
         if key not in self._indices:
             self._indices[key] = self.layout.layer(*key)
         return self._indices[key]
@@ -81,9 +81,9 @@ class Exporter:
         self.layout.write(str(path))
 
 
-def write_layout(layout, cellname, folder):
-    """The laygo2 design of one cell, merged and written as folder/CELL.gds."""
-    exporter = Exporter(cellname)
+def write_layout(layout, cellname, folder, layers):
+    """The laygo2 design of one cell, merged and written as folder/CELL.gds with the kit's layer map."""
+    exporter = Exporter(cellname, layers)
     exporter.add_design(layout)
     gds = Path(folder) / f"{cellname}.gds"
     exporter.write(gds)

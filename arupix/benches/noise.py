@@ -4,13 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import EDGE_NS, READ_SAMPLE_RISE_NS
+from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS
 from .burst import Schedule, pixel_circuit
-from .constants import BOLTZMANN_J_PER_K
-from .errors import ArupixError
+from ..constants import BOLTZMANN_J_PER_K
+from ..errors import ArupixError
 from .gain import preset_share
 from .predict import match_roles, probe_netlist, read_extracted
-from .runner import ZERO_CELSIUS_K, simulate
+from ..runner import ZERO_CELSIUS_K, simulate
 from .settling import storage_nets
 
 # Every burst writes all cells with no charge and reads them out. Pairs of neighbouring cells are independent,
@@ -190,7 +190,7 @@ OPERATING_POINT = ("vds", "vdsat", "gds", "vgs", "vth")
 
 
 def device_parameter(kit, path, name):
-    return f"@m.{path}.m{kit.nmos}[{name}]"
+    return kit.device_vector(path, name)
 
 
 def phase_deck(design, groups, phase, levels, line_names):
@@ -244,21 +244,15 @@ def _complex(vectors, name, where):
     raise NoiseError(f"{where}: {name} missing")
 
 
-def unit_noise(vectors, path, where):
+def unit_noise(kit, vectors, path, where):
     """(id density at the flicker frequency, id density at the probe frequency) of one unit, output-referred,
     with its flicker noise in the first."""
-    stem = f"onoise.m.{path}"
-    thermal, flicker = None, None
-    for key, values in vectors.items():
-        lowered = key.lower()
-        if not lowered.startswith(stem.lower() + "."):
-            continue
-        if lowered.endswith(".id"):
-            thermal = np.abs(np.asarray(values, dtype=complex))
-        elif lowered.endswith(".1overf"):
-            flicker = np.abs(np.asarray(values, dtype=complex))
+    lowered = {key.lower(): values for key, values in vectors.items()}
+    thermal, flicker = (lowered.get(kit.noise_vector(path, part).lower()) for part in ("thermal", "flicker"))
     if thermal is None:
-        raise NoiseError(f"{where}: no .id noise of {path}")
+        raise NoiseError(f"{where}: no channel noise of {path}")
+    thermal = np.abs(np.asarray(thermal, dtype=complex))
+    flicker = np.abs(np.asarray(flicker, dtype=complex)) if flicker is not None else None
     low = thermal[0] ** 2 + (flicker[0] ** 2 if flicker is not None else 0.0)
     return low, thermal[-1] ** 2
 
@@ -286,7 +280,7 @@ def measure_densities(design, groups, phase, run, temp_k, vdd):
             raise NoiseError(f"{where}: the probe current does not reach the group's nets")
         units = []
         for path in group.devices:
-            low, high = unit_noise(spectra, path, where)
+            low, high = unit_noise(design.kit, spectra, path, where)
             values = {key: float(_find(operating, device_parameter(design.kit, path, key), run.log)[0])
                       for key in OPERATING_POINT}
             units.append(values | {"kit": high / impedance2[-1], "kit_low": low / impedance2[0]})
@@ -757,8 +751,7 @@ def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=
     total = 0.0
     for name in groups:
         for path in by_name[name].devices:
-            key = next((key for key in vectors if key.lower() == f"onoise.m.{path}.m{design.kit.nmos}.id".lower()),
-                       None)
+            key = next((key for key in vectors if key.lower() == design.kit.noise_vector(path).lower()), None)
             if key is None:
                 raise NoiseError(f"{run.log}: no .id noise of {path}")
             density = np.abs(np.asarray(vectors[key], dtype=complex)) ** 2

@@ -1,95 +1,24 @@
 import math
 
-import numpy as np
-from laygo2.object.physical import Pin, Rect, VirtualInstance
-from laygo2.object.template import UserDefinedTemplate
-
+from ..drawing import DrawnTemplate, Geometry, pad, rectangle, square
 from . import technology as tech
-
-
-def _rect(layer, x0, y0, x1, y1, purpose="drawing", netname=None):
-    return Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, purpose], netname=netname)
-
-
-def _square(layer, x, y, size):
-    half = size // 2
-    return _rect(layer, x - half, y - half, x + half, y + half)
-
-
-def _pad(layer, x, y, enclosure, size):
-    ex, ey = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
-    half = size // 2
-    return _rect(layer, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
-
-
-def _pin(rect, name):
-    return Pin(xy=rect.xy.copy(), layer=list(rect.layer), netname=name, params={"direction": "inout"})
-
-
-class Geometry:
-    """Shapes, pins and bounding box of one template drawing."""
-
-    def __init__(self):
-        self.shapes = {}
-        self.pins = {}
-        self.bbox = None
-
-    def add(self, name, shape):
-        self.shapes[name] = shape
-        return shape
-
-    def add_pin(self, name, shape):
-        self.pins[name] = _pin(shape, name)
-        self.shapes[f"pin_{name}"] = shape
-        return shape
-
-    def fit_bbox(self, layers=None):
-        boxes = [shape.xy for shape in self.shapes.values()
-                 if layers is None or shape.layer[0] in layers]
-        corners = np.concatenate(boxes)
-        self.bbox = np.array([corners.min(axis=0), corners.max(axis=0)])
-
-
-class DrawnTemplate(UserDefinedTemplate):
-    """A laygo2 template whose bbox, pins and instance all come from one drawing function."""
-
-    def __init__(self, name, draw, cellname=None):
-        self.draw = draw
-        self.cellname = cellname or name
-        UserDefinedTemplate.__init__(self, bbox_func=self._bbox_of, pins_func=self._pins_of,
-                                     generate_func=self._generate_of, name=name)
-
-    def _bbox_of(self, params):
-        return self.draw(params).bbox
-
-    def _pins_of(self, params):
-        return self.draw(params).pins
-
-    def _generate_of(self, name=None, shape=None, pitch=None, transform="R0", params=None):
-        geometry = self.draw(params)
-        size = geometry.bbox[1] - geometry.bbox[0]
-        return VirtualInstance(name=name, libname="arupix", cellname=self.cellname,
-                               xy=np.array([0, 0]), native_elements=geometry.shapes,
-                               shape=shape, pitch=pitch if pitch is not None else size,
-                               unit_size=size, pins=geometry.pins, transform=transform,
-                               params=params)
 
 
 # VIAS
 def draw_via1(params=None):
     geometry = Geometry()
-    geometry.add("cut", _square("via", 0, 0, tech.VIA1))
-    geometry.add("bottom", _pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
-    geometry.add("top", _pad("met2", 0, 0, tech.VIA1_MET2_ENCLOSURE, tech.VIA1))
+    geometry.add("cut", square("via", 0, 0, tech.VIA1))
+    geometry.add("bottom", pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add("top", pad("met2", 0, 0, tech.VIA1_MET2_ENCLOSURE, tech.VIA1))
     geometry.fit_bbox()
     return geometry
 
 
 def draw_via2(params=None):
     geometry = Geometry()
-    geometry.add("cut", _square("via2", 0, 0, tech.VIA2))
-    geometry.add("bottom", _pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
-    geometry.add("top", _pad("met3", 0, 0, tech.VIA2_MET3_ENCLOSURE, tech.VIA2))
+    geometry.add("cut", square("via2", 0, 0, tech.VIA2))
+    geometry.add("bottom", pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
+    geometry.add("top", pad("met3", 0, 0, tech.VIA2_MET3_ENCLOSURE, tech.VIA2))
     geometry.fit_bbox()
     return geometry
 
@@ -101,13 +30,13 @@ NODE_DROP_VIA3_OFFSET = 550
 def draw_node_drop(params=None):
     """Met2 up to met4 through a met3 island, for a plate that must reach the lower metals."""
     geometry = Geometry()
-    geometry.add("via2", _square("via2", 0, 0, tech.VIA2))
-    geometry.add("met2", _pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
+    geometry.add("via2", square("via2", 0, 0, tech.VIA2))
+    geometry.add("met2", pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
     half = NODE_DROP_HALF_WIDTH
     top = NODE_DROP_VIA3_OFFSET + tech.VIA3 // 2 + tech.VIA3_MET3_ENCLOSURE[0] + 60
-    geometry.add_pin("island", _rect("met3", -half, -half, half, top))
-    geometry.add("via3", _square("via3", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3))
-    geometry.add_pin("top", _pad("met4", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3_MET4_ENCLOSURE, tech.VIA3))
+    geometry.addpin("island", rectangle("met3", -half, -half, half, top))
+    geometry.add("via3", square("via3", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3))
+    geometry.addpin("top", pad("met4", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3_MET4_ENCLOSURE, tech.VIA3))
     geometry.fit_bbox()
     return geometry
 
@@ -144,41 +73,41 @@ def draw_nmos(params):
     diff_bottom = diff_top - width
     diff_left = -half_licon - tech.DIFF_LICON_ENCLOSURE
     diff_right = x_drain + half_licon + tech.DIFF_LICON_ENCLOSURE
-    geometry.add("diff", _rect("diff", diff_left, diff_bottom, diff_right, diff_top))
+    geometry.add("diff", rectangle("diff", diff_left, diff_bottom, diff_right, diff_top))
     poly_top = half_licon + tech.POLY_LICON_END
-    geometry.add("poly", _rect("poly", x_centre - length // 2, diff_bottom - tech.POLY_ENDCAP,
+    geometry.add("poly", rectangle("poly", x_centre - length // 2, diff_bottom - tech.POLY_ENDCAP,
                                x_centre + length // 2, poly_top))
 
     # implants
     sdm = tech.SDM_DIFF_ENCLOSURE
-    geometry.add("nsdm", _rect("nsdm", diff_left - sdm, diff_bottom - sdm, diff_right + sdm, diff_top + sdm))
+    geometry.add("nsdm", rectangle("nsdm", diff_left - sdm, diff_bottom - sdm, diff_right + sdm, diff_top + sdm))
     hvi = tech.HVI_DIFF_ENCLOSURE
-    geometry.add("hvi", _rect("hvi", diff_left - hvi, diff_bottom - hvi, diff_right + hvi, poly_top + hvi))
+    geometry.add("hvi", rectangle("hvi", diff_left - hvi, diff_bottom - hvi, diff_right + hvi, poly_top + hvi))
 
     # gate contact
-    geometry.add("gate_licon", _square("licon", x_gate_pad, 0, tech.LICON))
+    geometry.add("gate_licon", square("licon", x_gate_pad, 0, tech.LICON))
     npc = tech.NPC_LICON_ENCLOSURE
-    geometry.add("gate_npc", _pad("npc", x_gate_pad, 0, npc, tech.LICON))
-    geometry.add("gate_li", _pad("li", x_gate_pad, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
-    geometry.add("gate_mcon", _square("mcon", x_gate_pad, 0, tech.MCON))
-    geometry.add_pin("G", _pad("met1", x_gate_pad, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add("gate_npc", pad("npc", x_gate_pad, 0, npc, tech.LICON))
+    geometry.add("gate_li", pad("li", x_gate_pad, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("gate_mcon", square("mcon", x_gate_pad, 0, tech.MCON))
+    geometry.addpin("G", pad("met1", x_gate_pad, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
 
     # source and drain columns
     rows = tech.contact_row(diff_bottom, diff_top, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
     pin_rows = nmos_pin_rows(params)
     for terminal, x in (("S", 0), ("D", x_drain)):
         for index, y in enumerate(rows):
-            geometry.add(f"{terminal}_licon{index}", _rect("licon", x - half_licon, y, x + half_licon, y + tech.LICON))
+            geometry.add(f"{terminal}_licon{index}", rectangle("licon", x - half_licon, y, x + half_licon, y + tech.LICON))
         li_bottom = rows[0] - tech.LI_LICON_ENCLOSURE
         li_top = rows[-1] + tech.LICON + tech.LI_LICON_ENCLOSURE
-        geometry.add(f"{terminal}_li", _rect("li", x - half_licon - 10, li_bottom, x + half_licon + 10, li_top))
+        geometry.add(f"{terminal}_li", rectangle("li", x - half_licon - 10, li_bottom, x + half_licon + 10, li_top))
         mcons = rows[::2]
         for index, y in enumerate(mcons):
-            geometry.add(f"{terminal}_mcon{index}", _rect("mcon", x - half_licon, y, x + half_licon, y + tech.MCON))
+            geometry.add(f"{terminal}_mcon{index}", rectangle("mcon", x - half_licon, y, x + half_licon, y + tech.MCON))
         strip_bottom = min(mcons[0] - tech.MET1_MCON_ENCLOSURE[1], pin_rows[-1] * pitch - 160)
         strip_top = max(mcons[-1] + tech.MCON + tech.MET1_MCON_ENCLOSURE[1], pin_rows[0] * pitch + 160)
         half_strip = tech.VIA1 // 2 + tech.VIA1_MET1_ENCLOSURE[0]
-        geometry.add_pin(terminal, _rect("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
+        geometry.addpin(terminal, rectangle("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
 
     geometry.fit_bbox(layers={"nsdm", "poly", "npc", "met1", "li"})
     return geometry
@@ -208,7 +137,7 @@ def draw_pmos(params):
     """
     geometry = draw_nmos(pmos_params(params))
     (x0, y0), (x1, y1) = geometry.shapes.pop("nsdm").xy
-    geometry.add("psdm", _rect("psdm", x0, y0, x1, y1))
+    geometry.add("psdm", rectangle("psdm", x0, y0, x1, y1))
 
     # well tap
     # The tap runs under the whole diffusion, so that the taps of neighbouring units merge or keep the
@@ -218,21 +147,21 @@ def draw_pmos(params):
     x_tap = gate_track * tech.TRACK_PITCH
     y_tap = params.get("tap_row", pmos_tap_row(params)) * tech.TRACK_PITCH
     half = tech.TAP_HALF
-    geometry.add("tap", _rect("tap", diff_left, y_tap - half, diff_right, y_tap + half))
+    geometry.add("tap", rectangle("tap", diff_left, y_tap - half, diff_right, y_tap + half))
     sdm = tech.SDM_DIFF_ENCLOSURE
-    geometry.add("tap_nsdm", _rect("nsdm", diff_left - sdm, y_tap - half - sdm, diff_right + sdm, y_tap + half + sdm))
-    geometry.add("tap_licon", _square("licon", x_tap, y_tap, tech.LICON))
-    geometry.add("tap_li", _pad("li", x_tap, y_tap, tech.LI_LICON_ENCLOSURE, tech.LICON))
-    geometry.add("tap_mcon", _square("mcon", x_tap, y_tap, tech.MCON))
-    geometry.add_pin("B", _pad("met1", x_tap, y_tap, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add("tap_nsdm", rectangle("nsdm", diff_left - sdm, y_tap - half - sdm, diff_right + sdm, y_tap + half + sdm))
+    geometry.add("tap_licon", square("licon", x_tap, y_tap, tech.LICON))
+    geometry.add("tap_li", pad("li", x_tap, y_tap, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("tap_mcon", square("mcon", x_tap, y_tap, tech.MCON))
+    geometry.addpin("B", pad("met1", x_tap, y_tap, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
 
     # well and thick-oxide marker
     pdiff, ntap = tech.NWELL_PDIFF_ENCLOSURE, tech.NWELL_NTAP_ENCLOSURE
     well_left, well_right = diff_left - max(pdiff, ntap), diff_right + max(pdiff, ntap)
     well_bottom, well_top = y_tap - half - ntap, diff_top + pdiff
-    geometry.add("nwell", _rect("nwell", well_left, well_bottom, well_right, well_top))
+    geometry.add("nwell", rectangle("nwell", well_left, well_bottom, well_right, well_top))
     poly_top = geometry.shapes["poly"].xy[1][1]
-    geometry.add("hvi", _rect("hvi", well_left, well_bottom, well_right,
+    geometry.add("hvi", rectangle("hvi", well_left, well_bottom, well_right,
                               max(well_top, poly_top + tech.HVI_DIFF_ENCLOSURE)))
     geometry.fit_bbox(layers={"nwell", "hvi", "poly", "npc", "met1", "li"})
     return geometry
@@ -243,13 +172,13 @@ def draw_substrate_tap(params=None):
     """A p+ tap contacted up to a met1 pad. Origin: the contact."""
     geometry = Geometry()
     half = 205
-    geometry.add("tap", _rect("tap", -half, -half, half, half))
+    geometry.add("tap", rectangle("tap", -half, -half, half, half))
     sdm = tech.SDM_DIFF_ENCLOSURE
-    geometry.add("psdm", _rect("psdm", -half - sdm, -half - sdm, half + sdm, half + sdm))
-    geometry.add("licon", _square("licon", 0, 0, tech.LICON))
-    geometry.add("li", _pad("li", 0, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
-    geometry.add("mcon", _square("mcon", 0, 0, tech.MCON))
-    geometry.add_pin("B", _pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add("psdm", rectangle("psdm", -half - sdm, -half - sdm, half + sdm, half + sdm))
+    geometry.add("licon", square("licon", 0, 0, tech.LICON))
+    geometry.add("li", pad("li", 0, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
+    geometry.add("mcon", square("mcon", 0, 0, tech.MCON))
+    geometry.addpin("B", pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
     geometry.fit_bbox(layers={"psdm"})
     return geometry
 
@@ -276,23 +205,23 @@ def draw_diode_ring(params):
     geometry = Geometry()
 
     # diode
-    geometry.add("diff", _rect("diff", x0, y0, x1, y1))
-    geometry.add("marker", _rect("diode", x0, y0, x1, y1))
+    geometry.add("diff", rectangle("diff", x0, y0, x1, y1))
+    geometry.add("marker", rectangle("diode", x0, y0, x1, y1))
     sdm = tech.SDM_DIFF_ENCLOSURE
-    geometry.add("nsdm", _rect("nsdm", x0 - sdm, y0 - sdm, x1 + sdm, y1 + sdm))
+    geometry.add("nsdm", rectangle("nsdm", x0 - sdm, y0 - sdm, x1 + sdm, y1 + sdm))
     columns = tech.contact_row(x0, x1, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
     rows = tech.contact_row(y0, y1, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
     for i, x in enumerate(columns):
         for j, y in enumerate(rows):
-            geometry.add(f"licon_{i}_{j}", _rect("licon", x, y, x + tech.LICON, y + tech.LICON))
+            geometry.add(f"licon_{i}_{j}", rectangle("licon", x, y, x + tech.LICON, y + tech.LICON))
     enclosure = tech.LI_LICON_ENCLOSURE
-    geometry.add("li", _rect("li", columns[0] - enclosure, rows[0] - enclosure,
+    geometry.add("li", rectangle("li", columns[0] - enclosure, rows[0] - enclosure,
                              columns[-1] + tech.LICON + enclosure, rows[-1] + tech.LICON + enclosure))
     for i, x in enumerate(columns[::2]):
         for j, y in enumerate(rows[::2]):
-            geometry.add(f"mcon_{i}_{j}", _rect("mcon", x, y, x + tech.MCON, y + tech.MCON))
+            geometry.add(f"mcon_{i}_{j}", rectangle("mcon", x, y, x + tech.MCON, y + tech.MCON))
     mcon_x, mcon_y = columns[::2], rows[::2]
-    geometry.add_pin("cathode", _rect("met1", min(mcon_x[0] - 60, -160), min(mcon_y[0] - 60, -160),
+    geometry.addpin("cathode", rectangle("met1", min(mcon_x[0] - 60, -160), min(mcon_y[0] - 60, -160),
                                       max(mcon_x[-1] + tech.MCON + 60, 160),
                                       max(mcon_y[-1] + tech.MCON + 60, 160)))
 
@@ -307,7 +236,7 @@ def draw_diode_ring(params):
         "right": (inner, -inner, outer, inner),
     }
     for side, box in sides.items():
-        geometry.add(f"ring_tap_{side}", _rect("tap", *box))
+        geometry.add(f"ring_tap_{side}", rectangle("tap", *box))
     psdm_outer, psdm_inner = outer + sdm, inner - sdm
     psdm_sides = {
         "bottom": (-psdm_outer, -psdm_outer, psdm_outer, -psdm_inner),
@@ -316,7 +245,7 @@ def draw_diode_ring(params):
         "right": (psdm_inner, -psdm_inner, psdm_outer, psdm_inner),
     }
     for side, box in psdm_sides.items():
-        geometry.add(f"ring_psdm_{side}", _rect("psdm", *box))
+        geometry.add(f"ring_psdm_{side}", rectangle("psdm", *box))
     half_li = tech.LICON // 2 + tech.LI_LICON_ENCLOSURE
     half_met1 = tech.MCON // 2 + 60
     for layer, half in (("li", half_li), ("met1", half_met1)):
@@ -328,9 +257,9 @@ def draw_diode_ring(params):
             "right": (lo, -lo, hi, lo),
         }
         for side, box in ring.items():
-            shape = _rect(layer, *box)
+            shape = rectangle(layer, *box)
             if layer == "met1" and side == "left":
-                geometry.add_pin("anode", shape)
+                geometry.addpin("anode", shape)
             else:
                 geometry.add(f"ring_{layer}_{side}", shape)
     cuts = tech.contact_row(-inner, inner, tech.LICON, tech.LICON_SPACE, 0)
@@ -338,11 +267,11 @@ def draw_diode_ring(params):
     for index, position in enumerate(cuts):
         for side, (x, y) in {"bottom": (position, -centre - 85), "top": (position, centre - 85),
                              "left": (-centre - 85, position), "right": (centre - 85, position)}.items():
-            geometry.add(f"ring_licon_{side}{index}", _rect("licon", x, y, x + tech.LICON, y + tech.LICON))
+            geometry.add(f"ring_licon_{side}{index}", rectangle("licon", x, y, x + tech.LICON, y + tech.LICON))
     for index, position in enumerate(mcons):
         for side, (x, y) in {"bottom": (position, -centre - 85), "top": (position, centre - 85),
                              "left": (-centre - 85, position), "right": (centre - 85, position)}.items():
-            geometry.add(f"ring_mcon_{side}{index}", _rect("mcon", x, y, x + tech.MCON, y + tech.MCON))
+            geometry.add(f"ring_mcon_{side}{index}", rectangle("mcon", x, y, x + tech.MCON, y + tech.MCON))
     geometry.fit_bbox(layers={"psdm"})
     return geometry
 
@@ -352,17 +281,17 @@ def draw_mim(params):
     """One cap_mim_m3_1 plate. Origin: lower left corner of capm."""
     width, length = params["w"], params["l"]
     geometry = Geometry()
-    geometry.add("capm", _rect("capm", 0, 0, width, length))
+    geometry.add("capm", rectangle("capm", 0, 0, width, length))
     enclosure = tech.CAPM_MET3_ENCLOSURE
-    geometry.add_pin("bottom", _rect("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
+    geometry.addpin("bottom", rectangle("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
     inset = params.get("top_inset", 0)
-    geometry.add_pin("top", _rect("met4", 0, inset, width, length - inset))
+    geometry.addpin("top", rectangle("met4", 0, inset, width, length - inset))
     columns = tech.contact_row(0, width, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
     row_enclosure = max(tech.CAPM_VIA3_ENCLOSURE, inset + tech.VIA3_MET4_ENCLOSURE)
     rows = tech.contact_row(0, length, tech.VIA3, tech.VIA3_SPACE, row_enclosure)
     for i, x in enumerate(columns):
         for j, y in enumerate(rows):
-            geometry.add(f"via3_{i}_{j}", _rect("via3", x, y, x + tech.VIA3, y + tech.VIA3))
+            geometry.add(f"via3_{i}_{j}", rectangle("via3", x, y, x + tech.VIA3, y + tech.VIA3))
     geometry.fit_bbox()
     return geometry
 

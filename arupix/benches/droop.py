@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import EDGE_NS
+from .stimulus import EDGE_NS
 from .burst import BurstError, Schedule, run_schedule
-from .errors import ArupixError
+from ..errors import ArupixError
 from .gain import column_readings, preset_share
 from .settling import storage_nets
 

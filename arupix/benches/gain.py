@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .burst import BurstError, Schedule, run_schedule
-from .errors import ArupixError
+from ..errors import ArupixError
 
 SWEEP_TOP_E = 30000.0
 BURSTS = 2

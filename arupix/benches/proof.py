@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from .errors import ArupixError
+from ..errors import ArupixError
 
 TOLERANCE_SHARE = 0.25
 STIMULUS_PARAMETERS = ("cells", "preset_share", "least_step", "trim_code")

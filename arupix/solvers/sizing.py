@@ -6,21 +6,19 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import equations, project_path
-from .constants import ELEMENTARY_CHARGE_C
-from .design import parse_design
-from .devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
-from .equations import EquationError
-from .errors import ArupixError, FieldError
-from .gain import linear_range
-from .layout import technology as tech
-from .layout.pixel import CAP_SLOT
-from .layout.templates import nmos_tracks
-from .loads import read_loads
-from .predict import (Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier,
+from .. import equations, project_path
+from ..constants import ELEMENTARY_CHARGE_C
+from ..design import parse_design
+from ..devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
+from ..equations import EquationError
+from ..errors import ArupixError, FieldError
+from ..benches.gain import linear_range
+from ..layout import kit_layout
+from ..loads import read_loads
+from ..benches.predict import (Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier,
                       replica_level as predicted_replica_level)
-from .runner import binding_bound, kit_header, load_corners, simulate
-from .spec import load_spec
+from ..runner import binding_bound, kit_header, load_corners, simulate
+from ..spec import load_spec
 from .trim import choose
 
 # CANDIDATE GRID
@@ -46,22 +44,8 @@ MIRROR_UNITS = 2
 UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
 LOAD_SWITCH_RATIO = 4.0
 
-SLOT_UM = tuple(side / 1000 for side in CAP_SLOT)
-
-
 class SizingError(ArupixError):
     pass
-
-
-# DIFFUSION AS DRAWN
-def diffusion(w_um, l_um):
-    """(area um2, perimeter um) of an end column and of one side of a shared column of a unit."""
-    drain_tracks, _ = nmos_tracks({"w": tech.nm(w_um), "l": tech.nm(l_um)})
-    width = tech.nm(w_um)
-    inner = drain_tracks * tech.TRACK_PITCH // 2 - tech.nm(l_um) // 2
-    end = inner + tech.LICON // 2 + tech.DIFF_LICON_ENCLOSURE
-    return ((round(width * end * 1e-6, 6), round(2 * (width + end) * 1e-3, 6)),
-            (round(width * inner * 1e-6, 6), round((width + 2 * inner) * 1e-3, 6)))
 
 
 # The first contact column of each chain and the chains of the load, as the floorplan draws them.
@@ -97,7 +81,7 @@ def junction_parameters(design):
     parameters = {}
     for chain in chains(design):
         for index, device in enumerate(chain):
-            end, shared = diffusion(device.w_um, device.l_um)
+            end, shared = kit_layout(design.kit).diffusion(device.w_um, device.l_um)
             first = FIRST_COLUMN.get(device.group, "drain")
             left = first if index % 2 == 0 else other[first]
             values = {}
@@ -132,19 +116,19 @@ def grid_geometries():
     return sorted(geometries)
 
 
-def grid_junctions():
+def grid_junctions(kit):
     junctions = set()
     for geometry in grid_geometries():
-        for area, perimeter in diffusion(geometry.w_um, geometry.l_um):
+        for area, perimeter in kit_layout(kit).diffusion(geometry.w_um, geometry.l_um):
             junctions.add(Junction(geometry.w_um, geometry.l_um, area, perimeter))
     return sorted(junctions)
 
 
 def grid_tables(spec, corner, header, cache):
     diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
-    plates = [Plate(*SLOT_UM), Plate(*INJECTION_PLATE_UM)]
+    plates = [Plate(*kit_layout(spec.kit).CAP_SLOT_UM), Plate(*INJECTION_PLATE_UM)]
     geometries = grid_geometries() + [bench_column(spec).sampler]
-    return device_tables(spec.kit.name, corner.name, corner.temp_c, header, geometries, grid_junctions(), diodes,
+    return device_tables(spec.kit.name, corner.name, corner.temp_c, header, geometries, grid_junctions(spec.kit), diodes,
                          plates, cache=cache)
 
 
@@ -204,9 +188,10 @@ def design_data(spec, candidate, reference_ua, trim_code):
         "MIR": _transistor("MIR", *FOLLOWER_SIZE_UM, "VDD", "OW", "SF"),
         "MRD": _transistor("MRD", *SELECT_SIZE_UM, "SF", "READ", "COL"),
     }
+    slot = kit_layout(spec.kit).CAP_SLOT_UM
     return {
         "kit": spec.kit.name, "cell": "faps_pixel", "cells": spec.cells, "transistors": transistors,
-        "capacitors": {"CM": {"w_um": SLOT_UM[0], "l_um": SLOT_UM[1], "top": "S", "bottom": "GND", "per_cell": True},
+        "capacitors": {"CM": {"w_um": slot[0], "l_um": slot[1], "top": "S", "bottom": "GND", "per_cell": True},
                        "CINJ": {"w_um": INJECTION_PLATE_UM[0], "l_um": INJECTION_PLATE_UM[1], "top": "INJ",
                                 "bottom": "PD"}},
         "diode": {"D1": {"area_um2": spec.diode["area_um2"], "perimeter_um": spec.diode["perimeter_um"],
@@ -979,7 +964,8 @@ def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
                   range_condition(min(figures[name][(memory_w, sink, codes[name])]["linear_range_e"]
                                       for name in figures), limits),
                   settling_condition(headroom["settling_s"]),
-                  plate_condition(cm["w_um"], cm["l_um"], SLOT_UM, design.kit.min_mim_side_um)]
+                  plate_condition(cm["w_um"], cm["l_um"], kit_layout(design.kit).CAP_SLOT_UM,
+                                  design.kit.min_mim_side_um)]
     conditions += trim_conditions(gains, target, limits)
     conditions += [window_condition(gains, target, limits, ranges), load_switch_condition(design.raw["transistors"]),
                    fault_condition(design.raw["transistors"]["MIN"]["units"],

@@ -6,7 +6,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
 from . import technology as tech
-from .export import fallback_section, write_layout
+from ..export import fallback_section, write_layout
 from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
 from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
 from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
@@ -225,7 +225,7 @@ def build_bias_layout(bias, build_dir):
     folder = Path(build_dir) / bias.kit.signoff_kit
     folder.mkdir(parents=True, exist_ok=True)
     builder = BiasBuilder(bias)
-    gds = write_layout(builder.build(), bias.cell, folder)
+    gds = write_layout(builder.build(), bias.cell, folder, tech.LAYERS)
     report = folder / f"{bias.cell}.layout.md"
     write_report(report, bias, builder, gds)
     return gds, report

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from .burst import Schedule, injection_coupling_f, run_schedule
-from .constants import ELEMENTARY_CHARGE_C
-from .errors import ArupixError
+from ..constants import ELEMENTARY_CHARGE_C
+from ..errors import ArupixError
 
 PATTERN_HOLD_NS = 200.0
 # The settled reference comes from a DC sweep of the forced diode node over the levels that the

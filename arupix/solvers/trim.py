@@ -9,17 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
-from .errors import ArupixError, FieldError
-from .gain import CODES, Fit, Sweep, measure_sweep
-from .runner import binding_bound
+from .. import ROOT
+from ..errors import ArupixError, FieldError
+from ..benches.gain import CODES, Fit, Sweep, measure_sweep
+from ..runner import binding_bound
 
 STORE = ROOT / "build" / "trim"
 RESULT = "result.json"
 FAILURE = "failure.json"
-GENERATOR = "arupix/trim.py corner_trim"
+GENERATOR = "arupix/solvers/trim.py corner_trim"
 # The sweep's modules and those that it calls. A change to any of them runs the sweep again.
-KEYED_SOURCES = ("gain.py", "burst.py", "trim.py", "benches.py", "runner.py", "predict.py", "kits.py", "constants.py")
+KEYED_SOURCES = ("benches/gain.py", "benches/burst.py", "solvers/trim.py", "benches/stimulus.py", "runner.py",
+                 "benches/predict.py", "kits/__init__.py", "kits/sky130.py", "kits/sg13g2.py", "constants.py")
 SWEEP_NUMBERS = ("slope", "intercept", "linear_range_e", "step_e", "gain_uv_per_e", "zero_signal_uv_per_e")
 CHOICE_NUMBERS = ("gain_uv_per_e", "error_pct")
 
@@ -120,7 +121,7 @@ def trim_digest(design, spec, netlist, header, least_range_e, codes=CODES):
              ("design", _read_bytes(design.path, "sized design")),
              ("spec", json.dumps(timing, sort_keys=True).encode()),
              ("least_range_e", repr(float(least_range_e)).encode()), ("codes", json.dumps(list(codes)).encode())]
-    parts += [(name, _read_bytes(Path(__file__).parent / name, "source")) for name in KEYED_SOURCES]
+    parts += [(name, _read_bytes(Path(__file__).parent.parent / name, "source")) for name in KEYED_SOURCES]
     digest = hashlib.sha256()
     for name, data in parts:
         digest.update(f"{name} {len(data)}\n".encode())

@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
-from ..errors import ArupixError, FieldError
+from ...errors import ArupixError, FieldError
 from . import technology as tech
 from .grids import PLACEMENT_RESOLUTION, placement_grid, routing_grids, track_x, track_y
 from .templates import (NODE_DROP_VIA3_OFFSET, draw_nmos, nmos_pin_rows, nmos_tracks, ring_offset,

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import equations
-from .benches import column_sink_lines, reference_lines
-from .couplings import logical_lines, parse_value
-from .devices import VSB_V, Geometry, Junction, Plate, device_tables
-from .errors import ArupixError
-from .runner import ZERO_CELSIUS_K, simulate
+from .. import equations
+from .stimulus import column_sink_lines, reference_lines
+from ..couplings import logical_lines, parse_value
+from ..devices import VSB_V, Geometry, Junction, Plate, device_tables
+from ..errors import ArupixError
+from ..runner import ZERO_CELSIUS_K, simulate
 
 LOW_FREQUENCY_HZ = 1e5
 WRITE_PROBE_HZ = 5e7
@@ -650,9 +650,6 @@ def integrate_density(frequency, density):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))
 
 
-NOISE_VECTOR = re.compile(r"^onoise\.m\.xdut\.(x[^.]+)\.m[^.]*\.id$", re.IGNORECASE)
-
-
 def simulate_figures(run, design, matched):
     ac = run.vectors("ac_write.raw")
     frequency = np.real(_vector(ac, "frequency", run))
@@ -667,11 +664,10 @@ def simulate_figures(run, design, matched):
 
     noise = run.read("noise_write.raw")[0]
     noise_frequency = np.real(_vector(noise, "frequency", run))
-    by_element = {}
-    for name, values in noise.items():
-        match = NOISE_VECTOR.match(name)
-        if match:
-            by_element[match.group(1).lower()] = values
+    lowered = {name.lower(): values for name, values in noise.items()}
+    by_element = {element.name: lowered[design.kit.noise_vector(f"xdut.{element.name}").lower()]
+                  for elements in matched.values() for element, _ in elements
+                  if design.kit.noise_vector(f"xdut.{element.name}").lower() in lowered}
     terms = {}
     load_groups = ["MBI"] + [group for bit, group in ((1, "MBT0"), (2, "MBT1")) if design.bias["trim_code"] & bit]
     for term, groups in (("input_noise_v2", ["MIN"]), ("load_noise_v2", load_groups)):

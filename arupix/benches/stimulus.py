@@ -2,10 +2,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import project_path
-from .constants import ELEMENTARY_CHARGE_C
-from .errors import ArupixError
-from .netlist import environment
+from .. import project_path
+from ..constants import ELEMENTARY_CHARGE_C
+from ..errors import ArupixError
+from ..netlist import environment
 
 INJECTED_ELECTRONS = 1000
 EDGE_NS = 1.0
@@ -15,9 +15,6 @@ READ_SAMPLE_RISE_NS = 400.0
 
 REFERENCE_CELL = "vrst_bias"
 REFERENCE_INSTANCE = "xreference"
-
-# The kit's MIM model widens each side of the drawn plate by sw_cap_mim_dw before applying the area density.
-MIM_SIDE_GROWTH_UM = {"sky130A": 0.15}
 
 
 @dataclass(frozen=True)
@@ -83,9 +80,7 @@ class TransientStimulus:
 
 def injection_capacitance_ff(design):
     kit = design.kit
-    if kit.name not in MIM_SIDE_GROWTH_UM:
-        raise ArupixError(f"{design.path}: field 'kit': no injection capacitor model for {kit.name}")
-    growth = MIM_SIDE_GROWTH_UM[kit.name]
+    growth = kit.mim_side_growth_um
     plate = design.group("CINJ")[0]
     return kit.mim_ff_per_um2 * (plate.w_um + growth) * (plate.l_um + growth)
 

@@ -3,11 +3,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
-from .constants import ELEMENTARY_CHARGE_C
-from .errors import ArupixError
+from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
+from ..constants import ELEMENTARY_CHARGE_C
+from ..errors import ArupixError
 from .predict import probe_netlist
-from .runner import simulate
+from ..runner import simulate
 
 COLUMN_LOAD_F = 200e-15
 INJECTION_PROBE_HZ = 1e6
@@ -181,7 +181,7 @@ def sink_saturation_v(design, header, folder):
     """Saturation voltage 2 I / gm of the column sink at its reference current, as the sizing solver takes it."""
     reference = float(design.bias["column_sink_ua"]) * 1e-6
     circuit = "\n".join(["vvdd vdd 0 {vdd}", *sink_reference_lines(design)])
-    gm = f"@m.xsink_reference.m{design.kit.nmos}[gm]"
+    gm = design.kit.device_vector("xsink_reference", "gm")
     control = "\n".join([f"save {gm}", "op", f"write sink.raw {gm}"])
     run = simulate(folder, design.kit.name, f"{design.cell} column sink at its reference", header, circuit, control,
                    ["sink.raw"])

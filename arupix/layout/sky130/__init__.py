@@ -1,0 +1,46 @@
+from pathlib import Path
+
+from ..export import fallback_section, write_layout
+from . import technology
+from .bias import build_bias_layout
+from .pixel import CAP_SLOT, PixelBuilder
+from .templates import nmos_tracks
+
+CAP_SLOT_UM = tuple(side / 1000 for side in CAP_SLOT)
+
+
+def diffusion(w_um, l_um):
+    """(area um2, perimeter um) of an end column and of one side of a shared column of a unit."""
+    tech = technology
+    drain_tracks, _ = nmos_tracks({"w": tech.nm(w_um), "l": tech.nm(l_um)})
+    width = tech.nm(w_um)
+    inner = drain_tracks * tech.TRACK_PITCH // 2 - tech.nm(l_um) // 2
+    end = inner + tech.LICON // 2 + tech.DIFF_LICON_ENCLOSURE
+    return ((round(width * end * 1e-6, 6), round(2 * (width + end) * 1e-3, 6)),
+            (round(width * inner * 1e-6, 6), round((width + 2 * inner) * 1e-3, 6)))
+
+
+def write_report(path, design, builder, gds):
+    lines = [
+        f"# {design.cell} layout",
+        "",
+        f"The layout of {design.cell} on {design.kit.name} was drawn from {Path(design.path).as_posix()} "
+        f"and written to {gds.name} with top cell {design.cell}.",
+        "Devices, MIM cells, islands and grid vias are laygo2 template instances, and the routing is laygo2 "
+        "wires on the routing grid. The capacitor bottom plates, the met4 tabs, shields and strap, the plate "
+        "vias, the gate ties of the base load units and the thick-oxide marker are laygo2 rectangles off the "
+        "routing grid. klayout.db only wrote the GDS.",
+        "",
+    ]
+    lines += fallback_section(builder.report.fallback)
+    Path(path).write_text("\n".join(lines))
+
+
+def build_layout(design, build_dir):
+    folder = Path(build_dir) / design.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    builder = PixelBuilder(design)
+    gds = write_layout(builder.build(), design.cell, folder, technology.LAYERS)
+    report = folder / f"{design.cell}.layout.md"
+    write_report(report, design, builder, gds)
+    return gds, report

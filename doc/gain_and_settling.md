@@ -4,7 +4,7 @@ The pixel's column gain, its linear range and its write settling are measured on
 
 ## Burst schedules
 
-arupix/burst.py builds the row lines of a run of bursts slot by slot from the burst timing in the pixel spec, so that every bench uses the same edges as the transient proof. A write slot is the pulsed mode of "Arupix architecture", section Operation. WRITE_LOAD and WRITE_INPUT rise at the start of the slot, SAMPLEk is high from 5 to 85 ns, and WRITE_INPUT falls 5 ns before WRITE_LOAD. A read slot presets OW for 200 ns with RST high and reads the cell at 1 MHz, with column samples at 350 and 950 ns.
+arupix/benches/burst.py builds the row lines of a run of bursts slot by slot from the burst timing in the pixel spec, so that every bench uses the same edges as the transient proof. A write slot is the pulsed mode of "Arupix architecture", section Operation. WRITE_LOAD and WRITE_INPUT rise at the start of the slot, SAMPLEk is high from 5 to 85 ns, and WRITE_INPUT falls 5 ns before WRITE_LOAD. A read slot presets OW for 200 ns with RST high and reads the cell at 1 MHz, with column samples at 350 and 950 ns.
 
 The signal reaches the diode in the quiet gap at the end of a slot, 1 ns after WRITE_LOAD has fallen, so no cell samples while it lands.
 
@@ -23,7 +23,7 @@ The zero-signal slope is the least-squares slope of the points up to two sweep s
 
 ## Trim solver
 
-arupix/trim.py runs the gain sweep at the four codes. It keeps the codes whose linear range meets the binding row, and picks the one nearest the pixel spec's target gain. Where no code meets the linear range, it picks the nearest of all four. A tie goes to the lower code. It always prints trim_code and trim_error_pct, the distance of the chosen gain from the target as a magnitude in percent, and never stops for a gain that no code reaches.
+arupix/solvers/trim.py runs the gain sweep at the four codes. It keeps the codes whose linear range meets the binding row, and picks the one nearest the pixel spec's target gain. Where no code meets the linear range, it picks the nearest of all four. A tie goes to the lower code. It always prints trim_code and trim_error_pct, the distance of the chosen gain from the target as a magnitude in percent, and never stops for a gain that no code reaches.
 
 Every pixel bench runs at the code that the trim sweep chose at its corner, and prints that code.
 

@@ -6,7 +6,7 @@ The FAPS pixel is held by two rows that the gain benches do not reach. ENC after
 
 ### Schedule
 
-arupix/noise.py simulates 41 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
+arupix/benches/noise.py simulates 41 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
 
 A burst runs as two ngspice processes. The write run covers the reset and the write slots and steps at 0.2 ns. The read run starts from the write run's final node levels through .ic and steps at 2 ns, because the column moves at a few megahertz. The next burst starts from the read run's final levels. A first burst with every source silent gives the levels at which each phase's operating point is taken.
 
@@ -104,7 +104,7 @@ The hold_droop row holds droop.hold_e at 300 e or less at 27 C at every process 
 
 ### Schedule
 
-arupix/droop.py builds both runs with the Schedule of arupix/burst.py and simulates them with run_schedule, as the gain sweep does. Each run resets the diode and writes a whole burst in pulsed mode.
+arupix/benches/droop.py builds both runs with the Schedule of arupix/benches/burst.py and simulates them with run_schedule, as the gain sweep does. Each run resets the diode and writes a whole burst in pulsed mode.
 
 - Cell 0 holds the reset level.
 - A photocurrent pulse in the quiet gap of slot 0 brings cell 1 to 10,000 e, and a second pulse in slot 1 brings cell 2 to full scale, the binding linear-range row's minimum of 20,000 e.
@@ -136,7 +136,7 @@ Cell 0 is kept out of hold_e because its change belongs to the readout and not t
 
 ngspice places gmin across every junction, 1e-12 S by default, which drains a storage node at 1.2 V by 1.2 pA. The bench sets `.options gmin=1e-15` in every run, and each run's title line names its gmin.
 
-As the second simulation of R11, we ran the bench's pair at the default gmin on the extracted pixel at each corner's 27 C header, with measure_droop of arupix/droop.py called from Python and a run folder of its own per corner. The droop grows by gmin times the cell's written level times 100 us over the node capacitance, referred through the read transfer and the column gain, to within 2.1%.
+As the second simulation of R11, we ran the bench's pair at the default gmin on the extracted pixel at each corner's 27 C header, with measure_droop of arupix/benches/droop.py called from Python and a run folder of its own per corner. The droop grows by gmin times the cell's written level times 100 us over the node capacitance, referred through the read transfer and the column gain, to within 2.1%.
 
 | corner | mid droop at default gmin, e | its growth, e | gmin V t / C, e | full droop at default gmin, e | its growth, e | gmin V t / C, e |
 |---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ As the second simulation of R11, we ran the bench's pair at the default gmin on 
 
 The bench therefore runs at reltol 1e-6 and trtol 1 with Gear's method, and lets the truncation-error control set the steps. The maximum step is a hundredth of the hold, 1 us, in both runs. The write and read slots then take about 10,700 time points, and the hold takes about 170. Trapezoidal integration at these tolerances stopped with a time step too small on a READ edge after the hold at tt, and trtol 0.3 stopped the same way in three of six corner and temperature runs at the bench's step, so neither is used.
 
-We ran the immediate read on the extracted pixel at each corner's 27 C header with maximum steps of 1, 10, 100 and 1000 ns, with read_out and measure_droop of arupix/droop.py called from Python, each run in a folder of its own per corner and step. The largest spread of a reading, referred through the corner's column gain, is given below. The pair with a 10 ns maximum step moves the droop of the mid and full-scale cells by at most 0.012 e against the bench's step.
+We ran the immediate read on the extracted pixel at each corner's 27 C header with maximum steps of 1, 10, 100 and 1000 ns, with read_out and measure_droop of arupix/benches/droop.py called from Python, each run in a folder of its own per corner and step. The largest spread of a reading, referred through the corner's column gain, is given below. The pair with a 10 ns maximum step moves the droop of the mid and full-scale cells by at most 0.012 e against the bench's step.
 
 | corner | cell 0 spread, e | cell 1 spread, e | cell 2 spread, e |
 |---|---|---|---|

@@ -61,9 +61,9 @@ The column is that of the noise bench.
 
 | part | value |
 |---|---|
-| column load | COLUMN_LOAD_F of arupix/burst.py, 200 fF, plus MRD's source, the sink's drain and the sampler's drain |
+| column load | COLUMN_LOAD_F of arupix/benches/burst.py, 200 fF, plus MRD's source, the sink's drain and the sampler's drain |
 | hold capacitor | column.hold_capacitance_ff of the pixel spec, 1 pF, plus the sampler's source |
-| sampler | SAMPLER_W_UM / SAMPLER_L_UM of arupix/noise.py, 0.42 / 0.5 um in the runs below, at VGS = VDD - col and VDS = 0 |
+| sampler | SAMPLER_W_UM / SAMPLER_L_UM of arupix/benches/noise.py, 0.42 / 0.5 um in the runs below, at VGS = VDD - col and VDS = 0 |
 | conductance at col | MIR through MRD, with the sink's gds |
 | sink reference | its noise reaches the sink current by gm of the sink over gm + gds of the reference |
 
@@ -77,7 +77,7 @@ The noise bench sizes a device in triode from 4kT gds, because the kit's .noise 
 | MIR, column sink and its reference | kit density | not compared |
 | MRD, column samplers | 4kT gds | not compared |
 
-The tables hold no VDSAT, so predict names the devices in triode by role (TRIODE_ROLES in arupix/predict.py) rather than testing VDS against VDSAT as the noise bench does. enc_write_e keeps the kit's densities and the write and preset terms alone.
+The tables hold no VDSAT, so predict names the devices in triode by role (TRIODE_ROLES in arupix/benches/predict.py) rather than testing VDS against VDSAT as the noise bench does. enc_write_e keeps the kit's densities and the write and preset terms alone.
 
 ## Predict bench
 
