@@ -3,12 +3,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .benches.gain import CODES
 from .benches.stimulus import write_transient_stimulus
 from .bias import write_bias
 from .couplings import measure_couplings, render_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
-from .benches.gain import CODES
 from .netlist import write_pixel
 from .spec import load_spec
 

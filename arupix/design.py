@@ -3,8 +3,8 @@ from pathlib import Path
 
 import yaml
 
-from .errors import FieldError
 from .bias import parse_bias
+from .errors import FieldError
 from .kits import kit_by_name
 
 PORTS_BEFORE_CELLS = ["VDD", "GND", "VRST", "RST", "INJ", "WRITE_LOAD", "WRITE_INPUT"]

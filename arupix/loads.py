@@ -4,8 +4,8 @@ from pathlib import Path
 
 import yaml
 
-from .errors import ArupixError, FieldError
 from .benches.predict import read_extracted
+from .errors import ArupixError, FieldError
 
 # Nets whose wiring the solver sizes against, the storage nodes s0 upward besides
 INNER_NETS = ("pd", "ow", "nl", "ni", "sf")

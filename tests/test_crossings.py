@@ -105,7 +105,7 @@ def test_a_sample_header_without_one_switch_line_fails():
     with pytest.raises(SimulationError, match="2 lines"):
         nominal_header(kit, SAMPLE_HEADER + ".param MC_MM_SWITCH=1\n")
     with pytest.raises(SimulationError, match="nokit"):
-        nominal_header(dataclasses.replace(kit, name="nokit"), SAMPLE_HEADER)
+        nominal_header(dataclasses.replace(kit, name="nokit", mismatch_switches=None), SAMPLE_HEADER)
 
 
 def test_a_sample_finds_its_nominal_trim_sweep(tmp_path):

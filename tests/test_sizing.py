@@ -9,13 +9,13 @@ from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
 from arupix.equations import EquationError
 from arupix.errors import FieldError
-from arupix.loads import measure_loads, read_loads, render_loads
 from arupix.layout.sky130 import CAP_SLOT_UM as SLOT_UM, diffusion
+from arupix.loads import measure_loads, read_loads, render_loads
 from arupix.solvers.sizing import (FOLLOWER_MARGIN_V, Condition, corner_enc_e, fault_condition, follower_condition,
-                           greatest, headroom_condition, junction_parameters, least, least_at_least, linear_extent,
-                           linear_span, linear_span_e, load_switch_condition, noise_condition, plate_condition,
-                           range_condition, settling_condition, sizing_limits, solve, trim_code, trim_conditions,
-                           window_condition, worst_ratio)
+                                   greatest, headroom_condition, junction_parameters, least, least_at_least,
+                                   linear_extent, linear_span, linear_span_e, load_switch_condition,
+                                   noise_condition, plate_condition, range_condition, settling_condition,
+                                   sizing_limits, solve, trim_code, trim_conditions, window_condition, worst_ratio)
 
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"

@@ -3,11 +3,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
 from ..constants import ELEMENTARY_CHARGE_C
 from ..errors import ArupixError
-from .predict import probe_netlist
 from ..runner import simulate
+from .predict import probe_netlist
+from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
 
 COLUMN_LOAD_F = 200e-15
 INJECTION_PROBE_HZ = 1e6

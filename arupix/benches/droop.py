@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .stimulus import EDGE_NS
-from .burst import BurstError, Schedule, run_schedule
 from ..errors import ArupixError
+from .burst import BurstError, Schedule, run_schedule
 from .gain import column_readings, preset_share
 from .settling import storage_nets
+from .stimulus import EDGE_NS
 
 GMIN_S = 1e-15
 MID_RANGE_E = 10000.0

@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .burst import BurstError, Schedule, run_schedule
 from ..errors import ArupixError
+from .burst import BurstError, Schedule, run_schedule
 
 SWEEP_TOP_E = 30000.0
 BURSTS = 2

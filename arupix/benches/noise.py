@@ -4,14 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS
-from .burst import Schedule, pixel_circuit
 from ..constants import BOLTZMANN_J_PER_K
 from ..errors import ArupixError
+from ..runner import ZERO_CELSIUS_K, simulate
+from .burst import Schedule, pixel_circuit
 from .gain import preset_share
 from .predict import match_roles, probe_netlist, read_extracted
-from ..runner import ZERO_CELSIUS_K, simulate
 from .settling import storage_nets
+from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS
 
 # Every burst writes all cells with no charge and reads them out. Pairs of neighbouring cells are independent,
 # because each cell samples its own write noise and the reset noise of the diode is common to the burst. One

@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from .. import equations
-from .stimulus import column_sink_lines, reference_lines
 from ..couplings import logical_lines, parse_value
 from ..devices import VSB_V, Geometry, Junction, Plate, device_tables
 from ..errors import ArupixError
 from ..runner import ZERO_CELSIUS_K, simulate
+from .stimulus import column_sink_lines, reference_lines
 
 LOW_FREQUENCY_HZ = 1e5
 WRITE_PROBE_HZ = 5e7

@@ -3,9 +3,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .burst import Schedule, injection_coupling_f, run_schedule
 from ..constants import ELEMENTARY_CHARGE_C
 from ..errors import ArupixError
+from .burst import Schedule, injection_coupling_f, run_schedule
 
 PATTERN_HOLD_NS = 200.0
 # The settled reference comes from a DC sweep of the forced diode node over the levels that the

@@ -7,16 +7,16 @@ import numpy as np
 import yaml
 
 from .. import equations, project_path
+from ..benches.gain import linear_range
+from ..benches.predict import (Element, Extracted, bench_column, node_capacitance, predict, whole_noise,
+                               write_amplifier, replica_level as predicted_replica_level)
 from ..constants import ELEMENTARY_CHARGE_C
 from ..design import parse_design
 from ..devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
 from ..equations import EquationError
 from ..errors import ArupixError, FieldError
-from ..benches.gain import linear_range
 from ..layout import kit_layout
 from ..loads import read_loads
-from ..benches.predict import (Element, Extracted, bench_column, node_capacitance, predict, whole_noise, write_amplifier,
-                      replica_level as predicted_replica_level)
 from ..runner import binding_bound, kit_header, load_corners, simulate
 from ..spec import load_spec
 from .trim import choose
@@ -38,7 +38,6 @@ INPUT_SWITCH_SIZE_UM = (1.0, 0.5)
 FOLLOWER_SIZE_UM = (2.0, 0.5)
 SELECT_SIZE_UM = (2.0, 0.5)
 SINK_SIZE_UM = (2.0, 2.0)
-INJECTION_PLATE_UM = (1.0, 1.0)
 MIRROR_SIZE_UM = (2.0, 2.0)
 MIRROR_UNITS = 2
 UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
@@ -100,6 +99,11 @@ def load_switch_width(load_l_um):
     return least_at_least(LOAD_SWITCH_WIDTHS_UM, needed, "MW1 width")
 
 
+def injection_plate(kit):
+    """The smallest legal MIM plate, W by L in um."""
+    return kit.min_mim_side_um, kit.min_mim_side_um
+
+
 def least_at_least(values, bound, what):
     fitting = [value for value in values if value >= bound - 1e-9]
     if not fitting:
@@ -126,7 +130,7 @@ def grid_junctions(kit):
 
 def grid_tables(spec, corner, header, cache):
     diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
-    plates = [Plate(*kit_layout(spec.kit).CAP_SLOT_UM), Plate(*INJECTION_PLATE_UM)]
+    plates = [Plate(*kit_layout(spec.kit).CAP_SLOT_UM), Plate(*injection_plate(spec.kit))]
     geometries = grid_geometries() + [bench_column(spec).sampler]
     return device_tables(spec.kit.name, corner.name, corner.temp_c, header, geometries, grid_junctions(spec.kit), diodes,
                          plates, cache=cache)
@@ -189,10 +193,11 @@ def design_data(spec, candidate, reference_ua, trim_code):
         "MRD": _transistor("MRD", *SELECT_SIZE_UM, "SF", "READ", "COL"),
     }
     slot = kit_layout(spec.kit).CAP_SLOT_UM
+    injection = injection_plate(spec.kit)
     return {
         "kit": spec.kit.name, "cell": "faps_pixel", "cells": spec.cells, "transistors": transistors,
         "capacitors": {"CM": {"w_um": slot[0], "l_um": slot[1], "top": "S", "bottom": "GND", "per_cell": True},
-                       "CINJ": {"w_um": INJECTION_PLATE_UM[0], "l_um": INJECTION_PLATE_UM[1], "top": "INJ",
+                       "CINJ": {"w_um": injection[0], "l_um": injection[1], "top": "INJ",
                                 "bottom": "PD"}},
         "diode": {"D1": {"area_um2": spec.diode["area_um2"], "perimeter_um": spec.diode["perimeter_um"],
                          "anode": "GND", "cathode": "PD"}},

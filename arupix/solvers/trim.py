@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..errors import ArupixError, FieldError
 from ..benches.gain import CODES, Fit, Sweep, measure_sweep
+from ..errors import ArupixError, FieldError
 from ..runner import binding_bound
 
 STORE = ROOT / "build" / "trim"

@@ -5,8 +5,8 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from . import technology as tech
 from ..export import fallback_section, write_layout
+from . import technology as tech
 from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
 from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
 from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
