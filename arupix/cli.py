@@ -309,8 +309,11 @@ def crossings(arguments):
 
 
 def cost(arguments):
-    from .cost import cost_table, find_logs
-    print(cost_table(find_logs(arguments.folder)), end="")
+    from .cost import cost_table, find_logs, kit_tables
+    if len(arguments.folder) == 1:
+        print(cost_table(find_logs(arguments.folder[0])), end="")
+    else:
+        print(kit_tables([(Path(folder).name, find_logs(folder)) for folder in arguments.folder]), end="")
     return 0
 
 
@@ -394,8 +397,8 @@ def main(argv=None):
     crossings_parser.add_argument("--output", help="Markdown table file")
     crossings_parser.set_defaults(run=crossings)
 
-    cost_parser = commands.add_parser("cost", help="table of the core-minutes of a signoff run's benches")
-    cost_parser.add_argument("folder", help="signoff's run folder, such as build/signoff/faps_sky130")
+    cost_parser = commands.add_parser("cost", help="table of the core-minutes of signoff runs' benches")
+    cost_parser.add_argument("folder", nargs="+", help="signoff's run folder, such as build/signoff/faps_sky130")
     cost_parser.set_defaults(run=cost)
 
     # Benches print their CPU time as the last figure, for the cost table.

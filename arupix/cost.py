@@ -106,3 +106,18 @@ def cost_table(logs):
     lines += [f"| {row} | {runs} | {seconds / 60:.2f} |" for row, runs, seconds in rows]
     lines.append(f"| total | {len(logs)} | {total / 60:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def kit_tables(runs):
+    """One table per signoff run folder, then the sum over all of them."""
+    if not runs:
+        raise CostError("no run folder to make a cost table from")
+    lines = []
+    total, count = [], 0
+    for name, logs in runs:
+        lines += [f"## {name}", "", cost_table(logs)]
+        total += [log.core_seconds for log in logs]
+        count += len(logs)
+    lines += ["| all runs | runs | core-minutes |", "|---|---|---|",
+              f"| {', '.join(name for name, _ in runs)} | {count} | {math.fsum(total) / 60:.2f} |", ""]
+    return "\n".join(lines)

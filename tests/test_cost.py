@@ -3,10 +3,10 @@ import pytest
 
 from arupix import ROOT
 from arupix.benches import burst
-from arupix.solvers import trim
+from arupix.benches.gain import Sweep, linear_range, sweep_charges, sweep_step
 from arupix.cli import main
 from arupix.cost import CostError, cost_table, find_logs, read_log
-from arupix.benches.gain import Sweep, linear_range, sweep_charges, sweep_step
+from arupix.solvers import trim
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
@@ -149,3 +149,18 @@ def test_the_gain_bench_prints_its_core_seconds_last(tmp_path, monkeypatch, caps
     assert first[1:-1] == second[:-1]
     assert "code1_zero_signal_uv_per_e = 15.2000" in first and "zero_signal_uv_per_e = 15.2000" in first
     assert "trim_code = 1" in first
+
+
+def test_two_kits_each_get_a_table_and_the_sum_of_both(run, tmp_path, capsys):
+    other = tmp_path / "faps_sg13g2"
+    write_log(other, ("spec", "gain", "tt"), 240.0, trim_seconds=60.0)
+    assert main(["cost", str(run), str(other)]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("## faps_sky130\n\n" + TABLE)
+    assert "## faps_sg13g2" in out
+    assert out.rstrip().endswith("| faps_sky130, faps_sg13g2 | 6 | 11.60 |")
+
+
+def test_a_missing_kit_folder_fails_the_whole_table(run, tmp_path, capsys):
+    assert main(["cost", str(run), str(tmp_path / "faps_sg13g2")]) == 2
+    assert "no such run folder" in capsys.readouterr().err

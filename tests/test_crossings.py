@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
+from arupix.benches.gain import GainError, Sweep, linear_range, lowest_level, sweep_charges, sweep_step
 from arupix.crossings import (CROSSINGS, Crossing, CrossingError, misses, read_figures, render_table, row_limits,
                               write_header)
 from arupix.design import load_design
-from arupix.benches.gain import GainError, Sweep, linear_range, lowest_level, sweep_charges, sweep_step
 from arupix.kits import kit_by_name
 from arupix.runner import SimulationError, nominal_header
 from arupix.solvers.trim import trim_digest

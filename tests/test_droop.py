@@ -7,11 +7,11 @@ import pytest
 
 from arupix import ROOT
 from arupix.benches.burst import BurstError
-from arupix.design import load_design
 from arupix.benches.droop import (GMIN_S, HOLD_STEPS, CellDroop, Droop, DroopError, Leakage, Readout,
                                   droop_charges, droop_schedule, hand_check, hand_droop_e, header_at,
                                   header_temperature, hold_figure, hold_leakage, leakages_of, measure_droop,
                                   print_figures, read_out, read_transfer, readout_of, referred_droop)
+from arupix.design import load_design
 from arupix.netlist import write_cells
 from arupix.runner import binding_bound, kit_header, load_corners
 from arupix.spec import load_spec

@@ -4,15 +4,15 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.benches.stimulus import Line
 from arupix.benches.burst import CHARGE_PULSE_NS, BurstError, Schedule
-from arupix.constants import ELEMENTARY_CHARGE_C
-from arupix.design import load_design
 from arupix.benches.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges,
                                  sweep_schedule, sweep_step, zero_signal_slope)
-from arupix.netlist import write_cells
 from arupix.benches.predict import (SIMULATION_OUTPUTS, match_roles, prediction, probe_netlist, read_extracted,
                                     simulate_figures, simulation_circuit, simulation_control)
+from arupix.benches.stimulus import Line
+from arupix.constants import ELEMENTARY_CHARGE_C
+from arupix.design import load_design
+from arupix.netlist import write_cells
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
 

@@ -10,10 +10,10 @@ from arupix import ROOT
 from arupix.design import load_design
 from arupix.errors import ArupixError
 from arupix.layout import build_layout
-from arupix.netlist import render_pixel
 from arupix.layout.sky130.grids import track_x, track_y
 from arupix.layout.sky130.pixel import ROW_LINES, PixelBuilder, unit_extents
 from arupix.layout.sky130.technology import LAYERS, NWELL, TRACK_PITCH, nm
+from arupix.netlist import render_pixel
 
 DESIGN = "designs/faps_sky130.sized.yaml"
 PITCH_UM = 25.0

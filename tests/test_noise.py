@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.constants import BOLTZMANN_J_PER_K
-from arupix.design import load_design
 from arupix.benches.noise import (Density, Group, NoiseError, Windows, choose_density, levels_on_grid,
                                   noise_control, noise_sources, pair_differences, pair_statistics, phases,
                                   read_schedule, referred_e, source_sigma, write_schedule)
+from arupix.constants import BOLTZMANN_J_PER_K
+from arupix.design import load_design
 from arupix.runner import simulate
 from arupix.spec import load_spec
 

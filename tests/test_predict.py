@@ -6,13 +6,13 @@ import pytest
 import yaml
 
 from arupix import ROOT, equations
-from arupix.design import load_design, parse_design
-from arupix.devices import Geometry, device_tables
-from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.benches.noise import SAMPLER_L_UM, SAMPLER_W_UM
 from arupix.benches.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density,
                                     error_pct, integrate_density, minus_3db_frequency, read_extracted, run_bench,
                                     whole_noise, worst_error, write_amplifier)
+from arupix.design import load_design, parse_design
+from arupix.devices import Geometry, device_tables
+from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
 

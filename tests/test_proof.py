@@ -4,12 +4,12 @@ import io
 import pytest
 
 from arupix import ROOT
+from arupix.benches.proof import (Measures, ProofError, Stimulus, figures, follower_margin, mean_step,
+                                  printed_measures, prove, step_errors, stimulus_parameters)
 from arupix.benches.stimulus import render_transient_stimulus
 from arupix.cli import main
 from arupix.design import load_design
 from arupix.netlist import write_cells
-from arupix.benches.proof import (Measures, ProofError, Stimulus, figures, follower_margin, mean_step,
-                                  printed_measures, prove, step_errors, stimulus_parameters)
 from arupix.runner import kit_header, load_corners
 from arupix.spec import load_spec
 

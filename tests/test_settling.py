@@ -6,14 +6,14 @@ import pytest
 
 from arupix import ROOT
 from arupix.benches.burst import run_schedule
+from arupix.benches.burst import injection_coupling_f
+from arupix.benches.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern,
+                                     settling_errors, settling_schedule, worst_case)
+from arupix.benches.stimulus import injection_capacitance_ff
+from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
 from arupix.netlist import write_cells
 from arupix.runner import kit_header, load_corners
-from arupix.benches.stimulus import injection_capacitance_ff
-from arupix.benches.burst import injection_coupling_f
-from arupix.constants import ELEMENTARY_CHARGE_C
-from arupix.benches.settling import (CASES, CaseResult, SettlingError, measure_case, measured_pattern,
-                                     settling_errors, settling_schedule, worst_case)
 from arupix.spec import load_spec
 
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"

@@ -7,12 +7,12 @@ import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.solvers import trim
+from arupix.benches.gain import GainError, Sweep, linear_range, sweep_charges, sweep_step
 from arupix.design import load_design
 from arupix.errors import ArupixError, FieldError
-from arupix.benches.gain import GainError, Sweep, linear_range, sweep_charges, sweep_step
-from arupix.spec import load_spec
+from arupix.solvers import trim
 from arupix.solvers.trim import TrimStoreError, choose, corner_trim, least_linear_range, trim_digest, trim_error_pct
+from arupix.spec import load_spec
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
