@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from .errors import ArupixError
-from .kits import kit_by_name
+from .kits import kit_by_name, saved_vectors, term_sum
 from .runner import simulate
 
 TABLE_VERSION = 2
@@ -237,11 +237,13 @@ def _within(axis, values, volts, key):
 
 # CHARACTERISATION
 def _instance(kit, name, geometry, drain, gate, source, bulk):
-    return f"x{name} {drain} {gate} {source} {bulk} {kit.nmos} w={geometry.w_um:g} l={geometry.l_um:g}"
+    parameters = kit.transistor_parameters(geometry.w_um, geometry.l_um)
+    return f"x{name} {drain} {gate} {source} {bulk} {kit.nmos} {parameters}"
 
 
 def _parameter(kit, name, quantity):
-    return kit.device_vector(f"x{name}", quantity)
+    """(factor, vector) terms whose sum is one table quantity of a transistor."""
+    return kit.device_terms(f"x{name}", quantity)
 
 
 def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
@@ -259,17 +261,19 @@ def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
     circuit.append(f"rnoise {chain} 0 1e12")
 
     for index, junction in enumerate(junctions):
-        circuit.append(f"xj{index} j 0 0 0 {kit.nmos} w={junction.w_um:g} l={junction.l_um:g} "
-                       f"ad={junction.area_um2:g} pd={junction.perimeter_um:g} as=0 ps=0")
+        parameters = kit.junction_parameters(junction.w_um, junction.l_um, junction.area_um2, junction.perimeter_um)
+        circuit.append(f"xj{index} j 0 0 0 {kit.nmos} {parameters}")
     for index, diode in enumerate(diodes):
         circuit += [f"vdiode{index} k{index} 0 0 ac 1",
-                    f"xdiode{index} 0 k{index} {kit.diode} area={diode.first:g} perim={diode.second:g}"]
+                    f"xdiode{index} 0 k{index} {kit.diode} {kit.diode_parameters(diode.first, diode.second)}"]
     for index, plate in enumerate(capacitors):
-        circuit += [f"vplate{index} c{index} 0 0 ac 1", f"xplate{index} c{index} 0 {kit.mim} w={plate.first:g} l={plate.second:g}"]
+        circuit += [f"vplate{index} c{index} 0 0 ac 1",
+                    f"xplate{index} c{index} 0 {kit.mim} {kit.plate_parameters(plate.first, plate.second)}"]
 
     control = []
     outputs = []
-    saved = [_parameter(kit, f"t{index}", quantity) for index in range(len(transistors)) for quantity in QUANTITIES]
+    saved = saved_vectors([term for index in range(len(transistors)) for quantity in QUANTITIES
+                           for term in _parameter(kit, f"t{index}", quantity)])
     for index, vsb in enumerate(VSB_V):
         control += [f"alter vb dc = {-vsb:g}"]
         for part_vgs, (vgs_low, vgs_high, vgs_step) in enumerate(VGS_SEGMENTS):
@@ -297,14 +301,16 @@ def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
                         f"write plates_{index}.raw {' '.join(currents)}", "destroy all"]
             outputs.append(f"plates_{index}.raw")
 
-    # Noise loop, printed because each point is its own small plot
-    noise_names = [kit.noise_vector(f"xn{index}") for index in range(len(transistors))]
+    # Noise loop, printed because each point is its own small plot. Each density is the sum of the squares of
+    # the kit's channel noise vectors.
+    noise_names = [kit.noise_terms(f"xn{index}") for index in range(len(transistors))]
     control += ["let noise_points = 0"]
     control += [f"foreach vsb {' '.join(f'{-value:g}' for value in NOISE_VSB_V)}", "  alter vb dc = $vsb",
                 f"  foreach vds {' '.join(f'{value:g}' for value in NOISE_VDS_V)}", "    alter vd dc = $vds",
                 f"    foreach vgs {' '.join(f'{value:g}' for value in NOISE_VGS_V)}", "      alter vg dc = $vgs",
                 f"      noise v({chain}) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g} 1"]
-    control += [f"      let density{index} = {name}^2" for index, name in enumerate(noise_names)]
+    control += [f"      let density{index} = {' + '.join(f'{name}^2' for name in names)}"
+                for index, names in enumerate(noise_names)]
     control += ['      echo "noise_point $vsb $vds $vgs ' + " ".join(f"$&density{index}" for index in range(len(noise_names))) + '"',
                 "      destroy all", "    end", "  end", "end"]
     return "\n".join(circuit), "\n".join(control), outputs
@@ -364,11 +370,16 @@ def characterise(kit_name, corner_name, temp_c, header, transistors, junctions, 
                 vectors = run.vectors(f"dc_{index_vsb}_{part_vgs}_{part_vds}.raw")
                 for index, geometry in enumerate(transistors):
                     for name in QUANTITIES:
-                        trace = _parameter(kit, f"t{index}", name)
-                        values = np.real(_trace(vectors, trace, run))
+                        terms = _parameter(kit, f"t{index}", name)
+                        values = term_sum(terms, lambda trace: np.real(_trace(vectors, trace, run)))
                         expected = len(vgs_axis) * len(vds_axis)
                         if len(values) != expected:
-                            raise TableError(f"{run.deck}: {trace} has {len(values)} points where {expected} were swept")
+                            raise TableError(f"{run.deck}: {name} of xt{index} has {len(values)} points where "
+                                             f"{expected} were swept")
+                        if not np.all(np.isfinite(values)):
+                            vectors_read = ", ".join(vector for _, vector in terms)
+                            raise TableError(f"{run.deck}: {name} of xt{index} ({vectors_read}) is not finite at "
+                                             f"{int(np.sum(~np.isfinite(values)))} points; see {run.log}")
                         # ngspice steps the first source fastest
                         block = values.reshape(len(vds_axis), len(vgs_axis)).T
                         grids[geometry.key][name][vgs_offset:vgs_offset + len(vgs_axis),

@@ -1,5 +1,4 @@
 import re
-import shutil
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +7,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .errors import ArupixError, FieldError
-from .kits import kit_by_name
+from .kits import KitError, kit_by_name
 
 ZERO_CELSIUS_K = 273.15
 
@@ -96,15 +95,21 @@ def kit_header(kit, corner):
 def nominal_header(kit, header):
     """The header of a mismatch sample with mismatch turned off, which is the nominal corner's but for its seed
     and comments."""
-    if not kit.mismatch_switches:
-        raise SimulationError(f"no mismatch switch is known for {kit.name}")
-    on, off = kit.mismatch_switches
-    lines = header.splitlines(keepends=True)
-    found = [index for index, line in enumerate(lines) if line.strip() == on]
-    if len(found) != 1:
-        raise SimulationError(f"the sample's header has {len(found)} lines '{on}', where one is needed")
-    lines[found[0]] = off + "\n"
-    return "".join(lines)
+    try:
+        return kit.nominal_header(kit, header)
+    except KitError as error:
+        raise SimulationError(str(error)) from error
+
+
+def find_vector(vectors, name):
+    """A vector of a raw file by its ngspice name, in any case and under the i() or v() that spicelib gives a
+    device quantity which ngspice types as a current or a voltage; None where it is missing."""
+    wanted = name.lower()
+    names = {wanted, f"i({wanted})", f"v({wanted})"}
+    for key, values in vectors.items():
+        if key.lower() in names:
+            return values
+    return None
 
 
 @dataclass(frozen=True)
@@ -154,7 +159,11 @@ def run_deck(folder, kit_name, text, outputs=()):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = folder / ".spiceinit"
     if kit.spiceinit:
-        shutil.copyfile(kit.root / kit.spiceinit, spiceinit)
+        try:
+            lines = kit.spiceinit(kit.root)
+        except KitError as error:
+            raise SimulationError(f"{spiceinit}: {error}") from error
+        spiceinit.write_text("\n".join([f"* start-up file of {kit.name}, written by arupix/runner.py"] + lines) + "\n")
     elif spiceinit.exists():
         raise SimulationError(f"{spiceinit}: a {kit.name} run must not start beside a .spiceinit")
     for output in outputs:

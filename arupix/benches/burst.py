@@ -5,7 +5,8 @@ from pathlib import Path
 
 from ..constants import ELEMENTARY_CHARGE_C
 from ..errors import ArupixError
-from ..runner import simulate
+from ..kits import saved_vectors, term_sum
+from ..runner import find_vector, simulate
 from .predict import probe_netlist
 from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS, Line, column_sink_lines, reference_lines, sink_reference_lines
 
@@ -181,14 +182,20 @@ def sink_saturation_v(design, header, folder):
     """Saturation voltage 2 I / gm of the column sink at its reference current, as the sizing solver takes it."""
     reference = float(design.bias["column_sink_ua"]) * 1e-6
     circuit = "\n".join(["vvdd vdd 0 {vdd}", *sink_reference_lines(design)])
-    gm = design.kit.device_vector("xsink_reference", "gm")
-    control = "\n".join([f"save {gm}", "op", f"write sink.raw {gm}"])
+    terms = design.kit.device_terms("xsink_reference", "gm")
+    saved = " ".join(saved_vectors(terms))
+    control = "\n".join([f"save {saved}", "op", f"write sink.raw {saved}"])
     run = simulate(folder, design.kit.name, f"{design.cell} column sink at its reference", header, circuit, control,
                    ["sink.raw"])
-    values = run.vectors("sink.raw").get(gm)
-    if values is None or len(values) != 1:
-        raise BurstError(f"{run.log}: the sink probe wrote no gm")
-    conductance = float(abs(values[0]))
+    vectors = run.vectors("sink.raw")
+
+    def read(vector):
+        values = find_vector(vectors, vector)
+        if values is None or len(values) != 1:
+            raise BurstError(f"{run.log}: the sink probe wrote no {vector}")
+        return complex(values[0]).real
+
+    conductance = abs(term_sum(terms, read))
     if not math.isfinite(conductance) or conductance <= 0:
         raise BurstError(f"{run.log}: a column sink gm of {conductance} S")
     return 2 * reference / conductance

@@ -6,7 +6,8 @@ import numpy as np
 
 from ..constants import BOLTZMANN_J_PER_K
 from ..errors import ArupixError
-from ..runner import ZERO_CELSIUS_K, simulate
+from ..kits import noise_sum, saved_vectors, term_sum
+from ..runner import ZERO_CELSIUS_K, find_vector, simulate
 from .burst import Schedule, pixel_circuit
 from .gain import preset_share
 from .predict import match_roles, probe_netlist, read_extracted
@@ -178,7 +179,7 @@ def bench_circuit(design, spec, probe_cell, code):
     branches."""
     probed = ("pd", "ow", "nl", "ni", "sf") + storage_nets(design.cells)
     capacitance = float(spec.column["hold_capacitance_ff"]) * 1e-15
-    sampler = f"{design.kit.nmos} w={SAMPLER_W_UM:g} l={SAMPLER_L_UM:g}"
+    sampler = f"{design.kit.nmos} {design.kit.transistor_parameters(SAMPLER_W_UM, SAMPLER_L_UM)}"
     lines = [pixel_circuit(design, probe_cell, probed, code)]
     for hold, track in zip(HOLD_NETS, TRACK_NETS):
         name = hold.removeprefix("hold_")
@@ -190,7 +191,13 @@ OPERATING_POINT = ("vds", "vdsat", "gds", "vgs", "vth")
 
 
 def device_parameter(kit, path, name):
-    return kit.device_vector(path, name)
+    """(factor, vector) terms whose sum is one operating-point quantity of a unit."""
+    return kit.device_terms(path, name)
+
+
+def unit_noise_names(kit, path):
+    """The channel noise vectors of a unit, thermal and flicker, which a noise deck writes by name."""
+    return kit.noise_terms(path, "thermal") + kit.noise_terms(path, "flicker")
 
 
 def phase_deck(design, groups, phase, levels, line_names):
@@ -209,19 +216,20 @@ def phase_deck(design, groups, phase, levels, line_names):
         group = by_name[name]
         lines.append(f"iprobe_{name} {group.drain} {group.source} dc 0 ac 0")
         for path in group.devices:
-            parameters += [device_parameter(design.kit, path, key) for key in OPERATING_POINT]
-    control += [f"write op_{phase.name}.raw " + " ".join(parameters)]
+            parameters += [term for key in OPERATING_POINT for term in device_parameter(design.kit, path, key)]
+    control += [f"write op_{phase.name}.raw " + " ".join(saved_vectors(parameters))]
     # The impedance between the group's nets comes from .ac, because a kit density that reads negative leaves
     # the total output noise without a square root.
     for index, name in enumerate(phase.groups):
         group = by_name[name]
         output = f"v({group.drain})" if group.source == "0" else f"v({group.drain},{group.source})"
         nodes = " ".join(f"v({net})" for net in (group.drain, group.source) if net != "0")
+        noise_names = " ".join(name for path in group.devices for name in unit_noise_names(design.kit, path))
         control += [f"alter iprobe_{name} acmag = 1", f"ac lin 3 {FLICKER_HZ:g} {PROBE_HZ:g}",
                     f"write ac_{phase.name}_{name}.raw {nodes}",
                     f"alter iprobe_{name} acmag = 0",
                     f"noise {output} iprobe_{name} lin 3 {FLICKER_HZ:g} {PROBE_HZ:g} 1",
-                    f"setplot noise{2 * index + 1}", f"write noise_{phase.name}_{name}.raw all"]
+                    f"setplot noise{2 * index + 1}", f"write noise_{phase.name}_{name}.raw {noise_names}"]
     return "\n".join(lines), "\n".join(control)
 
 
@@ -235,26 +243,28 @@ def _find(vectors, name, where):
 
 
 def _complex(vectors, name, where):
-    for key, values in vectors.items():
-        if key.lower() == name.lower():
-            values = np.asarray(values, dtype=complex)
-            if not np.all(np.isfinite(values)):
-                raise NoiseError(f"{where}: {name} is not a finite number")
-            return values
-    raise NoiseError(f"{where}: {name} missing")
+    values = find_vector(vectors, name)
+    if values is None:
+        raise NoiseError(f"{where}: {name} missing")
+    values = np.asarray(values, dtype=complex)
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{where}: {name} is not a finite number")
+    return values
 
 
 def unit_noise(kit, vectors, path, where):
     """(id density at the flicker frequency, id density at the probe frequency) of one unit, output-referred,
     with its flicker noise in the first."""
     lowered = {key.lower(): values for key, values in vectors.items()}
-    thermal, flicker = (lowered.get(kit.noise_vector(path, part).lower()) for part in ("thermal", "flicker"))
-    if thermal is None:
-        raise NoiseError(f"{where}: no channel noise of {path}")
-    thermal = np.abs(np.asarray(thermal, dtype=complex))
-    flicker = np.abs(np.asarray(flicker, dtype=complex)) if flicker is not None else None
-    low = thermal[0] ** 2 + (flicker[0] ** 2 if flicker is not None else 0.0)
-    return low, thermal[-1] ** 2
+
+    def read(name):
+        if name.lower() not in lowered:
+            raise NoiseError(f"{where}: no {name} of {path}")
+        return np.asarray(lowered[name.lower()], dtype=complex)
+
+    thermal = noise_sum(kit.noise_terms(path, "thermal"), read)
+    flicker = noise_sum(kit.noise_terms(path, "flicker"), read)
+    return thermal[0] + flicker[0], thermal[-1]
 
 
 def measure_densities(design, groups, phase, run, temp_k, vdd):
@@ -281,7 +291,8 @@ def measure_densities(design, groups, phase, run, temp_k, vdd):
         units = []
         for path in group.devices:
             low, high = unit_noise(design.kit, spectra, path, where)
-            values = {key: float(_find(operating, device_parameter(design.kit, path, key), run.log)[0])
+            values = {key: float(term_sum(device_parameter(design.kit, path, key),
+                                          lambda vector: _find(operating, vector, run.log))[0])
                       for key in OPERATING_POINT}
             units.append(values | {"kit": high / impedance2[-1], "kit_low": low / impedance2[0]})
         densities[name] = choose_density(name, phase.name, units, temp_k, vdd)
@@ -741,19 +752,17 @@ def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=
     lines, _ = phase_deck(design, bench.groups, Phase(phase.name, phase.high, phase.pinned, ()), levels, line_names)
     body = "\n".join([bench.include, bench.circuit, lines,
                       "iprobe_input 0 pd dc 0 ac 0"])
+    by_name = {group.name: group for group in bench.groups}
+    paths = [path for name in groups for path in by_name[name].devices]
+    names = [name for path in paths for name in design.kit.noise_terms(path)]
     control = "\n".join([f"noise v(s0) iprobe_input dec {points_per_decade} {start_hz:g} {stop_hz:g} 1",
-                         "setplot noise1", "write noise_write.raw all"])
+                         "setplot noise1", f"write noise_write.raw {' '.join(names)}"])
     run = simulate(Path(folder), design.kit.name, f"{design.cell} write noise on cell 0 from .noise", bench.header,
                    body, control, ("noise_write.raw",))
     vectors = run.vectors("noise_write.raw")
     frequency = np.real(_complex(vectors, "frequency", run.log))
-    by_name = {group.name: group for group in bench.groups}
     total = 0.0
-    for name in groups:
-        for path in by_name[name].devices:
-            key = next((key for key in vectors if key.lower() == design.kit.noise_vector(path).lower()), None)
-            if key is None:
-                raise NoiseError(f"{run.log}: no .id noise of {path}")
-            density = np.abs(np.asarray(vectors[key], dtype=complex)) ** 2
-            total += float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+    for path in paths:
+        density = noise_sum(design.kit.noise_terms(path), lambda name: _complex(vectors, name, run.log))
+        total += float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
     return total

@@ -10,6 +10,7 @@ from .. import equations
 from ..couplings import logical_lines, parse_value
 from ..devices import VSB_V, Geometry, Junction, Plate, device_tables
 from ..errors import ArupixError
+from ..kits import KitError, package_parameters
 from ..runner import ZERO_CELSIUS_K, simulate
 from .stimulus import column_sink_lines, reference_lines
 
@@ -87,7 +88,7 @@ def read_extracted(path, cell):
             pair = tuple(sorted(net.lower() for net in fields[1:3]))
             couplings[pair] = couplings.get(pair, 0.0) + parse_value(fields[3])
         elif word[0] == "x":
-            nets, parameters, model = [], {}, None
+            nets, parameters = [], {}
             for item in fields[1:]:
                 if "=" in item:
                     key, _, value = item.partition("=")
@@ -100,6 +101,10 @@ def read_extracted(path, cell):
                 else:
                     nets.append(item.lower())
             model = nets.pop()
+            try:
+                parameters = package_parameters(model, parameters, f"{path}: line {number}: {fields[0]}")
+            except KitError as error:
+                raise PredictError(str(error)) from error
             elements.append(Element(fields[0].lower(), model, tuple(nets), parameters))
         else:
             raise PredictError(f"{path}: line {number}: unexpected element {fields[0]}")
@@ -575,7 +580,14 @@ def simulation_circuit(design, probe_cell):
     return "\n".join(circuit)
 
 
-def simulation_control(vdd):
+def noise_vectors(design, matched):
+    """The channel noise vectors of every matched transistor of the probed cell, which the control block writes
+    by name because a raw file written with all can hold one name twice."""
+    return [name for elements in matched.values() for element, _ in elements
+            for name in design.kit.noise_terms(f"xdut.{element.name}")]
+
+
+def simulation_control(vdd, noise_names):
     return "\n".join([
         "save all",
         "op",
@@ -585,7 +597,7 @@ def simulation_control(vdd):
         "write ac_write.raw v(pd) v(ow) v(s0)",
         f"noise v(s0) ipd dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
         "setplot noise1",
-        "write noise_write.raw all",
+        f"write noise_write.raw {' '.join(noise_names)}",
         "alter vsample0 dc = 0",
         "alter ipd acmag = 0",
         "alter iow acmag = 1",
@@ -650,6 +662,24 @@ def integrate_density(frequency, density):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))
 
 
+def element_noise(kit, noise, element, group, where):
+    """The channel noise of one element of the probed cell integrated over the .noise plot, in V2, from the kit's
+    noise vectors of the element, whose squares add."""
+    lowered = {name.lower(): values for name, values in noise.items()}
+    if "frequency" not in lowered:
+        raise PredictError(f"{where}: no frequency")
+    frequency = np.real(np.asarray(lowered["frequency"]))
+    total = 0.0
+    for name in kit.noise_terms(f"xdut.{element.name}"):
+        if name.lower() not in lowered:
+            raise PredictError(f"{where}: no {name} of {element.name} ({group})")
+        try:
+            total += integrate_density(frequency, lowered[name.lower()])
+        except PredictError as error:
+            raise PredictError(f"{where}: {name} of {element.name} ({group}): {error}") from error
+    return total
+
+
 def simulate_figures(run, design, matched):
     ac = run.vectors("ac_write.raw")
     frequency = np.real(_vector(ac, "frequency", run))
@@ -663,25 +693,19 @@ def simulate_figures(run, design, matched):
     f0 = minus_3db_frequency(frequency, transfer)
 
     noise = run.read("noise_write.raw")[0]
-    noise_frequency = np.real(_vector(noise, "frequency", run))
-    lowered = {name.lower(): values for name, values in noise.items()}
-    by_element = {element.name: lowered[design.kit.noise_vector(f"xdut.{element.name}").lower()]
-                  for elements in matched.values() for element, _ in elements
-                  if design.kit.noise_vector(f"xdut.{element.name}").lower() in lowered}
+    where = f"{run.folder / 'noise_write.raw'}"
+
+    def channel_noise(element, group):
+        return element_noise(design.kit, noise, element, group, where)
+
     terms = {}
     load_groups = ["MBI"] + [group for bit, group in ((1, "MBT0"), (2, "MBT1")) if design.bias["trim_code"] & bit]
     for term, groups in (("input_noise_v2", ["MIN"]), ("load_noise_v2", load_groups)):
-        total = 0.0
-        for group in groups:
-            for element, _ in matched[group]:
-                if element.name not in by_element:
-                    raise PredictError(f"{run.deck}: no .id noise of {element.name} ({group}); see {run.log}")
-                total += integrate_density(noise_frequency, by_element[element.name])
-        terms[term] = total
+        terms[term] = sum(channel_noise(element, group) for group in groups for element, _ in matched[group])
     switches = [element for element, device in matched["MS"] if device.gate.upper() == "SAMPLE0"]
-    if len(switches) != 1 or switches[0].name not in by_element:
-        raise PredictError(f"{run.deck}: no .id noise of the memory switch of cell 0; see {run.log}")
-    terms["memory_noise_v2"] = integrate_density(noise_frequency, by_element[switches[0].name])
+    if len(switches) != 1:
+        raise PredictError(f"{run.deck}: {len(switches)} memory switches on SAMPLE0; see {run.log}")
+    terms["memory_noise_v2"] = channel_noise(switches[0], "MS")
 
     output = complex(_vector(run.vectors("ac_output.raw"), "v(ow)", run)[0])
     g_out, c_stray = (1.0 / output).real, (1.0 / output).imag / (2 * math.pi * WRITE_PROBE_HZ)
@@ -788,7 +812,7 @@ def run_bench(design, spec, netlist, header_path, folder, corner_name, vdd, temp
     probe_cell = probe_netlist(netlist, design.cell, probe_path)
     circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell)
     run = simulate(folder / "simulation", design.kit.name, f"{design.cell} prediction bench at {corner_name}", header,
-                   circuit, simulation_control(vdd), SIMULATION_OUTPUTS)
+                   circuit, simulation_control(vdd, noise_vectors(design, matched)), SIMULATION_OUTPUTS)
     simulated = simulate_figures(run, design, matched)
     errors, (worst_name, worst_value) = compare(predicted, simulated)
     return predicted, simulated, errors, worst_name, worst_value

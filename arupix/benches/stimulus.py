@@ -51,7 +51,8 @@ def column_sink_lines(design):
 
 
 def column_sink_device(design):
-    return f"{design.kit.nmos} w={design.bias['column_sink_w_um']:g} l={design.bias['column_sink_l_um']:g}"
+    kit = design.kit
+    return f"{kit.nmos} {kit.transistor_parameters(design.bias['column_sink_w_um'], design.bias['column_sink_l_um'])}"
 
 
 @dataclass(frozen=True)

@@ -291,7 +291,7 @@ def stand_in_subcircuit(design, extracted, name):
     """SPICE text of a stand-in, with its wiring as capacitors."""
     lines = [f".subckt {name} {' '.join(extracted.ports)}"]
     for element in extracted.elements:
-        parameters = " ".join(f"{key}={value:g}" for key, value in element.parameters.items())
+        parameters = design.kit.instance_parameters(element.model, element.parameters)
         lines.append(f"{element.name} {' '.join(element.nets)} {element.model} {parameters}")
     for index, ((first, second), value) in enumerate(sorted(extracted.couplings.items())):
         lines.append(f"cw{index} {first} {second} {value:.6g}")

@@ -37,7 +37,7 @@ Every pixel bench runs at the code that the trim sweep chose at its corner, and 
 
 The follower margin is the lowest column level at a second sample of the chosen code's sweep, which a reset cell sets, less the saturation voltage 2 I / gm of the column sink at its reference current. The gain bench takes gm from an .op of the sink at the corner, and prints both terms as lowest_column_v and sink_saturation_v. No row holds the margin. It shows how near the follower floor a corner runs, and the crossing study tabulates it.
 
-A mismatch sample runs at the code that the sweep chose at its nominal corner, because the trim is global. signoff marks a sample by SIGNOFF_SEED and turns mismatch on in its header with `.param MC_MM_SWITCH=1`. A bench of a sample takes the nominal sweep from the store under the header with that line set to 0, and the gain bench then measures the sample's own sweep at that code alone, in its folder. The digest leaves out the header's seed option, which only a sample reads, so the nominal corner and its samples find the same sweep. A sample header without exactly one such line fails the bench.
+A mismatch sample runs at the code that the sweep chose at its nominal corner, because the trim is global. signoff marks a sample by SIGNOFF_SEED and turns mismatch on in its header with `.param MC_MM_SWITCH=1`. A bench of a sample takes the nominal sweep from the store under the header with that line set to 0, and the gain bench then measures the sample's own sweep at that code alone, in its folder. The digest leaves out the header's seed option, which only a sample reads, so the nominal corner and its samples find the same sweep. A sample header without exactly one such line fails the bench. On SG13G2 no single line switches mismatch. signoff loads the _mismatch section of each model library for a sample, and the nominal header loads the nominal sections in their place.
 
 ### One sweep per corner
 

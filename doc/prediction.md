@@ -10,8 +10,8 @@ arupix/devices.py characterises each kit and corner once with the runner, in one
 |---|---|---|
 | id, gm, gmb, gds | VGS from -2.0 to 3.6 V, VDS from 0 to 3.6 V, VSB from 0 to 2.8 V | .dc sweeps, operating-point values |
 | intrinsic capacitances cgg, cgs, cgd, cdd, cds, css, csd and the overlaps cgso, cgdo | as above | .dc sweeps |
-| channel noise density | VGS from -0.4 to 3.6 V in 0.2 V steps, twelve VDS and eight VSB values | .noise at 100 MHz, the kit's own id generator |
-| junction capacitance of each drawn diffusion | 0 to 3.6 V reverse bias | .dc sweep of capbd with the extracted area and perimeter |
+| channel noise density | VGS from -0.4 to 3.6 V in 0.2 V steps, twelve VDS and eight VSB values | .noise at 100 MHz, the sum of the squares of the kit's channel noise vectors |
+| junction capacitance of each drawn diffusion | 0 to 3.6 V reverse bias | .dc sweep of the kit's drain junction capacitance with the extracted area and perimeter |
 | diode and MIM plates | 0 to 3.6 V | .ac current at 1 MHz |
 
 The grid steps are 25 mV in VGS above -0.2 V and in VDS below 0.5 V, where the switches sit, and 100 mV elsewhere. Currents and transconductances are interpolated as the logarithm of their ratio to VDS, which stays smooth from subthreshold to saturation and through VDS = 0. Between grid points the tables agree with a direct operating point within 1% (tests/test_devices.py).
@@ -151,6 +151,6 @@ In the same run the worst errors were 3.56% at tt and 1.19% at ff_hot, both on t
 - The whole ENC leaves out two sources that the noise bench carries. MRST's noise reaches the preset level through the diode while RST is high, and enters the reading only with the small preset residual weight. The memory switch's noise during the second sample reaches col through the follower and is filtered by the column's bandwidth.
 - The first column sample tracks for 150 ns, two to three time constants of col and its hold capacitor (56 to 74 ns at the three corners). The held variance is still that of the stationary network, because the hold capacitor starts from an earlier sample of the same variance, but 7 to 13% of that earlier sample is left in the new one.
 - The tables give each density at 100 MHz, so flicker noise is not in the terms. The noise bench's sources are white as well.
-- Only sky130A has operating-point names in the tables. SG13G2 has its model header and .spiceinit in the runner, but no tables yet.
+- The kit modules give the operating-point and noise vectors of both kits (doc/kits.md), and tests/test_sg13g2_models.py characterises SG13G2 tables of one geometry at tt and holds them against ngspice. The SG13G2 pixel has no extracted layout yet, so its predict bench has not run.
 
 The sized design has changed since that run. In the sign-off run of commit b48e935 the worst errors were 4.3% at tt and 4.0% at ff_hot, both on the memory switch noise term. At ss_cold the MIN noise term was 11.9% off, against 3.0% on the earlier design. The new design's MIN works near threshold at ss_cold, and we have not found which part of the noise prediction loses accuracy there.
