@@ -189,6 +189,7 @@ def _extracted_transistor(parameters, where):
     for key in ("ng", "m"):
         if key in parameters and finite_parameter(parameters, key, where) != 1:
             raise KitError(f"{where}: {key}={parameters[key]:g}, where the tables hold single devices")
+    # A transistor that gives no pre_layout takes the kit's default of 1.
     if finite_parameter({"pre_layout": 1} | parameters, "pre_layout", where) != 0:
         raise KitError(f"{where}: the tables describe devices with {LAYOUT}, which an extracted netlist gives")
     values = {"w": _um(w), "l": _um(l)}
