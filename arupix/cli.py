@@ -268,7 +268,7 @@ def predicted_enc(bench, code, corner_name, vdd, temp_c, cache):
 
 def deck(arguments):
     from .benches.stimulus import deck_with_stimulus, render_transient_stimulus
-    from .benches.burst import injection_coupling_f
+    from .benches.burst import injection_coupling_f, sink_saturation_v
     from .benches.proof import figures, printed_measures, prove, stimulus_parameters
     from .runner import run_deck
     bench = pixel_bench(arguments)
@@ -280,8 +280,10 @@ def deck(arguments):
                    deck_with_stimulus(arguments.deck, stimulus, bench.header, bench.netlist))
     parameters = stimulus_parameters(stimulus.read_text(), stimulus)
     measures = printed_measures(run.log.read_text(errors="replace"), run.log, parameters.cells)
-    for name, value in figures(measures, prove(measures, parameters)):
+    saturation = sink_saturation_v(bench.design, bench.header, bench.folder / "sink")
+    for name, value in figures(measures, prove(measures, parameters, saturation)):
         print(f"{name} = {value}")
+    print(f"sink_saturation_v = {saturation:.4f}")
     return 0
 
 

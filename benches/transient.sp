@@ -1,5 +1,5 @@
 * faps_pixel transient proof, 1000 e every 200 ns, ten samples 100 ns apart, read at 1 MHz
-.include $ROOT/build/sky130/transient_stimulus.spice
+.include transient_stimulus.spice
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -13,16 +13,13 @@ xdut vdd 0 vrst rst inj write_load write_input
 xreference vdd 0 iref vrst vrst_bias
 
 * COLUMN
-* The reference current is ideal because it belongs to the bench. The mirror's saturation voltage
-* stays under 0.2 V at the sized sink current, and the capacitor stands for the line and its sampler.
-isink_reference vdd sink_gate {column_sink_current}
-xsink_reference sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={column_sink_w} l={column_sink_l}
-xsink col sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={column_sink_w} l={column_sink_l}
+* The stimulus holds the column sink in the kit's device, and the capacitor stands for the line and
+* its sampler.
 ccolumn col 0 200f
 
 .control
 set num_threads=1
-save v(col) v(xdut.ow) @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(col) v(xdut.ow)
 tran 0.1n $&stop 0 1n
 
 * COLUMN SAMPLES
@@ -42,7 +39,5 @@ let first = read_start + read_first
 let second = read_start + read_second
 meas tran ow_preset_v find v(xdut.ow) at=$&first
 meas tran ow_reset_v find v(xdut.ow) at=$&second
-meas tran sink_saturation_first_v find @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=$&first
-meas tran sink_saturation_second_v find @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=$&second
 .endc
 .end

@@ -27,7 +27,8 @@ def test_stimulus_renders_from_committed_files():
     assert f"ireference iref 0 {bias['reference_current_ua'] * 1e-6:g}\n" in text
     assert f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}\n" in text
     assert f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}\n" in text
-    assert f".param column_sink_current={bias['column_sink_ua'] * 1e-6:g}\n" in text
+    assert f"isink_reference vdd sink_gate {bias['column_sink_ua'] * 1e-6:g}\n" in text
+    assert f"\nxsink col sink_gate 0 0 {design.kit.nmos} " in text
     assert f".csparam trim_code={code}\n" in text
     for net in ["rst", "inj", "write_load", "write_input", "read"] + [f"sample{index}" for index in range(10)]:
         assert f"\nv{net} {net} 0 pwl(" in text

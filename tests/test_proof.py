@@ -25,8 +25,8 @@ TYPICAL_FIRST_V = (0.6679531, 0.7098408, 0.7098421, 0.7098366, 0.7098333, 0.7098
                    0.7098308, 0.7098325)
 TYPICAL_SECOND_V = (0.299304, 0.3060269, 0.3204663, 0.3207242, 0.3358225, 0.3351518, 0.3499124, 0.3489819,
                     0.3642008, 0.3646202)
-TYPICAL_LEVELS = {"ow_preset_v": 1.522856, "ow_reset_v": 1.066081, "sink_saturation_first_v": 0.1200322,
-                  "sink_saturation_second_v": 0.1200331}
+TYPICAL_LEVELS = {"ow_preset_v": 1.522856, "ow_reset_v": 1.066081}
+SINK_SATURATION_V = 0.1200322
 
 
 def burst(steps, holds=(0.0,) * 5, reset_v=0.3):
@@ -81,20 +81,19 @@ def test_unequal_steps_in_both_orders():
 
 
 def test_follower_margin_takes_the_lower_sample_in_both_orders():
-    assert follower_margin(0.6, 0.3, 0.12, 0.11) == pytest.approx(0.19)
-    assert follower_margin(0.3, 0.6, 0.11, 0.12) == pytest.approx(0.19)
-    assert follower_margin(0.3, 0.3, 0.12, 0.11) == pytest.approx(0.18)
+    assert follower_margin(0.6, 0.3, 0.12) == pytest.approx(0.18)
+    assert follower_margin(0.3, 0.6, 0.12) == pytest.approx(0.18)
 
 
 def test_figures_of_the_typical_run():
     stimulus = Stimulus(cells=10, preset_share=0.1956, least_step_v=LEAST_STEP_V, trim_code=0)
     measures = printed_measures(log_text(), "run.log", 10)
-    proof = prove(measures, stimulus)
+    proof = prove(measures, stimulus, SINK_SATURATION_V)
     assert proof.cds_v[0] * 1e6 == pytest.approx(-1470.33, abs=0.005)
     assert proof.cds_v[-1] * 1e6 == pytest.approx(57124.6, abs=0.05)
     assert proof.mean_step_v * 1e6 == pytest.approx(14879.5, abs=0.05)
     assert proof.tolerance_v * 1e6 == pytest.approx(3719.88, abs=0.005)
-    assert proof.follower_margin_v == pytest.approx(0.179271, abs=5e-7)
+    assert proof.follower_margin_v == pytest.approx(0.1792718, abs=5e-8)
     assert proof.step_errors == 0
 
     lines = dict(figures(measures, proof))
@@ -125,8 +124,8 @@ def test_missing_reading_fails():
     text = log_text().replace("column_second_3_v", "sample_3")
     with pytest.raises(ProofError, match="run.log: the deck printed no column_second_3_v"):
         printed_measures(text, "run.log", 10)
-    levels = {name: value for name, value in TYPICAL_LEVELS.items() if name != "sink_saturation_second_v"}
-    with pytest.raises(ProofError, match="printed no sink_saturation_second_v"):
+    levels = {name: value for name, value in TYPICAL_LEVELS.items() if name != "ow_reset_v"}
+    with pytest.raises(ProofError, match="printed no ow_reset_v"):
         printed_measures(log_text(levels=levels), "run.log", 10)
 
 
@@ -151,7 +150,8 @@ def test_too_few_readings_fail():
     with pytest.raises(ProofError, match="no stepping pair"):
         mean_step([0.3, 0.3])
     with pytest.raises(ProofError):
-        prove(Measures((0.6,) * 3, (0.3,) * 2, **TYPICAL_LEVELS), Stimulus(3, 0.2, LEAST_STEP_V, 0))
+        prove(Measures((0.6,) * 3, (0.3,) * 2, **TYPICAL_LEVELS), Stimulus(3, 0.2, LEAST_STEP_V, 0),
+              SINK_SATURATION_V)
 
 
 # DECK ON THE SCHEMATIC
@@ -181,9 +181,8 @@ def test_deck_on_the_schematic_prints_the_proof(schematic_run):
     assert printed["trim_code"] == "0"
     assert printed["step_errors"] in {str(count) for count in range(10)}
     first, second = float(printed["column_first_0_v"]), float(printed["column_second_0_v"])
-    saturation = float(printed["sink_saturation_first_v"]), float(printed["sink_saturation_second_v"])
-    assert float(printed["follower_margin_v"]) == pytest.approx(min(first - saturation[0], second - saturation[1]),
-                                                                abs=1e-6)
+    saturation = float(printed["sink_saturation_v"])
+    assert float(printed["follower_margin_v"]) == pytest.approx(min(first, second) - saturation, abs=1e-4)
     assert float(printed["mean_step_uv"]) > LEAST_STEP_V * 1e6
 
 

@@ -6,7 +6,7 @@ from ..errors import ArupixError
 
 TOLERANCE_SHARE = 0.25
 STIMULUS_PARAMETERS = ("cells", "preset_share", "least_step", "trim_code")
-CELL_ZERO_NAMES = ("ow_preset_v", "ow_reset_v", "sink_saturation_first_v", "sink_saturation_second_v")
+CELL_ZERO_NAMES = ("ow_preset_v", "ow_reset_v")
 
 CSPARAM_LINE = re.compile(r"(?i)^\s*\.csparam\s+([a-z_]\w*)\s*=\s*(.*?)\s*$")
 PRINTED_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -31,8 +31,6 @@ class Measures:
     second_v: tuple
     ow_preset_v: float
     ow_reset_v: float
-    sink_saturation_first_v: float
-    sink_saturation_second_v: float
 
 
 @dataclass(frozen=True)
@@ -154,22 +152,20 @@ def step_errors(readings_v, mean_step_v, least_step_v):
     return errors
 
 
-def follower_margin(first_v, second_v, saturation_first_v, saturation_second_v):
+def follower_margin(first_v, second_v, saturation_v):
     """COL less the sink's saturation voltage, the lower of cell 0's two samples.
 
     Cell 0 holds the lowest level of the burst, and the preset level can sit below the reset level.
     """
-    return min(first_v - saturation_first_v, second_v - saturation_second_v)
+    return min(first_v, second_v) - saturation_v
 
 
-def prove(measures, stimulus):
+def prove(measures, stimulus, saturation_v):
     readings_v = readings(measures.first_v, measures.second_v, stimulus.preset_share)
     mean_v = mean_step(readings_v)
     return Proof(readings_v=tuple(readings_v), mean_step_v=mean_v, tolerance_v=TOLERANCE_SHARE * mean_v,
                  step_errors=step_errors(readings_v, mean_v, stimulus.least_step_v),
-                 follower_margin_v=follower_margin(measures.first_v[0], measures.second_v[0],
-                                                   measures.sink_saturation_first_v,
-                                                   measures.sink_saturation_second_v),
+                 follower_margin_v=follower_margin(measures.first_v[0], measures.second_v[0], saturation_v),
                  trim_code=stimulus.trim_code)
 
 

@@ -63,6 +63,7 @@ class TransientStimulus:
     column_sink_ua: float
     column_sink_w_um: float
     column_sink_l_um: float
+    sink_lines: tuple
     trim_code: int
     trim_lines: tuple
     injection_capacitance_ff: float
@@ -151,6 +152,7 @@ def transient_stimulus(design, spec, code=None, capacitance_ff=None):
                              column_sink_ua=float(design.bias["column_sink_ua"]),
                              column_sink_w_um=float(design.bias["column_sink_w_um"]),
                              column_sink_l_um=float(design.bias["column_sink_l_um"]),
+                             sink_lines=tuple(column_sink_lines(design)),
                              trim_code=code, trim_lines=(code & 1, code >> 1), injection_capacitance_ff=capacitance_ff,
                              injection_source=source,
                              injection_step_v=step_v, injections=injections, least_step_v=least_step_v,

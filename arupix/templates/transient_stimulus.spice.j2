@@ -8,8 +8,13 @@
 ireference iref 0 {{ '%g' % (stimulus.reference_current_ua * 1e-6) }}
 vtrim0 trim0 0 {{ '{vdd}' if stimulus.trim_lines[0] else 0 }}
 vtrim1 trim1 0 {{ '{vdd}' if stimulus.trim_lines[1] else 0 }}
-.param column_sink_current={{ '%g' % (stimulus.column_sink_ua * 1e-6) }}
-.param column_sink_w={{ '%g' % stimulus.column_sink_w_um }} column_sink_l={{ '%g' % stimulus.column_sink_l_um }}
+
+* COLUMN SINK
+* The reference current is ideal because it belongs to the bench. The mirror's saturation voltage
+* stays under 0.2 V at the sized sink current.
+{%- for line in stimulus.sink_lines %}
+{{ line }}
+{%- endfor %}
 
 * ROW LINES
 {%- for name, line in stimulus.lines.items() %}
