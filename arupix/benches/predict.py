@@ -21,7 +21,8 @@ AC_STOP_HZ = 1e10
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e11
 NOISE_POINTS_PER_DECADE = 20
-PD_BIAS_OHM = 1e9
+PD_BIAS_H = 1e6
+PD_SHORT_H = 1e-9
 OW_BIAS_OHM = 1e8
 BISECTIONS = 80
 
@@ -573,8 +574,9 @@ def simulation_circuit(design, probe_cell):
                f"vtrim0 trim0 0 {'{vdd}' if code & 1 else 0}", f"vtrim1 trim1 0 {'{vdd}' if code & 2 else 0}",
                "vsample0 sample0 0 {vdd}"]
     circuit += [f"vsample{index} sample{index} 0 0" for index in range(1, design.cells)]
-    # The diode node is held at VRST through 1 GOhm, and ow through 100 MOhm to a level set in the control block.
-    circuit += [f"rpd pd vrst {PD_BIAS_OHM:g}", "ipd 0 pd dc 0 ac 1",
+    # The diode node is held at VRST through an inductor, which the diode's leakage cannot pull under VRST as a
+    # resistor would. OW is held through 100 MOhm to a level set in the control block.
+    circuit += [f"lpd pd vrst {PD_BIAS_H:g}", "ipd 0 pd dc 0 ac 1",
                 f"row ow ow_bias {OW_BIAS_OHM:g}", "vow_bias ow_bias 0 0", "iow 0 ow dc 0 ac 0",
                 *column_sink_lines(design)]
     return "\n".join(circuit)
@@ -601,10 +603,10 @@ def simulation_control(vdd, noise_names):
         "alter vsample0 dc = 0",
         "alter ipd acmag = 0",
         "alter iow acmag = 1",
-        "alter rpd = 1e3",
+        f"alter lpd = {PD_SHORT_H:g}",
         f"ac lin 1 {WRITE_PROBE_HZ:g} {WRITE_PROBE_HZ:g}",
         "write ac_output.raw v(ow)",
-        f"alter rpd = {PD_BIAS_OHM:g}",
+        f"alter lpd = {PD_BIAS_H:g}",
         f"alter vsample0 dc = {vdd:g}",
         "setplot op1",
         "alter vow_bias dc = $&ow_level",

@@ -84,6 +84,7 @@ The tables hold no VDSAT, so predict names the devices in triode by role (TRIODE
 The bench runs as a signoff command bench, `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml`, once per corner. The pixel spec gives the hold capacitance. It makes a copy of the extracted cell with the inner nets pd, ow, nl, ni, sf and s0 added to its ports, and runs one ngspice process for all analyses.
 
 - Writing cell 0: .op, .ac from the diode to ow, .noise on the storage node, and the admittance of ow with the diode held.
+- The diode node is held at VRST through a 1 MH inductor, which is a short for the operating point and open for the .ac and .noise runs. The 1 GOhm resistor that held it before let the leakage into the node pull it under VRST, by about 2 mV on sky130 and 72 mV on SG13G2, whose dantenna leaks about 70 pA at the reset level. On sky130 the change moved a_error_pct at tt from 0.11% to 0.30% and max_error_pct from 3.56% to 3.38%, on the cells of the sign-off run of c416bc8.
 - Reading cell 0: .op with ow held at its written level through 100 MOhm, and .ac into ow with SAMPLE0 high and low, which gives the follower gain, the charge-sharing factor and the cell capacitance.
 
 The noise terms are the integrated id contributions of the MIN units, of the MBI and active trim units, and of the memory switch of cell 0. The bench prints one error per predicted quantity, as a magnitude in percent, and the worst of them as max_error_pct. A NaN or a missing analysis fails the run.
