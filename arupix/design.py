@@ -42,6 +42,13 @@ class Diode:
     anode: str
     cathode: str
 
+    @property
+    def sides_um(self):
+        """The long and short side of a rectangle of the diode's area and perimeter."""
+        half = self.perimeter_um / 2
+        root = max(half * half - 4 * self.area_um2, 0.0) ** 0.5
+        return (half + root) / 2, (half - root) / 2
+
 
 @dataclass(frozen=True)
 class SizedDesign:

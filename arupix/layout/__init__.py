@@ -21,6 +21,9 @@ def write_report(path, design, builder, gds):
 
 
 def build_layout(design, build_dir):
+    if design.kit.name == "ihp-sg13g2":
+        from .sg13g2 import build_layout as build_sg13g2
+        return build_sg13g2(design, build_dir)
     folder = Path(build_dir) / design.kit.signoff_kit
     folder.mkdir(parents=True, exist_ok=True)
     builder = PixelBuilder(design)

@@ -11,14 +11,15 @@ from .technology import LAYERS
 class Exporter:
     """Writes laygo2 objects, flattened, into one klayout.db cell."""
 
-    def __init__(self, cellname):
+    def __init__(self, cellname, layers=LAYERS):
+        self.layers = layers
         self.layout = kdb.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(cellname)
         self._indices = {}
 
     def layer(self, name, purpose="drawing"):
-        key = LAYERS[name][purpose]
+        key = self.layers[name][purpose]
         if key not in self._indices:
             self._indices[key] = self.layout.layer(*key)
         return self._indices[key]
@@ -81,9 +82,9 @@ class Exporter:
         self.layout.write(str(path))
 
 
-def write_layout(layout, cellname, folder):
-    """The laygo2 design of one cell, merged and written as folder/CELL.gds."""
-    exporter = Exporter(cellname)
+def write_layout(layout, cellname, folder, layers=LAYERS):
+    """The laygo2 design of one cell, merged and written as folder/CELL.gds with the kit's layer map."""
+    exporter = Exporter(cellname, layers)
     exporter.add_design(layout)
     gds = Path(folder) / f"{cellname}.gds"
     exporter.write(gds)

@@ -1,0 +1,34 @@
+from pathlib import Path
+
+from ..export import fallback_section, write_layout
+from .pixel import PixelBuilder
+from .technology import CAP_SLOT_UM, LAYERS
+
+
+def write_report(path, design, builder, gds):
+    width, length = CAP_SLOT_UM
+    lines = [
+        f"# {design.cell} layout",
+        "",
+        f"The layout of {design.cell} on {design.kit.name} was drawn from {Path(design.path).as_posix()} "
+        f"and written to {gds.name} with top cell {design.cell}.",
+        "Devices, MIM cells, islands, stacks and grid vias are laygo2 template instances, and the routing is "
+        "laygo2 wires on the routing grid. The Metal3 sheet, the Metal5 plate, the thick gate oxide, the Metal4 "
+        "jogs and the injection route, the sheet vias and the gate ties of the base load units are laygo2 "
+        "rectangles off the routing grid. klayout.db only wrote the GDS.",
+        "",
+        f"The memory capacitor slot is {width:g} x {length:g} um.",
+        "",
+    ]
+    lines += fallback_section(builder.report.fallback)
+    Path(path).write_text("\n".join(lines))
+
+
+def build_layout(design, build_dir):
+    folder = Path(build_dir) / design.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    builder = PixelBuilder(design)
+    gds = write_layout(builder.build(), design.cell, folder, LAYERS)
+    report = folder / f"{design.cell}.layout.md"
+    write_report(report, design, builder, gds)
+    return gds, report
