@@ -15,7 +15,7 @@ CELL_SIZE = tech.SLOT_PITCH
 # Metal2 rows of the lines that cross the whole cell. The sample rows are the memory switch gate rows.
 # Rows 40 to 48 carry no line at all, so that the diode node sees none.
 SAMPLE_ROWS = [3, 7, 13, 17, 24, 28, 35, 39, 49, 53]
-ROW_LINES = {"TRIM0": 12, "TRIM1": 16, "RST": 20, "WRITE_INPUT": 29, "READ": 31, "WRITE_LOAD": 50, "INJ": 52}
+ROW_LINES = {"INJ": 9, "TRIM0": 12, "TRIM1": 16, "RST": 20, "WRITE_INPUT": 29, "READ": 31, "WRITE_LOAD": 50}
 # Metal1 tracks of the lines that cross the whole cell
 COLUMN_LINES = {"VRST": 1, "GND": 6, "VDD": 34, "COL": 53}
 
@@ -24,20 +24,23 @@ COLUMN_LINES = {"VRST": 1, "GND": 6, "VDD": 34, "COL": 53}
 OW_TRACK = 27
 SWITCH_SOURCE_TRACKS = (25, 29)
 # The two storage nodes of each capacitor row drop from their islands to this row.
-DROP_ROWS = [5, 15, 26, 34, 51]
+DROP_ROWS = [5, 15, 26, 33, 52]
 
 # Memory capacitors: two columns of five on one GND Metal5 plate, the islands and pads in the channel.
 # The injection capacitor sits in the channel between capacitor rows 3 and 4, so the straps of row 3 keep
 # to the bottom of their plates and those of row 4 to the top.
 INJECTION_GAP_ROW = 3
-# The straps stop this far inside the outer plate edge, so that straps of abutting cells keep the
-# TopMetal1 space.
-STRAP_INSET = 300
+# A strap reaches over its plate only as far as two Vmim columns, which keeps the straps of the rows
+# above and below from coupling into each other along the whole plate.
+STRAP_VMIM_COLUMNS = 2
+STRAP_REACH = (tech.MIM_VMIM_ENCLOSURE + STRAP_VMIM_COLUMNS * tech.VMIM_PITCH - (tech.VMIM_PITCH - tech.VMIM)
+               + tech.TOPMETAL1_VMIM_ENCLOSURE)
 
 # Injection capacitor: its Metal5 island is the PD plate, and the INJ island sits beside it in the same
-# hole. PD rises from the jumper row, INJ falls on Metal4 under the right column to the INJ line.
+# hole. PD rises from the jumper row, and INJ runs on Metal4 under the right column to the INJ line, which
+# is kept away from the storage-node drops.
 PD_STACK = (24, 46)
-INJ_STACK_TRACK = 33
+INJ_STACK_TRACK = 36
 INJ_ROUTE_WIDTH = 300
 
 # Grounded Metal3 sheet between the row lines and the storage nodes, with a slot over the OW trunk so that
@@ -92,8 +95,9 @@ FRONT_END_SHIELD_ROWS = (40, 48)
 FRONT_END_SHIELD_TRACKS = (2, 25)
 # The same rows on VDD right of the trunk, between those sample lines and the OW devices
 AMPLIFIER_SHIELD_TRACKS = (28, 52)
-# Static Metal2 between READ and the storage-node drops above it
-ISLAND_SHIELD_ROW = 33
+# Static Metal2 on VDD between the storage-node drops and the switching lines beside them: READ and SAMPLE6
+# around the drops of capacitor row 3, and WRITE_LOAD under the drops of row 4.
+ISLAND_SHIELD_ROWS = (32, 34, 51)
 ISLAND_SHIELD_FIRST_TRACK = 23
 
 SUBSTRATE_TAPS = [(6, 10), (6, 30), (52, 38)]
@@ -369,15 +373,26 @@ class PixelBuilder:
         y = tech.MET5_MIM_ENCLOSURE + row * (length + tech.MIM_SPACE)
         return x, y, column == 0
 
-    def strap_bottom(self, row, plate_y, plate_length):
-        """Bottom of a row's TopMetal1 straps, on the drop row where the plate allows it."""
-        lowest, highest = plate_y, plate_y + plate_length - tech.TOPMETAL1_WIDTH
-        if row == INJECTION_GAP_ROW:
-            return lowest
-        if row == INJECTION_GAP_ROW + 1:
-            return highest
-        wanted = track_y(DROP_ROWS[row]) - tech.TOPMETAL1_WIDTH // 2
-        return min(max(wanted, lowest), highest)
+    def plan_straps(self, plates):
+        """Bottom of each capacitor row's TopMetal1 straps, from the rows' plates as (y, length).
+
+        The row above the injection capacitor keeps its straps at the top of its plates and the row below
+        at the bottom. The rows under those spread evenly from the lowest strap that still keeps the
+        TopMetal1 space to the top row of the cell below.
+        """
+        gap = INJECTION_GAP_ROW
+        straps = {}
+        for row, (y, length) in plates.items():
+            if row > gap:
+                straps[row] = y + length - tech.TOPMETAL1_WIDTH
+        straps[gap] = plates[gap][0]
+        top = max(straps)
+        lowest = max(plates[0][0], straps[top] + tech.TOPMETAL1_WIDTH + tech.TOPMETAL1_SPACE - CELL_SIZE)
+        for row in range(gap):
+            y, length = plates[row]
+            even = lowest + row * (straps[gap] - lowest) // gap
+            straps[row] = min(max(tech.snap(even, 10), y), y + length - tech.TOPMETAL1_WIDTH)
+        return straps
 
     def island_y(self, row, strap):
         """The TopVia1 of an island keeps its TopMetal1 enclosure inside the strap."""
@@ -387,25 +402,29 @@ class PixelBuilder:
     def draw_capacitors(self):
         memory = [capacitor for capacitor in self.design.capacitors if capacitor.group == "CM"]
         slot_width, slot_length = tech.CAP_SLOT
-        self.straps = {}
-        for index, capacitor in enumerate(memory):
-            x, y, left = self.slot_origin(index)
+        width, length = tech.nm(memory[0].w_um), tech.nm(memory[0].l_um)
+        # Plates smaller than the slot keep to the channel, and the row above the injection capacitor
+        # keeps to the top of its slot.
+        plates = {}
+        for index in range(len(memory)):
+            _, y, _ = self.slot_origin(index)
             row = index // 2
-            width, length = tech.nm(capacitor.w_um), tech.nm(capacitor.l_um)
-            # Plates smaller than the slot keep to the channel, and the row above the injection
-            # capacitor keeps to the top of its slot.
+            plates[row] = (y + slot_length - length if row == INJECTION_GAP_ROW + 1 else y, length)
+        self.straps = self.plan_straps(plates)
+        for index, capacitor in enumerate(memory):
+            x, _, left = self.slot_origin(index)
+            row = index // 2
+            plate_y = plates[row][0]
             plate_x = x + slot_width - width if left else x
-            plate_y = y + slot_length - length if row == INJECTION_GAP_ROW + 1 else y
-            strap = self.strap_bottom(row, plate_y, length)
-            self.straps[row] = strap
+            strap = self.straps[row] - plate_y
             if left:
-                top = (STRAP_INSET, strap - plate_y, width + tech.PAD_REACH, strap - plate_y + tech.TOPMETAL1_WIDTH)
+                top = (width - STRAP_REACH, strap, width + tech.PAD_REACH, strap + tech.TOPMETAL1_WIDTH)
                 island_x = plate_x + width + tech.MET5_MIM_ENCLOSURE + tech.ISLAND_GAP + tech.ISLAND // 2
             else:
-                top = (-tech.PAD_REACH, strap - plate_y, width - STRAP_INSET, strap - plate_y + tech.TOPMETAL1_WIDTH)
+                top = (-tech.PAD_REACH, strap, STRAP_REACH, strap + tech.TOPMETAL1_WIDTH)
                 island_x = plate_x - tech.MET5_MIM_ENCLOSURE - tech.ISLAND_GAP - tech.ISLAND // 2
             self.place("cmim", capacitor.name, plate_x, plate_y, params={"w": width, "l": length, "top": top})
-            self.storage_node(index, left, island_x, self.island_y(row, strap))
+            self.storage_node(index, left, island_x, self.island_y(row, self.straps[row]))
         self.check_straps()
 
     def check_straps(self):
@@ -521,7 +540,8 @@ class PixelBuilder:
         vdd = COLUMN_LINES["VDD"]
         for row in FRONT_END_SHIELD_ROWS:
             self.met2(row, *AMPLIFIER_SHIELD_TRACKS, vias=[vdd])
-        self.met2(ISLAND_SHIELD_ROW, ISLAND_SHIELD_FIRST_TRACK, vdd, vias=[vdd])
+        for row in ISLAND_SHIELD_ROWS:
+            self.met2(row, ISLAND_SHIELD_FIRST_TRACK, vdd, vias=[vdd])
 
     def input_switches(self, inputs):
         """MW2 at its own track, or further right where the input pair needs the room.
@@ -593,11 +613,11 @@ class PixelBuilder:
         half = STACK_PAD // 2
         self.rect("metal4", pd_x - half, min(pd_y, via_y) - half, pd_x + half, max(pd_y, via_y) + half)
 
-        # INJ falls on Metal4 under the right column to the INJ line
+        # INJ runs on Metal4 under the right column to the INJ line
         route_x, line_y = track_x(INJ_STACK_TRACK), track_y(self.rows["INJ"])
         half = INJ_ROUTE_WIDTH // 2
         self.rect("metal4", inj_x, middle - half, route_x + half, middle + half)
-        self.rect("metal4", route_x - half, middle - half, route_x + half, line_y)
+        self.rect("metal4", route_x - half, min(middle, line_y) - half, route_x + half, max(middle, line_y) + half)
         self.stack("inj_stack", route_x, line_y)
 
     # AMPLIFIER AND READOUT
@@ -731,7 +751,12 @@ class PixelBuilder:
                 self.met2(pin_row, min(nl), max(nl), vias=nl)
             for track in supply:
                 self.reach(devices, track, gate_row - 2)
-            self.met2(gate_row - 2, vdd, max(supply), vias=[vdd] + supply)
+            # The VDD row under the NL row covers it end to end, and a chain without a line on its gate row
+            # gets a VDD row there, so that NL sees no sample line.
+            end = max(nl + supply)
+            self.met2(gate_row - 2, min(nl + [vdd]), end, vias=[vdd] + supply)
+            if gate_row not in ROW_LINES.values():
+                self.met2(gate_row, min(nl + [vdd]), end, vias=[vdd])
 
             # Trim gates take the line on their own row, base gates tie to the VDD strip beside them.
             for device in devices:
