@@ -17,7 +17,7 @@ CELL_SIZE = tech.SLOT_PITCH
 SAMPLE_ROWS = [3, 7, 13, 17, 24, 28, 35, 39, 49, 53]
 ROW_LINES = {"INJ": 9, "TRIM0": 12, "TRIM1": 16, "RST": 20, "WRITE_INPUT": 29, "READ": 31, "WRITE_LOAD": 50}
 # Metal1 tracks of the lines that cross the whole cell
-COLUMN_LINES = {"VRST": 1, "GND": 6, "VDD": 34, "COL": 53}
+COLUMN_LINES = {"VRST": 1, "GND": 6, "VDD": 52, "COL": 53}
 
 # Memory switches: the left-column cells on tracks 25 to 27 and the right-column cells mirrored on 27 to
 # 29, all draining into the OW trunk on track 27 under the middle of the channel.
@@ -67,7 +67,7 @@ PD_JUMPER_ROW = 46
 LOAD_SWITCH_TRACK = 29
 LOAD_SWITCH_GATE_ROW = 47
 READOUT_GATE_ROW = 46
-BAND_LAST_TRACK = 52
+BAND_LAST_TRACK = 51
 # No device of the two bands reaches below the shield row under them.
 BAND_FLOOR_ROW = 40
 
@@ -76,7 +76,7 @@ BAND_FLOOR_ROW = 40
 LOAD_ROWS = [16, 12, 6, 23, 27]
 TRIM_LINES = {"MBT1": "TRIM1", "MBT0": "TRIM0"}
 LOAD_FIRST_TRACK = 31
-LOAD_LAST_TRACK = 52
+LOAD_LAST_TRACK = 51
 LOAD_FLOOR_ROW = 1
 # A tap under the chains, fed from the GND row 0
 LOAD_TAP = (33, 1)
@@ -95,12 +95,13 @@ FRONT_END_SHIELD_ROWS = (40, 48)
 FRONT_END_SHIELD_TRACKS = (2, 25)
 # The same rows on VDD right of the trunk, between those sample lines and the OW devices
 AMPLIFIER_SHIELD_TRACKS = (28, 52)
-# Static Metal2 on VDD between the storage-node drops and the switching lines beside them: READ and SAMPLE6
-# around the drops of capacitor row 3, and WRITE_LOAD under the drops of row 4.
+# Grounded Metal2 between the storage-node drops and the switching lines beside them: READ and SAMPLE6
+# around the drops of capacitor row 3, and WRITE_LOAD under the drops of row 4. They rise to the Metal3
+# sheet through a Via2 on their first track.
 ISLAND_SHIELD_ROWS = (32, 34, 51)
-ISLAND_SHIELD_FIRST_TRACK = 23
+ISLAND_SHIELD_TRACKS = (23, 30)
 
-SUBSTRATE_TAPS = [(6, 10), (6, 30), (52, 38)]
+SUBSTRATE_TAPS = [(6, 10), (6, 30), (50, 38)]
 # A GND row that feeds the tap beside the readout devices
 TAP_GND_ROW = 38
 
@@ -208,6 +209,20 @@ def sheet(box, holes):
         if bottom < y1:
             pieces.append((left, bottom, right, y1))
     return pieces
+
+
+def strap_box(left, width, bottom):
+    """A plate's TopMetal1 strap relative to its MIM corner, from two Vmim columns to the pad in the channel."""
+    top = bottom + tech.TOPMETAL1_WIDTH
+    if left:
+        return width - STRAP_REACH, bottom, width + tech.PAD_REACH, top
+    return -tech.PAD_REACH, bottom, STRAP_REACH, top
+
+
+def island_x(left, plate_x, width):
+    """Centre of a plate's island, in its hole beside the plate on the channel side."""
+    reach = tech.MET5_MIM_ENCLOSURE + tech.ISLAND_GAP + tech.ISLAND // 2
+    return plate_x + width + reach if left else plate_x - reach
 
 
 def square(x, y, size):
@@ -329,6 +344,7 @@ class PixelBuilder:
         self.draw_load()
         self.draw_ground()
         self.draw_implants()
+        self.check_lines()
         return self.layout
 
     def check_plan(self):
@@ -416,15 +432,9 @@ class PixelBuilder:
             row = index // 2
             plate_y = plates[row][0]
             plate_x = x + slot_width - width if left else x
-            strap = self.straps[row] - plate_y
-            if left:
-                top = (width - STRAP_REACH, strap, width + tech.PAD_REACH, strap + tech.TOPMETAL1_WIDTH)
-                island_x = plate_x + width + tech.MET5_MIM_ENCLOSURE + tech.ISLAND_GAP + tech.ISLAND // 2
-            else:
-                top = (-tech.PAD_REACH, strap, STRAP_REACH, strap + tech.TOPMETAL1_WIDTH)
-                island_x = plate_x - tech.MET5_MIM_ENCLOSURE - tech.ISLAND_GAP - tech.ISLAND // 2
+            top = strap_box(left, width, self.straps[row] - plate_y)
             self.place("cmim", capacitor.name, plate_x, plate_y, params={"w": width, "l": length, "top": top})
-            self.storage_node(index, left, island_x, self.island_y(row, self.straps[row]))
+            self.storage_node(index, left, island_x(left, plate_x, width), self.island_y(row, self.straps[row]))
         self.check_straps()
 
     def check_straps(self):
@@ -447,8 +457,25 @@ class PixelBuilder:
                   max(island_x, drop_x) + half, max(island_y, drop_y) + half)
 
     # MEMORY SWITCHES
+    def check_switches(self, switches):
+        """Each switch spans its two tracks and stays clear of the switch below it on the trunk."""
+        unit = switches[0]
+        spans = (OW_TRACK - SWITCH_SOURCE_TRACKS[0], SWITCH_SOURCE_TRACKS[1] - OW_TRACK)
+        if any(nmos_tracks(unit_params(unit))[0] != span for span in spans):
+            raise self.error("transistors.MS.l_um", f"{unit.l_um:g} um does not span the two tracks from a "
+                                                    f"switch source to the OW trunk on track {OW_TRACK}")
+        extents = unit_extents(unit)
+        top = max(high for _, high in extents.values())
+        rows = SAMPLE_ROWS[:len(switches)]
+        gaps = [track_y(upper) + unit_bottom(unit) - track_y(lower) - top for lower, upper in zip(rows, rows[1:])]
+        if min(gaps) < tech.GATE_SPACE or track_y(rows[0]) + unit_bottom(unit) < tech.GATE_SPACE // 2:
+            raise self.error("transistors.MS.w_um", f"{unit.w_um:g} um reaches the switch below it on the OW "
+                                                    f"trunk, {min(b - a for a, b in zip(rows, rows[1:]))} "
+                                                    "rows down")
+
     def draw_switches(self):
         switches = self.group("MS")
+        self.check_switches(switches)
         for index, unit in enumerate(switches):
             gate_row = SAMPLE_ROWS[index]
             left = index % 2 == 0
@@ -456,16 +483,8 @@ class PixelBuilder:
             net = f"S{index}"
             if left:
                 device = self.nmos(unit, source, gate_row, (net, "OW"))
-                ends = (device.drain_track, OW_TRACK)
             else:
                 device = self.nmos(unit, OW_TRACK, gate_row, ("OW", net))
-                ends = (device.source_track, OW_TRACK)
-            if ends[0] != ends[1] or (device.drain_track if left else device.source_track) != OW_TRACK:
-                raise self.error("transistors.MS.l_um", f"{unit.l_um:g} um does not span tracks "
-                                                        f"{SWITCH_SOURCE_TRACKS[0]} to {OW_TRACK}")
-            if not left and device.drain_track != source:
-                raise self.error("transistors.MS.l_um", f"{unit.l_um:g} um does not span tracks "
-                                                        f"{OW_TRACK} to {SWITCH_SOURCE_TRACKS[1]}")
             self.via1(device.gate_track, gate_row)
             drop = DROP_ROWS[index // 2]
             self.reach([device], source, drop)
@@ -541,7 +560,8 @@ class PixelBuilder:
         for row in FRONT_END_SHIELD_ROWS:
             self.met2(row, *AMPLIFIER_SHIELD_TRACKS, vias=[vdd])
         for row in ISLAND_SHIELD_ROWS:
-            self.met2(row, ISLAND_SHIELD_FIRST_TRACK, vdd, vias=[vdd])
+            self.met2(row, *ISLAND_SHIELD_TRACKS)
+            self.via2(ISLAND_SHIELD_TRACKS[0], row)
 
     def input_switches(self, inputs):
         """MW2 at its own track, or further right where the input pair needs the room.
@@ -657,10 +677,6 @@ class PixelBuilder:
             self.met1(device.gate_track, LOAD_SWITCH_GATE_ROW, self.rows["WRITE_LOAD"])
             self.via1(device.gate_track, self.rows["WRITE_LOAD"])
         nl = columns(switches, "NL")
-        if vdd in [track for device in switches for track in (device.source_track, device.gate_track,
-                                                               device.drain_track)]:
-            raise self.error("transistors.MW1.units", f"MW1 with {describe(self.group('MW1'))} reaches the VDD line "
-                                                      f"on track {vdd}")
 
         # MIR: drains on VDD, sources on SF, gates on OW. MRD: drains on SF, sources on COL, gates from READ
         readout = self.place_chain(readout_slots, READOUT_GATE_ROW)
@@ -753,10 +769,9 @@ class PixelBuilder:
                 self.reach(devices, track, gate_row - 2)
             # The VDD row under the NL row covers it end to end, and a chain without a line on its gate row
             # gets a VDD row there, so that NL sees no sample line.
-            end = max(nl + supply)
-            self.met2(gate_row - 2, min(nl + [vdd]), end, vias=[vdd] + supply)
+            self.met2(gate_row - 2, min(nl), vdd, vias=[vdd] + supply)
             if gate_row not in ROW_LINES.values():
-                self.met2(gate_row, min(nl + [vdd]), end, vias=[vdd])
+                self.met2(gate_row, min(nl), vdd, vias=[vdd])
 
             # Trim gates take the line on their own row, base gates tie to the VDD strip beside them.
             for device in devices:
@@ -779,6 +794,15 @@ class PixelBuilder:
         if LOAD_FIRST_TRACK != self.nl_track:
             raise ArupixError("the NL trunk must meet MW1's first NL column")
         self.met1(LOAD_FIRST_TRACK, lowest, LOAD_SWITCH_GATE_ROW - 1)
+
+    def check_lines(self):
+        """No gate contact and no column of another net lands on a line that crosses the whole cell."""
+        for device in self.units.values():
+            for name, track in COLUMN_LINES.items():
+                nets = {device.source_track: device.left_net, device.drain_track: device.right_net}
+                if device.gate_track == track or nets.get(track, name) != name:
+                    raise self.error(f"transistors.{device.group}.units",
+                                     f"{device.name} has a contact on track {track}, the {name} line")
 
     # GROUND SHEETS
     def draw_ground(self):
