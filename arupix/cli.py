@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .benches import write_transient_stimulus
 from .bias import write_bias
-from .couplings import measure_couplings, render_couplings, worst_lines
+from .couplings import line_couplings, measure_couplings, render_couplings, render_line_couplings, worst_lines
 from .design import load_design
 from .errors import ArupixError
 from .gain import CODES
@@ -48,6 +48,16 @@ def build_bias(design, arguments):
         print(f"layout report {report}")
 
 
+def layout(arguments):
+    design = load_design(arguments.design)
+    print(f"schematic {write_pixel(design, arguments.build)}")
+    from .layout import build_layout
+    gds, report = build_layout(design, arguments.build)
+    print(f"layout {gds}")
+    print(f"layout report {report}")
+    return 0
+
+
 def check(arguments):
     spec = load_spec(arguments.spec)
     print(f"{arguments.spec}: {spec.kit.name}, {spec.cells} cells, pitch {spec.pitch_um} um")
@@ -55,8 +65,12 @@ def check(arguments):
 
 
 def couplings(arguments):
-    victims = measure_couplings(arguments.netlist, arguments.cells, arguments.vdd, arguments.top)
-    table = render_couplings(victims, arguments.netlist, arguments.vdd)
+    if arguments.lines:
+        table = render_line_couplings(*line_couplings(arguments.netlist, arguments.cells), arguments.netlist)
+        victims = []
+    else:
+        victims = measure_couplings(arguments.netlist, arguments.cells, arguments.vdd, arguments.top)
+        table = render_couplings(victims, arguments.netlist, arguments.vdd)
     if arguments.output is None:
         # Send the summary to stderr so that stdout carries the Markdown alone.
         print(table, end="")
@@ -341,6 +355,12 @@ def main(argv=None):
     build_parser.add_argument("--no-layout", action="store_true", help="render the schematic only")
     build_parser.set_defaults(run=build)
 
+    layout_parser = commands.add_parser("layout", help="render the pixel schematic and draw its layout from a "
+                                                      "sized design file, without the spec or the bias cell")
+    layout_parser.add_argument("design", help="sized design file")
+    layout_parser.add_argument("--build", default="build", help="build folder")
+    layout_parser.set_defaults(run=layout)
+
     check_parser = commands.add_parser("check", help="read and check a pixel spec")
     check_parser.add_argument("spec")
     check_parser.set_defaults(run=check)
@@ -350,6 +370,8 @@ def main(argv=None):
     couplings_parser.add_argument("--vdd", type=float, default=3.3, help="full-rail edge in V")
     couplings_parser.add_argument("--top", type=int, default=3, help="aggressors listed per node")
     couplings_parser.add_argument("--cells", type=int, default=10, help="memory cells, storage nodes s0 upward")
+    couplings_parser.add_argument("--lines", action="store_true",
+                                  help="tabulate every switching row line against PD, OW, NL and the storage nodes")
     couplings_parser.add_argument("--output", help="Markdown file (default: stdout)")
     couplings_parser.set_defaults(run=couplings)
 

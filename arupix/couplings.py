@@ -6,6 +6,8 @@ from .constants import ELEMENTARY_CHARGE_C
 from .errors import ArupixError
 
 STATIC_NETS = ("GND", "VDD", "VRST", "TRIM0", "TRIM1")
+SWITCHING_LINES = ("RST", "INJ", "WRITE_INPUT", "WRITE_LOAD", "READ")
+AMPLIFIER_NODES = ("pd", "ow", "nl")
 GROUND = "gnd"
 
 # SPICE VALUES
@@ -112,6 +114,38 @@ def measure_couplings(path, cells=10, vdd_v=3.3, top=3):
                           for capacitance_f, net in aggressors[:top])
         victims.append(VictimCouplings(names[victim], ground_capacitance_f, couplings))
     return victims
+
+
+def line_couplings(path, cells=10):
+    """Coupling of each switching row line into PD, OW, NL and each storage node.
+
+    Returns the nodes, the lines and {(node, line): capacitance in F}, with the names as the netlist has them.
+    """
+    if cells < 1:
+        raise ArupixError(f"cells must be at least 1, not {cells}")
+    pairs, names = read_capacitances(path)
+    nodes = list(AMPLIFIER_NODES) + [f"s{index}" for index in range(cells)]
+    lines = [line.lower() for line in SWITCHING_LINES] + [f"sample{index}" for index in range(cells)]
+    for net in nodes + lines:
+        if net not in names:
+            raise ArupixError(f"{path}: net '{net}' has no capacitor in the netlist")
+    table = {(names[node], names[line]): pairs.get(tuple(sorted((node, line))), 0.0)
+             for node in nodes for line in lines}
+    return [names[node] for node in nodes], [names[line] for line in lines], table
+
+
+def render_line_couplings(nodes, lines, table, netlist):
+    lines_text = ", ".join(lines[:-1]) + f" and {lines[-1]}"
+    rows = [
+        f"Coupling capacitances in fF of the switching row lines {lines_text} into the amplifier nodes and "
+        f"the storage nodes of `{netlist}`.",
+        "",
+        "| line | " + " | ".join(nodes) + " |",
+        "|---|" + "---:|" * len(nodes),
+    ]
+    for line in lines:
+        rows.append(f"| {line} | " + " | ".join(f"{table[node, line] * 1e15:.3f}" for node in nodes) + " |")
+    return "\n".join(rows) + "\n"
 
 
 def render_couplings(victims, netlist, vdd_v):

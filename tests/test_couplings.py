@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from arupix.cli import main
-from arupix.couplings import measure_couplings
+from arupix.couplings import line_couplings, measure_couplings
 from arupix.errors import ArupixError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -85,3 +85,31 @@ def test_cli_fails_on_garbled_netlist(capsys):
     assert main(["couplings", str(CASES / "couplings_bad_value.spice"), "--cells", "1"]) == 2
     error = capsys.readouterr().err
     assert error.startswith("arupix: ") and error.count("\n") == 1
+
+
+# SWITCHING LINES
+LINES = CASES / "couplings_lines.spice"
+
+
+def test_line_table_sums_both_orders_and_reads_zero_where_no_capacitor():
+    nodes, lines, table = line_couplings(LINES, cells=1)
+    assert nodes == ["pd", "ow", "nl", "s0"]
+    assert lines == ["RST", "INJ", "WRITE_INPUT", "WRITE_LOAD", "READ", "SAMPLE0"]
+    assert table["pd", "RST"] == pytest.approx(0.2e-15)
+    assert table["s0", "SAMPLE0"] == pytest.approx(0.12e-15)
+    assert table["ow", "READ"] == 0.0
+
+
+def test_line_table_needs_every_line_and_node():
+    with pytest.raises(ArupixError, match="net 's1'"):
+        line_couplings(LINES, cells=2)
+    with pytest.raises(ArupixError, match="net 'inj'"):
+        line_couplings(PIXEL, cells=1)
+
+
+def test_line_table_renders_in_femtofarads(tmp_path):
+    output = tmp_path / "lines.md"
+    assert main(["couplings", str(LINES), "--cells", "1", "--lines", "--output", str(output)]) == 0
+    rows = output.read_text().splitlines()
+    assert rows[2] == "| line | pd | ow | nl | s0 |"
+    assert "| RST | 0.200 | 0.000 | 0.000 | 0.000 |" in rows

@@ -14,8 +14,9 @@ def write_report(path, design, builder, gds):
         f"and written to {gds.name} with top cell {design.cell}.",
         "Devices, MIM cells, islands, stacks and grid vias are laygo2 template instances, and the routing is "
         "laygo2 wires on the routing grid. The Metal3 sheet, the Metal5 plate, the thick gate oxide, the Metal4 "
-        "jogs and the injection route, the sheet vias and the gate ties of the base load units are laygo2 "
-        "rectangles off the routing grid. klayout.db only wrote the GDS.",
+        "jogs of the storage nodes and of PD, the injection route, the Via2 and Via4 cuts off the grid and the "
+        "gate ties of the base load units are laygo2 rectangles off the routing grid. klayout.db only wrote "
+        "the GDS.",
         "",
         f"The memory capacitor slot is {width:g} x {length:g} um.",
         "",

@@ -17,8 +17,9 @@ def draw_via1(params=None):
     return geometry
 
 
-STACK_PAD = 380
-STACK_MET2_LENGTH = 690
+# Pads of a stack are no smaller than the least area of Metal2 to Metal4.
+STACK_PAD = 10 * math.ceil(math.sqrt(tech.METN_AREA) / 10)
+STACK_MET2_LENGTH = 10 * math.ceil(tech.METN_AREA / tech.MET2_WIDTH / 10)
 
 
 def draw_stack(params=None):

@@ -34,7 +34,9 @@ Besides the locked corners, signoff runs the gain bench at ff_hot with a 3.135 V
 
 After a sign-off run, `build/venv/bin/arupix crossings specs/faps_sky130.yaml` runs the gain, transient and settling benches on signoff's extracted cells at the crossings of process, supply, temperature and the capacitor corners that the locked corners leave out, and prints a table of the rows that each one meets. It runs outside CI, and `make crossings` runs it on four processes. doc/crossings.md gives its results.
 
-After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them.
+After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them. With `--lines` it tabulates every switching row line against PD, OW, NL and the storage nodes instead.
+
+`arupix layout tests/cases/faps_sg13g2_first.yaml` renders the schematic and draws the layout of the SG13G2 pixel from a provisional design into build/ihp-sg13g2/, and `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` checks them. doc/layout_sg13g2.md describes that layout.
 
 ## Tools
 
@@ -57,7 +59,7 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 | folder | holds |
 |---|---|
 | arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the loads view, the sizing and trim solvers and the benches |
-| arupix/layout/ | the pixel and vrst_bias layouts on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw |
+| arupix/layout/ | the pixel and vrst_bias layouts on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw, and in sg13g2/ the SG13G2 pixel |
 | arupix/templates/ | jinja2 templates of the pixel and vrst_bias schematics and the transient stimulus |
 | benches/ | ngspice decks that the benches run on the extracted pixel |
 | designs/ | sized design files and the loads view they were sized against, committed and generated, from which every netlist and layout is rendered |

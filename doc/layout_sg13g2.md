@@ -1,0 +1,94 @@
+# The SG13G2 pixel layout
+
+We draw faps_pixel on SG13G2 with the laygo2 templates and grids in arupix/layout/sg13g2/. The circuit, its nets and its ports are those of the sky130 pixel, with sg13_hv_nmos for every transistor, cap_cmim for the ten memory capacitors and CINJ, and the kit's dantenna as the sensing diode inside a closed p+ tap ring on GND. The cell is 25 by 25 um and holds no PMOS and no NWell. The solver has not run on this kit yet, so the first layout is drawn from the provisional design tests/cases/faps_sg13g2_first.yaml, which keeps the groups, unit counts, W and L of the sky130 sized design.
+
+`arupix layout tests/cases/faps_sg13g2_first.yaml` writes the schematic, the GDS and the layout report to build/ihp-sg13g2/, and `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` checks them with the kit's KLayout DRC decks, Magic and netgen.
+
+## Memory capacitor slot
+
+The ten plates sit in two columns of five on one GND Metal5 plate, with their top plates reached through TopMetal1. Each top plate has a short TopMetal1 strap over two Vmim columns, which runs into the channel between the columns and ends in a pad over a Metal5 island in a hole of the plate. TopVia1 joins the pad to the island, and the storage node drops from the island through Via4, Via3 and Via2 to its switch.
+
+The slot follows from a chain of rules across the cell. Across the width, each plate keeps the Metal5 enclosure to the cell edge and to its island hole, then comes the island gap, the island's enclosure of TopVia1, TopVia1 and the pad's enclosure of it, and the pads of a row face each other across the channel at the TopMetal1 space. Down the cell, the five rows keep the Metal5 enclosure at both edges and the MIM space between them. The Metal5 plate must end at the cell edge, because signoff checks the cell alone, so no plate can borrow enclosure from the next cell. technology.py holds the rules and computes the slot from them as CAP_SLOT_UM.
+
+| quantity | value |
+|---|---|
+| plate, W x L | 9.33 x 4.28 um |
+| plate area | 39.9 um2 |
+| CM at 1.5 fF/um2 | 59.9 fF |
+
+The slot is smaller than the 9.6 x 4.4 um of the design review, which assumed plates whose Metal5 enclosure crossed the cell edge. A plate 20 nm wider than the slot breaks TM1.b across the channel, which a test of the plate-and-pad cell shows.
+
+Magic grows each Vmim cut by 0.36 um into its contact region and counts that region as MIM, so the cuts stay 0.36 um inside every plate. A cut nearer the edge made the extracted CINJ 23% larger than drawn in our first run.
+
+## Floorplan
+
+The channel holds the islands and pads of all ten cells and the injection capacitor between capacitor rows 3 and 4. CINJ sits on its own Metal5 island, which is the PD plate, and its INJ island lies beside it in the same hole under one TopMetal1 strap. The straps of row 3 keep to the bottom of their plates and those of row 4 to the top, so that they keep the TopMetal1 space to the CINJ strap. The straps of rows 0 to 2 spread evenly between the top row of the cell below and row 3.
+
+The memory switches sit under the middle of the channel, both cells of a row draining into one OW trunk on track 27. The left cell's switch lies left of the trunk and the right cell's switch right of it, so each storage node reaches its switch source through one stack and a Metal4 jog of under 1 um. A grounded Metal3 sheet lies between the row lines and everything above them, with a slot over the OW trunk to keep OW's wiring capacitance low. Stacks of Via3 and Via4 tie the sheet to the Metal5 plate.
+
+The front end keeps to rows 40 to 48, where no row line runs, with the diode and its ring, MRST, MIN and MW2 left of the trunk and MW1, MIR and MRD right of it. The load chains fill rows 6, 12, 16 and 23 from the NL trunk on track 31.
+
+| port | layer | track or row |
+|---|---|---|
+| VRST | Metal1 | track 1 |
+| GND | Metal1 | track 6 |
+| VDD | Metal1 | track 52 |
+| COL | Metal1 | track 53 |
+| INJ | Metal2 | row 9 |
+| TRIM0 | Metal2 | row 12 |
+| TRIM1 | Metal2 | row 16 |
+| RST | Metal2 | row 20 |
+| WRITE_INPUT | Metal2 | row 29 |
+| READ | Metal2 | row 31 |
+| WRITE_LOAD | Metal2 | row 50 |
+| SAMPLE0 to SAMPLE9 | Metal2 | rows 3, 7, 13, 17, 24, 28, 35, 39, 49, 53 |
+
+Tracks and rows are 0.46 um apart, the first track 20 nm and the first row 200 nm from the cell edge. Every port is labelled on its metal with the kit's pin and label purposes.
+
+We keep switching lines off PD, OW, NL and the storage nodes as on sky130.
+
+- Grounded Metal2 rows bound the front-end band, with VDD rows on the amplifier side.
+- VDD Metal2 covers the NL row of each load chain from below, and lies on the gate row of a chain that has no line there.
+- Grounded Metal2 rows lie between READ and SAMPLE6 and the drops of capacitor row 3, and between WRITE_LOAD and the drops of row 4. They rise to the Metal3 sheet.
+- INJ runs on row 9, away from every drop, and reaches its island on Metal4 under the right column, about 2 um from the channel holes.
+- The VDD line runs beside COL, where no gate or foreign column of any sizing can land on it. The builder refuses a design that puts a contact on a line of another net.
+
+## Sizings
+
+The builder takes unit counts, W and L from the design file and refuses a design that does not fit with a FieldError that names the group. Besides the provisional design, loads of 0.3 x 2.5 um, MW1 with three units and MBI with six units passed drc, lvs and pex. MIN with three units is refused, because MW2's gate would then drop on the switch column. MS is refused above 1.04 um of width, where a switch reaches the one below it on the trunk, and at any length that needs more than two tracks.
+
+## Couplings
+
+The table below was written by `arupix couplings build/signoff/faps_sg13g2/netlists/faps_pixel.spice --lines` on the netlist that `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` extracted from the layout of the commit that added this note. It gives every switching row line against PD, OW, NL and the storage nodes, in fF.
+
+| line | pd | ow | nl | s0 | s1 | s2 | s3 | s4 | s5 | s6 | s7 | s8 | s9 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| RST | 0.148 | 0.029 | 0.023 | 0.000 | 0.000 | 0.000 | 0.000 | 0.006 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| INJ | 0.319 | 0.035 | 0.022 | 0.000 | 0.000 | 0.005 | 0.018 | 0.000 | 0.024 | 0.025 | 0.095 | 0.024 | 0.075 |
+| WRITE_INPUT | 0.048 | 0.226 | 0.021 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.019 | 0.000 | 0.000 | 0.000 |
+| WRITE_LOAD | 0.000 | 0.128 | 0.045 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.022 | 0.009 |
+| READ | 0.000 | 0.060 | 0.062 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.003 | 0.000 | 0.000 |
+| SAMPLE0 | 0.000 | 0.105 | 0.001 | 0.151 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE1 | 0.000 | 0.107 | 0.031 | 0.047 | 0.072 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE2 | 0.000 | 0.102 | 0.020 | 0.000 | 0.000 | 0.145 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE3 | 0.000 | 0.102 | 0.033 | 0.000 | 0.000 | 0.004 | 0.025 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE4 | 0.000 | 0.110 | 0.024 | 0.000 | 0.000 | 0.000 | 0.000 | 0.151 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE5 | 0.000 | 0.104 | 0.034 | 0.000 | 0.000 | 0.000 | 0.000 | 0.047 | 0.072 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE6 | 0.001 | 0.101 | 0.026 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.031 | 0.028 | 0.000 | 0.000 |
+| SAMPLE7 | 0.005 | 0.130 | 0.027 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.025 | 0.000 | 0.000 |
+| SAMPLE8 | 0.004 | 0.136 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.094 | 0.000 |
+| SAMPLE9 | 0.000 | 0.099 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.136 | 0.156 |
+
+- No sample line reaches PD by more than 0.005 fF, and RST and READ reach no storage node by more than 0.006 fF, well under the 0.05 fF that doc/couplings.md asks.
+- The sample lines reach OW by 0.099 to 0.136 fF, a spread of 0.037 fF against 0.067 fF on sky130.
+- NL sees no line above 0.062 fF. Before the VDD shields of the load chains, SAMPLE0 to SAMPLE2 reached it by 0.31 to 0.63 fF.
+- Each cell's own sample line reaches its storage node by up to 0.156 fF through its switch and drop.
+
+## What stays
+
+- Storage nodes of cells one above the other couple by 0.10 to 0.21 fF, about 0.35% of CM, mostly along the 0.6 um gap between their MIM plates, where no shield can be drawn. The first layout, with straps along the whole plate, had 0.48 to 0.69 fF.
+- SAMPLE9 reaches s8 by 0.136 fF, because the drops of capacitor row 4 lie on the row next to it. A sample line returns to its level and leaves no net shift.
+- INJ reaches PD by 0.319 fF beside CINJ's 1.96 fF at 1.5 fF/um2, so a step injects about 16% more charge than the plate alone. It reaches s7 and s9 by up to 0.095 fF through the CINJ strap and island.
+- PD has 5.0 fF of wiring to GND, against 3.5 fF on sky130, most of it the PD island under CINJ and the Metal3 sheet.
+- In an array, the Metal5 plates of abutting cells merge into one plane wider than the 30 um that Slt.c allows without slits. The cell passes alone, and the array must add slits.
+- The density rules are not run on the cell.
