@@ -25,6 +25,7 @@ class Kit:
     min_pmos_w_um: float
     min_pmos_l_um: float
     min_mim_side_um: float
+    min_mim_area_um2: float
     mim_ff_per_um2: float
     mim_side_growth_um: float
     model_lines: Callable

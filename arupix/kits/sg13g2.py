@@ -220,6 +220,8 @@ KIT = Kit(
     min_pmos_w_um=0.3,
     min_pmos_l_um=0.4,
     min_mim_side_um=1.14,
+    # MIM.f asks 1.3 um2 of a plate, more than the square of the least side.
+    min_mim_area_um2=1.3,
     mim_ff_per_um2=1.5,
     # cap_cmim keeps the drawn plate but adds 40 aF/um of edge, which at tt equals a plate 0.027 um larger on
     # every side, so each of w and l grows by 0.053 um.

@@ -116,6 +116,7 @@ KIT = Kit(
     min_pmos_w_um=0.42,
     min_pmos_l_um=0.5,
     min_mim_side_um=1.0,
+    min_mim_area_um2=1.0,
     mim_ff_per_um2=2.0,
     # The MIM model widens each side of the drawn plate by sw_cap_mim_dw before applying the area density.
     mim_side_growth_um=0.15,

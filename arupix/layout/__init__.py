@@ -8,7 +8,3 @@ def kit_layout(kit):
 
 def build_layout(design, build_dir):
     return kit_layout(design.kit).build_layout(design, build_dir)
-
-
-def build_bias_layout(bias, build_dir):
-    return kit_layout(bias.kit).build_bias_layout(bias, build_dir)

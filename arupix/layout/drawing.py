@@ -34,7 +34,7 @@ class Geometry:
         self.shapes[name] = shape
         return shape
 
-    def addpin(self, name, shape):
+    def add_pin(self, name, shape):
         self.pins[name] = pin(shape, name)
         self.shapes[f"pin_{name}"] = shape
         return shape

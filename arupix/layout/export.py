@@ -6,7 +6,6 @@ import laygo2.util.transform as transform
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
 
-
 class Exporter:
     """Writes laygo2 objects, flattened, into one klayout.db cell."""
 

@@ -100,8 +100,9 @@ def load_switch_width(load_l_um):
 
 
 def injection_plate(kit):
-    """The smallest legal MIM plate, W by L in um."""
-    return kit.min_mim_side_um, kit.min_mim_side_um
+    """The smallest legal MIM plate, W by L in um, on the 5 nm grid."""
+    side = kit.min_mim_side_um
+    return side, round(max(side, math.ceil(kit.min_mim_area_um2 / side / 0.005 - 1e-9) * 0.005), 4)
 
 
 def least_at_least(values, bound, what):

@@ -34,9 +34,9 @@ def draw_node_drop(params=None):
     geometry.add("met2", pad("met2", 0, 0, tech.VIA2_MET2_ENCLOSURE, tech.VIA2))
     half = NODE_DROP_HALF_WIDTH
     top = NODE_DROP_VIA3_OFFSET + tech.VIA3 // 2 + tech.VIA3_MET3_ENCLOSURE[0] + 60
-    geometry.addpin("island", rectangle("met3", -half, -half, half, top))
+    geometry.add_pin("island", rectangle("met3", -half, -half, half, top))
     geometry.add("via3", square("via3", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3))
-    geometry.addpin("top", pad("met4", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3_MET4_ENCLOSURE, tech.VIA3))
+    geometry.add_pin("top", pad("met4", 0, NODE_DROP_VIA3_OFFSET, tech.VIA3_MET4_ENCLOSURE, tech.VIA3))
     geometry.fit_bbox()
     return geometry
 
@@ -90,7 +90,7 @@ def draw_nmos(params):
     geometry.add("gate_npc", pad("npc", x_gate_pad, 0, npc, tech.LICON))
     geometry.add("gate_li", pad("li", x_gate_pad, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
     geometry.add("gate_mcon", square("mcon", x_gate_pad, 0, tech.MCON))
-    geometry.addpin("G", pad("met1", x_gate_pad, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add_pin("G", pad("met1", x_gate_pad, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
 
     # source and drain columns
     rows = tech.contact_row(diff_bottom, diff_top, tech.LICON, tech.LICON_SPACE, tech.DIFF_LICON_ENCLOSURE)
@@ -107,7 +107,7 @@ def draw_nmos(params):
         strip_bottom = min(mcons[0] - tech.MET1_MCON_ENCLOSURE[1], pin_rows[-1] * pitch - 160)
         strip_top = max(mcons[-1] + tech.MCON + tech.MET1_MCON_ENCLOSURE[1], pin_rows[0] * pitch + 160)
         half_strip = tech.VIA1 // 2 + tech.VIA1_MET1_ENCLOSURE[0]
-        geometry.addpin(terminal, rectangle("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
+        geometry.add_pin(terminal, rectangle("met1", x - half_strip, strip_bottom, x + half_strip, strip_top))
 
     geometry.fit_bbox(layers={"nsdm", "poly", "npc", "met1", "li"})
     return geometry
@@ -153,7 +153,7 @@ def draw_pmos(params):
     geometry.add("tap_licon", square("licon", x_tap, y_tap, tech.LICON))
     geometry.add("tap_li", pad("li", x_tap, y_tap, tech.LI_LICON_ENCLOSURE, tech.LICON))
     geometry.add("tap_mcon", square("mcon", x_tap, y_tap, tech.MCON))
-    geometry.addpin("B", pad("met1", x_tap, y_tap, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add_pin("B", pad("met1", x_tap, y_tap, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
 
     # well and thick-oxide marker
     pdiff, ntap = tech.NWELL_PDIFF_ENCLOSURE, tech.NWELL_NTAP_ENCLOSURE
@@ -178,7 +178,7 @@ def draw_substrate_tap(params=None):
     geometry.add("licon", square("licon", 0, 0, tech.LICON))
     geometry.add("li", pad("li", 0, 0, tech.LI_LICON_ENCLOSURE, tech.LICON))
     geometry.add("mcon", square("mcon", 0, 0, tech.MCON))
-    geometry.addpin("B", pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
+    geometry.add_pin("B", pad("met1", 0, 0, tech.VIA1_MET1_ENCLOSURE, tech.VIA1))
     geometry.fit_bbox(layers={"psdm"})
     return geometry
 
@@ -221,7 +221,7 @@ def draw_diode_ring(params):
         for j, y in enumerate(rows[::2]):
             geometry.add(f"mcon_{i}_{j}", rectangle("mcon", x, y, x + tech.MCON, y + tech.MCON))
     mcon_x, mcon_y = columns[::2], rows[::2]
-    geometry.addpin("cathode", rectangle("met1", min(mcon_x[0] - 60, -160), min(mcon_y[0] - 60, -160),
+    geometry.add_pin("cathode", rectangle("met1", min(mcon_x[0] - 60, -160), min(mcon_y[0] - 60, -160),
                                       max(mcon_x[-1] + tech.MCON + 60, 160),
                                       max(mcon_y[-1] + tech.MCON + 60, 160)))
 
@@ -259,7 +259,7 @@ def draw_diode_ring(params):
         for side, box in ring.items():
             shape = rectangle(layer, *box)
             if layer == "met1" and side == "left":
-                geometry.addpin("anode", shape)
+                geometry.add_pin("anode", shape)
             else:
                 geometry.add(f"ring_{layer}_{side}", shape)
     cuts = tech.contact_row(-inner, inner, tech.LICON, tech.LICON_SPACE, 0)
@@ -283,9 +283,9 @@ def draw_mim(params):
     geometry = Geometry()
     geometry.add("capm", rectangle("capm", 0, 0, width, length))
     enclosure = tech.CAPM_MET3_ENCLOSURE
-    geometry.addpin("bottom", rectangle("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
+    geometry.add_pin("bottom", rectangle("met3", -enclosure, -enclosure, width + enclosure, length + enclosure))
     inset = params.get("top_inset", 0)
-    geometry.addpin("top", rectangle("met4", 0, inset, width, length - inset))
+    geometry.add_pin("top", rectangle("met4", 0, inset, width, length - inset))
     columns = tech.contact_row(0, width, tech.VIA3, tech.VIA3_SPACE, tech.CAPM_VIA3_ENCLOSURE)
     row_enclosure = max(tech.CAPM_VIA3_ENCLOSURE, inset + tech.VIA3_MET4_ENCLOSURE)
     rows = tech.contact_row(0, length, tech.VIA3, tech.VIA3_SPACE, row_enclosure)
