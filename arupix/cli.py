@@ -110,7 +110,7 @@ def size(arguments):
     from .solvers.sizing import solve
     spec = load_spec(arguments.spec)
     stem = Path(arguments.spec).stem
-    limits = arguments.limits or f"signoff/faps_{spec.kit.signoff_kit}.limits.toml"
+    limits = arguments.limits or f"signoff/{Path(arguments.spec).stem}.limits.toml"
     loads_view = arguments.loads or f"designs/{stem}.loads.yaml"
     output = Path(arguments.output or design_path(arguments.spec))
     start = time.monotonic()
@@ -307,10 +307,10 @@ def deck(arguments):
 def crossings(arguments):
     from .crossings import CROSSINGS, Study, render_table, row_limits, run_study
     spec = load_spec(arguments.spec)
-    kit = spec.kit.signoff_kit
+    name = Path(arguments.spec).stem
     study = Study(spec=Path(arguments.spec), design=Path(arguments.design or design_path(arguments.spec)),
-                  limits=Path(arguments.limits or f"signoff/faps_{kit}.limits.toml"),
-                  netlist=Path(arguments.netlist or f"build/signoff/faps_{kit}/spec/gain/tt/cells.spice").resolve(),
+                  limits=Path(arguments.limits or f"signoff/{name}.limits.toml"),
+                  netlist=Path(arguments.netlist or f"build/signoff/{name}/spec/gain/tt/cells.spice").resolve(),
                   kit=spec.kit.name)
     if not study.netlist.exists():
         raise ArupixError(f"{study.netlist}: no extracted netlist; run signoff first or give --netlist")

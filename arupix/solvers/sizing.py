@@ -15,7 +15,7 @@ from ..design import parse_design
 from ..devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
 from ..equations import EquationError
 from ..errors import ArupixError, FieldError
-from ..layout import kit_layout
+from ..layout import drawable, kit_layout
 from ..loads import read_loads
 from ..runner import binding_bound, kit_header, load_corners, simulate
 from ..spec import load_spec
@@ -989,9 +989,12 @@ def choose_final(spec, input_w, load_l, reference, figures, faults, limits):
 
     widths = [memory_w for memory_w in MEMORY_WIDTHS_UM
               if all(entries[(memory_w, sink, code)] is not None for entries in figures.values()
-                     for sink in SINK_CURRENTS_UA for code in CODES)]
+                     for sink in SINK_CURRENTS_UA for code in CODES)
+              and drawable(candidate_design(spec, Candidate(input_w, load_l, memory_w, SINK_CURRENTS_UA[0]),
+                                            reference, 0, 1.0))]
     if not widths:
-        raise SizingError("no memory switch width has finite noise figures at every corner and code")
+        raise SizingError("no memory switch width has finite noise figures at every corner and code and fits the "
+                          "kit's floorplan")
     table = {(memory_w, sink): conditions(memory_w, sink) for memory_w in widths for sink in SINK_CURRENTS_UA}
     settled = [memory_w for memory_w in widths
                if any(table[(memory_w, sink)]["settling"].holds for sink in SINK_CURRENTS_UA)]
