@@ -280,3 +280,13 @@ def test_the_digest_follows_the_circuit_and_not_its_comments(corner, tmp_path):
     assert trim_digest(design, spec, netlist, HEADER, RANGE, codes=(0, 1)) != digest
     with pytest.raises(TrimStoreError, match="absent.spice"):
         trim_digest(design, spec, tmp_path / "absent.spice", HEADER, RANGE)
+
+
+def test_the_digest_drops_the_seed_but_keeps_the_options_beside_it():
+    plain = b".option seed=1 \n.temp 27\n"
+    with_options = b".option seed=1 itl2=500\n.temp 27\n"
+    assert trim.without_seed(plain) == b".temp 27\n"
+    assert trim.without_seed(b".option seed=7 \n.temp 27\n") == trim.without_seed(plain)
+    assert trim.without_seed(with_options) == b".option itl2=500\n.temp 27\n"
+    assert trim.without_seed(with_options) != trim.without_seed(plain)
+    assert trim.without_seed(b".option itl2=500 seed=3\n") == trim.without_seed(b".option seed=4 itl2=500\n")

@@ -3,6 +3,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import resource
 from dataclasses import dataclass
 from pathlib import Path
@@ -105,10 +106,20 @@ def without_comments(text):
     return b"".join(line for line in text.splitlines(keepends=True) if not line.lstrip().startswith(b"*"))
 
 
+SEED_OPTION = re.compile(rb"(?i)\s*\bseed\s*=\s*\S+")
+
+
 def without_seed(text):
-    """SPICE text without its seed option, which only a mismatch sample reads."""
-    return b"".join(line for line in text.splitlines(keepends=True)
-                    if not line.strip().lower().startswith(b".option seed="))
+    """SPICE text without its seed option, which only a mismatch sample reads. Other options on the seed's line
+    stay, because they change the simulation."""
+    lines = []
+    for line in text.splitlines(keepends=True):
+        if line.strip().lower().startswith(b".option"):
+            line = SEED_OPTION.sub(b"", line)
+            if not line.strip().lower().removeprefix(b".options").removeprefix(b".option").strip():
+                continue
+        lines.append(line)
+    return b"".join(lines)
 
 
 def netlist_circuit(path):
