@@ -324,7 +324,8 @@ def add_pixel_bench(commands, name, help_text, run):
                         help="limits file, whose linear range row sets full scale")
     parser.add_argument("--code", type=int, choices=CODES, help="run at this trim code instead of the chosen one")
     if name == "noise":
-        parser.add_argument("--cache", default="build/devices", help="device table cache of the predicted ENC")
+        parser.add_argument("--cache", help="device table cache of the predicted ENC (default: $ARUPIX_DEVICE_CACHE, "
+                            "else build/devices)")
         parser.add_argument("--sources", default="all", choices=("all", "write", "preset", "read"),
                             help="phases whose sources are noisy; the others are silent")
     parser.set_defaults(run=run)
@@ -358,7 +359,7 @@ def main(argv=None):
     size_parser.add_argument("--output", help="sized design file (default: designs/SPEC.sized.yaml)")
     size_parser.add_argument("--loads", help="loads view (default: designs/SPEC.loads.yaml)")
     size_parser.add_argument("--limits", help="signoff limits file with the corners (default: from the kit)")
-    size_parser.add_argument("--cache", default="build/devices", help="device table cache")
+    size_parser.add_argument("--cache", help="device table cache (default: $ARUPIX_DEVICE_CACHE, else build/devices)")
     size_parser.add_argument("--folder", default="build/sizing", help="folder of the solver's ngspice runs")
     size_parser.add_argument("--processes", type=int, default=3, choices=(1, 2, 3, 4, 5), help="corner processes")
     size_parser.set_defaults(run=size)
@@ -372,7 +373,8 @@ def main(argv=None):
     predict_parser = commands.add_parser("predict", help="signoff bench: the equations against ngspice on the extracted cell")
     predict_parser.add_argument("design", help="sized design file")
     predict_parser.add_argument("--spec", default="specs/faps_sky130.yaml", help="pixel spec (hold capacitance)")
-    predict_parser.add_argument("--cache", default="build/devices", help="device table cache")
+    predict_parser.add_argument("--cache", help="device table cache (default: $ARUPIX_DEVICE_CACHE, else "
+                                "build/devices)")
     predict_parser.set_defaults(run=predict)
 
     add_pixel_bench(commands, "gain", "signoff bench: the gain sweep at each trim code, and the chosen code", gain)

@@ -2,6 +2,7 @@ import fcntl
 import hashlib
 import json
 import math
+import os
 import re
 import zipfile
 from dataclasses import dataclass
@@ -14,7 +15,7 @@ from .errors import ArupixError
 from .kits import kit_by_name
 from .runner import simulate
 
-TABLE_VERSION = 2
+TABLE_VERSION = 3
 
 # BIAS GRID
 # Steps are finer where the devices of the pixel sit: small VDS for the switches and the positive VGS range.
@@ -32,7 +33,8 @@ VDS_V = np.concatenate(_axis(VDS_SEGMENTS))
 NOISE_VGS_V = np.round(np.arange(-0.4, 3.6 + 1e-9, 0.2), 4)
 NOISE_VDS_V = np.array([0.0, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6])
 NOISE_VSB_V = np.array([0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4, 2.8])
-JUNCTION_V = np.round(np.arange(0.0, 3.6 + 1e-9, 0.05), 4)
+JUNCTION_STEP_V = 0.05
+JUNCTION_V = np.round(np.arange(0.0, 3.6 + 1e-9, JUNCTION_STEP_V), 4)
 DIODE_V = np.round(np.arange(0.0, 3.6 + 1e-9, 0.1), 4)
 NOISE_FREQUENCY_HZ = 1e8
 CAPACITANCE_FREQUENCY_HZ = 1e6
@@ -236,6 +238,23 @@ def _within(axis, values, volts, key):
 
 
 # CHARACTERISATION
+# Each device is characterised in a circuit of its own. ngspice iterates a circuit until every device in it has
+# converged, so a device's values move by about 1e-12 of themselves with the devices that share its circuit, and an
+# entry would depend on the run that characterised it.
+STEM = "entry"
+
+
+@dataclass(frozen=True)
+class Entry:
+    kind: str
+    device: object
+    key: str
+
+    @property
+    def file_name(self):
+        return f"{self.kind}_{self.device.key}_{self.key}.npz"
+
+
 def _instance(kit, name, geometry, drain, gate, source, bulk):
     return f"x{name} {drain} {gate} {source} {bulk} {kit.nmos} w={geometry.w_um:g} l={geometry.l_um:g}"
 
@@ -244,100 +263,145 @@ def _parameter(kit, name, quantity):
     return kit.device_vector(f"x{name}", quantity)
 
 
-def characterisation_deck(kit, transistors, junctions, diodes, capacitors):
-    """(circuit, control, outputs) of one corner's characterisation run."""
-    circuit = ["vg g 0 0 ac 1", "vd d 0 0", "vb b 0 0", "vj j 0 0"]
-    for index, geometry in enumerate(transistors):
-        circuit.append(_instance(kit, f"t{index}", geometry, "d", "g", "0", "b"))
-
-    # Noise: each drain current reaches the output through its own 1 Ohm transresistance.
-    chain = "0"
-    for index, geometry in enumerate(transistors):
-        circuit += [f"vsense{index} d nd{index} 0", _instance(kit, f"n{index}", geometry, f"nd{index}", "g", "0", "b"),
-                    f"hsense{index} no{index} {chain} vsense{index} 1"]
-        chain = f"no{index}"
-    circuit.append(f"rnoise {chain} 0 1e12")
-
-    for index, junction in enumerate(junctions):
-        circuit.append(f"xj{index} j 0 0 0 {kit.nmos} w={junction.w_um:g} l={junction.l_um:g} "
-                       f"ad={junction.area_um2:g} pd={junction.perimeter_um:g} as=0 ps=0")
-    for index, diode in enumerate(diodes):
-        circuit += [f"vdiode{index} k{index} 0 0 ac 1",
-                    f"xdiode{index} 0 k{index} {kit.diode} area={diode.first:g} perim={diode.second:g}"]
-    for index, plate in enumerate(capacitors):
-        circuit += [f"vplate{index} c{index} 0 0 ac 1", f"xplate{index} c{index} 0 {kit.mim} w={plate.first:g} l={plate.second:g}"]
-
-    control = []
-    outputs = []
-    saved = [_parameter(kit, f"t{index}", quantity) for index in range(len(transistors)) for quantity in QUANTITIES]
+def _transistor_deck(kit, geometry, stem):
+    # The noise device's drain current reaches the output through a 1 Ohm transresistance.
+    circuit = ["vg g 0 0 ac 1", "vd d 0 0", "vb b 0 0", _instance(kit, "t", geometry, "d", "g", "0", "b"),
+               "vsense d nd 0", _instance(kit, "n", geometry, "nd", "g", "0", "b"), "hsense no 0 vsense 1",
+               "rnoise no 0 1e12"]
+    saved = " ".join(_parameter(kit, "t", quantity) for quantity in QUANTITIES)
+    control, outputs = [], []
     for index, vsb in enumerate(VSB_V):
-        control += [f"alter vb dc = {-vsb:g}"]
+        control.append(f"alter vb dc = {-vsb:g}")
         for part_vgs, (vgs_low, vgs_high, vgs_step) in enumerate(VGS_SEGMENTS):
             for part_vds, (vds_low, vds_high, vds_step) in enumerate(VDS_SEGMENTS):
-                name = f"dc_{index}_{part_vgs}_{part_vds}.raw"
-                control += [f"save {' '.join(saved)}",
+                name = f"{stem}_dc_{index}_{part_vgs}_{part_vds}.raw"
+                control += [f"save {saved}",
                             f"dc vg {vgs_low:g} {vgs_high:g} {vgs_step:g} vd {vds_low:g} {vds_high:g} {vds_step:g}",
                             f"write {name} all", "destroy all"]
                 outputs.append(name)
-    control.append("alter vb dc = 0")
-    control.append("alter vd dc = 0")
-
-    if junctions:
-        control.append(f"save {' '.join(_junction_parameter(kit, index) for index in range(len(junctions)))}")
-        control += [f"dc vj {JUNCTION_V[0]:g} {JUNCTION_V[-1]:g} 0.05", "write junctions.raw all", "destroy all"]
-        outputs.append("junctions.raw")
-
-    control.append("save all")
-    if diodes or capacitors:
-        currents = [f"vdiode{index}#branch" for index in range(len(diodes))]
-        currents += [f"vplate{index}#branch" for index in range(len(capacitors))]
-        for index, volts in enumerate(DIODE_V):
-            control += [f"alter vdiode{number} dc = {volts:g}" for number in range(len(diodes))]
-            control += [f"ac lin 1 {CAPACITANCE_FREQUENCY_HZ:g} {CAPACITANCE_FREQUENCY_HZ:g}",
-                        f"write plates_{index}.raw {' '.join(currents)}", "destroy all"]
-            outputs.append(f"plates_{index}.raw")
+    control += ["alter vb dc = 0", "alter vd dc = 0", "save all"]
 
     # Noise loop, printed because each point is its own small plot
-    noise_names = [kit.noise_vector(f"xn{index}") for index in range(len(transistors))]
-    control += ["let noise_points = 0"]
     control += [f"foreach vsb {' '.join(f'{-value:g}' for value in NOISE_VSB_V)}", "  alter vb dc = $vsb",
                 f"  foreach vds {' '.join(f'{value:g}' for value in NOISE_VDS_V)}", "    alter vd dc = $vds",
                 f"    foreach vgs {' '.join(f'{value:g}' for value in NOISE_VGS_V)}", "      alter vg dc = $vgs",
-                f"      noise v({chain}) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g} 1"]
-    control += [f"      let density{index} = {name}^2" for index, name in enumerate(noise_names)]
-    control += ['      echo "noise_point $vsb $vds $vgs ' + " ".join(f"$&density{index}" for index in range(len(noise_names))) + '"',
+                f"      noise v(no) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g} 1",
+                f"      let density = {kit.noise_vector('xn')}^2",
+                f'      echo "noise_point {stem} $vsb $vds $vgs $&density"',
                 "      destroy all", "    end", "  end", "end"]
-    return "\n".join(circuit), "\n".join(control), outputs
+    return circuit, control, outputs
 
 
-def _junction_parameter(kit, index):
-    return kit.junction_vector(f"xj{index}")
+def _junction_deck(kit, junction, stem):
+    circuit = ["vj j 0 0", f"xj j 0 0 0 {kit.nmos} w={junction.w_um:g} l={junction.l_um:g} "
+               f"ad={junction.area_um2:g} pd={junction.perimeter_um:g} as=0 ps=0"]
+    name = f"{stem}_junction.raw"
+    control = [f"save {kit.junction_vector('xj')}", f"dc vj {JUNCTION_V[0]:g} {JUNCTION_V[-1]:g} {JUNCTION_STEP_V:g}",
+               f"write {name} all", "destroy all"]
+    return circuit, control, [name]
 
 
-NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+) (\S+)((?: \S+)*)\s*$")
+def _diode_deck(kit, diode, stem):
+    circuit = ["vplate k 0 0 ac 1", f"xplate 0 k {kit.diode} area={diode.first:g} perim={diode.second:g}"]
+    control, outputs = ["save all"], []
+    for index, volts in enumerate(DIODE_V):
+        name = f"{stem}_ac_{index}.raw"
+        control += [f"alter vplate dc = {volts:g}", f"ac lin 1 {CAPACITANCE_FREQUENCY_HZ:g} {CAPACITANCE_FREQUENCY_HZ:g}",
+                    f"write {name} vplate#branch", "destroy all"]
+        outputs.append(name)
+    return circuit, control, outputs
 
 
-def _read_noise(log_text, count):
-    noise = np.full((count, len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)), np.nan)
-    seen = np.zeros(noise.shape[1:], dtype=bool)
+def _capacitor_deck(kit, plate, stem):
+    # The MIM plate is linear, so one bias serves.
+    circuit = ["vplate k 0 0 ac 1", f"xplate k 0 {kit.mim} w={plate.first:g} l={plate.second:g}"]
+    name = f"{stem}_ac.raw"
+    control = ["save all", f"ac lin 1 {CAPACITANCE_FREQUENCY_HZ:g} {CAPACITANCE_FREQUENCY_HZ:g}",
+               f"write {name} vplate#branch", "destroy all"]
+    return circuit, control, [name]
+
+
+DECKS = {"transistor": _transistor_deck, "junction": _junction_deck, "diode": _diode_deck,
+         "capacitor": _capacitor_deck}
+
+
+def entry_key(kit, header, kind, device):
+    """The cache key of one device: its kit, model header and the whole text of its circuit and analyses, which hold
+    the bias grid."""
+    circuit, control, _ = DECKS[kind](kit, device, STEM)
+    text = json.dumps({"version": TABLE_VERSION, "kit": kit.name, "behaviour": kit.behaviour, "spiceinit": kit.spiceinit,
+                       "header": header, "kind": kind, "circuit": circuit, "control": control}, sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def characterise(kit_name, corner_name, header, entries, folder):
+    """{entry: arrays} of the entries, each in a circuit of its own, in one ngspice run."""
+    kit = kit_by_name(kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    control, outputs = [], []
+    for index, entry in enumerate(entries):
+        stem = f"e{index}"
+        circuit, entry_control, entry_outputs = DECKS[entry.kind](kit, entry.device, stem)
+        path = folder / f"{stem}.cir"
+        path.write_text(f"{entry.kind} {entry.device.key}\n{header}\n" + "\n".join(circuit) + "\n.end\n")
+        control += [f"source {path.resolve()}", *entry_control, "remcirc"]
+        outputs += entry_outputs
+    run = simulate(folder, kit.name, f"device tables of {kit.name} at {corner_name}", header, "rtables tables 0 1",
+                   "\n".join(control), outputs)
+
+    log = run.log.read_text(errors="replace")
+    readers = {"transistor": _read_transistor, "junction": _read_junction, "diode": _read_diode,
+               "capacitor": _read_capacitor}
+    return {entry: readers[entry.kind](kit, run, f"e{index}", log) for index, entry in enumerate(entries)}
+
+
+def _read_transistor(kit, run, stem, log):
+    grids = {name: np.empty((len(VGS_V), len(VDS_V), len(VSB_V))) for name in QUANTITIES}
+    vgs_axes, vds_axes = _axis(VGS_SEGMENTS), _axis(VDS_SEGMENTS)
+    for index_vsb in range(len(VSB_V)):
+        vgs_offset = 0
+        for part_vgs, vgs_axis in enumerate(vgs_axes):
+            vds_offset = 0
+            for part_vds, vds_axis in enumerate(vds_axes):
+                vectors = run.vectors(f"{stem}_dc_{index_vsb}_{part_vgs}_{part_vds}.raw")
+                for name in QUANTITIES:
+                    trace = _parameter(kit, "t", name)
+                    values = np.real(_trace(vectors, trace, run))
+                    expected = len(vgs_axis) * len(vds_axis)
+                    if len(values) != expected:
+                        raise TableError(f"{run.deck}: {trace} has {len(values)} points where {expected} were swept")
+                    # ngspice steps the first source fastest
+                    grids[name][vgs_offset:vgs_offset + len(vgs_axis), vds_offset:vds_offset + len(vds_axis),
+                                index_vsb] = values.reshape(len(vds_axis), len(vgs_axis)).T
+                vds_offset += len(vds_axis)
+            vgs_offset += len(vgs_axis)
+    return grids | {"noise": _read_noise(log, stem, run.log)}
+
+
+NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def _read_noise(log_text, stem, source):
+    noise = np.full((len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)), np.nan)
+    seen = np.zeros(noise.shape, dtype=bool)
     for line in log_text.splitlines():
         if not line.startswith("noise_point"):
             continue
         match = NOISE_LINE.match(line)
         if not match:
-            raise TableError(f"unparsed noise line: {line!r}")
+            raise TableError(f"{source}: unparsed noise line: {line!r}")
+        if match[1] != stem:
+            continue
         try:
-            vsb, vds, vgs = -float(match[1]), float(match[2]), float(match[3])
-            values = [float(word) for word in match[4].split()]
+            vsb, vds, vgs, value = -float(match[2]), float(match[3]), float(match[4]), float(match[5])
         except ValueError as error:
-            raise TableError(f"unparsed noise line: {line!r}") from error
-        if len(values) != count:
-            raise TableError(f"noise line with {len(values)} values where {count} were expected: {line!r}")
+            raise TableError(f"{source}: unparsed noise line: {line!r}") from error
         indices = (_index(NOISE_VGS_V, vgs), _index(NOISE_VDS_V, vds), _index(NOISE_VSB_V, vsb))
-        noise[(slice(None),) + indices] = values
+        noise[indices] = value
         seen[indices] = True
     if not seen.all():
-        raise TableError(f"the noise loop printed {int(seen.sum())} of {seen.size} points")
+        raise TableError(f"{source}: the noise loop of {stem} printed {int(seen.sum())} of {seen.size} points")
     return noise
 
 
@@ -348,57 +412,17 @@ def _index(axis, value):
     return int(found[0])
 
 
-def characterise(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors, folder):
-    kit = kit_by_name(kit_name)
-    circuit, control, outputs = characterisation_deck(kit, transistors, junctions, diodes, capacitors)
-    run = simulate(folder, kit.name, f"device tables of {kit.name} at {corner_name}", header, circuit, control, outputs)
+def _read_junction(kit, run, stem, log):
+    return {"capacitance": np.real(_trace(run.vectors(f"{stem}_junction.raw"), kit.junction_vector("xj"), run))}
 
-    grids = {geometry.key: {name: np.empty((len(VGS_V), len(VDS_V), len(VSB_V))) for name in QUANTITIES}
-             for geometry in transistors}
-    vgs_axes, vds_axes = _axis(VGS_SEGMENTS), _axis(VDS_SEGMENTS)
-    for index_vsb in range(len(VSB_V)):
-        vgs_offset = 0
-        for part_vgs, vgs_axis in enumerate(vgs_axes):
-            vds_offset = 0
-            for part_vds, vds_axis in enumerate(vds_axes):
-                vectors = run.vectors(f"dc_{index_vsb}_{part_vgs}_{part_vds}.raw")
-                for index, geometry in enumerate(transistors):
-                    for name in QUANTITIES:
-                        trace = _parameter(kit, f"t{index}", name)
-                        values = np.real(_trace(vectors, trace, run))
-                        expected = len(vgs_axis) * len(vds_axis)
-                        if len(values) != expected:
-                            raise TableError(f"{run.deck}: {trace} has {len(values)} points where {expected} were swept")
-                        # ngspice steps the first source fastest
-                        block = values.reshape(len(vds_axis), len(vgs_axis)).T
-                        grids[geometry.key][name][vgs_offset:vgs_offset + len(vgs_axis),
-                                                  vds_offset:vds_offset + len(vds_axis), index_vsb] = block
-                vds_offset += len(vds_axis)
-            vgs_offset += len(vgs_axis)
 
-    noise = _read_noise(run.log.read_text(errors="replace"), len(transistors))
-    data = {"transistors": list(transistors), "grids": grids,
-            "noise": {geometry.key: noise[index] for index, geometry in enumerate(transistors)},
-            "junctions": list(junctions), "junction_c": {}, "diodes": list(diodes), "diode_c": {},
-            "capacitors": list(capacitors), "capacitor_c": {}}
-    if junctions:
-        vectors = run.vectors("junctions.raw")
-        for index, junction in enumerate(junctions):
-            data["junction_c"][junction.key] = np.real(_trace(vectors, _junction_parameter(kit, index), run))
-    if diodes or capacitors:
-        diode_c = np.empty((len(diodes), len(DIODE_V)))
-        plate_c = np.empty((len(capacitors), len(DIODE_V)))
-        for index_v in range(len(DIODE_V)):
-            vectors = run.vectors(f"plates_{index_v}.raw")
-            for index in range(len(diodes)):
-                diode_c[index, index_v] = _capacitance(_trace(vectors, f"vdiode{index}#branch", run))
-            for index in range(len(capacitors)):
-                plate_c[index, index_v] = _capacitance(_trace(vectors, f"vplate{index}#branch", run))
-        for index, diode in enumerate(diodes):
-            data["diode_c"][diode.key] = diode_c[index]
-        for index, plate in enumerate(capacitors):
-            data["capacitor_c"][plate.key] = float(np.median(plate_c[index]))
-    return data
+def _read_diode(kit, run, stem, log):
+    return {"capacitance": np.array([_capacitance(_trace(run.vectors(f"{stem}_ac_{index}.raw"), "vplate#branch", run))
+                                     for index in range(len(DIODE_V))])}
+
+
+def _read_capacitor(kit, run, stem, log):
+    return {"capacitance": np.array(_capacitance(_trace(run.vectors(f"{stem}_ac.raw"), "vplate#branch", run)))}
 
 
 def _trace(vectors, trace, run):
@@ -418,91 +442,99 @@ def _capacitance(current):
 
 
 # CACHE
-def _cache_key(kit_name, header, transistors, junctions, diodes, capacitors):
-    text = json.dumps({"version": TABLE_VERSION, "kit": kit_name, "header": header,
-                       "transistors": [geometry.key for geometry in transistors],
-                       "junctions": [junction.key for junction in junctions],
-                       "diodes": [diode.key for diode in diodes], "capacitors": [plate.key for plate in capacitors],
-                       "grid": [VGS_V.tolist(), VDS_V.tolist(), VSB_V.tolist(), NOISE_VGS_V.tolist(),
-                                NOISE_VDS_V.tolist(), NOISE_VSB_V.tolist()]}, sort_keys=True)
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
+CACHE_VARIABLE = "ARUPIX_DEVICE_CACHE"
+DEFAULT_CACHE = "build/devices"
+SHAPES = {"transistor": {name: (len(VGS_V), len(VDS_V), len(VSB_V)) for name in QUANTITIES}
+          | {"noise": (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V))},
+          "junction": {"capacitance": JUNCTION_V.shape}, "diode": {"capacitance": DIODE_V.shape},
+          "capacitor": {"capacitance": ()}}
 
 
-def _save(path, data, meta):
-    arrays = {"meta": np.array(json.dumps(meta))}
-    for key, grid in data["grids"].items():
-        for name, values in grid.items():
-            arrays[f"grid/{key}/{name}"] = values
-    for key, values in data["noise"].items():
-        arrays[f"noise/{key}"] = values
-    for group in ("junction_c", "diode_c", "capacitor_c"):
-        for key, values in data[group].items():
-            arrays[f"{group}/{key}"] = np.asarray(values)
-    path.parent.mkdir(parents=True, exist_ok=True)
+def cache_folder(cache=None):
+    """The cache folder given, else the absolute folder of ARUPIX_DEVICE_CACHE, else build/devices."""
+    if cache is not None:
+        return Path(cache)
+    value = os.environ.get(CACHE_VARIABLE)
+    if value is None:
+        return Path(DEFAULT_CACHE)
+    if not os.path.isabs(value):
+        raise TableError(f"{CACHE_VARIABLE}: '{value}' is not an absolute folder")
+    return Path(value)
+
+
+def _save_entry(path, entry, arrays, kit_name, corner_name):
+    meta = {"version": TABLE_VERSION, "kit": kit_name, "corner": corner_name, "kind": entry.kind,
+            "device": entry.device.key, "key": entry.key}
     partial = path.with_name(path.name + ".partial.npz")
-    np.savez_compressed(partial, **arrays)
+    np.savez(partial, meta=np.array(json.dumps(meta)), **arrays)
     partial.replace(path)
 
 
-def load_tables(path):
-    """Device tables from a cache file; a missing or garbled file raises."""
+def read_entry(path, entry):
+    """The arrays of one device's cache entry; a missing or garbled file, or one of another entry, raises."""
     path = Path(path)
     if not path.exists():
-        raise TableError(f"{path}: no device table file")
+        raise TableError(f"{path}: no device table entry")
     try:
         with np.load(path, allow_pickle=False) as archive:
             meta = json.loads(str(archive["meta"]))
-            transistors = [Geometry(*item) for item in meta["transistors"]]
-            junctions = [Junction(*item) for item in meta["junctions"]]
-            diodes = [Plate(*item) for item in meta["diodes"]]
-            capacitors = [Plate(*item) for item in meta["capacitors"]]
-            data = {"transistors": transistors, "junctions": junctions, "diodes": diodes, "capacitors": capacitors,
-                    "grids": {geometry.key: {name: archive[f"grid/{geometry.key}/{name}"] for name in QUANTITIES}
-                              for geometry in transistors},
-                    "noise": {geometry.key: archive[f"noise/{geometry.key}"] for geometry in transistors},
-                    "junction_c": {junction.key: archive[f"junction_c/{junction.key}"] for junction in junctions},
-                    "diode_c": {diode.key: archive[f"diode_c/{diode.key}"] for diode in diodes},
-                    "capacitor_c": {plate.key: archive[f"capacitor_c/{plate.key}"] for plate in capacitors}}
-            return Tables(meta["kit"], meta["corner"], float(meta["temp_c"]), data, str(path))
-    except TableError as error:
-        raise TableError(f"{path}: {error}") from error
+            arrays = {name: np.asarray(archive[name], dtype=float) for name in SHAPES[entry.kind]}
     except (OSError, EOFError, ValueError, KeyError, TypeError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: garbled device table file ({type(error).__name__}: {error}); delete it to "
+        raise TableError(f"{path}: garbled device table entry ({type(error).__name__}: {error}); delete it to "
                          "characterise again") from error
+    if not isinstance(meta, dict) or (meta.get("kind"), meta.get("key")) != (entry.kind, entry.key):
+        raise TableError(f"{path}: holds another entry than {entry.kind} {entry.device.key} with key {entry.key}")
+    for name, shape in SHAPES[entry.kind].items():
+        if arrays[name].shape != shape:
+            raise TableError(f"{path}: {name} has shape {arrays[name].shape} where {shape} was characterised")
+    if entry.kind != "transistor" and not np.all(np.isfinite(arrays["capacitance"])):
+        raise TableError(f"{path}: the capacitance is not finite")
+    return arrays
 
 
 def device_tables(kit_name, corner_name, temp_c, header, transistors, junctions=(), diodes=(), capacitors=(),
-                  cache="build/devices"):
-    """Tables for these devices at one corner, characterised once and then read from the cache."""
-    transistors = sorted(set(transistors))
-    junctions = sorted(set(junctions))
-    diodes = sorted(set(diodes))
-    capacitors = sorted(set(capacitors))
-    key = _cache_key(kit_name, header, transistors, junctions, diodes, capacitors)
-    folder = Path(cache) / kit_name / corner_name
-    path = folder / f"{key}.npz"
-    if path.exists():
-        return load_tables(path)
+                  cache=None):
+    """Tables for these devices at one corner. Each device has its own cache entry, and those missing are
+    characterised together in one run."""
+    kit = kit_by_name(kit_name)
+    entries = [Entry(kind, device, entry_key(kit, header, kind, device))
+               for kind, devices in (("transistor", transistors), ("junction", junctions), ("diode", diodes),
+                                     ("capacitor", capacitors))
+               for device in sorted(set(devices))]
+    folder = cache_folder(cache) / kit_name / corner_name
+    if any(not (folder / entry.file_name).exists() for entry in entries):
+        # Benches of one corner start together and may need the same entries, so the first characterises them
+        # under a lock and the others wait for its files.
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "characterise.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            missing = [entry for entry in entries if not (folder / entry.file_name).exists()]
+            if missing:
+                _characterise_and_save(kit_name, corner_name, header, missing, folder)
+    arrays = {entry: read_entry(folder / entry.file_name, entry) for entry in entries}
+    return _tables(kit_name, corner_name, temp_c, arrays, folder)
 
-    # Benches of one corner start together and may need the same tables, so the first characterises them
-    # under a lock and the others wait for its file.
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            return load_tables(path)
-        return _characterise_and_save(kit_name, corner_name, temp_c, header, transistors, junctions, diodes,
-                                      capacitors, folder, key, path)
+
+def _characterise_and_save(kit_name, corner_name, header, entries, folder):
+    run_key = hashlib.sha256(" ".join(entry.key for entry in entries).encode()).hexdigest()[:16]
+    run_folder = folder / f"run_{run_key}"
+    for entry, arrays in characterise(kit_name, corner_name, header, entries, run_folder).items():
+        _save_entry(folder / entry.file_name, entry, arrays, kit_name, corner_name)
+    # The raw files are in the entries now, and the run keeps its deck, circuits and log.
+    for path in run_folder.glob("*.raw"):
+        path.unlink()
 
 
-def _characterise_and_save(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors, folder,
-                           key, path):
-    data = characterise(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors,
-                        folder / f"run_{key}")
-    meta = {"kit": kit_name, "corner": corner_name, "temp_c": temp_c,
-            "transistors": [[geometry.w_um, geometry.l_um] for geometry in transistors],
-            "junctions": [[junction.w_um, junction.l_um, junction.area_um2, junction.perimeter_um] for junction in junctions],
-            "diodes": [[diode.first, diode.second] for diode in diodes],
-            "capacitors": [[plate.first, plate.second] for plate in capacitors]}
-    _save(path, data, meta)
-    return load_tables(path)
+def _tables(kit_name, corner_name, temp_c, arrays, folder):
+    data = {"transistors": [], "grids": {}, "noise": {}, "junctions": [], "junction_c": {}, "diodes": [],
+            "diode_c": {}, "capacitors": [], "capacitor_c": {}}
+    for entry, values in arrays.items():
+        key = entry.device.key
+        if entry.kind == "transistor":
+            data["transistors"].append(entry.device)
+            data["grids"][key] = {name: values[name] for name in QUANTITIES}
+            data["noise"][key] = values["noise"]
+        else:
+            data[f"{entry.kind}s"].append(entry.device)
+            data[f"{entry.kind}_c"][key] = values["capacitance"]
+    return Tables(kit_name, corner_name, temp_c, data, str(folder))

@@ -1,17 +1,19 @@
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from arupix import ROOT, equations
-from arupix.devices import Geometry, Junction, Plate, TableError, device_tables, load_tables
+from arupix.devices import (CACHE_VARIABLE, SHAPES, Entry, Geometry, Junction, Plate, TableError, cache_folder,
+                            device_tables, entry_key, read_entry)
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
 from arupix.runner import kit_header, load_corners
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 SWITCH = Geometry(1.0, 0.5)
 
 
@@ -93,38 +95,130 @@ def test_queries_off_the_grid_or_untabled_fail(typical):
     assert np.isnan(table.bias(-1.5, 1.0, 0.0)["noise"])
 
 
-def test_missing_and_garbled_table_files_fail(typical, tmp_path):
-    with pytest.raises(TableError, match="no device table file"):
-        load_tables(tmp_path / "missing.npz")
+def test_missing_and_garbled_entries_fail(typical, tmp_path):
+    entry = _entry(HEADER_A, SWITCH)
+    with pytest.raises(TableError, match="missing.npz: no device table entry"):
+        read_entry(tmp_path / "missing.npz", entry)
     garbled = tmp_path / "garbled.npz"
     garbled.write_bytes(b"PK\x03\x04 not a table")
-    with pytest.raises(TableError, match="garbled"):
-        load_tables(garbled)
+    with pytest.raises(TableError, match="garbled.npz: garbled"):
+        read_entry(garbled, entry)
 
 
-def test_a_table_without_a_quantity_fails(typical, tmp_path):
-    source = typical[2].source
+def _switch_entry(typical):
+    corner, header, tables = typical
+    entry = _entry(header, SWITCH)
+    return entry, Path(tables.source) / entry.file_name
+
+
+def test_an_entry_without_a_quantity_fails(typical, tmp_path):
+    entry, source = _switch_entry(typical)
     truncated = tmp_path / "truncated.npz"
     with np.load(source) as archive:
-        arrays = {key: archive[key] for key in archive.files if not key.endswith("/gm")}
+        arrays = {key: archive[key] for key in archive.files if key != "gm"}
     np.savez(truncated, **arrays)
-    with pytest.raises(TableError, match="garbled"):
-        load_tables(truncated)
+    with pytest.raises(TableError, match="truncated.npz: garbled"):
+        read_entry(truncated, entry)
 
 
 def test_negative_noise_from_the_kit_fails_in_the_equations(typical, tmp_path):
-    source = typical[2].source
-    changed = tmp_path / "negative.npz"
+    entry, source = _switch_entry(typical)
+    folder = tmp_path / "sky130A" / "tt"
+    folder.mkdir(parents=True)
     with np.load(source) as archive:
         arrays = {key: archive[key].copy() for key in archive.files}
-    key = f"noise/{SWITCH.key}"
-    arrays[key][:] = -1e-24
-    np.savez(changed, **arrays)
-    values = load_tables(changed).transistor(1.0, 0.5).bias(1.8, 0.0, 0.0)
+    arrays["noise"][:] = -1e-24
+    np.savez(folder / entry.file_name, **arrays)
+    corner, header, _ = typical
+    tables = device_tables("sky130A", corner.name, corner.temp_c, header, [SWITCH], cache=tmp_path)
+    values = tables.transistor(1.0, 0.5).bias(1.8, 0.0, 0.0)
     assert np.isnan(values["noise"])
     with pytest.raises(EquationError, match="s_switch_a2_per_hz"):
         equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=values["gds"], c_cell_f=75e-15,
                                      s_switch_a2_per_hz=values["noise"])
+
+
+# CACHE ENTRIES
+HEADER_A = "* sky130A at tt\n"
+HEADER_B = "* sky130A at tt with another model line\n"
+SECOND = Geometry(2.0, 0.5)
+
+
+def _entry(header, device, kind="transistor"):
+    return Entry(kind, device, entry_key(kit_by_name("sky130A"), header, kind, device))
+
+
+def _fake_arrays(entry):
+    return {name: np.full(shape, 1e-6) for name, shape in SHAPES[entry.kind].items()}
+
+
+@pytest.fixture
+def asked(monkeypatch):
+    """The entries that each characterisation run was asked for, with made-up values in place of ngspice's."""
+    from arupix import devices
+    runs = []
+
+    def characterise(kit_name, corner_name, header, entries, folder):
+        runs.append([entry.device for entry in entries])
+        return {entry: _fake_arrays(entry) for entry in entries}
+
+    monkeypatch.setattr(devices, "characterise", characterise)
+    return runs
+
+
+def test_a_second_call_characterises_only_the_new_geometry(asked, tmp_path):
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], cache=tmp_path)
+    tables = device_tables("sky130A", "tt", 27.0, HEADER_A, [SECOND, SWITCH], cache=tmp_path)
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH, SECOND], cache=tmp_path)
+    assert asked == [[SWITCH], [SECOND]]
+    assert set(tables.transistors) == {SWITCH, SECOND}
+
+
+def test_an_entry_of_another_header_is_not_reused(asked, tmp_path):
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], cache=tmp_path)
+    device_tables("sky130A", "tt", 27.0, HEADER_B, [SWITCH], cache=tmp_path)
+    assert asked == [[SWITCH], [SWITCH]]
+    first, second = (_entry(header, SWITCH) for header in (HEADER_A, HEADER_B))
+    assert first.key != second.key
+    # A file of the other header under this header's name is refused.
+    folder = tmp_path / "sky130A" / "tt"
+    (folder / first.file_name).replace(folder / second.file_name)
+    with pytest.raises(TableError, match=re.escape(second.file_name) + ": holds another entry"):
+        device_tables("sky130A", "tt", 27.0, HEADER_B, [SWITCH], cache=tmp_path)
+
+
+def test_a_garbled_entry_fails_with_its_file(asked, tmp_path):
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], junctions=[Junction(1.0, 0.5, 0.355, 2.71)],
+                  cache=tmp_path)
+    junction = _entry(HEADER_A, Junction(1.0, 0.5, 0.355, 2.71), "junction")
+    path = tmp_path / "sky130A" / "tt" / junction.file_name
+    path.write_bytes(path.read_bytes()[:100])
+    with pytest.raises(TableError, match=re.escape(str(path)) + ": garbled"):
+        device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], junctions=[Junction(1.0, 0.5, 0.355, 2.71)],
+                      cache=tmp_path)
+
+
+def test_an_entry_that_the_run_did_not_write_fails(monkeypatch, tmp_path):
+    from arupix import devices
+    monkeypatch.setattr(devices, "characterise", lambda *arguments: {})
+    with pytest.raises(TableError, match="no device table entry"):
+        device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], cache=tmp_path)
+
+
+def test_the_environment_names_the_cache(asked, tmp_path, monkeypatch):
+    monkeypatch.setenv(CACHE_VARIABLE, str(tmp_path / "shared"))
+    assert cache_folder() == tmp_path / "shared"
+    assert cache_folder(tmp_path / "given") == tmp_path / "given"
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH])
+    assert (tmp_path / "shared" / "sky130A" / "tt" / _entry(HEADER_A, SWITCH).file_name).exists()
+    monkeypatch.setenv(CACHE_VARIABLE, "build/devices")
+    with pytest.raises(TableError, match=f"{CACHE_VARIABLE}: 'build/devices' is not an absolute folder"):
+        cache_folder()
+    monkeypatch.setenv(CACHE_VARIABLE, "")
+    with pytest.raises(TableError, match=CACHE_VARIABLE):
+        cache_folder()
+    monkeypatch.delenv(CACHE_VARIABLE)
+    assert cache_folder() == Path("build/devices")
 
 
 def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):
@@ -135,15 +229,15 @@ def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):
 
     calls = []
 
-    def characterise_once(kit_name, corner_name, temp_c, header, transistors, junctions, diodes, capacitors, folder,
-                          key, path):
-        calls.append(key)
+    def characterise_once(kit_name, corner_name, header, entries, folder):
+        calls.append(entries)
         time.sleep(0.5)
-        path.write_bytes(b"tables")
-        return "tables"
+        for entry in entries:
+            (folder / entry.file_name).write_bytes(b"tables")
 
     monkeypatch.setattr(devices, "_characterise_and_save", characterise_once)
-    monkeypatch.setattr(devices, "load_tables", lambda path: "tables")
+    monkeypatch.setattr(devices, "read_entry", lambda path, entry: "arrays")
+    monkeypatch.setattr(devices, "_tables", lambda *arguments: "tables")
     results = []
 
     def ask():

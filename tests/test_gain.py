@@ -8,6 +8,7 @@ from arupix.benches.stimulus import Line
 from arupix.benches.burst import CHARGE_PULSE_NS, BurstError, Schedule
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
+from arupix.devices import cache_folder
 from arupix.benches.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges, sweep_schedule,
                          sweep_step, zero_signal_slope)
 from arupix.netlist import write_cells
@@ -19,7 +20,7 @@ from arupix.spec import load_spec
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 GAIN_V_PER_E = 15e-6
 
 
@@ -212,5 +213,5 @@ def test_sink_saturation_against_the_device_tables(tmp_path):
     corner = load_corners(LIMITS)["ss_cold"]
     header = kit_header(design.kit, corner)
     simulated = sink_saturation_v(design, header, tmp_path)
-    tables = grid_tables(spec, corner, header, ROOT / "build" / "devices")
+    tables = grid_tables(spec, corner, header, CACHE)
     assert simulated == pytest.approx(read_transfer(tables, design, corner.vdd_v).sink_saturation_v, rel=0.05)

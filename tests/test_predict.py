@@ -7,7 +7,7 @@ import yaml
 
 from arupix import ROOT, equations
 from arupix.design import load_design, parse_design
-from arupix.devices import Geometry, device_tables
+from arupix.devices import Geometry, cache_folder, device_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.benches.noise import SAMPLER_L_UM, SAMPLER_W_UM
 from arupix.benches.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density, error_pct,
@@ -21,7 +21,7 @@ DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 CASES = ROOT / "tests" / "cases"
 # The R3 widths below are set against this case's load, so the test does not follow the committed design.
 R3_DESIGN = CASES / "design_before_solver.sized.yaml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 
 
 # COMPARISON

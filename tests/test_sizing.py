@@ -7,6 +7,7 @@ import yaml
 from arupix import ROOT
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
+from arupix.devices import cache_folder
 from arupix.equations import EquationError
 from arupix.errors import FieldError
 from arupix.loads import measure_loads, read_loads, render_loads
@@ -21,7 +22,7 @@ SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
 LOADS = ROOT / "designs" / "faps_sky130.loads.yaml"
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 CASES = ROOT / "tests" / "cases"
 TARGET = 15.5
 BOUNDS = sizing_limits(LIMITS)

@@ -9,7 +9,7 @@ import yaml
 from .. import equations, project_path
 from ..constants import ELEMENTARY_CHARGE_C
 from ..design import parse_design
-from ..devices import VSB_V, Geometry, Junction, Plate, TableError, device_tables
+from ..devices import VSB_V, Geometry, Junction, Plate, TableError, cache_folder, device_tables
 from ..equations import EquationError
 from ..errors import ArupixError, FieldError
 from ..benches.gain import linear_range
@@ -1088,12 +1088,13 @@ class Solution:
     chosen: tuple
 
 
-def solve(spec_path, limits_path, loads_path, cache="build/devices", folder="build/sizing", processes=3,
+def solve(spec_path, limits_path, loads_path, cache=None, folder="build/sizing", processes=3,
           command=None):
     spec = load_spec(spec_path)
     names = list(solver_corners(limits_path))
     limits = sizing_limits(limits_path)
-    jobs = [Job(str(spec_path), str(limits_path), str(loads_path), name, str(cache), str(Path(folder) / name))
+    jobs = [Job(str(spec_path), str(limits_path), str(loads_path), name, str(cache_folder(cache)),
+                str(Path(folder) / name))
             for name in names]
     target = spec.column_gain_target_uv_per_e
 
