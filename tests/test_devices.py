@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from arupix import ROOT, equations
-from arupix.devices import (CACHE_VARIABLE, SHAPES, Entry, Geometry, Junction, Plate, TableError, cache_folder,
-                            device_tables, entry_key, read_entry)
+from arupix.devices import (CACHE_VARIABLE, DIODE_V, JUNCTION_V, NOISE_VDS_V, NOISE_VGS_V, NOISE_VSB_V, SHAPES, VDS_V,
+                            VGS_V, VSB_V, Entry, Geometry, Junction, Plate, TableError, cache_folder, device_tables,
+                            entry_key, read_entry)
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
 from arupix.runner import kit_header, load_corners
@@ -95,7 +96,26 @@ def test_queries_off_the_grid_or_untabled_fail(typical):
     assert np.isnan(table.bias(-1.5, 1.0, 0.0)["noise"])
 
 
-def test_missing_and_garbled_entries_fail(typical, tmp_path):
+def test_reads_just_past_each_edge_of_the_grid_fail(typical):
+    _, _, tables = typical
+    table = tables.transistor(1.0, 0.5)
+    table("gm", VGS_V[0], 0.0, VSB_V[0])
+    table("gm", VGS_V[-1], VDS_V[-1], VSB_V[-1])
+    table("noise", NOISE_VGS_V[-1], NOISE_VDS_V[-1], NOISE_VSB_V[-1])
+    past = 1e-3
+    for name, axes, (vgs, vds, vsb) in [("gm", (VGS_V, VDS_V, VSB_V), (1.0, 1.0, 1.0)),
+                                        ("noise", (NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V), (1.0, 1.0, 1.0))]:
+        for point in [(axes[0][0] - past, vds, vsb), (axes[0][-1] + past, vds, vsb), (vgs, axes[1][-1] + past, vsb),
+                      (vgs, vds, axes[2][0] - past), (vgs, vds, axes[2][-1] + past)]:
+            with pytest.raises(TableError, match="off the characterised grid"):
+                table(name, *point)
+    with pytest.raises(TableError, match="off the characterised range"):
+        tables.junction(1.0, 0.5, 0.355, 2.71, JUNCTION_V[-1] + past)
+    with pytest.raises(TableError, match="off the characterised range"):
+        tables.diode(4.0, 8.0, DIODE_V[0] - past)
+
+
+def test_missing_and_garbled_entries_fail(tmp_path):
     entry = _entry(HEADER_A, SWITCH)
     with pytest.raises(TableError, match="missing.npz: no device table entry"):
         read_entry(tmp_path / "missing.npz", entry)
