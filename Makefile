@@ -2,6 +2,7 @@ VENV := build/venv
 SPEC := specs/faps_sky130.yaml
 CONFIG := signoff/faps_sky130.toml
 RUN := build/signoff/faps_sky130
+DEVICES := $(CURDIR)/build/devices
 
 .PHONY: build test signoff crossings clean
 
@@ -14,6 +15,10 @@ $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --no-cache-dir -e '.[test]'
 	touch $@
+
+# The device tables are named by an absolute folder, so that signoff's copies of the project, which have no tables
+# of their own, read those that pytest and the spec run have characterised.
+test signoff: export ARUPIX_DEVICE_CACHE := $(DEVICES)
 
 # signoff's output is held back until the cost table is printed, so that its verdict stays the last line.
 # The target fails with signoff, or where the table cannot be made.

@@ -239,8 +239,8 @@ def _within(axis, values, volts, key):
 
 # CHARACTERISATION
 # Each device is characterised in a circuit of its own. ngspice iterates a circuit until every device in it has
-# converged, so a device's values move by about 1e-12 of themselves with the devices that share its circuit, and an
-# entry would depend on the run that characterised it.
+# converged, so a device's currents move by up to 1e-12 of themselves, and its capacitances by more, with the devices
+# that share its circuit, and an entry would depend on the run that characterised it.
 STEM = "entry"
 
 

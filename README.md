@@ -13,7 +13,7 @@ make test
 
 `make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the default spec on sky130A. The schematics and layouts of faps_pixel and vrst_bias, and the transient stimulus, are written to build/sky130/.
 
-`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. signoff's output is held back until `arupix cost build/signoff/faps_sky130` has printed the core-minutes that each bench took, and then printed in full, so that the last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or signoff fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run.
+`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. signoff's output is held back until `arupix cost build/signoff/faps_sky130` has printed the core-minutes that each bench took, and then printed in full, so that the last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or signoff fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run. It sets ARUPIX_DEVICE_CACHE to the project's build/devices, so that signoff's copies of the project, in which it plants the faults, read the device tables that pytest and the spec run have characterised.
 
 `make signoff` runs only the sign-off after a build, and `make clean` removes build/.
 
@@ -28,9 +28,9 @@ signoff checks both cells in DRC, LVS and extraction, and runs six benches on th
 | droop | `arupix droop` | the change of a mid-range and a full-scale cell over the 100 us hold, at 27 C and at 85 C |
 | predict | `arupix predict` | the equations' figures against ngspice .op, .ac and .noise |
 
-Besides the locked corners, signoff runs the gain bench at ff_hot with a 3.135 V supply, and the gain and transient benches on ten mismatch samples at tt. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the device tables on its first run at a corner, which took about 80 s a corner on this machine, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+Besides the locked corners, signoff runs the gain bench at ff_hot with a 3.135 V supply, and the gain and transient benches on ten mismatch samples at tt. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the devices of the extracted pixel that have no table yet on its first run at a corner, which took 40 s of ngspice a corner on this machine after pytest, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
-`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It solves five corners, the three locked ones and tt and ff_hot at 3.135 V, and from the device table cache it took 30 s with `--processes 5` on this machine. An empty build/devices adds the characterisation of the three locked corners' tables, about 160 s a corner in parallel. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
+`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It solves five corners, the three locked ones and tt and ff_hot at 3.135 V, and from the device table cache it took 30 s with `--processes 5` on this machine. An empty cache adds the characterisation of the three locked corners' tables, 94 to 111 s of ngspice a corner with the three corners in parallel on 2 cores. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
 
 After a sign-off run, `build/venv/bin/arupix crossings specs/faps_sky130.yaml` runs the gain, transient and settling benches on signoff's extracted cells at the crossings of process, supply, temperature and the capacitor corners that the locked corners leave out, and prints a table of the rows that each one meets. It runs outside CI, and `make crossings` runs it on four processes. doc/crossings.md gives its results.
 

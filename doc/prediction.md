@@ -4,7 +4,7 @@ The sizing tool predicts the small-signal figures of the FAPS pixel from device 
 
 ## Device tables
 
-arupix/devices.py characterises each kit and corner once with the runner, in one ngspice process that loads the models once. The tables cover every W and L that the sized design uses, the column sink and the column sampler of the noise bench.
+arupix/devices.py characterises each device once per kit and corner with the runner. The tables cover every W and L that the sized design uses, the column sink and the column sampler of the noise bench.
 
 | table | axes | source |
 |---|---|---|
@@ -16,9 +16,28 @@ arupix/devices.py characterises each kit and corner once with the runner, in one
 
 The grid steps are 25 mV in VGS above -0.2 V and in VDS below 0.5 V, where the switches sit, and 100 mV elsewhere. Currents and transconductances are interpolated as the logarithm of their ratio to VDS, which stays smooth from subthreshold to saturation and through VDS = 0. Between grid points the tables agree with a direct operating point within 1% (tests/test_devices.py).
 
-The tables are cached under build/devices, keyed by the model header and the geometries. A missing or garbled cache file fails with its name. A negative noise density from the kit is kept as NaN, so any prediction that uses it fails.
+A negative noise density from the kit is kept as NaN, so any prediction that uses it fails.
 
 On sky130 the fully-on nfet_g5v0d10v5 memory switch reads well under 4kT gds. At its write bias at tt (VGS 1.79 V, VSB 1.51 V) the tables give 0.67 of 4kT gds, against the 0.8 that "Arupix architecture" quotes. The switch noise term uses the table's value.
+
+### Cache
+
+Each transistor geometry, junction, diode and MIM plate has its own entry in the cache, a file under build/devices/KIT/CORNER. The key of an entry is formed from the kit, the model header and the whole text of the device's circuit and analyses, which holds the bias grid. An entry is therefore reused only with the same models and grid, and a change to the design or the equations leaves it valid. A call reads the entries that it finds and characterises the others in one ngspice run, each device in a circuit of its own. ngspice iterates a circuit until every device in it has converged, so a device that shares its circuit moves by up to 1e-12 of its currents and conductances, and by more in its capacitances, with the devices around it. Its entry would then depend on the run that made it. Benches of one corner that start together wait on a lock in the corner's folder, so the first characterises and the others read its entries. A missing or garbled entry, or one that holds another device, fails with its file name.
+
+ARUPIX_DEVICE_CACHE, an absolute folder, takes the place of build/devices for every caller that is not given a cache. `make test` and `make signoff` set it to the project's build/devices. signoff plants each fault in a copy of the project, which leaves out built files over 1 MB once the project passes 3 GB, and the benches in the copy run with signoff's environment. The copies therefore read the entries that pytest and the spec run have characterised.
+
+A transistor's entry takes 29.7 MB, and the 36 entries of the solver's devices at one corner take 326 MB.
+
+### Bias region
+
+We logged every bias point at which the tables were read in a whole pytest run, which runs the solver at its five corners, and in a sign-off run, whose predict and noise benches read the tables of the extracted pixel at the three corners. A fault run of signoff logged the predict bench of the copy with the equations without gmb as well. The points span these ranges.
+
+| grid | VGS, V | VDS, V | VSB, V |
+|---|---|---|---|
+| id, gm, gmb, gds and the capacitances | -1.79 to 3.47 | 0 to 3.47 | 0 to 2.8 |
+| noise density | -0.40 to 3.27 | 0 to 3.27 | 0 to 2.29 |
+
+VSB reaches the top of its axis because predict brackets its searches of the operating point with it. With two grid steps to spare on each side, only the two lowest and the three highest of the 189 VGS points lie outside these ranges, and no VDS, VSB or noise point does, so the grid is kept whole. Dropping the lowest VGS points would also move the start of the first VGS sweep. In a trial on the 1 / 0.5 um switch at tt this moved id, gm and gds at the remaining points of that sweep by up to 2e-14 of themselves, gmb and the capacitances by up to 4e-10, and cds by more where it passes through zero, so the tables would change. Dropping the three highest alone left every other value as it was in the same trial, but saves less than 2% of the sweep. The DC sweeps take 7.4 s of the 7.8 s that ngspice spends on one transistor, and the noise loop the rest.
 
 ## Equations
 

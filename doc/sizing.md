@@ -20,7 +20,7 @@ For each candidate the solver renders the schematic from a sized design and adds
 | reference current of vrst_bias | 8.0 to 71.3 uA in 13 steps of a factor 1.2 |
 | CM | the 8.88 x 4.16 um slot of the floorplan |
 
-MRST, MW2, MIR, MRD and CINJ keep their sizes. In vrst_bias, MR repeats MIN's units and the PMOS mirror has two 2/2 units on each side. All geometries of a corner, and the column sampler of the noise bench, are characterised in one device_tables run, which takes about 160 s a corner on this machine, with the three corners in parallel.
+MRST, MW2, MIR, MRD and CINJ keep their sizes. In vrst_bias, MR repeats MIN's units and the PMOS mirror has two 2/2 units on each side. The geometries of a corner and the column sampler of the noise bench that have no table yet are characterised in one device_tables run, which took 94 to 111 s of ngspice a corner from an empty cache on 2 cores, with the three corners in parallel.
 
 ## Procedure
 
