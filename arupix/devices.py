@@ -313,7 +313,7 @@ def _diode_deck(kit, diode, stem):
 
 
 def _capacitor_deck(kit, plate, stem):
-    # The MIM plate is linear, so one bias serves.
+    # The tables hold one capacitance a plate, taken with 0 V across it.
     circuit = ["vplate k 0 0 ac 1", f"xplate k 0 {kit.mim} w={plate.first:g} l={plate.second:g}"]
     name = f"{stem}_ac.raw"
     control = ["save all", f"ac lin 1 {CAPACITANCE_FREQUENCY_HZ:g} {CAPACITANCE_FREQUENCY_HZ:g}",

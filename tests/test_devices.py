@@ -241,6 +241,25 @@ def test_the_environment_names_the_cache(asked, tmp_path, monkeypatch):
     assert cache_folder() == Path("build/devices")
 
 
+def _noise_log(stem, skip=0):
+    lines = [f"noise_point {stem} {-vsb:g} {vds:g} {vgs:g} 1e-24" for vsb in NOISE_VSB_V for vds in NOISE_VDS_V
+             for vgs in NOISE_VGS_V]
+    return "\n".join(lines[skip:])
+
+
+def test_the_noise_loop_is_read_per_device(tmp_path):
+    from arupix.devices import _read_noise
+    log = tmp_path / "run.log"
+    noise = _read_noise(_noise_log("e1") + "\n" + _noise_log("e0").replace(" 1e-24", " 2e-24"), "e0", log)
+    assert noise.shape == SHAPES["transistor"]["noise"] and np.all(noise == 2e-24)
+    with pytest.raises(TableError, match="run.log: the noise loop of e0 printed 2015 of 2016 points"):
+        _read_noise(_noise_log("e0", skip=1), "e0", log)
+    with pytest.raises(TableError, match="run.log: unparsed noise line"):
+        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2", "e0", log)
+    with pytest.raises(TableError, match="run.log: unparsed noise line"):
+        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2 nan-ish", "e0", log)
+
+
 def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):
     import threading
     import time
