@@ -1,12 +1,12 @@
 VENV := build/venv
+KITS := sky130 sg13g2
 SPEC := specs/faps_sky130.yaml
-CONFIG := signoff/faps_sky130.toml
-RUN := build/signoff/faps_sky130
+DEVICES := $(CURDIR)/build/devices
 
 .PHONY: build test signoff crossings clean
 
 build: $(VENV)/installed
-	$(VENV)/bin/arupix build $(SPEC)
+	for kit in $(KITS); do $(VENV)/bin/arupix build specs/faps_$$kit.yaml || exit 1; done
 
 # The cache is off because CI may run with an empty HOME, where pip would write its cache into the
 # project folder.
@@ -15,17 +15,23 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q --no-cache-dir -e '.[test]'
 	touch $@
 
-# signoff's output is held back until the cost table is printed, so that its verdict stays the last line.
-# The target fails with signoff, or where the table cannot be made.
+# The device tables are named by an absolute folder, so that signoff's copies of the project read those that
+# pytest and the spec run have characterised. A copy leaves large built files out once the project passes 3 GB.
+test signoff: export ARUPIX_DEVICE_CACHE := $(DEVICES)
+
+# Each kit's signoff output is held back until the cost table of both runs is printed, so that the verdicts
+# come last. The target fails when pytest or either sign-off fails, or where the table cannot be made.
 test: build
 	$(VENV)/bin/python -m pytest -q
 	cat signoff/pending
-	signoff run $(CONFIG) > build/signoff.out 2>&1; status=$$?; \
-	$(VENV)/bin/arupix cost $(RUN) || status=1; \
-	cat build/signoff.out; exit $$status
+	status=0; \
+	for kit in $(KITS); do signoff run signoff/faps_$$kit.toml > build/signoff_$$kit.out 2>&1 || status=1; done; \
+	$(VENV)/bin/arupix cost $(foreach kit,$(KITS),build/signoff/faps_$(kit)) || status=1; \
+	for kit in $(KITS); do cat build/signoff_$$kit.out; done; \
+	exit $$status
 
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for kit in $(KITS); do signoff run signoff/faps_$$kit.toml || status=1; done; exit $$status
 
 # The crossing study runs outside CI, on the cells of the last sign-off run.
 crossings: build

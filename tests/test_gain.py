@@ -12,6 +12,7 @@ from arupix.benches.predict import (SIMULATION_OUTPUTS, match_roles, noise_vecto
 from arupix.benches.stimulus import Line
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
+from arupix.devices import cache_folder
 from arupix.netlist import write_cells
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
@@ -19,7 +20,7 @@ from arupix.spec import load_spec
 DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 SPEC = ROOT / "specs" / "faps_sky130.yaml"
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 GAIN_V_PER_E = 15e-6
 
 
@@ -213,5 +214,5 @@ def test_sink_saturation_against_the_device_tables(tmp_path):
     corner = load_corners(LIMITS)["ss_cold"]
     header = kit_header(design.kit, corner)
     simulated = sink_saturation_v(design, header, tmp_path)
-    tables = grid_tables(spec, corner, header, ROOT / "build" / "devices")
+    tables = grid_tables(spec, corner, header, CACHE)
     assert simulated == pytest.approx(read_transfer(tables, design, corner.vdd_v).sink_saturation_v, rel=0.05)

@@ -11,7 +11,7 @@ from arupix.benches.predict import (TRIODE_ROLES, PredictError, at_reset_level, 
                                     error_pct, integrate_density, minus_3db_frequency, read_extracted, run_bench,
                                     whole_noise, worst_error, write_amplifier)
 from arupix.design import load_design, parse_design
-from arupix.devices import Geometry, device_tables
+from arupix.devices import Geometry, cache_folder, device_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.runner import kit_header, load_corners, simulate
 from arupix.spec import load_spec
@@ -22,7 +22,7 @@ DESIGN = ROOT / "designs" / "faps_sky130.sized.yaml"
 CASES = ROOT / "tests" / "cases"
 # The R3 widths below are set against this case's load, so the test does not follow the committed design.
 R3_DESIGN = CASES / "design_before_solver.sized.yaml"
-CACHE = ROOT / "build" / "devices"
+CACHE = cache_folder()
 
 
 # COMPARISON

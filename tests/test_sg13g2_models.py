@@ -247,9 +247,9 @@ def test_noise_decks_write_named_vectors():
 
 
 def test_the_characterisation_noise_loop_adds_both_parts():
-    _, control, _ = devices.characterisation_deck(KIT, [SWITCH], [], [], [])
-    assert ("let density0 = onoise_n.xn0.nsg13_hv_nmos_idid^2 + onoise_n.xn0.nsg13_hv_nmos_igig^2"
-            in control.replace("      ", ""))
+    _, control, _ = devices.DECKS["transistor"](KIT, SWITCH, "e0")
+    assert ("let density = onoise_n.xn.nsg13_hv_nmos_idid^2 + onoise_n.xn.nsg13_hv_nmos_igig^2"
+            in [line.strip() for line in control])
 
 
 class SyntheticRun:
@@ -259,11 +259,13 @@ class SyntheticRun:
         self.folder = Path(folder)
         self.deck = self.folder / "run.sp"
         self.log = self.folder / "run.log"
-        self.names = [vector for quantity in QUANTITIES for _, vector in KIT.device_terms("xt0", quantity)]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.log.write_text("")
+        self.names = [vector for quantity in QUANTITIES for _, vector in KIT.device_terms("xt", quantity)]
         self.missing, self.spoiled = missing, spoiled
 
     def vectors(self, name):
-        part_vgs, part_vds = (int(word) for word in name.removesuffix(".raw").split("_")[2:])
+        part_vgs, part_vds = (int(word) for word in name.removesuffix(".raw").split("_")[3:])
         points = (len(devices._axis(devices.VGS_SEGMENTS)[part_vgs])
                   * len(devices._axis(devices.VDS_SEGMENTS)[part_vds]))
         found = {}
@@ -278,7 +280,8 @@ class SyntheticRun:
 def test_characterisation_fails_by_name_on_a_missing_or_nan_vector(tmp_path, monkeypatch, missing, spoiled, named):
     monkeypatch.setattr(devices, "simulate", lambda folder, *arguments: SyntheticRun(folder, missing, spoiled))
     with pytest.raises(TableError, match=named):
-        devices.characterise(KIT.name, "tt", 27.0, "", [SWITCH], [], [], [], tmp_path)
+        entry = devices.Entry("transistor", SWITCH, "key")
+        devices.characterise(KIT.name, "tt", "", [entry], tmp_path)
 
 
 # TABLES AGAINST NGSPICE
