@@ -1,12 +1,12 @@
 Design review findings
 ======================
 
-The FAPS pixel on sky130A resets its sensing diode and writes a burst of ten samples into in-pixel MIM
+The FAPS pixel on sky130A and SG13G2 resets its sensing diode and writes a burst of ten samples into in-pixel MIM
 cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
 the column line. The design is given in "Arupix architecture", and the findings R1 to R16 in "Design
-review of the architecture". This note keeps our own table of findings R1 to R11, R13 and R14, with the
-fix we took and the test or run that holds each one. R12, R15 and R16 wait for the SG13G2 port and the
-two-kit CI. It then adds three cases from a second review of the plan.
+review of the architecture". This note keeps our own table of findings R1 to R14, with the fix we took
+and the test or run that holds each one. R15 waits for the two-kit CI and its core-minute table, and R16
+for the guard-ring check. It then adds three cases from a second review of the plan.
 
 State of the project
 --------------------
@@ -34,14 +34,18 @@ We have built these parts:
 - the VRST replica bias cell vrst_bias, its schematic and laygo2 layout, with their tests in
   ``tests/test_bias.py``
 - the crossing study ``arupix crossings``, with its tests in ``tests/test_crossings.py``
-- the signoff configuration
+- the kit modules ``arupix/kits/``, with their tests in ``tests/test_kits.py`` and
+  ``tests/test_sg13g2_models.py``
+- the SG13G2 pixel and vrst_bias layouts in ``arupix/layout/sg13g2/``, with their tests in
+  ``tests/test_layout_sg13g2.py`` and ``tests/test_bias_sg13g2.py``
+- the signoff configurations of both kits
 
 These parts are not built yet:
 
 - the pattern, calibration and shifter benches
 - the guard-ring check
 - the row driver
-- the SG13G2 pixel
+- the noise, settling and droop benches, the crossing rows and the faults on SG13G2
 
 Where the part that would test a finding is not built, the table names the row of signoff/pending
 that stands for it. We treat such a finding as open until its row leaves the pending list.
@@ -204,6 +208,25 @@ Findings
        ``test_the_hand_figure_follows_the_leakage`` and the 85 C test beside it hold the droop against
        the storage node's leakage from .op. The row ``hold_droop`` holds at every process corner, with
        at most 0.37 e at 27 C in the clean-clone CI run of commit ef3759c.
+   * - R12
+     - On SG13G2 each top plate is reached from TopMetal1 through TopVia1 on a Metal5 island in a hole
+       of the GND plate, and TopMetal1 needs 1.64 um between pads. The sky130 slot would give 50.9 fF at
+       ff_hot, charge sharing would fall to about 0.77, and the ss_cold linear range to about 20,300 e.
+     - high
+     - The plate, island and shield geometry is data of each kit's layout technology, and the solver's
+       plate condition and the sized CM read the kit's slot. On SG13G2 the slot is 9.33 x 4.28 um, 59.9 fF
+       at 1.5 fF/um2, because every MIM keeps its 0.6 um of Metal5 inside its own cell. Cstray was cut
+       rather than the target gain: OW has 3.15 fF of wiring to ground against 5.85 fF on sky130, and the
+       solver predicts a charge sharing of 0.823 at tt and 0.832 at ss_cold, with the same 15.5 uV/e
+       target.
+     - ``test_the_plate_cell_is_clean_under_the_kit_decks`` runs the plate and pad cell under the
+       kit's KLayout decks, ``test_a_wider_plate_or_closer_straps_break_the_pad_space`` shows that a
+       plate 20 nm wider or straps 0.1 um closer fail TM1.b, and ``test_the_plates_fill_the_slot``
+       holds the drawn plates to the slot, all in ``tests/test_layout_sg13g2.py``.
+       ``test_committed_design_is_the_solvers_output`` in ``tests/test_sizing.py`` re-runs the SG13G2
+       solver against the slot. The row ``linear_range`` of signoff/faps_sg13g2.toml measures the gain
+       bench's linear range at ss_cold on the extracted pixel, in every sign-off; doc/sg13g2.md gives
+       its figure.
    * - R13
      - The noise bench as planned divides by the best-fit slope of the gain sweep, which reads 17%
        high at ff_hot, and reserves a readout term that the 200 fF column alone exceeds.

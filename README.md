@@ -1,6 +1,6 @@
 # Arupix
 
-Arupix sizes, netlists, lays out and signs off the FAPS pixel, an NMOS-only burst-capture pixel on sky130A at 3.3 V. The sensing diode drives an inverting write amplifier with a 2-bit trimmed load, which writes a burst of samples 100 ns apart into ten in-pixel MIM memory cells. A source follower reads the cells out destructively onto the column line at 1 MHz. The pixel is 25 um square, uses no PMOS and no n-well, and abuts in both directions. Its reset level VRST comes from the cell vrst_bias outside the array, a diode-connected copy of the pixel's input transistor fed by a reference current through a PMOS mirror, so that the input transistor carries the same current at reset at every corner. The ports, timing and budgets are given in "Arupix architecture", and the findings against it in "Design review of the architecture". We keep our own table of those findings in doc/design_review.rst.
+Arupix sizes, netlists, lays out and signs off the FAPS pixel, an NMOS-only burst-capture pixel, on sky130A and on IHP SG13G2 at 3.3 V. The sensing diode drives an inverting write amplifier with a 2-bit trimmed load, which writes a burst of samples 100 ns apart into ten in-pixel MIM memory cells. A source follower reads the cells out destructively onto the column line at 1 MHz. The pixel is 25 um square, uses no PMOS and no n-well, and abuts in both directions. Its reset level VRST comes from the cell vrst_bias outside the array, a diode-connected copy of the pixel's input transistor fed by a reference current through a PMOS mirror, so that the input transistor carries the same current at reset at every corner. The ports, timing and budgets are given in "Arupix architecture", and the findings against it in "Design review of the architecture". We keep our own table of those findings in doc/design_review.rst.
 
 ## Getting started
 
@@ -11,13 +11,13 @@ make build
 make test
 ```
 
-`make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the default spec on sky130A. The schematics and layouts of faps_pixel and vrst_bias, and the transient stimulus, are written to build/sky130/.
+`make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the spec of each kit, specs/faps_sky130.yaml and specs/faps_sg13g2.yaml. The schematics and layouts of faps_pixel and vrst_bias, and the transient stimulus, are written to build/sky130/ and build/ihp-sg13g2/.
 
-`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml. signoff's output is held back until `arupix cost build/signoff/faps_sky130` has printed the core-minutes that each bench took, and then printed in full, so that the last line is signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or signoff fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run. It sets ARUPIX_DEVICE_CACHE to the project's build/devices, so that signoff's copies of the project, in which it plants the faults, read the device tables that pytest and the spec run have characterised.
+`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml and then on signoff/faps_sg13g2.toml. The output of both runs is held back until `arupix cost` has printed the core-minutes that each bench took on each kit and their sum, and then printed in full, so that the last line is the SG13G2 verdict and the sky130 verdict stands above it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or either sign-off fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run. It sets ARUPIX_DEVICE_CACHE to the project's build/devices, so that signoff's copies of the project, in which it plants the faults, read the device tables that pytest and the spec run have characterised.
 
-`make signoff` runs only the sign-off after a build, and `make clean` removes build/.
+`make signoff` runs only the two sign-offs after a build, and `make clean` removes build/.
 
-signoff checks both cells in DRC, LVS and extraction, and runs six benches on the extracted pixel, with the extracted vrst_bias on its VRST line, at every corner.
+On sky130, signoff checks both cells in DRC, LVS and extraction, and runs six benches on the extracted pixel, with the extracted vrst_bias on its VRST line, at every corner.
 
 | bench | command | what it measures |
 |---|---|---|
@@ -36,7 +36,7 @@ After a sign-off run, `build/venv/bin/arupix crossings specs/faps_sky130.yaml` r
 
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them. With `--lines` it tabulates every switching row line against PD, OW, NL and the storage nodes instead.
 
-`arupix layout tests/cases/faps_sg13g2_first.yaml` renders the schematic and draws the layout of the SG13G2 pixel from a provisional design into build/ihp-sg13g2/, and `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` checks them. doc/layout_sg13g2.md describes that layout.
+On SG13G2, signoff checks both cells in DRC, LVS and extraction and runs the transient, predict and gain benches at the three locked corners. The noise, settling and droop benches, the crossing rows and the faults do not run on SG13G2 yet, and signoff/pending lists their rows. `arupix size specs/faps_sg13g2.yaml` sizes the SG13G2 pixel against designs/faps_sg13g2.loads.yaml, which came from signoff's extraction of the layout of the provisional design tests/cases/faps_sg13g2_first.yaml, drawn with `arupix layout`. The sized design has the same geometry as that design. doc/sg13g2.md compares the two kits, and doc/layout_sg13g2.md describes the SG13G2 layout.
 
 ## Tools
 
@@ -50,16 +50,30 @@ The project needs these from the machine. None of them is installed by the proje
 | Netgen | LVS under signoff |
 | KLayout | DRC under signoff |
 | signoff | the sign-off, on the PATH |
-| $PDK_ROOT | must hold sky130A |
+| $PDK_ROOT | must hold sky130A and ihp-sg13g2 |
 
 The Python packages, laygo2 and the klayout module among them, come from the registry into build/venv.
+
+### Which tools ran
+
+"Arupix architecture" names KLayout LVS on SG13G2. signoff extracts with Magic and matches with netgen on both kits, so KLayout's LVS deck did not run. The table gives what signoff ran in each kit's sign-off, as its logs under build/signoff/NAME/drc and build/signoff/NAME/cells/CELL show.
+
+| kit | DRC | extraction | LVS |
+|---|---|---|---|
+| sky130A | the kit's KLayout deck, and Magic's full rules | Magic | netgen |
+| ihp-sg13g2 | the kit's KLayout decks, the main deck and sg13g2_maximal.drc | Magic | netgen |
+
+Neither kit ran density or antenna rules, as signoff's notes say.
 
 ## Folders
 
 | folder | holds |
 |---|---|
-| arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the loads view, the sizing and trim solvers and the benches |
-| arupix/layout/ | the pixel and vrst_bias layouts on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw, and in sg13g2/ the SG13G2 pixel |
+| arupix/ | the package and its command line: spec and design readers, schematic rendering, the ngspice runner, device tables, equations, the loads view, the cost table and the crossing study |
+| arupix/kits/ | one module a kit, with its device names, model lines, vector names and instance parameters |
+| arupix/layout/ | the shared GDS writer and drawing helpers, and one technology folder a kit, sky130/ and sg13g2/, with its layer map, rules, laygo2 templates and grids and the builders of faps_pixel and vrst_bias |
+| arupix/benches/ | the pixel benches (gain, settling, transient proof, noise, droop, predict) and the burst stimulus they share |
+| arupix/solvers/ | the sizing solver and the trim solver |
 | arupix/templates/ | jinja2 templates of the pixel and vrst_bias schematics and the transient stimulus |
 | benches/ | ngspice decks that the benches run on the extracted pixel |
 | designs/ | sized design files and the loads view they were sized against, committed and generated, from which every netlist and layout is rendered |

@@ -20,6 +20,8 @@ A negative noise density from the kit is kept as NaN, so any prediction that use
 
 On sky130 the fully-on nfet_g5v0d10v5 memory switch reads well under 4kT gds. At its write bias at tt (VGS 1.79 V, VSB 1.51 V) the tables give 0.67 of 4kT gds, against the 0.8 that "Arupix architecture" quotes. The switch noise term uses the table's value.
 
+On SG13G2 the fully-on sg13_hv_nmos reads 1.007 of 4kT gds in the kit's .noise at 27 C and 85 C, for VSB from 0 to 1.5 V, in the switch test of tests/test_sg13g2_models.py (W 1.0 um, L 0.45 um, VGS 3.3 V, VDS 0). PSP gives its channel noise in two vectors, idid and igig, and the tables hold the sum of their squares. There the kit's density and 4kT gds agree, so both ways of sizing a switch source give the same term on this kit.
+
 ### Cache
 
 Each transistor geometry, junction, diode and MIM plate has its own entry in the cache, a file under build/devices/KIT/CORNER. The key of an entry is formed from the kit, the model header and the whole text of the device's circuit and analyses, which holds the bias grid. An entry is therefore reused only with the same models and grid, and a change to the design or the equations leaves it valid. A call reads the entries that it finds and characterises the others in one ngspice run, each device in a circuit of its own. ngspice iterates a circuit until every device in it has converged, so a device that shares its circuit moves by up to 1e-12 of its currents and conductances, and by more in its capacitances, with the devices around it. Its entry would then depend on the run that made it. Benches of one corner that start together wait on a lock in the corner's folder, so the first characterises and the others read its entries. A missing or garbled entry, or one that holds another device, fails with its file name.
@@ -86,7 +88,7 @@ The column is that of the noise bench.
 | conductance at col | MIR through MRD, with the sink's gds |
 | sink reference | its noise reaches the sink current by gm of the sink over gm + gds of the reference |
 
-The noise bench sizes a device in triode from 4kT gds, because the kit's .noise reads a fully-on nfet_g5v0d10v5 low or negative, and the whole ENC does the same. The comparison with .noise keeps the kit's density, because it holds the equations against the kit's own .noise.
+The noise bench sizes a device in triode from 4kT gds, because the kit's .noise reads a fully-on nfet_g5v0d10v5 low or negative, and the whole ENC does the same on both kits. On SG13G2 the kit's density of a fully-on switch is within 1% of 4kT gds, so the choice does not move the terms there. The comparison with .noise keeps the kit's density, because it holds the equations against the kit's own .noise.
 
 | device | whole ENC | comparison with .noise |
 |---|---|---|
