@@ -43,9 +43,6 @@ def build_bias(design, arguments):
     print(f"schematic {write_bias(bias, design.kit, design.path, arguments.build)}")
     if not arguments.no_layout:
         from .layout import kit_layout
-        if kit_layout(design.kit).build_bias_layout is None:
-            print(f"layout of {bias.cell}: not drawn on {design.kit.name} yet; its benches take the schematic")
-            return
         gds, report = kit_layout(design.kit).build_bias_layout(bias, arguments.build)
         print(f"layout {gds}")
         print(f"layout report {report}")

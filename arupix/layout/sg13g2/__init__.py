@@ -2,12 +2,10 @@ from pathlib import Path
 
 from ..export import fallback_section, write_layout
 from . import technology
+from .bias import build_bias_layout
 from .pixel import PixelBuilder
 from .technology import CAP_SLOT_UM, LAYERS
 from .templates import nmos_tracks
-
-# The replica bias has no SG13G2 layout yet, so its benches take the schematic.
-build_bias_layout = None
 
 
 def diffusion(w_um, l_um):

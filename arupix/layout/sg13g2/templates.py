@@ -129,6 +129,52 @@ def draw_nmos(params):
     return geometry
 
 
+# THICK-OXIDE PMOS
+def pmos_tap_row(params):
+    """Highest track row, relative to the gate row, where the well's n-tap clears the pSD of the diffusion."""
+    diff_bottom = diffusion_top() - params["w"]
+    reach = tech.PSD_PGATE_ENCLOSURE + tech.PSD_NTAP_SPACE + NTAP_ACTIV // 2
+    return math.floor((diff_bottom - reach) / tech.TRACK_PITCH)
+
+
+def draw_pmos(params):
+    """One sg13_hv_pmos finger, drawn as the NMOS finger with pSD, its NWell and its thick gate oxide.
+
+    The body is tied by n-taps that the cell places under the diffusion. Origin: source track, gate row.
+    """
+    geometry = draw_nmos(params)
+    (x0, y0), (x1, y1) = geometry.shapes["activ"].xy
+    psd, well, oxide = tech.PSD_PGATE_ENCLOSURE, tech.NWELL_PDIFF_ENCLOSURE, tech.TGO_GATE_ENCLOSURE
+    geometry.add("psd", rectangle("psd", x0 - psd, y0 - psd, x1 + psd, y1 + psd))
+    geometry.add("nwell", rectangle("nwell", x0 - well, y0 - well, x1 + well, y1 + well))
+    geometry.add("thickgateox", rectangle("thickgateox", x0 - oxide, y0 - oxide, x1 + oxide, y1 + oxide))
+    geometry.fit_bbox(layers={"activ", "gatpoly", "metal1"})
+    return geometry
+
+
+# N-TAP
+NTAP_ACTIV = tech.CONT + 2 * tech.ACTIV_CONT_ENCLOSURE
+
+
+def draw_ntap(params):
+    """An n+ Activ strip l long in its NWell, contacted at its centre up to a Metal1 pad. Origin: the contact.
+
+    Activ outside pSD is n+ on this kit, in both decks and in Magic, so the tap draws no nSD.
+    """
+    half_length, half_height = params["l"] // 2, NTAP_ACTIV // 2
+    geometry = Geometry()
+    geometry.add("activ", rectangle("activ", -half_length, -half_height, half_length, half_height))
+    geometry.add("cont", square("cont", 0, 0, tech.CONT))
+    geometry.add_pin("B", square("metal1", 0, 0, GATE_PAD))
+    well, oxide = tech.NWELL_NTAP_ENCLOSURE, tech.TGO_ACTIV_ENCLOSURE
+    geometry.add("nwell", rectangle("nwell", -half_length - well, -half_height - well,
+                                    half_length + well, half_height + well))
+    geometry.add("thickgateox", rectangle("thickgateox", -half_length - oxide, -half_height - oxide,
+                                          half_length + oxide, half_height + oxide))
+    geometry.fit_bbox(layers={"activ", "metal1"})
+    return geometry
+
+
 # SUBSTRATE TAP
 TAP_ACTIV = 400
 
@@ -258,6 +304,8 @@ def template_library():
         "island": DrawnTemplate("island", draw_island, "arupix_island"),
         "ground_stack": DrawnTemplate("ground_stack", draw_ground_stack, "arupix_ground_stack"),
         "nmos": DrawnTemplate("nmos", draw_nmos, "arupix_sg13_hv_nmos"),
+        "pmos": DrawnTemplate("pmos", draw_pmos, "arupix_sg13_hv_pmos"),
+        "ntap": DrawnTemplate("ntap", draw_ntap, "arupix_ntap"),
         "substrate_tap": DrawnTemplate("substrate_tap", draw_substrate_tap, "arupix_substrate_tap"),
         "diode_ring": DrawnTemplate("diode_ring", draw_diode_ring, "arupix_dantenna_ring"),
         "cmim": DrawnTemplate("cmim", draw_cmim, "arupix_cap_cmim"),

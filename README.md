@@ -59,7 +59,7 @@ The Python packages, laygo2 and the klayout module among them, come from the reg
 | folder | holds |
 |---|---|
 | arupix/ | the package and its command line: spec and design readers, kit data, schematic and stimulus rendering, the ngspice runner, device tables, equations, the loads view, the sizing and trim solvers and the benches |
-| arupix/layout/ | the pixel and vrst_bias layouts on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw, and in sg13g2/ the SG13G2 pixel |
+| arupix/layout/ | the pixel and vrst_bias layouts on laygo2 templates and grids, with klayout.db for the shapes laygo2 cannot draw, and in sg13g2/ the SG13G2 pixel and vrst_bias |
 | arupix/templates/ | jinja2 templates of the pixel and vrst_bias schematics and the transient stimulus |
 | benches/ | ngspice decks that the benches run on the extracted pixel |
 | designs/ | sized design files and the loads view they were sized against, committed and generated, from which every netlist and layout is rendered |

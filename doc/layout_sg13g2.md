@@ -92,3 +92,42 @@ The table below was written by `arupix couplings build/signoff/faps_sg13g2/netli
 - PD has 5.0 fF of wiring to GND, against 3.5 fF on sky130, most of it the PD island under CINJ and the Metal3 sheet.
 - In an array, the Metal5 plates of abutting cells merge into one plane wider than the 30 um that Slt.c allows without slits. The cell passes alone, and the array must add slits.
 - The density rules are not run on the cell.
+
+## The replica bias
+
+We draw vrst_bias with the pixel's grids and routing in arupix/layout/sg13g2/bias.py. The replica MR sits at the bottom on the substrate, with a substrate tap under each GND column. The mirror pair MPR and MPO sits above it in one NWell, with n-taps under every unit. When each group has two or more equal units, the mirror folds into two rows that face each other across the IREF gate row, in ABBA order with the second half of each group in the upper row, so that the two groups share a centroid. Four Metal2 rails cross the cell and carry the port pins.
+
+| port | layer | row of the design's cell |
+|---|---|---|
+| GND | Metal2 | 1 |
+| VRST | Metal2 | 7 |
+| VDD | Metal2 | 9 |
+| IREF | Metal2 | 16 |
+
+The upper row of the folded mirror has VDD and VRST rails of its own on rows 23 and 24, which Metal1 straps at the right edge join to the lower ones. VRST runs two rows below VDD, because Via1 pads on neighbouring rows of one track are 0.17 um apart, under the Metal1 space.
+
+The well and implant rules of the 3.3 V devices set the rows.
+
+- The NWell encloses the p+ diffusion and the n-taps by 0.62 um (NW.c1, NW.e1) and keeps 0.62 um from the replica's n+ diffusion (NW.d1).
+- pSD reaches 0.4 um beyond every PMOS gate (pSD.i1), and the substrate taps keep 0.4 um of pSD space from the replica's gates (pSD.j1).
+- An n-tap is Activ outside pSD, which both decks and Magic take as n+, so it draws no nSD. Its contacts sit every other track between the columns of its unit, which keeps every tap well within the 6 um of LU.d.
+- Thick gate oxide covers the whole cell.
+
+The IREF columns do not run up to the gate row. In the folded mirror the other row has a column of another net on the same track, whose Metal1 would come within 0.1 um of them, so each IREF column ties to the gate of its unit on Metal2 along the pin row next to the gate row.
+
+## Replica sizings
+
+The builder takes unit counts, W and L of each group from the design file. We keep the cell within one pixel pitch of 25 um each way, and the builder refuses a larger cell with a FieldError that names the group taking most of the room. It also refuses a group on other nets than the replica circuit's.
+
+The design's cell is 8.32 um wide and 11.7 um high. `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` on it passed drc, lvs with 6 devices and 4 ports, and pex with 9.21 fF of wiring. The same check on a scratch configuration, and the kit's decks through arupix/layout/sg13g2/drc.py, passed on these variants of the mirror and the replica.
+
+| variant | cell (um) | wiring (fF) |
+|---|---|---|
+| one unit of 2/2 in each mirror group | 7.4 x 8.02 | 4.09 |
+| four units of 4/4 in each mirror group | 21.2 x 15.38 | 29.2 |
+| MPO at L 1.0 um, in one row | 10.16 x 8.02 | 5.61 |
+| three MR units of 3/0.45 | 8.32 x 13.54 | 10.08 |
+| every group at the least W and L | 4.64 x 7.1 | 4.60 |
+| one unit of 2/8 in each mirror group | 19.36 x 8.02 | 9.91 |
+| three units of 1.5/1.0 in each mirror group, five MR units | 8.32 x 9.86 | 9.04 |
+| two units of 2/0.4 in each mirror group | 4.64 x 11.7 | 6.28 |
