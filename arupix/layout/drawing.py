@@ -1,6 +1,31 @@
+import math
+
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
+
+# Coordinates are integers in nanometres, the kits' GDS database unit.
+NM_PER_UM = 1000
+
+
+def nm(value_um):
+    return int(round(value_um * NM_PER_UM))
+
+
+def snap(value, grid=5):
+    return int(grid * math.floor(value / grid + 0.5))
+
+
+def contact_count(span, size, space, enclosure):
+    return max(1, (span - 2 * enclosure + space) // (size + space))
+
+
+def contact_row(start, stop, size, space, enclosure):
+    """Lower edges of evenly centred cuts across the span from start to stop."""
+    count = contact_count(stop - start, size, space, enclosure)
+    used = count * size + (count - 1) * space
+    first = snap(start + (stop - start - used) / 2)
+    return [first + index * (size + space) for index in range(count)]
 
 
 def rectangle(layer, x0, y0, x1, y1, purpose="drawing", netname=None):

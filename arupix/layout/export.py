@@ -89,6 +89,17 @@ def write_layout(layout, cellname, folder, layers):
     return gds
 
 
+def write_cell(design, builder_class, build_dir, layers, write_report):
+    """Builds one cell and writes its GDS and layout report into the kit's folder under build_dir."""
+    folder = Path(build_dir) / design.kit.signoff_kit
+    folder.mkdir(parents=True, exist_ok=True)
+    builder = builder_class(design)
+    gds = write_layout(builder.build(), design.cell, folder, layers)
+    report = folder / f"{design.cell}.layout.md"
+    write_report(report, design, builder, gds)
+    return gds, report
+
+
 def fallback_section(fallback):
     """Report lines naming the shapes that klayout.db drew in place of laygo2."""
     lines = ["## Drawn by the klayout.db fallback", ""]

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from ..export import fallback_section, write_layout
+from ..export import fallback_section, write_cell
 from . import technology
 from .bias import build_bias_layout
 from .pixel import PixelBuilder
@@ -40,10 +40,4 @@ def write_report(path, design, builder, gds):
 
 
 def build_layout(design, build_dir):
-    folder = Path(build_dir) / design.kit.signoff_kit
-    folder.mkdir(parents=True, exist_ok=True)
-    builder = PixelBuilder(design)
-    gds = write_layout(builder.build(), design.cell, folder, LAYERS)
-    report = folder / f"{design.cell}.layout.md"
-    write_report(report, design, builder, gds)
-    return gds, report
+    return write_cell(design, PixelBuilder, build_dir, LAYERS, write_report)

@@ -1,8 +1,9 @@
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from ..grids import placement_grid
 from . import technology as tech
-from .grids import PLACEMENT_RESOLUTION, placement_grid
+from .grids import PLACEMENT_RESOLUTION
 from .pixel import CELL_SIZE, island_x, sheet, strap_box
 from .templates import template_library
 
@@ -17,7 +18,7 @@ def plate_cell(strap_space=tech.TOPMETAL1_SPACE, width=tech.CAP_SLOT[0], rows=2)
     pixel's strap plan lets them come.
     """
     templates = template_library()
-    grid = placement_grid()
+    grid = placement_grid(PLACEMENT_RESOLUTION)
     layout = Design(name=CELL, libname="arupix")
     length = tech.CAP_SLOT[1]
     enclosure = tech.MET5_MIM_ENCLOSURE

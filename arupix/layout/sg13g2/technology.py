@@ -1,7 +1,4 @@
-import math
-
-# Coordinates are integers in nanometres, the kit's GDS database unit.
-NM_PER_UM = 1000
+from ..drawing import NM_PER_UM, contact_row, nm, snap
 
 LAYERS = {
     "activ": {"drawing": (1, 0)},
@@ -121,23 +118,3 @@ def cap_slot(pitch=SLOT_PITCH, rows=SLOT_ROWS):
 
 CAP_SLOT = cap_slot()
 CAP_SLOT_UM = (CAP_SLOT[0] / NM_PER_UM, CAP_SLOT[1] / NM_PER_UM)
-
-
-def nm(value_um):
-    return int(round(value_um * NM_PER_UM))
-
-
-def snap(value, grid=5):
-    return int(grid * math.floor(value / grid + 0.5))
-
-
-def contact_count(span, size, space, enclosure):
-    return max(1, (span - 2 * enclosure + space) // (size + space))
-
-
-def contact_row(start, stop, size, space, enclosure):
-    """Lower edges of evenly centred cuts across the span from start to stop."""
-    count = contact_count(stop - start, size, space, enclosure)
-    used = count * size + (count - 1) * space
-    first = snap(start + (stop - start - used) / 2)
-    return [first + index * (size + space) for index in range(count)]

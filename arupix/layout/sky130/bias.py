@@ -5,9 +5,10 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from ..export import fallback_section, write_layout
+from ..export import fallback_section, write_cell
+from ..grids import placement_grid
 from . import technology as tech
-from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, placement_grid, routing_grids, track_x, track_y
+from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, routing_grids, track_x, track_y
 from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
 from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
 
@@ -57,7 +58,7 @@ class BiasBuilder(PixelBuilder):
     def __init__(self, bias):
         self.design = bias
         self.templates = template_library()
-        self.placement = placement_grid()
+        self.placement = placement_grid(PLACEMENT_RESOLUTION)
         self.grids = routing_grids(self.templates)
         self.layout = Design(name=bias.cell, libname="arupix")
         self.report = Report()
@@ -222,10 +223,4 @@ def write_report(path, bias, builder, gds):
 
 
 def build_bias_layout(bias, build_dir):
-    folder = Path(build_dir) / bias.kit.signoff_kit
-    folder.mkdir(parents=True, exist_ok=True)
-    builder = BiasBuilder(bias)
-    gds = write_layout(builder.build(), bias.cell, folder, tech.LAYERS)
-    report = folder / f"{bias.cell}.layout.md"
-    write_report(report, bias, builder, gds)
-    return gds, report
+    return write_cell(bias, BiasBuilder, build_dir, tech.LAYERS, write_report)

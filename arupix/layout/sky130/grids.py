@@ -1,6 +1,4 @@
-import numpy as np
-from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-
+from ..grids import routing_grid
 from . import technology as tech
 
 # The first track sits 20 nm in from the cell edge so that the storage-node column falls on a track.
@@ -17,30 +15,10 @@ def track_y(n):
     return TRACK_OFFSET_Y + n * tech.TRACK_PITCH
 
 
-def placement_grid():
-    step = PLACEMENT_RESOLUTION
-    return PlacementGrid(name="placement",
-                         vgrid=OneDimGrid(name="placement_x", scope=[0, step], elements=[0]),
-                         hgrid=OneDimGrid(name="placement_y", scope=[0, step], elements=[0]))
-
-
 def _routing_grid(name, vertical, horizontal, width_vertical, width_horizontal, via):
-    pitch = tech.TRACK_PITCH
-    return RoutingGrid(
-        name=name,
-        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[TRACK_OFFSET_X]),
-        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, pitch], elements=[TRACK_OFFSET_Y]),
-        vwidth=CircularMapping([width_vertical]),
-        hwidth=CircularMapping([width_horizontal]),
-        vextension=CircularMapping([width_vertical // 2]),
-        hextension=CircularMapping([width_horizontal // 2]),
-        vlayer=CircularMapping([[vertical, "drawing"]], dtype=object),
-        hlayer=CircularMapping([[horizontal, "drawing"]], dtype=object),
-        pin_vlayer=CircularMapping([[vertical, "pin"]], dtype=object),
-        pin_hlayer=CircularMapping([[horizontal, "pin"]], dtype=object),
-        viamap=CircularMappingArray(np.array([[via]]), dtype=object),
-        primary_grid="vertical",
-    )
+    return routing_grid(name, tech.TRACK_PITCH, (TRACK_OFFSET_X, TRACK_OFFSET_Y),
+                        (vertical, width_vertical, width_vertical // 2),
+                        (horizontal, width_horizontal, width_horizontal // 2), via)
 
 
 def routing_grids(templates):

@@ -5,8 +5,9 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from ...errors import ArupixError, FieldError
+from ..grids import placement_grid
 from . import technology as tech
-from .grids import PLACEMENT_RESOLUTION, placement_grid, routing_grids, track_x, track_y
+from .grids import PLACEMENT_RESOLUTION, routing_grids, track_x, track_y
 from .templates import (NODE_DROP_VIA3_OFFSET, draw_nmos, nmos_pin_rows, nmos_tracks, ring_offset,
                         template_library)
 
@@ -191,7 +192,7 @@ class PixelBuilder:
     def __init__(self, design):
         self.design = design
         self.templates = template_library()
-        self.placement = placement_grid()
+        self.placement = placement_grid(PLACEMENT_RESOLUTION)
         self.grids = routing_grids(self.templates)
         self.layout = Design(name=design.cell, libname="arupix")
         self.report = Report()

@@ -1,7 +1,4 @@
-import math
-
-# Coordinates are integers in nanometres, the kit's GDS database unit.
-NM_PER_UM = 1000
+from ..drawing import contact_row, nm, snap
 
 LAYERS = {
     "diff": {"drawing": (65, 20)},
@@ -80,23 +77,3 @@ MET1_WIDTH = 270
 MET2_WIDTH = 270
 MET3_WIDTH = 300
 TRACK_PITCH = 460
-
-
-def nm(value_um):
-    return int(round(value_um * NM_PER_UM))
-
-
-def snap(value, grid=5):
-    return int(grid * math.floor(value / grid + 0.5))
-
-
-def contact_count(span, size, space, enclosure):
-    return max(1, (span - 2 * enclosure + space) // (size + space))
-
-
-def contact_row(start, stop, size, space, enclosure):
-    """Lower edges of evenly centred cuts across the span from start to stop."""
-    count = contact_count(stop - start, size, space, enclosure)
-    used = count * size + (count - 1) * space
-    first = snap(start + (stop - start - used) / 2)
-    return [first + index * (size + space) for index in range(count)]
