@@ -2,15 +2,14 @@ import math
 from pathlib import Path
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from ..builder import Placed, columns, unit_params
 from ..export import fallback_section, write_cell
-from ..grids import placement_grid
 from . import technology as tech
-from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, routing_grids, track_x, track_y
-from .pixel import Placed, PixelBuilder, Report, columns, plan_chain, unit_params
-from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row, template_library
+from .grids import PLACEMENT_RESOLUTION, TRACK_OFFSET_X, track_x, track_y
+from .pixel import PixelBuilder, plan_chain
+from .templates import nmos_tracks, pmos_pin_rows, pmos_tap_row
 
 # FLOORPLAN
 # Four met2 rails cross the cell, bottom to top: GND on the substrate taps, VRST on the replica's gate row,
@@ -54,15 +53,6 @@ def rows_for(distance):
 
 class BiasBuilder(PixelBuilder):
     """Places and routes vrst_bias with the pixel's templates, grids and routing primitives."""
-
-    def __init__(self, bias):
-        self.design = bias
-        self.templates = template_library()
-        self.placement = placement_grid(PLACEMENT_RESOLUTION)
-        self.grids = routing_grids(self.templates)
-        self.layout = Design(name=bias.cell, libname="arupix")
-        self.report = Report()
-        self.units = {}
 
     # PLAN
     def build(self):

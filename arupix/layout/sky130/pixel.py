@@ -1,11 +1,8 @@
-from dataclasses import dataclass, field
-
 import numpy as np
-from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
 
-from ...errors import ArupixError, FieldError
-from ..grids import placement_grid
+from ...errors import ArupixError
+from .. import builder
+from ..builder import Builder, columns, describe, unit_params
 from . import technology as tech
 from .grids import PLACEMENT_RESOLUTION, routing_grids, track_x, track_y
 from .templates import (NODE_DROP_VIA3_OFFSET, draw_nmos, nmos_pin_rows, nmos_tracks, ring_offset,
@@ -102,41 +99,6 @@ SUBSTRATE_TAPS = [(10, 10), (10, 30), (52, 38)]
 TAP_GND_ROW = 38
 
 
-@dataclass(frozen=True)
-class Slot:
-    """Where a unit of a chain goes: its left, gate and right tracks and the nets of its two columns."""
-    unit: object
-    left_track: int
-    gate_track: int
-    right_track: int
-    left_net: str
-    right_net: str
-
-
-@dataclass
-class Placed:
-    """A placed transistor unit, its columns and the nets they carry."""
-    name: str
-    group: str
-    instance: object
-    source_track: int
-    gate_track: int
-    drain_track: int
-    gate_row: int
-    left_net: str
-    right_net: str
-    pin_rows: list
-
-
-@dataclass
-class Report:
-    fallback: list = field(default_factory=list)
-
-
-def unit_params(unit):
-    return {"w": tech.nm(unit.w_um), "l": tech.nm(unit.l_um)}
-
-
 def unit_extents(unit):
     """Lowest and highest point of each layer of a unit, relative to its gate row."""
     extents = {}
@@ -155,129 +117,25 @@ def unit_bottom(unit):
 
 
 def plan_chain(units, nets, first_track):
-    """Units side by side from first_track, each given the two nets of its columns.
-
-    A unit shares its left column with the unit before when that column carries one of its nets and
-    both have the same width, so that their contacts coincide. Otherwise it starts a new diffusion.
-    """
-    slots = []
-    for unit, (left, right) in zip(units, nets):
-        track = first_track
-        if slots:
-            previous = slots[-1]
-            if previous.right_net in (left, right) and previous.unit.w_um == unit.w_um:
-                track = previous.right_track
-                left, right = previous.right_net, right if left == previous.right_net else left
-            else:
-                track = previous.right_track + DIFFUSION_GAP
-        drain, gate = nmos_tracks(unit_params(unit))
-        slots.append(Slot(unit, track, track + gate, track + drain, left, right))
-    return slots
+    return builder.plan_chain(units, nets, first_track, nmos_tracks, DIFFUSION_GAP)
 
 
-def columns(devices, net):
-    """Tracks of the contact columns on one net, left to right, each once."""
-    tracks = {track for device in devices
-              for track, name in ((device.source_track, device.left_net), (device.drain_track, device.right_net))
-              if name == net}
-    return sorted(tracks)
+class PixelBuilder(Builder):
+    metal1 = "met1"
+    metal1_width = tech.MET1_WIDTH
+    placement_resolution = PLACEMENT_RESOLUTION
+    template_library = staticmethod(template_library)
+    routing_grids = staticmethod(routing_grids)
+    track_x = staticmethod(track_x)
+    track_y = staticmethod(track_y)
+    nmos_tracks = staticmethod(nmos_tracks)
+    nmos_pin_rows = staticmethod(nmos_pin_rows)
+    plan_chain = staticmethod(plan_chain)
+    unit_bottom = staticmethod(unit_bottom)
 
-
-def describe(units):
-    unit = units[0]
-    return f"{len(units)} unit{'s' if len(units) > 1 else ''} of {unit.w_um:g} x {unit.l_um:g} um"
-
-
-class PixelBuilder:
-    def __init__(self, design):
-        self.design = design
-        self.templates = template_library()
-        self.placement = placement_grid(PLACEMENT_RESOLUTION)
-        self.grids = routing_grids(self.templates)
-        self.layout = Design(name=design.cell, libname="arupix")
-        self.report = Report()
-        self.units = {}
-
-    def error(self, name, message):
-        return FieldError(self.design.path, name, message)
-
-    # PRIMITIVES
-    def place(self, template, name, x, y, params=None):
-        instance = self.templates[template].generate(name=name, params=params)
-        self.layout.place(inst=instance, grid=self.placement,
-                          mn=[x // PLACEMENT_RESOLUTION, y // PLACEMENT_RESOLUTION])
-        return instance
-
-    def rect(self, layer, x0, y0, x1, y1):
-        shape = Rect(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"])
-        self.layout.append(shape)
-        return shape
-
-    def port(self, name, layer, x0, y0, x1, y1):
-        self.rect(layer, x0, y0, x1, y1)
-        self.layout.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name,
-                               name=f"pin_{name}"))
-
-    def via1(self, m, n):
-        return self.layout.via(grid=self.grids["m1m2"], mn=np.array([m, n]))
-
+    # ROUTING
     def via2(self, m, n):
         return self.layout.via(grid=self.grids["m3m2"], mn=np.array([m, n]))
-
-    def met2(self, n, m0, m1, vias=()):
-        """Met2 along row n from track m0 to m1, with a via1 at each track in vias."""
-        if m0 != m1:
-            self.layout.route(grid=self.grids["m1m2"], mn=np.array([[m0, n], [m1, n]]))
-        for m in sorted(set(vias)):
-            self.via1(m, n)
-
-    def met1(self, m, n0, n1):
-        if n0 != n1:
-            self.layout.route(grid=self.grids["m1m2"], mn=np.array([[m, n0], [m, n1]]))
-
-    def met1_across(self, n, m0, m1):
-        """A short horizontal met1 bridge on row n, for a gate tied to the strip beside it."""
-        half = tech.MET1_WIDTH // 2
-        x0, x1 = sorted((track_x(m0), track_x(m1)))
-        self.rect("met1", x0 - half, track_y(n) - half, x1 + half, track_y(n) + half)
-
-    def nmos(self, unit, source_track, gate_row, nets=("S", "D")):
-        params = unit_params(unit)
-        drain_offset, gate_offset = nmos_tracks(params)
-        instance = self.templates["nmos"].generate(name=unit.name, params=params)
-        self.layout.place(inst=instance, grid=self.placement,
-                          mn=[track_x(source_track) // PLACEMENT_RESOLUTION,
-                              track_y(gate_row) // PLACEMENT_RESOLUTION])
-        placed = Placed(unit.name, unit.group, instance, source_track, source_track + gate_offset,
-                        source_track + drain_offset, gate_row, nets[0], nets[1],
-                        [gate_row + row for row in nmos_pin_rows(params)])
-        self.units[unit.name] = placed
-        return placed
-
-    def place_chain(self, slots, gate_row):
-        return [self.nmos(slot.unit, slot.left_track, gate_row, (slot.left_net, slot.right_net)) for slot in slots]
-
-    def chain(self, units, nets, first_track, gate_row):
-        return self.place_chain(plan_chain(units, nets, first_track), gate_row)
-
-    def reach(self, devices, track, row):
-        """Extends a contact column on met1 to a row outside its own via rows."""
-        pin_rows = [n for device in devices if track in (device.source_track, device.drain_track)
-                    for n in device.pin_rows]
-        if row < min(pin_rows):
-            self.met1(track, row, min(pin_rows))
-        elif row > max(pin_rows):
-            self.met1(track, max(pin_rows), row)
-
-    def group(self, name):
-        return [unit for unit in self.design.transistors if unit.group == name]
-
-    def check_floor(self, units, gate_row, floor_row):
-        for unit in units:
-            if track_y(gate_row) + unit_bottom(unit) < track_y(floor_row):
-                raise self.error(f"transistors.{unit.group}.w_um",
-                                 f"a unit {unit.w_um:g} um wide on gate row {gate_row} reaches below row "
-                                 f"{floor_row}, the floor of its band")
 
     # PLAN
     def build(self):
