@@ -1,9 +1,7 @@
 import math
 from pathlib import Path
 
-import numpy as np
-from laygo2.object.physical import Pin
-
+from ..bias import Rails, folds, mirror_order
 from ..builder import Placed, columns, unit_params
 from ..export import fallback_section, write_cell
 from . import technology as tech
@@ -22,37 +20,16 @@ EDGE_TRACKS = 2
 NDIFF_TOP = -(tech.POLY_LICON_TO_DIFF + tech.LICON // 2)
 
 
-def mirror_order(reference, output):
-    """MPR and MPO units in ABBA order, so that the groups share a centroid and their columns."""
-    reference, output = list(reference), list(output)
-    order = []
-    while reference or output:
-        for takes_reference in (True, False, False, True):
-            first, second = (reference, output) if takes_reference else (output, reference)
-            if first:
-                order.append(first.pop(0))
-            elif second:
-                order.append(second.pop(0))
-    return order
-
-
-def folds(bias):
-    """Whether the mirror folds into two rows about its gate row.
-
-    It folds when MPR and MPO have at least two equal units each. With other sizes or counts the gates
-    of the two rows would not line up, and their poly could face each other closer than its spacing.
-    """
-    reference, output = bias.group("MPR"), bias.group("MPO")
-    return (len(reference) == len(output) >= 2
-            and (reference[0].w_um, reference[0].l_um) == (output[0].w_um, output[0].l_um))
-
-
 def rows_for(distance):
     return math.ceil(distance / tech.TRACK_PITCH)
 
 
-class BiasBuilder(PixelBuilder):
+class BiasBuilder(Rails, PixelBuilder):
     """Places and routes vrst_bias with the pixel's templates, grids and routing primitives."""
+
+    metal2 = "met2"
+    metal2_width = tech.MET2_WIDTH
+    track_offset_x = TRACK_OFFSET_X
 
     # PLAN
     def build(self):
@@ -149,28 +126,7 @@ class BiasBuilder(PixelBuilder):
             self.met1(device.gate_track, device.gate_row, rails[unit.gate])
             self.via1(device.gate_track, rails[unit.gate])
 
-    # RAILS AND MARKER
-    def cell_box(self):
-        top = max(list(self.rows.values()) + list(self.upper_rows.values()))
-        return track_x(self.last_track) + TRACK_OFFSET_X, track_y(top + 1)
-
-    def draw_rails(self):
-        """Met2 rails across the cell, the lower ones with the port pins, and met1 straps up to the upper ones."""
-        width, _ = self.cell_box()
-        half = tech.MET2_WIDTH // 2
-        for name, row in self.rows.items():
-            y = track_y(row)
-            self.rect("met2", 0, y - half, width, y + half)
-            self.layout.append(Pin(xy=np.array([[0, y - half], [width, y + half]]), layer=["met2", "pin"],
-                                   netname=name, name=f"pin_{name}"))
-        for name in ("VDD", "VRST") if self.folded else ():
-            y = track_y(self.upper_rows[name])
-            self.rect("met2", 0, y - half, width, y + half)
-            track = self.strap_tracks[name]
-            self.met1(track, self.rows[name], self.upper_rows[name])
-            self.via1(track, self.rows[name])
-            self.via1(track, self.upper_rows[name])
-
+    # MARKER
     def draw_marker(self):
         """Thick-oxide marker over the whole cell, taps included, so that every diffusion is a 5 V one."""
         width, height = self.cell_box()
