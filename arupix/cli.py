@@ -179,12 +179,12 @@ class PixelBench:
 
 def pixel_bench(arguments):
     import os
-    from .benches.predict import environment_value
+    from .benches.predict import environment_file, environment_value
     from .solvers.trim import least_linear_range
     return PixelBench(design=load_design(arguments.design), spec=load_spec(arguments.spec),
                       least_range_e=least_linear_range(arguments.limits),
                       netlist=environment_value("SIGNOFF_NETLIST"),
-                      header=Path(environment_value("SIGNOFF_HEADER")).read_text(),
+                      header=environment_file("SIGNOFF_HEADER"),
                       folder=Path(environment_value("SIGNOFF_DIR")), sample=bool(os.environ.get("SIGNOFF_SEED")))
 
 
@@ -427,7 +427,8 @@ def main(argv=None):
     cost_parser.add_argument("folder", nargs="+", help="signoff's run folder, such as build/signoff/faps_sky130")
     cost_parser.set_defaults(run=cost)
 
-    # Benches print their CPU time as the last figure, for the cost table.
+    # Benches print their CPU time as the last figure, for the cost table. A bench that fails prints it too,
+    # because its run counts in the cost of the sign-off all the same.
     benches = {"gain", "settling", "deck", "predict", "droop", "noise"}
 
     arguments = parser.parse_args(argv)
@@ -435,8 +436,8 @@ def main(argv=None):
         status = arguments.run(arguments)
     except ArupixError as error:
         print(f"arupix: {error}", file=sys.stderr)
-        return 2
-    if status == 0 and arguments.command in benches:
+        status = 2
+    if arguments.command in benches:
         from .cost import core_seconds
         print(f"core_seconds = {core_seconds():.2f}")
     return status

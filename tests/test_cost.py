@@ -164,3 +164,13 @@ def test_two_kits_each_get_a_table_and_the_sum_of_both(run, tmp_path, capsys):
 def test_a_missing_kit_folder_fails_the_whole_table(run, tmp_path, capsys):
     assert main(["cost", str(run), str(tmp_path / "faps_sg13g2")]) == 2
     assert "no such run folder" in capsys.readouterr().err
+
+
+def test_a_bench_that_fails_prints_its_core_seconds_and_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent_header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert main(["gain", str(DESIGN), "--spec", str(SPEC), "--limits", str(LIMITS)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith("core_seconds = ")
+    assert "arupix: " in captured.err

@@ -805,7 +805,10 @@ def prediction(design, spec, netlist, header, corner_name, vdd, temp_c, cache):
 
 def run_bench(design, spec, netlist, header_path, folder, corner_name, vdd, temp_c, cache):
     check_kit(design, spec)
-    header = Path(header_path).read_text()
+    try:
+        header = Path(header_path).read_text()
+    except OSError as error:
+        raise PredictError(f"{header_path}: cannot read the header: {error.strerror or error}") from error
     predicted, matched = prediction(design, spec, netlist, header, corner_name, vdd, temp_c, cache)
 
     folder = Path(folder)
@@ -838,3 +841,12 @@ def environment_value(name):
     if not value:
         raise PredictError(f"{name} is not set; run this bench from signoff")
     return value
+
+
+def environment_file(name):
+    """The text of the file that an environment variable names."""
+    path = Path(environment_value(name))
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise PredictError(f"{name}: cannot read {path}: {error.strerror or error}") from error
