@@ -122,3 +122,30 @@ The table below was written by the same command on the netlist that `signoff run
 - PD keeps 3.5 fF of wiring to GND, most of it the shield rows and the plate above. This is part of the 15.5 fF input capacitance that the design file was sized against.
 - INJ adds 0.17 fF of wiring to PD beside CINJ, so a 1000 e step of the bench injects about 6% more charge than its nominal 2.65 fF plate.
 - The storage nodes of pixels that abut in a column are not shielded from each other across the cell edge.
+
+## SG13G2
+
+The table below was written by `arupix couplings build/signoff/faps_sg13g2/netlists/faps_pixel.spice --lines` on the netlist that `signoff run signoff/faps_sg13g2.toml --only drc,lvs,pex` extracted from the layout of the commit that added this note. It gives every switching row line against PD, OW, NL and the storage nodes, in fF.
+
+| line | pd | ow | nl | s0 | s1 | s2 | s3 | s4 | s5 | s6 | s7 | s8 | s9 |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| RST | 0.148 | 0.029 | 0.023 | 0.000 | 0.000 | 0.000 | 0.000 | 0.006 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| INJ | 0.319 | 0.035 | 0.022 | 0.000 | 0.000 | 0.005 | 0.018 | 0.000 | 0.024 | 0.025 | 0.095 | 0.024 | 0.075 |
+| WRITE_INPUT | 0.048 | 0.226 | 0.021 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.019 | 0.000 | 0.000 | 0.000 |
+| WRITE_LOAD | 0.000 | 0.128 | 0.045 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.022 | 0.009 |
+| READ | 0.000 | 0.060 | 0.062 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.003 | 0.000 | 0.000 |
+| SAMPLE0 | 0.000 | 0.105 | 0.001 | 0.151 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE1 | 0.000 | 0.107 | 0.031 | 0.047 | 0.072 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE2 | 0.000 | 0.102 | 0.020 | 0.000 | 0.000 | 0.145 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE3 | 0.000 | 0.102 | 0.033 | 0.000 | 0.000 | 0.004 | 0.025 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE4 | 0.000 | 0.110 | 0.024 | 0.000 | 0.000 | 0.000 | 0.000 | 0.151 | 0.051 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE5 | 0.000 | 0.104 | 0.034 | 0.000 | 0.000 | 0.000 | 0.000 | 0.047 | 0.072 | 0.000 | 0.000 | 0.000 | 0.000 |
+| SAMPLE6 | 0.001 | 0.101 | 0.026 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.031 | 0.028 | 0.000 | 0.000 |
+| SAMPLE7 | 0.005 | 0.130 | 0.027 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.025 | 0.000 | 0.000 |
+| SAMPLE8 | 0.004 | 0.136 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.094 | 0.000 |
+| SAMPLE9 | 0.000 | 0.099 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.136 | 0.156 |
+
+- No sample line reaches PD by more than 0.005 fF, and RST and READ reach no storage node by more than 0.006 fF, well under the 0.05 fF that this note asks above.
+- The sample lines reach OW by 0.099 to 0.136 fF, a spread of 0.037 fF against 0.067 fF on sky130.
+- NL sees no line above 0.062 fF. Before the VDD shields of the load chains, SAMPLE0 to SAMPLE2 reached it by 0.31 to 0.63 fF.
+- Each cell's own sample line reaches its storage node by up to 0.156 fF through its switch and drop.

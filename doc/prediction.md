@@ -105,7 +105,7 @@ The tables hold no VDSAT, so predict names the devices in triode by role (TRIODE
 The bench runs as a signoff command bench, `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml`, once per corner. The pixel spec gives the hold capacitance. It makes a copy of the extracted cell with the inner nets pd, ow, nl, ni, sf and s0 added to its ports, and runs one ngspice process for all analyses.
 
 - Writing cell 0: .op, .ac from the diode to ow, .noise on the storage node, and the admittance of ow with the diode held.
-- The diode node is held at VRST through a 1 MH inductor, which is a short for the operating point and open for the .ac and .noise runs. The 1 GOhm resistor that held it before let the leakage into the node pull it under VRST, by about 2 mV on sky130 and 72 mV on SG13G2, whose dantenna leaks about 70 pA at the reset level. On sky130 the change moved a_error_pct at tt from 0.11% to 0.30% and max_error_pct from 3.56% to 3.38%, on the cells of the sign-off run of c416bc8.
+- The diode node is held at VRST through a 1 MH inductor, which is a short for the operating point and open for the .ac and .noise runs. The 1 GOhm resistor that held it before let the leakage into the node pull it under VRST, by about 2 mV on sky130 and 72 mV on SG13G2, whose dantenna leaks about 70 pA at the reset level. On sky130 the change moved max_error_pct from 3.56% to 3.38% at tt, from 6.68% to 5.38% at ss_cold and from 1.19% to 2.09% at ff_hot, and a_error_pct to 0.30%, 0.15% and 0.48%, in the clean-clone CI run of ccddf06 against that of 2fbc474.
 - Reading cell 0: .op with ow held at its written level through 100 MOhm, and .ac into ow with SAMPLE0 high and low, which gives the follower gain, the charge-sharing factor and the cell capacitance.
 
 The noise terms are the integrated id contributions of the MIN units, of the MBI and active trim units, and of the memory switch of cell 0. The bench prints one error per predicted quantity, as a magnitude in percent, and the worst of them as max_error_pct. A NaN or a missing analysis fails the run.
@@ -173,6 +173,6 @@ In the same run the worst errors were 3.56% at tt and 1.19% at ff_hot, both on t
 - The whole ENC leaves out two sources that the noise bench carries. MRST's noise reaches the preset level through the diode while RST is high, and enters the reading only with the small preset residual weight. The memory switch's noise during the second sample reaches col through the follower and is filtered by the column's bandwidth.
 - The first column sample tracks for 150 ns, two to three time constants of col and its hold capacitor (56 to 74 ns at the three corners). The held variance is still that of the stationary network, because the hold capacitor starts from an earlier sample of the same variance, but 7 to 13% of that earlier sample is left in the new one.
 - The tables give each density at 100 MHz, so flicker noise is not in the terms. The noise bench's sources are white as well.
-- The kit modules give the operating-point and noise vectors of both kits (doc/kits.md), and tests/test_sg13g2_models.py characterises SG13G2 tables of one geometry at tt and holds them against ngspice. The SG13G2 pixel has no extracted layout yet, so its predict bench has not run.
+- The kit modules give the operating-point and noise vectors of both kits (doc/kits.md), and tests/test_sg13g2_models.py characterises SG13G2 tables of one geometry at tt and holds them against ngspice. On the extracted SG13G2 pixel the predict bench's worst error was the memory switch noise, 7.47% to 7.81%, and a_error_pct was 0.03% to 0.05%, in the clean-clone CI run of ccddf06 (doc/sg13g2.md).
 
 The sized design has changed since that run. In the sign-off run of commit b48e935 the worst errors were 4.3% at tt and 4.0% at ff_hot, both on the memory switch noise term. At ss_cold the MIN noise term was 11.9% off, against 3.0% on the earlier design. The new design's MIN works near threshold at ss_cold, and we have not found which part of the noise prediction loses accuracy there.
