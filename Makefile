@@ -1,6 +1,5 @@
 VENV := build/venv
 KITS := sky130 sg13g2
-SPEC := specs/faps_sky130.yaml
 DEVICES := $(CURDIR)/build/devices
 
 .PHONY: build test signoff crossings clean
@@ -35,7 +34,10 @@ signoff: build
 
 # The crossing study runs outside CI, on the cells of the last sign-off run.
 crossings: build
-	$(VENV)/bin/arupix crossings $(SPEC) --processes 4 --output build/crossings.md
+	for kit in $(KITS); do \
+	  $(VENV)/bin/arupix crossings specs/faps_$$kit.yaml --processes 4 --folder build/crossings/$$kit \
+	    --output build/crossings_$$kit.md || exit 1; \
+	done
 
 clean:
 	rm -rf build

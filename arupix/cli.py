@@ -189,7 +189,8 @@ def pixel_bench(arguments):
 
 
 def gain(arguments):
-    from .benches.burst import sink_saturation_v
+    from .benches.burst import diode_leakage_a, sink_saturation_v
+    from .constants import ELEMENTARY_CHARGE_C
     from .benches.gain import lowest_level
     from .solvers.trim import trimmed
     bench = pixel_bench(arguments)
@@ -205,6 +206,7 @@ def gain(arguments):
         print(f"code{code}_uv_per_e = {sweep.gain_uv_per_e:.4f}")
         print(f"code{code}_linear_range_e = {sweep.fit.linear_range:.0f}")
         print(f"code{code}_zero_signal_uv_per_e = {sweep.zero_signal_uv_per_e:.4f}")
+        print(f"code{code}_dark_e_per_slot = {sweep.dark_e_per_slot:.3f}")
     chosen = sweeps[choice.code]
     for charge, output in sorted(zip(chosen.charges, chosen.outputs)):
         print(f"point {charge:.0f} e {output * 1e3:.4f} mV")
@@ -219,6 +221,16 @@ def gain(arguments):
     print(f"lowest_column_v = {lowest:.4f}")
     print(f"sink_saturation_v = {saturation:.4f}")
     print(f"follower_margin_mv = {(lowest - saturation) * 1e3:.2f}")
+
+    # Dark signal against the kit diode alone at the diode's mean level in the dark burst
+    slot_s = bench.spec.burst["slot_ns"] * 1e-9
+    leakage = diode_leakage_a(bench.design, bench.header, bench.folder / "diode", chosen.dark_pd_v)
+    expected = leakage * slot_s / ELEMENTARY_CHARGE_C
+    print(f"dark_pd_v = {chosen.dark_pd_v:.4f}")
+    print(f"diode_leakage_pa = {leakage * 1e12:.4g}")
+    print(f"diode_dark_e_per_slot = {expected:.4g}")
+    print(f"dark_e_per_slot = {chosen.dark_e_per_slot:.3f}")
+    print(f"dark_over_diode = {chosen.dark_e_per_slot / expected:.4g}")
     return 0
 
 
@@ -302,21 +314,26 @@ def deck(arguments):
 
 
 def crossings(arguments):
-    from .crossings import CROSSINGS, Study, render_table, row_limits, run_study
+    from .crossings import Study, cost_line, crossings_of, project_setting, render_table, row_limits, run_study
+    from .runner import load_corners
     spec = load_spec(arguments.spec)
     name = Path(arguments.spec).stem
+    limits, options = project_setting(arguments.config or f"signoff/{name}.toml")
     study = Study(spec=Path(arguments.spec), design=Path(arguments.design or design_path(arguments.spec)),
-                  limits=Path(arguments.limits or f"signoff/{name}.limits.toml"),
+                  limits=limits,
                   netlist=Path(arguments.netlist or f"build/signoff/{name}/spec/gain/tt/cells.spice").resolve(),
-                  kit=spec.kit.name)
+                  kit=spec.kit.name, options=options)
     if not study.netlist.exists():
         raise ArupixError(f"{study.netlist}: no extracted netlist; run signoff first or give --netlist")
-    chosen = [crossing for crossing in CROSSINGS if not arguments.only or crossing.name in arguments.only]
-    unknown = set(arguments.only or ()) - {crossing.name for crossing in CROSSINGS}
+    locked = load_corners(limits)
+    every = crossings_of(spec.kit, locked)
+    chosen = [crossing for crossing in every if not arguments.only or crossing.name in arguments.only]
+    unknown = set(arguments.only or ()) - {crossing.name for crossing in every}
     if unknown:
         raise ArupixError(f"unknown crossing {', '.join(sorted(unknown))}")
     results = run_study(study, chosen, Path(arguments.folder).resolve(), arguments.processes)
-    table = render_table(chosen, results, row_limits(study.limits))
+    table = render_table(chosen, results, row_limits(study.limits), locked)
+    table += "\n" + cost_line(results)
     print(table, end="")
     if arguments.output:
         Path(arguments.output).write_text(table)
@@ -414,7 +431,8 @@ def main(argv=None):
                                            "crossings, on signoff's extracted pixel")
     crossings_parser.add_argument("spec")
     crossings_parser.add_argument("--design", help="sized design file (default: designs/SPEC.sized.yaml)")
-    crossings_parser.add_argument("--limits", help="limits file (default: from the kit)")
+    crossings_parser.add_argument("--config", help="signoff configuration, whose limits file gives the corners and "
+                                  "rows (default: signoff/SPEC.toml)")
     crossings_parser.add_argument("--netlist", help="extracted cells (default: the cells of signoff's gain bench "
                                   "at tt)")
     crossings_parser.add_argument("--folder", default="build/crossings", help="folder of the runs")

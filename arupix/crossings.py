@@ -7,9 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
-from .errors import ArupixError
+from .errors import ArupixError, FieldError
 from .kits import kit_by_name
-from .runner import Corner, kit_header
+from .runner import Corner, kit_header, read_limits
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
@@ -34,21 +34,35 @@ class Crossing:
 
 
 # CROSSINGS
-# sky130 has rescap files only for res and cap both typical or each low or high. The pixel has no resistor,
-# so res follows cap.
-CROSSINGS = (
-    Crossing("ss_cold_low_supply_low_cap", "ss", 3.135, -20, "low", "low", "slow, cold, low supply, low capacitors"),
-    Crossing("ss_cold_low_supply_high_cap", "ss", 3.135, -20, "high", "high",
-             "slow, cold, low supply, high capacitors (the locked ss_cold)"),
-    Crossing("ff_hot_low_supply_low_cap", "ff", 3.135, 85, "low", "low", "fast, hot, low supply, low capacitors"),
-    Crossing("ff_hot_low_supply_high_cap", "ff", 3.135, 85, "high", "high", "fast, hot, low supply, high capacitors"),
-    Crossing("ss_hot_low_supply", "ss", 3.135, 85, "typical", "typical", "slow, hot, low supply"),
-    Crossing("ff_cold_high_supply", "ff", 3.465, -20, "typical", "typical", "fast, cold, high supply"),
-    Crossing("tt_low_cap", "tt", 3.3, 27, "low", "low", "typical transistors, low capacitors and resistors"),
-    Crossing("tt_high_cap", "tt", 3.3, 27, "high", "high", "typical transistors, high capacitors and resistors"),
-    Crossing("tt", "tt", 3.3, 27, "typical", "typical", "the locked tt"),
-    Crossing("ff_hot", "ff", 3.465, 85, "low", "low", "the locked ff_hot"),
-)
+def crossings_of(kit, locked):
+    """The full factorial of the kit's process corners, the supply and temperature ends of the locked corners
+    and the two passive ends, in that order of nesting."""
+    supplies = sorted({corner.vdd_v for corner in locked.values()})
+    temperatures = sorted({corner.temp_c for corner in locked.values()})
+    if len(supplies) < 2 or len(temperatures) < 2:
+        raise CrossingError(f"the locked corners span {supplies} V and {temperatures} C, which have no two ends")
+    supply_ends = (("low_supply", supplies[0]), ("high_supply", supplies[-1]))
+    temperature_ends = (("cold", temperatures[0]), ("hot", temperatures[-1]))
+    found = []
+    for process in kit.processes:
+        for temperature_name, temp_c in temperature_ends:
+            for supply_name, vdd_v in supply_ends:
+                for passive_name, res, cap in kit.passive_ends:
+                    name = f"{process}_{temperature_name}_{supply_name}_{passive_name}"
+                    about = (f"{process}, {temperature_name}, {supply_name.replace('_', ' ')}, "
+                             f"{passive_name.replace('_cap', '')} capacitors")
+                    found.append(Crossing(name, process, vdd_v, temp_c, res, cap, about))
+    return tuple(found)
+
+
+def locked_name(crossing, locked):
+    """The locked corner that a crossing repeats, or None."""
+    for corner in locked.values():
+        if (corner.process, corner.vdd_v, corner.temp_c, corner.res, corner.cap) == \
+                (crossing.process, crossing.vdd_v, crossing.temp_c, crossing.res, crossing.cap):
+            return corner.name
+    return None
+
 
 # BENCHES
 # The gain bench runs first at each crossing, because it runs the trim sweep that the others read.
@@ -58,7 +72,9 @@ LATER_BENCHES = (("transient", ["deck", "benches/transient.sp"]), ("settling", [
 COLUMNS = (("code", "gain", "trim_code"), ("gain, uV/e", "gain", "total_uv_per_e"),
            ("linear range, e", "gain", "linear_range_e"), ("trim error, %", "gain", "trim_error_pct"),
            ("step errors", "transient", "step_errors"), ("follower margin, mV", "gain", "follower_margin_mv"),
-           ("settling error, %", "settling", "error_pct"))
+           ("settling error, %", "settling", "error_pct"), ("dark, e/slot", "gain", "dark_e_per_slot"))
+# A follower margin under this leaves the column sink out of saturation at the lowest reading.
+LEAST_FOLLOWER_MARGIN_MV = 0.0
 
 
 def read_figures(text, source):
@@ -112,12 +128,32 @@ class Study:
     limits: Path
     netlist: Path
     kit: str
+    options: str = ""
+
+
+def project_setting(config_path):
+    """(limits file, simulator options) of a project configuration, as signoff reads them."""
+    path = Path(config_path)
+    data = read_limits(path)
+    include = data.get("include")
+    if not isinstance(include, str) or not include:
+        raise FieldError(path, "include", "missing; the study takes its corners and rows from the limits file")
+    spice = data.get("spice", {})
+    if not isinstance(spice, dict):
+        raise FieldError(path, "spice", f"{spice!r} is not a table")
+    options = spice.get("options", "")
+    if not isinstance(options, str):
+        raise FieldError(path, "spice.options", f"{options!r} is not a string")
+    return ROOT / include, options
 
 
 def write_header(study, crossing, folder):
     path = Path(folder) / crossing.name / "header.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(kit_header(kit_by_name(study.kit), crossing.corner()))
+    text = kit_header(kit_by_name(study.kit), crossing.corner())
+    if study.options:
+        text += f".option {study.options}\n"
+    path.write_text(text)
     return path
 
 
@@ -158,9 +194,10 @@ def cell(results, bench, name):
 
 
 def misses(results, limits):
-    """Names of the locked rows that a crossing's figures miss."""
+    """Names of the locked rows that a crossing's figures miss, and the follower margin where it is negative."""
     missed = []
-    for row, (bench, name, low, high) in limits.items():
+    bounds = dict(limits) | {"follower_margin": ("gain", "follower_margin_mv", LEAST_FOLLOWER_MARGIN_MV, None)}
+    for row, (bench, name, low, high) in bounds.items():
         figures = results.get(bench)
         if not isinstance(figures, dict) or name not in figures:
             missed.append(f"{row} (no figure)")
@@ -171,12 +208,36 @@ def misses(results, limits):
     return missed
 
 
-def render_table(crossings, results, limits):
+def core_minutes(results):
+    """CPU minutes of the study's bench runs from each bench's core_seconds, and the runs that printed none."""
+    total, uncounted = 0.0, []
+    for crossing, found in results.items():
+        for bench, figures in found.items():
+            if isinstance(figures, dict) and "core_seconds" in figures:
+                total += figures["core_seconds"]
+            else:
+                uncounted.append(f"{crossing} {bench}")
+    return total / 60.0, uncounted
+
+
+def cost_line(results):
+    minutes, uncounted = core_minutes(results)
+    line = f"The study took {minutes:.1f} core-minutes."
+    if uncounted:
+        line += f" The runs that failed are not counted: {', '.join(uncounted)}."
+    return line + "\n"
+
+
+def render_table(crossings, results, limits, locked=None):
     heads = ["crossing", "process", "VDD, V", "T, C", "caps"] + [head for head, _, _ in COLUMNS] + ["misses"]
     lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for crossing in crossings:
         found = results[crossing.name]
-        row = [crossing.name, crossing.process, f"{crossing.vdd_v:g}", f"{crossing.temp_c:g}", crossing.cap]
+        name = crossing.name
+        repeated = locked_name(crossing, locked or {})
+        if repeated:
+            name += f" (the locked {repeated})"
+        row = [name, crossing.process, f"{crossing.vdd_v:g}", f"{crossing.temp_c:g}", crossing.cap]
         row += [cell(found, bench, name) for _, bench, name in COLUMNS]
         row.append(", ".join(misses(found, limits)) or "none")
         lines.append("| " + " | ".join(row) + " |")
@@ -188,7 +249,6 @@ def render_table(crossings, results, limits):
 
 def row_limits(limits_path):
     """{row name: (bench, figure, min, max)} of the binding rows that the study's benches print."""
-    from .runner import read_limits
     benches = {bench for _, bench, _ in COLUMNS}
     found = {}
     for row in read_limits(limits_path).get("spec", []):

@@ -29,6 +29,8 @@ DIODE_MODEL_FIELDS = {
 
 COLUMN_FIELDS = {
     "hold_capacitance_ff": (NUMBER, 50.0, 10000.0),
+    "sink_w_um": (NUMBER, 0.3, 100.0),
+    "sink_l_um": (NUMBER, 0.45, 20.0),
 }
 
 BURST_FIELDS = {
@@ -38,6 +40,7 @@ BURST_FIELDS = {
     "sample_fall_ns": (NUMBER, 1.0, 10000.0),
     "write_input_fall_ns": (NUMBER, 1.0, 10000.0),
     "write_load_fall_ns": (NUMBER, 1.0, 10000.0),
+    "reset_after_burst_ns": (NUMBER, 0.0, 50.0),
     "hold_us": (NUMBER, 0.0, 1000.0),
     "read_preset_ns": (NUMBER, 20.0, 10000.0),
     "read_slot_ns": (NUMBER, 100.0, 100000.0),
@@ -57,6 +60,7 @@ class PixelSpec:
     column_gain_target_uv_per_e: float
     burst: dict
     column: dict
+    sizing_crossings: tuple = ()
 
 
 def _check_fields(source, data, fields, prefix):
@@ -95,7 +99,7 @@ def _reject_unknown(source, data, allowed, prefix):
 def parse_spec(data, source="spec"):
     if not isinstance(data, dict):
         raise FieldError(source, "(top)", "the file must hold a mapping of fields")
-    _reject_unknown(source, data, set(TOP_FIELDS) | {"diode", "burst", "column"}, "")
+    _reject_unknown(source, data, set(TOP_FIELDS) | {"diode", "burst", "column", "sizing_crossings"}, "")
     top = _check_fields(source, data, TOP_FIELDS, "")
     kit = kit_by_name(top["kit"], source)
 
@@ -134,11 +138,21 @@ def parse_spec(data, source="spec"):
     _reject_unknown(source, data["column"] if isinstance(data["column"], dict) else {}, set(COLUMN_FIELDS),
                     "column.")
     column = _check_fields(source, data["column"], COLUMN_FIELDS, "column.")
+    for key, least in (("sink_w_um", kit.min_nmos_w_um), ("sink_l_um", kit.min_nmos_l_um)):
+        if column[key] < least:
+            raise FieldError(source, f"column.{key}", f"{column[key]} is below the least {least} of {kit.nmos}")
+
+    crossings = data.get("sizing_crossings", [])
+    if not isinstance(crossings, list):
+        raise FieldError(source, "sizing_crossings", f"must be a list of crossing names, got {crossings!r}")
+    for index, name in enumerate(crossings):
+        if not isinstance(name, str) or not name:
+            raise FieldError(source, f"sizing_crossings[{index}]", f"must be a crossing name, got {name!r}")
 
     return PixelSpec(path=str(source), kit=kit, vdd_v=float(top["vdd_v"]), cells=top["cells"],
                      pitch_um=float(top["pitch_um"]), diode=diode,
                      column_gain_target_uv_per_e=float(top["column_gain_target_uv_per_e"]),
-                     burst=burst, column=column)
+                     burst=burst, column=column, sizing_crossings=tuple(crossings))
 
 
 def _check_burst_order(source, burst):

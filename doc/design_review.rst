@@ -3,10 +3,9 @@ Design review findings
 
 The FAPS pixel on sky130A and SG13G2 resets its sensing diode and writes a burst of ten samples into in-pixel MIM
 cells through an NMOS write amplifier. A source follower then reads the cells out destructively onto
-the column line. The design is given in "Arupix architecture", and the findings R1 to R16 in "Design
-review of the architecture". This note keeps our own table of findings R1 to R14, with the fix we took
-and the test or run that holds each one. R15 waits for the two-kit CI and its core-minute table, and R16
-for the guard-ring check. It then adds three cases from a second review of the plan.
+the column line. The design is given in "Arupix architecture", and the findings R1 to R21 in "Design
+review of the architecture". This note keeps our own table of those findings, with the fix we took and
+the test or run that holds each one. It then adds three cases from a second review of the plan.
 
 State of the project
 --------------------
@@ -84,9 +83,10 @@ Findings
        range is fitted only over the points up to each charge.
      - The gain bench fits the linear range as the finding asks, at the code that the trim sweep
        chooses, and the solver takes the diode level from a transient of the RST release and the
-       first write slot. The solver's headroom condition is not met. Three attempts are recorded in
-       doc/sizing.md, with 1.105, 1.043 and 0.996 of the linear OW span at ss_cold against 0.85. The
-       committed design is the second, and the third lost the follower floor. The column's linear
+       first write slot. The solver's headroom condition is not met. Four attempts are recorded in
+       doc/sizing.md, with 1.105, 1.043, 0.996 and 0.987 of the linear OW span at ss_cold against 0.85.
+       The committed design is the fourth, with the wider column sink of R19, and the third lost the
+       follower floor. The column's linear
        range still meets the row, because the follower makes up part of the compression. In the
        sign-off run of commit c416bc8 it was 25,000 e at ss_cold, and the crossing study gave 23,333 e
        at ss_cold with low capacitors. The row ``linear_range`` holds it at every corner, and
@@ -260,6 +260,75 @@ Findings
        3.135 V in every sign-off, and read 3.75% in the sign-off run of c416bc8. The predict bench
        prints the replica's VRST from the tables and from its .op, and
        ``test_replica_level_against_the_schematic_bias_cell`` holds the two within 10 mV at tt.
+
+   * - R15
+     - 2 cores for 60 minutes are 120 core-minutes for both kits, and the full bench set counts about 160.
+     - high
+     - The trim sweep runs once per corner and netlist, device tables are built once and shared by predict,
+       the solver test and the fault copies, and each crossing row names its one transistor corner.
+     - ``make test`` prints the core-minutes of every bench and kit through ``arupix cost``, and each
+       closing note gives the clean-clone CI time on 2 cores with that table.
+   * - R16
+     - On SG13G2 a diode without its Recog.diode marker, or under ThickGateOx, passes a guard-ring check
+       that looks for Activ outside pSD, while no dantenna is extracted.
+     - low
+     - The check takes the diode as Activ with Recog.diode, outside pSD, NWell and ThickGateOx.
+     - Not built. It stands on ``arupix:guard_ring``.
+   * - R17
+     - MW1 opens when far-end WRITE_LOAD falls under about 2.6 V and MW2 only under about 1.2 V, so RC
+       edges need a stagger of more than 0.77 tau, and WRITE_LOAD is low for only 5 ns between slots.
+     - high
+     - The stagger is judged at the switch thresholds at the far end of a row of 40 pixels, and the slot
+       is re-timed where the driver cannot give it.
+     - Open. The shifter bench that prints the far-end margin is built with the sky130 row driver
+       (issue 24), and the pixel benches on replayed far-end edges with the SG13G2 driver (issue 25). It
+       stands on ``arupix:row_driver``.
+   * - R18
+     - The latch is weakest at 3.465 V with the lowest logic supply, slow NMOS and fast PMOS, where the PMOS
+       gate drive is the whole VDD. The locked corners never reach that case.
+     - high
+     - VDD and VDDL are separate axes of the driver's crossing study, the latch is sized at that case
+       with a stated margin, and a row runs shifter_levels at ss_cold with ``at = {vdd = 3.465}``.
+     - Open. The row and the driver's study come with the row driver (issues 24 and 25), and stand on
+       ``arupix:row_driver`` and ``faps_sky130:spec:shifter_levels``.
+   * - R19
+     - On sky130 fs carries the slowest thick-oxide NMOS, but the pixel was sized and signed off at ss.
+       The held-out runs at fs and 3.135 V gave a trim error of 9.1% at 85 C and a follower margin of
+       -3 mV at -20 C.
+     - high
+     - The crossing study is the full factorial of the kit's five process corners, both supply ends,
+       both temperature ends and both capacitor corners. The solver takes the crossings that failed as
+       corners of its own (the spec's sizing_crossings), and a failing skewed crossing enters CI as the
+       [[corner]] fs_cold, with its temperature crossing as rows with ``at``.
+     - ``arupix crossings`` ran the 40 sky130 crossings (doc/crossings.md). Five missed, all at the lowest
+       supply and all at code 0: the follower margin at fs and -20 C with either capacitor corner and at
+       fs, 85 C with high capacitors, and the trim window at fs, 85 C (9.0 and 11.4%), at fs, -20 C with
+       high capacitors (7.3%) and at ss, 85 C with high capacitors (6.02%). A column sink of 8/2 in place
+       of 2/2 mends the follower margin and the ss crossing, and the rows follower_margin,
+       follower_margin_fs_hot and trim_window_ss_hot hold them in CI. The trim window at fs and the
+       lowest supply stays unmet with its best figures, on ``faps_sky130:spec:trim_window`` and
+       ``faps_sky130:spec:trim_window_fs_hot``, because the corner spread of the code 0 gain exceeds the
+       trim's span. The attempts are recorded in doc/crossings.md. ``tests/test_crossings.py`` checks the
+       factorial of both kits, and ``tests/test_sizing.py`` the solver's crossing corners.
+   * - R20
+     - 30 calibration samples a kit and the driver inside every pixel bench would break the CI budget.
+     - high
+     - A calibration sample stays near 10 core-seconds, and the driver and its 40 lines run once per
+       corner into a store that the pixel benches replay.
+     - Open. The calibration bench comes with issue 23 and the replayed edges with issue 25, on
+       ``arupix:calibration`` and ``arupix:row_driver``. The core-minute table of each CI run holds the
+       budget of what is built.
+   * - R21
+     - The SG13G2 diode leaks about 285 pA at 85 C, 178 e a slot, which grows with the cell index as the
+       sweep's charges do and reads as about 5% of extra gain.
+     - medium
+     - The gain bench subtracts a dark burst of the same timing cell by cell before it fits, and prints
+       dark_e_per_slot with a check against the kit's diode alone.
+     - ``tests/test_gain.py`` subtracts a synthetic dark ramp and fails a dark burst that is missing,
+       short or garbled, and ``tests/test_trim.py`` fails a stored one. ``tests/test_sg13g2_models.py``
+       holds the diode probe to the kit's 71 and 285 pA. The row dark_signal_against_the_diode of
+       signoff/faps_sg13g2.toml holds the bench's dark signal within 0.8 to 1.2 of the diode's leakage
+       times the slot over q, at ff_hot. doc/gain_and_settling.md gives the figures.
 
 Second review of the plan
 -------------------------

@@ -76,7 +76,9 @@ def test_read_slots_in_documented_order(stimulus):
     load_rises, load_falls = edges(lines["WRITE_LOAD"], 1)[cells:], edges(lines["WRITE_LOAD"], 0)[cells:]
     input_rises, input_falls = edges(lines["WRITE_INPUT"], 1)[cells:], edges(lines["WRITE_INPUT"], 0)[cells:]
     read_rises, read_falls = edges(lines["READ"], 1), edges(lines["READ"], 0)
-    assert edges(lines["RST"], 1) == [stimulus.read_start_ns]
+    burst_end = stimulus.burst_start_ns + cells * burst["slot_ns"] + burst["reset_after_burst_ns"]
+    assert edges(lines["RST"], 1) == [burst_end]
+    assert burst_end < stimulus.read_start_ns
 
     for index in range(cells):
         start = stimulus.read_start_ns + index * burst["read_slot_ns"]

@@ -120,7 +120,7 @@ def synthetic_sweeps(design, spec, netlist, header, folder, codes):
     for code in codes:
         outputs = (16.0 - 0.8 * code) * 1e-6 * charges
         sweeps[code] = Sweep(code=code, charges=charges, outputs=outputs, fit=linear_range(charges, outputs),
-                             step_e=sweep_step(10), levels=1.0 + outputs)
+                             step_e=sweep_step(10), levels=1.0 + outputs, dark=1e-4 * np.arange(10), dark_pd_v=0.9)
     return sweeps
 
 
@@ -128,6 +128,7 @@ def test_the_gain_bench_prints_its_core_seconds_last(tmp_path, monkeypatch, caps
     monkeypatch.setattr(trim, "trim_sweeps", synthetic_sweeps)
     monkeypatch.setattr(trim, "STORE", tmp_path / "store")
     monkeypatch.setattr(burst, "sink_saturation_v", lambda design, header, folder: 0.9)
+    monkeypatch.setattr(burst, "diode_leakage_a", lambda design, header, folder, bias_v: 1e-10)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt faps_pixel a b\n.ends\n")
     header = tmp_path / "header.spice"

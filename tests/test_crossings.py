@@ -6,11 +6,12 @@ import pytest
 
 from arupix import ROOT
 from arupix.benches.gain import GainError, Sweep, linear_range, lowest_level, sweep_charges, sweep_step
-from arupix.crossings import (CROSSINGS, Crossing, CrossingError, misses, read_figures, render_table, row_limits,
-                              write_header)
+from arupix.crossings import (Crossing, CrossingError, Study, cost_line, crossings_of, locked_name, misses,
+                              project_setting, read_figures, render_table, row_limits, write_header)
 from arupix.design import load_design
+from arupix.errors import FieldError
 from arupix.kits import kit_by_name
-from arupix.runner import SimulationError, nominal_header
+from arupix.runner import SimulationError, load_corners, nominal_header
 from arupix.solvers.trim import trim_digest
 
 LIMITS = ROOT / "signoff" / "faps_sky130.limits.toml"
@@ -50,16 +51,18 @@ LIMITS_BY_ROW = {"trim_window": ("gain", "trim_error_pct", None, 6), "linear_ran
 
 
 def test_a_figure_just_past_each_limit_is_a_miss():
-    inside = {"gain": {"trim_error_pct": 6.0, "linear_range_e": 20000.0}}
+    inside = {"gain": {"trim_error_pct": 6.0, "linear_range_e": 20000.0, "follower_margin_mv": 0.0}}
     assert misses(inside, LIMITS_BY_ROW) == []
-    past = {"gain": {"trim_error_pct": 6.001, "linear_range_e": 19999.0}}
-    assert misses(past, LIMITS_BY_ROW) == ["trim_window", "linear_range"]
+    past = {"gain": {"trim_error_pct": 6.001, "linear_range_e": 19999.0, "follower_margin_mv": -0.01}}
+    assert misses(past, LIMITS_BY_ROW) == ["trim_window", "linear_range", "follower_margin"]
 
 
 def test_a_missing_figure_or_failed_bench_is_a_miss():
-    assert misses({"gain": {"trim_error_pct": 1.0}}, LIMITS_BY_ROW) == ["linear_range (no figure)"]
+    assert misses({"gain": {"trim_error_pct": 1.0, "follower_margin_mv": 5.0}}, LIMITS_BY_ROW) == \
+        ["linear_range (no figure)"]
     assert misses({"gain": "exit status 1"}, LIMITS_BY_ROW) == ["trim_window (no figure)",
-                                                               "linear_range (no figure)"]
+                                                               "linear_range (no figure)",
+                                                               "follower_margin (no figure)"]
 
 
 def test_the_table_names_each_failed_bench():
@@ -68,7 +71,8 @@ def test_the_table_names_each_failed_bench():
                                  "trim_error_pct": 3.2, "follower_margin_mv": 40.0},
                         "transient": "slow transient: exit status 1; see log", "settling": {"error_pct": 0.01}}}
     table = render_table([crossing], results, LIMITS_BY_ROW)
-    assert "| slow | ss | 3.135 | -20 | low | 0 | 15.00 | 21000 | 3.20 | failed | 40.00 | 0.0100 | none |" in table
+    assert "| slow | ss | 3.135 | -20 | low | 0 | 15.00 | 21000 | 3.20 | failed | 40.00 | 0.0100 | missing | none |" \
+        in table
     assert "- slow transient: slow transient: exit status 1; see log" in table
 
 
@@ -80,15 +84,64 @@ def test_the_limits_come_from_the_locked_rows():
     assert "linear_range_30k" not in found
 
 
+def test_the_study_is_the_full_factorial_of_each_kit(tmp_path):
+    for name in ("sky130", "sg13g2"):
+        limits = ROOT / "signoff" / f"faps_{name}.limits.toml"
+        locked = load_corners(limits)
+        kit = kit_by_name({"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}[name])
+        crossings = crossings_of(kit, locked)
+        assert len(crossings) == 40 and len({crossing.name for crossing in crossings}) == 40
+        assert {crossing.process for crossing in crossings} == {"tt", "ss", "ff", "sf", "fs"}
+        assert {crossing.vdd_v for crossing in crossings} == {3.135, 3.465}
+        assert {crossing.temp_c for crossing in crossings} == {-20, 85}
+        repeated = {locked_name(crossing, locked) for crossing in crossings} - {None}
+        assert repeated == {"ss_cold", "ff_hot"}
+
+
+def test_locked_corners_without_two_ends_have_no_study():
+    locked = load_corners(LIMITS)
+    with pytest.raises(CrossingError, match="no two ends"):
+        crossings_of(kit_by_name("sky130A"), {"tt": locked["tt"]})
+
+
 def test_each_crossing_has_a_header_of_its_own(tmp_path):
     design = load_design(DESIGN)
-    names = [crossing.name for crossing in CROSSINGS]
-    assert len(set(names)) == len(names)
-    study = dataclasses.make_dataclass("Study", ["kit"])(design.kit.name)
-    slow = next(crossing for crossing in CROSSINGS if crossing.name == "ss_cold_low_supply_low_cap")
+    crossings = crossings_of(design.kit, load_corners(LIMITS))
+    study = Study(spec=None, design=None, limits=LIMITS, netlist=None, kit=design.kit.name)
+    slow = next(crossing for crossing in crossings if crossing.name == "fs_cold_low_supply_low_cap")
     text = write_header(study, slow, tmp_path).read_text()
-    assert "parameters_fet_ss.spice" in text and "res_low__cap_low.spice" in text
+    assert "parameters_fet_fs.spice" in text and "res_low__cap_low.spice" in text
     assert ".temp -20\n" in text and ".param vdd=3.135\n" in text
+    assert ".option" not in text
+
+
+def test_the_project_options_reach_each_header(tmp_path):
+    limits, options = project_setting(ROOT / "signoff" / "faps_sg13g2.toml")
+    assert limits == ROOT / "signoff" / "faps_sg13g2.limits.toml" and options == "rshunt=1e14"
+    crossings = crossings_of(kit_by_name("ihp-sg13g2"), load_corners(limits))
+    study = Study(spec=None, design=None, limits=limits, netlist=None, kit="ihp-sg13g2", options=options)
+    hot = next(crossing for crossing in crossings if crossing.name == "sf_hot_high_supply_high_cap")
+    text = write_header(study, hot, tmp_path).read_text()
+    assert "mos_sf" in text and "cap_wcs" in text and text.endswith(".option rshunt=1e14\n")
+
+
+def test_a_configuration_without_its_limits_or_with_garbled_options_fails(tmp_path):
+    bare = tmp_path / "bare.toml"
+    bare.write_text("[spice]\noptions = \"rshunt=1e14\"\n")
+    with pytest.raises(FieldError, match="field 'include'"):
+        project_setting(bare)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("include = \"signoff/faps_sky130.limits.toml\"\n[spice]\noptions = 3\n")
+    with pytest.raises(FieldError, match="field 'spice.options'"):
+        project_setting(garbled)
+
+
+def test_the_cost_line_counts_the_benches_that_finished_and_names_the_others():
+    results = {"a": {"gain": {"core_seconds": 90.0}, "transient": {"core_seconds": 30.0}},
+               "b": {"gain": "b gain: exit status 2; see log", "transient": {"error_pct": 0.1}}}
+    assert cost_line(results) == ("The study took 2.0 core-minutes. The runs that failed are not counted: "
+                                  "b gain, b transient.\n")
+    assert cost_line({"a": {"gain": {"core_seconds": 60.0}}}) == "The study took 1.0 core-minutes.\n"
 
 
 # MISMATCH SAMPLES AT THE NOMINAL CODE

@@ -5,8 +5,9 @@ import pytest
 
 from arupix import ROOT
 from arupix.benches.burst import CHARGE_PULSE_NS, BurstError, Schedule
-from arupix.benches.gain import (GainError, Sweep, line_fit, linear_range, measure_sweep, sweep_charges,
-                                 sweep_schedule, sweep_step, zero_signal_slope)
+from arupix.benches.gain import (GainError, Sweep, dark_outputs, dark_per_slot, dark_subtracted, line_fit,
+                                 linear_range, measure_sweep, sweep_charges, sweep_schedule, sweep_step, window_mean,
+                                 zero_signal_slope)
 from arupix.benches.predict import (SIMULATION_OUTPUTS, match_roles, noise_vectors, prediction, probe_netlist,
                                     read_extracted, simulate_figures, simulation_circuit, simulation_control)
 from arupix.benches.stimulus import Line
@@ -39,7 +40,7 @@ def test_sweep_covers_the_range_in_equal_interleaved_steps():
 
 
 def test_photocurrent_lands_the_charge():
-    schedule, _ = sweep_schedule(10, load_spec(SPEC).burst, [[0.0] + [1000.0 * cell for cell in range(1, 10)]])
+    schedule, _, _ = sweep_schedule(10, load_spec(SPEC).burst, [[0.0] + [1000.0 * cell for cell in range(1, 10)]])
     assert len(schedule.pulses) == 9
     fields = schedule.photocurrent().split()
     times = np.array([float(value.rstrip("n")) for value in fields[0::2]]) * 1e-9
@@ -155,6 +156,76 @@ def test_zero_signal_slope_needs_its_first_two_steps():
         zero_signal_slope(charges[low | above], outputs[low | above], STEP_E)
     with pytest.raises(GainError, match="sweep step"):
         zero_signal_slope(charges, outputs, math.nan)
+
+
+# DARK BURST
+def test_a_dark_ramp_is_subtracted_and_read_per_slot():
+    electrons_per_slot = 180.0
+    dark_readings = 0.4 + GAIN_V_PER_E * electrons_per_slot * np.arange(10)
+    charges = np.array(sweep_charges(10)[0])
+    outputs = GAIN_V_PER_E * charges + (dark_readings - dark_readings[0])
+    assert dark_subtracted(outputs, dark_readings) == pytest.approx(GAIN_V_PER_E * charges)
+    dark = dark_outputs(dark_readings, 10)
+    assert dark[0] == 0.0
+    assert dark_per_slot(dark, GAIN_V_PER_E) == pytest.approx(electrons_per_slot)
+    assert dark_per_slot(-dark, GAIN_V_PER_E) == pytest.approx(-electrons_per_slot)
+
+
+def test_a_dark_burst_that_is_missing_or_garbled_fails():
+    readings = 0.4 + 1e-3 * np.arange(10)
+    with pytest.raises(GainError, match="the dark burst is missing"):
+        dark_subtracted(np.zeros(10), None)
+    with pytest.raises(GainError, match="the dark burst is missing"):
+        dark_per_slot(np.zeros(0), GAIN_V_PER_E)
+    with pytest.raises(GainError, match="9 readings against 10 cells"):
+        dark_subtracted(np.zeros(10), readings[:9])
+    garbled = readings.copy()
+    garbled[6] = math.nan
+    with pytest.raises(GainError, match="cell 6 reads nan"):
+        dark_subtracted(np.zeros(10), garbled)
+    with pytest.raises(GainError, match="cell 6 reads nan"):
+        dark_per_slot(garbled, GAIN_V_PER_E)
+    with pytest.raises(GainError, match="slope of 0"):
+        dark_per_slot(readings - readings[0], 0.0)
+
+
+def test_a_sweep_without_its_dark_burst_has_no_dark_signal():
+    charges = sweep_points()
+    outputs = GAIN_V_PER_E * charges
+    sweep = Sweep(code=0, charges=charges, outputs=outputs, fit=linear_range(charges, outputs), step_e=STEP_E)
+    with pytest.raises(GainError, match="the dark burst is missing"):
+        sweep.dark_e_per_slot
+
+
+def test_a_window_mean_of_a_ramp_and_a_window_outside_the_run():
+    time = np.linspace(0.0, 1e-6, 11)
+    level = 1.0 - 1e5 * time
+    assert window_mean(time, level, 0.25e-6, 0.75e-6) == pytest.approx(0.95)
+    with pytest.raises(GainError, match="outside the simulated time"):
+        window_mean(time, level, 0.5e-6, 1.5e-6)
+
+
+def test_the_sweep_ends_with_a_dark_burst_and_holds_the_diode_in_reset():
+    spec = load_spec(SPEC)
+    burst = spec.burst
+    charges = sweep_charges(10)
+    schedule, samples, writes = sweep_schedule(10, burst, charges + [[0.0] * 10])
+    assert len(samples) == len(writes) == 3
+    assert schedule.pulses and all(start < writes[-1] for start, _ in schedule.pulses)
+    rises = [time_ns for time_ns, level in schedule.edges["rst"] if level]
+    falls = [time_ns for time_ns, level in schedule.edges["rst"] if not level]
+    # RST falls once a burst, at the start of its first slot, and rises at the end of its last one.
+    assert falls == writes
+    assert rises[1:] == [start + 10 * burst["slot_ns"] + burst["reset_after_burst_ns"] for start in writes]
+
+
+def test_a_reset_delay_longer_than_the_hold_fails():
+    burst = dict(load_spec(SPEC).burst, reset_after_burst_ns=20.0)
+    schedule = Schedule(cells=2, burst=burst)
+    schedule.reset()
+    schedule.write(0)
+    with pytest.raises(BurstError, match="burst.reset_after_burst_ns"):
+        schedule.hold(10.0)
 
 
 # SECOND SIMULATION

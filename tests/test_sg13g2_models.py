@@ -390,3 +390,27 @@ def test_the_injection_estimate_against_the_kit_plate(tmp_path):
         if index == 0:
             bare = KIT.mim_ff_per_um2 * w_um * l_um
             assert bare < 0.99 * model_ff
+
+
+# DIODE LEAKAGE
+@pytest.mark.parametrize("corner, temp_c, leakage_pa", [("tt", 27, 71.0), ("ff_hot", 85, 285.0)])
+def test_the_diode_probe_reads_the_kits_soft_breakdown_leakage(tmp_path, corner, temp_c, leakage_pa):
+    # The dantenna leaks 71 pA at 27 C and 285 pA at 85 C at 0.85 V, whatever its area, from a gmin of 1e-18. The
+    # probe runs at the bench's own gmin of 1e-12 S, which adds under 1 pA.
+    from arupix.benches.burst import diode_leakage_a
+    from arupix.design import load_design
+    design = load_design(ROOT / "designs" / "faps_sg13g2.sized.yaml")
+    locked = load_corners(LIMITS)[corner]
+    header = kit_header(KIT, locked) + ".option rshunt=1e14\n"
+    assert locked.temp_c == temp_c
+    current = diode_leakage_a(design, header, tmp_path / "diode", 0.85)
+    assert current * 1e12 == pytest.approx(leakage_pa, rel=0.1)
+
+
+def test_a_diode_probe_at_no_reverse_bias_fails(tmp_path):
+    from arupix.benches.burst import BurstError, diode_leakage_a
+    from arupix.design import load_design
+    design = load_design(ROOT / "designs" / "faps_sg13g2.sized.yaml")
+    for bias in (0.0, math.nan):
+        with pytest.raises(BurstError, match="reverse bias"):
+            diode_leakage_a(design, "", tmp_path, bias)

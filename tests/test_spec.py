@@ -70,3 +70,44 @@ def test_hold_capacitor_is_required_and_bounded():
     data["column"]["resistance"] = 1.0
     with pytest.raises(FieldError, match="column.resistance"):
         parse_spec(data)
+
+
+def test_the_reset_after_the_burst_is_required_and_bounded():
+    data = spec_data()
+    del data["burst"]["reset_after_burst_ns"]
+    with pytest.raises(FieldError, match="burst.reset_after_burst_ns"):
+        parse_spec(data)
+    data = spec_data()
+    data["burst"]["reset_after_burst_ns"] = 50.1
+    with pytest.raises(FieldError, match="burst.reset_after_burst_ns"):
+        parse_spec(data)
+    data["burst"]["reset_after_burst_ns"] = 50.0
+    assert parse_spec(data).burst["reset_after_burst_ns"] == 50.0
+
+
+def test_sizing_crossings_are_a_list_of_names():
+    data = spec_data()
+    assert parse_spec(data).sizing_crossings == tuple(data["sizing_crossings"])
+    del data["sizing_crossings"]
+    assert parse_spec(data).sizing_crossings == ()
+    data["sizing_crossings"] = "fs_cold_low_supply_high_cap"
+    with pytest.raises(FieldError, match="field 'sizing_crossings'"):
+        parse_spec(data)
+    data["sizing_crossings"] = ["fs_cold_low_supply_high_cap", 3]
+    with pytest.raises(FieldError, match=r"sizing_crossings\[1\]"):
+        parse_spec(data)
+
+
+def test_the_column_sink_is_required_and_drawable_in_the_kit():
+    data = spec_data()
+    del data["column"]["sink_w_um"]
+    with pytest.raises(FieldError, match="column.sink_w_um"):
+        parse_spec(data)
+    data = spec_data()
+    data["column"]["sink_w_um"] = 0.41
+    with pytest.raises(FieldError, match="column.sink_w_um': 0.41 is below the least 0.42"):
+        parse_spec(data)
+    data["column"]["sink_w_um"] = 0.42
+    data["column"]["sink_l_um"] = 0.49
+    with pytest.raises(FieldError, match="column.sink_l_um': 0.49 is below the least 0.5"):
+        parse_spec(data)

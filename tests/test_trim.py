@@ -100,7 +100,7 @@ def synthetic_sweep(code, zero_signal_uv_per_e, upper_uv_per_e):
     knee = 2 * sweep_step(10)
     outputs = 1e-6 * (zero_signal_uv_per_e * np.minimum(charges, knee) + upper_uv_per_e * np.maximum(charges - knee, 0))
     return Sweep(code=code, charges=charges, outputs=outputs, fit=linear_range(charges, outputs),
-                 step_e=sweep_step(10))
+                 step_e=sweep_step(10), dark=2e-6 * np.arange(10), dark_pd_v=0.9)
 
 
 class FakeSweeps:
@@ -178,7 +178,7 @@ def test_a_stale_result_fails(corner, monkeypatch):
         corner_trim(**corner)
 
 
-@pytest.mark.parametrize("field", ["zero_signal_uv_per_e", "charges", "slope"])
+@pytest.mark.parametrize("field", ["zero_signal_uv_per_e", "charges", "slope", "dark", "dark_pd_v"])
 def test_a_missing_field_fails(corner, monkeypatch, field):
     _, path = stored(corner, FakeSweeps(), monkeypatch)
     record = json.loads(path.read_text())
@@ -207,6 +207,27 @@ def test_a_missing_code_or_a_value_that_is_not_finite_fails(corner, monkeypatch)
     record["choice"]["code"] = 2
     path.write_text(json.dumps(record))
     with pytest.raises(FieldError, match="field 'choice'"):
+        corner_trim(**corner)
+
+
+def test_a_stored_dark_burst_that_is_garbled_or_short_fails(corner, monkeypatch):
+    _, path = stored(corner, FakeSweeps(), monkeypatch)
+    original = json.loads(path.read_text())
+    monkeypatch.setattr(trim, "trim_sweeps", no_simulation)
+    record = json.loads(json.dumps(original))
+    record["codes"]["0"]["dark"][3] = "x"
+    path.write_text(json.dumps(record))
+    with pytest.raises(FieldError, match=r"field 'codes.0.dark\[3\]'"):
+        corner_trim(**corner)
+    record = json.loads(json.dumps(original))
+    record["codes"]["0"]["dark"] = record["codes"]["0"]["dark"][:2]
+    path.write_text(json.dumps(record))
+    with pytest.raises(FieldError, match="field 'codes.0': the dark burst is missing"):
+        corner_trim(**corner)
+    record = json.loads(json.dumps(original))
+    record["codes"]["0"]["dark_e_per_slot"] *= 2
+    path.write_text(json.dumps(record))
+    with pytest.raises(FieldError, match="field 'codes.0.dark_e_per_slot'"):
         corner_trim(**corner)
 
 

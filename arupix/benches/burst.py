@@ -88,6 +88,11 @@ class Schedule:
         self.injection.append((time_ns, level_v))
 
     def hold(self, duration_ns):
+        """A hold after the last write slot, with the diode held at VRST through it and through the readout."""
+        delay = self.burst.get("reset_after_burst_ns", 0.0)
+        if delay > duration_ns:
+            raise BurstError(f"burst.reset_after_burst_ns: {delay} ns does not fit in a hold of {duration_ns} ns")
+        self.set("rst", self.time_ns + delay, 1)
         self.time_ns += duration_ns
 
     def read(self, cell):
@@ -199,3 +204,24 @@ def sink_saturation_v(design, header, folder):
     if not math.isfinite(conductance) or conductance <= 0:
         raise BurstError(f"{run.log}: a column sink gm of {conductance} S")
     return 2 * reference / conductance
+
+
+def diode_leakage_a(design, header, folder, bias_v):
+    """Reverse current of the pixel's kit diode alone at a reverse bias, from an .op at the corner."""
+    if not (math.isfinite(bias_v) and bias_v > 0):
+        raise BurstError(f"a diode leakage probe at a reverse bias of {bias_v} V")
+    diode = design.diodes[0]
+    circuit = "\n".join([f"vbias cathode 0 {bias_v:.6g}",
+                         f"xdiode 0 cathode {design.kit.diode} "
+                         f"{design.kit.diode_parameters(diode.area_um2, diode.perimeter_um)}"])
+    control = "\n".join(["op", "write diode.raw i(vbias)"])
+    run = simulate(folder, design.kit.name, f"{design.cell} {diode.name} alone at {bias_v:.4g} V", header, circuit,
+                   control, ["diode.raw"])
+    values = find_vector(run.vectors("diode.raw"), "i(vbias)")
+    if values is None or len(values) != 1:
+        raise BurstError(f"{run.log}: the diode probe wrote no i(vbias)")
+    # The source delivers the reverse current, so ngspice gives it a negative sign.
+    current = -complex(values[0]).real
+    if not math.isfinite(current) or current <= 0:
+        raise BurstError(f"{run.log}: a reverse diode current of {current} A")
+    return current

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -36,6 +37,9 @@ class Sweep:
     step_e: float
     # Column level at the second sample of each point, in V
     levels: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    # Dark burst output of each cell against cell 0, in V, and the mean diode level while it integrated
+    dark: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    dark_pd_v: float = math.nan
 
     @property
     def gain_uv_per_e(self):
@@ -44,6 +48,10 @@ class Sweep:
     @property
     def zero_signal_uv_per_e(self):
         return zero_signal_slope(self.charges, self.outputs, self.step_e) * 1e6
+
+    @property
+    def dark_e_per_slot(self):
+        return dark_per_slot(self.dark, self.zero_signal_uv_per_e * 1e-6)
 
 
 def _checked(charges, outputs):
@@ -112,6 +120,49 @@ def zero_signal_slope(charges, outputs, step_e, steps=ZERO_SIGNAL_STEPS):
     return line_fit(charges[window], outputs[window])[0]
 
 
+# DARK BURST
+def dark_outputs(readings, cells):
+    """Each cell's dark reading less that of cell 0. A missing burst, a cell too few or too many, or a reading that
+    is not a finite number fails."""
+    if readings is None:
+        raise GainError("the dark burst is missing")
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 1 or readings.size != cells:
+        raise GainError(f"the dark burst has {readings.size} readings against {cells} cells")
+    garbled = np.flatnonzero(~np.isfinite(readings))
+    if garbled.size:
+        raise GainError(f"the dark burst's cell {garbled[0]} reads {readings[garbled[0]]}")
+    return readings - readings[0]
+
+
+def dark_subtracted(outputs, dark_readings):
+    """A burst's outputs less the dark burst's, cell by cell."""
+    outputs = np.asarray(outputs, dtype=float)
+    return outputs - dark_outputs(dark_readings, outputs.size)
+
+
+def dark_per_slot(dark, slope_v_per_e):
+    """Dark signal in electrons per write slot, the least-squares slope of the dark outputs over the cell index
+    referred to the input by the slope at zero signal."""
+    if dark is None or np.asarray(dark).size < LEAST_FIT_POINTS:
+        raise GainError("the dark burst is missing")
+    dark = dark_outputs(dark, np.asarray(dark).size)
+    if not (math.isfinite(slope_v_per_e) and slope_v_per_e > 0):
+        raise GainError(f"a dark signal cannot be referred by a slope of {slope_v_per_e} V/e")
+    return line_fit(np.arange(dark.size, dtype=float), dark)[0] / slope_v_per_e
+
+
+def window_mean(time, values, start, stop):
+    """Time average of a trace between two times in s."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise GainError(f"a window from {start} to {stop} s lies outside the simulated time")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, values)
+    return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 # SWEEP
 def sweep_step(cells, bursts=BURSTS, top=SWEEP_TOP_E):
     return top / (bursts * (cells - 1))
@@ -125,13 +176,15 @@ def sweep_charges(cells, bursts=BURSTS, top=SWEEP_TOP_E):
 
 
 def sweep_schedule(cells, burst_timing, charges, hold_ns=SWEEP_HOLD_NS):
-    """Bursts of pulsed writes, each followed by its readout; returns the schedule and each burst's sample times."""
+    """Bursts of pulsed writes, each followed by its readout; returns the schedule, each burst's sample times and
+    the start of each burst's first write slot."""
     schedule = Schedule(cells=cells, burst=burst_timing)
-    samples = []
+    samples, writes = [], []
     for burst_charges in charges:
         if len(burst_charges) != cells or burst_charges[0] != 0.0:
             raise BurstError(f"a burst needs {cells} charges starting at 0 e, not {burst_charges}")
         schedule.reset()
+        writes.append(schedule.time_ns)
         for cell in range(cells):
             schedule.write(cell)
             if cell + 1 < cells:
@@ -141,7 +194,7 @@ def sweep_schedule(cells, burst_timing, charges, hold_ns=SWEEP_HOLD_NS):
                 schedule.charge(increment)
         schedule.hold(hold_ns)
         samples.append([schedule.read(cell) for cell in range(cells)])
-    return schedule, samples
+    return schedule, samples, writes
 
 
 def column_readings(time, column, samples, preset_share):
@@ -164,24 +217,35 @@ def preset_share(design):
 
 
 def measure_sweep(design, spec, netlist, header, folder, code):
-    """The column output against charge at one trim code, on the extracted pixel."""
-    charges = sweep_charges(design.cells)
-    schedule, samples = sweep_schedule(design.cells, spec.burst, charges)
+    """The column output against charge at one trim code, on the extracted pixel, with a dark burst of the same
+    timing subtracted cell by cell."""
+    cells = design.cells
+    charges = sweep_charges(cells)
+    schedule, samples, writes = sweep_schedule(cells, spec.burst, charges + [[0.0] * cells])
     vectors, _ = run_schedule(design, netlist, header, folder, f"{design.cell} gain sweep at code {code}", schedule,
-                              code, ("pd",), ("col",))
-    time, column = vectors.get("time"), vectors.get("v(col)")
-    if time is None or column is None:
-        raise GainError(f"{folder}: the run wrote no time or v(col)")
+                              code, ("pd",), ("col", "pd"))
+    time, column, diode = vectors.get("time"), vectors.get("v(col)"), vectors.get("v(pd)")
+    if time is None or column is None or diode is None:
+        raise GainError(f"{folder}: the run wrote no time, v(col) or v(pd)")
+    time, column, diode = np.asarray(time).real, np.asarray(column).real, np.asarray(diode).real
     share = preset_share(design)
+
+    # Dark burst, integrating from its reset release to the end of its last slot
+    dark_readings = column_readings(time, column, samples[-1], share)
+    dark = dark_outputs(dark_readings, cells)
+    dark_pd = window_mean(time, diode, writes[-1] * 1e-9, (writes[-1] + cells * spec.burst["slot_ns"]) * 1e-9)
+
     points, outputs, levels = [], [], []
     for burst_charges, burst_samples in zip(charges, samples):
-        readings = column_readings(np.asarray(time), np.asarray(column), burst_samples, share)
+        readings = column_readings(time, column, burst_samples, share)
         points += burst_charges
-        outputs += [reading - readings[0] for reading in readings]
+        outputs += list(dark_subtracted([reading - readings[0] for reading in readings], dark_readings))
         levels += [float(np.interp(second * 1e-9, time, column)) for _, second in burst_samples]
     fit = linear_range(points, outputs)
     return Sweep(code=code, charges=np.asarray(points), outputs=np.asarray(outputs), fit=fit,
-                 step_e=sweep_step(design.cells), levels=np.asarray(levels))
+                 step_e=sweep_step(cells), levels=np.asarray(levels), dark=dark, dark_pd_v=dark_pd)
+
+
 
 
 def lowest_level(sweep):

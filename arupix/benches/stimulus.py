@@ -39,10 +39,17 @@ def reference_lines(design):
     return [f"{REFERENCE_INSTANCE} vdd 0 iref vrst {REFERENCE_CELL}", f"ireference iref 0 {current:g}"]
 
 
+# The sink's gate line is decoupled, as a column bias line would be. Without it the wide sink's gate-drain
+# capacitance kicks the line on every READ edge, and the droop bench's tight step control stops there.
+SINK_GATE_DECOUPLING_F = 1e-12
+
+
 def sink_reference_lines(design):
-    """The column sink's diode-connected reference at the sized current, which sets the sink_gate line."""
+    """The column sink's diode-connected reference at the sized current, which sets the decoupled sink_gate
+    line."""
     return [f"isink_reference vdd sink_gate {float(design.bias['column_sink_ua']) * 1e-6:g}",
-            f"xsink_reference sink_gate sink_gate 0 0 {column_sink_device(design)}"]
+            f"xsink_reference sink_gate sink_gate 0 0 {column_sink_device(design)}",
+            f"csink_gate sink_gate 0 {SINK_GATE_DECOUPLING_F:g}"]
 
 
 def column_sink_lines(design):
@@ -124,8 +131,10 @@ def transient_stimulus(design, spec, code=None, capacitance_ff=None):
         slot_start = burst_start + (2 * count - 1) * slot
         injection.append((slot_start + burst["write_load_fall_ns"] + EDGE_NS, (injections - count) * step_v))
 
+    # Reset, released for the burst only
+    reset_line = [(0.0, 1), (reset, 0), (burst_start + cells * slot + burst["reset_after_burst_ns"], 1)]
+
     # Readout
-    reset_line = [(0.0, 1), (reset, 0), (read_start, 1)]
     read = [(0.0, 0)]
     for index in range(cells):
         start = read_start + index * read_slot

@@ -40,6 +40,8 @@ class Kit:
     diode_parameters: Callable
     plate_parameters: Callable
     extracted_parameters: Callable
+    processes: tuple
+    passive_ends: tuple
     mismatch_switches: tuple = None
     spiceinit: Callable = None
     behaviour: str = None

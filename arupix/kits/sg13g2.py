@@ -238,6 +238,9 @@ KIT = Kit(
     diode_parameters=diode_parameters,
     plate_parameters=plate_parameters,
     extracted_parameters=extracted_parameters,
+    processes=PROCESSES,
+    # bcs is the low MIM corner (0.9 of the typical cap_cmim density) and wcs the high one.
+    passive_ends=(("low_cap", "bcs", "bcs"), ("high_cap", "wcs", "wcs")),
     # The kit's OSDI models need a start-up file beside the deck, which a sky130 run must not see.
     spiceinit=spiceinit,
 )

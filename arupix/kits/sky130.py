@@ -132,6 +132,10 @@ KIT = Kit(
     diode_parameters=diode_parameters,
     plate_parameters=plate_parameters,
     extracted_parameters=extracted_parameters,
+    processes=("tt", "ss", "ff", "sf", "fs"),
+    # The kit has rescap files only for res and cap both low or both high at the ends. The pixel has no
+    # resistor, so res follows cap.
+    passive_ends=(("low_cap", "low", "low"), ("high_cap", "high", "high")),
     mismatch_switches=MISMATCH_SWITCHES,
     # ngspice compatibility mode, as signoff's start-up file sets it
     behaviour="hsa",

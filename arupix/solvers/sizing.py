@@ -19,7 +19,7 @@ from ..layout import drawable, kit_layout
 from ..loads import read_loads
 from ..runner import binding_bound, kit_header, load_corners, simulate
 from ..spec import load_spec
-from .trim import choose
+from .trim import choose, trim_error_pct
 
 # CANDIDATE GRID
 # Widths and lengths in um, currents in uA. Every geometry of one corner is characterised in one run.
@@ -37,7 +37,6 @@ RESET_SIZE_UM = (0.42, 0.5)
 INPUT_SWITCH_SIZE_UM = (1.0, 0.5)
 FOLLOWER_SIZE_UM = (2.0, 0.5)
 SELECT_SIZE_UM = (2.0, 0.5)
-SINK_SIZE_UM = (2.0, 2.0)
 MIRROR_SIZE_UM = (2.0, 2.0)
 MIRROR_UNITS = 2
 UNITS = {"MRST": 1, "MIN": 2, "MW2": 1, "MW1": 2, "MBI": 4, "MBT0": 1, "MBT1": 2, "MS": 1, "MIR": 2, "MRD": 2}
@@ -114,11 +113,15 @@ def least_at_least(values, bound, what):
 
 def grid_geometries():
     geometries = {Geometry(*RESET_SIZE_UM), Geometry(*INPUT_SWITCH_SIZE_UM), Geometry(*FOLLOWER_SIZE_UM),
-                  Geometry(*SELECT_SIZE_UM), Geometry(*SINK_SIZE_UM)}
+                  Geometry(*SELECT_SIZE_UM)}
     geometries |= {Geometry(width, SWITCH_LENGTH_UM) for width in INPUT_WIDTHS_UM + MEMORY_WIDTHS_UM}
     for length in LOAD_LENGTHS_UM:
         geometries |= {Geometry(LOAD_WIDTH_UM, length), Geometry(load_switch_width(length), SWITCH_LENGTH_UM)}
     return sorted(geometries)
+
+
+def sink_geometry(spec):
+    return Geometry(spec.column["sink_w_um"], spec.column["sink_l_um"])
 
 
 def grid_junctions(kit):
@@ -132,7 +135,7 @@ def grid_junctions(kit):
 def grid_tables(spec, corner, header, cache):
     diodes = [Plate(spec.diode["area_um2"], spec.diode["perimeter_um"])]
     plates = [Plate(*kit_layout(spec.kit).CAP_SLOT_UM), Plate(*injection_plate(spec.kit))]
-    geometries = grid_geometries() + [bench_column(spec).sampler]
+    geometries = grid_geometries() + [bench_column(spec).sampler, sink_geometry(spec)]
     return device_tables(spec.kit.name, corner.name, corner.temp_c, header, geometries, grid_junctions(spec.kit), diodes,
                          plates, cache=cache)
 
@@ -210,7 +213,8 @@ def design_data(spec, candidate, reference_ua, trim_code):
             "MPO": {"units": MIRROR_UNITS, "w_um": MIRROR_SIZE_UM[0], "l_um": MIRROR_SIZE_UM[1], "drain": "VRST",
                     "gate": "IREF", "source": "VDD", "kind": "pmos"}},
         "bias": {"reference_current_ua": reference_ua, "column_sink_ua": candidate.sink_ua,
-                 "column_sink_w_um": SINK_SIZE_UM[0], "column_sink_l_um": SINK_SIZE_UM[1], "trim_code": trim_code},
+                 "column_sink_w_um": spec.column["sink_w_um"], "column_sink_l_um": spec.column["sink_l_um"],
+                 "trim_code": trim_code},
     }
 
 
@@ -495,7 +499,11 @@ def column_response(charge, ow, charge_sharing, reads, preset_v):
     inside = electrons <= SWEEP_E
     electrons, ow = electrons[inside], ow[inside]
     reading = np.interp(charge_sharing * ow + (1 - charge_sharing) * preset_v, reads.ow, reads.col)
+    if not (np.all(np.isfinite(reading)) and np.all(np.isfinite(electrons)) and np.isfinite(charge_sharing)):
+        raise SizingError("a charge or a column reading that is not a finite number")
     extent = linear_extent(electrons, reading)
+    if extent < 1:
+        raise SizingError("a column reading with no linear range")
     slope = np.polyfit(electrons[:extent + 1], reading[:extent + 1], 1)[0]
     return float(slope * 1e6), float(electrons[extent])
 
@@ -661,34 +669,52 @@ class Job:
     folder: str
 
 
-def solver_corners(limits_path):
-    """{name: (corner, name of the locked corner whose models and tables it takes)} of every corner solved."""
+def solver_corners(limits_path, spec):
+    """{name: (corner, corner whose models and tables it takes)} of every corner solved.
+
+    The spec's sizing crossings are crossings of the study that failed a row, each solved as a corner of its own.
+    Device tables do not depend on the supply, so a corner takes the tables of the same process, temperature and
+    passive corner at the supply of the first corner that needs them.
+    """
+    from ..crossings import crossings_of
     locked = load_corners(limits_path)
     for name in ("tt", HEADROOM_CORNER, NOISE_CORNER):
         if name not in locked:
             raise FieldError(limits_path, "corner", f"no corner named {name}")
     lowest = min(corner.vdd_v for corner in locked.values())
-    corners = {name: (locked[name], name) for name in ("tt", HEADROOM_CORNER, NOISE_CORNER)}
+    corners = {name: (locked[name], locked[name]) for name in ("tt", HEADROOM_CORNER, NOISE_CORNER)}
     for name in LOW_SUPPLY_OF:
         if locked[name].vdd_v > lowest:
             corners[name + LOW_SUPPLY_SUFFIX] = (replace(locked[name], name=name + LOW_SUPPLY_SUFFIX, vdd_v=lowest),
-                                                 name)
+                                                 locked[name])
+    study = {crossing.name: crossing.corner() for crossing in crossings_of(spec.kit, locked)}
+    for index, name in enumerate(spec.sizing_crossings):
+        if name not in study:
+            raise FieldError(spec.path, f"sizing_crossings[{index}]", f"{name} is no crossing of the study")
+        if name in corners:
+            raise FieldError(spec.path, f"sizing_crossings[{index}]", f"{name} is named twice")
+        crossing = study[name]
+        tables = next((of for _, of in corners.values() if table_key(of) == table_key(crossing)), crossing)
+        corners[name] = (crossing, tables)
     return corners
 
 
-def low_supply_corners(names):
-    """The solved corners at the lowest supply, where the follower floor binds."""
-    return [name for name in names if name == HEADROOM_CORNER or name.endswith(LOW_SUPPLY_SUFFIX)]
+def table_key(corner):
+    return corner.process, corner.temp_c, corner.res, corner.cap, corner.hbt
+
+
+def low_supply_corners(corners):
+    """Names of the solved corners at the lowest supply, where the follower floor binds."""
+    lowest = min(corner.vdd_v for corner, _ in corners.values())
+    return [name for name, (corner, _) in corners.items() if corner.vdd_v == lowest]
 
 
 def _setting(job):
     spec = load_spec(job.spec_path)
-    corner, tables_of = solver_corners(job.limits_path)[job.corner]
-    # Device tables do not depend on the supply, so a low-supply corner reads those of its locked corner.
-    locked = load_corners(job.limits_path)[tables_of]
-    header = kit_header(spec.kit, locked)
+    corner, tables_of = solver_corners(job.limits_path, spec)[job.corner]
+    header = kit_header(spec.kit, tables_of)
     couplings = read_loads(job.loads_path)["couplings"]
-    tables = grid_tables(spec, locked, header, job.cache)
+    tables = grid_tables(spec, tables_of, header, job.cache)
     return spec, corner, header, couplings, tables, sizing_limits(job.limits_path)
 
 
@@ -778,7 +804,7 @@ def screen_corner(job):
                 entry["span_e"] = linear_span_e(*sweeps[code])
             results[(input_w, load_l, reference)] = entry
     floors = {}
-    if corner.name in low_supply_corners([corner.name]):
+    if corner.name in low_supply_corners(solver_corners(job.limits_path, spec)):
         for sink in SINK_CURRENTS_UA:
             design = candidate_design(spec, Candidate(INPUT_WIDTHS_UM[0], LOAD_LENGTHS_UM[0], MEMORY_WIDTHS_UM[0],
                                                       sink), REFERENCE_CURRENTS_UA[0], 0, 1.0)
@@ -790,7 +816,7 @@ def follower_worst(entries, floors, target, limits):
     """The follower condition at the low-supply corner where the charge-shared read level of a reset cell lies
     least above the floor."""
     found = []
-    for name in low_supply_corners(entries):
+    for name in floors:
         entry = entries[name]
         code = trim_code(entry["gains"], target, limits, entry["ranges"])
         level = read_level(entry["ow"][code], entry["preset"][code], entry["charge_sharing"])
@@ -798,10 +824,11 @@ def follower_worst(entries, floors, target, limits):
     return least(found, lambda condition: condition.ratio)
 
 
-def screen_conditions(entries, floors, target, limits):
-    """Conditions of one geometry and reference current from the screen's figures at every corner."""
-    gains = {name: entry["gains"] for name, entry in entries.items()}
-    ranges = {name: entry["ranges"] for name, entry in entries.items()}
+def screen_conditions(entries, floors, target, limits, trimmed):
+    """Conditions of one geometry and reference current from the screen's figures at every corner, with the trim
+    conditions over the corners named in trimmed."""
+    gains = {name: entries[name]["gains"] for name in trimmed}
+    ranges = {name: entries[name]["ranges"] for name in trimmed}
     headroom = entries[HEADROOM_CORNER]
     span = headroom["span"]
     enc = corner_enc_e(entries[NOISE_CORNER]["noise"], entries["tt"]["charge_sharing"])
@@ -816,7 +843,7 @@ def screen_conditions(entries, floors, target, limits):
     return conditions
 
 
-def choose_screened(screens, floors, target, limits):
+def choose_screened(screens, floors, target, limits, trimmed):
     """(input width, load length, reference current) whose worst condition has the best ratio, the first in grid
     order on a tie."""
     keys = sorted(set.intersection(*(set(results) for results in screens.values())))
@@ -825,7 +852,7 @@ def choose_screened(screens, floors, target, limits):
     scored = []
     for key in keys:
         conditions = screen_conditions({name: results[key] for name, results in screens.items()}, floors, target,
-                                       limits)
+                                       limits, trimmed)
         scored.append((worst_ratio(conditions), key, conditions))
     return greatest(scored, lambda item: item[0])
 
@@ -948,20 +975,23 @@ def settling(tables, design, extracted, column, corner, transfer, reads, pd, val
 
 
 # FINAL CHOICE
-def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
-    """Every condition of one MS width and sink current from the exact corner figures."""
+def final_conditions(spec, design, figures, faults, memory_w, sink, limits, lows, trimmed):
+    """Every condition of one MS width and sink current from the exact corner figures; lows names the corners at
+    the lowest supply, and trimmed those over which the trim conditions are held."""
     target = spec.column_gain_target_uv_per_e
     gains = {name: [entries[(memory_w, sink, code)]["column_gain_uv_per_e"] for code in CODES]
              for name, entries in figures.items()}
     ranges = {name: [entries[(memory_w, sink, code)]["linear_range_e"] for code in CODES]
               for name, entries in figures.items()}
     codes = {name: trim_code(values, target, limits, ranges[name]) for name, values in gains.items()}
+    held_gains = {name: gains[name] for name in trimmed}
+    held_ranges = {name: ranges[name] for name in trimmed}
     headroom = figures[HEADROOM_CORNER][(memory_w, sink, codes[HEADROOM_CORNER])]
     share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
     enc = corner_enc_e(figures[NOISE_CORNER][(memory_w, sink, codes[NOISE_CORNER])], share_design)
     followers = [follower_condition(figures[name][(memory_w, sink, codes[name])]["read_level_v"],
                                     figures[name][(memory_w, sink, codes[name])]["floor_v"])
-                 for name in low_supply_corners(figures)]
+                 for name in lows]
     cm = design.raw["capacitors"]["CM"]
     conditions = [headroom_condition(headroom["span_v"], target, headroom["charge_sharing"],
                                      headroom["follower_gain"], limits),
@@ -972,19 +1002,20 @@ def final_conditions(spec, design, figures, faults, memory_w, sink, limits):
                   settling_condition(headroom["settling_s"]),
                   plate_condition(cm["w_um"], cm["l_um"], kit_layout(design.kit).CAP_SLOT_UM,
                                   design.kit.min_mim_side_um)]
-    conditions += trim_conditions(gains, target, limits)
-    conditions += [window_condition(gains, target, limits, ranges), load_switch_condition(design.raw["transistors"]),
+    conditions += trim_conditions(held_gains, target, limits)
+    conditions += [window_condition(held_gains, target, limits, held_ranges),
+                   load_switch_condition(design.raw["transistors"]),
                    fault_condition(design.raw["transistors"]["MIN"]["units"],
                                    max(faults[name][memory_w] for name in FAULT_CORNERS), target, limits)]
     return conditions, gains, codes
 
 
-def choose_final(spec, input_w, load_l, reference, figures, faults, limits):
+def choose_final(spec, input_w, load_l, reference, figures, faults, limits, lows, trimmed):
     """(MS width, sink current): the least width that settles, then the greatest current whose follower floor
     stays under the read level at the low-supply corners. Without one that holds, the best ratio is taken."""
     def conditions(memory_w, sink):
         design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), reference, 0, 1.0)
-        found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
+        found, _, _ = final_conditions(spec, design, figures, faults, memory_w, sink, limits, lows, trimmed)
         return {condition.name: condition for condition in found}
 
     widths = [memory_w for memory_w in MEMORY_WIDTHS_UM
@@ -1055,13 +1086,14 @@ def render_design(command, data, predicted, conditions):
     return "\n".join(lines) + "\n"
 
 
-def predicted_figures(figures, faults, gains, codes, memory_w, sink):
+def predicted_figures(figures, faults, gains, codes, memory_w, sink, target):
     corners = {}
     share_design = figures["tt"][(memory_w, sink, codes["tt"])]["charge_sharing"]
     for name, entries in figures.items():
         chosen = entries[(memory_w, sink, codes[name])]
         span = gains[name][0] / gains[name][3]
-        entry = {"trim_code": codes[name], "vrst_v": chosen["vrst_v"], "diode_level_v": chosen["pd_v"],
+        entry = {"trim_code": codes[name], "trim_error_pct": trim_error_pct(gains[name][codes[name]], target),
+                 "vrst_v": chosen["vrst_v"], "diode_level_v": chosen["pd_v"],
                  "ow_v": chosen["ow_v"], "read_level_v": chosen["read_level_v"], "follower_floor_v": chosen["floor_v"],
                  "a": [entries[(memory_w, sink, code)]["a"] for code in CODES],
                  "column_gain_uv_per_e": gains[name], "trim_span": span, "cin_ff": chosen["c_input_f"] * 1e15,
@@ -1100,7 +1132,11 @@ class Solution:
 def solve(spec_path, limits_path, loads_path, cache=None, folder="build/sizing", processes=3,
           command=None):
     spec = load_spec(spec_path)
-    names = list(solver_corners(limits_path))
+    corners = solver_corners(limits_path, spec)
+    names, lows = list(corners), low_supply_corners(corners)
+    # The trim window at the sizing crossings is out of the reach of the trim's span, so holding it there would
+    # only trade the locked corners' conditions against it. Their trim figures are stated instead.
+    trimmed = [name for name in names if name not in spec.sizing_crossings]
     limits = sizing_limits(limits_path)
     jobs = [Job(str(spec_path), str(limits_path), str(loads_path), name, str(cache_folder(cache)),
                 str(Path(folder) / name))
@@ -1113,19 +1149,20 @@ def solve(spec_path, limits_path, loads_path, cache=None, folder="build/sizing",
         screens[name] = results
         if corner_floors:
             floors[name] = corner_floors
-    _, (input_w, load_l, reference), _ = choose_screened(screens, floors, target, limits)
+    _, (input_w, load_l, reference), _ = choose_screened(screens, floors, target, limits, trimmed)
 
     # Exact figures of the choice
     figures, faults = {}, {}
     for name, corner_figures, corner_faults in _pool_map(
             final_corner, [FinalJob(job, input_w, load_l, reference) for job in jobs], processes):
         figures[name], faults[name] = corner_figures, corner_faults
-    memory_w, sink = choose_final(spec, input_w, load_l, reference, figures, faults, limits)
+    memory_w, sink = choose_final(spec, input_w, load_l, reference, figures, faults, limits, lows, trimmed)
 
     design = candidate_design(spec, Candidate(input_w, load_l, memory_w, sink), reference, 0, 1.0)
-    conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink, limits)
+    conditions, gains, codes = final_conditions(spec, design, figures, faults, memory_w, sink, limits, lows,
+                                                trimmed)
     data = design_data(spec, Candidate(input_w, load_l, memory_w, sink), reference, codes["tt"])
-    predicted = predicted_figures(figures, faults, gains, codes, memory_w, sink)
+    predicted = predicted_figures(figures, faults, gains, codes, memory_w, sink, target)
     command = command or f"arupix size {project_path(spec_path)}"
     text = render_design(command, data, predicted, conditions)
     parse_design(yaml.safe_load(text), "sized design")

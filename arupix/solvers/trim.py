@@ -22,7 +22,8 @@ GENERATOR = "arupix/solvers/trim.py corner_trim"
 # The sweep's modules and those that it calls. A change to any of them runs the sweep again.
 KEYED_SOURCES = ("benches/gain.py", "benches/burst.py", "solvers/trim.py", "benches/stimulus.py", "runner.py",
                  "benches/predict.py", "kits/__init__.py", "kits/sky130.py", "kits/sg13g2.py", "constants.py")
-SWEEP_NUMBERS = ("slope", "intercept", "linear_range_e", "step_e", "gain_uv_per_e", "zero_signal_uv_per_e")
+SWEEP_NUMBERS = ("slope", "intercept", "linear_range_e", "step_e", "gain_uv_per_e", "zero_signal_uv_per_e",
+                 "dark_e_per_slot", "dark_pd_v")
 CHOICE_NUMBERS = ("gain_uv_per_e", "error_pct")
 
 
@@ -159,10 +160,12 @@ def write_atomically(path, text):
 def sweep_record(sweep):
     return {"slope": sweep.fit.slope, "intercept": sweep.fit.intercept, "linear_range_e": sweep.fit.linear_range,
             "step_e": sweep.step_e, "gain_uv_per_e": sweep.gain_uv_per_e,
-            "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e,
+            "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e, "dark_e_per_slot": sweep.dark_e_per_slot,
+            "dark_pd_v": sweep.dark_pd_v,
             "charges": [float(charge) for charge in sweep.charges],
             "outputs": [float(output) for output in sweep.outputs],
-            "levels": [float(level) for level in sweep.levels]}
+            "levels": [float(level) for level in sweep.levels],
+            "dark": [float(value) for value in sweep.dark]}
 
 
 def result_record(digest, sweeps, choice, core_seconds):
@@ -201,9 +204,11 @@ def _sweep(path, code, record):
     sweep = Sweep(code=code, charges=_numbers(path, record, "charges", where),
                   outputs=_numbers(path, record, "outputs", where),
                   fit=Fit(numbers["slope"], numbers["intercept"], numbers["linear_range_e"]),
-                  step_e=numbers["step_e"], levels=_numbers(path, record, "levels", where))
+                  step_e=numbers["step_e"], levels=_numbers(path, record, "levels", where),
+                  dark=_numbers(path, record, "dark", where), dark_pd_v=numbers["dark_pd_v"])
     try:
-        derived = {"gain_uv_per_e": sweep.gain_uv_per_e, "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e}
+        derived = {"gain_uv_per_e": sweep.gain_uv_per_e, "zero_signal_uv_per_e": sweep.zero_signal_uv_per_e,
+                   "dark_e_per_slot": sweep.dark_e_per_slot}
     except ArupixError as error:
         raise FieldError(path, f"codes.{code}", str(error)) from error
     for key, value in derived.items():

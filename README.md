@@ -21,22 +21,22 @@ On sky130, signoff checks both cells in DRC, LVS and extraction, and runs six be
 
 | bench | command | what it measures |
 |---|---|---|
-| gain | `arupix gain` | the gain sweep at the four trim codes, the chosen code, the column gain, its slope at zero signal, the linear range, the trim error and the follower margin |
+| gain | `arupix gain` | the gain sweep at the four trim codes with a dark burst subtracted, the chosen code, the column gain, its slope at zero signal, the linear range, the trim error, the follower margin and the dark signal per slot |
 | settling | `arupix settling` | the write error at the end of each slot, with cells alternating between zero and full scale |
 | transient | `arupix deck benches/transient.sp` | the transient proof of the burst |
 | noise | `arupix noise` | ENC after CDS of zero-signal cell pairs, with a noise source on every device, and the ENC that the equations predict |
 | droop | `arupix droop` | the change of a mid-range and a full-scale cell over the 100 us hold, at 27 C and at 85 C |
 | predict | `arupix predict` | the equations' figures against ngspice .op, .ac and .noise |
 
-Besides the locked corners, signoff runs the gain bench at ff_hot with a 3.135 V supply, and the gain and transient benches on ten mismatch samples at tt. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the devices of the extracted pixel that have no table yet on its first run at a corner, which took 40 s of ngspice a corner on this machine after pytest, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+Besides the locked corners, every row also runs at fs_cold, the slowest thick-oxide NMOS (fs) at 3.135 V and -20 C with high capacitors, which the crossing study added. signoff runs the gain bench at ff_hot with a 3.135 V supply and at ss_cold and fs_cold at 85 C, and the gain and transient benches on ten mismatch samples at tt. The row follower_margin holds the follower margin at or above zero at every corner. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the devices of the extracted pixel that have no table yet on its first run at a corner, which took 40 s of ngspice a corner on this machine after pytest, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
 
-`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It solves five corners, the three locked ones and tt and ff_hot at 3.135 V, and from the device table cache it took 30 s with `--processes 5` on this machine. An empty cache adds the characterisation of the three locked corners' tables, 94 to 111 s of ngspice a corner with the three corners in parallel on 2 cores. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
+`arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It solves the three locked corners, tt and ff_hot at 3.135 V, and the crossings that the spec lists under sizing_crossings, ten corners in all. From the device table cache it took 73 s with `--processes 5` on this machine. An empty cache adds the characterisation of the tables of each process, temperature and capacitor corner, 94 to 111 s of ngspice a corner. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
 
-After a sign-off run, `build/venv/bin/arupix crossings specs/faps_sky130.yaml` runs the gain, transient and settling benches on signoff's extracted cells at the crossings of process, supply, temperature and the capacitor corners that the locked corners leave out, and prints a table of the rows that each one meets. It runs outside CI, and `make crossings` runs it on four processes. doc/crossings.md gives its results.
+After a sign-off run, `build/venv/bin/arupix crossings specs/faps_sky130.yaml` runs the gain, transient and settling benches on signoff's extracted cells at the 40 crossings of the kit's five process corners, both supply ends, both temperature ends and both capacitor corners, and prints a table of the rows that each one misses and its core-minutes. It takes the corners, the rows and the simulator options from signoff/faps_sky130.toml. It runs outside CI, and `make crossings` runs it for both kits on four processes. doc/crossings.md gives its results.
 
 After a sign-off run, `build/venv/bin/arupix couplings build/signoff/faps_sky130/netlists/faps_pixel.spice` prints the largest couplings of signoff's extracted netlist into PD, OW and the storage nodes. doc/couplings.md explains them. With `--lines` it tabulates every switching row line against PD, OW, NL and the storage nodes instead.
 
-On SG13G2, signoff checks both cells in DRC, LVS and extraction and runs the transient, predict and gain benches at the three locked corners. The noise, settling and droop benches, the crossing rows and the faults do not run on SG13G2 yet, and signoff/pending lists their rows. `arupix size specs/faps_sg13g2.yaml` sizes the SG13G2 pixel against designs/faps_sg13g2.loads.yaml, which came from signoff's extraction of the layout of the provisional design tests/cases/faps_sg13g2_first.yaml, drawn with `arupix layout`. The sized design has the same geometry as that design. doc/sg13g2.md compares the two kits, and doc/layout_sg13g2.md describes the SG13G2 layout.
+On SG13G2, signoff checks both cells in DRC, LVS and extraction and runs the transient, predict and gain benches at the three locked corners. The row dark_signal_against_the_diode holds the gain bench's dark signal against the kit diode's own leakage at ff_hot. The noise, settling and droop benches, the crossing rows and the faults do not run on SG13G2 yet, and signoff/pending lists their rows. `arupix size specs/faps_sg13g2.yaml` sizes the SG13G2 pixel against designs/faps_sg13g2.loads.yaml, which came from signoff's extraction of the layout of the provisional design tests/cases/faps_sg13g2_first.yaml, drawn with `arupix layout`. The sized design has the same geometry as that design. doc/sg13g2.md compares the two kits, and doc/layout_sg13g2.md describes the SG13G2 layout.
 
 ## Tools
 

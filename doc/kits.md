@@ -15,6 +15,8 @@ Each kit has one module under arupix/kits, which builds a Kit from its device na
 | noise_vector(path, part) | the one .noise vector of a part, where one exists | id, 1overf | flicker, and an error for the thermal part |
 | transistor_parameters, junction_parameters, diode_parameters, plate_parameters | instance parameters from sizes in um and um2 | w l, ad pd, area perim, w l in um | w l, ad pd, dev_a dev_p, w l in metres |
 | extracted_parameters(kind, parameters, where) | an extracted element's parameters in um and um2 | as written | converted from metres |
+| processes | the process corners of the crossing study | tt, ss, ff, sf, fs | tt, ss, ff, sf, fs |
+| passive_ends | the two passive corners of the crossing study, each with its res and cap | low and high, res following cap | bcs and wcs |
 
 A caller that reads an operating-point quantity sums its terms, and a caller that reads a channel noise density adds the squares of its noise vectors, on both kits. A noise deck writes its vectors by name. A deck that writes `all` from a noise plot on ihp-sg13g2 holds two vectors named flicker, the channel's and the edge device's, and spicelib refuses such a raw file.
 

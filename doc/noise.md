@@ -70,7 +70,20 @@ On the schematic at tt the test's transient gave 8.03e-8 V2 against 8.22e-8 V2 f
 
 ### Results
 
-These figures come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of the cells of that run, at each corner's header.
+The latest figures come from `signoff run signoff/faps_sky130.toml` on the change that holds RST high through the hold and readout, subtracts the gain sweep's dark burst and widens the column sink to 8/2 with its gate line decoupled by 1 pF, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. fs_cold is the project's corner of the slowest NMOS (doc/crossings.md).
+
+| corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
+|---|---|---|---|---|---|---|
+| tt | 1 | 14.71 | 23.00 | 1.15 | 21.01 | 1.09 |
+| ss_cold | 0 | 14.76 | 20.21 | 1.01 | 18.43 | 1.10 |
+| ff_hot | 1 | 15.55 | 25.72 | 1.29 | 22.61 | 1.14 |
+| fs_cold | 0 | 13.87 | 20.68 | 1.03 | 19.27 | 1.07 |
+
+- The row passes at every corner. At ff_hot the ENC sits 0.2 e above the 25.5 e that the budget of "Arupix architecture", section Noise, asks, 15% under the row, which is less than a fifth of a standard error. The predicted ENC there, 22.61 e, is the same as before the change to the printed digits.
+- tt runs at code 1 now, because the dark burst and the wider sink moved code 0's gain from 16.04 to 16.14 uV/e, 4.11% from the target against code 1's 3.07%. Code 1 has less A, and its ENC is 1.06 e higher.
+- The sink's gate line is decoupled, so the bench's noise of the sink reference is filtered above about 5 MHz. The equations keep that term unfiltered, which bounds it from above.
+
+The figures below come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of the cells of that run, at each corner's header.
 
 | corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
 |---|---|---|---|---|---|---|
@@ -182,7 +195,16 @@ The schematic's switches carry no junction areas, so its storage leakage at 85 C
 
 ### Results
 
-These figures come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log, where signoff runs the row at each process corner at 27 C.
+The latest figures come from the sign-off run of the change that holds RST high through the hold, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log. The diode now sits at VRST through the hold, and the droop moved by at most 0.07 e at 27 C.
+
+| corner | code | hold_e | reset_droop_e | hold_85c_e | hold_85c_hand_e |
+|---|---|---|---|---|---|
+| tt | 1 | 0.344 | 9.5 | 9.48 | 9.45 |
+| ss_cold | 0 | 0.281 | 33.9 | 8.36 | 8.23 |
+| ff_hot | 2 | 0.315 | -9.4 | 10.83 | 10.78 |
+| fs_cold | 0 | 0.282 | 34.7 | 8.78 | 8.63 |
+
+The figures below come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/droop/CORNER_temp_27/command.log, where signoff runs the row at each process corner at 27 C.
 
 | corner | code | column gain, uV/e | mid droop, e | full droop, e | hold_e | reset_droop_e | hold_85c_e | hold_85c_hand_e | core seconds |
 |---|---|---|---|---|---|---|---|---|---|
