@@ -293,7 +293,7 @@ Findings
        ``arupix:row_driver`` and ``faps_sky130:spec:shifter_levels``.
    * - R19
      - On sky130 fs carries the slowest thick-oxide NMOS, but the pixel was sized and signed off at ss.
-       The held-out runs at fs and 3.135 V gave a trim error of 9.1% at 85 C and a follower margin of
+       The design review's runs at fs and 3.135 V gave a trim error of 9.1% at 85 C and a follower margin of
        -3 mV at -20 C.
      - high
      - The crossing study is the full factorial of the kit's five process corners, both supply ends,

@@ -222,7 +222,7 @@ def test_a_stored_dark_burst_that_is_garbled_or_short_fails(corner, monkeypatch)
     record = json.loads(json.dumps(original))
     record["codes"]["0"]["dark"] = record["codes"]["0"]["dark"][:2]
     path.write_text(json.dumps(record))
-    with pytest.raises(FieldError, match="field 'codes.0': the dark burst is missing"):
+    with pytest.raises(FieldError, match="field 'codes.0': the dark burst has 2 readings, at least 3 are needed"):
         corner_trim(**corner)
     record = json.loads(json.dumps(original))
     record["codes"]["0"]["dark_e_per_slot"] *= 2

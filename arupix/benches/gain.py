@@ -144,8 +144,10 @@ def dark_subtracted(outputs, dark_readings):
 def dark_per_slot(dark, slope_v_per_e):
     """Dark signal in electrons per write slot, the least-squares slope of the dark outputs over the cell index
     referred to the input by the slope at zero signal."""
-    if dark is None or np.asarray(dark).size < LEAST_FIT_POINTS:
+    if dark is None or not np.asarray(dark).size:
         raise GainError("the dark burst is missing")
+    if np.asarray(dark).size < LEAST_FIT_POINTS:
+        raise GainError(f"the dark burst has {np.asarray(dark).size} readings, at least {LEAST_FIT_POINTS} are needed")
     dark = dark_outputs(dark, np.asarray(dark).size)
     if not (math.isfinite(slope_v_per_e) and slope_v_per_e > 0):
         raise GainError(f"a dark signal cannot be referred by a slope of {slope_v_per_e} V/e")
