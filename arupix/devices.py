@@ -15,7 +15,7 @@ from .errors import ArupixError
 from .kits import kit_by_name, saved_vectors, term_sum
 from .runner import simulate
 
-TABLE_VERSION = 3
+TABLE_VERSION = 4
 
 # BIAS GRID
 # Steps are finer where the devices of the pixel sit: small VDS for the switches and the positive VGS range.
@@ -476,7 +476,10 @@ def _save_entry(path, entry, arrays, kit_name, corner_name):
     meta = {"version": TABLE_VERSION, "kit": kit_name, "corner": corner_name, "kind": entry.kind,
             "device": entry.device.key, "key": entry.key}
     partial = path.with_name(path.name + ".partial.npz")
-    np.savez(partial, meta=np.array(json.dumps(meta)), **arrays)
+    # Entries are kept in single precision, which halves the cache. Seven digits lie far below the error of the
+    # tables' interpolation, and a project under 3 GB lets signoff's fault copies take every built file.
+    single = {name: np.asarray(values, dtype=np.float32) for name, values in arrays.items()}
+    np.savez(partial, meta=np.array(json.dumps(meta)), **single)
     partial.replace(path)
 
 

@@ -26,7 +26,7 @@ On SG13G2 the fully-on sg13_hv_nmos reads 1.007 of 4kT gds in the kit's .noise a
 
 Each transistor geometry, junction, diode and MIM plate has its own entry in the cache, a file under build/devices/KIT/CORNER. The key of an entry is formed from the kit, the model header and the whole text of the device's circuit and analyses, which holds the bias grid. An entry is therefore reused only with the same models and grid, and a change to the design or the equations leaves it valid. A call reads the entries that it finds and characterises the others in one ngspice run, each device in a circuit of its own. ngspice iterates a circuit until every device in it has converged, so a device that shares its circuit moves by up to 1e-12 of its currents and conductances, and by more in its capacitances, with the devices around it. Its entry would then depend on the run that made it. Benches of one corner that start together wait on a lock in the corner's folder, so the first characterises and the others read its entries. A missing or garbled entry, or one that holds another device, fails with its file name.
 
-ARUPIX_DEVICE_CACHE, an absolute folder, takes the place of build/devices for every caller that is not given a cache. `make test` and `make signoff` set it to the project's build/devices. signoff plants each fault in a copy of the project, which leaves out built files over 1 MB once the project passes 3 GB, and the benches in the copy run with signoff's environment. The copies therefore read the entries that pytest and the spec run have characterised.
+ARUPIX_DEVICE_CACHE, an absolute folder, takes the place of build/devices for every caller that is not given a cache. `make test` and `make signoff` set it to the project's build/devices. signoff plants each fault in a copy of the project, which leaves out built files over 1 MB once the project passes 3 GB, and the benches in the copy run with signoff's environment. The copies therefore read the entries that pytest and the spec run have characterised. signoff also runs the whole spec again in a clean copy whenever its copies lack a built file, which cost 21 core-minutes in the clean-clone CI run of commit 5547492, where the cache of double-precision entries had grown to 4.1 GB with the solver's crossing corners. The entries are therefore kept in single precision, which halves the cache and keeps the project under 3 GB. The committed sized designs of both kits came out of the solver unchanged with the single-precision tables.
 
 A transistor's entry takes 29.7 MB, and the 36 entries of the solver's devices at one corner take 326 MB.
 
