@@ -219,6 +219,16 @@ def test_the_sweep_ends_with_a_dark_burst_and_holds_the_diode_in_reset():
     assert rises[1:] == [start + 10 * burst["slot_ns"] + burst["reset_after_burst_ns"] for start in writes]
 
 
+def test_a_hold_without_the_reset_delay_fails():
+    burst = dict(load_spec(SPEC).burst)
+    del burst["reset_after_burst_ns"]
+    schedule = Schedule(cells=2, burst=burst)
+    schedule.reset()
+    schedule.write(0)
+    with pytest.raises(BurstError, match="burst.reset_after_burst_ns: missing"):
+        schedule.hold(100.0)
+
+
 def test_a_reset_delay_longer_than_the_hold_fails():
     burst = dict(load_spec(SPEC).burst, reset_after_burst_ns=20.0)
     schedule = Schedule(cells=2, burst=burst)

@@ -89,7 +89,9 @@ class Schedule:
 
     def hold(self, duration_ns):
         """A hold after the last write slot, with the diode held at VRST through it and through the readout."""
-        delay = self.burst.get("reset_after_burst_ns", 0.0)
+        if "reset_after_burst_ns" not in self.burst:
+            raise BurstError("burst.reset_after_burst_ns: missing, so a hold cannot place the RST edge")
+        delay = self.burst["reset_after_burst_ns"]
         if delay > duration_ns:
             raise BurstError(f"burst.reset_after_burst_ns: {delay} ns does not fit in a hold of {duration_ns} ns")
         self.set("rst", self.time_ns + delay, 1)
