@@ -275,21 +275,23 @@ def noise(arguments):
     result = run_bench(bench.design, bench.spec, bench.netlist, bench.header, bench.folder, code, temp_c, vdd,
                        sources=arguments.sources)
     print(f"sources: {arguments.sources}")
-    predicted, parts = predicted_enc(bench, code, environment_value("SIGNOFF_CORNER"), vdd, temp_c, arguments.cache)
+    predicted, far, parts = predicted_enc(bench, code, environment_value("SIGNOFF_CORNER"), vdd, temp_c,
+                                          arguments.cache)
     for name, value in parts.items():
         print(f"enc_predicted_{name}_e = {value:.4f}")
-    print_figures(result, code, slope, predicted, sys.stdout)
+    print_figures(result, code, slope, predicted, far, sys.stdout)
     return 0
 
 
 def predicted_enc(bench, code, corner_name, vdd, temp_c, cache):
-    """The whole ENC that predict gives at the bench's trim code, and the part of each term alone."""
+    """The whole ENC that predict gives at the bench's trim code for adjacent cells and for the last cell against
+    cell 0, and the part of each term alone."""
     from dataclasses import replace
     from .benches.gain import preset_share
     from .benches.predict import enc_parts, prediction
     design = replace(bench.design, bias=bench.design.bias | {"trim_code": code})
     figures, _ = prediction(design, bench.spec, bench.netlist, bench.header, corner_name, vdd, temp_c, cache)
-    return figures["enc_total_e"], enc_parts(figures, 1.0 - preset_share(design))
+    return figures["enc_total_e"], figures["enc_far_total_e"], enc_parts(figures, 1.0 - preset_share(design))
 
 
 def deck(arguments):

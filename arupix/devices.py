@@ -15,7 +15,7 @@ from .errors import ArupixError
 from .kits import kit_by_name, saved_vectors, term_sum
 from .runner import simulate
 
-TABLE_VERSION = 4
+TABLE_VERSION = 5
 
 # BIAS GRID
 # Steps are finer where the devices of the pixel sit: small VDS for the switches and the positive VGS range.
@@ -30,13 +30,14 @@ def _axis(segments):
 
 VGS_V = np.concatenate(_axis(VGS_SEGMENTS))
 VDS_V = np.concatenate(_axis(VDS_SEGMENTS))
-NOISE_VGS_V = np.round(np.arange(-0.4, 3.6 + 1e-9, 0.2), 4)
+NOISE_VGS_V = np.round(np.arange(-0.4, 3.6 + 1e-9, 0.1), 4)
 NOISE_VDS_V = np.array([0.0, 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 3.6])
 NOISE_VSB_V = np.array([0.0, 0.4, 0.8, 1.2, 1.6, 2.0, 2.4, 2.8])
 JUNCTION_STEP_V = 0.05
 JUNCTION_V = np.round(np.arange(0.0, 3.6 + 1e-9, JUNCTION_STEP_V), 4)
 DIODE_V = np.round(np.arange(0.0, 3.6 + 1e-9, 0.1), 4)
 NOISE_FREQUENCY_HZ = 1e8
+FLICKER_FREQUENCY_HZ = 1e6
 CAPACITANCE_FREQUENCY_HZ = 1e6
 
 # Quantities that vanish at VDS = 0 are kept as log(q / VDS), the others as log(q) or as they are.
@@ -45,6 +46,13 @@ LOGARITHMIC = ("gds",)
 LINEAR = ("cgg", "cgs", "cgd", "cdd", "cds", "css", "csd", "cgso", "cgdo")
 QUANTITIES = OVER_VDS + LOGARITHMIC + LINEAR
 FLOOR = 1e-30
+
+# Channel noise on the noise grid: the thermal density at NOISE_FREQUENCY_HZ, and the flicker density at
+# FLICKER_FREQUENCY_HZ and at NOISE_FREQUENCY_HZ, whose ratio gives its power-law exponent.
+NOISE_PARTS = ("noise", "flicker", "flicker_high")
+DENSITIES = ("noise", "flicker")
+# A unit's count scales its currents, capacitances and densities but not the flicker exponent.
+EXPONENTS = ("flicker_exponent",)
 
 
 @dataclass(frozen=True, order=True)
@@ -86,6 +94,7 @@ class TableError(ArupixError):
 
 class TransistorTable:
     def __init__(self, geometry, grids, noise):
+        """grids holds the QUANTITIES on the bias grid and noise the NOISE_PARTS on the noise grid."""
         self.geometry = geometry
         axes = (VGS_V, VDS_V, VSB_V)
         self._interpolators = {}
@@ -98,31 +107,45 @@ class TransistorTable:
             self._interpolators[name] = RegularGridInterpolator(axes, forward[-1], bounds_error=True)
         # Every quantity in one interpolator, because a bias point costs one lookup instead of one a quantity
         self._every = RegularGridInterpolator(axes, np.stack(forward, axis=-1), bounds_error=True)
-        noise = np.asarray(noise, dtype=float)
-        if noise.shape != (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)):
-            raise TableError(f"{geometry.key}: noise has shape {noise.shape}")
-        # The kit can give a negative channel noise density; it stays NaN so that a query through it fails.
-        logarithm = np.full(noise.shape, np.nan)
-        positive = noise > 0
-        logarithm[positive] = np.log(noise[positive])
-        self._noise = RegularGridInterpolator((NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V), logarithm, bounds_error=True)
+        logarithms = {}
+        for name in NOISE_PARTS:
+            values = np.asarray(noise[name], dtype=float)
+            if values.shape != (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)):
+                raise TableError(f"{geometry.key}: {name} has shape {values.shape}")
+            # The kit can give a negative channel noise density; it stays NaN so that a query through it fails.
+            logarithms[name] = np.full(values.shape, np.nan)
+            positive = values > 0
+            logarithms[name][positive] = np.log(values[positive])
+        # Both kits model flicker noise as a power law of frequency, so its density at two frequencies gives it from
+        # 1 kHz to 100 GHz.
+        exponent = (logarithms["flicker"] - logarithms["flicker_high"]) / math.log(NOISE_FREQUENCY_HZ
+                                                                                   / FLICKER_FREQUENCY_HZ)
+        self._noise = RegularGridInterpolator((NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V),
+                                              np.stack([logarithms["noise"], logarithms["flicker"], exponent], axis=-1),
+                                              bounds_error=True)
 
     def __call__(self, name, vgs, vds, vsb):
-        """One quantity at a bias, in A, S, F or A2/Hz; VDS must not be negative."""
+        """One quantity at a bias, in A, S, F or A2/Hz; VDS must not be negative. noise is the thermal density at
+        NOISE_FREQUENCY_HZ, flicker the flicker density at FLICKER_FREQUENCY_HZ, and flicker_exponent the
+        exponent of its fall with frequency."""
         if vds < 0:
             raise TableError(f"{self.geometry.key}: VDS {vds} V is negative; swap drain and source")
         if not all(math.isfinite(value) for value in (vgs, vds, vsb)):
             raise TableError(f"{self.geometry.key}: bias ({vgs}, {vds}, {vsb}) V is not finite")
         point = np.array([vgs, vds, vsb])
         try:
-            if name == "noise":
-                return float(np.exp(self._noise(point)[0]))
+            if name in DENSITIES + EXPONENTS:
+                return self._noise_values(point)[name]
             return _backward(name, float(self._interpolators[name](point)[0]), vds)
         except ValueError as error:
             raise TableError(f"{self.geometry.key}: bias VGS {vgs:.3f}, VDS {vds:.3f}, VSB {vsb:.3f} V is off the "
                              "characterised grid") from error
         except KeyError as error:
             raise TableError(f"no table quantity '{name}'") from error
+
+    def _noise_values(self, point):
+        thermal, flicker, exponent = self._noise(point)[0]
+        return {"noise": float(np.exp(thermal)), "flicker": float(np.exp(flicker)), "flicker_exponent": float(exponent)}
 
     def currents(self, vgs, vds, vsb):
         """Drain currents in A at arrays of bias points, each inside the grid and with VDS not negative."""
@@ -137,7 +160,8 @@ class TransistorTable:
         return (vds.ravel() * np.exp(logarithm)).reshape(vgs.shape)
 
     def bias(self, vgs, vds, vsb):
-        """Every quantity at a bias; the noise density is NaN off its coarser grid, so only a use of it fails."""
+        """Every quantity at a bias; the noise densities and the flicker exponent are NaN off their coarser grid, so
+        only a use of them fails."""
         if vds < 0:
             raise TableError(f"{self.geometry.key}: VDS {vds} V is negative; swap drain and source")
         if not all(math.isfinite(value) for value in (vgs, vds, vsb)):
@@ -150,7 +174,10 @@ class TransistorTable:
         values = {name: _backward(name, float(value), vds) for name, value in zip(QUANTITIES, every)}
         on_noise_grid = (NOISE_VGS_V[0] <= vgs <= NOISE_VGS_V[-1] and vds <= NOISE_VDS_V[-1]
                          and NOISE_VSB_V[0] <= vsb <= NOISE_VSB_V[-1])
-        values["noise"] = self("noise", vgs, vds, vsb) if on_noise_grid else math.nan
+        if on_noise_grid:
+            values |= self._noise_values(np.array([vgs, vds, vsb]))
+        else:
+            values |= {name: math.nan for name in DENSITIES + EXPONENTS}
         return values
 
 
@@ -189,7 +216,8 @@ class Tables:
         self.diodes = {}
         self.capacitors = {}
         for geometry in data["transistors"]:
-            self.transistors[geometry] = TransistorTable(geometry, data["grids"][geometry.key], data["noise"][geometry.key])
+            self.transistors[geometry] = TransistorTable(geometry, data["grids"][geometry.key],
+                                                         data["noise"][geometry.key])
         for junction in data["junctions"]:
             values = np.asarray(data["junction_c"][junction.key], dtype=float)
             if values.shape != JUNCTION_V.shape or not np.all(np.isfinite(values)):
@@ -283,15 +311,20 @@ def _transistor_deck(kit, geometry, stem):
                 outputs.append(name)
     control += ["alter vb dc = 0", "alter vd dc = 0", "save all"]
 
-    # Noise loop, printed because each point is its own small plot. The density is the sum of the squares of
-    # the kit's channel noise vectors.
-    density = " + ".join(f"{name}^2" for name in kit.noise_terms("xn"))
+    # Noise loop, printed because each point is its own small plot. Each part is the sum of the squares of the
+    # kit's noise vectors of that part. The two frequencies make the spectral plot noise1 and the integrated plot
+    # noise2, which ngspice makes current, so the loop selects noise1 before it reads the densities.
+    thermal = " + ".join(f"{name}^2" for name in kit.noise_terms("xn", "thermal"))
+    flicker = " + ".join(f"{name}^2" for name in kit.noise_terms("xn", "flicker"))
     control += [f"foreach vsb {' '.join(f'{-value:g}' for value in NOISE_VSB_V)}", "  alter vb dc = $vsb",
                 f"  foreach vds {' '.join(f'{value:g}' for value in NOISE_VDS_V)}", "    alter vd dc = $vds",
                 f"    foreach vgs {' '.join(f'{value:g}' for value in NOISE_VGS_V)}", "      alter vg dc = $vgs",
-                f"      noise v(no) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g} 1",
-                f"      let density = {density}",
-                f'      echo "noise_point {stem} $vsb $vds $vgs $&density"',
+                f"      noise v(no) vg lin 2 {FLICKER_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g} 1",
+                "      setplot noise1",
+                f"      let thermal = {thermal}", f"      let flicker = {flicker}",
+                "      let thermal_high = thermal[1]", "      let flicker_low = flicker[0]",
+                "      let flicker_high = flicker[1]",
+                f'      echo "noise_point {stem} $vsb $vds $vgs $&thermal_high $&flicker_low $&flicker_high"',
                 "      destroy all", "    end", "  end", "end"]
     return circuit, control, outputs
 
@@ -386,15 +419,16 @@ def _read_transistor(kit, run, stem, log):
                                 index_vsb] = values.reshape(len(vds_axis), len(vgs_axis)).T
                 vds_offset += len(vds_axis)
             vgs_offset += len(vgs_axis)
-    return grids | {"noise": _read_noise(log, stem, run.log)}
+    return grids | _read_noise(log, stem, run.log)
 
 
-NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+NOISE_LINE = re.compile(r"^noise_point (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 def _read_noise(log_text, stem, source):
-    noise = np.full((len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)), np.nan)
-    seen = np.zeros(noise.shape, dtype=bool)
+    """{part: densities} of the NOISE_PARTS of one device from the noise loop's lines in the log."""
+    noise = np.full((len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V), len(NOISE_PARTS)), np.nan)
+    seen = np.zeros(noise.shape[:-1], dtype=bool)
     for line in log_text.splitlines():
         if not line.startswith("noise_point"):
             continue
@@ -404,15 +438,16 @@ def _read_noise(log_text, stem, source):
         if match[1] != stem:
             continue
         try:
-            vsb, vds, vgs, value = -float(match[2]), float(match[3]), float(match[4]), float(match[5])
+            vsb, vds, vgs = -float(match[2]), float(match[3]), float(match[4])
+            values = [float(match[index]) for index in range(5, 8)]
         except ValueError as error:
             raise TableError(f"{source}: unparsed noise line: {line!r}") from error
         indices = (_index(NOISE_VGS_V, vgs), _index(NOISE_VDS_V, vds), _index(NOISE_VSB_V, vsb))
-        noise[indices] = value
+        noise[indices] = values
         seen[indices] = True
     if not seen.all():
         raise TableError(f"{source}: the noise loop of {stem} printed {int(seen.sum())} of {seen.size} points")
-    return noise
+    return {name: noise[..., index] for index, name in enumerate(NOISE_PARTS)}
 
 
 def _index(axis, value):
@@ -455,7 +490,7 @@ def _capacitance(current):
 CACHE_VARIABLE = "ARUPIX_DEVICE_CACHE"
 DEFAULT_CACHE = "build/devices"
 SHAPES = {"transistor": {name: (len(VGS_V), len(VDS_V), len(VSB_V)) for name in QUANTITIES}
-          | {"noise": (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V))},
+          | {name: (len(NOISE_VGS_V), len(NOISE_VDS_V), len(NOISE_VSB_V)) for name in NOISE_PARTS},
           "junction": {"capacitance": JUNCTION_V.shape}, "diode": {"capacitance": DIODE_V.shape},
           "capacitor": {"capacitance": ()}}
 
@@ -546,7 +581,7 @@ def _tables(kit_name, corner_name, temp_c, arrays, folder):
         if entry.kind == "transistor":
             data["transistors"].append(entry.device)
             data["grids"][key] = {name: values[name] for name in QUANTITIES}
-            data["noise"][key] = values["noise"]
+            data["noise"][key] = {name: values[name] for name in NOISE_PARTS}
         else:
             data[f"{entry.kind}s"].append(entry.device)
             data[f"{entry.kind}_c"][key] = values["capacitance"]

@@ -1,14 +1,15 @@
 """FAPS pixel equations in sympy, evaluated with numpy.
 
 Symbols carry their unit in the name: _s for siemens, _f for farads, _v for volts, _k for kelvin,
-_a2_per_hz for a current noise density and _c for coulombs. Gains are ratios.
+_a2_per_hz for a current noise density, _c for coulombs and, outside sympy, _hz for hertz and _s for the seconds
+between two writes. Gains are ratios.
 """
 import math
 
 import numpy as np
 import sympy
 
-from .constants import BOLTZMANN_J_PER_K, ELEMENTARY_CHARGE_C
+from .constants import BOLTZMANN_J_PER_K, ELEMENTARY_CHARGE_C, FLICKER_FREQUENCY_HZ
 from .errors import ArupixError
 
 
@@ -132,21 +133,29 @@ _ENC = sympy.sqrt(CDS_VARIANCE_FACTOR * (V2_WRITE + (PRESET_WEIGHT * (1 - SHARE)
     A_GAIN * ELEMENTARY_CHARGE_C / C_INPUT)
 
 
+def _check_inputs(names, values, nonnegative=(), positive=()):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise EquationError(f"missing input {', '.join(missing)}")
+    unknown = sorted(set(values) - set(names))
+    if unknown:
+        raise EquationError(f"unknown input {', '.join(unknown)}")
+    for name in names:
+        value = values[name]
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise EquationError(f"input {name} is {value!r}, not a finite number")
+        if name in nonnegative and value < 0:
+            raise EquationError(f"input {name} is {value!r}, which is negative")
+        if name in positive and value <= 0:
+            raise EquationError(f"input {name} is {value!r}, where it must be positive")
+
+
 def _function(expression, symbols):
     function = sympy.lambdify(symbols, expression, modules="numpy")
     names = [str(symbol) for symbol in symbols]
 
     def evaluate(**values):
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise EquationError(f"missing input {', '.join(missing)}")
-        unknown = sorted(set(values) - set(names))
-        if unknown:
-            raise EquationError(f"unknown input {', '.join(unknown)}")
-        for name in names:
-            value = values[name]
-            if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-                raise EquationError(f"input {name} is {value!r}, not a finite number")
+        _check_inputs(names, values)
         with np.errstate(all="ignore"):
             try:
                 result = float(function(*(float(values[name]) for name in names)))
@@ -189,6 +198,74 @@ switch_variance_v2 = _function(_SWITCH_VARIANCE, SAMPLING_SYMBOLS + (S_SWITCH,))
 switch_variance_v2.__doc__ = "Variance in V2 sampled on CM from the memory switch's own channel noise."
 preset_variance_v2 = _function(_PRESET_VARIANCE, (G_OUT, C_STRAY, S_OW))
 preset_variance_v2.__doc__ = "Variance in V2 frozen on Cstray when the write lines fall with no cell connected."
+
+
+# CDS PAIR
+# Two cells written a time dt apart take a current density S(f) at ow into their difference as the integral of
+# S |Z|^2 4 sin^2(pi f dt), Z being the transfer from ow to CM. The pair terms hold half of it, the weight
+# 2 sin^2(pi f dt), because the ENC doubles every term. That weight averages 1 above 1 / dt, so a white density
+# gives the closed form above.
+PAIR_POINTS_PER_DECADE = 2000
+PAIR_FREQUENCY_HZ = np.logspace(3, 11, 8 * PAIR_POINTS_PER_DECADE + 1)
+OMEGA = sympy.Symbol("omega_rad_per_s", positive=True)
+_TRANSFER_SQUARED = 1 / ((_A0 - _A2 * OMEGA**2)**2 + (_A1 * OMEGA)**2)
+_transfer_squared = sympy.lambdify(SAMPLING_SYMBOLS + (OMEGA,), _TRANSFER_SQUARED, modules="numpy")
+SAMPLING_NAMES = tuple(str(symbol) for symbol in SAMPLING_SYMBOLS)
+FLICKER_NAMES = SAMPLING_NAMES + ("s_flicker_a2_per_hz", "flicker_exponent", "spacing_s")
+
+
+def pair_integral_v2(frequency_hz, density, spacing_s):
+    """Integral over f of a density given at increasing frequencies, times 2 sin^2(pi f dt) for cells written
+    spacing_s apart.
+
+    The weight is integrated exactly over each step, with the density linear in f across the step, so that a step
+    longer than the weight's period stays exact.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(density, dtype=float)
+    _check_inputs(("spacing_s",), {"spacing_s": spacing_s}, positive=("spacing_s",))
+    if frequency.ndim != 1 or len(frequency) < 2 or density.shape != frequency.shape:
+        raise EquationError(f"the density has {density.shape} points at {frequency.shape} frequencies, where two or "
+                            "more of each in one row are needed")
+    if not np.all(np.isfinite(frequency)) or frequency[0] < 0 or np.any(np.diff(frequency) <= 0):
+        raise EquationError("the frequencies are not finite, rising and at or above 0 Hz")
+    if not np.all(np.isfinite(density)):
+        raise EquationError(f"the density is not finite at {int(np.sum(~np.isfinite(density)))} points")
+    if np.any(density < 0):
+        raise EquationError(f"the density is negative at {int(np.sum(density < 0))} points")
+    omega = 2 * math.pi * float(spacing_s)
+    low, high = frequency[:-1], frequency[1:]
+    step = high - low
+    first, last = density[:-1], density[1:]
+    half = 0.5 * omega * step
+    middle = 0.5 * omega * (low + high)
+    sine_step = 2 * np.cos(middle) * np.sin(half)
+    cosine_step = -2 * np.sin(middle) * np.sin(half)
+    cosine = (first * sine_step + (last - first) * (np.sin(omega * high) + cosine_step / (omega * step))) / omega
+    return float(np.sum(0.5 * step * (first + last) - cosine))
+
+
+def sampling_transfer_squared(frequency_hz, **values):
+    """|Z|^2 in Ohm2 of the sampling network at each frequency, from a current at ow to the voltage on CM."""
+    _check_inputs(SAMPLING_NAMES, values)
+    omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
+    return _transfer_squared(*(float(values[name]) for name in SAMPLING_NAMES), omega)
+
+
+def flicker_pair_variance_v2(**values):
+    """Per-sample variance in V2 on CM of a CDS pair from a flicker density at ow, s_flicker_a2_per_hz at
+    FLICKER_FREQUENCY_HZ falling as f to the minus flicker_exponent, for cells written spacing_s apart."""
+    _check_inputs(FLICKER_NAMES, values, nonnegative=("s_flicker_a2_per_hz", "flicker_exponent"),
+                  positive=("spacing_s",))
+    density = values["s_flicker_a2_per_hz"] * (PAIR_FREQUENCY_HZ / FLICKER_FREQUENCY_HZ) ** -values["flicker_exponent"]
+    network = {name: values[name] for name in SAMPLING_NAMES}
+    with np.errstate(all="ignore"):
+        weighted = density * sampling_transfer_squared(PAIR_FREQUENCY_HZ, **network)
+    try:
+        return pair_integral_v2(PAIR_FREQUENCY_HZ, weighted, values["spacing_s"])
+    except EquationError as error:
+        raise EquationError(f"flicker of {values}: {error}") from error
+
 
 v_sample_v = _function(_V_SAMPLE, (A_GAIN, Q_INPUT, C_INPUT))
 charge_gain = _function(_GQ, (A_GAIN, C_CELL, C_INPUT))

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -67,11 +68,43 @@ def test_switch_noise_is_the_kits_own(typical, tmp_path):
     table = tables.transistor(1.0, 0.5)
     # a point on the noise grid and the switch's write bias between grid points
     for vgs, vsb, tolerance in [(1.8, 1.2, 1e-4), (1.79, 1.51, 0.05)]:
-        assert table("noise", vgs, 0.0, vsb) == pytest.approx(_channel_noise(header, vgs, vsb, tmp_path), rel=tolerance)
+        assert table("noise", vgs, 0.0, vsb) == pytest.approx(_channel_noise(header, vgs, vsb, tmp_path), rel=tolerance,
+                                                            abs=0)
     values = table.bias(1.79, 0.0, 1.51)
     ratio = values["noise"] / (4 * BOLTZMANN_J_PER_K * corner.temp_k * values["gds"])
     # the kit's fully-on nfet_g5v0d10v5 reads well under 4kT gds
     assert 0.5 < ratio < 0.9
+
+
+def _flicker(header, vgs, vds, vsb, tmp_path):
+    deck = tmp_path / "flicker.sp"
+    deck.write_text(f"one device's flicker noise\n{header}\nvg g 0 {vgs} ac 1\nvd d 0 {vds}\nvb b 0 {-vsb}\n"
+                    "vsense d dd 0\nxm dd g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\nhsense out 0 vsense 1\n"
+                    "rout out 0 1e12\n.control\nset num_threads=1\nnoise v(out) vg lin 2 1e6 1e8 1\n"
+                    "setplot noise1\nprint onoise.m.xm.msky130_fd_pr__nfet_g5v0d10v5.1overf\n.endc\n.end\n")
+    text = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    values = re.findall(r"^\d+\s+1\.000000e\+0[68]\s+(\S+)", text, re.MULTILINE)
+    assert len(values) == 2, text
+    return [float(value) ** 2 for value in values]
+
+
+# pytest.approx adds an absolute tolerance of 1e-12 unless it is given, which would pass any pair of densities, so
+# every comparison of densities sets abs=0.
+@pytest.mark.parametrize("vgs, vds, tolerance", [
+    (1.1, 1.0, 1e-4),
+    pytest.param(1.0956, 1.0366, 0.01, marks=pytest.mark.xfail(
+        strict=True, reason="the noise grid reads the flicker density 1.3% low at MIN's write bias at tt")),
+    pytest.param(1.05, 1.25, 0.05, marks=pytest.mark.xfail(
+        strict=True, reason="the 0.1 V VGS step of the noise grid reads the flicker density 7% low midway")),
+], ids=["grid_point", "input_write_bias_at_tt", "midway_between_grid_points"])
+def test_flicker_is_the_kits_own(typical, tmp_path, vgs, vds, tolerance):
+    _, header, tables = typical
+    table = tables.transistor(1.0, 0.5)
+    low, high = _flicker(header, vgs, vds, 0.0, tmp_path)
+    assert table("flicker_exponent", vgs, vds, 0.0) == pytest.approx(math.log(low / high) / math.log(100), abs=1e-4)
+    # the kit's card: fnoimod 1 with noia alone and ef 0.89
+    assert table("flicker_exponent", vgs, vds, 0.0) == pytest.approx(0.89, abs=1e-4)
+    assert table("flicker", vgs, vds, 0.0) == pytest.approx(low, rel=tolerance, abs=0)
 
 
 def test_plates_and_diode(typical):
@@ -94,6 +127,8 @@ def test_queries_off_the_grid_or_untabled_fail(typical):
     with pytest.raises(TableError, match="no table"):
         tables.transistor(2.0, 0.5)
     assert np.isnan(table.bias(-1.5, 1.0, 0.0)["noise"])
+    assert np.isnan(table.bias(-1.5, 1.0, 0.0)["flicker"])
+    assert np.isnan(table.bias(-1.5, 1.0, 0.0)["flicker_exponent"])
 
 
 def test_reads_just_past_each_edge_of_the_grid_fail(typical):
@@ -102,9 +137,13 @@ def test_reads_just_past_each_edge_of_the_grid_fail(typical):
     table("gm", VGS_V[0], 0.0, VSB_V[0])
     table("gm", VGS_V[-1], VDS_V[-1], VSB_V[-1])
     table("noise", NOISE_VGS_V[-1], NOISE_VDS_V[-1], NOISE_VSB_V[-1])
+    table("flicker_exponent", NOISE_VGS_V[-1], NOISE_VDS_V[-1], NOISE_VSB_V[-1])
     past = 1e-3
+    noise_axes = (NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V)
     for name, axes, (vgs, vds, vsb) in [("gm", (VGS_V, VDS_V, VSB_V), (1.0, 1.0, 1.0)),
-                                        ("noise", (NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V), (1.0, 1.0, 1.0))]:
+                                        ("noise", noise_axes, (1.0, 1.0, 1.0)),
+                                        ("flicker", noise_axes, (1.0, 1.0, 1.0)),
+                                        ("flicker_exponent", noise_axes, (1.0, 1.0, 1.0))]:
         for point in [(axes[0][0] - past, vds, vsb), (axes[0][-1] + past, vds, vsb), (vgs, axes[1][-1] + past, vsb),
                       (vgs, vds, axes[2][0] - past), (vgs, vds, axes[2][-1] + past)]:
             with pytest.raises(TableError, match="off the characterised grid"):
@@ -131,14 +170,21 @@ def _switch_entry(typical):
     return entry, Path(tables.source) / entry.file_name
 
 
-def test_an_entry_without_a_quantity_fails(typical, tmp_path):
+@pytest.mark.parametrize("quantity", ["gm", "flicker", "flicker_high"])
+def test_an_entry_without_a_quantity_fails(typical, tmp_path, quantity):
     entry, source = _switch_entry(typical)
     truncated = tmp_path / "truncated.npz"
     with np.load(source) as archive:
-        arrays = {key: archive[key] for key in archive.files if key != "gm"}
+        arrays = {key: archive[key] for key in archive.files if key != quantity}
     np.savez(truncated, **arrays)
     with pytest.raises(TableError, match="truncated.npz: garbled"):
         read_entry(truncated, entry)
+
+
+def test_entries_are_kept_in_single_precision(typical):
+    _, source = _switch_entry(typical)
+    with np.load(source) as archive:
+        assert {archive[name].dtype for name in ("noise", "flicker", "flicker_high", "gm")} == {np.dtype(np.float32)}
 
 
 def test_negative_noise_from_the_kit_fails_in_the_equations(typical, tmp_path):
@@ -156,6 +202,28 @@ def test_negative_noise_from_the_kit_fails_in_the_equations(typical, tmp_path):
     with pytest.raises(EquationError, match="s_switch_a2_per_hz"):
         equations.switch_variance_v2(g_out_s=8e-6, c_stray_f=15e-15, g_switch_s=values["gds"], c_cell_f=75e-15,
                                      s_switch_a2_per_hz=values["noise"])
+
+
+@pytest.mark.parametrize("part, value, name", [("flicker", -1e-22, "s_flicker_a2_per_hz"),
+                                               ("flicker", np.nan, "s_flicker_a2_per_hz"),
+                                               ("flicker", np.inf, "s_flicker_a2_per_hz"),
+                                               ("flicker_high", -1e-24, "flicker_exponent"),
+                                               ("flicker_high", np.nan, "flicker_exponent")])
+def test_a_garbled_flicker_density_from_the_kit_fails_in_the_equations(typical, tmp_path, part, value, name):
+    entry, source = _switch_entry(typical)
+    folder = tmp_path / "sky130A" / "tt"
+    folder.mkdir(parents=True)
+    with np.load(source) as archive:
+        arrays = {key: archive[key].copy() for key in archive.files}
+    arrays[part][:] = value
+    np.savez(folder / entry.file_name, **arrays)
+    corner, header, _ = typical
+    tables = device_tables("sky130A", corner.name, corner.temp_c, header, [SWITCH], cache=tmp_path)
+    values = tables.transistor(1.0, 0.5).bias(1.1, 1.0, 0.0)
+    with pytest.raises(EquationError, match=name):
+        equations.flicker_pair_variance_v2(g_out_s=80e-6, c_stray_f=20e-15, g_switch_s=2.7e-4, c_cell_f=78e-15,
+                                           s_flicker_a2_per_hz=values["flicker"],
+                                           flicker_exponent=values["flicker_exponent"], spacing_s=100e-9)
 
 
 # CACHE ENTRIES
@@ -242,22 +310,34 @@ def test_the_environment_names_the_cache(asked, tmp_path, monkeypatch):
 
 
 def _noise_log(stem, skip=0):
-    lines = [f"noise_point {stem} {-vsb:g} {vds:g} {vgs:g} 1e-24" for vsb in NOISE_VSB_V for vds in NOISE_VDS_V
-             for vgs in NOISE_VGS_V]
+    lines = [f"noise_point {stem} {-vsb:g} {vds:g} {vgs:g} 1e-24 3e-22 5e-24" for vsb in NOISE_VSB_V
+             for vds in NOISE_VDS_V for vgs in NOISE_VGS_V]
     return "\n".join(lines[skip:])
 
 
 def test_the_noise_loop_is_read_per_device(tmp_path):
-    from arupix.devices import _read_noise
+    from arupix.devices import NOISE_PARTS, _read_noise
     log = tmp_path / "run.log"
     noise = _read_noise(_noise_log("e1") + "\n" + _noise_log("e0").replace(" 1e-24", " 2e-24"), "e0", log)
-    assert noise.shape == SHAPES["transistor"]["noise"] and np.all(noise == 2e-24)
-    with pytest.raises(TableError, match="run.log: the noise loop of e0 printed 2015 of 2016 points"):
+    assert set(noise) == set(NOISE_PARTS) == {"noise", "flicker", "flicker_high"}
+    assert all(noise[name].shape == SHAPES["transistor"][name] for name in NOISE_PARTS)
+    assert np.all(noise["noise"] == 2e-24) and np.all(noise["flicker"] == 3e-22) and np.all(noise["flicker_high"] == 5e-24)
+    points = len(NOISE_VSB_V) * len(NOISE_VDS_V) * len(NOISE_VGS_V)
+    with pytest.raises(TableError, match=f"run.log: the noise loop of e0 printed {points - 1} of {points} points"):
         _read_noise(_noise_log("e0", skip=1), "e0", log)
     with pytest.raises(TableError, match="run.log: unparsed noise line"):
-        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2", "e0", log)
+        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2 1e-24 3e-22", "e0", log)
     with pytest.raises(TableError, match="run.log: unparsed noise line"):
-        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2 nan-ish", "e0", log)
+        _read_noise(_noise_log("e0") + "\nnoise_point e0 0 0 0.2 1e-24 3e-22 nan-ish", "e0", log)
+
+
+def test_the_noise_loop_reads_both_parts_at_both_frequencies():
+    from arupix import devices
+    _, control, _ = devices.DECKS["transistor"](kit_by_name("sky130A"), SWITCH, "e0")
+    lines = [line.strip() for line in control]
+    assert "noise v(no) vg lin 2 1e+06 1e+08 1" in lines
+    assert "let thermal = onoise.m.xn.msky130_fd_pr__nfet_g5v0d10v5.id^2" in lines
+    assert "let flicker = onoise.m.xn.msky130_fd_pr__nfet_g5v0d10v5.1overf^2" in lines
 
 
 def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):

@@ -1,6 +1,9 @@
 import math
+import re
 
+import numpy as np
 import pytest
+from scipy import special
 
 from arupix import equations
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
@@ -235,6 +238,140 @@ def test_reset_enters_the_whole_enc_with_its_weight():
     # Weight 1 counts it for each cell: 9.3771e-8 + 8.4391e-7 on CM gives 80.13 e
     independent = equations.enc_total_e(**WHOLE | {"reset_weight": 1})
     assert independent == pytest.approx(80.13, rel=1e-3)
+
+
+# CDS PAIR WITH FLICKER NOISE
+# pytest.approx adds an absolute tolerance of 1e-12 unless it is given, which would pass any pair of variances
+# here, so every comparison sets abs=0.
+# MIN's network at tt on the schematic: g at ow with the diode's feedback, Cstray, the memory switch and CM
+WRITE_NETWORK = {"g_out_s": 80.6e-6, "c_stray_f": 20.5e-15, "g_switch_s": 273e-6, "c_cell_f": 78.5e-15}
+SPACINGS_S = (100e-9, 900e-9)
+
+
+def _ci_band(spacing_s, low_hz, high_hz):
+    # The integral of 2 sin^2(pi f dt) / f from low to high, ln(high / low) - Ci(w high) + Ci(w low)
+    omega = 2 * math.pi * spacing_s
+    return math.log(high_hz / low_hz) - special.sici(omega * high_hz)[1] + special.sici(omega * low_hz)[1]
+
+
+def _single_pole_band(spacing_s, pole_hz, low_hz, high_hz):
+    # The integral of 2 sin^2(pi f dt) / (f (1 + (f / fp)^2)), split as 1 / f - f / (f^2 + fp^2). The cosine part
+    # of the second term is Re of 1/2 [exp(-w fp) Ei(i w (f - i fp)) + exp(w fp) Ei(i w (f + i fp))].
+    omega = 2 * math.pi * spacing_s
+
+    def second(f):
+        cosine = 0.5 * (np.exp(-omega * pole_hz) * special.expi(1j * omega * (f - 1j * pole_hz))
+                        + np.exp(omega * pole_hz) * special.expi(1j * omega * (f + 1j * pole_hz))).real
+        return 0.5 * math.log(f * f + pole_hz * pole_hz) - cosine
+
+    return _ci_band(spacing_s, low_hz, high_hz) - (second(high_hz) - second(low_hz))
+
+
+def test_the_pair_grid_spans_1_khz_to_100_ghz_at_2000_points_a_decade():
+    grid = equations.PAIR_FREQUENCY_HZ
+    assert equations.PAIR_POINTS_PER_DECADE == 2000
+    assert (grid[0], grid[-1]) == pytest.approx((1e3, 1e11), rel=1e-12, abs=0)
+    assert np.diff(np.log10(grid)) == pytest.approx(np.full(len(grid) - 1, 1 / 2000), rel=1e-9)
+
+
+@pytest.mark.parametrize("spacing_s", SPACINGS_S)
+def test_twice_the_pair_grid_moves_the_flicker_term_by_under_a_millionth(spacing_s):
+    density = 1e-22 * (equations.PAIR_FREQUENCY_HZ / 1e6) ** -0.89
+    finer = np.logspace(3, 11, 8 * 4000 + 1)
+    base = equations.pair_integral_v2(
+        equations.PAIR_FREQUENCY_HZ,
+        density * equations.sampling_transfer_squared(equations.PAIR_FREQUENCY_HZ, **WRITE_NETWORK), spacing_s)
+    fine = equations.pair_integral_v2(
+        finer, 1e-22 * (finer / 1e6) ** -0.89 * equations.sampling_transfer_squared(finer, **WRITE_NETWORK), spacing_s)
+    assert base == pytest.approx(fine, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("spacing_s", SPACINGS_S)
+def test_the_numerical_white_part_is_the_closed_form(spacing_s):
+    white = 4 * BOLTZMANN_J_PER_K * KELVIN_27C * 60e-6
+    numerical = equations.pair_integral_v2(
+        equations.PAIR_FREQUENCY_HZ,
+        white * equations.sampling_transfer_squared(equations.PAIR_FREQUENCY_HZ, **WRITE_NETWORK), spacing_s)
+    assert numerical == pytest.approx(equations.amplifier_variance_v2(**WRITE_NETWORK, s_ow_a2_per_hz=white),
+                                      rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("spacing_s", SPACINGS_S)
+def test_a_pure_one_over_f_density_over_the_band(spacing_s):
+    grid = equations.PAIR_FREQUENCY_HZ
+    integral = equations.pair_integral_v2(grid, 1e-16 / grid, spacing_s)
+    assert integral == pytest.approx(1e-16 * _ci_band(spacing_s, grid[0], grid[-1]), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("spacing_s", SPACINGS_S)
+def test_flicker_through_a_single_pole(spacing_s):
+    # An ideal switch leaves one pole, g / (2 pi (Cs + CM)) = 30.3 MHz, and exponent 1 gives K / f with
+    # K = 1e-22 A2/Hz x 1 MHz over g squared.
+    network = {"g_out_s": 20e-6, "c_stray_f": 30e-15, "g_switch_s": 1e6, "c_cell_f": 75e-15}
+    pole = 20e-6 / (2 * math.pi * 105e-15)
+    variance = equations.flicker_pair_variance_v2(**network, s_flicker_a2_per_hz=1e-22, flicker_exponent=1.0,
+                                                  spacing_s=spacing_s)
+    expected = 1e-22 * 1e6 / 20e-6**2 * _single_pole_band(spacing_s, pole, 1e3, 1e11)
+    assert variance == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_a_flat_flicker_density_is_a_white_one():
+    flat = equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_flicker_a2_per_hz=1e-24, flicker_exponent=0.0,
+                                              spacing_s=100e-9)
+    assert flat == pytest.approx(equations.amplifier_variance_v2(**WRITE_NETWORK, s_ow_a2_per_hz=1e-24), rel=0.01, abs=0)
+
+
+def test_flicker_grows_with_the_spacing_up_to_the_far_pair():
+    # The far pair, nine slots apart, is the worst reading in use.
+    variances = [equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_flicker_a2_per_hz=1.5e-22,
+                                                    flicker_exponent=0.89, spacing_s=slots * 100e-9)
+                 for slots in range(1, 10)]
+    assert all(later > earlier for earlier, later in zip(variances, variances[1:]))
+    assert variances[-1] / variances[0] == pytest.approx(1.3, rel=0.1, abs=0)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("s_flicker_a2_per_hz", -1e-30, "s_flicker_a2_per_hz is -1e-30, which is negative"),
+    ("s_flicker_a2_per_hz", math.nan, "s_flicker_a2_per_hz is nan, not a finite number"),
+    ("flicker_exponent", -1e-9, "flicker_exponent is -1e-09, which is negative"),
+    ("flicker_exponent", math.inf, "flicker_exponent is inf, not a finite number"),
+    ("spacing_s", 0.0, "spacing_s is 0.0, where it must be positive"),
+    ("spacing_s", -100e-9, "spacing_s is -1e-07, where it must be positive"),
+    ("spacing_s", math.nan, "spacing_s is nan, not a finite number")])
+def test_a_garbled_pair_input_fails_by_name(name, value, message):
+    values = WRITE_NETWORK | {"s_flicker_a2_per_hz": 1.5e-22, "flicker_exponent": 0.89, "spacing_s": 100e-9}
+    with pytest.raises(EquationError, match=re.escape(message)):
+        equations.flicker_pair_variance_v2(**values | {name: value})
+
+
+def test_a_missing_pair_input_fails_by_name():
+    with pytest.raises(EquationError, match="missing input spacing_s"):
+        equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_flicker_a2_per_hz=1.5e-22, flicker_exponent=0.89)
+    with pytest.raises(EquationError, match="missing input flicker_exponent"):
+        equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_flicker_a2_per_hz=1.5e-22, spacing_s=100e-9)
+    with pytest.raises(EquationError, match="unknown input s_ow_a2_per_hz"):
+        equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_ow_a2_per_hz=3e-24, s_flicker_a2_per_hz=1.5e-22,
+                                           flicker_exponent=0.89, spacing_s=100e-9)
+
+
+def test_inputs_at_their_limits_pass():
+    zero = equations.flicker_pair_variance_v2(**WRITE_NETWORK, s_flicker_a2_per_hz=0.0, flicker_exponent=0.0,
+                                              spacing_s=1e-15)
+    assert zero == 0.0
+
+
+def test_a_garbled_density_array_fails():
+    grid = np.array([1e3, 1e4, 1e5])
+    with pytest.raises(EquationError, match="negative at 1 points"):
+        equations.pair_integral_v2(grid, np.array([1.0, -1e-30, 1.0]), 100e-9)
+    with pytest.raises(EquationError, match="not finite at 1 points"):
+        equations.pair_integral_v2(grid, np.array([1.0, math.nan, 1.0]), 100e-9)
+    with pytest.raises(EquationError, match="rising"):
+        equations.pair_integral_v2(grid[::-1], np.ones(3), 100e-9)
+    with pytest.raises(EquationError, match="two or more"):
+        equations.pair_integral_v2(grid[:1], np.ones(1), 100e-9)
+    with pytest.raises(EquationError, match="spacing_s"):
+        equations.pair_integral_v2(grid, np.ones(3), math.nan)
 
 
 # BAD INPUT

@@ -8,8 +8,9 @@ from arupix.benches.burst import CHARGE_PULSE_NS, BurstError, Schedule
 from arupix.benches.gain import (GainError, Sweep, dark_outputs, dark_per_slot, dark_subtracted, line_fit,
                                  linear_range, measure_sweep, sweep_charges, sweep_schedule, sweep_step, window_mean,
                                  zero_signal_slope)
-from arupix.benches.predict import (SIMULATION_OUTPUTS, match_roles, noise_vectors, prediction, probe_netlist,
-                                    read_extracted, simulate_figures, simulation_circuit, simulation_control)
+from arupix.benches.predict import (SIMULATION_OUTPUTS, bench_column, match_roles, noise_vectors, pair_spacings,
+                                    prediction, probe_netlist, read_extracted, simulate_figures, simulation_circuit,
+                                    simulation_control)
 from arupix.benches.stimulus import Line
 from arupix.constants import ELEMENTARY_CHARGE_C
 from arupix.design import load_design
@@ -255,7 +256,8 @@ def test_zero_signal_slope_against_the_small_signal_column_gain(tmp_path):
     circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell)
     run = simulate(tmp_path / "small_signal", design.kit.name, "small-signal column gain at ff_hot", header, circuit,
                    simulation_control(corner.vdd_v, noise_vectors(design, matched)), SIMULATION_OUTPUTS)
-    small_signal = simulate_figures(run, design, matched)["column_gain_uv_per_e"]
+    small_signal = simulate_figures(run, design, matched, pair_spacings(design, bench_column(spec)))[
+        "column_gain_uv_per_e"]
     assert sweep.zero_signal_uv_per_e == pytest.approx(small_signal, rel=0.08)
 
 

@@ -1,12 +1,14 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from arupix import ROOT
-from arupix.benches.noise import (Density, Group, NoiseError, Windows, choose_density, levels_on_grid,
-                                  noise_control, noise_sources, pair_differences, pair_statistics, phases,
-                                  read_schedule, referred_e, source_sigma, write_schedule)
+from arupix.benches.noise import (FLICKER_HZ, LEAST_FAR_PAIRS, PROBE_HZ, Density, Group, NoiseError, Windows,
+                                  choose_density, far_statistics, flicker_exponent, flicker_sequence, group_exponent,
+                                  levels_on_grid, noise_control, noise_sources, pair_differences, pair_statistics,
+                                  phases, read_schedule, referred_e, source_sigma, write_schedule)
 from arupix.constants import BOLTZMANN_J_PER_K
 from arupix.design import load_design
 from arupix.runner import simulate
@@ -18,9 +20,9 @@ TEMP_K = 358.15
 THERMAL = 4 * BOLTZMANN_J_PER_K * TEMP_K
 
 
-def unit(vds, vdsat, gds, kit, kit_low=None, vgs=2.3, vth=1.0):
+def unit(vds, vdsat, gds, kit, kit_low=None, vgs=2.3, vth=1.0, flicker_low=0.0, flicker_high=0.0):
     return {"vds": vds, "vdsat": vdsat, "gds": gds, "kit": kit, "kit_low": kit if kit_low is None else kit_low,
-            "vgs": vgs, "vth": vth}
+            "vgs": vgs, "vth": vth, "flicker_low": flicker_low, "flicker_high": flicker_high}
 
 
 # SOURCES
@@ -32,6 +34,87 @@ def test_sigma_gives_the_density_at_low_frequency():
     for density, step in ((-1e-24, 0.2), (math.nan, 0.2), (1e-24, 0.0)):
         with pytest.raises(NoiseError):
             source_sigma(density, step)
+
+
+def test_a_flicker_sequence_has_its_density():
+    # Periodograms of 100 sequences with a Hann window, averaged over a band of seven bins
+    generator = np.random.default_rng(11)
+    count, step_ns, exponent = 4096, 0.2, 0.89
+    window = np.hanning(count)
+    total = np.zeros(count // 2 + 1)
+    for _ in range(100):
+        spectrum = np.fft.rfft(flicker_sequence(count, step_ns, exponent, generator) * window)
+        total += 2 * step_ns * 1e-9 * np.abs(spectrum) ** 2 / np.sum(window ** 2)
+    frequency = np.fft.rfftfreq(count, step_ns * 1e-9)
+    for target in (1e7, 1e8, 5e8):
+        index = int(np.argmin(abs(frequency - target)))
+        band = slice(index - 3, index + 4)
+        expected = np.mean((frequency[band] / FLICKER_HZ) ** -exponent)
+        assert np.mean(total[band] / 100) == pytest.approx(expected, rel=0.1)
+
+
+def test_a_flicker_sequence_reaches_below_the_inverse_of_a_burst():
+    generator = np.random.default_rng(12)
+    first = flicker_sequence(100, 0.2, 1.0, np.random.default_rng(12))
+    assert first.shape == (100,)
+    assert np.array_equal(first, flicker_sequence(100, 0.2, 1.0, generator))
+    for count, step_ns, exponent in ((100, 0.2, 0.0), (100, 0.2, 2.0), (100, 0.2, math.nan), (100, 0.0, 1.0),
+                                     (0, 0.2, 1.0)):
+        with pytest.raises(NoiseError):
+            flicker_sequence(count, step_ns, exponent, generator)
+
+
+def test_the_flicker_exponent_comes_from_both_frequencies():
+    decades = math.log10(PROBE_HZ / FLICKER_HZ)
+    assert flicker_exponent("MIN", "write", 1.5e-22, 1.5e-22 * 10 ** (-0.89 * decades)) == pytest.approx(0.89)
+    assert math.isnan(flicker_exponent("MS0", "write", 0.0, 0.0))
+    for low, high in ((1e-22, 0.0), (0.0, 1e-24), (1e-24, 1e-22), (1e-22, 1e-22 * 10 ** (-2.1 * decades))):
+        with pytest.raises(NoiseError):
+            flicker_exponent("MIN", "write", low, high)
+
+
+def test_every_unit_carries_its_flicker():
+    saturated = unit(1.0, 0.2, 1e-7, 1e-24, flicker_low=1e-22, flicker_high=1e-24)
+    switch = unit(0.01, 0.2, 1e-4, 1e-24, flicker_low=3e-25, flicker_high=3e-27)
+    both = choose_density("MIN", "write", [saturated, switch], TEMP_K, 3.3)
+    assert both.flicker == pytest.approx(1.003e-22)
+    assert both.flicker_exponent == pytest.approx(1.0)
+    for key, value in (("flicker_low", math.nan), ("flicker_high", -1e-30), ("flicker_low", None)):
+        garbled = dict(saturated, **{key: value})
+        with pytest.raises(NoiseError, match="flicker density"):
+            choose_density("MIN", "write", [garbled], TEMP_K)
+    missing = dict(saturated)
+    del missing["flicker_high"]
+    with pytest.raises(NoiseError, match="flicker density"):
+        choose_density("MIN", "write", [missing], TEMP_K)
+
+
+def test_a_group_keeps_the_exponent_of_its_strongest_phase():
+    windows = Windows()
+    windows.add("MIR", 0.0, 10.0, "read_first")
+    windows.add("MIR", 10.0, 20.0, "read_cell")
+    for strong, weak in (("read_first", "read_cell"), ("read_cell", "read_first")):
+        values = densities()
+        values[strong]["MIR"] = Density("MIR", strong, 1e-24, "kit .noise", 1e-24, 1e-24, 1.0, False, 0.0, 3e-22, 0.9)
+        values[weak]["MIR"] = Density("MIR", weak, 1e-24, "kit .noise", 1e-24, 1e-24, 1.0, False, 0.0, 1e-22, 1.1)
+        assert group_exponent(windows, "MIR", values) == 0.9
+    assert math.isnan(group_exponent(windows, "MIR", densities()))
+
+
+def test_flicker_leaves_the_thermal_values_of_a_seed(tmp_path):
+    groups = [Group("MIN", "ni", "0", ("xdut.x1",)), Group("MIR", "vdd", "sf", ("xdut.x2",))]
+    windows = Windows()
+    windows.add("MIN", 0.0, 30.0, "write")
+    windows.add("MIR", 0.0, 40.0, "read_cell")
+    quiet = densities(2e-24)
+    loud = densities(2e-24)
+    loud["write"]["MIN"] = Density("MIN", "write", 2e-24, "kit .noise", 2e-24, 2e-24, 1.0, False, 0.0, 1e-22, 0.9)
+    noise_sources(groups, quiet, windows, 1.0, 40.0, 5, tmp_path / "quiet.txt")
+    noise_sources(groups, loud, windows, 1.0, 40.0, 5, tmp_path / "loud.txt")
+    quiet_values, loud_values = np.loadtxt(tmp_path / "quiet.txt"), np.loadtxt(tmp_path / "loud.txt")
+    assert np.array_equal(quiet_values[:, 2], loud_values[:, 2])
+    assert not np.allclose(quiet_values[:30, 1], loud_values[:30, 1])
+    assert np.all(loud_values[32:, 1] == 0.0) and np.all(quiet_values[32:, 1] == 0.0)
 
 
 def test_a_switch_in_triode_takes_4kt_gds():
@@ -77,11 +160,11 @@ def test_a_garbled_operating_point_fails():
         choose_density("MIN", "write", [], TEMP_K)
 
 
-def densities(value=1e-24, triode=False, turn_off_ns=0.0):
+def densities(value=1e-24, triode=False, turn_off_ns=0.0, flicker=0.0, exponent=math.nan):
     result = {}
     for phase in phases(10):
         result[phase.name] = {name: Density(name, phase.name, value, "kit .noise", value, value, 1.0, triode,
-                                            turn_off_ns) for name in phase.groups}
+                                            turn_off_ns, flicker, exponent) for name in phase.groups}
     return result
 
 
@@ -208,6 +291,37 @@ def test_missing_or_garbled_readings_fail():
         pair_differences([], 10)
 
 
+def test_the_far_pair_takes_the_last_cell_against_cell_zero():
+    rng = np.random.default_rng(8)
+    noise = rng.standard_normal(81) * 400e-6
+    readings = [[0.5] * 9 + [0.5 + 2e-3 + value] for value in noise]
+    statistics = far_statistics(readings, 10)
+    assert statistics.pairs == 81 and statistics.freedom == 80 == LEAST_FAR_PAIRS
+    assert statistics.offsets_v[0] == pytest.approx(2e-3 + noise.mean())
+    assert statistics.rms_v == pytest.approx(math.sqrt(np.sum((noise - noise.mean()) ** 2) / 80))
+    assert statistics.standard_error_v == pytest.approx(statistics.rms_v / math.sqrt(160))
+    backward = far_statistics(readings[::-1], 10)
+    assert backward.rms_v == pytest.approx(statistics.rms_v)
+    # A difference in any other cell leaves the far pair alone.
+    moved = [row[:4] + [row[4] + 1e-3 * index] + row[5:] for index, row in enumerate(readings)]
+    assert far_statistics(moved, 10).rms_v == pytest.approx(statistics.rms_v)
+
+
+def test_a_far_pair_short_of_its_count_or_garbled_fails():
+    readings = [[0.5] * 10 for _ in range(80)]
+    with pytest.raises(NoiseError, match="79 degrees of freedom"):
+        far_statistics(readings, 10)
+    readings.append([0.5] * 10)
+    readings[2] = readings[2][:9]
+    with pytest.raises(NoiseError, match="burst 2: 9 readings"):
+        far_statistics(readings, 10)
+    readings[2] = [0.5] * 9 + ["high"]
+    with pytest.raises(NoiseError, match="burst 2"):
+        far_statistics(readings, 10)
+    with pytest.raises(NoiseError, match="no pair"):
+        far_statistics([[0.5]] * 81, 1)
+
+
 def test_referral_through_the_zero_signal_slope():
     assert referred_e(300e-6, 15.0) == pytest.approx(20.0)
     for rms, slope in ((300e-6, 0.0), (300e-6, math.nan), (math.nan, 15.0), (-1e-6, 15.0)):
@@ -253,10 +367,40 @@ def test_write_noise_against_noise_integration(tmp_path):
     bench = prepare(design, spec, netlist, header, tmp_path / "bench", design.bias["trim_code"])
     reference = run_burst(bench, tmp_path / "reference", "reference", None, None, 1)
     densities = phase_densities(bench, reference, tmp_path / "densities", corner.temp_c, corner.vdd_v)
+    thermal = {phase: {name: replace(density, flicker=0.0) for name, density in groups.items()}
+               for phase, groups in densities.items()}
     groups = ("MIN", "load")
-    variance, freedom = write_phase_variance(bench, densities, tmp_path / "transient", 12, 21, groups)
+    variance, freedom = write_phase_variance(bench, thermal, tmp_path / "transient", 12, 21, groups)
     integrated = integrated_write_noise(bench, reference.levels["write"], tmp_path / "integrated", groups)
     assert freedom == 110
+    assert variance == pytest.approx(integrated, rel=0.35)
+
+
+def test_write_flicker_against_noise_integration(tmp_path):
+    # MIN's flicker alone, on the differences of cells written one slot apart, against .noise of the write phase
+    # weighted by 2 sin^2(pi f dt). 24 bursts of five pairs leave 115 degrees of freedom about the pair means, so
+    # the variance carries about 13% of standard error, and the bound of 35% still catches a factor of 2.
+    from arupix.netlist import write_cells
+    from arupix.benches.noise import integrated_write_noise, phase_densities, prepare, run_burst, written_levels
+    from arupix.runner import kit_header, load_corners
+
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(ROOT / "signoff" / "faps_sky130.limits.toml")["tt"]
+    header = kit_header(design.kit, corner)
+    netlist = write_cells(design, tmp_path / "schematic")
+    bench = prepare(design, spec, netlist, header, tmp_path / "bench", design.bias["trim_code"])
+    reference = run_burst(bench, tmp_path / "reference", "reference", None, None, 1)
+    densities = phase_densities(bench, reference, tmp_path / "densities", corner.temp_c, corner.vdd_v)
+    flicker = {phase: {name: replace(density, value=0.0) for name, density in groups.items()}
+               for phase, groups in densities.items()}
+    assert flicker["write"]["MIN"].flicker > 0
+    levels = written_levels(bench, flicker, tmp_path / "transient", 24, 31, ("MIN",))
+    differences = levels[:, 1::2] - levels[:, 0::2]
+    deviations = differences - differences.mean(axis=0)
+    variance = float(np.sum(deviations ** 2)) / (deviations.size - deviations.shape[1]) / 2
+    integrated = integrated_write_noise(bench, reference.levels["write"], tmp_path / "integrated", ("MIN",),
+                                        points_per_decade=100, parts=("flicker",),
+                                        spacing_ns=spec.burst["slot_ns"])
     assert variance == pytest.approx(integrated, rel=0.35)
 
 

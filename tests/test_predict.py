@@ -7,9 +7,10 @@ import yaml
 
 from arupix import ROOT, equations
 from arupix.benches.noise import SAMPLER_L_UM, SAMPLER_W_UM
-from arupix.benches.predict import (TRIODE_ROLES, PredictError, at_reset_level, bench_column, bench_density,
-                                    error_pct, integrate_density, minus_3db_frequency, read_extracted, run_bench,
-                                    whole_noise, worst_error, write_amplifier)
+from arupix.benches.predict import (COMPARED, TRIODE_ROLES, PredictError, Unit, at_reset_level, bench_column,
+                                    bench_density, error_pct, integrate_density, integrate_pair_density,
+                                    minus_3db_frequency, pair_spacings, read_extracted, run_bench, whole_noise,
+                                    worst_error, write_amplifier)
 from arupix.design import load_design, parse_design
 from arupix.devices import Geometry, cache_folder, device_tables
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
@@ -75,6 +76,52 @@ def test_integrated_density_fails_on_nan_or_unsorted_points():
         integrate_density([2.0, 1.0], [1e-8, 1e-8])
 
 
+# The .noise points of the bench, 20 a decade from 1 kHz to 100 GHz
+NOISE_FREQUENCY_HZ = np.logspace(3, 11, 161)
+
+
+@pytest.mark.parametrize("spacing_s", [100e-9, 900e-9])
+def test_pair_density_of_a_pure_one_over_f_between_the_noise_points(spacing_s):
+    # 1e-8 V/sqrt(Hz) at 1 Hz falling as f^-1/2 is a power law, which the interpolation between .noise points
+    # keeps, so the integral is 1e-16 (ln(f2 / f1) - Ci(w f2) + Ci(w f1)).
+    from scipy import special
+    omega = 2 * math.pi * spacing_s
+    expected = 1e-16 * (math.log(1e8) - special.sici(omega * 1e11)[1] + special.sici(omega * 1e3)[1])
+    integral = integrate_pair_density(NOISE_FREQUENCY_HZ, 1e-8 / np.sqrt(NOISE_FREQUENCY_HZ), spacing_s)
+    assert integral == pytest.approx(expected, rel=1e-5, abs=0)
+
+
+def test_pair_density_of_a_white_single_pole_is_the_unweighted_integral():
+    # The weight averages 1 above 1 / dt = 10 MHz, three decades under the 10 GHz pole, so the band up to
+    # 100 GHz gives 1e-16 x 10 GHz x atan(10).
+    density = 1e-8 / np.sqrt(1 + (NOISE_FREQUENCY_HZ / 1e10) ** 2)
+    assert integrate_pair_density(NOISE_FREQUENCY_HZ, density, 100e-9) == pytest.approx(
+        1e-16 * 1e10 * math.atan(10.0), rel=1e-3, abs=0)
+
+
+def test_pair_density_of_a_garbled_plot_fails():
+    density = np.full(len(NOISE_FREQUENCY_HZ), 1e-8)
+    with pytest.raises(PredictError, match="not finite"):
+        integrate_pair_density(NOISE_FREQUENCY_HZ, np.where(NOISE_FREQUENCY_HZ > 1e6, math.nan, density), 100e-9)
+    with pytest.raises(PredictError, match="zero at 1 points"):
+        integrate_pair_density(NOISE_FREQUENCY_HZ, np.where(NOISE_FREQUENCY_HZ == 1e3, 0.0, density), 100e-9)
+    with pytest.raises(PredictError, match="rising"):
+        integrate_pair_density(NOISE_FREQUENCY_HZ[::-1], density, 100e-9)
+    with pytest.raises(PredictError, match="spacing_s"):
+        integrate_pair_density(NOISE_FREQUENCY_HZ, density, -100e-9)
+    with pytest.raises(PredictError, match="too few"):
+        integrate_pair_density(NOISE_FREQUENCY_HZ[:1], density[:1], 100e-9)
+
+
+def test_a_units_count_scales_its_densities_but_not_the_flicker_exponent():
+    class Table:
+        def bias(self, vgs, vds, vsb):
+            return {"gm": 1e-5, "noise": 1e-24, "flicker": 1e-22, "flicker_exponent": 0.89}
+
+    values = Unit(Table(), 2).small_signal(1.0, 1.0, 0.0)
+    assert values == {"gm": 2e-5, "noise": 2e-24, "flicker": 2e-22, "flicker_exponent": 0.89}
+
+
 # WHOLE ENC
 def test_switches_take_4kt_gds_and_the_others_the_kits_density():
     assert set(TRIODE_ROLES) == {"input_switch", "load_switch", "memory_switch", "row_select", "sampler"}
@@ -94,23 +141,37 @@ def test_a_saturated_device_without_a_kit_density_fails():
                                    s_column_a2_per_hz=density, s_sampler_a2_per_hz=4 * BOLTZMANN_J_PER_K * 300 * 4e-5)
 
 
-# Terms of a corner as predict gives them, the hand case of tests/test_equations.py
-FIGURES = {"total_write_noise_v2": 8.0e-8, "total_preset_noise_v2": 8.571e-7, "reset_noise_v2": 8.4391e-7,
-           "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8, "a": 1.6, "c_input_f": 15e-15}
+# Terms of a corner as predict gives them, the hand case of tests/test_equations.py, with 1e-8 V2 more of MIN's
+# flicker noise in the far pair
+FIGURES = {"total_write_noise_v2": 8.0e-8, "total_write_far_noise_v2": 9.0e-8, "total_preset_noise_v2": 8.571e-7,
+           "reset_noise_v2": 8.4391e-7, "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8,
+           "a": 1.6, "c_input_f": 15e-15}
 
 
 def test_whole_noise_reads_both_samples_and_the_design_share():
     terms = whole_noise(FIGURES, 0.80)
-    assert terms["readout_noise_v2"] == pytest.approx(5.1426e-9, rel=1e-4)
-    assert terms["preset_residual_noise_v2"] == pytest.approx(5.6351e-10, rel=1e-4)
+    assert terms["readout_noise_v2"] == pytest.approx(5.1426e-9, rel=1e-4, abs=0)
+    assert terms["preset_residual_noise_v2"] == pytest.approx(5.6351e-10, rel=1e-4, abs=0)
     assert terms["enc_total_e"] == pytest.approx(25.340, rel=1e-3)
+    # On CM 9.0e-8 + 5.635e-10 + 5.1426e-9 / (0.8 x 0.78)^2 = 1.03771e-7, and sqrt(2 x 1.03771e-7) over
+    # 17.090 uV/e gives 26.657 e.
+    assert terms["enc_far_total_e"] == pytest.approx(26.657, rel=1e-3)
+
+
+def test_whole_noise_keeps_each_pair_to_its_own_write_term():
+    swapped = whole_noise(FIGURES | {"total_write_noise_v2": 9.0e-8, "total_write_far_noise_v2": 8.0e-8}, 0.80)
+    assert swapped["enc_total_e"] == pytest.approx(26.657, rel=1e-3)
+    assert swapped["enc_far_total_e"] == pytest.approx(25.340, rel=1e-3)
 
 
 def test_whole_noise_without_a_term_fails():
-    with pytest.raises(KeyError):
-        whole_noise({key: value for key, value in FIGURES.items() if key != "total_preset_noise_v2"}, 0.80)
+    for name in ("total_preset_noise_v2", "total_write_far_noise_v2"):
+        with pytest.raises(KeyError):
+            whole_noise({key: value for key, value in FIGURES.items() if key != name}, 0.80)
     with pytest.raises(EquationError, match="charge_sharing_design"):
         whole_noise(FIGURES, math.nan)
+    with pytest.raises(EquationError, match="v2_write_v2"):
+        whole_noise(FIGURES | {"total_write_far_noise_v2": math.nan}, 0.80)
 
 
 def test_bench_column_from_the_spec():
@@ -118,6 +179,17 @@ def test_bench_column_from_the_spec():
     assert column.hold_f == pytest.approx(1e-12)
     assert column.load_f == pytest.approx(200e-15)
     assert (column.sampler.w_um, column.sampler.l_um) == (SAMPLER_W_UM, SAMPLER_L_UM)
+    assert column.slot_s == pytest.approx(100e-9)
+
+
+def test_pairs_are_one_slot_and_cells_less_one_slots_apart():
+    spec, design = load_spec(SPEC), load_design(DESIGN)
+    assert design.cells == 10
+    assert pair_spacings(design, bench_column(spec)) == pytest.approx({"adjacent": 100e-9, "far": 900e-9})
+
+
+def test_both_min_terms_are_compared():
+    assert {"input_noise_v2", "input_far_noise_v2", "load_noise_v2", "memory_noise_v2"} <= set(COMPARED)
 
 
 def test_spec_of_another_kit_fails(tmp_path):
@@ -241,3 +313,26 @@ def test_replica_level_against_the_schematic_bias_cell(tmp_path):
     simulated = float(np.real(run.vectors("op.raw")["v(vrst)"][0]))
     assert predicted == pytest.approx(simulated, abs=0.01)
     assert predicted == pytest.approx(design.raw["predicted"]["corners"]["tt"]["vrst_v"], abs=0.002)
+
+
+# MIN'S FLICKER NOISE AGAINST .NOISE
+def test_flicker_bearing_input_terms_against_noise_on_the_schematic_at_tt(tmp_path):
+    # Both MIN terms, thermal and flicker through the pair weight, must agree with the bench's own .noise run
+    # within 5%, and flicker must be more than half of each, so that leaving it out would fail.
+    design, spec = load_design(DESIGN), load_spec(SPEC)
+    corner = load_corners(LIMITS)["tt"]
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header(design.kit, corner))
+    from arupix.netlist import write_cells
+    netlist = write_cells(design, tmp_path / "cells")
+    predicted, simulated, errors, _, worst = run_bench(design, spec, netlist, header, tmp_path / "run", "tt",
+                                                       corner.vdd_v, corner.temp_c, CACHE)
+    for term, flicker in (("input_noise_v2", "input_flicker_noise_v2"),
+                          ("input_far_noise_v2", "input_far_flicker_noise_v2")):
+        assert predicted[term] == pytest.approx(simulated[term], rel=0.05, abs=0), term
+        assert predicted[flicker] > 0.5 * predicted[term]
+    assert simulated["input_far_noise_v2"] > 1.1 * simulated["input_noise_v2"]
+    assert worst >= errors["input_far_noise_v2"]
+    # The kit's density at MIN's write bias: 1.5e-22 A2/Hz at 1 MHz for both units, falling as f^-0.89
+    assert predicted["input_flicker_a2_per_hz"] == pytest.approx(1.5e-22, rel=0.05, abs=0)
+    assert predicted["input_flicker_exponent"] == pytest.approx(0.89, abs=1e-3)

@@ -243,13 +243,14 @@ def test_noise_decks_write_named_vectors():
     assert f"{DEVICE}[vdss]" in control
     assert not any(line.startswith("write") and line.endswith(" all") for line in control.splitlines())
     matched = {"MIN": [(Element("xmin_1", "sg13_hv_nmos", (), {}), None)]}
-    assert noise_vectors(design, matched) == names[:2]
+    assert noise_vectors(design, matched) == names
 
 
 def test_the_characterisation_noise_loop_adds_both_parts():
     _, control, _ = devices.DECKS["transistor"](KIT, SWITCH, "e0")
-    assert ("let density = onoise_n.xn.nsg13_hv_nmos_idid^2 + onoise_n.xn.nsg13_hv_nmos_igig^2"
-            in [line.strip() for line in control])
+    lines = [line.strip() for line in control]
+    assert "let thermal = onoise_n.xn.nsg13_hv_nmos_idid^2 + onoise_n.xn.nsg13_hv_nmos_igig^2" in lines
+    assert "let flicker = onoise_n.xn.nsg13_hv_nmos_flicker^2" in lines
 
 
 class SyntheticRun:

@@ -84,9 +84,9 @@ def test_span_over_noise():
 
 
 # Terms of a corner on CM and at COL, as predict gives them
-NOISE_ENTRY = {"total_write_noise_v2": 8.0e-8, "total_preset_noise_v2": 8.571e-7, "reset_noise_v2": 8.4391e-7,
-               "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8, "a": 1.6,
-               "c_input_f": 15e-15}
+NOISE_ENTRY = {"total_write_noise_v2": 7.0e-8, "total_write_far_noise_v2": 8.0e-8, "total_preset_noise_v2": 8.571e-7,
+               "reset_noise_v2": 8.4391e-7, "held_noise_v2": 4.9448e-9, "charge_sharing": 0.78, "follower_gain": 0.8,
+               "a": 1.6, "c_input_f": 15e-15}
 
 
 def test_corner_enc_carries_the_readout_and_the_preset_residual():
@@ -104,6 +104,15 @@ def test_corner_enc_of_a_garbled_entry_fails():
         corner_enc_e(NOISE_ENTRY | {"a": math.nan}, 0.80)
     with pytest.raises(KeyError):
         corner_enc_e({key: value for key, value in NOISE_ENTRY.items() if key != "held_noise_v2"}, 0.80)
+    with pytest.raises(KeyError):
+        corner_enc_e({key: value for key, value in NOISE_ENTRY.items() if key != "total_write_far_noise_v2"}, 0.80)
+
+
+def test_corner_enc_is_the_far_pairs_in_either_order():
+    # The far pair's write term is the hand case's 8.0e-8 V2 whichever of the two pairs is the larger.
+    assert corner_enc_e(NOISE_ENTRY, 0.80) == pytest.approx(25.340, rel=1e-3)
+    swapped = NOISE_ENTRY | {"total_write_noise_v2": 9.0e-8}
+    assert corner_enc_e(swapped, 0.80) == pytest.approx(25.340, rel=1e-3)
 
 
 def test_settling_at_15_ns():

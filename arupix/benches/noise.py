@@ -15,10 +15,13 @@ from .settling import storage_nets
 from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS
 
 # Every burst writes all cells with no charge and reads them out. Pairs of neighbouring cells are independent,
-# because each cell samples its own write noise and the reset noise of the diode is common to the burst. One
-# burst more than 200 pairs need leaves 200 degrees of freedom once the mean of each pair position is removed.
-BURSTS = 41
+# because each cell samples its own write noise and the reset noise of the diode is common to the burst. A
+# reading in use takes cell k against cell 0, so the bench also pairs the last cell with cell 0, once a burst.
+# The bench's length is set by that pair, whose 80 degrees of freedom give its rms a standard error of 7.9%. The
+# neighbouring pairs then have 400, well over the 200 that they need.
+BURSTS = 81
 LEAST_PAIRS = 200
+LEAST_FAR_PAIRS = BURSTS - 1
 SEED = 1
 
 # Source steps. A write slot samples noise up to the memory switch's pole near 2 GHz, so the write run steps
@@ -39,12 +42,20 @@ TRACK_NETS = ("track_first", "track_second")
 # Held values are read this long after each sampler opens.
 HELD_READ_NS = 20.0
 
-# Densities come from .noise at this frequency, where the channel's thermal noise dominates. The density at the
-# lower frequency shows the flicker share, which the transient leaves out.
+# The thermal density comes from .noise at the probe frequency. The flicker density is read at both frequencies,
+# which give its power law, and a source carries it as a sequence whose density is the flicker's at FLICKER_HZ.
 PROBE_HZ = 1e8
 FLICKER_HZ = 1e6
+# A flicker sequence is drawn this long at least, so that its lowest frequency lies well under the inverse of a
+# burst's widest pair of cells.
+FLICKER_LOWEST_HZ = 1e5
+# The flicker sequences draw from a generator of their own, so that the thermal values of a seed stay as they were.
+FLICKER_STREAM = 1
 # Floating nodes of a phase's operating point are held at their transient level through this resistance.
 PIN_OHM = 1e9
+
+# Cycles of the pair weight 2 sin^2(pi f dt) past which its mean stands for it in an integral over frequency
+AVERAGED_CYCLES = 10
 
 WRITE_GROUPS = ("MIN", "MW2", "MW1", "load")
 READ_GROUPS = ("MIR", "MRD", "sink", "sink_reference")
@@ -103,20 +114,24 @@ class Density:
     flicker_ratio: float
     triode: bool
     turn_off_ns: float = 0.0
+    flicker: float = 0.0
+    flicker_exponent: float = math.nan
 
 
 def choose_density(group, phase, units, temp_k, vdd=None):
     """The group's density from its units' operating points and their .noise densities.
 
-    units holds, for each unit, vds, vdsat, gds, vgs and vth from .op and the kit's density at the probe and the
-    flicker frequency. A unit in triode is a switch, whose density is 4kT gds, because the kit's .noise reads a
-    fully-on thick-oxide switch negative or low. A unit in saturation takes the kit's density, which must be
-    positive. A switch's gate falls from the supply to ground over one edge, and its overdrive is gone after the
-    turn-off time, the share of the edge that the overdrive takes of the supply.
+    units holds, for each unit, vds, vdsat, gds, vgs and vth from .op, the kit's thermal density at the probe
+    frequency, its whole density at the flicker frequency, and its flicker density at both. A unit in triode is a
+    switch, whose thermal density is 4kT gds, because the kit's .noise reads a fully-on thick-oxide switch
+    negative or low. A unit in saturation takes the kit's thermal density, which must be positive. Every unit
+    carries the kit's flicker density. A switch's gate falls from the supply to ground over one edge, and its
+    overdrive is gone after the turn-off time, the share of the edge that the overdrive takes of the supply.
     """
     if not units:
         raise NoiseError(f"{group} in {phase}: no unit")
     total, kit_total, thermal_total, low_total, triode = 0.0, 0.0, 0.0, 0.0, []
+    flicker_low, flicker_high = 0.0, 0.0
     for unit in units:
         values = [unit[key] for key in ("vds", "vdsat", "gds", "kit", "kit_low")]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values[:3]):
@@ -134,6 +149,12 @@ def choose_density(group, phase, units, temp_k, vdd=None):
         low_total += unit["kit_low"] if math.isfinite(unit["kit_low"]) else math.nan
         thermal_total += thermal
         triode.append(in_triode)
+        for key in ("flicker_low", "flicker_high"):
+            value = unit.get(key)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise NoiseError(f"{group} in {phase}: the kit's flicker density reads {value} A2/Hz")
+        flicker_low += unit["flicker_low"]
+        flicker_high += unit["flicker_high"]
     if all(triode) != any(triode):
         sized_by = "mixed"
     else:
@@ -148,7 +169,23 @@ def choose_density(group, phase, units, temp_k, vdd=None):
             raise NoiseError(f"{group} in {phase}: a switch in triode needs a positive overdrive, not {overdrive}")
         turn_off = min(EDGE_NS, EDGE_NS * max(overdrive) / vdd)
     return Density(group=group, phase=phase, value=total, sized_by=sized_by, kit=kit_total, thermal=thermal_total,
-                   flicker_ratio=ratio, triode=all(triode), turn_off_ns=turn_off)
+                   flicker_ratio=ratio, triode=all(triode), turn_off_ns=turn_off, flicker=flicker_low,
+                   flicker_exponent=flicker_exponent(group, phase, flicker_low, flicker_high))
+
+
+def flicker_exponent(group, phase, low, high):
+    """The exponent of the flicker's power law from its densities at the flicker and the probe frequency, NaN for a
+    group without flicker."""
+    if low == 0 and high == 0:
+        return math.nan
+    if not (low > 0 and high > 0):
+        raise NoiseError(f"{group} in {phase}: a flicker density of {low} A2/Hz at {FLICKER_HZ:g} Hz and {high} A2/Hz "
+                         f"at {PROBE_HZ:g} Hz is no power law")
+    exponent = math.log(low / high) / math.log(PROBE_HZ / FLICKER_HZ)
+    if not 0 < exponent < 2:
+        raise NoiseError(f"{group} in {phase}: the flicker falls as f^-{exponent:.3g}, outside the sources' range of "
+                         "0 to 2")
+    return exponent
 
 
 # PHASES
@@ -253,8 +290,8 @@ def _complex(vectors, name, where):
 
 
 def unit_noise(kit, vectors, path, where):
-    """(id density at the flicker frequency, id density at the probe frequency) of one unit, output-referred,
-    with its flicker noise in the first."""
+    """(whole density at the flicker frequency, thermal density at the probe frequency, flicker density at the
+    flicker frequency, flicker density at the probe frequency) of one unit's drain current, output-referred."""
     lowered = {key.lower(): values for key, values in vectors.items()}
 
     def read(name):
@@ -264,7 +301,7 @@ def unit_noise(kit, vectors, path, where):
 
     thermal = noise_sum(kit.noise_terms(path, "thermal"), read)
     flicker = noise_sum(kit.noise_terms(path, "flicker"), read)
-    return thermal[0] + flicker[0], thermal[-1]
+    return thermal[0] + flicker[0], thermal[-1], flicker[0], flicker[-1]
 
 
 def measure_densities(design, groups, phase, run, temp_k, vdd):
@@ -290,11 +327,14 @@ def measure_densities(design, groups, phase, run, temp_k, vdd):
             raise NoiseError(f"{where}: the probe current does not reach the group's nets")
         units = []
         for path in group.devices:
-            low, high = unit_noise(design.kit, spectra, path, where)
+            low, high, flicker_low, flicker_high = (float(np.real(value)) for value in
+                                                    unit_noise(design.kit, spectra, path, where))
             values = {key: float(term_sum(device_parameter(design.kit, path, key),
                                           lambda vector: _find(operating, vector, run.log))[0])
                       for key in OPERATING_POINT}
-            units.append(values | {"kit": high / impedance2[-1], "kit_low": low / impedance2[0]})
+            units.append(values | {"kit": high / impedance2[-1], "kit_low": low / impedance2[0],
+                                   "flicker_low": flicker_low / impedance2[0],
+                                   "flicker_high": flicker_high / impedance2[-1]})
         densities[name] = choose_density(name, phase.name, units, temp_k, vdd)
     return densities
 
@@ -369,8 +409,9 @@ def phase_density(densities, group, phase):
     return densities[phase][key]
 
 
-def levels_on_grid(windows, group, densities, step_ns, stop_ns):
-    """The group's deviation at every grid point from 0 to the stop, zero outside its windows.
+def levels_on_grid(windows, group, densities, step_ns, stop_ns, part="thermal"):
+    """The group's deviation at every grid point from 0 to the stop, zero outside its windows. The flicker part
+    gives the square root of the flicker density at FLICKER_HZ, the scale of a unit flicker sequence.
 
     A switch's source fades with the square root of its conductance, which falls linearly with the overdrive,
     over the turn-off time at the end of its window. Cut off while the switch still conducts, its noise would
@@ -387,7 +428,7 @@ def levels_on_grid(windows, group, densities, step_ns, stop_ns):
             continue
         stop = next((later for later, other in changes[index + 1:] if other is None), stop_ns)
         density = phase_density(densities, group, phase)
-        level = source_sigma(density.value, step_ns)
+        level = source_sigma(density.value, step_ns) if part == "thermal" else flicker_scale(density)
         sigma[(grid >= time_ns - 1e-9) & (grid < stop - 1e-9)] = level
         if density.triode:
             fading = (grid >= stop - 1e-9) & (grid < stop + density.turn_off_ns)
@@ -397,23 +438,65 @@ def levels_on_grid(windows, group, densities, step_ns, stop_ns):
     return grid, sigma
 
 
+def flicker_scale(density):
+    if not (math.isfinite(density.flicker) and density.flicker >= 0):
+        raise NoiseError(f"no flicker source for a density of {density.flicker} A2/Hz of {density.group}")
+    return math.sqrt(density.flicker)
+
+
+def flicker_sequence(count, step_ns, exponent, generator):
+    """Values at steps of step_ns whose one-sided density is (f / FLICKER_HZ)^-exponent A2/Hz.
+
+    White values are shaped in frequency over a length of at least 1 / FLICKER_LOWEST_HZ, and the first count are
+    kept. The shaped sequence has no flicker below its inverse length.
+    """
+    if not (math.isfinite(exponent) and 0 < exponent < 2) or not step_ns > 0 or count < 1:
+        raise NoiseError(f"no flicker sequence of {count} values at {step_ns} ns falling as f^-{exponent}")
+    step_s = step_ns * 1e-9
+    length = 1 << math.ceil(math.log2(max(count, 1.0 / (FLICKER_LOWEST_HZ * step_s))))
+    frequency = np.fft.rfftfreq(length, step_s)
+    shape = np.zeros(frequency.size)
+    shape[1:] = np.sqrt((frequency[1:] / FLICKER_HZ) ** -exponent / (2 * step_s))
+    return np.fft.irfft(np.fft.rfft(generator.standard_normal(length)) * shape, length)[:count]
+
+
+def group_exponent(windows, group, densities):
+    """The flicker exponent of the group in the phase of its windows where its flicker is strongest, NaN for a
+    group without flicker there. One exponent a group keeps its flicker correlated from one phase to the next."""
+    strongest = None
+    for _, name, phase in windows.changes:
+        if name != group or phase is None:
+            continue
+        density = phase_density(densities, group, phase)
+        if density.flicker > 0 and (strongest is None or density.flicker > strongest.flicker):
+            strongest = density
+    return math.nan if strongest is None else strongest.flicker_exponent
+
+
 def noise_sources(groups, densities, windows, step_ns, stop_ns, seed, path):
     """A file source of every group's noise current, and the file it reads.
 
-    Each group draws a Gaussian value at every step from a generator of fixed seed, scaled by its density in the
-    phase of that instant and zero outside its windows, and the source interpolates linearly between them, as
-    trnoise does. ngspice's trnoise draws from a seed that it does not fix, and its trrandom holds each value and
-    sets a breakpoint at every step, after which the simulator takes four or five steps.
+    Each group draws a Gaussian value at every step from a generator of fixed seed, scaled by its thermal density
+    in the phase of that instant and zero outside its windows, and the source interpolates linearly between them,
+    as trnoise does. ngspice's trnoise draws from a seed that it does not fix, and its trrandom holds each value and
+    sets a breakpoint at every step, after which the simulator takes four or five steps. A group with flicker adds
+    one flicker sequence of its own, scaled in the same windows by the root of the phase's flicker density.
     """
     known = {group.name for group in groups}
     unknown = sorted({name for _, name, _ in windows.changes} - known)
     if unknown:
         raise NoiseError(f"a window names the unknown group {', '.join(unknown)}")
     generator = np.random.default_rng(seed)
+    flicker_generator = np.random.default_rng([seed, FLICKER_STREAM])
     columns, grid = [], None
     for group in groups:
         grid, sigma = levels_on_grid(windows, group.name, densities, step_ns, stop_ns)
-        columns.append(sigma * generator.standard_normal(grid.size))
+        column = sigma * generator.standard_normal(grid.size)
+        _, scale = levels_on_grid(windows, group.name, densities, step_ns, stop_ns, part="flicker")
+        if np.any(scale > 0):
+            exponent = group_exponent(windows, group.name, densities)
+            column = column + scale * flicker_sequence(grid.size, step_ns, exponent, flicker_generator)
+        columns.append(column)
     np.savetxt(path, np.column_stack([grid * 1e-9] + columns), fmt="%.6e")
     ports = " ".join(f"%id({group.drain} {group.source})" for group in groups)
     zeros, ones = " ".join(["0"] * len(groups)), " ".join(["1"] * len(groups))
@@ -566,19 +649,44 @@ class Statistics:
     position_rms_v: list
 
 
-def pair_differences(readings, cells):
-    """Each burst's differences of cells 2j+1 and 2j, by pair position."""
+def checked_readings(readings, cells):
     rows = []
     for index, burst in enumerate(readings):
-        values = np.asarray(burst, dtype=float)
+        try:
+            values = np.asarray(burst, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise NoiseError(f"burst {index}: the readings are not numbers") from error
         if values.shape != (cells,):
             raise NoiseError(f"burst {index}: {values.size} readings where {cells} are needed")
         if not np.all(np.isfinite(values)):
             raise NoiseError(f"burst {index}: a reading is not a finite number")
-        rows.append(values[1:2 * (cells // 2):2] - values[0:2 * (cells // 2):2])
+        rows.append(values)
     if not rows:
         raise NoiseError("no burst was read")
     return np.array(rows)
+
+
+def pair_differences(readings, cells):
+    """Each burst's differences of cells 2j+1 and 2j, by pair position."""
+    values = checked_readings(readings, cells)
+    return values[:, 1:2 * (cells // 2):2] - values[:, 0:2 * (cells // 2):2]
+
+
+def far_statistics(readings, cells, least_pairs=LEAST_FAR_PAIRS):
+    """The rms of the difference of the last cell and cell 0 about its mean over the bursts, with its standard
+    error."""
+    if cells < 2:
+        raise NoiseError(f"{cells} cells make no pair")
+    values = checked_readings(readings, cells)
+    differences = values[:, cells - 1] - values[:, 0]
+    freedom = differences.size - 1
+    if freedom < least_pairs:
+        raise NoiseError(f"{differences.size} far pairs leave {freedom} degrees of freedom, where at least "
+                         f"{least_pairs} are needed")
+    offset = float(differences.mean())
+    rms = math.sqrt(float(np.sum((differences - offset) ** 2)) / freedom)
+    return Statistics(pairs=int(differences.size), freedom=freedom, rms_v=rms,
+                      standard_error_v=rms / math.sqrt(2 * freedom), offsets_v=[offset], position_rms_v=[rms])
 
 
 def pair_statistics(readings, cells, least_pairs=LEAST_PAIRS):
@@ -636,6 +744,7 @@ def phase_densities(bench, reference, folder, temp_c, vdd):
 @dataclass(frozen=True)
 class Result:
     statistics: Statistics
+    far: Statistics
     densities: dict
     reference: Burst
     bursts: int
@@ -649,13 +758,13 @@ SOURCE_SETS = {"all": ("reset", "write", "preset", "read_first", "read_cell"), "
 
 def silenced(densities, kept):
     """The densities with every phase outside the kept ones set to zero."""
-    return {phase: (groups if phase in kept else {name: replace(density, value=0.0)
+    return {phase: (groups if phase in kept else {name: replace(density, value=0.0, flicker=0.0)
                                                   for name, density in groups.items()})
             for phase, groups in densities.items()}
 
 
 def run_bench(design, spec, netlist, header, folder, code, temp_c, vdd, bursts=BURSTS, seed=SEED,
-              least_pairs=LEAST_PAIRS, sources="all"):
+              least_pairs=LEAST_PAIRS, least_far_pairs=LEAST_FAR_PAIRS, sources="all"):
     if sources not in SOURCE_SETS:
         raise NoiseError(f"unknown source set {sources}")
     folder = Path(folder)
@@ -669,7 +778,9 @@ def run_bench(design, spec, netlist, header, folder, code, temp_c, vdd, bursts=B
         readings.append(burst.readings)
         points += burst.points
     statistics = pair_statistics(readings, design.cells, least_pairs)
-    return Result(statistics=statistics, densities=densities, reference=reference, bursts=bursts, points=points)
+    far = far_statistics(readings, design.cells, least_far_pairs)
+    return Result(statistics=statistics, far=far, densities=densities, reference=reference, bursts=bursts,
+                  points=points)
 
 
 def prediction_ratio(enc_e, predicted_e):
@@ -678,15 +789,17 @@ def prediction_ratio(enc_e, predicted_e):
     return enc_e / predicted_e
 
 
-def print_figures(result, code, slope_uv_per_e, predicted_e, output):
+def print_figures(result, code, slope_uv_per_e, predicted_e, predicted_far_e, output):
     print(f"noise sources: Gaussian values of fixed seed every {FINE_STEP_NS:g} ns in the write runs and every "
-          f"{COARSE_STEP_NS:g} ns in the read runs, interpolated linearly by a file source, seeds {SEED} upward",
+          f"{COARSE_STEP_NS:g} ns in the read runs, interpolated linearly by a file source, seeds {SEED} upward, "
+          f"and a flicker sequence of each group with flicker, shaped in frequency down to {FLICKER_LOWEST_HZ:g} Hz",
           file=output)
     for phase, groups in result.densities.items():
         for name, density in groups.items():
             print(f"source {name} in {phase}: {density.value:.4g} A2/Hz from {density.sized_by} (kit .noise "
-                  f"{density.kit:.4g}, 4kT gds {density.thermal:.4g}, flicker share at {FLICKER_HZ:g} Hz "
-                  f"{density.flicker_ratio:.3g} times)", file=output)
+                  f"{density.kit:.4g}, 4kT gds {density.thermal:.4g}, whole density at {FLICKER_HZ:g} Hz "
+                  f"{density.flicker_ratio:.3g} times), flicker {density.flicker:.4g} A2/Hz at {FLICKER_HZ:g} Hz "
+                  f"falling as f^-{density.flicker_exponent:.3g}", file=output)
     statistics = result.statistics
     for index, (offset, rms) in enumerate(zip(statistics.offsets_v, statistics.position_rms_v)):
         print(f"pair{index}_offset_uv = {offset * 1e6:.3f}", file=output)
@@ -702,8 +815,19 @@ def print_figures(result, code, slope_uv_per_e, predicted_e, output):
     print(f"zero_signal_uv_per_e = {slope_uv_per_e:.4f}", file=output)
     print(f"points = {result.points}", file=output)
     print(f"trim_code = {code}", file=output)
+    far = result.far
+    far_enc = referred_e(far.rms_v, slope_uv_per_e)
+    print(f"far_cell = {len(result.reference.readings) - 1}", file=output)
+    print(f"far_offset_uv = {far.offsets_v[0] * 1e6:.3f}", file=output)
+    print(f"far_pairs = {far.pairs}", file=output)
+    print(f"far_degrees_of_freedom = {far.freedom}", file=output)
+    print(f"far_rms_uv = {far.rms_v * 1e6:.3f}", file=output)
+    print(f"far_standard_error_e = {referred_e(far.standard_error_v, slope_uv_per_e):.4f}", file=output)
     print(f"enc_predicted_e = {predicted_e:.4f}", file=output)
     print(f"enc_over_predicted = {prediction_ratio(enc, predicted_e):.4f}", file=output)
+    print(f"enc_far_predicted_e = {predicted_far_e:.4f}", file=output)
+    print(f"enc_far_over_predicted = {prediction_ratio(far_enc, predicted_far_e):.4f}", file=output)
+    print(f"enc_cds_far_e = {far_enc:.4f}", file=output)
     print(f"enc_cds_e = {enc:.4f}", file=output)
 
 
@@ -711,6 +835,15 @@ def print_figures(result, code, slope_uv_per_e, predicted_e, output):
 def write_phase_variance(bench, densities, folder, bursts, seed, groups):
     """Variance of the written storage levels when only the named groups are noisy, about each cell's mean over
     the bursts, and its degrees of freedom."""
+    levels = written_levels(bench, densities, folder, bursts, seed, groups)
+    freedom = levels.size - levels.shape[1]
+    if freedom < 1:
+        raise NoiseError(f"{bursts} bursts leave no degree of freedom")
+    return float(np.sum((levels - levels.mean(axis=0)) ** 2) / freedom), freedom
+
+
+def written_levels(bench, densities, folder, bursts, seed, groups):
+    """The storage levels that each burst writes when only the named groups are noisy, a row a burst."""
     design = bench.design
     nets = state_nets(design.cells)
     saved = [f"v({net})" for net in nets]
@@ -736,16 +869,14 @@ def write_phase_variance(bench, densities, folder, bursts, seed, groups):
                                  initial_conditions(state))
         state = final_state(vectors, nets, run.log)
         levels.append([state[net] for net in storage_nets(design.cells)])
-    levels = np.array(levels)
-    freedom = levels.size - levels.shape[1]
-    if freedom < 1:
-        raise NoiseError(f"{bursts} bursts leave no degree of freedom")
-    return float(np.sum((levels - levels.mean(axis=0)) ** 2) / freedom), freedom
+    return np.array(levels)
 
 
-def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=1e11, points_per_decade=20):
+def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=1e11, points_per_decade=20,
+                           parts=("thermal",), spacing_ns=None):
     """The channel noise of the named groups on cell 0's storage node in the write phase, integrated from .noise
-    of the same netlist, in V2."""
+    of the same netlist, in V2. With a spacing, the density is weighted by 2 sin^2(pi f dt), which gives half the
+    variance of the difference of two cells written dt apart."""
     design = bench.design
     phase = next(phase for phase in phases(design.cells) if phase.name == "write")
     line_names = list(LINE_NETS) + [f"sample{index}" for index in range(design.cells)] + list(TRACK_NETS)
@@ -754,15 +885,21 @@ def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=
                       "iprobe_input 0 pd dc 0 ac 0"])
     by_name = {group.name: group for group in bench.groups}
     paths = [path for name in groups for path in by_name[name].devices]
-    names = [name for path in paths for name in design.kit.noise_terms(path)]
+    names = [name for path in paths for part in parts for name in design.kit.noise_terms(path, part)]
     control = "\n".join([f"noise v(s0) iprobe_input dec {points_per_decade} {start_hz:g} {stop_hz:g} 1",
                          "setplot noise1", f"write noise_write.raw {' '.join(names)}"])
     run = simulate(Path(folder), design.kit.name, f"{design.cell} write noise on cell 0 from .noise", bench.header,
                    body, control, ("noise_write.raw",))
     vectors = run.vectors("noise_write.raw")
     frequency = np.real(_complex(vectors, "frequency", run.log))
+    weight = np.ones(frequency.size)
+    if spacing_ns is not None:
+        # Past a few cycles of the weight its mean, 1, stands for it, because a log grid cannot follow it there.
+        cycles = frequency * spacing_ns * 1e-9
+        weight = np.where(cycles < AVERAGED_CYCLES, 2 * np.sin(math.pi * cycles) ** 2, 1.0)
     total = 0.0
     for path in paths:
-        density = noise_sum(design.kit.noise_terms(path), lambda name: _complex(vectors, name, run.log))
+        density = noise_sum([name for part in parts for name in design.kit.noise_terms(path, part)],
+                            lambda name: _complex(vectors, name, run.log)) * weight
         total += float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
     return total

@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import equations
 from ..couplings import logical_lines, parse_value
-from ..devices import VSB_V, Geometry, Junction, Plate, device_tables
+from ..devices import EXPONENTS, VSB_V, Geometry, Junction, Plate, device_tables
 from ..errors import ArupixError
 from ..kits import KitError, package_parameters
 from ..runner import ZERO_CELSIUS_K, simulate
@@ -29,7 +29,8 @@ BISECTIONS = 80
 # Inner nets that the probe copy of the extracted cell brings out as ports
 PROBED = ("pd", "ow", "nl", "ni", "sf", "s0")
 
-COMPARED = ("a", "f0_hz", "gq", "input_noise_v2", "load_noise_v2", "memory_noise_v2", "column_gain_uv_per_e")
+COMPARED = ("a", "f0_hz", "gq", "input_noise_v2", "input_far_noise_v2", "load_noise_v2", "memory_noise_v2",
+            "column_gain_uv_per_e")
 
 # Roles in triode at their operating point. The whole ENC takes their noise as 4kT gds, as the noise bench does,
 # and the other roles take the kit's density.
@@ -191,7 +192,7 @@ class Unit:
 
     def small_signal(self, vgs, vds, vsb):
         values = self.table.bias(vgs, vds, vsb)
-        return {name: self.count * value for name, value in values.items()}
+        return {name: value if name in EXPONENTS else self.count * value for name, value in values.items()}
 
 
 def _load_units(design):
@@ -221,10 +222,12 @@ def _sink_unit(tables, design):
 
 @dataclass(frozen=True)
 class Column:
-    """The noise bench's column: its load, each hold capacitor and the sampler switch."""
+    """The noise bench's column, its load, each hold capacitor and the sampler switch, and the write slot that
+    spaces the cells it subtracts."""
     load_f: float
     hold_f: float
     sampler: Geometry
+    slot_s: float
 
 
 def bench_column(spec):
@@ -232,7 +235,12 @@ def bench_column(spec):
     from .burst import COLUMN_LOAD_F
     from .noise import SAMPLER_L_UM, SAMPLER_W_UM
     return Column(COLUMN_LOAD_F, float(spec.column["hold_capacitance_ff"]) * 1e-15,
-                  Geometry(SAMPLER_W_UM, SAMPLER_L_UM))
+                  Geometry(SAMPLER_W_UM, SAMPLER_L_UM), float(spec.burst["slot_ns"]) * 1e-9)
+
+
+def pair_spacings(design, column):
+    """{pair: s} between the writes of an adjacent CDS pair and of the far pair, cell cells - 1 against cell 0."""
+    return {"adjacent": column.slot_s, "far": (design.cells - 1) * column.slot_s}
 
 
 def replica_level(tables, design, vdd):
@@ -475,6 +483,17 @@ def predict(tables, design, extracted, column, vdd, temp_c, write=None, read=Non
         terms["memory_switch"] = equations.switch_variance_v2(**network, g_out_s=g_sampling["output"],
                                                               s_switch_a2_per_hz=own)
 
+    # MIN's flicker noise at each pair's spacing. MIN is saturated, so both ways of sizing it take the kit's
+    # density and share these terms.
+    input_transfer = equations.noise_transfers["input"](**amplifier) ** 2
+    flicker = {pair: equations.flicker_pair_variance_v2(
+        **network, g_out_s=g_sampling["input"], s_flicker_a2_per_hz=input_device["flicker"] * input_transfer,
+        flicker_exponent=input_device["flicker_exponent"], spacing_s=spacing)
+        for pair, spacing in pair_spacings(design, column).items()}
+    for terms in (noise, total):
+        terms["input_far"] = terms["input"] + flicker["far"]
+        terms["input"] += flicker["adjacent"]
+
     # Read: follower, and the charge shared between CM and ow
     read = read or solve_read(tables, design, vdd, ow)
     follower = _small_signal(_unit(tables, design, "MIR"), vdd, ow, read["sf"])
@@ -521,7 +540,10 @@ def predict(tables, design, extracted, column, vdd, temp_c, write=None, read=Non
     figures = {
         "a": a, "f0_hz": equations.f0_hz(**network, g_out_s=g_out),
         "gq": equations.charge_gain(a=a, c_cell_f=c_memory, c_input_f=c_input),
-        "input_noise_v2": noise["input"], "load_noise_v2": noise["load"], "memory_noise_v2": noise["memory_switch"],
+        "input_noise_v2": noise["input"], "input_far_noise_v2": noise["input_far"],
+        "input_flicker_noise_v2": flicker["adjacent"], "input_far_flicker_noise_v2": flicker["far"],
+        "input_flicker_a2_per_hz": input_device["flicker"], "input_flicker_exponent": input_device["flicker_exponent"],
+        "load_noise_v2": noise["load"], "memory_noise_v2": noise["memory_switch"],
         "column_gain_uv_per_e": 1e6 * equations.column_gain_v_per_e(c_input_f=c_input, a=a, charge_sharing=share,
                                                                     follower_gain=gsf),
         "c_input_f": c_input, "c_stray_f": c_stray, "c_cell_f": c_cell, "c_stray_read_f": c_stray_read,
@@ -536,9 +558,10 @@ def predict(tables, design, extracted, column, vdd, temp_c, write=None, read=Non
                                              charge_sharing=share, a=a, c_input_f=c_input)
     figures["kt_over_cm_v2"] = equations.kt_over_c_v2(temperature_k=temp_k, capacitance_f=c_cell)
 
-    # Terms of the whole ENC
-    figures["total_write_noise_v2"] = sum(total[role] for role in ("input", "input_switch", "load_switch", "load",
-                                                                    "memory_switch"))
+    # Terms of the whole ENC, with MIN's flicker at the spacing of an adjacent pair and of the far pair
+    others = sum(total[role] for role in ("input_switch", "load_switch", "load", "memory_switch"))
+    figures["total_write_noise_v2"] = total["input"] + others
+    figures["total_write_far_noise_v2"] = total["input_far"] + others
     figures["total_preset_noise_v2"] = sum(total[f"{role}_preset"] for role in ("input", "input_switch",
                                                                                  "load_switch", "load"))
     figures["reset_noise_v2"] = equations.reset_variance_v2(a=a, temperature_k=temp_k, c_diode_f=c_diode_node)
@@ -549,19 +572,22 @@ def predict(tables, design, extracted, column, vdd, temp_c, write=None, read=Non
 
 
 def whole_noise(figures, share_design):
-    """The readout of one reading, the preset residual on CM and the whole ENC of a CDS pair, from predict's
-    figures and the charge sharing that the readings subtract with."""
+    """The readout of one reading, the preset residual on CM and the whole ENC of an adjacent CDS pair,
+    enc_total_e, and of the far pair, enc_far_total_e, from predict's figures and the charge sharing that the
+    readings subtract with."""
     readout = equations.reading_variance_v2(v2_first_v2=figures["held_noise_v2"],
                                             v2_second_v2=figures["held_noise_v2"], charge_sharing_design=share_design)
     residual = equations.preset_residual_v2(v2_preset_v2=figures["total_preset_noise_v2"],
                                             charge_sharing_design=share_design,
                                             charge_sharing=figures["charge_sharing"])
-    enc = equations.enc_total_e(v2_write_v2=figures["total_write_noise_v2"], v2_reset_v2=figures["reset_noise_v2"],
-                                reset_weight=equations.RESET_CDS_WEIGHT, v2_preset_v2=figures["total_preset_noise_v2"],
-                                charge_sharing_design=share_design, v2_readout_v2=readout,
-                                charge_sharing=figures["charge_sharing"], follower_gain=figures["follower_gain"],
-                                a=figures["a"], c_input_f=figures["c_input_f"])
-    return {"readout_noise_v2": readout, "preset_residual_noise_v2": residual, "enc_total_e": enc}
+    terms = {"readout_noise_v2": readout, "preset_residual_noise_v2": residual}
+    for name, write in (("enc_total_e", "total_write_noise_v2"), ("enc_far_total_e", "total_write_far_noise_v2")):
+        terms[name] = equations.enc_total_e(
+            v2_write_v2=figures[write], v2_reset_v2=figures["reset_noise_v2"], reset_weight=equations.RESET_CDS_WEIGHT,
+            v2_preset_v2=figures["total_preset_noise_v2"], charge_sharing_design=share_design, v2_readout_v2=readout,
+            charge_sharing=figures["charge_sharing"], follower_gain=figures["follower_gain"], a=figures["a"],
+            c_input_f=figures["c_input_f"])
+    return terms
 
 
 # SIMULATION OF THE EXTRACTED CELL
@@ -583,10 +609,12 @@ def simulation_circuit(design, probe_cell):
 
 
 def noise_vectors(design, matched):
-    """The channel noise vectors of every matched transistor of the probed cell, which the control block writes
-    by name because a raw file written with all can hold one name twice."""
-    return [name for elements in matched.values() for element, _ in elements
-            for name in design.kit.noise_terms(f"xdut.{element.name}")]
+    """The channel noise vectors of every matched transistor of the probed cell and MIN's flicker vectors, which
+    the control block writes by name because a raw file written with all can hold one name twice."""
+    names = [name for elements in matched.values() for element, _ in elements
+             for name in design.kit.noise_terms(f"xdut.{element.name}")]
+    return names + [name for element, _ in matched["MIN"]
+                    for name in design.kit.noise_terms(f"xdut.{element.name}", "flicker")]
 
 
 def simulation_control(vdd, noise_names):
@@ -664,6 +692,47 @@ def integrate_density(frequency, density):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency)))
 
 
+def integrate_pair_density(frequency, density, spacing_s):
+    """Integral over f of a density given in V/sqrt(Hz), in V2, with the pair weight 2 sin^2(pi f dt) of cells
+    written spacing_s apart. The density is taken as a power law between its points and integrated on the
+    equations' pair grid, because the .noise points lie too far apart to follow the weight."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.abs(np.asarray(density)) ** 2
+    if len(frequency) < 2 or power.shape != frequency.shape or not np.all(np.isfinite(power)):
+        raise PredictError("the noise density has too few points or a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise PredictError("the noise frequencies are not positive and rising")
+    if np.any(power <= 0):
+        raise PredictError(f"the noise density is zero at {int(np.sum(power <= 0))} points")
+    grid = equations.PAIR_FREQUENCY_HZ
+    inner = grid[(grid > frequency[0]) & (grid < frequency[-1])]
+    fine = np.concatenate([[frequency[0]], inner, [frequency[-1]]])
+    fine_power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(power)))
+    try:
+        return equations.pair_integral_v2(fine, fine_power, spacing_s)
+    except equations.EquationError as error:
+        raise PredictError(str(error)) from error
+
+
+def element_pair_noise(kit, noise, element, group, where, spacing_s):
+    """The channel noise of one element of the probed cell, its thermal and flicker vectors, integrated over the
+    .noise plot with the pair weight of cells written spacing_s apart, in V2."""
+    lowered = {name.lower(): values for name, values in noise.items()}
+    if "frequency" not in lowered:
+        raise PredictError(f"{where}: no frequency")
+    frequency = np.real(np.asarray(lowered["frequency"]))
+    total = 0.0
+    for name in kit.noise_terms(f"xdut.{element.name}", "thermal") + kit.noise_terms(f"xdut.{element.name}",
+                                                                                     "flicker"):
+        if name.lower() not in lowered:
+            raise PredictError(f"{where}: no {name} of {element.name} ({group})")
+        try:
+            total += integrate_pair_density(frequency, lowered[name.lower()], spacing_s)
+        except PredictError as error:
+            raise PredictError(f"{where}: {name} of {element.name} ({group}): {error}") from error
+    return total
+
+
 def element_noise(kit, noise, element, group, where):
     """The channel noise of one element of the probed cell integrated over the .noise plot, in V2, from the kit's
     noise vectors of the element, whose squares add."""
@@ -682,7 +751,9 @@ def element_noise(kit, noise, element, group, where):
     return total
 
 
-def simulate_figures(run, design, matched):
+def simulate_figures(run, design, matched, spacings):
+    """predict's figures from the bench's run; spacings holds the write spacing of each pair as pair_spacings
+    gives it."""
     ac = run.vectors("ac_write.raw")
     frequency = np.real(_vector(ac, "frequency", run))
     pd, ow = _vector(ac, "v(pd)", run), _vector(ac, "v(ow)", run)
@@ -702,8 +773,11 @@ def simulate_figures(run, design, matched):
 
     terms = {}
     load_groups = ["MBI"] + [group for bit, group in ((1, "MBT0"), (2, "MBT1")) if design.bias["trim_code"] & bit]
-    for term, groups in (("input_noise_v2", ["MIN"]), ("load_noise_v2", load_groups)):
-        terms[term] = sum(channel_noise(element, group) for group in groups for element, _ in matched[group])
+    terms["load_noise_v2"] = sum(channel_noise(element, group) for group in load_groups
+                                 for element, _ in matched[group])
+    for term, pair in (("input_noise_v2", "adjacent"), ("input_far_noise_v2", "far")):
+        terms[term] = sum(element_pair_noise(design.kit, noise, element, "MIN", where, spacings[pair])
+                          for element, _ in matched["MIN"])
     switches = [element for element, device in matched["MS"] if device.gate.upper() == "SAMPLE0"]
     if len(switches) != 1:
         raise PredictError(f"{run.deck}: {len(switches)} memory switches on SAMPLE0; see {run.log}")
@@ -818,7 +892,7 @@ def run_bench(design, spec, netlist, header_path, folder, corner_name, vdd, temp
     circuit = f".include {probe_path.resolve()}\n" + simulation_circuit(design, probe_cell)
     run = simulate(folder / "simulation", design.kit.name, f"{design.cell} prediction bench at {corner_name}", header,
                    circuit, simulation_control(vdd, noise_vectors(design, matched)), SIMULATION_OUTPUTS)
-    simulated = simulate_figures(run, design, matched)
+    simulated = simulate_figures(run, design, matched, pair_spacings(design, bench_column(spec)))
     errors, (worst_name, worst_value) = compare(predicted, simulated)
     return predicted, simulated, errors, worst_name, worst_value
 

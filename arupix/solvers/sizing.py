@@ -719,14 +719,15 @@ def _setting(job):
 
 
 # predict's figures that the whole ENC is formed from
-NOISE_FIGURES = ("total_write_noise_v2", "total_preset_noise_v2", "reset_noise_v2", "held_noise_v2",
-                 "charge_sharing", "follower_gain", "a", "c_input_f")
+NOISE_FIGURES = ("total_write_noise_v2", "total_write_far_noise_v2", "total_preset_noise_v2", "reset_noise_v2",
+                 "held_noise_v2", "charge_sharing", "follower_gain", "a", "c_input_f")
 
 
 def corner_enc_e(entry, share_design):
-    """The whole ENC of a CDS pair at a corner, with the readings subtracting the preset by the design's charge
-    sharing, which is the typical corner's at its trim code."""
-    return whole_noise(entry, share_design)["enc_total_e"]
+    """The whole ENC at a corner of the far CDS pair, cell cells - 1 against cell 0, whose flicker noise makes it
+    the worst reading in use, with the readings subtracting the preset by the design's charge sharing, which is the
+    typical corner's at its trim code."""
+    return whole_noise(entry, share_design)["enc_far_total_e"]
 
 
 def read_level(ow_v, preset_v, charge_sharing):

@@ -6,7 +6,9 @@ The FAPS pixel is held by two rows that the gain benches do not reach. ENC after
 
 ### Schedule
 
-arupix/benches/noise.py simulates 41 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
+arupix/benches/noise.py simulates 81 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
+
+A reading in use takes cell k against cell 0, so cells up to 900 ns apart are subtracted. The bench therefore also forms the far pair, cell 9 against cell 0, once a burst. Neighbouring cells share most of the input transistor's flicker noise, and cells 900 ns apart share less of it, so the far pair is the noisiest reading. Its count sets the bench's length.
 
 A burst runs as two ngspice processes. The write run covers the reset and the write slots and steps at 0.2 ns. The read run starts from the write run's final node levels through .ic and steps at 2 ns, because the column moves at a few megahertz. The next burst starts from the read run's final levels. A first burst with every source silent gives the levels at which each phase's operating point is taken.
 
@@ -16,6 +18,7 @@ Every device, or group of equal devices in parallel, has one noise current betwe
 
 - A device in saturation takes the kit's .noise density. The bench injects a test current between the device's nets, and the device's own .id noise at that pair of nets over the impedance that .ac gives there is its current density.
 - A device in triode takes 4kT gds of its .op point, because the kit's .noise reads a fully-on nfet_g5v0d10v5 low or negative. A triode device is one whose VDS is under its VDSAT.
+- Every device also carries the flicker part of its .noise density, the kit's 1overf vector on sky130. The bench reads it at 1 MHz and 100 MHz in the same run and takes the power law through the two.
 
 | group | nets | noisy in | sized by, at every corner |
 |---|---|---|---|
@@ -32,7 +35,9 @@ Every device, or group of equal devices in parallel, has one noise current betwe
 
 The bench log lists each group's density in each phase with the kit's .noise and 4kT gds beside it. Cell 0's memory switch stands for every memory switch, because the cells are equal instances at equal levels. A device is silent outside the phases in the table, where it is off or its node is isolated from every reading.
 
-Each source draws a Gaussian value at every step from a generator of fixed seed and interpolates linearly between them, as trnoise does. The deviation is set so that the one-sided density at low frequency, 2 sigma^2 T for a step T, equals the phase's density. An XSPICE file source plays the values. We did not use trnoise itself, because ngspice draws its values from a seed that neither .options seed nor setseed fixes, so two runs of one deck differ. trrandom repeats with setseed, but it holds each value and sets a breakpoint at every step, after which ngspice takes four or five steps, which made a burst about four times as long to simulate.
+Each source draws a Gaussian value at every step from a generator of fixed seed and interpolates linearly between them, as trnoise does. This is the thermal part. The deviation is set so that the one-sided density at low frequency, 2 sigma^2 T for a step T, equals the phase's density. An XSPICE file source plays the values. We did not use trnoise itself, because ngspice draws its values from a seed that neither .options seed nor setseed fixes, so two runs of one deck differ. trrandom repeats with setseed, but it holds each value and sets a breakpoint at every step, after which ngspice takes four or five steps, which made a burst about four times as long to simulate.
+
+A group with flicker adds a flicker sequence to its source, drawn from a second generator of the same seed, so that the thermal values of a seed do not change. White Gaussian values are shaped in frequency to the group's power law over a length of at least 10 us, which puts the sequence's lowest frequency at 100 kHz or below, and the first values that the run needs are kept. The sequence is scaled in each window by the root of the phase's flicker density at 1 MHz. A group keeps one sequence through all its windows of a run, so that MIR's flicker in the two column samples of a read slot is the same process, and it takes the exponent of the phase where its flicker is strongest. Every group on sky130 falls as f^-0.89, the exponent of the kit's card. The write run and the read run of a burst draw their sequences apart, which loses only the flicker that both runs would share, below about 100 kHz.
 
 A switch's source fades at the end of its window with the square root of its conductance, which falls with the overdrive over the part of the gate's 1 ns edge that the overdrive takes of the supply. A source cut off while its switch still conducts loses its noise from the cell within a fraction of a nanosecond, and one held at full density through the edge charges the open cell as a random walk. Each of the other sources runs on through the edge of the line that ends its window.
 
@@ -46,9 +51,11 @@ The first branch tracks for 150 ns against a time constant of about 50 ns with t
 
 ### Pairs and referral
 
-The ENC is the rms of the pair differences about the mean of each of the five pair positions, over 200 degrees of freedom, divided by the slope of the gain sweep over its first two steps, 0 to 3,333 e, at the same corner and code. The mean of a position holds the deterministic part of that pair, which is largest for pair (0, 1) because cell 0 is the first cell read after the hold. The standard error of the rms is the rms over the square root of twice the degrees of freedom, 5.0%.
+The ENC is the rms of the pair differences about the mean of each of the five pair positions, over 400 degrees of freedom, divided by the slope of the gain sweep over its first two steps, 0 to 3,333 e, at the same corner and code. The mean of a position holds the deterministic part of that pair, which is largest for pair (0, 1) because cell 0 is the first cell read after the hold. The standard error of the rms is the rms over the square root of twice the degrees of freedom, 3.5%.
 
-The bench prints enc_cds_e with the number of pairs, the degrees of freedom, the rms, its standard error, the zero-signal slope, trim_code, and the rms and mean of each pair position. The count of bursts is the bench's length. 41 bursts took 2.5 core-minutes a corner on this machine when the trim sweep and the device tables had already run, and 10.8 core-minutes for the three corners in the clean-clone CI run of commit ef3759c on 2 cores, where the device tables of the predicted ENC were characterised on the way.
+The far ENC is the rms of the difference of cell 9 and cell 0 about its mean over the bursts, over 80 degrees of freedom, referred by the same slope. Its standard error is 7.9%. The project's row enc_cds_far in signoff/faps_sky130.toml holds it to the limit of enc_cds at every corner.
+
+The bench prints enc_cds_e with the number of pairs, the degrees of freedom, the rms, its standard error, the zero-signal slope, trim_code, and the rms and mean of each pair position. It prints enc_cds_far_e with the far pair's mean, count, degrees of freedom, rms and standard error. The count of bursts is the bench's length, and the far pair sets it. 41 bursts took 2.5 core-minutes a corner on this machine when the trim sweep and the device tables had already run, and 10.8 core-minutes for the three corners in the clean-clone CI run of commit ef3759c on 2 cores, where the device tables of the predicted ENC were characterised on the way.
 
 ### Prediction
 

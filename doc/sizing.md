@@ -61,7 +61,7 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 The span_over_noise condition compares electrons with electrons, because the two corners have different write gains and only the column gain is trimmed to the target.
 
 - The linear span is the charge at the end of the linear OW span at ss_cold and its trim code.
-- The noise is predict's whole ENC of a CDS pair at ff_hot and its trim code, whose header takes the low capacitor corner. It carries the write terms, the preset residual and the readout of the noise bench's column, with the devices in triode at 4kT gds (doc/prediction.md). It is referred through the small-signal column gain at the reset level, which is the slope at zero signal, and not through the fitted slope, which reads up to 15% higher at ff_hot.
+- The noise is predict's whole ENC of the far CDS pair, cell cells - 1 against cell 0, at ff_hot and its trim code, whose header takes the low capacitor corner. It carries the write terms, the preset residual and the readout of the noise bench's column, with the devices in triode at 4kT gds (doc/prediction.md). It is referred through the small-signal column gain at the reset level, which is the slope at zero signal, and not through the fitted slope, which reads up to 15% higher at ff_hot.
 - The readings subtract the preset by the charge sharing of tt at its trim code, which the sized file carries as predicted.charge_sharing. The preset residual at ff_hot is therefore set by the difference between the two corners' charge sharing.
 
 The ratio must be at least 1.15 times 20,000 / 30, which is what the linear_range and ENC rows need together, with our noise margin. The sized file gives each corner's whole ENC as enc_e and its linear span as linear_span_e.
