@@ -18,10 +18,16 @@ $(VENV)/installed: pyproject.toml
 # pytest and the spec run have characterised. A copy leaves large built files out once the project passes 3 GB.
 test signoff: export ARUPIX_DEVICE_CACHE := $(DEVICES)
 
+# The sizing tests run in a pytest of their own beside the rest of the suite, which keeps only one core busy.
 # Each kit's signoff output is held back until the cost table of both runs is printed, so that the verdicts
-# come last. The target fails when pytest or either sign-off fails, or where the table cannot be made.
+# come last. The target fails when either pytest or either sign-off fails, or where the table cannot be made.
 test: build
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q tests/test_sizing.py > build/pytest_sizing.out 2>&1 & sizing=$$!; \
+	status=0; \
+	$(VENV)/bin/python -m pytest -q --ignore=tests/test_sizing.py || status=1; \
+	wait $$sizing || status=1; \
+	cat build/pytest_sizing.out; \
+	exit $$status
 	cat signoff/pending
 	status=0; \
 	for kit in $(KITS); do signoff run signoff/faps_$$kit.toml > build/signoff_$$kit.out 2>&1 || status=1; done; \

@@ -1,5 +1,7 @@
+import bisect
 import fcntl
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -92,21 +94,49 @@ class TableError(ArupixError):
     pass
 
 
+class GridInterpolator:
+    """Linear interpolation at one point of a rectilinear grid. It repeats the operations of scipy's
+    RegularGridInterpolator in their order, so that both give the same bits, at a tenth of its cost for a single
+    point, which is how the solver reads the tables."""
+
+    def __init__(self, axes, values):
+        self.axes = [[float(value) for value in axis] for axis in axes]
+        self.values = np.asarray(values, dtype=float)
+
+    def __call__(self, point):
+        corners = []
+        for dimension, (axis, value) in enumerate(zip(self.axes, point)):
+            value = float(value)
+            if not axis[0] <= value <= axis[-1]:
+                raise ValueError(f"the point is out of bounds in dimension {dimension}")
+            index = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+            distance = (value - axis[index]) / (axis[index + 1] - axis[index])
+            corners.append(((index, 1 - distance), (index + 1, distance)))
+        result = 0.0
+        for corner in itertools.product(*corners):
+            indices, weights = zip(*corner)
+            weight = 1.0
+            for part in weights:
+                weight = weight * part
+            result = result + self.values[indices] * weight
+        return result
+
+
 class TransistorTable:
     def __init__(self, geometry, grids, noise):
         """grids holds the QUANTITIES on the bias grid and noise the NOISE_PARTS on the noise grid."""
         self.geometry = geometry
         axes = (VGS_V, VDS_V, VSB_V)
-        self._interpolators = {}
         forward = []
         for name in QUANTITIES:
             values = np.asarray(grids[name], dtype=float)
             if values.shape != tuple(len(axis) for axis in axes):
                 raise TableError(f"{geometry.key}: {name} has shape {values.shape}")
             forward.append(_forward(name, values))
-            self._interpolators[name] = RegularGridInterpolator(axes, forward[-1], bounds_error=True)
+        # Arrays of bias points read the drain current through scipy, which is fast for many points at once.
+        self._currents = RegularGridInterpolator(axes, forward[QUANTITIES.index("id")], bounds_error=True)
         # Every quantity in one interpolator, because a bias point costs one lookup instead of one a quantity
-        self._every = RegularGridInterpolator(axes, np.stack(forward, axis=-1), bounds_error=True)
+        self._every = GridInterpolator(axes, np.stack(forward, axis=-1))
         logarithms = {}
         for name in NOISE_PARTS:
             values = np.asarray(noise[name], dtype=float)
@@ -120,9 +150,8 @@ class TransistorTable:
         # 1 kHz to 100 GHz.
         exponent = (logarithms["flicker"] - logarithms["flicker_high"]) / math.log(NOISE_FREQUENCY_HZ
                                                                                    / FLICKER_FREQUENCY_HZ)
-        self._noise = RegularGridInterpolator((NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V),
-                                              np.stack([logarithms["noise"], logarithms["flicker"], exponent], axis=-1),
-                                              bounds_error=True)
+        self._noise = GridInterpolator((NOISE_VGS_V, NOISE_VDS_V, NOISE_VSB_V),
+                                       np.stack([logarithms["noise"], logarithms["flicker"], exponent], axis=-1))
 
     def __call__(self, name, vgs, vds, vsb):
         """One quantity at a bias, in A, S, F or A2/Hz; VDS must not be negative. noise is the thermal density at
@@ -132,19 +161,19 @@ class TransistorTable:
             raise TableError(f"{self.geometry.key}: VDS {vds} V is negative; swap drain and source")
         if not all(math.isfinite(value) for value in (vgs, vds, vsb)):
             raise TableError(f"{self.geometry.key}: bias ({vgs}, {vds}, {vsb}) V is not finite")
-        point = np.array([vgs, vds, vsb])
+        if name not in QUANTITIES + DENSITIES + EXPONENTS:
+            raise TableError(f"no table quantity '{name}'")
+        point = (vgs, vds, vsb)
         try:
             if name in DENSITIES + EXPONENTS:
                 return self._noise_values(point)[name]
-            return _backward(name, float(self._interpolators[name](point)[0]), vds)
+            return _backward(name, float(self._every(point)[QUANTITIES.index(name)]), vds)
         except ValueError as error:
             raise TableError(f"{self.geometry.key}: bias VGS {vgs:.3f}, VDS {vds:.3f}, VSB {vsb:.3f} V is off the "
                              "characterised grid") from error
-        except KeyError as error:
-            raise TableError(f"no table quantity '{name}'") from error
 
     def _noise_values(self, point):
-        thermal, flicker, exponent = self._noise(point)[0]
+        thermal, flicker, exponent = self._noise(point)
         return {"noise": float(np.exp(thermal)), "flicker": float(np.exp(flicker)), "flicker_exponent": float(exponent)}
 
     def currents(self, vgs, vds, vsb):
@@ -154,7 +183,7 @@ class TransistorTable:
             raise TableError(f"{self.geometry.key}: VDS is negative; swap drain and source")
         points = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
         try:
-            logarithm = self._interpolators["id"](points)
+            logarithm = self._currents(points)
         except ValueError as error:
             raise TableError(f"{self.geometry.key}: a bias point is off the characterised grid") from error
         return (vds.ravel() * np.exp(logarithm)).reshape(vgs.shape)
@@ -167,7 +196,7 @@ class TransistorTable:
         if not all(math.isfinite(value) for value in (vgs, vds, vsb)):
             raise TableError(f"{self.geometry.key}: bias ({vgs}, {vds}, {vsb}) V is not finite")
         try:
-            every = self._every(np.array([vgs, vds, vsb]))[0]
+            every = self._every((vgs, vds, vsb))
         except ValueError as error:
             raise TableError(f"{self.geometry.key}: bias VGS {vgs:.3f}, VDS {vds:.3f}, VSB {vsb:.3f} V is off the "
                              "characterised grid") from error
@@ -175,7 +204,7 @@ class TransistorTable:
         on_noise_grid = (NOISE_VGS_V[0] <= vgs <= NOISE_VGS_V[-1] and vds <= NOISE_VDS_V[-1]
                          and NOISE_VSB_V[0] <= vsb <= NOISE_VSB_V[-1])
         if on_noise_grid:
-            values |= self._noise_values(np.array([vgs, vds, vsb]))
+            values |= self._noise_values((vgs, vds, vsb))
         else:
             values |= {name: math.nan for name in DENSITIES + EXPONENTS}
         return values
@@ -362,13 +391,35 @@ DECKS = {"transistor": _transistor_deck, "junction": _junction_deck, "diode": _d
          "capacitor": _capacitor_deck}
 
 
+SEED_OPTION = re.compile(r"\bseed\s*=\s*\S+", re.IGNORECASE)
+
+
+def model_text(header):
+    """The lines of a model header that a device deck depends on. Comment lines and the random seed are left out,
+    because no deck draws a random value, so that signoff's header of a corner finds the entries of the project's
+    own header of that corner."""
+    lines = []
+    for line in header.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() in (".option", ".options"):
+            words = SEED_OPTION.sub(" ", " ".join(words[1:])).split()
+            if not words:
+                continue
+            words = [".option"] + words
+        lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
 def entry_key(kit, header, kind, device):
     """The cache key of one device: its kit, model header and the whole text of its circuit and analyses, which hold
     the bias grid."""
     circuit, control, _ = DECKS[kind](kit, device, STEM)
     spiceinit = kit.spiceinit(kit.root) if kit.spiceinit else None
     text = json.dumps({"version": TABLE_VERSION, "kit": kit.name, "behaviour": kit.behaviour, "spiceinit": spiceinit,
-                       "header": header, "kind": kind, "circuit": circuit, "control": control}, sort_keys=True)
+                       "header": model_text(header), "kind": kind, "circuit": circuit, "control": control},
+                      sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 

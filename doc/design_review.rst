@@ -329,6 +329,12 @@ Findings
        holds the diode probe to the kit's 71 and 285 pA. The row dark_signal_against_the_diode of
        signoff/faps_sg13g2.toml holds the bench's dark signal within 0.8 to 1.2 of the diode's leakage
        times the slot over q, at ff_hot. doc/gain_and_settling.md gives the figures.
+   * - Flicker
+     - MIN's flicker, 54 times its channel noise at 1 MHz, reaches cells written 900 ns apart. Bench
+       and equations ignored it.
+     - high
+     - Sources and the MIN term carry flicker, and cells 9 and 0 pair.
+     - Unmet, on ``faps_sky130:spec:enc_cds`` and ``enc_cds_far``.
 
 Second review of the plan
 -------------------------

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 
 from arupix import ROOT, equations
 from arupix.devices import (CACHE_VARIABLE, DIODE_V, JUNCTION_V, NOISE_VDS_V, NOISE_VGS_V, NOISE_VSB_V, SHAPES, VDS_V,
-                            VGS_V, VSB_V, Entry, Geometry, Junction, Plate, TableError, cache_folder, device_tables,
-                            entry_key, read_entry)
+                            VGS_V, VSB_V, Entry, Geometry, GridInterpolator, Junction, Plate, TableError, cache_folder,
+                            device_tables, entry_key, read_entry)
 from arupix.equations import BOLTZMANN_J_PER_K, EquationError
 from arupix.kits import kit_by_name
 from arupix.runner import kit_header, load_corners
@@ -227,8 +228,8 @@ def test_a_garbled_flicker_density_from_the_kit_fails_in_the_equations(typical, 
 
 
 # CACHE ENTRIES
-HEADER_A = "* sky130A at tt\n"
-HEADER_B = "* sky130A at tt with another model line\n"
+HEADER_A = "* sky130A at tt\n.temp 27\n.param vdd=3.3\n"
+HEADER_B = "* sky130A at tt\n.temp 85\n.param vdd=3.3\n"
 SECOND = Geometry(2.0, 0.5)
 
 
@@ -273,6 +274,25 @@ def test_an_entry_of_another_header_is_not_reused(asked, tmp_path):
     (folder / first.file_name).replace(folder / second.file_name)
     with pytest.raises(TableError, match=re.escape(second.file_name) + ": holds another entry"):
         device_tables("sky130A", "tt", 27.0, HEADER_B, [SWITCH], cache=tmp_path)
+
+
+def test_a_signoff_header_finds_the_entries_of_the_project_header(asked, tmp_path):
+    signoff_header = "* tt\n.option seed=1 \n.temp 27\n.param vdd=3.3\n"
+    device_tables("sky130A", "tt", 27.0, HEADER_A, [SWITCH], cache=tmp_path)
+    device_tables("sky130A", "tt", 27.0, signoff_header, [SWITCH], cache=tmp_path)
+    assert asked == [[SWITCH]]
+
+
+@pytest.mark.parametrize("other, shared", [
+    (".option seed = 7 rshunt=1e14\n.temp 27\n", True),
+    ("* another comment\n.options rshunt=1e14 SEED=3\n.temp 27\n", True),
+    (".option seed=1 rshunt=1e12\n.temp 27\n", False),
+    (".option seed=1\n.temp 27\n", False),
+    (".option seed=1 rshunt=1e14\n.temp 27\n.param vdd=3.135\n", False),
+])
+def test_only_comments_and_the_seed_leave_the_key(other, shared):
+    first = _entry(".option seed=1 rshunt=1e14\n.temp 27\n", SWITCH)
+    assert (first.key == _entry(other, SWITCH).key) is shared
 
 
 def test_a_garbled_entry_fails_with_its_file(asked, tmp_path):
@@ -368,3 +388,25 @@ def test_benches_that_start_together_characterise_once(tmp_path, monkeypatch):
     for thread in threads:
         thread.join()
     assert results == ["tables"] * 3 and len(calls) == 1
+
+
+# GRID INTERPOLATION
+def test_the_grid_interpolator_gives_the_bits_of_scipy():
+    generator = np.random.default_rng(5)
+    axes = (np.array([-2.0, -1.0, -0.5, 0.0, 0.25, 0.5]), np.array([0.0, 0.1, 0.4, 1.0]), np.array([0.0, 0.5, 1.0]))
+    values = generator.normal(size=(6, 4, 3, 2)) * np.exp(5 * generator.normal(size=(6, 4, 3, 2)))
+    ours, theirs = GridInterpolator(axes, values), RegularGridInterpolator(axes, values, bounds_error=True)
+    points = [tuple(generator.uniform(axis[0], axis[-1]) for axis in axes) for _ in range(500)]
+    points += [tuple(generator.choice(axis) for axis in axes) for _ in range(200)]
+    points += [(-2.0, 0.0, 0.0), (0.5, 1.0, 1.0)]
+    for point in points:
+        assert np.array_equal(ours(point), theirs(np.array(point))[0])
+
+
+@pytest.mark.parametrize("point", [(-2.0 - 1e-12, 0.5, 0.5), (0.5 + 1e-12, 0.5, 0.5), (0.0, -1e-12, 0.5),
+                                   (0.0, 1.0 + 1e-12, 0.5), (0.0, 0.5, -1e-12), (0.0, 0.5, 1.0 + 1e-12),
+                                   (0.0, math.nan, 0.5)])
+def test_the_grid_interpolator_refuses_a_point_off_the_grid(point):
+    axes = (np.array([-2.0, 0.0, 0.5]), np.array([0.0, 1.0]), np.array([0.0, 1.0]))
+    with pytest.raises(ValueError, match="out of bounds"):
+        GridInterpolator(axes, np.zeros((3, 2, 2)))(point)

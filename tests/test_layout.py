@@ -7,7 +7,7 @@ import pytest
 
 from arupix import ROOT
 
-from arupix.design import load_design
+from arupix.design import load_design, parse_design
 from arupix.errors import ArupixError
 from arupix.layout import build_layout
 from arupix.layout.sky130.grids import track_x, track_y
@@ -24,6 +24,8 @@ VARIANTS = [
     "tests/cases/layout_min3.yaml",
     "tests/cases/layout_load_6_2_3.yaml",
     "tests/cases/layout_mw1_3.yaml",
+    "tests/cases/layout_min4_load_2_8.yaml",
+    "tests/cases/layout_min_1_2_0_6_load_3_33.yaml",
 ]
 UNFIT = [
     ("tests/cases/layout_mbt1_4.yaml", "transistors.MBT1.units"),
@@ -197,3 +199,78 @@ def test_one_input_unit_changes_only_the_input_lines_of_the_netlist(tmp_path):
     clean, fault = devices(DESIGN), devices(planted_fault("min_half_width", tmp_path))
     assert others(clean) == others(fault)
     assert len(inputs(clean)) == 2 and inputs(fault) == inputs(clean)[:1]
+
+
+# FLOORPLAN LIMITS OF THE INPUT PAIR AND THE LOAD
+def resized(min_units=2, min_w=1.0, min_l=0.5, load_l=3.0):
+    """The sized design with MIN, its replica and the load resized."""
+    data = load_design(DESIGN).raw
+    transistors = dict(data["transistors"])
+    transistors["MIN"] = transistors["MIN"] | {"units": min_units, "w_um": min_w, "l_um": min_l}
+    for group in ("MBI", "MBT0", "MBT1"):
+        transistors[group] = transistors[group] | {"l_um": load_l}
+    replica = dict(data["vrst_bias"])
+    replica["MR"] = replica["MR"] | {"units": min_units, "w_um": min_w, "l_um": min_l}
+    return parse_design(data | {"transistors": transistors, "vrst_bias": replica}, "resized")
+
+
+@pytest.mark.parametrize("inside, past, field", [
+    ({"min_w": 1.39}, {"min_w": 1.4}, "transistors.MIN.w_um"),
+    ({"min_l": 1.49}, {"min_l": 1.5}, "transistors.MIN.units"),
+    ({"min_units": 4}, {"min_units": 5}, "transistors.MIN.units"),
+    ({"load_l": 3.33}, {"load_l": 3.34}, "transistors.MBT1.units"),
+])
+def test_the_floorplan_draws_up_to_its_limit_and_names_the_field_past_it(inside, past, field):
+    PixelBuilder(resized(**inside)).build()
+    with pytest.raises(ArupixError, match=f"field '{field}'"):
+        PixelBuilder(resized(**past)).build()
+
+
+def test_four_input_units_share_their_columns_with_the_input_switch():
+    builder = PixelBuilder(load_design("tests/cases/layout_min4_load_2_8.yaml"))
+    builder.build()
+    inputs = sorted((unit for unit in builder.units.values() if unit.group == "MIN"), key=lambda unit: unit.source_track)
+    switch = next(unit for unit in builder.units.values() if unit.group == "MW2")
+    assert len(inputs) == 4
+    assert [unit.source_track for unit in inputs] == [20, 22, 24, 26]
+    assert switch.source_track == inputs[-1].drain_track
+
+
+def test_the_replica_follows_four_input_units(tmp_path):
+    from arupix.layout import kit_layout
+    design = load_design("tests/cases/layout_min4_load_2_8.yaml")
+    bias = design.reference_bias
+    gds, _ = kit_layout(design.kit).build_bias_layout(bias, tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(bias.cell)
+    gates = (region(layout, cell, "diff") & region(layout, cell, "poly")).merged()
+    nmos = gates - region(layout, cell, "nwell")
+    drawn = sorted((box.height(), box.width()) for box in (polygon.bbox() for polygon in nmos.each()))
+    assert drawn == [(nm(1.0), nm(0.5))] * 4
+
+
+# GATE CONTACT OF AN ODD TRACK COUNT
+@pytest.mark.parametrize("length_um", [0.5, 0.6, 0.75, 0.78, 0.8, 1.0, 1.2])
+def test_the_gate_contact_keeps_its_poly_enclosure(length_um):
+    from arupix.layout.sky130.templates import draw_nmos
+    geometry = draw_nmos({"w": nm(1.0), "l": nm(length_um)})
+    poly = kdb.Region()
+    for shape in geometry.shapes.values():
+        if shape.layer[0] == "poly":
+            (x0, y0), (x1, y1) = shape.xy
+            poly.insert(kdb.Box(int(x0), int(y0), int(x1), int(y1)))
+    (x0, y0), (x1, y1) = geometry.shapes["gate_licon"].xy
+    contact = kdb.Box(int(x0), int(y0), int(x1), int(y1))
+    along = kdb.Region(contact.enlarged(80, 50))
+    across = kdb.Region(contact.enlarged(50, 80))
+    assert (along - poly).is_empty() or (across - poly).is_empty()
+
+
+def test_a_short_gate_off_its_contact_draws_past_the_enclosure_without_its_head():
+    from arupix.layout.sky130.templates import draw_nmos
+    geometry = draw_nmos({"w": nm(1.0), "l": nm(0.6)})
+    (x0, _), (x1, _) = geometry.shapes["poly"].xy
+    (contact_left, _), _ = geometry.shapes["gate_licon"].xy
+    assert "gate_head" in geometry.shapes and contact_left < x0
+    assert "gate_head" not in draw_nmos({"w": nm(1.0), "l": nm(0.5)}).shapes

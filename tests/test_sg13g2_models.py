@@ -231,7 +231,7 @@ def test_unit_noise_adds_the_squares_of_the_parts():
     path = "xdut.xmin"
     vectors = {f"onoise_n.{path}.nsg13_hv_nmos_{name}": np.array([low, high])
                for name, low, high in (("idid", 3.0, 3.0), ("igig", 4.0, 4.0), ("flicker", 12.0, 0.0))}
-    assert unit_noise(KIT, vectors, path, "noise.raw") == (169.0, 25.0)
+    assert unit_noise(KIT, vectors, path, "noise.raw") == (169.0, 25.0, 144.0, 0.0)
 
 
 def test_noise_decks_write_named_vectors():

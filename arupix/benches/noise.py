@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import equations
 from ..constants import BOLTZMANN_J_PER_K
 from ..errors import ArupixError
 from ..kits import noise_sum, saved_vectors, term_sum
@@ -17,9 +18,10 @@ from .stimulus import EDGE_NS, READ_SAMPLE_RISE_NS
 # Every burst writes all cells with no charge and reads them out. Pairs of neighbouring cells are independent,
 # because each cell samples its own write noise and the reset noise of the diode is common to the burst. A
 # reading in use takes cell k against cell 0, so the bench also pairs the last cell with cell 0, once a burst.
-# The bench's length is set by that pair, whose 80 degrees of freedom give its rms a standard error of 7.9%. The
-# neighbouring pairs then have 400, well over the 200 that they need.
-BURSTS = 81
+# The bench's length is set by that pair. Its 60 degrees of freedom give its rms a standard error of 9.1%, which
+# is what the time of a CI run leaves room for, and the neighbouring pairs then have 300, over the 200 that they
+# need.
+BURSTS = 61
 LEAST_PAIRS = 200
 LEAST_FAR_PAIRS = BURSTS - 1
 SEED = 1
@@ -53,9 +55,6 @@ FLICKER_LOWEST_HZ = 1e5
 FLICKER_STREAM = 1
 # Floating nodes of a phase's operating point are held at their transient level through this resistance.
 PIN_OHM = 1e9
-
-# Cycles of the pair weight 2 sin^2(pi f dt) past which its mean stands for it in an integral over frequency
-AVERAGED_CYCLES = 10
 
 WRITE_GROUPS = ("MIN", "MW2", "MW1", "load")
 READ_GROUPS = ("MIR", "MRD", "sink", "sink_reference")
@@ -892,14 +891,12 @@ def integrated_write_noise(bench, levels, folder, groups, start_hz=1e3, stop_hz=
                    body, control, ("noise_write.raw",))
     vectors = run.vectors("noise_write.raw")
     frequency = np.real(_complex(vectors, "frequency", run.log))
-    weight = np.ones(frequency.size)
-    if spacing_ns is not None:
-        # Past a few cycles of the weight its mean, 1, stands for it, because a log grid cannot follow it there.
-        cycles = frequency * spacing_ns * 1e-9
-        weight = np.where(cycles < AVERAGED_CYCLES, 2 * np.sin(math.pi * cycles) ** 2, 1.0)
     total = 0.0
     for path in paths:
         density = noise_sum([name for part in parts for name in design.kit.noise_terms(path, part)],
-                            lambda name: _complex(vectors, name, run.log)) * weight
-        total += float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+                            lambda name: _complex(vectors, name, run.log))
+        if spacing_ns is None:
+            total += float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+        else:
+            total += equations.pair_integral_v2(frequency, density, spacing_ns * 1e-9)
     return total

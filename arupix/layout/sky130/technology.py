@@ -53,6 +53,8 @@ POLY_LICON_TO_DIFF = 230
 # Magic asks 5 nm more from a poly contact to p+ diffusion than to n+ (licon.9 with psdm.5a).
 POLY_LICON_TO_PDIFF = 235
 POLY_LICON_END = 50
+# Poly round a poly contact, across the gate and along it (licon.8a and licon.8)
+POLY_LICON_ENCLOSURE = (80, 50)
 SDM_DIFF_ENCLOSURE = 125
 HVI_DIFF_ENCLOSURE = 180
 

@@ -77,6 +77,12 @@ def draw_nmos(params):
     poly_top = half_licon + tech.POLY_LICON_END
     geometry.add("poly", rectangle("poly", x_centre - length // 2, diff_bottom - tech.POLY_ENDCAP,
                                x_centre + length // 2, poly_top))
+    # A unit of an odd track count has its gate contact off the gate's centre, and a short gate then leaves the
+    # contact without its poly enclosure. Such a gate gets a head round the contact.
+    head = pad("poly", x_gate_pad, 0, tech.POLY_LICON_ENCLOSURE, tech.LICON)
+    (head_left, _), (head_right, _) = head.xy
+    if head_left < x_centre - length // 2 or head_right > x_centre + length // 2:
+        geometry.add("gate_head", head)
 
     # implants
     sdm = tech.SDM_DIFF_ENCLOSURE

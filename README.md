@@ -13,7 +13,7 @@ make test
 
 `make build` creates the virtual environment build/venv from the package registry, installs arupix into it, and builds the spec of each kit, specs/faps_sky130.yaml and specs/faps_sg13g2.yaml. The schematics and layouts of faps_pixel and vrst_bias, and the transient stimulus, are written to build/sky130/ and build/ihp-sg13g2/.
 
-`make test` builds first, then runs the tests with pytest, prints signoff/pending and runs signoff on signoff/faps_sky130.toml and then on signoff/faps_sg13g2.toml. The output of both runs is held back until `arupix cost` has printed the core-minutes that each bench took on each kit and their sum, and then printed in full, so that the last line is the SG13G2 verdict and the sky130 verdict stands above it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or either sign-off fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run. It sets ARUPIX_DEVICE_CACHE to the project's build/devices, so that signoff's copies of the project, in which it plants the faults, read the device tables that pytest and the spec run have characterised.
+`make test` builds first, then runs the tests with pytest, the sizing tests in a second pytest beside the others, prints signoff/pending and runs signoff on signoff/faps_sky130.toml and then on signoff/faps_sg13g2.toml. The output of both runs is held back until `arupix cost` has printed the core-minutes that each bench took on each kit and their sum, and then printed in full, so that the last line is the SG13G2 verdict and the sky130 verdict stands above it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which CI prints before the sign-off. The make target fails when pytest or either sign-off fails, or when the cost table cannot be made, and CI runs `make test` through .ci/run. It sets ARUPIX_DEVICE_CACHE to the project's build/devices, so that signoff's copies of the project, in which it plants the faults, read the device tables that pytest and the spec run have characterised.
 
 `make signoff` runs only the two sign-offs after a build, and `make clean` removes build/.
 
@@ -24,11 +24,11 @@ On sky130, signoff checks both cells in DRC, LVS and extraction, and runs six be
 | gain | `arupix gain` | the gain sweep at the four trim codes with a dark burst subtracted, the chosen code, the column gain, its slope at zero signal, the linear range, the trim error, the follower margin and the dark signal per slot |
 | settling | `arupix settling` | the write error at the end of each slot, with cells alternating between zero and full scale |
 | transient | `arupix deck benches/transient.sp` | the transient proof of the burst |
-| noise | `arupix noise` | ENC after CDS of zero-signal cell pairs, with a noise source on every device, and the ENC that the equations predict |
+| noise | `arupix noise` | ENC after CDS of zero-signal cell pairs, neighbouring cells and cells 9 and 0, with the channel and flicker noise of every device, and the ENC that the equations predict |
 | droop | `arupix droop` | the change of a mid-range and a full-scale cell over the 100 us hold, at 27 C and at 85 C |
 | predict | `arupix predict` | the equations' figures against ngspice .op, .ac and .noise |
 
-Besides the locked corners, every row also runs at fs_cold, the slowest thick-oxide NMOS (fs) at 3.135 V and -20 C with high capacitors, which the crossing study added. signoff runs the gain bench at ff_hot with a 3.135 V supply and at ss_cold and fs_cold at 85 C, and the gain and transient benches on ten mismatch samples at tt. The row follower_margin holds the follower margin at or above zero at every corner. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the devices of the extracted pixel that have no table yet on its first run at a corner, which took 40 s of ngspice a corner on this machine after pytest, and keeps them in build/devices. doc/prediction.md describes the tables, the equations and the agreement.
+Besides the locked corners, every row also runs at fs_cold, the slowest thick-oxide NMOS (fs) at 3.135 V and -20 C with high capacitors, which the crossing study added. signoff runs the gain bench at ff_hot with a 3.135 V supply and at ss_cold and fs_cold at 85 C, and the gain and transient benches on ten mismatch samples at tt. The row follower_margin holds the follower margin at or above zero at every corner. A mismatch sample runs at the trim code that the sweep chose at tt without mismatch, because the trim is global. The gain sweep at the four trim codes runs once per corner and extracted netlist. The first pixel bench that needs it runs it and keeps its result in build/trim, and the others read the code that it chose there. doc/gain_and_settling.md describes the gain, settling and transient benches, and doc/noise.md the noise and droop benches. The predict bench characterises the devices of the extracted pixel that have no table yet on its first run at a corner and keeps them in build/devices. A table is found again under signoff's header of the same corner, because its key leaves out comment lines and the random seed. doc/prediction.md describes the tables, the equations and the agreement.
 
 `arupix size specs/faps_sky130.yaml` sizes the pixel against the wiring in designs/faps_sky130.loads.yaml and writes designs/faps_sky130.sized.yaml with its predicted figures and sizing conditions. It solves the three locked corners, tt and ff_hot at 3.135 V, and the crossings that the spec lists under sizing_crossings, ten corners in all. From the device table cache it took 73 s with `--processes 5` on this machine. An empty cache adds the characterisation of the tables of each process, temperature and capacitor corner, 94 to 111 s of ngspice a corner. `arupix loads` writes the loads view from signoff's extraction of the layout. doc/sizing.md describes the solver and what it found.
 

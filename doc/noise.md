@@ -6,7 +6,7 @@ The FAPS pixel is held by two rows that the gain benches do not reach. ENC after
 
 ### Schedule
 
-arupix/benches/noise.py simulates 81 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
+arupix/benches/noise.py simulates 61 bursts a corner. Each burst resets the diode, writes all ten cells in pulsed mode with no charge, holds for 100 ns and reads every cell out at 1 MHz, with the burst timing of the pixel spec. Cell 0 holds the reset level as in operation, and with no charge every other cell holds it too. The pairs (0, 1), (2, 3), (4, 5), (6, 7) and (8, 9) are therefore five reset and zero-signal pairs a burst. They are independent, because each cell samples its own write noise and reads out through its own column samples, while the diode's reset noise is common to the whole burst and leaves the pair.
 
 A reading in use takes cell k against cell 0, so cells up to 900 ns apart are subtracted. The bench therefore also forms the far pair, cell 9 against cell 0, once a burst. Neighbouring cells share most of the input transistor's flicker noise, and cells 900 ns apart share less of it, so the far pair is the noisiest reading. Its count sets the bench's length.
 
@@ -51,15 +51,15 @@ The first branch tracks for 150 ns against a time constant of about 50 ns with t
 
 ### Pairs and referral
 
-The ENC is the rms of the pair differences about the mean of each of the five pair positions, over 400 degrees of freedom, divided by the slope of the gain sweep over its first two steps, 0 to 3,333 e, at the same corner and code. The mean of a position holds the deterministic part of that pair, which is largest for pair (0, 1) because cell 0 is the first cell read after the hold. The standard error of the rms is the rms over the square root of twice the degrees of freedom, 3.5%.
+The ENC is the rms of the pair differences about the mean of each of the five pair positions, over 300 degrees of freedom, divided by the slope of the gain sweep over its first two steps, 0 to 3,333 e, at the same corner and code. The mean of a position holds the deterministic part of that pair, which is largest for pair (0, 1) because cell 0 is the first cell read after the hold. The standard error of the rms is the rms over the square root of twice the degrees of freedom, 4.1%.
 
-The far ENC is the rms of the difference of cell 9 and cell 0 about its mean over the bursts, over 80 degrees of freedom, referred by the same slope. Its standard error is 7.9%. The project's row enc_cds_far in signoff/faps_sky130.toml holds it to the limit of enc_cds at every corner.
+The far ENC is the rms of the difference of cell 9 and cell 0 about its mean over the bursts, over 60 degrees of freedom, referred by the same slope. Its standard error is 9.1%. The project's row enc_cds_far in signoff/faps_sky130.toml holds it to the limit of enc_cds at every corner.
 
-The bench prints enc_cds_e with the number of pairs, the degrees of freedom, the rms, its standard error, the zero-signal slope, trim_code, and the rms and mean of each pair position. It prints enc_cds_far_e with the far pair's mean, count, degrees of freedom, rms and standard error. The count of bursts is the bench's length, and the far pair sets it. 41 bursts took 2.5 core-minutes a corner on this machine when the trim sweep and the device tables had already run, and 10.8 core-minutes for the three corners in the clean-clone CI run of commit ef3759c on 2 cores, where the device tables of the predicted ENC were characterised on the way.
+The bench prints enc_cds_e with the number of pairs, the degrees of freedom, the rms, its standard error, the zero-signal slope, trim_code, and the rms and mean of each pair position. It prints enc_cds_far_e with the far pair's mean, count, degrees of freedom, rms and standard error. The count of bursts is the bench's length, and the far pair sets it. A burst takes about 5.5 core-seconds, almost all of it in ngspice. 81 bursts took 9.1 to 9.8 core-minutes a corner, 40 core-minutes in all, which left no room in a CI run of 60 minutes on 2 cores, so the bench runs 61.
 
 ### Prediction
 
-predict's equations carry the write terms of the two-pole sampling network, the preset residual that the first sample leaves, the readout of one reading through the column sampler, and the reset term, which the pair removes. The noise bench prints the whole ENC that they give at its own trim code, and each term alone, from the same extracted netlist and device tables. doc/prediction.md describes the terms. The project's row noise_prediction in signoff/faps_sky130.toml holds the bench's ENC within 0.7 to 1.4 times the prediction at every corner, so a term counted twice or left out fails it.
+predict's equations carry the write terms of the two-pole sampling network, with MIN's flicker weighted by the spacing of the pair, the preset residual that the first sample leaves, the readout of one reading through the column sampler, and the reset term, which the pair removes. The noise bench prints the whole ENC that they give at its own trim code for neighbouring cells and for the far pair, and each term alone, from the same extracted netlist and device tables. doc/prediction.md describes the terms. The project's row noise_prediction in signoff/faps_sky130.toml holds the bench's ENC of neighbouring cells within 0.7 to 1.4 times the prediction at every corner, so a term counted twice or left out fails it. The far pair's ratio, enc_far_over_predicted, is printed and held by no row.
 
 ### Checks of the measures
 
@@ -71,50 +71,58 @@ predict's equations carry the write terms of the two-pole sampling network, the 
 | a unit just inside and just past VDSAT, a reversed unit, mixed groups, and a saturated unit whose kit density is negative or missing | tests/test_noise.py |
 | the windows, the switch fade and the fixed seeds | tests/test_noise.py |
 | the rms about the position means, both orders of the bursts, one burst short of 200 degrees of freedom, and missing or garbled readings | tests/test_noise.py |
+| the far pair's rms about its mean, both orders of the bursts, a change in another cell, one burst short of 60 degrees of freedom, and short or garbled readings | tests/test_noise.py |
+| a flicker sequence has its density at 10, 100 and 500 MHz within 10% over 100 sequences | `test_a_flicker_sequence_has_its_density` |
+| the exponent from the two frequencies, a group without flicker, and a flicker that is missing, negative, at one frequency only or outside 0 to 2 | tests/test_noise.py |
+| a group keeps the exponent of its strongest phase, in both orders, and flicker leaves the thermal values of a seed as they were | tests/test_noise.py |
+| MIN's flicker alone on the differences of cells one slot apart, on the schematic at tt, within 35% of .noise of the write phase weighted by 2 sin^2(pi f dt) | `test_write_flicker_against_noise_integration`, a listed miss |
 | the zero-signal slope on synthetic points, and against the small-signal column gain of .ac | tests/test_gain.py, the second a listed miss on the schematic |
 
 On the schematic at tt the test's transient gave 8.03e-8 V2 against 8.22e-8 V2 from .noise, 0.98 times. The same functions on a copy of signoff's extraction at ff_hot gave 8.26e-8 against 7.95e-8 V2, 1.04 times.
 
+The flicker check misses. With MIN's flicker alone, the same calls gave 1.82e-7 V2 for cells one slot apart against 1.29e-7 V2 from .noise, 1.41 times, and 1.11e-7 against 1.67e-7 V2 for cells 9 and 0, 0.66 times over 24 bursts. In the transient the half variance of the difference of cell k and cell 0 stays near 1.7e-7 V2 for every k from 1 to 9, where .noise rises with the spacing. The flicker sequence alone, through a single pole in Python, gave 1.02 and 1.10 times the weighted integral at the two spacings, so the synthesis holds and the difference lies in the transient of the pixel. Gating MIN's source through the whole write run instead of slot by slot moved the variance by under 1e-4 of itself. We have not found the cause. The whole bench and the equations agree at the locked corners (see Results), so the bench's ENC of neighbouring cells may carry up to about 0.4e-7 V2 more of MIN's flicker than .noise gives.
+
 ### Results
 
-The latest figures come from `signoff run signoff/faps_sky130.toml` on the change that holds RST high through the hold and readout, subtracts the gain sweep's dark burst and widens the column sink to 8/2 with its gate line decoupled by 1 pF, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. fs_cold is the project's corner of the slowest NMOS (doc/crossings.md).
+The figures come from the sign-off run of the clean-clone CI run of this change, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. fs_cold is the project's corner of the slowest NMOS (doc/crossings.md).
 
-| corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
-|---|---|---|---|---|---|---|
-| tt | 1 | 14.71 | 23.00 | 1.15 | 21.01 | 1.09 |
-| ss_cold | 0 | 14.76 | 20.21 | 1.01 | 18.43 | 1.10 |
-| ff_hot | 1 | 15.55 | 25.72 | 1.29 | 22.61 | 1.14 |
-| fs_cold | 0 | 13.87 | 20.68 | 1.03 | 19.27 | 1.07 |
+| corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted, e | ratio | far ENC, e | standard error, e | predicted, e | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 14.71 | 31.54 | 1.29 | 31.10 | 1.014 | 34.38 | 3.14 | 33.63 | 1.022 |
+| ss_cold | 0 | 14.76 | 28.88 | 1.18 | 29.05 | 0.994 | 31.73 | 2.90 | 31.69 | 1.001 |
+| ff_hot | 1 | 15.55 | 33.43 | 1.36 | 31.96 | 1.046 | 35.48 | 3.24 | 34.33 | 1.033 |
+| fs_cold | 0 | 13.87 | 29.71 | 1.21 | 29.66 | 1.002 | 32.87 | 3.00 | 32.29 | 1.018 |
 
-- The row passes at every corner. At ff_hot the ENC sits 0.2 e above the 25.5 e that the budget of "Arupix architecture", section Noise, asks, 15% under the row, which is less than a fifth of a standard error. The predicted ENC there, 22.61 e, is the same as before the change to the printed digits.
-- tt runs at code 1 now, because the dark burst and the wider sink moved code 0's gain from 16.04 to 16.14 uV/e, 4.11% from the target against code 1's 3.07%. Code 1 has less A, and its ENC is 1.06 e higher.
-- The sink's gate line is decoupled, so the bench's noise of the sink reference is filtered above about 5 MHz. The equations keep that term unfiltered, which bounds it from above.
+- enc_cds fails at tt and ff_hot, and enc_cds_far fails at every corner. Both rows stand on signoff/pending with these figures.
+- The same design gave 23.00, 20.21, 25.72 and 20.68 e in the sign-off run of commit 8927a83, whose bench carried channel noise alone. MIN's flicker therefore adds about 22 e in quadrature to the neighbouring cells and 26 e to the far pair at tt.
+- The corners share the seeds of their sources, so their sampling errors move together. The first 41 bursts gave the far pair 26.5 to 28.5 e at every corner, and 81 bursts gave 31.00 to 34.22 e.
+- MIN's flicker density at the write bias is 1.53e-22 A2/Hz at 1 MHz at tt, 54 times its channel density there. The predicted write term is 29.9 e of the 31.1 e at tt, and the readout 8.7 e.
+- The paper's figure is 15 e rms, simulated for the FAPS pixel of "FAPS: A CMOS Sensor with multiple storage", section 2, whose write gain is 32 uV/e. Our write gain is A q / Cin, 22.4 uV/e at tt, because Cin is 15.8 fF, and ENC falls with the write gain at a fixed noise on the cell.
 
-The figures below come from the sign-off run of commit c416bc8, `signoff run signoff/faps_sky130.toml`, in build/signoff/faps_sky130/spec/noise/CORNER/command.log. The predicted parts and the runs with one source set come from `arupix noise designs/faps_sky130.sized.yaml --sources SET` on a copy of the cells of that run, at each corner's header.
+### Attempts
 
-| corner | code | zero-signal slope, uV/e | ENC, e | standard error, e | predicted ENC, e | ratio |
-|---|---|---|---|---|---|---|
-| tt | 0 | 15.56 | 21.94 | 1.10 | 19.61 | 1.12 |
-| ss_cold | 0 | 14.25 | 20.42 | 1.02 | 18.66 | 1.09 |
-| ff_hot | 1 | 15.61 | 24.99 | 1.25 | 22.64 | 1.10 |
+The mend must lower MIN's flicker referred to the diode while it keeps the write amplifier, the trim load, the ten cells, the 25 um pitch and every row that holds now. The gate-referred flicker falls with MIN's gate area, but the gate and its Miller share add to Cin and lower the write gain A q / Cin. At 28.7 uA a MIN of 1 um or longer cannot reach the 22.4 uV/e of write gain that the column target needs, and a MIN of 0.75 um needs loads of 4.8 um or more, where the floorplan draws loads up to 3.33 um in the 25 um pitch. Only MIN geometries near the present one can therefore be drawn.
 
-Each term alone, in e after CDS, with its share of the bench's variance at that corner:
+We estimated the far pair of each candidate from a write-phase .noise of its schematic, with the thermal and flicker densities of each device weighted by 4 sin^2(pi f dt) for the 900 ns of cells 9 and 0, and with the readout and preset terms of the present design. This estimate lies within 0.6 e of the present design's bench figures of 61 bursts, and 1.0 to 1.7 e above those of 81 bursts. The candidates that the pitch draws ran the gain and settling benches on the schematic with the solver's wiring loads, and the layouts of attempts 2 and 3 passed signoff's DRC and LVS.
 
-| corner | write, bench | write, predicted | preset, bench | preset, predicted | readout, bench | readout, predicted |
-|---|---|---|---|---|---|---|
-| tt | 20.56 (88%) | 18.33 | 1.68 (1%) | 0.02 | 7.96 (13%) | 6.98 |
-| ss_cold | 18.86 (85%) | 17.11 | 3.46 (3%) | 0.42 | 7.60 (14%) | 7.44 |
-| ff_hot | 22.36 (80%) | 20.98 | 5.49 (5%) | 0.66 | 8.96 (13%) | 8.46 |
+| attempt | MIN units, W/L um | reference, uA | loads, um | far pair estimate at tt, ss_cold, ff_hot, fs_cold, e | what failed |
+|---|---|---|---|---|---|
+| present | 2 of 1.0/0.5 | 28.7 | 0.42/3.0 | 34.3, 32.3, 35.9, 33.0 | bench 34.38, 31.73, 35.48, 32.87 |
+| 1 | 2 of 1.4/0.5 | 28.7 | 0.42/2.65 | 32.7, 30.4, 34.8, 31.2 | ff_hot, estimate only, the widest unit the floorplan draws |
+| 2 | 4 of 1.0/0.5 | 28.7 | 0.42/2.8 | 31.7, 29.3, 34.0, 29.9 | ff_hot, the follower margin of -20 mV and a trim error of 11.2% at fs_cold |
+| 3 | 2 of 1.2/0.6 | 19.9 | 0.42/3.33 | 31.5, 29.1, 33.5, 29.7 | ff_hot, a trim error of 8.3% at fs_cold against the 6.69% of the present design |
+| 4 | the solver, with 1.2/0.6 and 3.33 um loads on its grid | | | | it chose 2 of 0.8/0.5 with 3.3 um loads, whose span_over_noise is 743 and whose follower floor misses by 5 mV |
 
-- The row passes at every corner. At ff_hot the ENC sits 0.5 e under the 25.5 e that the budget of "Arupix architecture", section Noise, asks, 15% under the row, which is less than half a standard error.
-- On the fixed-VRST design, in the clean-clone CI run of commit ef3759c, the ENC was 22.16, 20.43 and 27.86 e. With VRST from the replica, OW sits higher at reset at ff_hot, and the zero-signal slope there rose from 13.14 to 15.61 uV/e.
-- The paper's figure is 15 e rms, simulated for the FAPS pixel of "FAPS: A CMOS Sensor with multiple storage", section 2, whose write gain is 32 uV/e. Our write gain is A q / Cin, 24 uV/e at tt at code 0, because Cin is 15.8 fF, and ENC falls with the write gain at a fixed noise on the cell.
-- The write terms are 76 to 88% of the variance. At ss_cold the bench's write noise is 18% above the prediction, where predict's MIN term is also 11.9% off against .noise.
-- The equations' preset residual reads low. The bench's preset noise includes the 5 ns in which MW2 has opened and the load alone lifts OW, and the part of the first sample that the slow first tracking window misses.
+- With 13.8 uA, attempt 3's geometry lost the linear range at ss_cold (18,333 e), and a MIN of 2 of 1.39/0.6 at 19.9 uA missed the trim window by 8.3% at fs_cold, as attempt 3 did.
+- Geometries that the pitch cannot draw do not reach the row at ff_hot either. A MIN of 2 of 1.4/1.0 at 19.9 uA needs loads of 10.3 um and is estimated at 31.4 e at ff_hot, and its OW falls to 0.48 V at ss_cold.
+- The channel noise alone gives 25.7 e at ff_hot, so the far pair there leaves MIN's flicker about 17 e. No attempt comes near that.
+
+We kept the present geometry. The far pair misses the row at every corner, and the neighbouring cells miss it at tt and ff_hot.
 
 ### Limits
 
-- The sources carry the channel's thermal noise only. At ff_hot MIN's .noise density at 1 MHz is 50 times its density at 100 MHz, and the load's and MIR's are 2.7 and 3.5 times. CDS of cells written 100 ns apart and read 1 us apart removes part of the flicker noise, but we have not measured how much survives, so the ENC is low by that share.
+- A flicker sequence has no flicker below its inverse length, 100 kHz or less, and the write and read runs of a burst draw theirs apart.
+- The predicted ENC carries the flicker of MIN alone. The load's and MIR's flicker is in the bench and not in the equations.
 - Shot noise of the diode's leakage and the noise of the hold capacitors' switches when they are off are not in the bench.
 - The predicted ENC leaves out MRST's noise in the preset and the memory switch's noise in the read slot, which the bench carries.
 

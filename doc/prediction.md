@@ -89,7 +89,7 @@ flicker_pair_variance_v2 of arupix/equations.py integrates MIN's flicker density
 | pair | dt | used by |
 |---|---|---|
 | adjacent | burst.slot_ns, 100 ns | enc_total_e, the noise bench's enc_cds_e pairs and its noise_prediction row |
-| far, cell cells - 1 against cell 0 | (cells - 1) burst.slot_ns, 900 ns | enc_far_total_e and the solver's noise condition |
+| far, the last cell against cell 0 | (cells - 1) burst.slot_ns, 900 ns | enc_far_total_e and the solver's noise condition |
 
 The flicker part grows with dt for every spacing from one to nine slots, so the far pair is the worst reading in use. tests/test_equations.py holds the numerical parts against hand cases.
 
@@ -158,7 +158,26 @@ The bench also prints the terms of the whole ENC and MIN's flicker, which are no
 
 ## Results
 
-On the schematic at tt the MIN terms with their flicker agreed with the bench's own .noise within 0.4%. We printed the figures of run_bench of arupix/benches/predict.py, called as in `build/venv/bin/python -m pytest -q tests/test_predict.py -k flicker_bearing`, which holds both terms within 5%. The device tables came from the cache folder of that run.
+The figures come from `signoff run signoff/faps_sky130.toml` on the design with MIN's flicker in the equations, in build/signoff/faps_sky130/spec/predict/CORNER/command.log. predict runs at the design's trim code, 1, at every corner. The limits are 10% for A and 20% for the others.
+
+| error in % | tt | ss_cold | ff_hot | fs_cold |
+|---|---|---|---|---|
+| A | 0.30 | 0.15 | 0.48 | 0.19 |
+| f0 | 1.53 | 1.16 | 2.08 | 1.47 |
+| GQ | 0.30 | 0.15 | 0.44 | 0.18 |
+| MIN noise term, adjacent pair | 0.39 | 2.56 | 0.19 | 4.30 |
+| MIN noise term, far pair | 0.79 | 3.03 | 0.59 | 4.83 |
+| MBI noise term | 0.98 | 0.99 | 0.94 | 1.01 |
+| memory switch noise term | 0.68 | 1.61 | 2.15 | 0.87 |
+| column gain | 0.33 | 0.20 | 0.60 | 0.42 |
+
+The fault check of the same run planted tests/faults/equations_without_gmb.patch, which drops gmb from the equations. The A error then read 18.9% at tt, ss_cold and ff_hot, so the row prediction_gain failed at every corner.
+
+The gain test of review finding R3 runs the schematic write amplifier at ss_cold. With MW1 at the whole load's W/L the prediction was 2.001 against 2.008 from .ac, while the load alone without MW1 would have given 1.633. With MW1 at four times the load it was 1.666 against 1.665.
+
+### MIN's flicker on the schematic
+
+On the schematic at tt the MIN terms with their flicker agreed with the bench's own .noise within 0.4%. We printed the figures of run_bench of arupix/benches/predict.py, called as in `build/venv/bin/python -m pytest -q tests/test_predict.py -k flicker_bearing`, which holds both terms within 5%.
 
 | figure | predicted, V2 | .noise, V2 | ratio |
 |---|---|---|---|
@@ -167,60 +186,27 @@ On the schematic at tt the MIN terms with their flicker agreed with the bench's 
 | input_flicker_noise_v2, adjacent pair | 1.310e-7 | | |
 | input_far_flicker_noise_v2, far pair | 1.702e-7 | | |
 
-MIN's flicker density there was 1.49e-22 A2/Hz at 1 MHz for both units, and the flicker part is two thirds of the adjacent term. The same call predicted an enc_total_e of 23.09 e and an enc_far_total_e of 24.73 e.
-
-We also ran run_bench of arupix/benches/predict.py, the call that `arupix predict` makes, on signoff's extracted faps_pixel and vrst_bias from a sign-off run of commit 8927a83, with each corner's kit header, the committed design and a run folder of our own.
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| input_noise_v2 predicted over .noise | 0.996 | 0.974 | 0.998 |
-| input_far_noise_v2 predicted over .noise | 0.992 | 0.970 | 0.994 |
-| input_flicker_noise_v2, V2 | 1.28e-7 | 1.12e-7 | 1.43e-7 |
-| input_far_flicker_noise_v2, V2 | 1.70e-7 | 1.48e-7 | 1.88e-7 |
-| max_error_pct | 1.53 | 3.03 | 2.15 |
-| enc_total_e | 31.10 | 30.07 | 31.96 |
-| enc_far_total_e | 33.63 | 32.69 | 34.33 |
-
-- MIN's flicker is the largest write term at every corner. With it the predicted ENC of an adjacent pair lies above the 30 e of the row enc_cds, and that of the far pair 9 to 14% above it.
-- The worst errors were f0 at tt, the far MIN term at ss_cold and the memory switch term at ff_hot.
-
-The errors below come from `signoff run signoff/faps_sky130.toml` on a clean clone of commit c0be464, before the MIN terms carried flicker noise, in build/signoff/faps_sky130/spec/predict/CORNER/command.log. The limits are 10% for A and 20% for the others.
-
-| error in % | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| A | 0.18 | 0.78 | 0.19 |
-| f0 | 3.31 | 2.86 | 2.54 |
-| GQ | 0.19 | 0.73 | 0.14 |
-| MIN noise term | 2.54 | 3.04 | 2.36 |
-| MBI noise term | 1.07 | 3.25 | 0.53 |
-| memory switch noise term | 1.51 | 0.66 | 1.90 |
-| column gain | 0.16 | 0.70 | 0.14 |
-
-The same run predicted A of 1.82, 1.66 and 1.74 and a column gain of 12.4, 10.7 and 12.6 uV/e at tt, ss_cold and ff_hot. Its fault check planted tests/faults/equations_without_gmb.patch, which drops gmb from the equations. The A error then read 18.5%, 19.7% and 17.8% at tt, ss_cold and ff_hot, so the row prediction_gain failed at every corner.
-
-The gain test of review finding R3 runs the schematic write amplifier at ss_cold. With MW1 at the whole load's W/L the prediction was 2.001 against 2.008 from .ac, while the load alone without MW1 would have given 1.633. With MW1 at four times the load it was 1.666 against 1.665.
+MIN's flicker density there was 1.49e-22 A2/Hz at 1 MHz for both units, and the flicker part is two thirds of the adjacent term.
 
 ### Whole ENC
 
-We ran `arupix predict designs/faps_sky130.sized.yaml --spec specs/faps_sky130.yaml` from the project root once per corner on a copy of signoff's extracted pixel and its three model headers, with the environment that signoff sets and a run folder of its own per corner. The sized design is the one the solver wrote with the noise condition of this note. The terms are in V2, the write and preset residual on CM, the reset on ow and the readout at the column.
+The terms come from the same sign-off run, in V2, the write and preset residual on CM, the reset on ow and the readout at the column.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| write, total_write_noise_v2 | 9.17e-8 | 6.91e-8 | 1.164e-7 |
-| reset, reset_noise_v2, weight 0 | 1.307e-6 | 1.237e-6 | 1.323e-6 |
-| preset residual, preset_residual_noise_v2 | 1.2e-14 | 8.0e-11 | 1.37e-10 |
-| one held sample, held_noise_v2 | 5.50e-9 | 5.16e-9 | 7.93e-9 |
-| readout of a reading, readout_noise_v2 | 5.71e-9 | 5.36e-9 | 8.23e-9 |
-| small-signal column gain, uV/e | 13.47 | 13.84 | 12.77 |
-| enc_write_e | 18.27 | 15.89 | 21.06 |
-| enc_total_e | 21.56 | 18.67 | 25.56 |
-| core seconds | 15.1 | 12.1 | 13.3 |
+| figure | tt | ss_cold | ff_hot | fs_cold |
+|---|---|---|---|---|
+| write of an adjacent pair, total_write_noise_v2 | 2.244e-7 | 1.849e-7 | 2.696e-7 | 1.781e-7 |
+| write of the far pair, total_write_far_noise_v2 | 2.656e-7 | 2.215e-7 | 3.147e-7 | 2.127e-7 |
+| reset, reset_noise_v2, weight 0 | 1.460e-6 | 1.155e-6 | 1.866e-6 | 1.096e-6 |
+| preset residual, preset_residual_noise_v2 | 2.7e-14 | 6.6e-11 | 1.25e-10 | 3.2e-11 |
+| one held sample, held_noise_v2 | 7.58e-9 | 6.10e-9 | 9.35e-9 | 5.25e-9 |
+| readout of a reading, readout_noise_v2 | 7.87e-9 | 6.33e-9 | 9.70e-9 | 5.45e-9 |
+| enc_write_e | 28.99 | 27.98 | 29.74 | 28.50 |
+| enc_total_e | 31.10 | 30.07 | 31.96 | 30.55 |
+| enc_far_total_e | 33.63 | 32.69 | 34.33 | 33.18 |
+| core seconds | 127.1 | 131.8 | 124.0 | 144.6 |
 
-The predict bench in the clean-clone CI run of commit ef3759c printed the same enc_total_e at every corner, 21.56, 18.67 and 25.56 e.
-
-- The device tables were read from the cache.
-- At ff_hot each term alone after CDS gives 23.5 e for the write, 10.1 e for the readout and 0.8 e for the preset residual. The total lies 0.2% above the 25.5 e that the budget of "Arupix architecture" allows there, 15% below 30 e.
-- The readout of a reading is 91 uV rms at the column at ff_hot, or 128 uV after CDS.
+- MIN's flicker is the largest write term at every corner. With it the predicted ENC of an adjacent pair lies above the 30 e of the row enc_cds at every corner, and that of the far pair 9 to 14% above it.
+- The noise bench prints the same whole ENC at the code of each corner's gain sweep. It agrees with predict at tt and ff_hot, where the sweep chose code 1, and reads about 1 e lower at ss_cold and fs_cold, where it chose code 0 (doc/noise.md).
 - enc_write_e is lower than the write term of the whole ENC because the kit's density of the three switches reads below 4kT gds.
 
 ### VRST of the replica
@@ -232,10 +218,9 @@ VRST comes from the extracted vrst_bias cell in the predict bench as in every pi
 | tt | 1.0942 | 1.0956 |
 | ss_cold | 1.1866 | 1.1864 |
 | ff_hot | 0.9944 | 0.9986 |
+| fs_cold | 1.2424 | 1.2427 |
 
-These come from the sign-off run of commit c416bc8. The two agree within 4.2 mV at every corner. We have not split that difference between the mirror, whose output device sits at a higher source-drain voltage than its diode, and the extracted junctions of MR.
-
-In the same run the worst errors were 3.56% at tt and 1.19% at ff_hot, both on the MIN noise term, and 6.68% at ss_cold on the memory switch noise term. The predict bench's enc_total_e at the design's trim code was 20.65, 19.56 and 22.64 e at tt, ss_cold and ff_hot.
+These come from the sign-off run of the Results. The two agree within 4.2 mV at every corner. We have not split that difference between the mirror, whose output device sits at a higher source-drain voltage than its diode, and the extracted junctions of MR.
 
 ## Limits of the prediction
 
@@ -245,5 +230,3 @@ In the same run the worst errors were 3.56% at tt and 1.19% at ff_hot, both on t
 - Only MIN's terms carry flicker noise. The load, MW1, MW2, the memory switch, the preset and the readout take their thermal densities, although the load's and MIR's flicker densities at 1 MHz are a few times their thermal ones (doc/noise.md).
 - The pair weight takes the noise at ow as stationary, while each cell is connected to ow only during its own slot.
 - The kit modules give the operating-point and noise vectors of both kits (doc/kits.md), and tests/test_sg13g2_models.py characterises SG13G2 tables of one geometry at tt and holds them against ngspice. On the extracted SG13G2 pixel the predict bench's worst error was the memory switch noise, 7.47% to 7.81%, and a_error_pct was 0.03% to 0.05%, in the clean-clone CI run of ccddf06 (doc/sg13g2.md).
-
-The sized design has changed since that run. In the sign-off run of commit b48e935 the worst errors were 4.3% at tt and 4.0% at ff_hot, both on the memory switch noise term. At ss_cold the MIN noise term was 11.9% off, against 3.0% on the earlier design. The new design's MIN works near threshold at ss_cold, and we have not found which part of the noise prediction loses accuracy there.

@@ -61,7 +61,7 @@ The screen keeps the candidate whose worst condition has the greatest ratio of f
 The span_over_noise condition compares electrons with electrons, because the two corners have different write gains and only the column gain is trimmed to the target.
 
 - The linear span is the charge at the end of the linear OW span at ss_cold and its trim code.
-- The noise is predict's whole ENC of the far CDS pair, cell cells - 1 against cell 0, at ff_hot and its trim code, whose header takes the low capacitor corner. It carries the write terms, the preset residual and the readout of the noise bench's column, with the devices in triode at 4kT gds (doc/prediction.md). It is referred through the small-signal column gain at the reset level, which is the slope at zero signal, and not through the fitted slope, which reads up to 15% higher at ff_hot.
+- The noise is predict's whole ENC of the far CDS pair, the last cell against cell 0, at ff_hot and its trim code, whose header takes the low capacitor corner. It carries the write terms with MIN's flicker, the preset residual and the readout of the noise bench's column, with the devices in triode at 4kT gds (doc/prediction.md). It is referred through the small-signal column gain at the reset level, which is the slope at zero signal, and not through the fitted slope, which reads up to 15% higher at ff_hot.
 - The readings subtract the preset by the charge sharing of tt at its trim code, which the sized file carries as predicted.charge_sharing. The preset residual at ff_hot is therefore set by the difference between the two corners' charge sharing.
 
 The ratio must be at least 1.15 times 20,000 / 30, which is what the linear_range and ENC rows need together, with our noise margin. The sized file gives each corner's whole ENC as enc_e and its linear span as linear_span_e.
@@ -70,7 +70,7 @@ The settling uses the output conductance without the feedback through the floati
 
 ## Result on the current layout
 
-No candidate of the grid holds every condition. The committed design holds all of them but headroom, where full scale at the window's upper edge would use 0.987 of the linear OW span at ss_cold. It keeps the geometry of the fixed-VRST design, with MIN of two 1.0/0.5 units, loads of 0.42/3.0, a 1.0/0.5 memory switch, a reference current of 28.7 uA and a 1 uA sink of 8/2. The predicted VRST is 1.094 V at tt, 1.187 V at ss_cold and 0.994 V at ff_hot.
+No candidate of the grid holds every condition. The committed design holds all of them but headroom and span_over_noise. Full scale at the window's upper edge would use 0.987 of the linear OW span at ss_cold. The span of 25,060 e at ss_cold over the far pair's predicted ENC of 34.5 e at ff_hot is 726, against 767. MIN's flicker noise sets most of that ENC, and doc/noise.md records the attempts to lower it. It keeps the geometry of the fixed-VRST design, with MIN of two 1.0/0.5 units, loads of 0.42/3.0, a 1.0/0.5 memory switch, a reference current of 28.7 uA and a 1 uA sink of 8/2. The predicted VRST is 1.094 V at tt, 1.187 V at ss_cold and 0.994 V at ff_hot.
 
 The demands pull apart at ss_cold.
 
